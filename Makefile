@@ -1,0 +1,50 @@
+# raisecapclock
+
+CONFIG  := signoff/raisecapclock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+
+.PHONY: all check osc loop table bringup cost blocks plots clean
+
+# main job: oscillator and loop at tt, then the results table
+all: osc loop table
+
+osc: $(VENV)/ok
+	signoff sim $(CONFIG) osc --corner tt
+
+loop: $(VENV)/ok
+	signoff sim $(CONFIG) loop --corner tt
+
+table: $(VENV)/ok
+	$(PYTHON) bench/results.py
+
+# tests, then the whole sign-off of each configuration
+check: $(VENV)/ok
+	$(PYTHON) -m pytest -q tests
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# behavioural stand-ins swapped for transistors one at a time
+bringup: $(VENV)/ok
+	$(PYTHON) bench/bringup.py
+
+# cost per time point of the oscillator and dividers
+cost: $(VENV)/ok
+	$(PYTHON) bench/cost.py tt
+
+# every block deck at tt
+blocks:
+	@for deck in bench/blocks/*.sp; do bench/run_block.sh $$deck tt || exit 1; done
+
+plots: $(VENV)/ok
+	$(PYTHON) bench/plots.py
+
+$(VENV)/ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

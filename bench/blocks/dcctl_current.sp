@@ -1,0 +1,128 @@
+* DC control currents held steady
+* Set the supplies and levels
+vsup vdd 0 {vdd}
+vl vl 0 {0.306*vdd}
+vh vh 0 {0.639*vdd}
+ibias vdd ibias 10u
+
+* Hold both filter nodes with sources that read the currents
+vcp vcp 0 {0.639*vdd}
+vvi vi 0 0.9
+
+* Park the controls, REF low, reset trim code
+vref ref 0 0
+ven en 0 0
+vfdn fdn 0 0
+vfup fup 0 0
+vfine fine 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+xdcctl vcp vi ref vl vh en fup fdn fine t3 t2 t1 t0 ibias cmphi cmplo vdd 0 rcc_dcctl
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set sup = "$&supply"
+let vlvalue = v(vl)
+let vhvalue = v(vh)
+set vlow = "$&vlvalue"
+set vhigh = "$&vhvalue"
+
+* Force a down event with VCP at VH
+echo "dcctl_current: down event, coarse and fine"
+alter vfdn dc = $sup
+alter vcp dc = $vhigh
+op
+let irc_down_ua = -i(vcp)*1e6
+let icomp_down_ua = i(vvi)*1e6
+let ratio_down = irc_down_ua/icomp_down_ua
+echo "irc_down_ua = $&irc_down_ua"
+echo "icomp_down_ua = $&icomp_down_ua"
+echo "ratio_down = $&ratio_down"
+set irc_coarse = "$&irc_down_ua"
+set icomp_coarse = "$&icomp_down_ua"
+
+* Measure the compensating current across the VI window
+alter vvi dc = 0.5
+op
+let icomp_low = i(vvi)*1e6
+set icomp_at_low = "$&icomp_low"
+alter vvi dc = 1.3
+op
+let icomp_down_span_pct = (i(vvi)*1e6 - $icomp_at_low)/$icomp_coarse*100
+echo "icomp_down_span_pct = $&icomp_down_span_pct"
+alter vvi dc = 0.9
+
+* Measure the recentring current after VCP moves by one event
+let lowered = $vhigh - 0.3
+alter vcp dc = $&lowered
+op
+let irc_down_span_pct = ($irc_coarse + i(vcp)*1e6)/$irc_coarse*100
+echo "irc_down_span_pct = $&irc_down_span_pct"
+alter vcp dc = $vhigh
+
+* Divide by 16 in fine mode
+alter vfine dc = $sup
+op
+let fine_division_irc_down = $irc_coarse/(-i(vcp)*1e6)
+let fine_division_icomp_down = $icomp_coarse/(i(vvi)*1e6)
+echo "fine_division_irc_down = $&fine_division_irc_down"
+echo "fine_division_icomp_down = $&fine_division_icomp_down"
+alter vfine dc = 0
+alter vfdn dc = 0
+
+* Force an up event with VCP at VL
+echo "dcctl_current: up event, coarse and fine"
+alter vfup dc = $sup
+alter vcp dc = $vlow
+op
+let irc_up_ua = i(vcp)*1e6
+let icomp_up_ua = -i(vvi)*1e6
+let ratio_up = irc_up_ua/icomp_up_ua
+echo "irc_up_ua = $&irc_up_ua"
+echo "icomp_up_ua = $&icomp_up_ua"
+echo "ratio_up = $&ratio_up"
+set irc_coarse = "$&irc_up_ua"
+set icomp_coarse = "$&icomp_up_ua"
+alter vvi dc = 0.5
+op
+let icomp_low = -i(vvi)*1e6
+set icomp_at_low = "$&icomp_low"
+alter vvi dc = 1.3
+op
+let icomp_up_span_pct = (-i(vvi)*1e6 - $icomp_at_low)/$icomp_coarse*100
+echo "icomp_up_span_pct = $&icomp_up_span_pct"
+alter vvi dc = 0.9
+let raised = $vlow + 0.3
+alter vcp dc = $&raised
+op
+let irc_up_span_pct = ($irc_coarse - i(vcp)*1e6)/$irc_coarse*100
+echo "irc_up_span_pct = $&irc_up_span_pct"
+alter vcp dc = $vlow
+alter vfine dc = $sup
+op
+let fine_division_irc_up = $irc_coarse/(i(vcp)*1e6)
+let fine_division_icomp_up = $icomp_coarse/(-i(vvi)*1e6)
+echo "fine_division_irc_up = $&fine_division_irc_up"
+echo "fine_division_icomp_up = $&fine_division_icomp_up"
+alter vfine dc = 0
+
+* Measure the trim range at the end codes, relative to TRIM = 8
+echo "dcctl_current: trim range"
+alter vt3 dc = 0
+op
+let trim_code0_pct = (-i(vvi)*1e6/$icomp_coarse - 1)*100
+echo "trim_code0_pct = $&trim_code0_pct"
+alter vt3 dc = $sup
+alter vt2 dc = $sup
+alter vt1 dc = $sup
+alter vt0 dc = $sup
+op
+let trim_code15_pct = (-i(vvi)*1e6/$icomp_coarse - 1)*100
+echo "trim_code15_pct = $&trim_code15_pct"
+.endc
+.end

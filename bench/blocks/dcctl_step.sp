@@ -1,0 +1,208 @@
+* DC control steps on the scaled filter
+* Set the supplies, a separate one for the DC control block's power
+vsup vdd 0 {vdd}
+vsupdc vdddc 0 {vdd}
+vpref vpref 0 {vdd/2}
+vipre vipre 0 {vdd/2}
+vl vl 0 {0.306*vdd}
+vh vh 0 {0.639*vdd}
+ibias vdd ibias 10u
+
+* Preset VCP just under VH, then just over VL, then to mid-range
+vcppre vcppre 0 pwl(0 {0.639*vdd-0.02} 255n {0.639*vdd-0.02} 255.1n {0.306*vdd+0.02} 470n {0.306*vdd+0.02} 470.1n {0.472*vdd})
+vpre presetsrc 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 260n 0 260.1n {vdd} 360n {vdd} 360.1n 0 480n 0 480.1n {vdd} 560n {vdd} 560.1n 0)
+rpre presetsrc preset 1k
+
+* Drive REF at 50 MHz, rising edges at 10 ns + k 20 ns
+vref refsrc 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+rref refsrc ref 1k
+
+* Enable the automatic events, then force coarse and fine events half a ns after a REF edge
+ven ensrc 0 pwl(0 {vdd} 470.45n {vdd} 470.55n 0)
+vfdn fdnsrc 0 pwl(0 0 610.45n 0 610.55n {vdd} 630.45n {vdd} 630.55n 0 770.45n 0 770.55n {vdd} 790.45n {vdd} 790.55n 0)
+vfup fupsrc 0 pwl(0 0 690.45n 0 690.55n {vdd} 710.45n {vdd} 710.55n 0 850.45n 0 850.55n {vdd} 870.45n {vdd} 870.55n 0)
+vfine finesrc 0 pwl(0 0 740n 0 740.1n {vdd} 900n {vdd} 900.1n 0)
+ren ensrc en 1k
+rfdn fdnsrc fdn 1k
+rfup fupsrc fup 1k
+rfine finesrc fine 1k
+
+* Set the trim code from the control section
+vt3 t3src 0 {vdd}
+vt2 t2src 0 0
+vt1 t1src 0 0
+vt0 t0src 0 0
+rt3 t3src t3 1k
+rt2 t2src t2 1k
+rt1 t1src t1 1k
+rt0 t0src t0 1k
+
+* Nudge VCP across VH and VL between REF edges
+ipump 0 vcp pwl(0 0 190n 0 190.1n 33u 191.1n 33u 191.2n 0 390n 0 390.1n -33u 391.1n -33u 391.2n 0)
+
+xfilter vcp vi vp vpref vipre vcppre preset vdd 0 rcc_filter
+
+xdcctl vcp vi ref vl vh en fup fdn fine t3 t2 t1 t0 ibias cmphi cmplo vdddc 0 rcc_dcctl
+chi cmphi 0 10f
+clo cmplo 0 10f
+
+.options method=trap
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set sup = "$&supply"
+
+* Run the whole sequence at TRIM = 8
+echo "dcctl_step: TRIM = 8, automatic and forced events"
+tran 0.2n 950n
+meas tran vi_ad0 find v(vi) at=205n
+meas tran vi_ad1 find v(vi) at=250n
+meas tran vcp_ad0 find v(vcp) at=205n
+meas tran vcp_ad1 find v(vcp) at=250n
+meas tran vi_ad_max max v(vi) from=206n to=240n
+meas tran vi_ad_min min v(vi) from=206n to=240n
+meas tran vi_au0 find v(vi) at=405n
+meas tran vi_au1 find v(vi) at=450n
+meas tran vcp_au0 find v(vcp) at=405n
+meas tran vcp_au1 find v(vcp) at=450n
+meas tran vi_au_max max v(vi) from=406n to=440n
+meas tran vi_au_min min v(vi) from=406n to=440n
+meas tran vi_fd0 find v(vi) at=605n
+meas tran vi_fd1 find v(vi) at=650n
+meas tran vcp_fd0 find v(vcp) at=605n
+meas tran vcp_fd1 find v(vcp) at=650n
+meas tran vi_fu0 find v(vi) at=685n
+meas tran vi_fu1 find v(vi) at=730n
+meas tran vcp_fu0 find v(vcp) at=685n
+meas tran vcp_fu1 find v(vcp) at=730n
+meas tran vi_nd0 find v(vi) at=765n
+meas tran vi_nd1 find v(vi) at=810n
+meas tran vcp_nd0 find v(vcp) at=765n
+meas tran vcp_nd1 find v(vcp) at=810n
+meas tran vi_nu0 find v(vi) at=845n
+meas tran vi_nu1 find v(vi) at=890n
+meas tran vcp_nu0 find v(vcp) at=845n
+meas tran vcp_nu1 find v(vcp) at=890n
+meas tran idd_idle avg i(vsupdc) from=575n to=605n
+meas tran idd_event avg i(vsupdc) from=611n to=630n
+
+let vcp_auto_down_mv = (vcp_ad1 - vcp_ad0)*1000
+let vi_auto_down_mv = (vi_ad1 - vi_ad0)*1000
+let vcp_auto_up_mv = (vcp_au1 - vcp_au0)*1000
+let vi_auto_up_mv = (vi_au1 - vi_au0)*1000
+let vi_peak_down_mv = max(abs(vi_ad_max - vi_ad0), abs(vi_ad_min - vi_ad0))*1000
+let vi_peak_up_mv = max(abs(vi_au_max - vi_au0), abs(vi_au_min - vi_au0))*1000
+let vcp_forced_down_mv = (vcp_fd1 - vcp_fd0)*1000
+let vi_forced_down_mv = (vi_fd1 - vi_fd0)*1000
+let vcp_forced_up_mv = (vcp_fu1 - vcp_fu0)*1000
+let vi_forced_up_mv = (vi_fu1 - vi_fu0)*1000
+let vcp_fine_down_mv = (vcp_nd1 - vcp_nd0)*1000
+let vi_fine_down_mv = (vi_nd1 - vi_nd0)*1000
+let vcp_fine_up_mv = (vcp_nu1 - vcp_nu0)*1000
+let vi_fine_up_mv = (vi_nu1 - vi_nu0)*1000
+let power_idle_uw = (0 - idd_idle)*$sup*1e6
+let power_event_uw = (0 - idd_event)*$sup*1e6
+echo "vcp_auto_down_mv = $&vcp_auto_down_mv"
+echo "vi_auto_down_mv = $&vi_auto_down_mv"
+echo "vcp_auto_up_mv = $&vcp_auto_up_mv"
+echo "vi_auto_up_mv = $&vi_auto_up_mv"
+echo "vi_peak_down_mv = $&vi_peak_down_mv"
+echo "vi_peak_up_mv = $&vi_peak_up_mv"
+echo "vcp_forced_down_mv = $&vcp_forced_down_mv"
+echo "vi_forced_down_mv = $&vi_forced_down_mv"
+echo "vcp_forced_up_mv = $&vcp_forced_up_mv"
+echo "vi_forced_up_mv = $&vi_forced_up_mv"
+echo "vcp_fine_down_mv = $&vcp_fine_down_mv"
+echo "vi_fine_down_mv = $&vi_fine_down_mv"
+echo "vcp_fine_up_mv = $&vcp_fine_up_mv"
+echo "vi_fine_up_mv = $&vi_fine_up_mv"
+echo "power_idle_uw = $&power_idle_uw"
+echo "power_event_uw = $&power_event_uw"
+
+* Sweep the trim code over the automatic events and keep the code with the smaller worst step
+set best = 8
+set bestworst = 1000
+set code = 0
+while $code < 16
+  let bits = $code
+  let bit3 = floor(bits/8)
+  let bit2 = floor((bits - 8*bit3)/4)
+  let bit1 = floor((bits - 8*bit3 - 4*bit2)/2)
+  let bit0 = bits - 8*bit3 - 4*bit2 - 2*bit1
+  let level3 = bit3*$sup
+  let level2 = bit2*$sup
+  let level1 = bit1*$sup
+  let level0 = bit0*$sup
+  alter vt3 dc = $&level3
+  alter vt2 dc = $&level2
+  alter vt1 dc = $&level1
+  alter vt0 dc = $&level0
+  tran 0.2n 460n
+  meas tran swd0 find v(vi) at=205n
+  meas tran swd1 find v(vi) at=250n
+  meas tran swu0 find v(vi) at=405n
+  meas tran swu1 find v(vi) at=450n
+  meas tran swdmax max v(vi) from=206n to=240n
+  meas tran swdmin min v(vi) from=206n to=240n
+  meas tran swumax max v(vi) from=406n to=440n
+  meas tran swumin min v(vi) from=406n to=440n
+  let stepdown = (swd1 - swd0)*1000
+  let stepup = (swu1 - swu0)*1000
+  let worst = max(abs(stepdown), abs(stepup))
+  let peak = max(max(abs(swdmax - swd0), abs(swdmin - swd0)), max(abs(swumax - swu0), abs(swumin - swu0)))*1000
+  echo "vi_down_mv_trim$code = $&stepdown"
+  echo "vi_up_mv_trim$code = $&stepup"
+  if worst < $bestworst
+    set bestworst = "$&worst"
+    set best = $code
+    set bestdown = "$&stepdown"
+    set bestup = "$&stepup"
+    set bestpeak = "$&peak"
+  end
+  let next = $code + 1
+  set code = "$&next"
+end
+echo "trim_best = $best"
+echo "vi_auto_down_best_mv = $bestdown"
+echo "vi_auto_up_best_mv = $bestup"
+echo "vi_peak_best_mv = $bestpeak"
+
+* Repeat the automatic events at the best code with VI near both ends of its window
+let bits = $best
+let bit3 = floor(bits/8)
+let bit2 = floor((bits - 8*bit3)/4)
+let bit1 = floor((bits - 8*bit3 - 4*bit2)/2)
+let bit0 = bits - 8*bit3 - 4*bit2 - 2*bit1
+let level3 = bit3*$sup
+let level2 = bit2*$sup
+let level1 = bit1*$sup
+let level0 = bit0*$sup
+alter vt3 dc = $&level3
+alter vt2 dc = $&level2
+alter vt1 dc = $&level1
+alter vt0 dc = $&level0
+echo "dcctl_step: VI preset to 0.55 V"
+alter vipre dc = 0.55
+tran 0.2n 460n
+meas tran swd0 find v(vi) at=205n
+meas tran swd1 find v(vi) at=250n
+meas tran swu0 find v(vi) at=405n
+meas tran swu1 find v(vi) at=450n
+let stepdown = (swd1 - swd0)*1000
+let stepup = (swu1 - swu0)*1000
+echo "vi_auto_down_best_mv_vi_low = $&stepdown"
+echo "vi_auto_up_best_mv_vi_low = $&stepup"
+echo "dcctl_step: VI preset to 1.25 V"
+alter vipre dc = 1.25
+tran 0.2n 460n
+meas tran swd0 find v(vi) at=205n
+meas tran swd1 find v(vi) at=250n
+meas tran swu0 find v(vi) at=405n
+meas tran swu1 find v(vi) at=450n
+let stepdown = (swd1 - swd0)*1000
+let stepup = (swu1 - swu0)*1000
+echo "vi_auto_down_best_mv_vi_high = $&stepdown"
+echo "vi_auto_up_best_mv_vi_high = $&stepup"
+.endc
+.end

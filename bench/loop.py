@@ -1,0 +1,406 @@
+#!/usr/bin/env python3
+"""Closed-loop transistor bench of raisecapclock."""
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+from rcc.lock import count_events, extremes, headroom, judge_lock, settling_time  # noqa: E402
+from rcc.waveform import WaveformError, crossings, read_table, window_mean  # noqa: E402
+
+BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
+          "rcc_vco", "rcc_div2", "rcc_count", "rcc_outbuf"]
+REF_PERIOD = 20e-9
+NHALF = 8
+TARGET_HZ = 2 * NHALF / REF_PERIOD
+LEAD = 2.5e-9
+REFINE_STEPS = 2
+BAND_STEPS = 10
+OSC_STOP = 45e-9
+OSC_SETTLE = 15e-9
+PHASE_STOP = 75e-9
+CYCLES = 120
+
+# Cap the step at 40 ps, about 31 points a cycle at 800 MHz. The truncation-error control
+# alone settles near 37 ps in this loop, and the tuning runs use the same cap, so the Vi preset
+# matches the closed loop. KLU halves the time spent in the matrix; .noise is never run here.
+MAX_STEP = 40e-12
+VCP_BELOW_VH = 0.04
+
+# With Vi, Vp and Vcp held by .ic, gmin and source stepping can fail on the PFD's dynamic nodes with the default
+# 100 iterations a step, and the transient operating point that follows then creeps along for many minutes.
+OP_ITERATIONS = 1000
+
+# The tuning runs load the ring with the output buffer's input capacitance (outbuf_modes deck at tt)
+# in place of the buffer, which would add a sixth to their cost.
+BUFFER_INPUT_F = 2.4e-15
+
+# Pump compliance, OUT range with the current within 10% of its mid value (pump block decks, schematic)
+COMPLIANCE = {
+    "vcp": (0.45, 1.30),
+    "vp": (0.55, 1.25),
+}
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+class BenchError(Exception):
+    """A run that failed or left no usable waveform."""
+
+
+def say(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def code_sources(codes, vdd):
+    """Constant control codes, each through the logic's 1 kOhm output."""
+    lines = []
+    for name, level in codes.items():
+        lines.append(f"v_{name.lower()} s_{name.lower()} 0 {vdd * level:.4f}")
+        lines.append(f"r_{name.lower()} s_{name.lower()} {name} 1k")
+    return "\n".join(lines)
+
+
+def pll_codes(band, nhalf):
+    codes = {}
+    for name, value, width in (("BAND", band, 6), ("NHALF", nhalf % 8, 3), ("IPC", 8, 4), ("IIC", 8, 4),
+                               ("TRIM", 8, 4), ("OUTSEL", 0, 2)):
+        for index, bit in zip(reversed(range(width)), bits(value, width)):
+            codes[f"{name}{index}"] = bit
+    codes.update({"PRESET": 0, "DC_FUP": 0, "DC_FDN": 0, "DC_FINE": 0, "BYPASS": 0, "OUT_EN": 1, "PD": 0})
+    return codes
+
+
+class Bench:
+    def __init__(self, folder, header, cells, vdd, corner):
+        self.folder = folder
+        self.header = header
+        self.cells = cells
+        self.vdd = vdd
+        self.corner = corner
+        self.cpu = 0.0
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+
+    def run(self, name, body):
+        """Run one deck in the bench folder and return its log."""
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"* raisecapclock {name} at {self.corner}\n")
+            handle.write(f".include {self.header}\n.include {self.cells}\n")
+            handle.write(f".include {os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
+            handle.write(body)
+            handle.write("\n.end\n")
+        log = os.path.join(self.folder, f"{name}.log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = open(log).read()
+        if result.returncode != 0 or "fatal" in text.lower() or "simulation(s) aborted" in text:
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BenchError(f"ngspice failed on {name} (exit {result.returncode}):\n{tail}")
+        return text
+
+    def table(self, name, signals):
+        return read_table(os.path.join(self.folder, f"{name}.txt"), signals)
+
+
+def measure_oscillator(bench, band, vi):
+    """Frequency at CKV and the bias levels, with the loop open and VI forced."""
+    vdd = bench.vdd
+    codes = code_sources({f"BAND{index}": bit for index, bit in zip(reversed(range(6)), bits(band, 6))}, vdd)
+    body = f"""
+vdd VDD 0 {vdd}
+vpd s_pd 0 0
+rpd s_pd PD 1k
+xbias PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD 0 rcc_bias
+xdcpp IB_CPP IB_CPP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcpi IB_CPI IB_CPI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddc IB_DC IB_DC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vvi VI 0 {vi}
+{codes}
+xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
+xdiv2 CKV CK2 VDD 0 rcc_div2
+xcount CK2 0 0 0 DIVCLK VDD 0 rcc_count
+cdivclk DIVCLK 0 13f
+cbuffer CKV 0 {BUFFER_INPUT_F:.3e}
+cw_ckv CKV 0 4f
+.options method=trap klu
+.control
+tran {MAX_STEP:.3e} {OSC_STOP:.3e} 0 {MAX_STEP:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata osc.txt v(ckv) v(vpref) v(vl) v(vh)
+.endc
+"""
+    bench.run("osc", body)
+    table = bench.table("osc", ["v(ckv)", "v(vpref)", "v(vl)", "v(vh)"])
+    edges = crossings(table["time"], table["v(ckv)"], vdd / 2, hysteresis=0.1 * vdd)
+    edges = edges[edges > OSC_SETTLE]
+    if len(edges) < 5:
+        raise BenchError(f"the oscillator gave {len(edges)} edges after {OSC_SETTLE * 1e9:.0f} ns at band {band}, "
+                         f"VI = {vi} V")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    levels = {name: float(table[f"v({name})"][-1]) for name in ("vpref", "vl", "vh")}
+    return frequency, levels
+
+
+def find_operating_point(bench):
+    """Band nearest the target at VI = 0.9 V, and the VI that gives the target in it."""
+    cache = {}
+
+    def frequency(code, vi=0.9):
+        if (code, vi) not in cache:
+            cache[(code, vi)] = measure_oscillator(bench, code, vi)
+            say(f"band {code:2d} at VI = {vi:.4f} V: {cache[(code, vi)][0] / 1e6:.1f} MHz")
+        return cache[(code, vi)][0]
+
+    # Bracket the target between two bands, stepping by the period's slope between the two bands nearest it
+    fastest, slowest = frequency(0), frequency(63)
+    if not slowest <= TARGET_HZ <= fastest:
+        raise BenchError(f"the target lies outside {slowest / 1e6:.0f} to {fastest / 1e6:.0f} MHz at VI = 0.9 V")
+    for step in range(BAND_STEPS):
+        measured = {code: cache[(code, vi)][0] for code, vi in cache if vi == 0.9}
+        fast = max(code for code, f in measured.items() if f >= TARGET_HZ)
+        slow = min(code for code, f in measured.items() if f < TARGET_HZ)
+        if slow - fast <= 1:
+            break
+        if step < BAND_STEPS // 2:
+            near, far = sorted(measured, key=lambda code: abs(1 / measured[code] - 1 / TARGET_HZ))[:2]
+            slope = (1 / measured[far] - 1 / measured[near]) / (far - near)
+            trial = round(near + (1 / TARGET_HZ - 1 / measured[near]) / slope)
+        else:
+            trial = (fast + slow) // 2
+        frequency(min(slow - 1, max(fast + 1, trial)))
+    else:
+        raise BenchError(f"the band search left bands {fast} to {slow} after {BAND_STEPS} steps")
+    band = min((fast, slow), key=lambda code: abs(frequency(code) - TARGET_HZ))
+
+    # Fit VI in the chosen band through three points, then refine it by secant steps
+    points = [(vi, frequency(band, vi)) for vi in (0.8, 0.9, 1.0)]
+    curve = numpy.polyfit([vi for vi, _ in points], [f for _, f in points], 2)
+    roots = [root.real for root in numpy.roots(curve - numpy.array([0, 0, TARGET_HZ]))
+             if abs(root.imag) < 1e-9 and 0.3 < root.real < 1.5]
+    if not roots:
+        raise BenchError(f"no VI between 0.3 and 1.5 V reaches the target in band {band}")
+    vi_target = min(roots, key=lambda root: abs(root - 0.9))
+    ki = numpy.polyval(numpy.polyder(curve), vi_target)
+    previous = min(points, key=lambda point: abs(point[1] - TARGET_HZ))
+    for _ in range(REFINE_STEPS):
+        vi_target = round(vi_target, 4)
+        f_check = frequency(band, vi_target)
+        if abs(f_check / TARGET_HZ - 1) < 2e-3 or f_check == previous[1] or vi_target == previous[0]:
+            break
+        slope = (f_check - previous[1]) / (vi_target - previous[0])
+        previous = (vi_target, f_check)
+        vi_target += (TARGET_HZ - f_check) / slope
+    vi_target = round(vi_target, 4)
+    f_check = frequency(band, vi_target)
+    say(f"band {band}, VI = {vi_target:.4f} V gives {f_check / 1e6:.1f} MHz, Ki = {ki / 1e6:.0f} MHz/V")
+    levels = cache[(band, 0.9)][1]
+    return band, vi_target, ki, levels
+
+
+def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop"):
+    """Deck body of the whole PLL with its presets."""
+    codes = pll_codes(band, NHALF)
+    ref = f"PULSE(0 {vdd} {ref_start:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})" if closed \
+        else "0"
+    enable = f"PWL(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {vdd})" if closed else "0"
+    ports = ("REF CLKOUT DIVCLK BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 NHALF2 NHALF1 NHALF0 "
+             "IPC3 IPC2 IPC1 IPC0 IIC3 IIC2 IIC1 IIC0 TRIM3 TRIM2 TRIM1 TRIM0 LOOP_EN PRESET "
+             "DC_EN DC_FUP DC_FDN DC_FINE OUTSEL1 OUTSEL0 BYPASS OUT_EN PD CMP_HI CMP_LO UP_MON DN_MON VDD 0")
+    return f"""
+vdd VDD 0 {vdd}
+vref s_ref 0 {ref}
+rref s_ref REF 1k
+ven s_en 0 {enable}
+ren s_en LOOP_EN 1k
+rdcen s_en DC_EN 1k
+{code_sources(codes, vdd)}
+xpll {ports} rcc_pll
+cclkout CLKOUT 0 200f
+cdivclk DIVCLK 0 10f
+ccmphi CMP_HI 0 10f
+ccmplo CMP_LO 0 10f
+cupmon UP_MON 0 10f
+cdnmon DN_MON 0 10f
+.ic v(xpll.vi)={vi:.4f} v(xpll.vp)={levels['vpref']:.4f} v(xpll.vcp)={levels['vh'] - VCP_BELOW_VH:.4f}
+.options method=trap klu itl1={OP_ITERATIONS}
+.control
+save v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(vdd) v(xpll.ckv)
+tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}
+rusage tranpoints traniter trantime
+set wr_singlescale
+set wr_vecnames
+wrdata {output}.txt v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(xpll.ckv)
+.endc
+"""
+
+
+def open_loop(bench, band, vi, levels, name):
+    """Whole PLL from the presets with the loop open: the ring's frequency and the first DIVCLK edge."""
+    bench.run(name, loop_body(bench.vdd, band, vi, levels, 0, 0, PHASE_STOP, closed=False, output=name))
+    table = bench.table(name, ["v(divclk)", "v(xpll.ckv)"])
+    hysteresis = 0.1 * bench.vdd
+    ring = crossings(table["time"], table["v(xpll.ckv)"], bench.vdd / 2, hysteresis=hysteresis)
+    ring = ring[ring > OSC_SETTLE]
+    edges = crossings(table["time"], table["v(divclk)"], bench.vdd / 2, hysteresis=hysteresis)
+    edges = edges[edges > 30e-9]
+    if len(ring) < 5 or len(edges) < 2:
+        raise BenchError(f"the open loop gave {len(ring)} ring and {len(edges)} DIVCLK edges")
+    return (len(ring) - 1) / (ring[-1] - ring[0]), edges[0]
+
+
+def preset_in_loop(bench, band, vi, ki, levels):
+    """Correct the Vi preset on the whole PLL, whose ring loading differs a little from the tuning runs."""
+    frequency, _ = open_loop(bench, band, vi, levels, "phase0")
+    corrected = round(vi + (TARGET_HZ - frequency) / ki, 4)
+    say(f"open loop at VI = {vi:.4f} V: {frequency / 1e6:.1f} MHz, preset moved to {corrected:.4f} V")
+    frequency, divclk_start = open_loop(bench, band, corrected, levels, "phase")
+    say(f"open loop at VI = {corrected:.4f} V: {frequency / 1e6:.1f} MHz")
+    return corrected, frequency, divclk_start
+
+
+def parse_rusage(log):
+    points = seconds = None
+    for line in log.splitlines():
+        words = line.replace("=", " ").split()
+        if line.lower().startswith("transient timepoints"):
+            points = int(float(words[-1]))
+        elif line.lower().startswith("transient analysis time"):
+            seconds = float(words[-1])
+    return points, seconds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--behavioural", default="", help="blocks to replace by bench/behavioural stand-ins")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--lead", type=float, default=LEAD,
+                        help="REF ahead of the first DIVCLK edge in seconds; negative puts DIVCLK first")
+    args = parser.parse_args()
+
+    folder = args.folder or os.path.join(ROOT, "build", "loop", args.corner + (
+        "-beh-" + args.behavioural.replace(",", "-") if args.behavioural else ""))
+    folder = os.path.abspath(folder)
+    os.makedirs(folder, exist_ok=True)
+    if "SIGNOFF_HEADER" in os.environ:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        from header import CORNERS, header as make_header
+        process, rescap, vdd, temp = CORNERS[args.corner]
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(make_header(process, rescap, vdd, temp))
+        netlist = None
+    for path in (header, netlist):
+        if path and not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+
+    # Assemble the cells, with any behavioural stand-ins
+    swapped = [name if name.startswith("rcc_") else "rcc_" + name for name in args.behavioural.split(",") if name]
+    for name in swapped:
+        if name not in BLOCKS:
+            raise BenchError(f"no block {name}")
+    cells = os.path.join(folder, "blocks.spice")
+    with open(cells, "w") as handle:
+        for name in BLOCKS:
+            if name in swapped:
+                handle.write(f".include {os.path.join(ROOT, 'bench', 'behavioural', name + '.spice')}\n")
+            elif netlist is None:
+                handle.write(f".include {os.path.join(ROOT, 'ip', name + '.spice')}\n")
+        if netlist is not None:
+            if swapped:
+                raise BenchError("behavioural stand-ins are for bring-up runs, not sign-off")
+            handle.write(f".include {netlist}\n")
+    bench = Bench(folder, header, cells, vdd, args.corner)
+    say(f"corner {args.corner}, {vdd} V, in {folder}" + (f", behavioural: {', '.join(swapped)}" if swapped else ""))
+
+    # Tuning curve and operating point
+    band, vi, ki, levels = find_operating_point(bench)
+    print(f"band = {band}")
+    print(f"vi_preset_v = {vi:.4f}")
+    print(f"ki_mhz_per_v = {ki / 1e6:.1f}")
+
+    # Phase of DIVCLK from the presets, then the closed loop
+    vi, preset_hz, divclk_start = preset_in_loop(bench, band, vi, ki, levels)
+    print(f"vi_loop_preset_v = {vi:.4f}")
+    print(f"preset_error_pct = {(preset_hz / TARGET_HZ - 1) * 100:.3f}")
+    ref_start = divclk_start - args.lead
+    enable_at = min(ref_start, divclk_start) - 1e-9
+    stop = ref_start + args.cycles * REF_PERIOD + 2e-9
+    say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
+    started = time.time()
+    log = bench.run("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True))
+    say(f"closed loop took {time.time() - started:.0f} s")
+    table = bench.table("loop", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
+                                 "v(cmp_lo)", "i(vdd)"])
+    times = table["time"]
+    if times[-1] < stop * 0.999:
+        raise BenchError(f"the run ended at {times[-1]:.3e} s, before {stop:.3e} s")
+
+    # Edges and lock
+    ref_edges = crossings(times, table["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
+    div_edges = crossings(times, table["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
+    result = judge_lock(ref_edges, div_edges, REF_PERIOD)
+    print(f"locked = {result.locked}")
+    print(f"phase_error_ps = {result.phase_error_ps:.1f}")
+    print(f"phase_drift_ps = {result.drift_ps:.2f}")
+    print(f"divclk_error_pct = {result.frequency_error_pct:.4f}")
+    print(f"cycle_slips = {result.slips}")
+    print(f"phase_start_ps = {result.offsets_ps[0]:.0f}")
+    if result.locked:
+        settle = settling_time(ref_edges, result.offsets_ps, result.phase_error_ps)
+        print(f"settle_ns = {(settle - ref_start) * 1e9:.0f}")
+
+    # Power over the last 200 ns
+    power = -window_mean(times, table["i(vdd)"] * vdd, times[-1] - 200e-9, times[-1])
+    print(f"power_mw = {power * 1e3:.3f}")
+
+    # DC-control events and the pump nodes
+    events = count_events(ref_edges, times, [table["v(cmp_hi)"], table["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
+    print(f"dc_events = {events}")
+    for node, key in (("vcp", "v(xpll.vcp)"), ("vp", "v(xpll.vp)")):
+        low, high = extremes(table[key][times > ref_start])
+        floor, ceiling = COMPLIANCE[node]
+        print(f"{node}_min_v = {low:.4f}")
+        print(f"{node}_max_v = {high:.4f}")
+        print(f"{node}_headroom_mv = {headroom(low, high, floor, ceiling) * 1e3:.1f}")
+
+    # Cost of the run
+    points, seconds = parse_rusage(log)
+    if points is None or seconds is None:
+        raise BenchError("ngspice printed no transient time points or time")
+    print(f"loop_points = {points}")
+    print(f"loop_cpu_s = {bench.cpu:.0f}")
+    print(f"cost_ms_per_point = {seconds / points * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError) as error:
+        print(f"loop: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

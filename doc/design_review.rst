@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each finding below came with a failing case, worked by hand or with a small numerical model. A second reading of the plan later added DR-9, DR-10, DR-12 and DR-13, and the DC-control block bench showed DR-11. The last column names the test or run that covers each finding, or the pending row that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The bandwidth was budgeted as the open-loop crossover, but the rows limit the closed-loop -3 dB bandwidth, 1.4 to 1.74 times higher. At a crossover of 2.7 MHz the bandwidth reaches 4.7 MHz.
+     - high
+     - Crossover centred at 1.25 MHz (Ip = 37 µA, Ii = 33 µA), giving 1.8 MHz nominal and 1.1 to 2.7 MHz over corners.
+     - Rows loop_bw_low, loop_bw_high and phase_margin of the model bench (pending, model not built).
+   * - DR-2
+     - In acquisition the pump node moved 0.88 V a cycle while a hold-off cut recentring to one event every two cycles, so the pump saturated for 4 to 44 cycles at a 5% residual.
+     - high
+     - The REF-latched flops gate Irc and Icomp directly, so events can follow back to back. Lower pump currents and a 2.8% residual keep the duty near 10%.
+     - Loop bench at tt: 4 DC-control events with Vcp 67 mV and Vp 106 mV inside the pumps' compliance (dc_events, vcp_headroom_mv, vp_headroom_mv). Model row model_alarms (pending).
+   * - DR-3
+     - A successive-approximation band search can end one 8% step from the target, and at a 9.6% residual Vp would have to swing past the supply.
+     - high
+     - A 6-bit bank with steps of at most 4%, and a final count on the chosen band and both neighbours that keeps the nearest (residual at most 2.8%).
+     - Oscillator bench step_max_pct and row band_overlap. Logic bench and model row cold_lock (pending, logic not built).
+   * - DR-4
+     - The ratio trim read CMP_HI one settling time after a crossing, so leakage drift at Vcp read as a 19 to 30% ratio error, and at -40 °C the crossing might never come.
+     - high
+     - Forced events on a fixed schedule, a fine step that walks Vcp to the CMP_HI crossing, pairs in both orders to cancel drift, and a 1 ms time-out.
+     - Logic bench trim cases (pending, logic not built). The DC-control block already has DC_FUP, DC_FDN and DC_FINE.
+   * - DR-5
+     - A change of N re-ran the band search on the only ring, so CLKOUT carried trial bands up to 9.6% fast, and bypass with power-down stopped the clock that the select needed to leave.
+     - high
+     - CLKOUT moves to REF through a glitch-free select first, and PD follows only once the select reports REF. The select has an escape for a stopped clock.
+     - Logic bench relock and power-down cases (pending, logic and glitch-free select not built).
+   * - DR-6
+     - With Ip·R = 1.7 V and a 5 to 10% residual, Vp peaked at 1.5 to 1.6 V against about 1.41 V of headroom at 1.71 V.
+     - medium
+     - Ip·R lowered to 1.26 V and the residual to 2.8%, so Vp stays within ±0.35 V of VPREF.
+     - Loop bench vp_min_v, vp_max_v and vp_headroom_mv. Model peak of Vp at every corner (pending).
+   * - DR-7
+     - Only the top band had margin for extraction, while wire loads can be wrong either way (extracted ring at 0.45 to 0.8 of bare).
+     - medium
+     - The schematic with wire loads must reach 1.07 GHz in its top band at the slow corner and 300 MHz in its bottom band at the fast corner.
+     - Oscillator bench rows extraction_margin_high (-1.2% at slow) and extraction_margin_low (-3.1% at fast), both pending, and speed_mhz (the fast-to-slow ratio, 1.81), with rows range_low, range_high and band_overlap met at every corner.
+   * - DR-8
+     - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
+     - medium
+     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form is kept for any corner over 30 minutes.
+     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (23.8 minutes at tt), both in doc/bringup.md.
+   * - DR-9
+     - The band is chosen once, at start-up. If the ring's fixed current follows a constant-gm bias (2.2 times over -40 to 125 °C), a band chosen cold leaves Vi outside its window when the chip warms, while every corner run passes because each searches afresh at one temperature.
+     - high
+     - The ring's fixed current is referred to VPREF through a high-resistance poly resistor (+0.5e-3/K), not to the constant-gm bias. The ring still speeds up 7 to 9% at fixed Vi from -40 to 125 °C at tt (13% at slow), so a band chosen at either end needs Vi of 0.69 to 1.11 V at tt and 0.64 to 1.19 V at slow (schematic, hold bench run with bench/run_block.sh), inside the 0.5 to 1.3 V window but with little room for the search's residual at slow.
+     - Hold bench (bench/blocks/vco_temp.sp), rows band_hold_low and band_hold_high at every corner.
+   * - DR-10
+     - Lock is defined by UP and DN pulses under 1 ns and over 4 ns, but the logic runs on REF and sees only buffered PFD outputs. Sampled at REF edges, pulses of 0.5 ns and 5 ns both read 0, so the routed logic cannot tell lock from a 5 ns error.
+     - high
+     - Pulse-width detectors at 1 ns and 4 ns beside the PFD, in transistors, whose latched flags replace UP_MON and DN_MON at the logic.
+     - Pending row for the lock detector (neither the detectors nor the logic are built). The PFD block bench will check both thresholds at every corner.
+   * - DR-11
+     - The ratio trim of DR-4 cannot see the ratio error. Once the loop has settled Vi is fixed, so Vcp after any sequence of events depends only on the charge that reached Vi. A coarse event then moves Vcp by 0.293 V × (1 + ε) and each fine step by 18 mV × (1 + ε), so the fine walk counts 16 whatever ε is, and an UP and DOWN pair returns Vcp to its start in either order.
+     - high
+     - Not fixed yet. The error shows only in the loop's correction after an event: a Vi step of ε × 6.5 mV, or the Vcp difference between a few cycles after the event and after settling. The trim must measure one of these.
+     - Pending row for the ratio trim (logic and model not built). bench/blocks/dcctl_step.sp gives the Vi step per event against TRIM.
+   * - DR-12
+     - The counter free-runs during the band search, so DIVCLK has an arbitrary phase when LOOP_EN rises. If DIVCLK arrives 2 ns after a REF edge that the PFD missed, DN stays on for 18 ns, and Vcp falls about 0.58 V in one cycle against 0.293 V of recentring a cycle. The loop bench run with behavioural blocks from that phase (``bench/loop.py --lead=-18e-9``) took Vcp to 0.11 V and Vp to -0.23 V, far outside the pumps' compliance, and had not locked after 120 cycles. The same run from a 2.5 ns error locked in 1.3 µs.
+     - high
+     - Not fixed yet. The counter must restart from a REF edge as LOOP_EN rises, so that the first DIVCLK edge lands within one counter clock of REF, and the model's compliance check must start from the worst remaining phase.
+     - Pending rows counter_restart and model_alarms (restart input, logic and model not built).
+   * - DR-13
+     - The oscillator targets sat at the window's edges, while the band search runs at VI = 0.9 V. A ring slowed to 0.76 by extraction would still pass range_high at VI = 1.3 V, but its top band at 0.9 V would sit about 13% below 800 MHz, and the search would fail.
+     - medium
+     - The oscillator bench also prints the bands' span at VI = 0.9 V and the extraction margins there, and the project's own rows hold that span to 400 to 800 MHz at every corner.
+     - Oscillator bench f_mid_min_mhz, f_mid_max_mhz, margin_mid_high_pct and margin_mid_low_pct, rows mid_range_low and mid_range_high.

@@ -1,0 +1,138 @@
+* DC control of the pump node
+
+.subckt rcc_dcctl VCP VI REF VL VH DC_EN DC_FUP DC_FDN DC_FINE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS CMP_HI CMP_LO VDD VSS
+
+* Mirror the reference
+XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ 32 units of 0.31 uA, long for output resistance
+XMLP bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 2.5 uA into the pfet reference
+XMPB bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ pfet units of 0.31 uA
+
+* Compare VCP with VH
+XRHT high_tail VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ about 4 uA at a 0.45 V tail
+XMH1 high_mirror VH high_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VH on the diode side, which barely moves
+XMH2 high_out VCP high_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet pair keeps its tail current at 1.71 V and -40 C
+XMH3 high_mirror high_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short for a fast mirror recovery
+XMH4 high_out high_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
+
+* Compare VCP with VL
+XRLT VDD low_tail VSS sky130_fd_pr__res_xhigh_po w=0.69 l=60 $ about 4 uA
+XML1 low_mirror VCP low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the tail headroom at VL
+XML2 low_out VL low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML1
+XML3 low_mirror low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short for a fast mirror recovery
+XML4 low_out low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror
+
+* Invert REF
+XMCK1 ref_b REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small load on the 1 kOhm input
+XMCK2 ref_b REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small load on the 1 kOhm input
+
+* Latch the comparators
+* Each latch samples while REF is low and drives its output while REF is high. The output floats while
+* REF is low and so holds the decision for the whole period. Both outputs are undefined until the first
+* REF edge, so DC_EN must stay low until REF runs.
+
+* Latch the high comparator
+XFH1 high_out ref_b high_sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet passes the event level at full swing
+XFH2 high_pull high_sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data next to the supply
+XFH3 CMP_HI ref_b high_pull VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
+XFH4 high_push high_sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side puts the threshold near 0.7 V
+XFH5 CMP_HI REF high_push VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
+
+* Latch the low comparator
+XFL1 low_out ref_b low_sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet passes the event level at full swing
+XFL2 low_pull low_sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side puts the threshold under the comparator balance point
+XFL3 CMP_LO ref_b low_pull VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
+XFL4 low_push low_sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong side, because the low comparator output stops at its tail
+XFL5 CMP_LO REF low_push VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
+
+* Gate the events
+* The long keeper makes each gate bistable, so a latch output left near mid-supply still switches Irc and
+* Icomp together and fully. Each gate has its own DC_EN device, because a shared one lets a forced event
+* pull the other gate low when both latch outputs are high.
+
+* Gate down events
+XGD1 down_stack CMP_HI VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XGD2 down_stack DC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XGD3 down_b DC_FDN down_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XGD4 down_b CMP_HI down_series VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XGDE down_series DC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the stack
+XGD5 down_b DC_FDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ forced event
+XGD6 down down_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the switch gates
+XGD7 down down_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the switch gates
+XGD8 down_b down VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the series pull-up always wins
+
+* Gate up events
+XGU1 up_stack CMP_LO VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XGU2 up_stack DC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XGU3 up_b DC_FUP up_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XGU4 up_b CMP_LO up_series VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XGUE up_series DC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the stack
+XGU5 up_b DC_FUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ forced event
+XGU6 up up_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the switch gates
+XGU7 up up_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the switch gates
+XGU8 up_b up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the series pull-up always wins
+
+* Invert DC_FINE
+XGF1 fine_b DC_FINE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static
+XGF2 fine_b DC_FINE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static
+
+* Sink the recentring current
+XMRF sink_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ 3 units, the fine sixteenth
+XMRC sink_coarse IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45 mult=45 $ 45 units, 14.06 uA
+XSRC sink_tail fine_b sink_coarse VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ coarse select
+XSRO VCP down sink_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide for a low drop, VCP down to 0.45 V
+XSRD VDD down_b sink_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output side
+
+* Source the recentring current
+XMPF source_tail bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3 $ 3 units, the fine sixteenth
+XMPC source_coarse bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 mult=45 $ 45 units, low saturation voltage
+XSPC source_tail DC_FINE source_coarse VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ coarse select
+XSPO VCP up_b source_tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for a low drop, VCP up to 1.4 V
+XSPD VSS up source_tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the output side
+
+* Trim the compensating reference
+XMDB icomp_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24 $ base of 24 units
+XMD3 trim_leg3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ MSB, 8 units
+XMD2 trim_leg2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+XMD1 trim_leg1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+XMD0 trim_leg0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB, one unit
+XSD3 icomp_p TRIM3 trim_leg3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XSD2 icomp_p TRIM2 trim_leg2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XSD1 icomp_p TRIM1 trim_leg1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XSD0 icomp_p TRIM0 trim_leg0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMCP icomp_p icomp_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=480 mult=480 $ 480 units, so one output unit is Icomp/16 at TRIM = 8
+XMCN icomp_n icomp_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16 $ 16 units copied to the sink side
+XMCM icomp_n icomp_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16 units
+
+* Source the compensating current
+* The dummy branches of Icomp go to a copy of VI, so the switch tails never move and share no charge with VI.
+XMCSF icomp_source_tail icomp_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, the fine sixteenth
+XMCSC icomp_source_coarse icomp_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15 $ 15 units
+XSCSC icomp_source_tail DC_FINE icomp_source_coarse VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ coarse select
+XSCSO VI down_b icomp_source_tail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum junction on VI
+XSCSD vi_copy down icomp_source_tail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches the VI side
+
+* Sink the compensating current
+XMCKF icomp_sink_tail icomp_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, the fine sixteenth
+XMCKC icomp_sink_coarse icomp_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15 $ 15 units
+XSCKC icomp_sink_tail fine_b icomp_sink_coarse VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ coarse select
+XSCKO VI up icomp_sink_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum junction on VI
+XSCKD vi_copy up_b icomp_sink_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches the VI side
+
+* Copy VI for the dummy branches
+XMFT follower_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 1.25 uA
+XMF1 follower_mirror VI follower_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair works down to VI = 0.5 V
+XMF2 vi_copy vi_copy follower_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode side is the copy of VI
+XMF3 follower_mirror follower_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
+XMF4 vi_copy follower_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
+
+* Add wire loads
+cw_sink_tail sink_tail VSS 2f
+cw_source_tail source_tail VSS 2f
+cw_icomp_source_tail icomp_source_tail VSS 1f
+cw_icomp_sink_tail icomp_sink_tail VSS 1f
+cw_vi_copy vi_copy VSS 2f
+cw_high_out high_out VSS 1f
+cw_low_out low_out VSS 1f
+cw_ref_b ref_b VSS 2f
+
+.ends rcc_dcctl

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from rcc.lock import count_events, extremes, headroom, judge_lock, pair_offsets, settling_time
+from rcc.waveform import WaveformError
+
+PERIOD = 20e-9
+
+
+def ref_edges(count=60):
+    return 37e-9 + PERIOD * np.arange(count)
+
+
+def test_lag_is_positive():
+    ref = ref_edges()
+    result = judge_lock(ref, ref + 100e-12, PERIOD)
+    assert result.locked == 1
+    assert result.phase_error_ps == pytest.approx(100.0, abs=0.01)
+    assert result.slips == 0
+
+
+def test_lead_is_negative():
+    ref = ref_edges()
+    result = judge_lock(ref, ref - 150e-12, PERIOD)
+    assert result.locked == 1
+    assert result.phase_error_ps == pytest.approx(-150.0, abs=0.01)
+
+
+def test_phase_error_of_the_last_twenty():
+    # settling from 2 ns: only the last 20 offsets count
+    ref = ref_edges()
+    offsets = np.where(np.arange(60) < 19, 2e-9, 30e-12)
+    offsets[19:40] = 30e-12 + 20e-12
+    result = judge_lock(ref, ref + offsets, PERIOD)
+    assert result.phase_error_ps == pytest.approx(30.0, abs=0.01)
+    assert result.drift_ps == pytest.approx(-20.0, abs=0.01)
+    assert result.locked == 1
+
+
+def test_drift_over_limit_is_not_lock():
+    ref = ref_edges()
+    offsets = np.where(np.arange(60) < 40, 100e-12, 40e-12)
+    result = judge_lock(ref, ref + offsets, PERIOD)
+    assert result.drift_ps == pytest.approx(-60.0, abs=0.01)
+    assert result.locked == 0
+
+
+def test_frequency_off_is_not_lock():
+    # DIVCLK at 50.1 MHz
+    ref = ref_edges()
+    div = ref[0] + 10e-12 + np.arange(60) * PERIOD / 1.002
+    result = judge_lock(ref, div, PERIOD)
+    assert result.frequency_error_pct == pytest.approx(0.2, abs=0.005)
+    assert result.locked == 0
+
+
+def test_missing_edge_is_a_slip():
+    ref = ref_edges()
+    div = np.delete(ref + 50e-12, 50)
+    result = judge_lock(ref, div, PERIOD)
+    assert result.slips == 1
+    assert result.locked == 0
+
+
+def test_extra_edge_is_a_slip():
+    ref = ref_edges()
+    div = np.sort(np.append(ref + 50e-12, ref[45] + 3e-9))
+    result = judge_lock(ref, div, PERIOD)
+    assert result.slips == 1
+    assert result.locked == 0
+
+
+def test_too_few_edges():
+    ref = ref_edges(30)
+    with pytest.raises(WaveformError, match="REF edges"):
+        judge_lock(ref, ref, PERIOD)
+    with pytest.raises(WaveformError, match="DIVCLK"):
+        judge_lock(ref_edges(), np.array([1e-9]), PERIOD)
+
+
+def test_pair_offsets_by_nearest_window():
+    offsets, slips = pair_offsets([0, 20e-9], [0.5e-9, 19e-9], PERIOD)
+    assert offsets == pytest.approx([0.5e-9, -1e-9])
+    assert slips == 0
+
+
+def test_settling_time():
+    ref = ref_edges(10)
+    offsets = [2000, 900, 300, 120, 70, 30, 28, 31, 30, 29]
+    assert settling_time(ref, offsets, 30, band_ps=30) == pytest.approx(ref[5])
+    assert settling_time(ref, offsets, 30, band_ps=50) == pytest.approx(ref[4])
+    assert settling_time(ref, offsets, 30, band_ps=100) == pytest.approx(ref[3])
+    with pytest.raises(WaveformError):
+        settling_time(ref, [0] * 9 + [500], 0)
+
+
+def test_count_events_either_flag_in_both_orders():
+    time = np.linspace(0, 100e-9, 1001)
+    high = np.where((time > 20e-9) & (time < 40e-9), 1.8, 0.0)
+    low = np.where((time > 60e-9) & (time < 80e-9), 1.8, 0.0)
+    edges = np.array([0, 20e-9, 40e-9, 60e-9, 80e-9]) + 0.5e-9
+    assert count_events(edges, time, [high, low], 0.9, 10e-9) == 2
+    assert count_events(edges, time, [low, high], 0.9, 10e-9) == 2
+    assert count_events(edges, time, [low], 0.9, 10e-9) == 1
+
+
+def test_extremes_in_both_orders():
+    assert extremes([0.9, 0.4, 1.3, 0.8]) == (0.4, 1.3)
+    assert extremes([0.8, 1.3, 0.4, 0.9]) == (0.4, 1.3)
+    with pytest.raises(WaveformError):
+        extremes([])
+    with pytest.raises(WaveformError):
+        extremes([0.5, float("nan")])
+
+
+def test_headroom_takes_the_smaller_margin():
+    assert headroom(0.50, 1.20, 0.45, 1.30) == pytest.approx(0.05)
+    assert headroom(0.60, 1.28, 0.45, 1.30) == pytest.approx(0.02)
+    assert headroom(0.40, 1.00, 0.45, 1.30) == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        headroom(0.5, 1.0, 1.3, 0.45)

@@ -1,0 +1,43 @@
+# Analog blocks
+
+Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip/rcc_pll.spice, only connects them. Supplies come last in every port list. Digital inputs swing from VSS to VDD and are driven by the control logic through its output stage, so each can be taken as a 1 kΩ source with 100 ps edges. Bus bits are listed most significant first.
+
+## Levels and currents
+
+| Net | Value at 1.8 V | Source | Use |
+|---|---|---|---|
+| VPREF | 0.9 V (VDD/2), buffered | rcc_bias | rest level of Vp, far end of R, oscillator reference |
+| VL, VH | 0.55 V and 1.15 V (0.306 and 0.639 of VDD) | rcc_bias | DC-control comparator thresholds |
+| VIPRE | 0.9 V (VDD/2) | rcc_bias | preset level of Vi, mid-window |
+| VCPPRE | 0.85 V (0.472 of VDD) | rcc_bias | preset level of Vcp, between VL and VH |
+| IB_CPP, IB_CPI, IB_DC | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents, sunk by a diode-connected NMOS in the pump or DC-control block |
+
+## Ports
+
+| Block | Ports in order |
+|---|---|
+| rcc_pfd | REF FB LOOP_EN UP UPB DN DNB UP_MON DN_MON VDD VSS |
+| rcc_cp_prop | UP UPB DN DNB IPC3 IPC2 IPC1 IPC0 IBIAS OUT VDD VSS |
+| rcc_cp_int | UP UPB DN DNB IIC3 IIC2 IIC1 IIC0 IBIAS OUT VDD VSS |
+| rcc_filter | VCP VI VP VPREF VIPRE VCPPRE PRESET VDD VSS |
+| rcc_dcctl | VCP VI REF VL VH DC_EN DC_FUP DC_FDN DC_FINE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS CMP_HI CMP_LO VDD VSS |
+| rcc_vco | VI VP VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS |
+| rcc_div2 | CKIN CKOUT VDD VSS |
+| rcc_count | CKIN NHALF2 NHALF1 NHALF0 DIVOUT VDD VSS |
+| rcc_outbuf | CKIN REF OUTSEL1 OUTSEL0 BYPASS OUT_EN CLKOUT VDD VSS |
+| rcc_bias | PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD VSS |
+
+## Function
+
+| Block | Function |
+|---|---|
+| rcc_pfd | UP rises on REF, DN on FB, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. UP_MON and DN_MON are buffered copies for the logic. |
+| rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
+| rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
+| rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ from VP to VPREF, Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
+| rcc_dcctl | Comparators on VCP at VL and VH, latched at each rising edge of REF. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 15 µA moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. CMP_HI and CMP_LO are the latched comparator outputs. |
+| rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
+| rcc_div2 | TSPC divide by 2. |
+| rcc_count | Divides by NHALF (4 to 7, and 8 for code 000). DIVOUT rises once each cycle of the division and feeds the PFD and the logic. |
+| rcc_outbuf | CLKOUT is CKIN divided by 1, 2 or 4 (OUTSEL = 00, 01, 10), or REF when BYPASS is high, gated by OUT_EN, into 200 fF. |
+| rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |

@@ -1,0 +1,46 @@
+# Bring-up of the closed loop
+
+The loop was first closed with every block behavioural (bench/behavioural/), and the stand-ins were then swapped for transistors one at a time, in the order bias, filter, PFD, proportional pump, integral pump, DC control, output buffer, counter, divider by 2 and oscillator. Every run is the loop bench (bench/loop.py) at tt from the same presets: the band nearest 800 MHz at Vi = 0.9 V, Vi at the value that gives 800 MHz in that band, Vp at VPREF, Vcp 40 mV below VH, and REF 2.5 ns ahead of the first DIVCLK edge. The band and Vi come from short runs of the bias, the oscillator and the dividers, and Vi is then corrected by one open-loop run of the whole PLL, whose ring sees its real load. All figures are schematic simulation.
+
+## Cost of a time point
+
+Before the loop bench was built, 200 ns of the oscillator, the divider by 2 and the counter were timed at tt on one ngspice thread with `.options method=trap` (`make cost`, bench/blocks/cost.sp, band 20 and a 25 ps maximum step).
+
+| Figure | Value |
+|---|---|
+| MOSFETs (rcc_vco 150, rcc_div2 11, rcc_count 59) | 220 |
+| Ring frequency (band 20, Vi = 0.9 V) | 653.5 MHz |
+| Time points in 200 ns | 8013 |
+| Points a ring cycle | 61.3 |
+| CPU time | 44.2 s |
+| Cost a time point | 5.52 ms |
+
+Every MOSFET is evaluated at every Newton iteration, about five a time point, whether it switches or not, so the cost of a point follows the total MOSFET count (about 7 µs a MOSFET and iteration on this machine). The loop bench therefore uses the KLU solver and a 40 ps maximum step, close to where the truncation-error control alone settles (about 37 ps, or 30 points a nanosecond at 800 MHz), and runs 110 reference cycles. On the full loop of 700 MOSFETs, a 240 ns segment cost 0.72 s of CPU a nanosecond (7160 points, 5.0 iterations a point, 24 ms a point, `bench/loop.py --cycles 10`), so the MOSFET counts of the DC control, the PFD, the pumps and the counter were cut before the sign-off run.
+
+## Swap sequence
+
+The table below is written by `make bringup` (bench/bringup.py), one run a step, with the blocks as they are in ip/.
+
+SWAP_TABLE
+
+## Sign-off loop run
+
+`signoff sim signoff/raisecapclock.toml loop --corner tt`, every block as transistors (518 MOSFETs), 120 reference cycles:
+
+| Figure | Value |
+|---|---|
+| Band, Vi preset from the tuning runs | 12, 0.9257 V |
+| Vi preset after the open-loop correction | 0.9228 V (-0.011% from 800 MHz) |
+| Locked | 1 |
+| Static phase error, last 20 cycles | -62.8 ps |
+| Change of the mean offset between the last two windows of 20 cycles | 22.2 ps |
+| Settling time | 1600 ns |
+| DC-control events | 4 |
+| Vcp, least and greatest | 0.517 and 1.213 V (67 mV inside compliance) |
+| Vp, least and greatest | 0.835 and 1.144 V (106 mV inside compliance) |
+| Supply power, last 200 ns | 3.155 mW |
+| Time points of the closed-loop run | 71,975 |
+| Cost a time point | 17.4 ms |
+| CPU time of the whole bench, tuning runs included | 1430 s (23.8 minutes) |
+
+In the closed loop, Vi was still falling at 0.912 V at the end of the run, about 11 mV below the open-loop preset, so the ring runs about 0.4% faster in the closed loop at the same Vi. The cause is not isolated. An earlier run of the same bench with 110 cycles and without the open-loop correction (preset 0.9257 V) ended with the offset still moving 66 ps between the last two windows and was judged not locked.

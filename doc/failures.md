@@ -1,0 +1,77 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulation of the block decks in bench/blocks/ unless an entry says otherwise.
+
+## Bias (rcc_bias)
+
+- **Mirror in triode, 5.8 µA instead of 10 µA.** The standard pfet_01v8 needs about 1.2 V of source-gate voltage at 10 µA with L = 2 µm, which left the cascode gate next to the mirror gate. Fix: low-threshold PMOS in every mirror, cascode and buffer load.
+- **No model for a PMOS of L = 30 µm.** The kit's length bins stop at 20 µm. Fix: L = 20 µm for the weak start-up pull-up.
+- **VPREF output impedance of 1.7 to 3.8 kΩ.** The short load devices' output resistance shunted the gain resistor and the output device's gm was low. Fix: L = 0.5 µm loads, a wider output device, a 20 µA tail, a 200 kΩ gain resistor and a 10 pF dominant-pole MIM, giving 663 Ω or less at every corner (bias_vpref.sp).
+- **VPREF offset of -8 to +6 mV.** The first stage's diode and output devices fell in different width bins. Fix: build them from one unit and set the ratio by multiplier (+1.4 mV against VIPRE).
+- **Reference currents fell 3.3% between 0.4 and 1.2 V of sink voltage.** The mirror devices sat at about 0.2 V and the cascodes were short. Fix: a W/L = 1/4 cascode-bias diode and L = 1 µm cascodes (0.74% at worst).
+- **Mismatch spread of 3.3% between the three outputs.** Fix: W/L = 24/4 output devices (2.3% or less over ten mismatch copies, bias_match.sp).
+- **Start-up of 890 ns at the slow corner.** The large output gates loaded the core's mirror node and slowed its positive feedback. Fix: a separate output diode fed from the core (502 ns at slow).
+- **VPREF noise of 33 nV/√Hz from the ladder.** Fix: a 150 kΩ ladder with 3 pF on VIPRE (28 nV/√Hz at 1 MHz), which also keeps the preset levels' source resistance under 45 kΩ at slow.
+- **A supply current that alternated ±2% every time step.** Trapezoidal integration rings on an algebraic current through a 0 V source. Fix: measure the diode's channel current instead.
+- **Every mismatch run drew the same values.** Neither setseed with reset nor .option seed in the deck draws again. Fix: ten copies of the block in one deck, each device drawing its own value.
+
+## Dividers and output buffer (rcc_div2, rcc_count, rcc_outbuf)
+
+- **A TSPC counter output dips at the clock edge while it should hold high.** That would glitch DIVOUT into the PFD. Fix: static transmission-gate flops in the counter, whose keepers switch off while their latch is open, and the terminal flag registered one state early so that DIVOUT comes straight from a flop.
+- **No operating point at the fast corner ("dynamic gmin stepping failed").** The TSPC dividers' dynamic nodes have no defined DC state at -40 °C. Fix: the decks set the divider outputs with .ic, as the loop bench does through its presets.
+- **Output buffer run stopped with "timestep too small"** on a breakpoint of the clock source with a 1 ps maximum step. Fix: a 1 ps output step with a 4 ps internal cap.
+- **Input capacitance read 0.38 fF instead of about 4 fF.** The source's energy over V²f misses the charge that the source gets back on the falling edge. Fix: the charge per edge, mean(|i|)/(2Vf).
+- **ngspice decks lost their loop variables after each tran,** because every tran opens a new plot, and string comparisons in if never matched. Fix: loop state kept in the const plot and numeric mode codes.
+
+## Scaled filter and DC control (rcc_filter, rcc_dcctl)
+
+- **The kit's res_xhigh_po has no temperature coefficient in ngspice.** R read 34.0 kΩ at -40, 27 and 125 °C, because the body is written as an expression of its own voltage and ngspice then drops the model's tc1 and tc2 (about -2.5e-3/K). res_high_po does follow its coefficient. Fix: the filter deck also prints R with the coefficient applied by hand (29.9 kΩ at the slow corner, 33.6 kΩ at the fast one), and any budget that rests on xhigh_po must do the same.
+- **Vi preset too slow at the slow corner.** Minimum standard switches were weak at mid-rail with 1.71 V at 125 °C and Vi had not settled to 1 mV after 400 ns. Fix: a low-threshold NMOS with W = 0.84 µm in the pair on Vi (89 ns).
+- **An all low-threshold switch pair leaked 10 pA onto Vi at 125 °C,** because nothing cancelled the NMOS junction current. Fix: a low-threshold NMOS with a standard PMOS (1.4 pA).
+- **pfet_01v8_lvt has no model at L = 0.15 µm.** Its minimum length is 0.35 µm.
+- **The VL comparator never tripped.** A standard PMOS pair needs about 1.2 V of gate drive at 1.25 µA, which leaves no tail headroom at 0.55 V. Fix: a low-threshold PMOS pair.
+- **Recentring charge depended on where Vcp sat** (266 to 295 fC, about 5% of ratio error), because the node under each full-swing steering switch followed Vcp and shared its charge. Fix: saturated steering switches whose gate swings between a rail and a replica-biased cascode level.
+- **Cascode levels from a long diode drifted with temperature** until the switches left saturation at the slow corner. Fix: the level comes from a replica switch on a poly resistor drop.
+- **Compensating switches at L = 0.15 µm lost about 9% of their charge per event** through drain-induced barrier lowering. Fix: L = 0.5 µm.
+- **The Icomp mirror varied 7% over the Vi window** and up and down events disagreed by 8%. Fix: L = 8 µm in the NMOS mirror.
+- **The comparators took 11 to 13 ns on a 10 mV/ns ramp.** Fix: 5 µA a comparator (8 ns).
+
+## Phase detector and pumps (rcc_pfd, rcc_cp_prop, rcc_cp_int)
+
+- **Pump current near zero with the PMOS reference at 1.78 V.** Node names PREF and pref are one node in SPICE, which shorted the reference. Fix: unique internal names.
+- **Currents 3 to 7% off and 4.5% up/down mismatch.** The kit's threshold is binned by width, so a 6 µm reference and 5 µm legs differ. Fix: equal finger widths with the ratio set by finger count, then a small trim of the reference.
+- **Reset pulse spread of 241 to 342 ps from gate delay, and 2x from slow to fast with a MIM-based RC.** Gates spread 1.7x over corners against a 1.6x window, and a small MIM moves with the capacitor corner in the same sense as the resistor. Fix: a high-resistance poly resistor into MOS gate capacitance, with only three gates in the reset loop (278 to 373 ps).
+- **DN fell with a 2.5 ns FB pulse, and UP still won with FB faster than REF.** The output was the clock ANDed with the armed state. Fix: a set/reset output latch that only the reset or LOOP_EN clears.
+- **Net charge of -2 to -4 fC a cycle in lock, moving with OUT.** The NMOS steering switches had little overdrive, the steering nodes carried 60 to 120 fF of leg capacitance, the dummy node followed OUT within only ±15 mV, and the PFD's last stages had unequal slopes. Fix: low-threshold NMOS switches, shared cascodes, skewed crossings and matched final slopes (0.3 to 1.2 fC, nearly flat over OUT).
+- **The cascode bias did not start** (IBIAS at 21 V in the operating point), because the cascode level came through the cascoded reference that needs it. Fix: the levels come from an uncascoded NMOS copy.
+- **The reset pulse leaves its window at the crossings** (441 ps at ss, 1.71 V, -40 °C and 243 ps at ff, 1.89 V, 125 °C), because cold gates are slower at low supply. Not fixed in this cut, and the resistor's missing temperature coefficient in simulation makes the hot pulse shorter and the cold one longer in silicon.
+
+## Closed loop (bench/loop.py)
+
+- **The first whole transistor loop took 99 minutes of CPU at tt** (826 MOSFETs, 25 ps maximum step, sparse solver, 2.6 µs). Every MOSFET is evaluated at every Newton iteration, about five a time point, whether it switches or not. Fix: the KLU solver, a 40 ps maximum step (the truncation-error control alone settles near 37 ps), 120 reference cycles, and fewer MOSFETs in the DC control, PFD, pumps and counter.
+- **Vi preset 1.7% off target** (786 MHz instead of 800 MHz), from a straight line through the tuning points at 0.75, 0.9 and 1.05 V. Fix: a quadratic through three points, up to two secant steps, and a last correction from an open-loop run of the whole PLL.
+- **The band search stopped four bands short** on the behavioural oscillator, whose frequency is not linear in the period per code, and picked a band with Vi at 0.61 V. Fix: the search keeps the target bracketed between two measured bands and steps by the slope of the period between the two bands nearest the target, with bisection after five steps.
+- **The tuning run crashed with a segmentation fault under the sign-off command,** because the bench wrote its own include file under the name of the sign-off netlist in the same folder, which then included itself. Fix: the bench's file is named blocks.spice.
+
+## Oscillator (rcc_vco)
+
+- **The ring speeds up 7 to 9% from -40 to 125 °C at fixed Vi** (13% at slow), so a band chosen cold needs Vi down to 0.64 V when hot. The Vgs-referred Vi and Vp inputs rise 15% while the fixed current through res_high_po falls 8%, which leaves the current mirror (+2.9%) and the ring's own speed-up (+4.4%) uncancelled. Not fixed, because Vi stays inside its window at every corner (hold bench). A share of the fixed current set by a Vgs over a resistor would flatten it.
+- **A band bank without pass-gate decode was 7.5% slow and lost monotonicity** between bands 15 and 16. In an unselected segment, a fine bit that is on ties its capacitor to the floating return node, whose junction capacitance from the wide segment switches then loads the ring. The bank with the decode was kept (150 MOSFETs).
+- **Differential switches between the p and n bottom plates lost the fine steps** (band 23 to 24 not monotonic, 31 to 32 a 9% jump). The plate pair has no DC path but the junctions, so the plates dip to -0.6 V and the off switch conducts in the dips. Single-ended switches to VSS were kept.
+- **A 104-MOSFET bank of series switch stacks met every oscillator figure but not the temperature hold** (Vi from 0.54 to 1.23 V at tt against 0.69 to 1.11 V), with the fine capacitors concentrated on one stage. It was not adopted. A large capacitor group on one stage also slowed the ring less than the same capacitance spread over stages, because the loaded node swings only partly.
+
+## DC control, second cut (rcc_dcctl, 80 MOSFETs)
+
+- **An undecided latch broke the ratio of Irc to Icomp.** Within ±0.3 mV of the threshold, the inverted event gate sat between the rails for a whole period and Icomp lost up to 30% against Irc, a Vi error of about 1.5 mV. Fix: a long, weak keeper on each event gate, which makes the gate bistable.
+- **A shared DC_EN transistor fired both events** when both latch outputs were high at start-up and DC_FDN was forced, so Irc nearly cancelled. Fix: one DC_EN transistor a gate.
+- **False up events at the slow corner.** The low comparator's output cannot rise above its tail, so the latch switched above the comparator's balance point and fired during preset. Fix: the low latch's threshold skewed below that point.
+- **Slow comparator recovery of about 15 ns.** The L = 4 µm mirror was starved and the PMOS-input tail had about 0.1 V across its resistor. Fix: L = 1 µm mirrors, 4 µA tails and an NMOS-input comparator at VH.
+- **"Dynamic gmin stepping failed" in the first operating point** of the step deck at tt and fast, because the latch outputs float while REF is low. Source stepping then finds the point. Not fixed in the block.
+
+## Phase detector and pumps, second cut (rcc_pfd 45, rcc_cp_prop and rcc_cp_int 39 MOSFETs each)
+
+- **Output pairs crossed on the wrong side** in the first dynamic-flop draft (UP rose 28 ps before UPB fell), because the complement output has one gate more and the reset NAND loaded it. Fix: a 6 kΩ poly resistor in series with the one-stage drivers' gates and a smaller inverter before the complement drivers (skews +27 and -63 ps).
+- **Reset pulse of 266 to 431 ps over corners,** because gate delays dominated the reset loop. Fix: a longer poly resistor into a smaller 8 fF gate capacitance, a wider detector PMOS and faster clear devices (258, 324 and 385 ps at fast, tt and slow).
+- **"Dynamic gmin stepping failed"** at fast when LOOP_EN is high at the start with both clocks low, because the dynamic flop's operating point is poorly conditioned. Fix: the decks raise LOOP_EN after the start, as the start-up sequence and the loop bench do.
+- **Up/down mismatch of +1.0% and -2.2%** once the PMOS source switches were gone. Fix: the PMOS reference widths trimmed at tt (under 0.4%). It still moves to about ±1.5% at slow and fast, and an equal-finger reference is the next step.
+- **The open-loop run at slow hung for 15 minutes in its operating point.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the PFD's dynamic nodes (a singular matrix at UP), and ngspice fell back to a transient operating point that crept along. The same deck converged at a few millivolts' other Vi. Fix: 1000 iterations a stepping step (itl1), which converged at six Vi values from 0.90 to 0.95 V.
