@@ -19,9 +19,23 @@ Every MOSFET is evaluated at every Newton iteration, about five a time point, wh
 
 ## Swap sequence
 
-The table below is written by `make bringup` (bench/bringup.py), one run a step, with the blocks as they are in ip/.
+`make bringup` (bench/bringup.py) runs one loop bench a step and writes doc/bringup_runs.md. Its last run used the blocks as they are in ip/, and steps 0 to 9 ran the bench for 110 reference cycles, before it gained the open-loop correction of Vi, so each started about 0.1 to 0.5% off in frequency. Every step locked, and the static phase error stayed within ±105 ps.
 
-SWAP_TABLE
+| Step | Swapped to transistors | Settling (ns) | Static phase error (ps) | DC-control events |
+|---|---|---|---|---|
+| 0 | none | 1320 | -21.7 | 3 |
+| 1 | bias | 1320 | -20.7 | 3 |
+| 2 | filter | 1320 | -20.4 | 3 |
+| 3 | PFD | 1320 | 53.2 | 3 |
+| 4 | proportional pump | 1400 | 72.5 | 3 |
+| 5 | integral pump | 1400 | -6.6 | 3 |
+| 6 | DC control | 1480 | 20.8 | 3 |
+| 7 | output buffer | 1480 | 25.2 | 3 |
+| 8 | counter | 1760 | 104.6 | 3 |
+| 9 | divider by 2 | 1500 | 3.9 | 3 |
+| 10 | oscillator (sign-off run, 120 cycles) | 1600 | -62.8 | 4 |
+
+The transistor PFD moved the static phase error by about 75 ps and the proportional pump by another 20 ps, and the integral pump brought it back. The runs do not separate the causes: the PFD's output skews, the pumps' up and down mismatch and the settling tail still left in the last 20 cycles of a 110-cycle run can each move it. The behavioural oscillator with the transistor divider by 2 (step 9) cost 3558 s of CPU for 64,665 points, 55 ms a point and more than the whole transistor loop. Its cause was not looked into, because the step is only a bring-up run.
 
 ## Sign-off loop run
 
