@@ -36,9 +36,12 @@ CYCLES = 120
 MAX_STEP = 40e-12
 VCP_BELOW_VH = 0.04
 
-# With Vi, Vp and Vcp held by .ic, gmin and source stepping can fail on the PFD's dynamic nodes with the default
-# 100 iterations a step, and the transient operating point that follows then creeps along for many minutes.
-OP_ITERATIONS = 1000
+# With Vi, Vp and Vcp held by .ic, gmin and source stepping can fail on the dynamic nodes of the PFD and the
+# DC control, and then either stop on a bad state or creep along in a transient operating point. The preset
+# runs therefore start their Newton iterations from the plain operating point of the same netlist.
+PRESET_NODES = {"xpll.vi", "xpll.vp", "xpll.vcp"}
+OP_ATTEMPTS = 6
+OP_NUDGE = 3e-4
 
 # The tuning runs load the ring with the output buffer's input capacitance (outbuf_modes deck at tt)
 # in place of the buffer, which would add a sixth to their cost.
@@ -218,8 +221,8 @@ def find_operating_point(bench):
     return band, vi_target, ki, levels
 
 
-def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop"):
-    """Deck body of the whole PLL with its presets."""
+def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop", nodeset=""):
+    """Deck body of the whole PLL with its presets, or its plain operating point when stop is None."""
     codes = pll_codes(band, NHALF)
     ref = f"PULSE(0 {vdd} {ref_start:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})" if closed \
         else "0"
@@ -227,6 +230,19 @@ def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output=
     ports = ("REF CLKOUT DIVCLK BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 NHALF2 NHALF1 NHALF0 "
              "IPC3 IPC2 IPC1 IPC0 IIC3 IIC2 IIC1 IIC0 TRIM3 TRIM2 TRIM1 TRIM0 LOOP_EN PRESET "
              "DC_EN DC_FUP DC_FDN DC_FINE OUTSEL1 OUTSEL0 BYPASS OUT_EN PD CMP_HI CMP_LO UP_MON DN_MON VDD 0")
+    if stop is None:
+        presets = ""
+        analysis = f"op\nprint all > {output}.txt"
+    else:
+        presets = (f"{nodeset}\n.ic v(xpll.vi)={vi:.4f} v(xpll.vp)={levels['vpref']:.4f} "
+                   f"v(xpll.vcp)={levels['vh'] - VCP_BELOW_VH:.4f}")
+        analysis = f"""optran 1 1 1 1e-13 1e-12 0
+save v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(vdd) v(xpll.ckv)
+tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}
+rusage tranpoints traniter trantime
+set wr_singlescale
+set wr_vecnames
+wrdata {output}.txt v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(xpll.ckv)"""
     return f"""
 vdd VDD 0 {vdd}
 vref s_ref 0 {ref}
@@ -242,22 +258,56 @@ ccmphi CMP_HI 0 10f
 ccmplo CMP_LO 0 10f
 cupmon UP_MON 0 10f
 cdnmon DN_MON 0 10f
-.ic v(xpll.vi)={vi:.4f} v(xpll.vp)={levels['vpref']:.4f} v(xpll.vcp)={levels['vh'] - VCP_BELOW_VH:.4f}
-.options method=trap klu itl1={OP_ITERATIONS}
+{presets}
+.options method=trap klu
 .control
-save v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(vdd) v(xpll.ckv)
-tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}
-rusage tranpoints traniter trantime
-set wr_singlescale
-set wr_vecnames
-wrdata {output}.txt v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(xpll.ckv)
+{analysis}
 .endc
 """
 
 
-def open_loop(bench, band, vi, levels, name):
-    """Whole PLL from the presets with the loop open: the ring's frequency and the first DIVCLK edge."""
-    bench.run(name, loop_body(bench.vdd, band, vi, levels, 0, 0, PHASE_STOP, closed=False, output=name))
+def operating_point(bench, band, levels):
+    """Plain operating point of the whole PLL with the loop open, as .nodeset lines for the preset runs."""
+    bench.run("op", loop_body(bench.vdd, band, 0, levels, 0, 0, None, closed=False, output="op"))
+    path = os.path.join(bench.folder, "op.txt")
+    if not os.path.isfile(path):
+        raise BenchError("the operating point printed no node voltages")
+    guesses = []
+    for line in open(path):
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if not value or "#" in name or name in PRESET_NODES:
+            continue
+        try:
+            guesses.append(f"v({name})={float(value):.6g}")
+        except ValueError as error:
+            raise BenchError(f"unreadable operating point line: {line.strip()}") from error
+    if not any(guess.startswith("v(xpll.") for guess in guesses):
+        raise BenchError("the operating point printed no node of the PLL")
+    lines = [" ".join(guesses[index:index + 8]) for index in range(0, len(guesses), 8)]
+    return ".nodeset " + "\n+ ".join(lines)
+
+
+def op_failed(log):
+    """True when the stepping methods found no operating point under the presets."""
+    return "Transient op started" in log
+
+
+def open_loop(bench, band, vi, levels, name, nodeset):
+    """Whole PLL from the presets with the loop open: the ring's frequency, the first DIVCLK edge and the Vi used.
+
+    Under the .ic presets the operating point of the ring and the PFD's dynamic nodes sometimes defeats gmin and
+    source stepping at one Vi and not at another a fraction of a millivolt away. The run is then repeated at a
+    nudged Vi, because ngspice's transient operating point would not hold the presets."""
+    for attempt in range(OP_ATTEMPTS):
+        trial = round(vi + attempt * OP_NUDGE, 4)
+        log = bench.run(name, loop_body(bench.vdd, band, trial, levels, 0, 0, PHASE_STOP, closed=False,
+                                        output=name, nodeset=nodeset))
+        if not op_failed(log):
+            break
+        say(f"no operating point at VI = {trial:.4f} V in {name}, nudging VI")
+    else:
+        raise BenchError(f"no operating point in {name} after {OP_ATTEMPTS} values of VI from {vi:.4f} V")
     table = bench.table(name, ["v(divclk)", "v(xpll.ckv)"])
     hysteresis = 0.1 * bench.vdd
     ring = crossings(table["time"], table["v(xpll.ckv)"], bench.vdd / 2, hysteresis=hysteresis)
@@ -266,15 +316,15 @@ def open_loop(bench, band, vi, levels, name):
     edges = edges[edges > 30e-9]
     if len(ring) < 5 or len(edges) < 2:
         raise BenchError(f"the open loop gave {len(ring)} ring and {len(edges)} DIVCLK edges")
-    return (len(ring) - 1) / (ring[-1] - ring[0]), edges[0]
+    return (len(ring) - 1) / (ring[-1] - ring[0]), edges[0], trial
 
 
-def preset_in_loop(bench, band, vi, ki, levels):
+def preset_in_loop(bench, band, vi, ki, levels, nodeset):
     """Correct the Vi preset on the whole PLL, whose ring loading differs a little from the tuning runs."""
-    frequency, _ = open_loop(bench, band, vi, levels, "phase0")
+    frequency, _, vi = open_loop(bench, band, vi, levels, "phase0", nodeset)
     corrected = round(vi + (TARGET_HZ - frequency) / ki, 4)
     say(f"open loop at VI = {vi:.4f} V: {frequency / 1e6:.1f} MHz, preset moved to {corrected:.4f} V")
-    frequency, divclk_start = open_loop(bench, band, corrected, levels, "phase")
+    frequency, divclk_start, corrected = open_loop(bench, band, corrected, levels, "phase", nodeset)
     say(f"open loop at VI = {corrected:.4f} V: {frequency / 1e6:.1f} MHz")
     return corrected, frequency, divclk_start
 
@@ -345,7 +395,9 @@ def main():
     print(f"ki_mhz_per_v = {ki / 1e6:.1f}")
 
     # Phase of DIVCLK from the presets, then the closed loop
-    vi, preset_hz, divclk_start = preset_in_loop(bench, band, vi, ki, levels)
+    # Behavioural stand-ins have no plain operating point of their own (the oscillator integrates its phase).
+    nodeset = "" if swapped else operating_point(bench, band, levels)
+    vi, preset_hz, divclk_start = preset_in_loop(bench, band, vi, ki, levels, nodeset)
     print(f"vi_loop_preset_v = {vi:.4f}")
     print(f"preset_error_pct = {(preset_hz / TARGET_HZ - 1) * 100:.3f}")
     ref_start = divclk_start - args.lead
@@ -353,8 +405,11 @@ def main():
     stop = ref_start + args.cycles * REF_PERIOD + 2e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
     started = time.time()
-    log = bench.run("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True))
+    log = bench.run("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True,
+                                                 nodeset=nodeset))
     say(f"closed loop took {time.time() - started:.0f} s")
+    if op_failed(log):
+        raise BenchError(f"no operating point for the closed loop at VI = {vi:.4f} V")
     table = bench.table("loop", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
                                  "v(cmp_lo)", "i(vdd)"])
     times = table["time"]
