@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - In acquisition the pump node moved 0.88 V a cycle while a hold-off cut recentring to one event every two cycles, so the pump saturated for 4 to 44 cycles at a 5% residual.
      - high
      - The REF-latched flops gate Irc and Icomp directly, so events can follow back to back. Lower pump currents and a 2.8% residual keep the duty near 10%.
-     - Loop bench at tt: 4 DC-control events with Vcp 67 mV and Vp 106 mV inside the pumps' compliance (dc_events, vcp_headroom_mv, vp_headroom_mv). Model row model_alarms (pending).
+     - Loop bench at tt: 4 DC-control events with Vcp 75 mV and Vp 107 mV inside the pumps' compliance (dc_events, vcp_headroom_mv, vp_headroom_mv). Model row model_alarms (pending).
    * - DR-3
      - A successive-approximation band search can end one 8% step from the target, and at a 9.6% residual Vp would have to swing past the supply.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
      - medium
      - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form is kept for any corner over 30 minutes.
-     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (23.8 minutes at tt), both in doc/bringup.md.
+     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (23.8 minutes at tt alone, 32.3 minutes beside the other corners in the sign-off run), both in doc/bringup.md.
    * - DR-9
      - The band is chosen once, at start-up. If the ring's fixed current follows a constant-gm bias (2.2 times over -40 to 125 °C), a band chosen cold leaves Vi outside its window when the chip warms, while every corner run passes because each searches afresh at one temperature.
      - high

@@ -24,14 +24,14 @@ Every figure below is schematic simulation (transistors with estimated wire load
 | Band span at Vi = 0.9 V | 400 to 800 MHz inside | 240 to 1096 MHz (tt), 168 to 936 (slow), 361 to 1343 (fast) | osc bench |
 | Ki, Kp at 800 MHz | near 300 and 100 MHz/V (plan) | 315 and 101 MHz/V | osc bench |
 | Vi holding 400 or 800 MHz from -40 to 125 °C in a band chosen at either end | 0.5 to 1.3 V | 0.69 to 1.11 V (tt), 0.64 to 1.19 (slow), 0.71 to 1.10 (fast) | hold bench |
-| Lock from a 2.5 ns phase error, N = 16 | locked | locked, settled in 1.6 µs (tt); not settled after 120 cycles (slow); locked in 1.44 µs (fast) | loop bench |
-| Static phase error, untrimmed | within ±200 ps | -62.8 ps (tt), -162.8 (slow, still moving), 20.4 (fast) | loop bench |
-| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.16 mW | loop bench |
+| Lock from a 2.5 ns phase error, N = 16 | locked | locked, settled in 1.58 µs (tt); not settled after 120 cycles (slow); locked, settled in 1.48 µs (fast) | loop bench |
+| Static phase error, untrimmed | within ±200 ps | -61.0 ps (tt), -180.9 (slow, still moving), 13.7 (fast) | loop bench |
+| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.15 mW | loop bench |
 | DC-control events during settling | at least one | 4 | loop bench |
-| Vcp and Vp during the run | inside the pumps' compliance (0.45 to 1.30 V and 0.55 to 1.25 V) | 0.52 to 1.21 V and 0.84 to 1.14 V | loop bench |
-| CPU time of the loop bench | under 30 minutes | 23.8 minutes (72,000 time points, 17.4 ms a point) | loop bench |
+| Vcp and Vp during the run | inside the pumps' compliance (0.45 to 1.30 V and 0.55 to 1.25 V) | 0.53 to 1.21 V and 0.84 to 1.14 V | loop bench |
+| CPU time of the loop bench | under 30 minutes | 23.8 minutes alone (72,000 time points, 17.4 ms a point), 32.3 minutes beside the other corners in `signoff run` | loop bench |
 
-The tt figures of the osc, hold and loop benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`. The slow and fast figures of the osc and hold benches come from the same decks run with `bench/run_block.sh`, and those of the loop from `bench/loop.py --corner slow` and `--corner fast`. At slow, Vi in the closed loop creeps about 22 mV below its open-loop preset and the loop has not settled after 120 cycles (doc/failures.md). The model, the jitter budget, the filter and pump sign-off benches, the logic and the layout are not built.
+The tt figures of the osc and hold benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, and their slow and fast figures from the same decks run with `bench/run_block.sh`. The loop figures at every corner come from `signoff run signoff/raisecapclock.toml` in a clean clone (the CI run of this revision), except the CPU time alone, which comes from `signoff sim` of the loop bench at tt before the bench gained its operating-point guess (one more operating point of about 15 s). At slow, Vi in the closed loop creeps about 22 mV below its open-loop preset and the loop has not settled after 120 cycles (doc/failures.md). The model, the jitter budget, the filter and pump sign-off benches, the logic and the layout are not built.
 
 The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built, are listed with their reasons in signoff/pending.
 

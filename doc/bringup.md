@@ -39,22 +39,28 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-`signoff sim signoff/raisecapclock.toml loop --corner tt`, every block as transistors (518 MOSFETs), 120 reference cycles:
+The loop bench as committed, run by `signoff run signoff/raisecapclock.toml` in a clean clone, with every block as transistors (518 MOSFETs) and 120 reference cycles. The sign-off command runs the three corners and the other benches side by side, which slows each run by about a third against a run alone.
 
-| Figure | Value |
-|---|---|
-| Band, Vi preset from the tuning runs | 12, 0.9257 V |
-| Vi preset after the open-loop correction | 0.9228 V (-0.011% from 800 MHz) |
-| Locked | 1 |
-| Static phase error, last 20 cycles | -62.8 ps |
-| Change of the mean offset between the last two windows of 20 cycles | 22.2 ps |
-| Settling time | 1600 ns |
-| DC-control events | 4 |
-| Vcp, least and greatest | 0.517 and 1.213 V (67 mV inside compliance) |
-| Vp, least and greatest | 0.835 and 1.144 V (106 mV inside compliance) |
-| Supply power, last 200 ns | 3.155 mW |
-| Time points of the closed-loop run | 71,975 |
-| Cost a time point | 17.4 ms |
-| CPU time of the whole bench, tuning runs included | 1430 s (23.8 minutes) |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band | 12 | 5 | 24 |
+| Vi preset from the tuning runs (V) | 0.9257 | 0.9374 | 0.8976 |
+| Vi preset after the open-loop correction (V) | 0.9230 | 0.9345 | 0.8979 |
+| Locked | 1 | 0 | 1 |
+| Static phase error, last 20 cycles (ps) | -61.0 | -180.9 | 13.7 |
+| Change of the mean offset between the last two windows of 20 cycles (ps) | 19.3 | 62.5 | 28.7 |
+| Settling time (ns) | 1580 | not settled | 1480 |
+| DC-control events | 4 | 4 | 3 |
+| Vcp, least and greatest (V) | 0.526, 1.213 | 0.501, 1.142 | 0.547, 1.287 |
+| Vp, least and greatest (V) | 0.837, 1.143 | 0.765, 1.096 | 0.889, 1.194 |
+| Supply power, last 200 ns (mW) | 3.154 | 2.736 | 3.692 |
+| Time points of the closed-loop run | 71,984 | 68,243 | 76,655 |
+| CPU time of the whole bench (s) | 1938 | 1982 | 2335 |
 
-In the closed loop, Vi was still falling at 0.912 V at the end of the run, about 11 mV below the open-loop preset, so the ring runs about 0.4% faster in the closed loop at the same Vi. The cause is not isolated. An earlier run of the same bench with 110 cycles and without the open-loop correction (preset 0.9257 V) ended with the offset still moving 66 ps between the last two windows and was judged not locked.
+Alone, the bench took 1430 s (23.8 minutes) of CPU at tt, for 71,975 points at 17.4 ms a point (`signoff sim signoff/raisecapclock.toml loop --corner tt`, before the bench gained its operating-point guess, which adds one operating point of about 15 s). That run locked with a static phase error of -62.8 ps.
+
+In the closed loop, Vi was still falling at 0.912 V at the end of the tt run, about 11 mV below the open-loop preset, so the ring runs about 0.4% faster in the closed loop at the same Vi. At slow the difference is about 22 mV, and the loop has not settled after 120 cycles. The cause is not isolated. An earlier run at tt with 110 cycles and without the open-loop correction ended with the offset still moving 66 ps between the last two windows and was judged not locked.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+The plot is drawn by bench/plots.py from the run alone.

@@ -46,11 +46,11 @@ Schematic simulation with estimated wire loads. Typical is tt, 1.8 V, 27 °C; sl
 | Proportional gain Kp | 800 MHz | 101 | 98 | 112 | MHz/V | osc bench |
 | Oscillator power | 800 MHz | 1.70 | 1.39 | 2.12 | mW | osc bench |
 | Vi range holding a band over -40 to 125 °C | 400 and 800 MHz | 0.69 to 1.11 | 0.64 to 1.19 | 0.71 to 1.10 | V | hold bench |
-| Settling from a 2.5 ns phase error | N = 16 | 1.6 | not settled in 2.4 | 1.44 | µs | loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive | -62.8 | -162.8 (still moving) | 20.4 | ps | loop bench |
-| Supply power | 800 MHz, /1 into 200 fF | 3.16 | 2.74 | 3.70 | mW | loop bench |
+| Settling from a 2.5 ns phase error | N = 16 | 1.58 | not settled in 2.4 | 1.48 | µs | loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive | -61.0 | -180.9 (still moving) | 13.7 | ps | loop bench |
+| Supply power | 800 MHz, /1 into 200 fF | 3.15 | 2.74 | 3.69 | mW | loop bench |
 
-The typical figures of the three benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, the slow and fast ones of the osc and hold benches from `bench/run_block.sh DECK CORNER`, and those of the loop from `bench/loop.py --corner CORNER`.
+The typical figures of the three benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, the slow and fast ones of the osc and hold benches from `bench/run_block.sh DECK CORNER`, and those of the loop from `signoff run signoff/raisecapclock.toml` in a clean clone.
 
 ## Plots
 
