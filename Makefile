@@ -10,11 +10,13 @@ PYTHON  := $(VENV)/bin/python
 # main job: oscillator and loop at tt, then the results table
 all: osc loop table
 
+# signoff sim exits non-zero while a row of the bench is not built (model_agreement), so the table step
+# checks that every figure it shows was printed.
 osc: $(VENV)/ok
-	signoff sim $(CONFIG) osc --corner tt
+	-signoff sim $(CONFIG) osc --corner tt
 
 loop: $(VENV)/ok
-	signoff sim $(CONFIG) loop --corner tt
+	-signoff sim $(CONFIG) loop --corner tt
 
 table: $(VENV)/ok
 	$(PYTHON) bench/results.py

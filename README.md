@@ -29,9 +29,9 @@ Every figure below is schematic simulation (transistors with estimated wire load
 | Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.15 mW | loop bench |
 | DC-control events during settling | at least one | 4 | loop bench |
 | Vcp and Vp during the run | inside the pumps' compliance (0.45 to 1.30 V and 0.55 to 1.25 V) | 0.53 to 1.21 V and 0.84 to 1.14 V | loop bench |
-| CPU time of the loop bench | under 30 minutes | 23.8 minutes alone (72,000 time points, 17.4 ms a point), 32.3 minutes beside the other corners in `signoff run` | loop bench |
+| CPU time of the loop bench | under 30 minutes | 25.5 minutes alone (`make` in a clean clone, 72,000 time points, 18.9 ms a point), 32.3 minutes beside the other corners in `signoff run` | loop bench |
 
-The tt figures of the osc and hold benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, and their slow and fast figures from the same decks run with `bench/run_block.sh`. The loop figures at every corner come from `signoff run signoff/raisecapclock.toml` in a clean clone (the CI run of this revision), except the CPU time alone, which comes from `signoff sim` of the loop bench at tt before the bench gained its operating-point guess (one more operating point of about 15 s). At slow, Vi in the closed loop creeps about 22 mV below its open-loop preset and the loop has not settled after 120 cycles (doc/failures.md). The model, the jitter budget, the filter and pump sign-off benches, the logic and the layout are not built.
+The tt figures of the osc and hold benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, and their slow and fast figures from the same decks run with `bench/run_block.sh`. The loop figures at every corner come from `signoff run signoff/raisecapclock.toml` in a clean clone (the CI run of this revision), except the CPU time alone, which comes from `make` in a clean clone (the same figures, from `signoff sim` of the loop bench at tt). At slow, Vi in the closed loop creeps about 22 mV below its open-loop preset and the loop has not settled after 120 cycles (doc/failures.md). The model, the jitter budget, the filter and pump sign-off benches, the logic and the layout are not built.
 
 The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built, are listed with their reasons in signoff/pending.
 

@@ -57,7 +57,7 @@ The loop bench as committed, run by `signoff run signoff/raisecapclock.toml` in 
 | Time points of the closed-loop run | 71,984 | 68,243 | 76,655 |
 | CPU time of the whole bench (s) | 1938 | 1982 | 2335 |
 
-Alone, the bench took 1430 s (23.8 minutes) of CPU at tt, for 71,975 points at 17.4 ms a point (`signoff sim signoff/raisecapclock.toml loop --corner tt`, before the bench gained its operating-point guess, which adds one operating point of about 15 s). That run locked with a static phase error of -62.8 ps.
+Alone, the bench as committed took 1529 s (25.5 minutes) of CPU at tt, for 71,984 points at 18.9 ms a point, with the same figures as above (`make` in a clean clone, which runs `signoff sim signoff/raisecapclock.toml loop --corner tt`). An earlier run alone, before the bench gained its operating-point guess, took 1430 s and locked with a static phase error of -62.8 ps; the lock plot below is drawn from it.
 
 In the closed loop, Vi was still falling at 0.912 V at the end of the tt run, about 11 mV below the open-loop preset, so the ring runs about 0.4% faster in the closed loop at the same Vi. At slow the difference is about 22 mV, and the loop has not settled after 120 cycles. The cause is not isolated. An earlier run at tt with 110 cycles and without the open-loop correction ended with the offset still moving 66 ps between the last two windows and was judged not locked.
 
