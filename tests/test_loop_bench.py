@@ -31,3 +31,10 @@ def test_parse_rusage():
 def test_parse_rusage_missing():
     assert parse_rusage("Transient timepoints = 12\n") == (12, None)
     assert parse_rusage("") == (None, None)
+
+
+def test_op_failed_reads_the_fallback_note():
+    from loop import op_failed
+    assert op_failed("Warning: source stepping failed\nNote: Transient op started\n")
+    assert not op_failed("Note: Dynamic gmin stepping completed\n")
+    assert not op_failed("")
