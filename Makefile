@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 
-.PHONY: all check osc loop table bringup cost blocks plots clean
+.PHONY: all check osc loop table bringup cost blocks plots model-params model-example clean
 
 # main job: oscillator and loop at tt, then the results table
 all: osc loop table
@@ -42,6 +42,17 @@ blocks:
 
 plots: $(VENV)/ok
 	$(PYTHON) bench/plots.py
+
+# real-number model: parameter sets and the hand-driven lock example
+MODEL_DIR ?= model
+CORNER    ?= tt
+HOLD_US   ?= 1000
+
+model-params:
+	python3 python/rcc/model_params.py $(MODEL_DIR)/params/first_cut.json --out $(MODEL_DIR)/params
+
+model-example:
+	python3 $(MODEL_DIR)/run_example.py --model-dir $(MODEL_DIR) --corner $(CORNER) --hold-us $(HOLD_US)
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
