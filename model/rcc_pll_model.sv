@@ -59,6 +59,7 @@ module rcc_pll_model #(
   real vp = PARAM_VPREF_V;
   real freq_hz = 0.0;
   integer alarms = 0;
+  integer saturation_alarms = 0, band_alarms = 0, lock_alarms = 0;
   real phase_offset_s = 0.0;
   integer lock_cycles = 0;
   bit lock_claimed = 1'b0;
@@ -182,6 +183,9 @@ module rcc_pll_model #(
         if (dt < 0.0) dt = 0.0;
         if (step < 1.0e-16 && step > -1.0e-16) break;
       end
+
+      // Fall back to the starting frequency where the segment leaves the fitted range
+      if (dt <= 0.0 || k == 40) dt = need / (f > 1.0e6 ? f : 1.0e6);
       time_to_phase = dt;
     end
   endfunction
@@ -196,23 +200,43 @@ module rcc_pll_model #(
 
   // Integrate the filter and the ring up to t
   task advance(input real t);
-    real dt;
+    real dt, decay;
     dt = t - t_state;
     if (dt <= 0.0) return;
-    phase = phase + phase_gain(dt);
-    vcp = clamp(vcp + slope_vcp * dt, 0.0, PARAM_VDD_V);
-    vi = clamp(vi + slope_vi * dt, 0.0, PARAM_VDD_V);
-    vp = clamp(vp_final + (vp - vp_final) * $exp(-dt / TAU_P), 0.0, PARAM_VDD_V);
+    decay = $exp(-dt / TAU_P);
+    if (ring_on) phase = phase + band_hz * (dt * (coeff_a + dt * (coeff_b + dt * coeff_c)) + coeff_d * (1.0 - decay));
+    vcp = vcp + slope_vcp * dt;
+    vi = vi + slope_vi * dt;
+    vp = vp_final + (vp - vp_final) * decay;
+    if (vcp < 0.0 || vcp > PARAM_VDD_V) vcp = clamp(vcp, 0.0, PARAM_VDD_V);
+    if (vi < 0.0 || vi > PARAM_VDD_V) vi = clamp(vi, 0.0, PARAM_VDD_V);
     t_state = t;
-    refresh_coefficients();
   endtask
 
-  // Pump current by code
-  function real pump_a(input real at_code8, input logic [3:0] code);
-    pump_a = $isunknown(code) ? 0.0 : at_code8 * code / 8.0;
-  endfunction
+  // Currents by code, kept until a code or knob changes
+  real pump_int_up = 0.0, pump_int_dn = 0.0, pump_prop_up = 0.0, pump_prop_dn = 0.0;
+  real irc_now = 0.0, icomp_down_now = 0.0, icomp_up_now = 0.0;
+  real leak_vi_now = 0.0, leak_vcp_now = 0.0;
 
-  // Share of the current left near a rail
+  task decode_codes();
+    real int_a, prop_a, trim;
+    integer trim_code;
+    int_a = $isunknown(IIC) ? 0.0 : PARAM_CP_INT_A * IIC / 8.0;
+    prop_a = $isunknown(IPC) ? 0.0 : PARAM_CP_PROP_A * IPC / 8.0;
+    pump_int_up = int_a * (1.0 + 0.5 * PARAM_CP_INT_MISMATCH);
+    pump_int_dn = int_a * (1.0 - 0.5 * PARAM_CP_INT_MISMATCH);
+    pump_prop_up = prop_a * (1.0 + 0.5 * PARAM_CP_PROP_MISMATCH);
+    pump_prop_dn = prop_a * (1.0 - 0.5 * PARAM_CP_PROP_MISMATCH);
+    irc_now = (DC_FINE === 1'b1) ? PARAM_DC_IRC_A / PARAM_DC_FINE_DIVISION : PARAM_DC_IRC_A;
+    trim_code = $isunknown(TRIM) ? 8 : TRIM;
+    trim = 1.0 + (trim_code - 8) * PARAM_DC_TRIM_STEP;
+    icomp_down_now = irc_now * COMP_RATIO * (1.0 + PARAM_DC_RATIO_ERROR_DOWN) * trim;
+    icomp_up_now = irc_now * COMP_RATIO * (1.0 + PARAM_DC_RATIO_ERROR_UP) * trim;
+    leak_vi_now = leak_vi >= 0.0 ? leak_vi : PARAM_LEAK_VI_A;
+    leak_vcp_now = leak_vcp >= 0.0 ? leak_vcp : PARAM_LEAK_VCP_A;
+  endtask
+
+  // Share of a pump current left beyond compliance
   function real source_share(input real v, input real top);
     source_share = v <= top ? 1.0 : clamp((PARAM_VDD_V - v) / (PARAM_VDD_V - top), 0.0, 1.0);
   endfunction
@@ -221,37 +245,22 @@ module rcc_pll_model #(
     sink_share = v >= bottom ? 1.0 : clamp(v / bottom, 0.0, 1.0);
   endfunction
 
-  function real leak_vi_a();
-    leak_vi_a = leak_vi >= 0.0 ? leak_vi : PARAM_LEAK_VI_A;
-  endfunction
-
-  function real leak_vcp_a();
-    leak_vcp_a = leak_vcp >= 0.0 ? leak_vcp : PARAM_LEAK_VCP_A;
-  endfunction
-
-  function real trim_gain(input logic [3:0] code);
-    integer value;
-    value = $isunknown(code) ? 8 : code;
-    trim_gain = (1.0 + PARAM_DC_RATIO_ERROR) * (1.0 + (value - 8) * PARAM_DC_TRIM_STEP);
-  endfunction
-
   // Decode the controls
   task decode();
     powered = (VDD === 1'b1) && (VSS === 1'b0);
     pd_on = !powered || (PD !== 1'b0);
-    bias_ready = !pd_on && now_s() >= t_bias_ready - TIME_TOLERANCE_S;
+    bias_ready = !pd_on && $realtime * 1.0e-12 >= t_bias_ready - TIME_TOLERANCE_S;
     loop_on = bias_ready && (LOOP_EN === 1'b1);
     preset_on = (PRESET === 1'b1);
-    ring_on = bias_ready && !ring_stop && !$isunknown(BAND) && ring_scale > 0.0;
+    ring_on = bias_ready && !ring_stop && band_base_hz > 0.0 && ring_scale > 0.0;
     band_hz = ring_on ? band_base_hz * ring_scale : 0.0;
-    dc_down = bias_ready && ((cmp_hi_q && DC_EN === 1'b1) || DC_FDN === 1'b1);
-    dc_up = bias_ready && ((cmp_lo_q && DC_EN === 1'b1) || DC_FUP === 1'b1);
   endtask
 
   // Currents of the segment from t_state
   task set_segment();
-    real i_vcp, i_vi, i_p, irc, pump_int, pump_prop, scale;
-    decode();
+    real i_vcp, i_vi, i_p;
+    dc_down = bias_ready && ((cmp_hi_q && DC_EN === 1'b1) || DC_FDN === 1'b1);
+    dc_up = bias_ready && ((cmp_lo_q && DC_EN === 1'b1) || DC_FUP === 1'b1);
     if (preset_on && bias_ready) begin
       vcp = PARAM_VCPPRE_V;
       vi = PARAM_VIPRE_V;
@@ -260,32 +269,35 @@ module rcc_pll_model #(
       slope_vi = 0.0;
       vp_final = PARAM_VPREF_V;
     end else begin
-      pump_int = bias_ready ? pump_a(PARAM_CP_INT_A, IIC) : 0.0;
-      pump_prop = bias_ready ? pump_a(PARAM_CP_PROP_A, IPC) : 0.0;
-      i_vcp = -leak_vcp_a();
-      i_vi = -leak_vi_a();
+      i_vcp = -leak_vcp_now;
+      i_vi = -leak_vi_now;
       i_p = 0.0;
-      if (up) begin
-        i_vcp += pump_int * (1.0 + 0.5 * PARAM_CP_INT_MISMATCH) * source_share(vcp, PARAM_CP_VCP_MAX_V);
-        i_p += pump_prop * (1.0 + 0.5 * PARAM_CP_PROP_MISMATCH) * source_share(vp, PARAM_CP_VP_MAX_V);
-      end
-      if (dn) begin
-        i_vcp -= pump_int * (1.0 - 0.5 * PARAM_CP_INT_MISMATCH) * sink_share(vcp, PARAM_CP_VCP_MIN_V);
-        i_p -= pump_prop * (1.0 - 0.5 * PARAM_CP_PROP_MISMATCH) * sink_share(vp, PARAM_CP_VP_MIN_V);
-      end
+      if (bias_ready) begin
+        if (up) begin
+          i_vcp += pump_int_up * (vcp > PARAM_CP_VCP_MAX_V ? source_share(vcp, PARAM_CP_VCP_MAX_V) : 1.0);
+          i_p += pump_prop_up * (vp > PARAM_CP_VP_MAX_V ? source_share(vp, PARAM_CP_VP_MAX_V) : 1.0);
+        end
+        if (dn) begin
+          i_vcp -= pump_int_dn * (vcp < PARAM_CP_VCP_MIN_V ? sink_share(vcp, PARAM_CP_VCP_MIN_V) : 1.0);
+          i_p -= pump_prop_dn * (vp < PARAM_CP_VP_MIN_V ? sink_share(vp, PARAM_CP_VP_MIN_V) : 1.0);
+        end
 
-      // Irc out of Vcp and Icomp into Vi on a down event, both reversed on an up event
-      scale = (DC_FINE === 1'b1) ? 1.0 / PARAM_DC_FINE_DIVISION : 1.0;
-      irc = PARAM_DC_IRC_A * scale * ((dc_down ? 1.0 : 0.0) - (dc_up ? 1.0 : 0.0));
-      i_vcp -= irc;
-      i_vi += irc * COMP_RATIO * trim_gain(TRIM);
-
+        // Irc out of Vcp and Icomp into Vi on a down event, both reversed on an up event
+        if (dc_down) begin
+          i_vcp -= irc_now;
+          i_vi += icomp_down_now;
+        end
+        if (dc_up) begin
+          i_vcp += irc_now;
+          i_vi -= icomp_up_now;
+        end
+      end
       slope_vcp = ((PARAM_C2_F + PARAM_CB_F) * i_vcp + PARAM_CB_F * i_vi) / C_DET;
       slope_vi = (PARAM_CB_F * i_vcp + (PARAM_C1_F + PARAM_CB_F) * i_vi) / C_DET;
       vp_final = PARAM_VPREF_V + i_p * PARAM_R_OHM;
     end
-    freq_hz = ring_hz(vi, vp);
     refresh_coefficients();
+    freq_hz = ring_on ? band_hz * (coeff_a + coeff_d / TAU_P) : 0.0;
 
     // Step finely while a pump pushes its node past compliance
     if ((up && (vcp > PARAM_CP_VCP_MAX_V || vp > PARAM_CP_VP_MAX_V))
@@ -316,9 +328,11 @@ module rcc_pll_model #(
     vcp_low = vcp < vcp_low ? vcp : vcp_low;
     outside = vcp < PARAM_CP_VCP_MIN_V - 1.0e-6 || vcp > PARAM_CP_VCP_MAX_V + 1.0e-6
            || vp < PARAM_CP_VP_MIN_V - 1.0e-6 || vp > PARAM_CP_VP_MAX_V + 1.0e-6;
-    if (outside && !saturated)
+    if (outside && !saturated) begin
+      saturation_alarms++;
       alarm($sformatf("pump saturation: Vcp %0.3f V (%0.2f to %0.2f), Vp %0.3f V (%0.2f to %0.2f)",
                       vcp, PARAM_CP_VCP_MIN_V, PARAM_CP_VCP_MAX_V, vp, PARAM_CP_VP_MIN_V, PARAM_CP_VP_MAX_V));
+    end
     if (outside) begin
       saturated = 1'b1;
       outside_this_cycle = 1'b1;
@@ -335,9 +349,11 @@ module rcc_pll_model #(
     lowest = band_hz * (1.0 + GAIN_VI * x_low + PARAM_RING_CURVATURE_PER_V2 * x_low * x_low);
     highest = band_hz * (1.0 + GAIN_VI * x_high + PARAM_RING_CURVATURE_PER_V2 * x_high * x_high);
     band_checked = 1'b1;
-    if (target < lowest || target > highest)
+    if (target < lowest || target > highest) begin
+      band_alarms++;
       alarm($sformatf("missed band: band %0d spans %0.1f to %0.1f MHz over Vi 0.5 to 1.3 V, target %0.1f MHz",
                       BAND, lowest * 1.0e-6, highest * 1.0e-6, target * 1.0e-6));
+    end
   endtask
 
   // Next internal event
@@ -440,6 +456,7 @@ module rcc_pll_model #(
     if (!loop_on || !div_running || preset_on) drop_lock();
     else if (lock_claimed) begin
       if (far_width > LOCK_WINDOW_S + PARAM_PFD_RESET_S) begin
+        lock_alarms++;
         alarm($sformatf("lock loss: REF-to-DIVCLK offset over %0.2f ns", LOCK_WINDOW_S * 1.0e9));
         drop_lock();
       end
@@ -452,6 +469,7 @@ module rcc_pll_model #(
   // Place the first DIVCLK edge in a ring period centred on the next REF edge
   task start_divider();
     real f, t_target, t_now;
+    refresh_coefficients();
     div_running = 1'b1;
     div_ratio = ratio_of(NHALF);
     f = ring_hz(vi, vp);
@@ -488,7 +506,7 @@ module rcc_pll_model #(
 
   // Internal events
   task on_timer();
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     decode();
     if (resetting && t_state >= t_reset - TIME_TOLERANCE_S) begin
       pfd_clear();
@@ -502,7 +520,7 @@ module rcc_pll_model #(
     bit fired;
     real wait_s;
     fired = 1'b0;
-    wait_s = t_timer - now_s();
+    wait_s = t_timer - $realtime * 1.0e-12;
     if (wait_s < 1.0e-15) wait_s = 1.0e-15;
     if (wait_s > 1.0) wait_s = 1.0;
     begin : timer
@@ -513,7 +531,7 @@ module rcc_pll_model #(
 
   // REF edges
   always @(posedge REF) begin
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     decode();
     if (t_ref_last >= 0.0) ref_period = t_state - t_ref_last;
 
@@ -529,7 +547,6 @@ module rcc_pll_model #(
       LD_NEAR <= #(FLAG_DELAY_S * PS) 1'b0;
       LD_FAR <= #(FLAG_DELAY_S * PS) 1'b0;
     end else latch_on_ref();
-    decode();
     if (loop_on && !band_checked) check_band();
     pfd_ref_edge();
     finish_event();
@@ -538,7 +555,7 @@ module rcc_pll_model #(
 
   // Loop enable
   always @(LOOP_EN) begin
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     decode();
     if (!loop_on) begin
       pfd_hold();
@@ -550,7 +567,7 @@ module rcc_pll_model #(
 
   // Divider run, retimed onto the ring
   always @(DIV_RUN) begin
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     decode();
     if (DIV_RUN === 1'b1 && !div_running) start_divider();
     else if (DIV_RUN !== 1'b1) begin
@@ -563,7 +580,7 @@ module rcc_pll_model #(
 
   // Power and bias
   always @(PD or VDD or VSS) begin
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     decode();
     if (pd_on) begin
       t_bias_ready = NEVER_S;
@@ -577,14 +594,21 @@ module rcc_pll_model #(
   end
 
   // Codes and levels that only change currents or the ring
-  always @(IPC or IIC or TRIM or PRESET or DC_EN or DC_FUP or DC_FDN or DC_FINE or ring_stop or leak_vi or leak_vcp) begin
-    advance(now_s());
+  always @(IPC or IIC or TRIM or DC_FINE or leak_vi or leak_vcp) begin
+    advance($realtime * 1.0e-12);
+    decode_codes();
+    finish_event();
+  end
+
+  always @(PRESET or DC_EN or DC_FUP or DC_FDN or ring_stop) begin
+    advance($realtime * 1.0e-12);
+    decode();
     finish_event();
   end
 
   // A new band or modulus with the loop closed is checked again
   always @(BAND or NHALF or ring_scale) begin
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     band_base_hz = $isunknown(BAND) ? 0.0 : param_band_hz(BAND);
     decode();
     div_ratio = ratio_of(NHALF);
@@ -595,7 +619,7 @@ module rcc_pll_model #(
 
   // Move the ring's phase at once, positive to advance its edges
   task kick_phase(input real seconds);
-    advance(now_s());
+    advance($realtime * 1.0e-12);
     decode();
     phase = phase + seconds * ring_hz(vi, vp);
     finish_event();
@@ -610,6 +634,8 @@ module rcc_pll_model #(
     DIVCLK = 1'b0;
     t_bias_ready = NEVER_S;
     #0;
+    band_base_hz = $isunknown(BAND) ? 0.0 : param_band_hz(BAND);
+    decode_codes();
     decode();
     if (!pd_on) t_bias_ready = PARAM_BIAS_START_S;
     finish_event();

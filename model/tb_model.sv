@@ -127,8 +127,7 @@ module tb_model;
     join_any
     disable fork;
     if (t_locked < 0.0) begin
-      $display("tb_model: FAIL no lock within 30 us, Vi %0.3f V, %0.2f MHz", dut.vi, dut.freq_hz * 1.0e-6);
-      $finish(1);
+      $fatal(1, "tb_model: FAIL no lock within 30 us, Vi %0.3f V, %0.2f MHz", dut.vi, dut.freq_hz * 1.0e-6);
     end
     $display("tb_model: lock claimed %0.3f us after closing the loop", (t_locked - t_closed) * 1.0e6);
     OUT_EN = 1'b1;
@@ -146,8 +145,8 @@ module tb_model;
     dut.kick_phase(-kick_ps * 1.0e-12);
     #(10.0e-6 * 1.0e12);
     settle_s = settle_time(kick_index, final_s);
-    if (settle_s < 0.0) $display("tb_model: FAIL no settling within 10 us of a %0d ps step", kick_ps);
-    else $display("tb_model: settled %0.3f us after a %0d ps phase step (within %0.0f ps)",
+    if (settle_s < 0.0) $fatal(1, "tb_model: FAIL no settling within 10 us of a %0d ps step", kick_ps);
+    $display("tb_model: settled %0.3f us after a %0d ps phase step (within %0.0f ps)",
                   (settle_s - t_kick) * 1.0e6, kick_ps, SETTLE_BAND_S * 1.0e12);
 
     // Hold lock with CLKOUT running
@@ -167,10 +166,7 @@ module tb_model;
     $display("tb_model: Vp %0.3f to %0.3f V, Vcp %0.3f to %0.3f V while the loop was closed",
              dut.vp_low, dut.vp_peak, dut.vcp_low, dut.vcp_peak);
     $display("tb_model: %0d alarms", dut.alarms);
-    if (dut.alarms != 0 || !dut.lock_claimed) begin
-      $display("tb_model: FAIL");
-      $finish(1);
-    end
+    if (dut.alarms != 0 || !dut.lock_claimed) $fatal(1, "tb_model: FAIL with %0d alarms", dut.alarms);
     $display("tb_model: PASS");
     $finish;
   end

@@ -27,21 +27,22 @@ localparam real PARAM_CP_VP_MIN_V = 4.000000000e-01;
 localparam real PARAM_CP_VP_MAX_V = 1.400000000e+00;
 localparam real PARAM_CP_VCP_MIN_V = 4.000000000e-01;
 localparam real PARAM_CP_VCP_MAX_V = 1.400000000e+00;
-localparam real PARAM_C1_F = 1.000000000e-12;
-localparam real PARAM_CB_F = 2.272727000e-14;
-localparam real PARAM_C2_F = 1.000000000e-12;
-localparam real PARAM_R_OHM = 3.400000000e+04;
-localparam real PARAM_CP_F = 3.300000000e-13;
+localparam real PARAM_C1_F = 1.003540000e-12;
+localparam real PARAM_CB_F = 2.271320000e-14;
+localparam real PARAM_C2_F = 1.003370000e-12;
+localparam real PARAM_R_OHM = 3.383830000e+04;
+localparam real PARAM_CP_F = 3.352250000e-13;
 localparam real PARAM_DC_IRC_A = 1.504720000e-05;
-localparam real PARAM_DC_RATIO_ERROR = 2.420000000e-02;
+localparam real PARAM_DC_RATIO_ERROR_DOWN = 1.050000000e-02;
+localparam real PARAM_DC_RATIO_ERROR_UP = 9.280000000e-02;
 localparam real PARAM_DC_TRIM_STEP = 3.068700000e-02;
 localparam real PARAM_DC_FINE_DIVISION = 1.592800000e+01;
 localparam real PARAM_LEAK_VI_A = 3.417000000e-16;
 localparam real PARAM_LEAK_VCP_A = 2.828000000e-16;
-localparam integer PARAM_TRIM_BEST = 7;
-localparam real PARAM_TRIM_BEST_ERROR = -7.229625400e-03;
+localparam integer PARAM_TRIM_BEST = 6;
+localparam real PARAM_TRIM_BEST_ERROR = -5.151842700e-02;
 
-// band frequency at Vi = 0.9 V, measured at bands 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63, the rest interpolated
+// band frequency at Vi = 0.9 V, measured at every band
 function automatic real param_band_hz(input integer band);
   case (band)
     0: param_band_hz = 1.096120000e+09;
