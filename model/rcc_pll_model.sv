@@ -661,10 +661,11 @@ module rcc_pll_model #(
 
   // Ring clock divided by 1, 2 or 4
   // Edges are placed on the ring's phase once a REF period and after any change of band, scale or
-  // power, and follow the frequency of that moment in between, because an exact edge every half
-  // cycle costs most of the run time. Lock loses at most a few femtoseconds of edge position to it.
+  // power, and are spaced by the mean frequency of the coming REF period in between, because an
+  // exact edge every half cycle would cost most of the run time. In lock an edge is off by under a
+  // picosecond, and no edge is dropped or added.
   always begin : ring_output
-    real now_phase, half, next, f, half_s;
+    real now_phase, half, next, f, half_s, since, span, average;
     integer index, serial;
     if (!ring_tracked || !ring_on) begin
       @(ring_wake or ring_tracked or ring_on);
@@ -674,9 +675,12 @@ module rcc_pll_model #(
       index = $rtoi($floor(now_phase / half));
       if (((index + 1) % 2 == 0) == ring_div) index++;
       next = (index + 1) * half;
-      f = hz_after(now_s() - t_state);
+      since = $realtime * 1.0e-12 - t_state;
+      f = hz_after(since);
       if (f < 1.0e6) f = 1.0e6;
-      half_s = half / f;
+      span = ref_period > 0.0 ? ref_period : 20.0e-9;
+      average = (phase_gain(since + span) - phase_gain(since)) / span;
+      half_s = half / (average > 1.0e6 ? average : f);
       serial = ring_serial;
       #(((next - now_phase) / f + 1.0e-15) * PS);
       ring_div = ~ring_div;

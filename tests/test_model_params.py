@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from rcc.model_params import BANDS, KEYS, ParamError, best_trim, main, render
+from rcc.model_params import BANDS, KEYS, ParamError, best_trim, loop_figures, main, render
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -146,3 +146,15 @@ def test_committed_sets_match_their_dictionary():
     for corner in ("tt", "slow", "fast"):
         with open(os.path.join(root, "model", "params", f"rcc_params_{corner}.svh")) as handle:
             assert handle.read() == "\n".join(render(corner, sets[corner])) + "\n"
+
+
+def test_loop_figures_known_answer():
+    # 1 pF, 1 pF and 1/44 pF give 46 pF; 100 MHz/V, 40 uA and 30 kOhm give 1.2 V
+    values = known()
+    values.update(c1_f=1e-12, c2_f=1e-12, cb_f=1e-12 / 44, ring_kp_hz_per_v=100e6, ring_ki_hz_per_v=300e6,
+                  cp_prop_a=40e-6, cp_int_a=30e-6, r_ohm=30e3)
+    ceff, fc, fz = loop_figures(values)
+    assert ceff == pytest.approx(46e-12)
+    assert fc == pytest.approx(100e6 * 1.2 / (2 * math.pi * 16))
+    assert fz == pytest.approx(300e6 * 30e-6 / (2 * math.pi * 46e-12 * 120e6))
+    assert loop_figures(values, n=8)[1] == pytest.approx(2 * fc)

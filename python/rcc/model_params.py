@@ -119,6 +119,17 @@ def best_trim(error_down, error_up, trim_step):
     return code, worse(code)
 
 
+def loop_figures(values, n=16):
+    """Effective capacitance, crossover and zero of the loop from a dictionary."""
+    c1, cb, c2 = (number(values, key) for key in ("c1_f", "cb_f", "c2_f"))
+    kp, ki = number(values, "ring_kp_hz_per_v"), number(values, "ring_ki_hz_per_v")
+    ip, ii, r = number(values, "cp_prop_a"), number(values, "cp_int_a"), number(values, "r_ohm")
+    ceff = c1 * c2 / cb + c1 + c2
+    fc = kp * ip * r / (2 * math.pi * n)
+    fz = ki * ii / (2 * math.pi * ceff * kp * ip * r)
+    return ceff, fc, fz
+
+
 def render(corner, values):
     """Lines of the include for one corner."""
     if not isinstance(corner, str) or not corner.isidentifier():
@@ -178,7 +189,9 @@ def main(argv=None):
         except ParamError as error:
             print(f"model_params: corner {corner}: {error}", file=sys.stderr)
             return 1
-        print(f"model_params: wrote {path}")
+        ceff, fc, fz = loop_figures(sets[corner])
+        print(f"model_params: wrote {path} (Ceff {ceff * 1e12:.2f} pF, fc {fc * 1e-6:.3f} MHz, "
+              f"fz {fz * 1e-6:.3f} MHz at N = 16)")
     return 0
 
 

@@ -77,3 +77,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The preset runs' operating point was fragile.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the ring and the PFD's dynamic nodes at some values of Vi and not at others a fraction of a millivolt away (at slow, 0.9374 V converged and 0.9339 V did not, even with every other node guessed from the plain operating point). ngspice then fell back to a transient operating point of 10 µs in 100 ns steps, which crept along for 15 minutes and does not hold the presets. 1000 iterations a stepping step cured slow but left tt on a bad state ("timestep too small" at IIC2). Fix: the runs start Newton from the plain operating point of the same netlist (.nodeset), cut the fallback to 1 ps, and repeat an open-loop run whose operating point failed at Vi nudged up by 0.3 mV, up to six times (at slow, 0.9345 V converged on the third try). The closed loop then starts from the Vi that converged.
 - **The loop at slow had not settled after 120 reference cycles** (offset still moving 62.5 ps between the last two windows of 20 cycles, phase error -181 ps, sign-off run). In the closed loop Vi creeps about 22 mV below the preset that gave 800 MHz in the open-loop run of the same netlist (11 mV at tt), so the integral path needs several DC-control events and a long tail to get there. The ring sees only VI, VP and VPREF, so the difference must reach it through Vp or VPREF while REF, the PFD and the pumps run. Not fixed yet, and the row lock_corners stays pending.
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
+
+## Model (model/rcc_pll_model.sv)
+
+- **1 ms of loop time took about 100 s in Icarus** when every CLKOUT edge was solved on the ring's phase, because vvp spends about 0.3 µs on each real operation and an exact edge costs over 100 of them. Fix: the ring edges are placed on the phase once a REF period, after the PFD reset, and spaced by the mean frequency of the coming period in between, and the pump currents are decoded only when a code changes (20.9 s for 1 ms at tt).
+- **CLKOUT periods 1.9 ps short at slow** with the first form of that fix, which spaced the edges by the frequency just after the PFD pulses. The proportional kick of a -20 ps static error decays over R·Cp, so that frequency held for only part of the period. Fix: the mean frequency over the coming REF period (periods within 0.2 ps).
+- **Icomp of 48 A at TRIM codes below 8.** The 4-bit code and the integer 8 met in a conditional, which made the difference unsigned. Fix: the code goes through a signed integer first.
+- **The saturation alarm fired on every REF period of an excursion** that dipped back inside for a moment. Fix: the alarm is rearmed only after a whole REF period inside compliance.
+- **A failing example exited with status 0,** because Icarus takes the argument of $finish as a message level. Fix: the testbenches end a failure with $fatal.
+- **Static phase error of 2.0 ps at tt against -61.0 ps in the transistor loop.** The model carries only the pumps' mismatch and lock charge from the pump and PFD decks, which explain 2 ps. Not fixed, because the cause in the transistor loop is not isolated (doc/bringup.md).
