@@ -80,7 +80,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Model (model/rcc_pll_model.sv)
 
-- **1 ms of loop time took about 100 s in Icarus** when every CLKOUT edge was solved on the ring's phase, because vvp spends about 0.3 µs on each real operation and an exact edge costs over 100 of them. Fix: the ring edges are placed on the phase once a REF period, after the PFD reset, and spaced by the mean frequency of the coming period in between, and the pump currents are decoded only when a code changes (20.9 s for 1 ms at tt).
+- **1 ms of loop time took about 100 s in Icarus** when every CLKOUT edge was solved on the ring's phase, because vvp spends about 0.3 µs on each real operation and an exact edge costs over 100 of them. Fix: the ring edges are placed on the phase once a REF period, after the PFD reset, and spaced by the mean frequency of the coming period in between, and the pump currents are decoded only when a code changes (16.9 s for 1 ms at tt).
 - **CLKOUT periods 1.9 ps short at slow** with the first form of that fix, which spaced the edges by the frequency just after the PFD pulses. The proportional kick of a -20 ps static error decays over R·Cp, so that frequency held for only part of the period. Fix: the mean frequency over the coming REF period (periods within 0.2 ps).
 - **Icomp of 48 A at TRIM codes below 8.** The 4-bit code and the integer 8 met in a conditional, which made the difference unsigned. Fix: the code goes through a signed integer first.
 - **The saturation alarm fired on every REF period of an excursion** that dipped back inside for a moment. Fix: the alarm is rearmed only after a whole REF period inside compliance.

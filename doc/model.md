@@ -132,4 +132,4 @@ All figures below are from the model with the committed first-cut sets.
 
 The crossover and zero at tt match the loop budget of 1.25 MHz and 0.27 MHz. A continuous second-order loop with the same set settles from 2.5 ns to 50 ps in 1.45, 1.63 and 1.32 µs, so the sampled model agrees with it within 0.02 µs. The transistor loop at tt settled in 1.58 µs from presets with REF 2.5 ns ahead of the first DIVCLK edge (doc/bringup.md), a start that also carries the open-loop preset error. The static phase error of the model comes from the pumps' lock charge and mismatch only. The transistor loop gave -61.0 ps at tt, 13.7 ps at fast and -180.9 ps at slow while still moving, so some other cause still leaves most of the tt figure out of the model.
 
-One millisecond of locked loop time at 800 MHz with CLKOUT running at /1 took 20.9 s of wall time on one core (`make model-example`, tt, machine shared with other runs at a load of about 8).
+One millisecond of locked loop time at 800 MHz with CLKOUT running at /1 took 16.9 s of wall time on one core (`make model-example`, tt, on a machine shared with other runs at a load of about 7).
