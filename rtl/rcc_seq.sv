@@ -48,7 +48,7 @@ module rcc_seq (
   logic       out_enable;
 
   assign state_code = state;
-  assign busy       = !(state == OFF || state == RUN || state == FAIL);
+  assign busy       = !(state == OFF || state == RUN || state == FAIL || (state == HANDOFF && target == TO_OFF));
   assign wait_done  = wait_cycles == 7'(BIAS_CYCLES - 1);
 
   // next state

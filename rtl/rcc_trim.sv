@@ -26,13 +26,14 @@ module rcc_trim (
   localparam int WALK_LIMIT     = 48;
   localparam int TIMEOUT_CYCLES = 50000;
 
-  typedef enum logic [2:0] {IDLE, GAP, QUIET, SEEK, FIRST, SETTLE, SECOND} state_t;
+  typedef enum logic [2:0] {IDLE, GAP, QUIET, SEEK, PAUSE, FIRST, SECOND} state_t;
 
   state_t             state;
   logic [15:0]        timer;
   logic [7:0]         wait_cycles;
   logic               mirror;
   logic               counted;
+  logic               placed;
   logic               toward;
   logic               pulsed;
   logic [5:0]         steps;
@@ -66,6 +67,7 @@ module rcc_trim (
       wait_cycles <= '0;
       mirror      <= 1'b0;
       counted     <= 1'b0;
+      placed      <= 1'b0;
       toward      <= 1'b0;
       pulsed      <= 1'b0;
       steps       <= '0;
@@ -133,6 +135,7 @@ module rcc_trim (
           QUIET:
             if (wait_cycles == 8'(QUIET_CYCLES - 1)) begin
               counted <= 1'b0;
+              placed  <= 1'b0;
               toward  <= 1'b0;
               pulsed  <= 1'b0;
               steps   <= '0;
@@ -152,7 +155,9 @@ module rcc_trim (
               state       <= GAP;
             end else if (toward && reading) begin
               wait_cycles <= '0;
-              if (!counted) begin
+              if (!counted && !placed) begin
+                state <= PAUSE;
+              end else if (!counted) begin
                 force_up   <= mirror;
                 force_down <= !mirror;
                 state      <= FIRST;
@@ -190,6 +195,17 @@ module rcc_trim (
                 force_down <= 1'b1;
                 walk       <= walk - 7'sd1;
               end
+            end
+
+          // settle after the first walk and walk again, so that the Vi error of its fine steps is gone
+          PAUSE:
+            if (wait_cycles == 8'(SETTLE_CYCLES - 1)) begin
+              placed <= 1'b1;
+              toward <= 1'b0;
+              steps  <= '0;
+              state  <= SEEK;
+            end else begin
+              wait_cycles <= wait_cycles + 8'd1;
             end
 
           // coarse pair: away from the trip point, settle, then back
