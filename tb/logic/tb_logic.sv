@@ -167,6 +167,8 @@ module tb_logic;
     wait_locked(60.0, claimed, lock_us);
     check($sformatf("%s_lock", case_name), claimed, $sformatf("lock claimed after %0.2f us", lock_us));
     if (!claimed) return;
+    check($sformatf("%s_same_edge", case_name), loop_rise == divider_rise,
+          $sformatf("LOOP_EN rose at %0.3f us, DIV_RUN at %0.3f us", loop_rise * 1.0e-6, divider_rise * 1.0e-6));
     wait_running(2.0, ok);
     check($sformatf("%s_ungated", case_name), ok && OUT_EN, $sformatf("SEL_REF %b OUT_EN %b", SEL_REF, OUT_EN));
     wait_ns(500.0);
@@ -176,10 +178,41 @@ module tb_logic;
           $sformatf("CLKOUT %0.3f MHz, target %0.3f MHz", frequency * 1.0e-6, target * 1.0e-6));
   endtask
 
+  // LOOP_EN and DIV_RUN must rise on the same REF edge
+  realtime loop_rise = -1.0, divider_rise = -2.0;
+  always @(posedge LOOP_EN) loop_rise = $realtime;
+  always @(posedge DIV_RUN) divider_rise = $realtime;
+
+  // acquisition residual where the loop closes
+  real closing_frequency = 0.0;
+  always @(posedge LOOP_EN) closing_frequency = dut.freq_hz;
+
   // cases
   task automatic run_cold(input int n);
     bit ok;
     cold_start(n, 2'd0, ok);
+  endtask
+
+  // target midway between two bands of the set's tuning curve, at the preset Vi of the search
+  task automatic run_edge(input int n);
+    bit   ok;
+    int   band;
+    real  target, offset, gain, upper, lower, residual;
+    target = n * 50.0e6;
+    offset = dut.PARAM_VIPRE_V + dut.PARAM_RING_VI_SHIFT_V - 0.9;
+    gain   = 1.0 + dut.PARAM_RING_KI_HZ_PER_V / dut.PARAM_RING_GAIN_HZ * offset +
+             dut.PARAM_RING_CURVATURE_PER_V2 * offset * offset;
+    band = 0;
+    while (band < 62 && dut.param_band_hz(band + 1) * gain >= target) band++;
+    upper = dut.param_band_hz(band) * gain;
+    lower = dut.param_band_hz(band + 1) * gain;
+    dut.ring_scale = target / $sqrt(upper * lower);
+    $display("INFO %s: target between bands %0d and %0d (%0.1f and %0.1f MHz at the preset), ring_scale %0.4f",
+             case_name, band, band + 1, upper * 1.0e-6, lower * 1.0e-6, dut.ring_scale);
+    cold_start(n, 2'd0, ok);
+    residual = closing_frequency / target - 1.0;
+    check($sformatf("%s_residual", case_name), residual <= 0.028 && residual >= -0.028,
+          $sformatf("BAND %0d, %0.2f%% from the target where the loop closes", BAND, residual * 100.0));
   endtask
 
   task automatic run_no_band();
@@ -371,6 +404,8 @@ module tb_logic;
     if (!$value$plusargs("case=%s", case_name)) case_name = "cold_16";
     $display("CASE %s", case_name);
     if (case_name == "cold_8") run_cold(8);
+    else if (case_name == "edge_8") run_edge(8);
+    else if (case_name == "edge_16") run_edge(16);
     else if (case_name == "cold_10") run_cold(10);
     else if (case_name == "cold_12") run_cold(12);
     else if (case_name == "cold_14") run_cold(14);
