@@ -121,6 +121,11 @@ module tb_logic;
     frequency = rises > 1 ? (rises - 1) / ((last_rise - first_rise) * 1.0e-12) : 0.0;
   endtask
 
+  // LOOP_EN and DIV_RUN must rise on the same REF edge
+  realtime loop_rise = -1.0, divider_rise = -2.0;
+  always @(posedge LOOP_EN) loop_rise = $realtime;
+  always @(posedge DIV_RUN) divider_rise = $realtime;
+
   // lock claimed ever, for the cases that must never claim it
   bit ever_locked = 1'b0;
   always @(posedge locked) ever_locked = 1'b1;
@@ -177,11 +182,6 @@ module tb_logic;
     check($sformatf("%s_clkout", case_name), frequency > target * (1 - 0.002) && frequency < target * (1 + 0.002),
           $sformatf("CLKOUT %0.3f MHz, target %0.3f MHz", frequency * 1.0e-6, target * 1.0e-6));
   endtask
-
-  // LOOP_EN and DIV_RUN must rise on the same REF edge
-  realtime loop_rise = -1.0, divider_rise = -2.0;
-  always @(posedge LOOP_EN) loop_rise = $realtime;
-  always @(posedge DIV_RUN) divider_rise = $realtime;
 
   // acquisition residual where the loop closes
   real closing_frequency = 0.0;
