@@ -77,3 +77,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The preset runs' operating point was fragile.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the ring and the PFD's dynamic nodes at some values of Vi and not at others a fraction of a millivolt away (at slow, 0.9374 V converged and 0.9339 V did not, even with every other node guessed from the plain operating point). ngspice then fell back to a transient operating point of 10 µs in 100 ns steps, which crept along for 15 minutes and does not hold the presets. 1000 iterations a stepping step cured slow but left tt on a bad state ("timestep too small" at IIC2). Fix: the runs start Newton from the plain operating point of the same netlist (.nodeset), cut the fallback to 1 ps, and repeat an open-loop run whose operating point failed at Vi nudged up by 0.3 mV, up to six times (at slow, 0.9345 V converged on the third try). The closed loop then starts from the Vi that converged.
 - **The loop at slow had not settled after 120 reference cycles** (offset still moving 62.5 ps between the last two windows of 20 cycles, phase error -181 ps, sign-off run). In the closed loop Vi creeps about 22 mV below the preset that gave 800 MHz in the open-loop run of the same netlist (11 mV at tt), so the integral path needs several DC-control events and a long tail to get there. The ring sees only VI, VP and VPREF, so the difference must reach it through Vp or VPREF while REF, the PFD and the pumps run. Not fixed yet, and the row lock_corners stays pending.
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
+
+## Control logic (rcc_ctrl)
+
+- **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.
+- **The ratio trim read part of its own walk.** The first fine walk to a trip point moved Vcp by up to 0.46 V, and its Vi error (ε times its charge) was still being corrected by the loop during the settle of the coarse pair, so the count depended on how far that walk had gone. Fix: after the first walk the trim waits one settle time and walks to the trip point again before the coarse event.
