@@ -86,3 +86,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The saturation alarm fired on every REF period of an excursion** that dipped back inside for a moment. Fix: the alarm is rearmed only after a whole REF period inside compliance.
 - **A failing example exited with status 0,** because Icarus takes the argument of $finish as a message level. Fix: the testbenches end a failure with $fatal.
 - **Static phase error of 2.0 ps at tt against -61.0 ps in the transistor loop.** The model carries only the pumps' mismatch and lock charge from the pump and PFD decks, which explain 2 ps. Not fixed, because the cause in the transistor loop is not isolated (doc/bringup.md).
+
+## Control logic (rcc_ctrl)
+
+- **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.
+- **The ratio trim read part of its own walk.** The first fine walk to a trip point moved Vcp by up to 0.46 V, and its Vi error (ε times its charge) was still being corrected by the loop during the settle of the coarse pair, so the count depended on how far that walk had gone. Fix: after the first walk the trim waits one settle time and walks to the trip point again before the coarse event.
