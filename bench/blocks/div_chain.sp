@@ -15,10 +15,14 @@ rn2 c2 n2 1k
 rn1 c1 n1 1k
 rn0 c0 n0 1k
 
+* let the dividers run as the logic does
+vrun runsrc 0 {vdd}
+rrun runsrc div_run 1k
+
 * chain both dividers on one supply, loaded as by the PFD and logic
 vdiv vdd_div 0 {vdd}
-xdiv2 ckv ck2 vdd_div 0 rcc_div2
-xcount ck2 n2 n1 n0 divclk vdd_div 0 rcc_count
+xdiv2 ckv div_run ck2 run_ck vdd_div 0 rcc_div2
+xcount ck2 run_ck n2 n1 n0 divclk vdd_div 0 rcc_count
 cdivclk divclk 0 15f
 
 .options method=trap noinit

@@ -16,9 +16,10 @@ rn2 c2 n2 1k
 rn1 c1 n1 1k
 rn0 c0 n0 1k
 
-* load the output as the PFD and logic do
+* let it run, and load the output as the PFD and logic do
 vsup vdd 0 {vdd}
-xcount ck n2 n1 n0 divout vdd 0 rcc_count
+rrun vdd run 1k
+xcount ck run n2 n1 n0 divout vdd 0 rcc_count
 cdivout divout 0 15f
 
 .options method=trap noinit

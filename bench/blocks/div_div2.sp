@@ -7,16 +7,20 @@
 vclk src 0 pulse(0 {vdd} {per/4} {edge} {edge} {per/2-edge} {per})
 rclk src ck 1k
 
+* let it run as the logic does
+vrun runsrc 0 {vdd}
+rrun runsrc div_run 1k
+
 * power the divider on its own supply
 vdiv vdd_div 0 {vdd}
-xdiv ck ckout vdd_div 0 rcc_div2
+xdiv ck div_run ckout run_ck vdd_div 0 rcc_div2
 
 * load it with the counter, code 000
 vsup vdd 0 {vdd}
 rn2 n2 0 1k
 rn1 n1 0 1k
 rn0 n0 0 1k
-xcount ckout n2 n1 n0 divout vdd 0 rcc_count
+xcount ckout run_ck n2 n1 n0 divout vdd 0 rcc_count
 cdivout divout 0 15f
 
 .options method=trap noinit

@@ -2,7 +2,7 @@
 .param fin=800e6
 .param per={1/fin}
 .param edge=100p
-.param sel1=0 sel0=0 byp=0 en=1
+.param sel1=0 sel0=0 selref=0 en=1
 
 * feed the oscillator and reference through the source impedance
 vclk src 0 pulse(0 {vdd} {per/4} {edge} {edge} {per/2-edge} {per})
@@ -13,20 +13,21 @@ rref refsrc ref 1k
 * hold the controls as the logic does
 vs1 c1 0 {sel1*vdd}
 vs0 c0 0 {sel0*vdd}
-vby cb 0 {byp*vdd}
+vsr cr 0 {selref*vdd}
 ven ce 0 {en*vdd}
 rs1 c1 outsel1 1k
 rs0 c0 outsel0 1k
-rby cb bypass 1k
+rsr cr sel_ref 1k
 ren ce out_en 1k
 
 * power the buffer on its own supply, into the pad load
 vbuf vdd_buf 0 {vdd}
-xbuf ck ref outsel1 outsel0 bypass out_en clkout vdd_buf 0 rcc_outbuf
+xbuf ck ref outsel1 outsel0 sel_ref out_en clkout ref_seld vdd_buf 0 rcc_outbuf
 cload clkout 0 200f
+cack ref_seld 0 5f
 
 * start both dividers from a known phase to help the operating point
-.ic v(xbuf.q2)=0 v(xbuf.q4)=0
+.ic v(xbuf.q2)=0 v(xbuf.q4)=0 v(xbuf.en_ref)=0 v(xbuf.esc)=0
 
 .options method=trap noinit
 .control
@@ -41,9 +42,9 @@ let worst_edge = 0
 let bad = 0
 alterparam fin = $&f
 
-* run every mode at 800 MHz, the bypass over four reference cycles
+* run every mode at 800 MHz, REF over four reference cycles once the select has moved
 let index = -1
-foreach mode full half quarter code11 bypass off
+foreach mode full half quarter code11 ref off
   setplot const
   let index = index + 1
   let m1 = (index eq 2) + (index eq 3)
@@ -60,7 +61,7 @@ foreach mode full half quarter code11 bypass off
   let tmax = 4e-12
   alterparam sel1 = $&m1
   alterparam sel0 = $&m0
-  alterparam byp = $&mb
+  alterparam selref = $&mb
   alterparam en = $&me
   reset
   tran $&ts $&tstop 0 $&tmax

@@ -16,15 +16,16 @@ vs0 c0 0 {sel0*vdd}
 vsup vdd 0 {vdd}
 rs1 c1 outsel1 1k
 rs0 c0 outsel0 1k
-rby bypass 0 1k
+rsr sel_ref 0 1k
 ren vdd out_en 1k
 
 * drive the pad load
-xbuf ck ref outsel1 outsel0 bypass out_en clkout vdd 0 rcc_outbuf
+xbuf ck ref outsel1 outsel0 sel_ref out_en clkout ref_seld vdd 0 rcc_outbuf
 cload clkout 0 200f
+cack ref_seld 0 5f
 
 * start both dividers from a known phase to help the operating point
-.ic v(xbuf.q2)=0 v(xbuf.q4)=0
+.ic v(xbuf.q2)=0 v(xbuf.q4)=0 v(xbuf.en_ref)=0 v(xbuf.esc)=0
 
 .options method=trap noinit
 .control
