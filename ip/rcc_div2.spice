@@ -7,10 +7,10 @@
 * about 0.25 ns to the 0.5 ns taken for the logic's clock-to-output delay, the retiming
 * flop and the dividers. Gates are used because an RC of the kit's resistor and MIM grew
 * about 50% from tt to slow and pushed the latest edge at N = 16 past 1.25 ns.
-XPD1 run_m DIV_RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
-XND1 run_m DIV_RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
-XPD2 run_d run_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
-XND2 run_d run_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
+XPD1 run_m DIV_RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
+XND1 run_m DIV_RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
+XPD2 run_d run_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
+XND2 run_d run_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
 
 * sample DIV_RUN on the ring clock
 * The flop inverts, so its output is the retimed run signal low-true. A TSPC flop does not

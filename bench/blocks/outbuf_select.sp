@@ -10,8 +10,8 @@ vref refsrc 0 pulse(0 {vdd} 3n 100p 100p {10n-100p} 20n)
 rref refsrc ref 1k
 cref ref 0 8f
 
-* ask for REF 0.5 ns after the REF edge at 23 ns and release it after the edge at 103 ns
-vsel selsrc 0 pwl(0 0 23.5n 0 23.6n {vdd} 103.5n {vdd} 103.6n 0)
+* ask for REF 0.5 ns after the REF edge at 43 ns and release it after the edge at 123 ns
+vsel selsrc 0 pwl(0 0 43.5n 0 43.6n {vdd} 123.5n {vdd} 123.6n 0)
 rsel selsrc sel_ref 1k
 
 * hold the controls as the logic does
@@ -46,9 +46,9 @@ foreach case full800 quarter400
   alterparam sel0 = 0
   reset
   echo "select $case: running"
-  tran 2p 170n 0 10p
+  tran 2p 190n 0 10p
   wrdata select.txt v(clkout) v(ref_seld) v(ref) v(vdd)
-  shell python3 ../../../../bench/pulses.py select.txt --prefix select_$case --start 10e-9 --steady 10e-9 23e-9 --request 23.05e-9 103.05e-9
+  shell python3 ../../../../bench/pulses.py select.txt --prefix select_$case --start 20e-9 --steady 20e-9 43e-9 --request 43.05e-9 123.05e-9
   destroy all
   setplot const
   let index = index + 1

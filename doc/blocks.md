@@ -22,9 +22,9 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_filter | VCP VI VP VPREF VIPRE VCPPRE PRESET VDD VSS |
 | rcc_dcctl | VCP VI REF VL VH DC_EN DC_FUP DC_FDN DC_FINE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS CMP_HI CMP_LO VDD VSS |
 | rcc_vco | VI VP VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS |
-| rcc_div2 | CKIN CKOUT VDD VSS |
-| rcc_count | CKIN NHALF2 NHALF1 NHALF0 DIVOUT VDD VSS |
-| rcc_outbuf | CKIN REF OUTSEL1 OUTSEL0 BYPASS OUT_EN CLKOUT VDD VSS |
+| rcc_div2 | CKV DIV_RUN CK2 RUN_CK VDD VSS |
+| rcc_count | CK2 RUN_CK NHALF2 NHALF1 NHALF0 DIVCLK VDD VSS |
+| rcc_outbuf | CKV REF OUTSEL1 OUTSEL0 SEL_REF OUT_EN CLKOUT REF_SELD VDD VSS |
 | rcc_bias | PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD VSS |
 
 ## Function
@@ -37,7 +37,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ from VP to VPREF, Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
 | rcc_dcctl | Comparators on VCP at VL and VH, latched at each rising edge of REF. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 15 µA moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. CMP_HI and CMP_LO are the latched comparator outputs. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
-| rcc_div2 | TSPC divide by 2. |
-| rcc_count | Divides by NHALF (4 to 7, and 8 for code 000). DIVOUT rises once each cycle of the division and feeds the PFD and the logic. |
-| rcc_outbuf | CLKOUT is CKIN divided by 1, 2 or 4 (OUTSEL = 00, 01, 10), or REF when BYPASS is high, gated by OUT_EN, into 200 fF. |
+| rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low with the ring running, and the first rising edge of CKV after RUN_CK rises raises CK2. |
+| rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
+| rcc_outbuf | CLKOUT is CKV divided by 1, 2 or 4 (OUTSEL = 00, 01, 10) or REF, gated by OUT_EN, into 200 fF. SEL_REF asks for REF. Each source has an enable that is retimed by two flops on its own clock and changes only while that clock is low, and neither enable rises before the other has fallen. REF_SELD rises once REF is enabled and falls once the ring is enabled. If the ring enable is still high one REF period after SEL_REF rises, an escape clears it. |
 | rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |

@@ -23,6 +23,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Input capacitance read 0.38 fF instead of about 4 fF.** The source's energy over V²f misses the charge that the source gets back on the falling edge. Fix: the charge per edge, mean(|i|)/(2Vf).
 - **ngspice decks lost their loop variables after each tran,** because every tran opens a new plot, and string comparisons in if never matched. Fix: loop state kept in the const plot and numeric mode codes.
 
+## Dividers and output select (rcc_div2, rcc_count, rcc_outbuf)
+
+- **The first DIVCLK edge misses ±1.25 ns at N = 8 by the window's centring error.** The retiming flop samples DIV_RUN on rising edges of CKV, so the first edge can fall anywhere in a window exactly one ring period wide, and at N = 8 that window only fits inside ±1.25 ns when its centre sits on REF with no error at all. The delay from the REF edge to the sample (0.5 ns taken for the logic, the input delay, the flop and the dividers) moves by about 0.2 ns over the corners, and N = 10 to 16 need the latest edge under 1.25 ns at the slow corner, so the window is centred slightly early. At tt the window runs from -1432 to +1063 ps at N = 8 (div_start.sp, schematic). Not fixed. Starting the dividers on either edge of CKV, with a clock polarity chosen while they are held, would halve the window and leave ±0.6 ns for centring, for about 30 more MOSFETs.
+- **An RC delay on DIV_RUN grew too much at the slow corner.** A 12.1 kΩ res_high_po into a 22 fF MIM added 0.35 ns at slow against about 0.23 ns at tt, because both the resistor and the capacitor corner are high there, and the latest edge at N = 16 reached 1.30 ns. Fix: two inverters with long channels, whose delay follows the other gates in the path.
+- **A TSPC retiming flop does not regenerate.** A sample taken in its aperture can stay between the rails for one ring period. In the bisection of div_start.sp the first edge still landed at one end of the window or the other, never between, but no metastability figure is claimed.
+- **The /1 ring path at CLKOUT is not 50% duty.** At 800 MHz the high time is about 705 ps and the low time about 538 ps at tt from a 50% CKV, with or without a change of select (outbuf_select.sp, schematic), which is less than the ring's half period. The select adds no shorter pulse than this. Not fixed, and the inverter ratios in the path are the next thing to trim.
+- **The escape deck first cut a ring pulse itself.** The bench stopped its clock source at a time that fell inside the wrong phase, which put a 109 ps low pulse on CLKOUT that came from the source, not the select. Fix: the source stops in the middle of its high or low phase.
+- **ngspice took the file name after a loop variable as part of the variable** (select_$case.txt read the variable case.txt), and the tran progress line has no newline, which glued the first printed figure to it. Fix: fixed table names and an empty first line from bench/pulses.py.
+
 ## Scaled filter and DC control (rcc_filter, rcc_dcctl)
 
 - **The kit's res_xhigh_po has no temperature coefficient in ngspice.** R read 34.0 kΩ at -40, 27 and 125 °C, because the body is written as an expression of its own voltage and ngspice then drops the model's tc1 and tc2 (about -2.5e-3/K). res_high_po does follow its coefficient. Fix: the filter deck also prints R with the coefficient applied by hand (29.9 kΩ at the slow corner, 33.6 kΩ at the fast one), and any budget that rests on xhigh_po must do the same.
