@@ -3,10 +3,10 @@
 .subckt rcc_div2 CKV DIV_RUN CK2 RUN_CK VDD VSS
 
 * delay DIV_RUN
-* The delay centres the one-period window of the first DIVCLK edge on REF at N = 8. It adds
-* about 0.25 ns to the 0.5 ns taken for the logic's clock-to-output delay, the retiming
-* flop and the dividers. Gates are used because an RC of the kit's resistor and MIM grew
-* about 50% from tt to slow and pushed the latest edge at N = 16 past 1.25 ns.
+* The delay moves the one-period window of the first DIVCLK edge as near to centred on REF
+* at N = 8 as the latest edge at N = 16 allows at the slow corner. It adds about 0.2 ns to the
+* 0.5 ns taken for the logic's clock-to-output delay, the retiming flop and the dividers.
+* Gates are used because an RC of the kit's resistor and MIM grew about 50% from tt to slow.
 XPD1 run_m DIV_RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
 XND1 run_m DIV_RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay
 XPD2 run_d run_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak for delay

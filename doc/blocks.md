@@ -41,3 +41,34 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
 | rcc_outbuf | CLKOUT is CKV divided by 1, 2 or 4 (OUTSEL = 00, 01, 10) or REF, gated by OUT_EN, into 200 fF. SEL_REF asks for REF. Each source has an enable that is retimed by two flops on its own clock and changes only while that clock is low, and neither enable rises before the other has fallen. REF_SELD rises once REF is enabled and falls once the ring is enabled. If the ring enable is still high one REF period after SEL_REF rises, an escape clears it. |
 | rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |
+
+## Divider start and output select timing
+
+The figures below come from schematic runs of the block decks in bench/blocks/ (bench/run_block.sh DECK CORNER), with every clock and control fed through 1 kΩ with 100 ps edges. REF edges are counted from the edge on which the logic changes the control, which is edge 0.
+
+### Starting the dividers
+
+You raise DIV_RUN on the same REF edge as LOOP_EN. The dividers sample it on the ring clock, and the first rising edge of DIVCLK then lands near REF edge 1. The window below assumes that DIV_RUN crosses mid-supply 0.5 ns after REF does, and every extra 0.1 ns of delay in the logic moves the whole window 0.1 ns later. The ring runs at exactly N × 50 MHz in the deck, so the frequency residual of the band search (up to 2.8%, about ±0.56 ns over one period) comes on top.
+
+| Corner | N = 8 earliest, ps | N = 8 latest, ps | N = 16 earliest, ps | N = 16 latest, ps |
+|---|---|---|---|---|
+| tt | -1432 | +1063 | -179 | +1068 |
+| slow | -1264 | +1231 | -13 | +1235 |
+| fast | -1549 | +946 | -299 | +949 |
+
+The required window for N = 8 is ±1.25 ns, so the earliest edge misses it by 14 ps at slow, 182 ps at tt and 299 ps at fast (div_start.sp). The next period was exactly N ring periods in every run.
+
+While DIV_RUN is low, DIVCLK is held high. Lowering DIV_RUN can leave one short pulse on DIVCLK within a ring period, so you must lower LOOP_EN no later than DIV_RUN and ignore DIVCLK while DIV_RUN is low.
+
+### Moving CLKOUT between the ring and REF
+
+You raise SEL_REF to ask for REF and lower it to go back to the ring. REF_SELD rises once CLKOUT runs from REF and falls once it runs from the ring.
+
+| Change | REF_SELD changes after edge 0 | You read it at |
+|---|---|---|
+| to REF, ring running | 30.4 to 30.7 ns | edge 2 |
+| to REF, ring stopped (escape) | 50.4 to 50.7 ns | edge 3 |
+| back to the ring, 800 MHz at /1 | 31.6 to 31.9 ns | edge 2 |
+| back to the ring, 400 MHz at /4 | up to 42.4 ns | edge 3 |
+
+The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
