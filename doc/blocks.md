@@ -68,7 +68,7 @@ You raise SEL_REF to ask for REF and lower it to go back to the ring. REF_SELD r
 |---|---|---|
 | to REF, ring running | 30.4 to 30.7 ns | edge 2 |
 | to REF, ring stopped (escape) | 50.4 to 50.7 ns | edge 3 |
-| back to the ring, 800 MHz at /1 | 31.6 to 31.9 ns | edge 2 |
-| back to the ring, 400 MHz at /4 | up to 42.4 ns | edge 3 |
+| back to the ring, 800 MHz at /1 | 31.5 to 31.9 ns | edge 2 |
+| back to the ring, 400 MHz at /4 | 42.0 to 42.4 ns | edge 3 |
 
-The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
+The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). In both directions, and after the escape with the ring stopped high or low, the shortest high and low times at CLKOUT are those of the steady clock before the change, so the select adds no short pulse. The /1 path itself is not 50% duty (lowest low time 486 ps at 800 MHz at slow). Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
