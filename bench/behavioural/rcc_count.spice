@@ -1,6 +1,6 @@
 * Behavioural counter
 * The modulus is the parameter beh_nhalf, not the NHALF pins.
-.subckt rcc_count CKIN NHALF2 NHALF1 NHALF0 DIVOUT VDD VSS
+.subckt rcc_count CKIN RUN_CK NHALF2 NHALF1 NHALF0 DIVOUT VDD VSS
 .param beh_nhalf=8
 ain [CKIN] [dck] count_adc
 adiv dck dout count_div

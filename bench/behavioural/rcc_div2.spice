@@ -1,5 +1,7 @@
 * Behavioural divide by 2
-.subckt rcc_div2 CKIN CKOUT VDD VSS
+.subckt rcc_div2 CKIN RUN CKOUT RUN_CK VDD VSS
+* RUN passes straight to the counter; the stand-in divides from the start
+rrun RUN RUN_CK 1k
 ain [CKIN] [dck] div_adc
 adiv dck dout div_half
 aout [dout] [CKOUT] div_dac

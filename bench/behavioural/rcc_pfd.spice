@@ -1,5 +1,8 @@
 * Behavioural PFD
-.subckt rcc_pfd REF FB LOOP_EN UP UPB DN DNB UP_MON DN_MON VDD VSS
+.subckt rcc_pfd REF FB LOOP_EN UP UPB DN DNB LD_NEAR LD_FAR VDD VSS
+* The lock flags are not modelled and stay low.
+rnear LD_NEAR VSS 1k
+rfar LD_FAR VSS 1k
 * sample inputs
 aref [REF FB LOOP_EN] [dref dfb den] pfd_adc
 * flops with a delayed reset
@@ -11,7 +14,7 @@ aboth [dup ddn] both pfd_and
 aen den nen pfd_inv
 aclr [both nen] clr pfd_or
 * outputs
-aout [dup dupb ddn ddnb dup ddn] [UP UPB DN DNB UP_MON DN_MON] pfd_dac
+aout [dup dupb ddn ddnb] [UP UPB DN DNB] pfd_dac
 .model pfd_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_one d_pullup
 .model pfd_zero d_pulldown
