@@ -193,20 +193,21 @@ class Bench:
             handle.write(f".include {self.header}\n.include {self.cells}\n")
             handle.write(body)
             handle.write("\n.end\n")
+        # Keep ngspice's notes apart from the printed figures, because the two streams interleave mid-line.
         log = os.path.join(self.folder, f"{name}.log")
+        notes = os.path.join(self.folder, f"{name}.err")
         started = time.time()
-        with open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
-                                       stderr=subprocess.STDOUT)
+        with open(log, "w") as handle, open(notes, "w") as note_handle:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=handle, stderr=note_handle)
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         with self.lock:
             self.cpu += usage.ru_utime + usage.ru_stime
         text = open(log).read()
-        lowered = text.lower()
+        lowered = (text + open(notes).read()).lower()
         if process.returncode != 0 or "fatal" in lowered or "simulation(s) aborted" in lowered \
-                or "timestep too small" in lowered or re.search(r"^error", text, re.MULTILINE | re.IGNORECASE):
-            tail = "\n".join(text.splitlines()[-15:])
+                or "timestep too small" in lowered or re.search(r"^error", lowered, re.MULTILINE):
+            tail = "\n".join((text + open(notes).read()).splitlines()[-15:])
             raise BenchError(f"ngspice failed on {name} (exit {process.returncode}):\n{tail}")
         say(f"{name} done in {time.time() - started:.0f} s")
         return text
@@ -1077,6 +1078,8 @@ def main():
     parser.add_argument("--stand-in", action="append", default=[], metavar="KEY=VALUE",
                         help="a model value that no block run gives yet; refused under sign-off")
     parser.add_argument("--dictionary", help="write the measured dictionary to this JSON file as well")
+    parser.add_argument("--cell-file", action="append", default=[], metavar="CELL=PATH",
+                        help="take a block from another file while developing; refused under sign-off")
     parser.add_argument("--from-measured", metavar="JSON",
                         help="skip the block runs and run the model on an earlier run's measured.json")
     args = parser.parse_args()
@@ -1085,7 +1088,7 @@ def main():
     folder = os.path.abspath(args.folder or os.path.join(ROOT, "build", "model", args.corner))
     os.makedirs(folder, exist_ok=True)
     if "SIGNOFF_HEADER" in os.environ:
-        if args.stand_in or args.from_measured:
+        if args.stand_in or args.from_measured or args.cell_file:
             raise BenchError("stand-in values and earlier results are for development runs, not sign-off")
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -1100,7 +1103,11 @@ def main():
         header = os.path.join(folder, "header.spice")
         with open(header, "w") as handle:
             handle.write(make_header(process, rescap, vdd, temp))
-        cell_files = [os.path.join(ROOT, "ip", name + ".spice") for name in BLOCKS]
+        swapped = dict(item.split("=", 1) for item in args.cell_file)
+        unknown = set(swapped) - set(BLOCKS)
+        if unknown:
+            raise BenchError(f"no block {', '.join(sorted(unknown))}")
+        cell_files = [swapped.get(name, os.path.join(ROOT, "ip", name + ".spice")) for name in BLOCKS]
     for path in [header] + cell_files:
         if not os.path.isfile(path):
             raise BenchError(f"missing {path}")
@@ -1280,27 +1287,28 @@ def run_model(args, bench, values):
 
     # Cold starts at the largest residual over the start window, and the hold
     scales = worst_residual_scales(generator, values)
-    jobs = []
+    # Start the 1 ms hold first, because it is the longest run.
+    jobs = [("hold", [f"+n={HOLD_N}", f"+hold_us={HOLD_US}"])]
     for n in N_VALUES:
         for fraction in START_FRACTIONS:
             jobs.append((f"cold_n{n}_f{fraction:.1f}", [f"+n={n}", f"+start_fraction={fraction}",
                                                          f"+ring_scale={scales[n]:.6f}"]))
-    jobs.append(("hold", [f"+n={HOLD_N}", f"+hold_us={HOLD_US}"]))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_simulation, bench, binary, name, plusargs) for name, plusargs in jobs]
         results = [future.result() for future in futures]
 
     alarms = int(sum(fields["alarms"] for fields in results))
-    colds = results[:-1]
-    hold = results[-1]
-    missed = [name for (name, _), fields in zip(jobs, colds) if fields["locked"] != 1]
+    hold = results[0]
+    colds = results[1:]
+    cold_jobs = jobs[1:]
+    missed = [name for (name, _), fields in zip(cold_jobs, colds) if fields["locked"] != 1]
     print(f"alarms = {alarms}")
     print(f"hold_1ms = {int(hold['locked'] == 1 and hold['losses'] == 0)}")
     if missed:
         raise BenchError(f"no lock in {', '.join(missed)}, so no lock_us")
     worst_cold = max(range(len(colds)), key=lambda index: colds[index]["lock_us"])
     print(f"lock_us = {colds[worst_cold]['lock_us']:.3f}")
-    say(f"slowest cold start: {jobs[worst_cold][0]}")
+    say(f"slowest cold start: {cold_jobs[worst_cold][0]}")
 
 
 if __name__ == "__main__":
