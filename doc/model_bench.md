@@ -1,0 +1,69 @@
+# Model bench
+
+bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner and again at 125 °C for the hold row. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side.
+
+## Running it
+
+While designing, run it through the sign-off command:
+
+```
+signoff sim signoff/raisecapclock.toml model --corner tt --out build/sim-model-tt
+```
+
+You can also run it directly. It then writes its own kit header and takes the blocks from ip/:
+
+```
+.venv/bin/python bench/model.py --corner slow --folder build/model/slow
+```
+
+| Option or variable | Default | Use |
+|---|---|---|
+| `--temp` | the corner's | temperature of a direct run in °C |
+| `--model-dir`, RCC_MODEL_DIR | model | folder of rcc_pll_model.sv and the committed parameter sets |
+| `--rtl-dir`, RCC_RTL_DIR | rtl | folder of the control logic |
+| `--params-tool`, RCC_PARAMS_TOOL | python/rcc/model_params.py | parameter generator |
+| `--blocks-only` | off | stop after the block runs and the loop figures |
+| `--step-check` | off | run the top band again at half the time step |
+| `--dictionary FILE` | none | also write the measured dictionary to FILE |
+| `--stand-in KEY=VALUE` | none | a model value that no block run gives, refused under sign-off |
+| `--cell-file CELL=PATH` | none | a block from another file, refused under sign-off |
+| `--from-measured FILE` | none | run only the model on an earlier run's measured.json, refused under sign-off |
+
+## Block runs
+
+Each block is run with its real neighbours or with the loads the top level gives it. Codes reach the blocks through 1 kΩ, as from the logic.
+
+| Block | Run | Figures |
+|---|---|---|
+| rcc_bias | 3 µs transient from PD falling | VPREF, VL, VH, VIPRE, VCPPRE, start-up time to 1% of VPREF |
+| rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
+| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance as the range within 10% of the 0.9 V current |
+| rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
+| rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
+| rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
+| rcc_pfd with both pumps | transient with DIVCLK at REF, then stepped offsets | reset pulse, net pump charge a cycle in lock, LD_NEAR and LD_FAR thresholds (where the PFD has them) |
+| rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
+
+The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
+
+R is res_xhigh_po in the first-cut filter, whose temperature coefficient ngspice drops. The bench then applies the kit's coefficient (tc1 = −2.47e-3/K, tc2 = 2.7e-6/K², from 25 °C) to the measured R and prints r_tc_applied = 1.
+
+## Loop bandwidth and margin
+
+python/rcc/loopgain.py forms the open-loop gain
+
+L(s) = [Kp·Ip·R / (1 + s·R·Cp) + Ki·Ii / (s·Ceff)] · e^(−s·Tref/2) / (s·N)
+
+with Kp and Ki in Hz/V, so that the PFD's 1/2π cancels the oscillator's 2π. The rational part is a python-control transfer function, and the sampling delay is applied exactly on a grid of 6001 points from 1 kHz to 10 GHz (a Padé form is available). The crossover and the closed-loop −3 dB frequency are refined between grid points. The bench evaluates every N from 8 to 16 at the band nearest its target, with Kp and Ki read at the Vi where that band reaches the target and the pump codes of the register table (IPC = IIC = 8 after reset).
+
+## Model runs
+
+The measured dictionary is turned into rcc_params_CORNER.svh in the run folder by the model's generator, and the bench prints the largest relative change of any key against the committed set of its corner (param_change_max_pct, with the key in the log). The logic and the model are compiled with bench/model/tb_cold.sv.
+
+| Run | Conditions | Figure |
+|---|---|---|
+| cold start | every N, start_fraction 0, 0.5 and 1, ring_scale set so that the target lies midway between the chosen band and its farther neighbour | lock_us, the slowest, from the enable write to `locked` |
+| hold | N = 16, 1 ms after lock, leakage of the run's temperature | hold_1ms = 1 when no lock loss was seen |
+| every run | | alarms, the sum of the model's assertions |
+
+A block run, a model run or the generator that fails makes the bench exit non-zero.
