@@ -67,3 +67,13 @@ The measured dictionary is turned into rcc_params_CORNER.svh in the run folder b
 | every run | | alarms, the sum of the model's assertions |
 
 A block run, a model run or the generator that fails makes the bench exit non-zero.
+
+## Committed parameter sets
+
+model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are generated from model/params/blocks.json, the dictionaries that the bench wrote at each corner's own temperature (`--dictionary`), with:
+
+```
+python3 python/rcc/model_params.py model/params/blocks.json --out model/params
+```
+
+Three keys in that file do not come from this bench's block runs. The first-cut PFD has no lock flags, so ld_near_s and ld_far_s hold the thresholds of the plan (1 ns and 4 ns). ring_vi_shift_v holds the closed loop's Vi offset seen in the loop bench's sign-off run (11 mV at tt, 22 mV at slow, none at fast), because no block run isolates it yet. A run of the bench itself sets ring_vi_shift_v to 0 and says so.
