@@ -76,4 +76,4 @@ model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are 
 python3 python/rcc/model_params.py model/params/blocks.json --out model/params
 ```
 
-Three keys in that file do not come from this bench's block runs. The first-cut PFD has no lock flags, so ld_near_s and ld_far_s hold the thresholds of the plan (1 ns and 4 ns). ring_vi_shift_v holds the closed loop's Vi offset seen in the loop bench's sign-off run (11 mV at tt, 22 mV at slow, none at fast), because no block run isolates it yet. A run of the bench itself sets ring_vi_shift_v to 0 and says so.
+Three keys in that file do not come from this bench's block runs. The first-cut PFD has no lock flags, so ld_near_s and ld_far_s hold the thresholds of the plan (1 ns and 4 ns). ring_vi_shift_v holds the closed loop's Vi offset seen in the loop bench's sign-off run (11 mV at tt and 22 mV at slow) and 0 at fast, where no offset was recorded, because no block run isolates it yet. A run of the bench itself sets ring_vi_shift_v to 0 and says so.
