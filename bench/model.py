@@ -155,6 +155,19 @@ def subckt_body(paths, cell):
     raise BenchError(f"no subcircuit {cell} in the netlist")
 
 
+RECOVERED_STEPPING = re.compile(
+    r"Note: Starting dynamic gmin stepping\n.*?Warning: Dynamic gmin stepping failed\n"
+    r"Note: Starting (true gmin|source) stepping\nNote: (True gmin|Source) stepping completed", re.DOTALL)
+
+
+def recovered(notes):
+    """Notes less the errors of a gmin stepping that failed and was then taken over by one that succeeded.
+
+    At 125 C the kit's res_xhigh_po body overflows in some dynamic gmin steps, and true gmin stepping
+    then finds the operating point."""
+    return RECOVERED_STEPPING.sub("", notes)
+
+
 class Bench:
     def __init__(self, folder, header, cells, vdd, temp, corner, ports):
         self.folder = folder
@@ -204,7 +217,7 @@ class Bench:
         with self.lock:
             self.cpu += usage.ru_utime + usage.ru_stime
         text = open(log).read()
-        lowered = (text + open(notes).read()).lower()
+        lowered = (text + recovered(open(notes).read())).lower()
         if process.returncode != 0 or "fatal" in lowered or "simulation(s) aborted" in lowered \
                 or "timestep too small" in lowered or re.search(r"^error", lowered, re.MULTILINE):
             tail = "\n".join((text + open(notes).read()).splitlines()[-15:])

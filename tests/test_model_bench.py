@@ -105,3 +105,13 @@ def test_unknown_port_stops_the_instance(tmp_path):
     bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {"rcc_div2": ["CKV", "SCAN", "VDD", "VSS"]})
     with pytest.raises(BenchError):
         bench.instance("div2", "rcc_div2")
+
+
+def test_recovered_stepping_hides_its_error_only():
+    taken_over = ("Note: Starting dynamic gmin stepping\n\nError: 8.7e+219, 2 out of range for ^\n"
+                  "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                  "Note: True gmin stepping completed\n")
+    assert "error" not in model.recovered(taken_over).lower()
+    failed = taken_over.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
+    assert "error" in model.recovered(failed).lower()
+    assert "error" in model.recovered("Error: singular matrix\n").lower()

@@ -86,3 +86,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Figures went missing at 125 °C** because ngspice's notes on stderr broke printed lines in two. Fix: the bench keeps stdout and stderr in separate files and reads figures from stdout only.
 - **The ring drifts for about 100 ns after it starts.** Band 0 at tt read 1088.6 MHz over 10 to 20 ns, 1091.4 MHz from 29 ns and 1094.8 MHz from 139 ns. The bias levels and the oscillator's own bias nodes hold still over the run, and a VPREF held by a source gave the same drift, so it comes from the ring stages or the bank. Not fixed: every point is read over 10 cycles from 12 ns, which at band 0 at tt lies 0.57% under the reading from 139 ns. Ki and Kp come from differences of points read alike.
 - **The 1 ms hold lost lock** with the model's first revision. At tt, Vcp ran to 0 V about 70 µs after lock, with 46,543 DC-control events in 1 ms, and the committed first-cut tt set did the same at 90 µs, so the fault lay in the model and not in the measured set. The model's later revision holds at tt, slow and fast with no lock loss and no alarm.
+- **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.
