@@ -80,7 +80,7 @@ Three keys in that file do not come from this bench's block runs. The first-cut 
 
 ## Results
 
-Direct runs of bench/model.py on the first-cut schematics of this tree, with the model of the model branch at 9ba20fb and the logic of the logic branch at 12e13ad, `--step-check`, and ld_near_s = 1 ns and ld_far_s = 4 ns as stand-ins. Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model. The machine ran other simulations beside them, so the times are upper bounds.
+Direct runs of bench/model.py on the first-cut schematics of this tree, with the model of the model branch at 9ba20fb and the logic of the logic branch at 12e13ad, `--step-check` (except tt at 125 °C), and ld_near_s = 1 ns and ld_far_s = 4 ns as stand-ins. Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model. The machine ran other simulations beside them, so the times are upper bounds.
 
 | Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
 |---|---|---|---|---|---|
@@ -90,18 +90,18 @@ Direct runs of bench/model.py on the first-cut schematics of this tree, with the
 | Cold start to lock, slowest (µs) | 20.67 | 20.73 | 23.21 | 20.03 | 22.83 |
 | Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 |
 | Alarms | 0 | 0 | 0 | 0 | 0 |
-| Ki at N = 16 (MHz/V) | 313.9 | | 291.1 | 323.7 | 255.8 |
-| Kp at N = 16 (MHz/V) | 105.9 | | 97.8 | 109.8 | 87.1 |
-| Ip and Ii at code 8 (µA) | 37.05, 33.30 | | 36.82, 33.34 | 37.16, 33.21 | 37.30, 33.35 |
-| Largest up/down mismatch, prop and int (%) | 1.07, 1.48 | | 2.64, 1.41 | 0.70, 2.81 | 4.72, 3.94 |
-| C1, Cb, C2 (pF, fF, pF) | 1.023, 22.71, 1.025 | | 1.213, 26.77, 1.224 | 0.863, 19.09, 0.866 | 0.879, 19.09, 0.886 |
-| Ceff (pF) | 48.21 | | 57.90 | 40.86 | 42.57 |
-| R with the kit's coefficient (kΩ), Cp (pF) | 34.35, 0.363 | | 30.96, 0.407 | 34.38, 0.321 | 22.95, 0.321 |
-| Ratio error at TRIM = 8, best code and its error (%) | 4.97, 6, −1.48 | | 5.73, 6, −0.73 | 5.50, 6, −1.00 | 7.65, 6, 1.04 |
+| Ki at N = 16 (MHz/V) | 313.9 | 284.4 | 291.1 | 323.7 | 255.8 |
+| Kp at N = 16 (MHz/V) | 105.9 | 95.5 | 97.8 | 109.8 | 87.1 |
+| Ip and Ii at code 8 (µA) | 37.05, 33.30 | 37.18, 33.34 | 36.82, 33.34 | 37.16, 33.21 | 37.30, 33.35 |
+| Largest up/down mismatch, prop and int (%) | 1.07, 1.48 | 2.87, 2.26 | 2.64, 1.41 | 0.70, 2.81 | 4.72, 3.94 |
+| C1, Cb, C2 (pF, fF, pF) | 1.023, 22.71, 1.025 | 1.037, 22.71, 1.047 | 1.213, 26.77, 1.224 | 0.863, 19.09, 0.866 | 0.879, 19.09, 0.886 |
+| Ceff (pF) | 48.21 | 49.90 | 57.90 | 40.86 | 42.57 |
+| R with the kit's coefficient (kΩ), Cp (pF) | 34.35, 0.363 | 26.93, 0.362 | 30.96, 0.407 | 34.38, 0.321 | 22.95, 0.321 |
+| Ratio error at TRIM = 8, best code and its error (%) | 4.97, 6, −1.48 | 6.51, 6, −0.02 | 5.73, 6, −0.73 | 5.50, 6, −1.00 | 7.65, 6, 1.04 |
 | Leakage out of Vi and Vcp (pA) | 0.0003, 0.0011 | 1.161, 4.593 | 1.161, 4.593 | −0.0002, −0.0005 | 1.161, 4.592 |
 | PFD reset pulse (ps) | 339.0 | 318.3 | 402.2 | 273.3 | 253.8 |
 | CKV to DIVCLK at 800 MHz (ps) | 391.9 | 394.2 | 496.1 | 320.1 | 327.3 |
-| Ring at 100 against 200 points a period (%) | −0.024 | | 0.000 | −0.035 | −0.012 |
+| Ring at 100 against 200 points a period (%) | −0.024 | not run | 0.000 | −0.035 | −0.012 |
 | CPU time of the bench (s) | 674 | 665 | 386 | 554 | 602 |
 | Wall time of the bench (min:s) | 7:17 | 6:45 | 4:12 | 6:04 | 6:24 |
 
