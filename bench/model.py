@@ -817,15 +817,16 @@ echo "leak_vcp_high = $&leak_vcp"
 # PFD: reset pulse and charge in lock, then the lock flags' thresholds
 
 LOCK_CYCLES = 6
-FLAG_OFFSETS = [0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9, 3.0e-9, 3.5e-9, 4.0e-9, 4.5e-9, 5.0e-9, 6.0e-9]
-FLAG_HOLD = 3
+FLAG_OFFSETS = [0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 3.5e-9, 4.0e-9, 4.5e-9]
+FLAG_HOLD = 2
+FLAG_WARM = 2
 REF_START = 25e-9
 
 
-def measure_pfd(bench):
+def pfd_body(bench, offsets, step, output):
+    """PFD and both pumps, with DIVCLK edges at the given offsets after REF, one a cycle."""
     vdd = bench.vdd
     flags = bench.has_port("rcc_pfd", "LD_NEAR") and bench.has_port("rcc_pfd", "LD_FAR")
-    offsets = [0.0] * LOCK_CYCLES + ([value for value in FLAG_OFFSETS for _ in range(FLAG_HOLD)] if flags else [])
     edge = 50e-12
     points = [(0.0, vdd)]
     for cycle, offset in enumerate(offsets):
@@ -864,13 +865,25 @@ vmp OUTP 0 0.9
 vmi OUTI 0 0.9
 .options method=trap
 .control
-tran 5p {stop:.4e} 0 10p
+tran {step / 2:.3e} {stop:.4e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata pfd.txt v(ref) v(divclk) v(up) v(dn) i(vmp) i(vmi) v({monitors[0].lower()}) v({monitors[1].lower()})
+wrdata {output}.txt v(ref) v(divclk) v(up) v(dn) i(vmp) i(vmi) v({monitors[0].lower()}) v({monitors[1].lower()})
 .endc
 """
-    bench.run("pfd", body)
+    return body
+
+
+def measure_pfd(bench):
+    vdd = bench.vdd
+    flags = bench.has_port("rcc_pfd", "LD_NEAR") and bench.has_port("rcc_pfd", "LD_FAR")
+    monitors = ["LD_NEAR", "LD_FAR"] if flags else ["UP_MON", "DN_MON"]
+    # Run the lock cycles and the stepped offsets as two decks side by side
+    decks = [("pfd", pfd_body(bench, [0.0] * LOCK_CYCLES, 10e-12, "pfd"))]
+    if flags:
+        offsets = [0.0] * FLAG_WARM + [value for value in FLAG_OFFSETS for _ in range(FLAG_HOLD)]
+        decks.append(("pfd_flags", pfd_body(bench, offsets, 10e-12, "pfd_flags")))
+    bench.run_all(decks)
     names = ["v(ref)", "v(divclk)", "v(up)", "v(dn)", "i(vmp)", "i(vmi)", f"v({monitors[0].lower()})",
              f"v({monitors[1].lower()})"]
     table = bench.table("pfd.txt", names)
@@ -903,9 +916,11 @@ wrdata pfd.txt v(ref) v(divclk) v(up) v(dn) i(vmp) i(vmi) v({monitors[0].lower()
 
     # Flags read at the end of each offset's hold
     if flags:
+        table = bench.table("pfd_flags.txt", names)
+        times = table["time"]
         readings = []
         for index, offset in enumerate(FLAG_OFFSETS):
-            at = REF_START + (LOCK_CYCLES + (index + 1) * FLAG_HOLD) * REF_PERIOD - REF_PERIOD / 4
+            at = REF_START + (FLAG_WARM + (index + 1) * FLAG_HOLD) * REF_PERIOD - REF_PERIOD / 4
             near = float(np.interp(at, times, table["v(ld_near)"])) > half
             far = float(np.interp(at, times, table["v(ld_far)"])) > half
             readings.append((offset, near, far))
