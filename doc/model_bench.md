@@ -41,7 +41,7 @@ Each block is run with its real neighbours or with the loads the top level gives
 | rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
 | rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
 | rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
-| rcc_pfd with both pumps | transient with DIVCLK at REF, then stepped offsets | reset pulse, net pump charge a cycle in lock, LD_NEAR and LD_FAR thresholds (where the PFD has them) |
+| rcc_pfd with both pumps | six cycles with DIVCLK at REF, and a second deck with the DIVCLK offset stepped every two cycles (0.6 to 1.2 ns and 3.5 to 4.5 ns) | reset pulse, net pump charge a cycle in lock, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
 | rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
 
 The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
@@ -106,3 +106,6 @@ Direct runs of bench/model.py on the first-cut schematics of this tree, with the
 | Wall time of the bench (min:s) | 7:17 | 6:45 | 4:12 | 6:04 | 6:24 |
 
 Every N from 8 to 16 lies inside the bandwidth and margin rows with the reset codes of the pump table (IPC = IIC = 8), so no other codes are proposed.
+
+With the PFD of the PFD branch (lock flags added, at d026b75 with later edits) and the other branches' blocks in place of this tree's (`--cell-file`), the bench measured LD_NEAR at 1.03 ns and LD_FAR at 4.08 ns at tt, the first DIVCLK edge 16.31 ring periods after DIV_RUN at N = 16, a bandwidth of 1.911 to 2.130 MHz, a margin of 68.63°, lock in 20.69 µs, the 1 ms hold and no alarm, with no stand-in. That run took 907 s of CPU, most of it in the new PFD's flag deck, which has since been shortened.
+
