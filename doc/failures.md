@@ -100,3 +100,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.
 - **The ratio trim read part of its own walk.** The first fine walk to a trip point moved Vcp by up to 0.46 V, and its Vi error (ε times its charge) was still being corrected by the loop during the settle of the coarse pair, so the count depended on how far that walk had gone. Fix: after the first walk the trim waits one settle time and walks to the trip point again before the coarse event.
+
+## Model bench (bench/model.py)
+
+- **Pump sweeps took gmin stepping at every point and sometimes settled on a wrong solution** (the integral pump's up current read 0.06 µA at 0.32 V with a raised iteration limit). The replica loop that holds the dummy node has more than one DC solution near the rails. Fix: a 10 µs output ramp in a transient stands in for the DC sweep, and its capacitive current is under 0.02% of the pump current.
+- **The pumps' compliance came out as the ends of the first sweep** (0.30 and 1.50 V at tt), because the current stayed within 10% over the whole 0.3 to 1.5 V range. Fix: the ramp runs from 0.05 V to VDD − 0.05 V, and the bench fails when an edge is not found inside it.
+- **The DC-control charge deck stopped with "timestep too small" at a REF edge** while Vcp was ramped from VH to VL inside the run. Fix: one deck for each event direction, with Vcp held at its comparator threshold throughout.
+- **Figures went missing at 125 °C** because ngspice's notes on stderr broke printed lines in two. Fix: the bench keeps stdout and stderr in separate files and reads figures from stdout only.
+- **The ring drifts for about 100 ns after it starts.** Band 0 at tt read 1088.6 MHz over 10 to 20 ns, 1091.4 MHz from 29 ns and 1094.8 MHz from 139 ns. The bias levels and the oscillator's own bias nodes hold still over the run, and a VPREF held by a source gave the same drift, so it comes from the ring stages or the bank. Not fixed: every point is read over 10 cycles from 12 ns, which at band 0 at tt lies 0.57% under the reading from 139 ns. Ki and Kp come from differences of points read alike.
+- **The 1 ms hold lost lock** with the model's first revision. At tt, Vcp ran to 0 V about 70 µs after lock, with 46,543 DC-control events in 1 ms, and the committed first-cut tt set did the same at 90 µs, so the fault lay in the model and not in the measured set. The model's later revision holds at tt, slow and fast with no lock loss and no alarm.
+- **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.
