@@ -7,7 +7,7 @@
 xbias PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD VSS rcc_bias
 
 * phase detector and pumps
-xpfd REF DIVCLK LOOP_EN UP UPB DN DNB UP_MON DN_MON VDD VSS rcc_pfd
+xpfd REF DIVCLK LOOP_EN UP UPB DN DNB LD_NEAR LD_FAR VDD VSS rcc_pfd
 xcpp UP UPB DN DNB IPC3 IPC2 IPC1 IPC0 IB_CPP VP VDD VSS rcc_cp_prop
 xcpi UP UPB DN DNB IIC3 IIC2 IIC1 IIC0 IB_CPI VCP VDD VSS rcc_cp_int
 
