@@ -22,9 +22,9 @@ vens ens 0 pwl(0 0 2n 0 2.1n {vdd})
 ren ens en 1k
 
 * outputs loaded by two pumps' switch gates and wiring
-xpfd ref fb en up upb dn dnb upmon dnmon vpfd 0 rcc_pfd
-cmonu upmon 0 10f
-cmond dnmon 0 10f
+xpfd ref fb en up upb dn dnb ldnear ldfar vpfd 0 rcc_pfd
+cnear ldnear 0 10f
+cfar ldfar 0 10f
 cu up 0 12f
 cub upb 0 12f
 cd dn 0 12f

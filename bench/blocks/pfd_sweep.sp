@@ -25,9 +25,9 @@ xfbn fb fbs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 vens ens 0 pwl(0 0 2n 0 2.1n {vdd})
 ren ens en 1k
 
-xpfd ref fb en up upb dn dnb upmon dnmon vpfd 0 rcc_pfd
-cmonu upmon 0 10f
-cmond dnmon 0 10f
+xpfd ref fb en up upb dn dnb ldnear ldfar vpfd 0 rcc_pfd
+cnear ldnear 0 10f
+cfar ldfar 0 10f
 cwu up 0 2f
 cwub upb 0 2f
 cwd dn 0 2f
