@@ -88,14 +88,17 @@ XMNPD pd pe VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * when the flop has taken it. The reset waits for rc, one gate after the
 * flop clock, and is slow, so xn cannot move before the flop has sampled.
 XMNNS xnd pe VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under XRN
-XRN xn xnd VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 24 kOhm
+XRN xn xnd VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ about 20 kOhm, near threshold at 1 ns
 XMCN VSS xn VSS VSS sky130_fd_pr__pfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 40 fF, n-well at VSS keeps it in accumulation
 XMPNA xn1 pe VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow reset, long channel
 XMPNB xn rc xn1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rc
 
 * far integrator
+* xf charges through XRF while a pulse lasts. Its reset may start with the
+* flop clock, because a falling input cannot change a TSPC flop whose clock
+* is high.
 XMPFS xfs pd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under XRF
-XRF xfs xf VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ about 52 kOhm
+XRF xfs xf VSS sky130_fd_pr__res_high_po w=0.35 l=71.5 $ about 67 kOhm, far threshold at 4 ns
 XMCF VSS xf VSS VSS sky130_fd_pr__pfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 fF, n-well at VSS keeps it in accumulation
 XMNFA xf pd xf1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow reset, long channel
 XMNFB xf1 rcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on rcb

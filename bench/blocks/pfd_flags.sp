@@ -45,9 +45,9 @@ let counts[0] = 66
 let starts[1] = 5.2e-9
 let steps[1] = 60e-12
 let counts[1] = 41
-let starts[2] = -2.8e-9
+let starts[2] = -2.4e-9
 let steps[2] = 60e-12
-let counts[2] = 41
+let counts[2] = 48
 let total = counts[0] + counts[1] + counts[2]
 let offset = vector(total)
 let width = vector(total)
@@ -61,7 +61,8 @@ let first_near = 0
 let first_far = 0
 
 * Flags of pulse k are read at REF edge k+1, where the logic samples them,
-* and must hold from 1.5 ns after REF falls until the next fall.
+* and must hold from 3 ns after REF falls until the next fall. A flag at its
+* threshold can take up to about 2 ns to settle.
 let walk = 0
 let base = 0
 while walk < 3
@@ -117,8 +118,8 @@ while walk < 3
     let near[j] = vn gt half
     let far[j] = vf gt half
 
-    * hold from 1.5 ns after the fall to 0.3 ns before the next one
-    let t1 = tref + 11.5e-9
+    * hold from 3 ns after the fall to 0.3 ns before the next one
+    let t1 = tref + 13e-9
     let t2 = tread - 1e-9
     let t3 = tread + 1e-9
     let t4 = tread + 9.7e-9

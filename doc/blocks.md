@@ -16,7 +16,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 
 | Block | Ports in order |
 |---|---|
-| rcc_pfd | REF FB LOOP_EN UP UPB DN DNB UP_MON DN_MON VDD VSS |
+| rcc_pfd | REF DIVCLK LOOP_EN UP UPB DN DNB LD_NEAR LD_FAR VDD VSS |
 | rcc_cp_prop | UP UPB DN DNB IPC3 IPC2 IPC1 IPC0 IBIAS OUT VDD VSS |
 | rcc_cp_int | UP UPB DN DNB IIC3 IIC2 IIC1 IIC0 IBIAS OUT VDD VSS |
 | rcc_filter | VCP VI VP VPREF VIPRE VCPPRE PRESET VDD VSS |
@@ -31,7 +31,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 
 | Block | Function |
 |---|---|
-| rcc_pfd | UP rises on REF, DN on FB, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. UP_MON and DN_MON are buffered copies for the logic. |
+| rcc_pfd | UP rises on REF, DN on DIVCLK, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. LD_NEAR and LD_FAR are the REF-latched lock flags described below. |
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ from VP to VPREF, Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
@@ -41,3 +41,31 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_count | Divides by NHALF (4 to 7, and 8 for code 000). DIVOUT rises once each cycle of the division and feeds the PFD and the logic. |
 | rcc_outbuf | CLKOUT is CKIN divided by 1, 2 or 4 (OUTSEL = 00, 01, 10), or REF when BYPASS is high, gated by OUT_EN, into 200 fF. |
 | rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |
+
+## Lock flags
+
+LD_NEAR and LD_FAR report how wide the PFD pulses were. The wider of UP and DN drives two integrators, each a res_high_po into a MOS capacitor, and a TSPC flop takes each integrator on the falling edge of REF. The integrators hold their value from the end of the pulse until that edge and are cleared while REF is low. You therefore get the result for the pulses around one rising edge of REF during the whole following period, and your logic samples it on the next rising edge with about half a period of setup and hold. Note that every pulse lasts at least the reset pulse on both outputs, so LD_NEAR can be high only while the phase offset is below about 0.7 ns.
+
+| Flag | High when | Threshold (pulse width at the 50% points) |
+|---|---|---|
+| LD_NEAR | both UP and DN were shorter than 1 ns | 0.7 to 1.3 ns at every corner |
+| LD_FAR | UP or DN was longer than 4 ns | 2.8 to 5.2 ns at every corner |
+
+| Situation | LD_NEAR | LD_FAR |
+|---|---|---|
+| LOOP_EN low, REF running | low | high |
+| first rising edge of REF after LOOP_EN rises | low | high |
+| every later rising edge | pulses of the previous edge | pulses of the previous edge |
+| a pulse still running when REF falls (offset above about 9.7 ns, or DIVCLK stopped) | low | high |
+
+The flags change 0.2 to 0.7 ns after REF falls and hold until the next fall. A pulse within a few tens of picoseconds of a threshold can take up to about 2 ns to settle, still well before the next rising edge. Both thresholds scale with the resistors, which follow their corner (±14%) and their coefficient (+0.51e-3/K), partly offset by the gate oxide of the capacitors. The near flag trips near an NMOS threshold and the far flag near VDD less a PMOS threshold.
+
+| Run (bench/run_block.sh bench/blocks/pfd_flags.sp, schematic) | LD_NEAR, REF leads (ns) | LD_NEAR, DIVCLK leads (ns) | LD_FAR, REF leads (ns) | LD_FAR, DIVCLK leads (ns) |
+|---|---|---|---|---|
+| tt | 0.97 | 1.04 | 3.94 | 3.97 |
+| slow | 1.06 | 1.18 | 4.81 | 4.78 |
+| fast | 0.87 | 0.93 | 3.34 | 3.36 |
+| ss/high, 1.71 V, -40 °C | 1.03 | 1.17 | 3.86 | 3.88 |
+| ff/low, 1.71 V, 125 °C | 0.86 | 0.98 | 4.21 | 4.19 |
+| ss/low, 1.71 V, 125 °C | 0.82 | 0.94 | 3.69 | 3.72 |
+| ff/high, 1.89 V, -40 °C | 1.10 | 1.21 | 4.39 | 4.36 |

@@ -77,3 +77,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The preset runs' operating point was fragile.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the ring and the PFD's dynamic nodes at some values of Vi and not at others a fraction of a millivolt away (at slow, 0.9374 V converged and 0.9339 V did not, even with every other node guessed from the plain operating point). ngspice then fell back to a transient operating point of 10 µs in 100 ns steps, which crept along for 15 minutes and does not hold the presets. 1000 iterations a stepping step cured slow but left tt on a bad state ("timestep too small" at IIC2). Fix: the runs start Newton from the plain operating point of the same netlist (.nodeset), cut the fallback to 1 ps, and repeat an open-loop run whose operating point failed at Vi nudged up by 0.3 mV, up to six times (at slow, 0.9345 V converged on the third try). The closed loop then starts from the Vi that converged.
 - **The loop at slow had not settled after 120 reference cycles** (offset still moving 62.5 ps between the last two windows of 20 cycles, phase error -181 ps, sign-off run). In the closed loop Vi creeps about 22 mV below the preset that gave 800 MHz in the open-loop run of the same netlist (11 mV at tt), so the integral path needs several DC-control events and a long tail to get there. The ring sees only VI, VP and VPREF, so the difference must reach it through Vp or VPREF while REF, the PFD and the pumps run. Not fixed yet, and the row lock_corners stays pending.
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
+
+## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
+
+- **Reset pulse of 232 ps at fast and 417 ps at slow** after res_high_po replaced res_xhigh_po, with a NOR on ry and fy driving the resistor and a sense inverter that tripped near VDD less a PMOS threshold. That trip rises with temperature, and the weak NMOS that set it also drove the RST gate, so the hot slow corner ran long. Fix: the falling RC of the first cut into the RST NAND, now sized to trip near VDD/2 with the rdl NMOS at the bottom of the stack, and XRD cut to 8.2 kΩ (253 to 394 ps over the corners and crossings, pfd_reset.sp).
+- **A RST NAND that trips near an NMOS threshold gave no real gain** (1.48 times from fast to the cold crossing against 1.52 near VDD/2), because its weak PMOS then took about 150 ps to raise RST, a gate delay that follows the slow corners. Not adopted.
+- **The reset pulse keeps only about 1.5% of margin** at fast (253 ps) and at ss, 1.71 V, -40 °C (394 ps). The gates spread about 1.6 times and the resistor 1.44 times between those two, and no trip point shortens both the hot slow corner and the cold crossing, because the thresholds at ss and 125 °C are close to those at ff and -40 °C. Not fixed.
+- **The flag flops slowed the REF path by about 40 ps** (UP rose 85 ps after DN instead of 47 ps, -1.6 fC a cycle in lock at tt), because their clocks load rcb. Fix: the same PMOS and NMOS gate area as a load on fcb, which brings the difference to within 4 ps of the first cut at every corner.
+- **The far flag took 1.9 ns to settle after REF fell at slow,** on an edge whose pulse was 30 ps from the threshold, because the first flop stage has little gain near its trip. Not fixed, because the logic reads the flag 8 ns later. The deck checks the hold from 3 ns after each fall.
+- **The flag deck stored voltages instead of levels,** because `>` in an ngspice `let` line is an output redirection. Fix: `gt`.
