@@ -58,7 +58,7 @@ LD_NEAR and LD_FAR report how wide the PFD pulses were. The wider of UP and DN d
 | every later rising edge | pulses of the previous edge | pulses of the previous edge |
 | a pulse still running when REF falls (offset above about 9.7 ns, or DIVCLK stopped) | low | high |
 
-The flags change 0.2 to 0.7 ns after REF falls and hold until the next fall. A pulse within a few tens of picoseconds of a threshold can take up to about 2 ns to settle, still well before the next rising edge. Both thresholds scale with the resistors, which follow their corner (±14%) and their coefficient (+0.51e-3/K), partly offset by the gate oxide of the capacitors. The near flag trips near an NMOS threshold and the far flag near VDD less a PMOS threshold.
+The flags change after REF falls and hold until the next fall. In the flag deck they settled 0.23 to 0.70 ns after the fall, and 1.9 ns once at slow for a pulse 30 ps from the far threshold. A pulse that close to a threshold can also leave a flag between levels, and at ff and 125 °C it was seen to drift across the rising edge of REF, so your logic must take both flags through two flops on REF before it counts them. Both thresholds scale with the resistors, which follow their corner (±14%) and their coefficient (+0.51e-3/K), partly offset by the gate oxide of the capacitors. The near flag trips near an NMOS threshold and the far flag near VDD less a PMOS threshold.
 
 | Run (bench/run_block.sh bench/blocks/pfd_flags.sp, schematic) | LD_NEAR, REF leads (ns) | LD_NEAR, DIVCLK leads (ns) | LD_FAR, REF leads (ns) | LD_FAR, DIVCLK leads (ns) |
 |---|---|---|---|---|

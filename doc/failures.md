@@ -85,4 +85,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The reset pulse keeps only about 1.5% of margin** at fast (253 ps) and at ss, 1.71 V, -40 °C (394 ps). The gates spread about 1.6 times and the resistor 1.44 times between those two, and no trip point shortens both the hot slow corner and the cold crossing, because the thresholds at ss and 125 °C are close to those at ff and -40 °C. Not fixed.
 - **The flag flops slowed the REF path by about 40 ps** (UP rose 85 ps after DN instead of 47 ps, -1.6 fC a cycle in lock at tt), because their clocks load rcb. Fix: the same PMOS and NMOS gate area as a load on fcb, which brings the difference to within 4 ps of the first cut at every corner.
 - **The far flag took 1.9 ns to settle after REF fell at slow,** on an edge whose pulse was 30 ps from the threshold, because the first flop stage has little gain near its trip. Not fixed, because the logic reads the flag 8 ns later. The deck checks the hold from 3 ns after each fall.
+- **The far flag drifted within the period at ff, 1.71 V, 125 °C** (one read in the flag deck, a pulse about 90 ps under the 4.19 ns threshold). The integrator sat at the first flop stage's trip, so that stage gave a mid level, and once REF fell the weak data NMOS pulled it low and froze the second stage half discharged. Leakage then moved that node and LD_FAR rose to 1.67 V before the next rising edge of REF and fell again after it. Not fixed. A comparator inverter before each flop would narrow the window but not close it, so the logic must take both flags through two flops on REF.
 - **The flag deck stored voltages instead of levels,** because `>` in an ngspice `let` line is an output redirection. Fix: `gt`.
