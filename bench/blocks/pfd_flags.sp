@@ -2,8 +2,6 @@
 .options method=trap
 .csparam vdd_v={vdd}
 .param start=1.3n step=40p
-.csparam start_v={start}
-.csparam step_v={step}
 
 * supplies
 vpfd vpfd 0 {vdd}
