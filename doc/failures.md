@@ -110,3 +110,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The ring drifts for about 100 ns after it starts.** Band 0 at tt read 1088.6 MHz over 10 to 20 ns, 1091.4 MHz from 29 ns and 1094.8 MHz from 139 ns. The bias levels and the oscillator's own bias nodes hold still over the run, and a VPREF held by a source gave the same drift, so it comes from the ring stages or the bank. Not fixed: every point is read over 10 cycles from 12 ns, which at band 0 at tt lies 0.57% under the reading from 139 ns. Ki and Kp come from differences of points read alike.
 - **The 1 ms hold lost lock** with the model's first revision. At tt, Vcp ran to 0 V about 70 µs after lock, with 46,543 DC-control events in 1 ms, and the committed first-cut tt set did the same at 90 µs, so the fault lay in the model and not in the measured set. The model's later revision holds at tt, slow and fast with no lock loss and no alarm.
 - **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.
+
+## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
+
+- **Reset pulse of 232 ps at fast and 417 ps at slow** after res_high_po replaced res_xhigh_po, with a NOR on ry and fy driving the resistor and a sense inverter that tripped near VDD less a PMOS threshold. That trip rises with temperature, and the weak NMOS that set it also drove the RST gate, so the hot slow corner ran long. Fix: the falling RC of the first cut into the RST NAND, now sized to trip near VDD/2 with the rdl NMOS at the bottom of the stack, and XRD cut to 8.2 kΩ (253 to 394 ps over the corners and crossings, pfd_reset.sp).
+- **A RST NAND that trips near an NMOS threshold gave no real gain** (1.48 times from fast to the cold crossing against 1.52 near VDD/2), because its weak PMOS then took about 150 ps to raise RST, a gate delay that follows the slow corners. Not adopted.
+- **The reset pulse keeps only about 1.5% of margin** at fast (253 ps) and at ss, 1.71 V, -40 °C (394 ps). The gates spread about 1.6 times and the resistor 1.44 times between those two, and no trip point shortens both the hot slow corner and the cold crossing, because the thresholds at ss and 125 °C are close to those at ff and -40 °C. Not fixed.
+- **The flag flops slowed the REF path by about 40 ps** (UP rose 85 ps after DN instead of 47 ps, -1.6 fC a cycle in lock at tt), because their clocks load rcb. Fix: the same PMOS and NMOS gate area as a load on fcb, which brings the difference to within 4 ps of the first cut at every corner.
+- **The far flag took 1.9 ns to settle after REF fell at slow,** on an edge whose pulse was 30 ps from the threshold, because the first flop stage has little gain near its trip. Not fixed, because the logic reads the flag 8 ns later. The deck checks the hold from 3 ns after each fall.
+- **The far flag drifted within the period at ff, 1.71 V, 125 °C** (one read in the flag deck, a pulse about 90 ps under the 4.19 ns threshold). The integrator sat at the first flop stage's trip, so that stage gave a mid level, and once REF fell the weak data NMOS pulled it low and froze the second stage half discharged. Leakage then moved that node and LD_FAR rose to 1.67 V before the next rising edge of REF and fell again after it. Not fixed. A comparator inverter before each flop would narrow the window but not close it, so the logic must take both flags through two flops on REF.
+- **The flag deck stored voltages instead of levels,** because `>` in an ngspice `let` line is an output redirection. Fix: `gt`.
