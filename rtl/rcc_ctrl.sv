@@ -45,6 +45,7 @@ module rcc_ctrl (
   logic [3:0] state_code;
   logic       busy;
   logic       ref_selected;
+  logic       near_flag, far_flag;
   logic       search_start, search_done, search_fail;
   logic [7:0] search_error;
   logic       trim_start, trim_hold, trim_running, trim_timeout;
@@ -69,6 +70,10 @@ module rcc_ctrl (
 
   rcc_sync select_sync (.clock(REF), .rst_n, .data_in(REF_SELD), .data_out(ref_selected));
 
+  // The PFD's flags change after REF falls and can sit between levels at a threshold
+  rcc_sync near_sync (.clock(REF), .rst_n, .data_in(LD_NEAR), .data_out(near_flag));
+  rcc_sync far_sync (.clock(REF), .rst_n, .data_in(LD_FAR), .data_out(far_flag));
+
   rcc_seq sequencer (
     .REF, .rst_n, .run(enable && !power_down), .bypass, .relock, .n_written, .out_divide_written,
     .n_value, .out_divide, .ref_selected, .search_done, .search_fail, .lock_claimed(locked), .trim_hold,
@@ -84,7 +89,7 @@ module rcc_ctrl (
   );
 
   rcc_lockdet lock_detector (
-    .REF, .rst_n, .enable(LOOP_EN), .LD_NEAR, .LD_FAR, .locked, .lost,
+    .REF, .rst_n, .enable(LOOP_EN), .LD_NEAR(near_flag), .LD_FAR(far_flag), .locked, .lost,
     .count_start(lock_count_start), .count_window(lock_window), .count_done, .count
   );
 
