@@ -4,7 +4,7 @@
 * NMOS reference
 * IBIAS is the cascode gate and XRN drops it to the mirror gate NG, which
 * biases every cascode with no branch of its own.
-XRN IBIAS NG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 23 kOhm, 0.23 V of cascode margin at 10 uA
+XRN IBIAS NG VSS sky130_fd_pr__res_high_po w=0.35 l=28.46 $ 29.3 kOhm, 0.29 V of cascode margin at 10 uA
 XMNRC NG IBIAS nrc VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.5 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 $ same density as the leg cascode at code 8
 XMNR nrc NG nrs VSS sky130_fd_pr__nfet_01v8 w=1.939 l=1 ad=0.5623 as=0.5623 pd=4.458 ps=4.458 m=5 $ 10 uA, five fingers against two a leg unit
 XMNRS nrs VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.485 l=0.15 ad=0.1406 as=0.1406 pd=1.55 ps=1.55 m=5 $ replica of the code switch
@@ -13,7 +13,7 @@ XMNRS nrs VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.485 l=0.15 ad=0.1406 as=0.1406
 XMNP npc NG nps VSS sky130_fd_pr__nfet_01v8 w=1.939 l=1 ad=0.5623 as=0.5623 pd=4.458 ps=4.458 m=5 $ 10 uA copy of the reference
 XMNPS nps VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.485 l=0.15 ad=0.1406 as=0.1406 pd=1.55 ps=1.55 m=5 $ replica of the code switch
 XMNPC VCP IBIAS npc VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.5 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 $ same as the reference cascode
-XRP PREF VCP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ same as XRN, sets VCP below PREF
+XRP PREF VCP VSS sky130_fd_pr__res_high_po w=0.35 l=28.46 $ same as XRN, sets VCP below PREF
 XMPRC PREF VCP prc VDD sky130_fd_pr__pfet_01v8 w=6.06 l=0.5 ad=1.7574 as=1.7574 pd=12.7 ps=12.7 $ same density as the leg cascode at code 8
 XMPR prc PREF VDD VDD sky130_fd_pr__pfet_01v8 w=4.707 l=1 ad=1.365 as=1.365 pd=9.994 ps=9.994 m=5 $ width trimmed in simulation for 33 uA up
 

@@ -4,7 +4,7 @@
 * NMOS reference
 * IBIAS is the cascode gate and XRN drops it to the mirror gate NG, which
 * biases every cascode with no branch of its own.
-XRN IBIAS NG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 23 kOhm, 0.23 V of cascode margin at 10 uA
+XRN IBIAS NG VSS sky130_fd_pr__res_high_po w=0.35 l=28.46 $ 29.3 kOhm, 0.29 V of cascode margin at 10 uA
 XMNRC NG IBIAS nrc VSS sky130_fd_pr__nfet_01v8 w=2.16 l=0.5 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 $ same density as the leg cascode at code 8
 XMNR nrc NG nrs VSS sky130_fd_pr__nfet_01v8 w=2.162 l=1 ad=0.627 as=0.627 pd=4.904 ps=4.904 m=2 $ 10 uA, two fingers 1.08x the leg finger
 XMNRS nrs VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.541 l=0.15 ad=0.1569 as=0.1569 pd=1.662 ps=1.662 m=2 $ replica of the code switch
@@ -13,7 +13,7 @@ XMNRS nrs VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.541 l=0.15 ad=0.1569 as=0.1569
 XMNP npc NG nps VSS sky130_fd_pr__nfet_01v8 w=2.162 l=1 ad=0.627 as=0.627 pd=4.904 ps=4.904 m=2 $ 10 uA copy of the reference
 XMNPS nps VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.541 l=0.15 ad=0.1569 as=0.1569 pd=1.662 ps=1.662 m=2 $ replica of the code switch
 XMNPC VCP IBIAS npc VSS sky130_fd_pr__nfet_01v8 w=2.16 l=0.5 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 $ same as the reference cascode
-XRP PREF VCP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ same as XRN, sets VCP below PREF
+XRP PREF VCP VSS sky130_fd_pr__res_high_po w=0.35 l=28.46 $ same as XRN, sets VCP below PREF
 XMPRC PREF VCP prc VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ same density as the leg cascode at code 8
 XMPR prc PREF VDD VDD sky130_fd_pr__pfet_01v8 w=5.488 l=1 ad=1.5915 as=1.5915 pd=11.556 ps=11.556 m=2 $ width trimmed in simulation for 37 uA up
 

@@ -8,14 +8,14 @@ XMLP bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMPB bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ pfet units of 0.31 uA
 
 * Compare VCP with VH
-XRHT high_tail VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=40 $ about 4 uA at a 0.45 V tail
+XRHT high_tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=125.97 $ 126 kOhm, 2.7 uA at a 0.34 V tail
 XMH1 high_mirror VH high_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VH on the diode side, which barely moves
 XMH2 high_out VCP high_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet pair keeps its tail current at 1.71 V and -40 C
 XMH3 high_mirror high_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short for a fast mirror recovery
 XMH4 high_out high_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 
 * Compare VCP with VL
-XRLT VDD low_tail VSS sky130_fd_pr__res_xhigh_po w=0.69 l=60 $ about 4 uA
+XRLT VDD low_tail VSS sky130_fd_pr__res_high_po w=0.35 l=189.26 $ 189 kOhm, 1.8 uA at a 0.34 V tail
 XML1 low_mirror VCP low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the tail headroom at VL
 XML2 low_out VL low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XML1
 XML3 low_mirror low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short for a fast mirror recovery

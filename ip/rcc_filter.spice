@@ -9,7 +9,7 @@ XCB VI VCP sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ one unit, 22.7 fF, bottom 
 XC2 VI VSS sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 m=44 mult=44 $ 44 units, 1.0 pF
 
 * Build the proportional path
-XR VP VPREF VSS sky130_fd_pr__res_xhigh_po w=1.41 l=23 $ 17 squares plus two heads make 34 kOhm
+XR VP VPREF VSS sky130_fd_pr__res_high_po w=1.41 l=146.42 $ 104 squares and one head make 34 kOhm at 27 C
 XCP VP VSS sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 $ 0.33 pF puts the ripple pole at 14 MHz
 
 * Buffer preset

@@ -37,8 +37,28 @@ rt2 t2src t2 1k
 rt1 t1src t1 1k
 rt0 t0src t0 1k
 
-* Nudge VCP across VH and VL between REF edges
-ipump 0 vcp pwl(0 0 190n 0 190.1n 33u 191.1n 33u 191.2n 0 390n 0 390.1n -33u 391.1n -33u 391.2n 0)
+* Nudge VCP across VH and VL between REF edges with 1 ns pump pulses
+vup upsrc 0 pwl(0 0 190n 0 190.1n {vdd} 191.1n {vdd} 191.2n 0)
+vupb upbsrc 0 pwl(0 {vdd} 190n {vdd} 190.1n 0 191.1n 0 191.2n {vdd})
+vdn dnsrc 0 pwl(0 0 390n 0 390.1n {vdd} 391.1n {vdd} 391.2n 0)
+vdnb dnbsrc 0 pwl(0 {vdd} 390n {vdd} 390.1n 0 391.1n 0 391.2n {vdd})
+rup upsrc up 1k
+rupb upbsrc upb 1k
+rdn dnsrc dn 1k
+rdnb dnbsrc dnb 1k
+
+* Load VCP and VP with the pumps, code 8, the proportional one idle
+ibcpi vdd ibcpi 10u
+ibcpp vdd ibcpp 10u
+xcpi up upb dn dnb vdd 0 0 0 ibcpi vcp vdd 0 rcc_cp_int
+xcpp 0 vdd 0 vdd vdd 0 0 0 ibcpp vp vdd 0 rcc_cp_prop
+
+* Load VI and VP with the input devices of rcc_vco and their diode
+xmvi sum vi svi 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrvh svi 0 0 sky130_fd_pr__res_high_po w=0.35 l=80.32
+xmvp sum vp svp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrph svp 0 0 sky130_fd_pr__res_high_po w=0.35 l=245.90
+xmsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xfilter vcp vi vp vpref vipre vcppre preset vdd 0 rcc_filter
 

@@ -11,10 +11,9 @@ xfilter vcp vi vp vpref vipre vcppre preset vdd 0 rcc_filter
 * Drive a test current into VP
 itest 0 vp dc 0 ac 1
 
-* Read the sheet resistance and temperature for the body tempco
-* ngspice drops the tempco because the kit writes the body resistance as an expression of its own voltage.
-vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
-btemp tnode 0 v=temper
+* Read the kit's body coefficients of res_high_po
+vtc1 tc1node 0 {tc1sky130_fd_pr__res_generic_pobody}
+vtc2 tc2node 0 {tc2sky130_fd_pr__res_generic_pobody}
 
 .options method=trap
 .control
@@ -30,12 +29,10 @@ alter itest dc = -2u
 op
 let r_kohm = ($vhi - v(vp))/4u/1000
 echo "r_kohm = $&r_kohm"
-
-* Apply the model tempco by hand, neglecting the 136 Ohm of heads
-let dt = v(tnode) - 25
-let tc1 = -1.47e-3 - 5e-7*v(sheet)
-let r_tempco_kohm = r_kohm*(1 + tc1*dt + 2.7e-6*dt*dt)
-echo "r_tempco_kohm = $&r_tempco_kohm"
+let tc1_kit_ppm = v(tc1node)*1e6
+let tc2_kit_ppm = v(tc2node)*1e6
+echo "tc1_kit_ppm = $&tc1_kit_ppm"
+echo "tc2_kit_ppm = $&tc2_kit_ppm"
 
 * Measure R at the edges of the proportional swing
 echo "filter_res: R at VPREF +- 0.34 V"
@@ -59,5 +56,39 @@ let fp_mhz = fp_hz/1e6
 let cp_ff = 1/(2*pi*fp_hz*z0)*1e15
 echo "fp_mhz = $&fp_mhz"
 echo "cp_ff = $&cp_ff"
+
+* Measure R over temperature as ngspice computes it
+* The slope over -40 to 125 C should be the body's tc1 less the share of the head, which has none.
+echo "filter_res: R at -40, 27 and 125 C"
+setplot const
+let rtemp = vector(3)
+setplot
+foreach t -40 27 125
+  option temp=$t
+  alter itest dc = 2u
+  op
+  let vnow = v(vp)
+  set vhi = $&vnow
+  alter itest dc = -2u
+  op
+  let rnow = ($vhi - v(vp))/4u/1000
+  if $t = -40
+    let const.rtemp[0] = rnow
+  end
+  if $t = 27
+    let const.rtemp[1] = rnow
+  end
+  if $t = 125
+    let const.rtemp[2] = rnow
+  end
+end
+let r_kohm_m40 = const.rtemp[0]
+let r_kohm_27 = const.rtemp[1]
+let r_kohm_125 = const.rtemp[2]
+let tc_sim_ppm = (r_kohm_125 - r_kohm_m40)/r_kohm_27/165*1e6
+echo "r_kohm_m40 = $&r_kohm_m40"
+echo "r_kohm_27 = $&r_kohm_27"
+echo "r_kohm_125 = $&r_kohm_125"
+echo "tc_sim_ppm = $&tc_sim_ppm"
 .endc
 .end

@@ -89,5 +89,32 @@ echo mismatch_pct_prop8 = $&mis_prop8
 echo mismatch_pct_prop15 = $&mis_prop15
 echo mismatch_pct_int8 = $&mis_int8
 echo mismatch_pct_int15 = $&mis_int15
+
+* worst up and down mismatch over each pump's compliance window
+* Vp spans 0.55 to 1.25 V (points 15 to 85) and Vcp 0.45 to 1.30 V (points 5 to 90).
+foreach pump prop int
+  foreach code 8 15
+    let up = {$pump}_up{$code}
+    let dn = {$pump}_dn{$code}
+    let mis = 200*(up - dn)/(up + dn)
+    if $pump = prop
+      let first = 15
+      let last = 85
+    else
+      let first = 5
+      let last = 90
+    end
+    let worst = 0
+    let k = first
+    while k <= last
+      if abs(mis[k]) > abs(worst)
+        let worst = mis[k]
+      end
+      let k = k + 1
+    end
+    let worst_abs = abs(worst)
+    echo mismatch_worst_pct_{$pump}{$code} = $&worst_abs
+  end
+end
 .endc
 .end
