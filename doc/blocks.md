@@ -34,7 +34,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_pfd | UP rises on REF, DN on FB, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. UP_MON and DN_MON are buffered copies for the logic. |
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
-| rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ from VP to VPREF, Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
+| rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
 | rcc_dcctl | Comparators on VCP at VL and VH, latched at each rising edge of REF. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 15 µA moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. CMP_HI and CMP_LO are the latched comparator outputs. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
 | rcc_div2 | TSPC divide by 2. |

@@ -35,6 +35,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Compensating switches at L = 0.15 µm lost about 9% of their charge per event** through drain-induced barrier lowering. Fix: L = 0.5 µm.
 - **The Icomp mirror varied 7% over the Vi window** and up and down events disagreed by 8%. Fix: L = 8 µm in the NMOS mirror.
 - **The comparators took 11 to 13 ns on a 10 mV/ns ramp.** Fix: 5 µA a comparator (8 ns).
+- **Figures that rest on res_xhigh_po were wrong at both ends of the temperature range** (DR-15). The hand correction in the filter deck covered R alone, while the pump cascode drops (XRN, XRP) and the comparator tails (XRHT, XRLT) kept a flat resistance. Fix: every one of them is now res_high_po, sized for the same resistance at 27 °C (R = 34.0 kΩ, 29.3 kΩ for the cascode drops, 126 kΩ and 189 kΩ for the tails), and the filter deck prints R as ngspice computes it: 33.0, 34.0 and 36.1 kΩ at -40, 27 and 125 °C at tt, a slope of +542 ppm/K against the kit's body tc1 of +514 ppm/K and tc2 of 1.22 ppm/K² (bench/blocks/filter_res.sp, schematic). The pump currents, their up/down match and the comparator trip points and spreads moved by at most 0.12% and 0.06 mV at tt, slow and fast (pump_dc.sp, dcctl_trip.sp).
 
 ## Phase detector and pumps (rcc_pfd, rcc_cp_prop, rcc_cp_int)
 
@@ -77,3 +78,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The preset runs' operating point was fragile.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the ring and the PFD's dynamic nodes at some values of Vi and not at others a fraction of a millivolt away (at slow, 0.9374 V converged and 0.9339 V did not, even with every other node guessed from the plain operating point). ngspice then fell back to a transient operating point of 10 µs in 100 ns steps, which crept along for 15 minutes and does not hold the presets. 1000 iterations a stepping step cured slow but left tt on a bad state ("timestep too small" at IIC2). Fix: the runs start Newton from the plain operating point of the same netlist (.nodeset), cut the fallback to 1 ps, and repeat an open-loop run whose operating point failed at Vi nudged up by 0.3 mV, up to six times (at slow, 0.9345 V converged on the third try). The closed loop then starts from the Vi that converged.
 - **The loop at slow had not settled after 120 reference cycles** (offset still moving 62.5 ps between the last two windows of 20 cycles, phase error -181 ps, sign-off run). In the closed loop Vi creeps about 22 mV below the preset that gave 800 MHz in the open-loop run of the same netlist (11 mV at tt), so the integral path needs several DC-control events and a long tail to get there. The ring sees only VI, VP and VPREF, so the difference must reach it through Vp or VPREF while REF, the PFD and the pumps run. Not fixed yet, and the row lock_corners stays pending.
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
+- **The proportional pump's up current falls 3.2% below its down current at Vp = 1.25 V at the slow corner** (code 8, worst over 0.55 to 1.25 V, bench/blocks/pump_dc.sp, schematic), against 2% over the window. Most of it is the -1.5% offset of the slow corner at mid-window, and the rest is the PMOS side running out of headroom at 1.71 V. The first cut gave 3.1% in the same deck, so the move to res_high_po did not cause it. Not fixed: an equal-finger PMOS reference is the next step. The integral pump stays within 1.4% over 0.45 to 1.30 V at every corner.
+
+## Scaled filter and DC control, sign-off bench (bench/filter.sp)
+
+- **An up event fired one reference period late in one mismatch sample at tt.** The pump pulse left Vcp 31 mV under VL, and with that sample's offset the low comparator's output hung near mid-swing, so CMP_LO was undecided at the first edge (0.79 V) and the event ran from the next one, past the end of the run. Fix: the bench aims 60 mV past each threshold and waits for two sampling edges before it reads the step. The event gate's keeper held both currents off for the undecided period, as designed.
+- **Part of the step cannot be trimmed.** Without mismatch at tt the down and up steps cross at TRIM = 6 with both at -0.27 mV, so each event, whichever its direction, leaves about -0.27 mV on Vi that does not depend on the ratio. It comes from switch charge on Vi and does not threaten the 2 mV limit.
+- **The idle leakage deck first read 79 nA on Vcp.** With REF held high and no sampling edge, the latch outputs took whatever the operating point picked, both high, so both events ran. Fix: DC_EN low in that deck, which leaves every switch as it is between events.
