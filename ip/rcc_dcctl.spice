@@ -32,6 +32,7 @@ XMCK2 ref_b REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * Latch the high comparator
 XFH1 high_out ref_b high_sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet passes the event level at full swing
+XFH6 high_out REF high_sample VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet passes the idle level at full swing, so XFH2 turns off
 XFH2 high_pull high_sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data next to the supply
 XFH3 CMP_HI ref_b high_pull VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
 XFH4 high_push high_sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side puts the threshold near 0.7 V
@@ -39,6 +40,7 @@ XFH5 CMP_HI REF high_push VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 
 * Latch the low comparator
 XFL1 low_out ref_b low_sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet passes the event level at full swing
+XFL6 low_out REF low_sample VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet passes the idle level at full swing, so XFL2 turns off
 XFL2 low_pull low_sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side puts the threshold under the comparator balance point
 XFL3 CMP_LO ref_b low_pull VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
 XFL4 low_push low_sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong side, because the low comparator output stops at its tail

@@ -59,15 +59,15 @@ let settle_vp_high_ns = (t_vp_a - 300n)*1e9
 let settle_vi_low_ns = (t_vi_b - 1200n)*1e9
 let settle_vcp_low_ns = (t_vcp_b - 1200n)*1e9
 let settle_vp_low_ns = (t_vp_b - 1200n)*1e9
-let vi_error_mv = (vi_end - $mid)*1000
-let vcp_error_mv = (vcp_end - $pumpmid)*1000
+let vi_offset_mv = (vi_end - $mid)*1000
+let vcp_offset_mv = (vcp_end - $pumpmid)*1000
 echo "settle_vi_high_ns = $&settle_vi_high_ns"
 echo "settle_vcp_high_ns = $&settle_vcp_high_ns"
 echo "settle_vp_high_ns = $&settle_vp_high_ns"
 echo "settle_vi_low_ns = $&settle_vi_low_ns"
 echo "settle_vcp_low_ns = $&settle_vcp_low_ns"
 echo "settle_vp_low_ns = $&settle_vp_low_ns"
-echo "vi_error_mv = $&vi_error_mv"
-echo "vcp_error_mv = $&vcp_error_mv"
+echo "vi_offset_mv = $&vi_offset_mv"
+echo "vcp_offset_mv = $&vcp_offset_mv"
 .endc
 .end

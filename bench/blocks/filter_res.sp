@@ -58,7 +58,8 @@ echo "fp_mhz = $&fp_mhz"
 echo "cp_ff = $&cp_ff"
 
 * Measure R over temperature as ngspice computes it
-* The slope over -40 to 125 C should be the body's tc1 less the share of the head, which has none.
+* The chord slope over -40 to 125 C is the body's tc1 plus 25 K times its tc2, less the share of
+* the head, which has no coefficient.
 echo "filter_res: R at -40, 27 and 125 C"
 setplot const
 let rtemp = vector(3)
