@@ -153,9 +153,13 @@ let dn_a = (33.3 - width_dn)*1n
 let dn_b = dn_a + 0.1n
 let end_a = 33.3n
 let end_b = 33.4n
+let up_pre = up_a - 2n
+let up_q = up_a - 0.5n
+let dn_pre = dn_a - 2n
+let dn_q = dn_a - 0.5n
 echo "filter: pulses of $&width_up ns up and $&width_dn ns down"
-if up_a < 10.5n | dn_a < 10.5n
-  echo "filter: a pump pulse would start before the preset is released"
+if up_a < 14n | dn_a < 14n
+  echo "filter: a pump pulse would start too soon after the preset is released"
   let bad = 1
 end
 alter @ven[pwl] = [ 0 0 15n 0 15.1n $&supply ]
@@ -188,8 +192,8 @@ while code < 16
   meas tran d_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
   meas tran d_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
   meas tran d_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
-  meas tran d_pre_$tag avg v(vi) from=16n to=19n > /dev/null
-  meas tran d_q_$tag integ i(vmcp) from=19n to=48n > /dev/null
+  meas tran d_pre_$tag avg v(vi) from=$&const.up_pre to=$&const.up_q > /dev/null
+  meas tran d_q_$tag integ i(vmcp) from=$&const.up_q to=48n > /dev/null
   meas tran d_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
   meas tran d_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
   let const.steps_down[const.code] = (d_vi1_{$tag} - d_vi0_{$tag})*1000
@@ -215,8 +219,8 @@ while code < 16
   meas tran u_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
   meas tran u_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
   meas tran u_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
-  meas tran u_pre_$tag avg v(vi) from=16n to=19n > /dev/null
-  meas tran u_q_$tag integ i(vmcp) from=19n to=48n > /dev/null
+  meas tran u_pre_$tag avg v(vi) from=$&const.dn_pre to=$&const.dn_q > /dev/null
+  meas tran u_q_$tag integ i(vmcp) from=$&const.dn_q to=48n > /dev/null
   meas tran u_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
   meas tran u_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
   let const.steps_up[const.code] = (u_vi1_{$tag} - u_vi0_{$tag})*1000

@@ -41,3 +41,17 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_count | Divides by NHALF (4 to 7, and 8 for code 000). DIVOUT rises once each cycle of the division and feeds the PFD and the logic. |
 | rcc_outbuf | CLKOUT is CKIN divided by 1, 2 or 4 (OUTSEL = 00, 01, 10), or REF when BYPASS is high, gated by OUT_EN, into 200 fF. |
 | rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |
+
+## Filter sign-off bench
+
+bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp. For each of the 16 TRIM codes the bench then runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure. bench/filter_post.py reads the results that the deck writes into its run folder and prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| step_untrimmed_mv | larger of the down and up step magnitudes at TRIM = 8 |
+| step_mv | the same at the code with the smallest worst step |
+| trim_code | that code, for the logic bench's trim result |
+| cap_ratio | charge from the integral pump over the move of Vi it causes, divided by the capacitance of bare copies of C1, C2 and Cb at the same corner, the smaller of the up and down pulses |
+| ceff_pf | the effective capacitance in that ratio |
+
+You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`. One run takes about 2 minutes at tt and 2.6 minutes at slow on one core. The 0.2 ns step moves the steps by less than 0.03 mV against 0.1 ns.
