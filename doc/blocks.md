@@ -55,3 +55,21 @@ bench/filter.sp measures the step that each DC-control event leaves on Vi, with 
 | ceff_pf | the effective capacitance in that ratio |
 
 You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`. One run takes about 2 minutes at tt and 2.6 minutes at slow on one core. The 0.2 ns step moves the steps by less than 0.03 mV against 0.1 ns.
+
+The sign-off runs below come from `signoff sim signoff/raisecapclock.toml filter --corner CORNER --samples 10`, schematic, with the DC control's full-swing latches. The sample columns give the worst of ten mismatch samples, and the nominal columns come from the run without mismatch.
+
+| Corner | step_mv, worst sample | step_untrimmed_mv, worst sample | trim_code, samples | step_mv, nominal | step_untrimmed_mv, nominal | cap_ratio, nominal |
+|---|---|---|---|---|---|---|
+| tt | 0.471 | 0.965 | 4 to 8 | 0.239 | 0.632 | 23.63 |
+| slow | 0.441 | 0.890 | 5 to 8 | 0.228 | 0.570 | 23.51 |
+| fast | 0.542 | 1.198 | 4 to 8 | 0.356 | 0.837 | 23.78 |
+
+Without mismatch at tt, each down event moves 297.6 fC out of Vcp and each up event 284.7 fC into it. Icomp carries 5.10 + 0.205 × TRIM fC into Vi on a down event and 5.12 + 0.209 × TRIM fC out of it on an up event (sign-off filter bench, tt, schematic).
+
+With the loop idle, the blocks on the filter nodes (both pumps, the DC control with its events off, the filter and the oscillator's input devices) leak the currents below, positive when they raise the node (bench/blocks/filter_leak_idle.sp at tt, schematic, Vi at 0.9 V and Vcp at 0.85 V). The slow and fast corners give the same values within 0.05 pA.
+
+| Temperature | Vi | Vcp |
+|---|---|---|
+| -40 °C | under 0.001 pA | under 0.001 pA |
+| 27 °C | -0.0003 pA | -0.001 pA |
+| 125 °C | -1.16 pA | -4.59 pA |

@@ -85,4 +85,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **An up event fired one reference period late in one mismatch sample at tt.** The pump pulse left Vcp 31 mV under VL, and with that sample's offset the low comparator's output hung near mid-swing, so CMP_LO was undecided at the first edge (0.79 V) and the event ran from the next one, past the end of the run. Fix: the bench aims 60 mV past each threshold and waits for two sampling edges before it reads the step. The event gate's keeper held both currents off for the undecided period, as designed.
 - **Runaway down events at the slow corner in three of the first six mismatch samples.** One down event became two or three, and Vcp fell 0.46 to 0.66 V instead of about 0.26 V, so those runs printed no figure. The latch passed the comparator output through a single NMOS, which carries the idle level only up to about 0.95 V at 1.71 V and 125 °C. XFH2 then stayed partly on and fought XFH4, CMP_HI stopped near 1.3 V instead of falling, and the bistable event gate read that as a new event. Fix: a PMOS in parallel with each sampling NMOS (XFH6, XFL6), gated by REF, so each latch samples at full swing. The trip points moved by at most 0.3 mV and the overshoot past VH on the acquisition ramp grew from 86 to 95 mV at tt (dcctl_trip.sp, schematic).
 - **Part of the step cannot be trimmed.** Without mismatch at tt the down and up steps are -0.24 and -0.27 mV at TRIM = 6, where they cross, so each event, whichever its direction, leaves about -0.25 mV on Vi that does not depend on the ratio (sign-off filter bench at tt, schematic). It comes from switch charge on Vi and does not threaten the 2 mV limit.
+- **The effective capacitance read 53.1 pF instead of 56.1 pF in two slow samples.** Their calibrated pump pulses were 15 ns long and started before the fixed window that read Vi ahead of the pulse, so part of the charge was missed. Fix: the windows follow each pulse's start, and a pulse that would start sooner than 4 ns after the preset release voids the run (56.25 and 56.13 pF in the same sample).
 - **The idle leakage deck first read 79 nA on Vcp.** With REF held high and no sampling edge, the latch outputs took whatever the operating point picked, both high, so both events ran. Fix: DC_EN low in that deck, which leaves every switch as it is between events.
