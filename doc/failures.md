@@ -44,6 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Compensating switches at L = 0.15 µm lost about 9% of their charge per event** through drain-induced barrier lowering. Fix: L = 0.5 µm.
 - **The Icomp mirror varied 7% over the Vi window** and up and down events disagreed by 8%. Fix: L = 8 µm in the NMOS mirror.
 - **The comparators took 11 to 13 ns on a 10 mV/ns ramp.** Fix: 5 µA a comparator (8 ns).
+- **Figures that rest on res_xhigh_po were wrong at both ends of the temperature range** (DR-15). The hand correction in the filter deck covered R alone, while the pump cascode drops (XRN, XRP) and the comparator tails (XRHT, XRLT) kept a flat resistance. Fix: every one of them is now res_high_po, sized for the same resistance at 27 °C (R = 34.0 kΩ, 29.3 kΩ for the cascode drops, 126 kΩ and 189 kΩ for the tails), and the filter deck prints R as ngspice computes it: 33.0, 34.0 and 36.1 kΩ at -40, 27 and 125 °C at tt, a slope of +542 ppm/K against the kit's body tc1 of +514 ppm/K and tc2 of 1.22 ppm/K² (bench/blocks/filter_res.sp, schematic). The pump currents, their up/down match and the comparator trip points and spreads moved by at most 0.12% and 0.06 mV at tt, slow and fast (pump_dc.sp, dcctl_trip.sp).
 
 ## Phase detector and pumps (rcc_pfd, rcc_cp_prop, rcc_cp_int)
 
@@ -120,3 +121,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The far flag took 1.9 ns to settle after REF fell at slow,** on an edge whose pulse was 30 ps from the threshold, because the first flop stage has little gain near its trip. Not fixed, because the logic reads the flag 8 ns later. The deck checks the hold from 3 ns after each fall.
 - **The far flag drifted within the period at ff, 1.71 V, 125 °C** (one read in the flag deck, a pulse about 90 ps under the 4.19 ns threshold). The integrator sat at the first flop stage's trip, so that stage gave a mid level, and once REF fell the weak data NMOS pulled it low and froze the second stage half discharged. Leakage then moved that node and LD_FAR rose to 1.67 V before the next rising edge of REF and fell again after it. Not fixed. A comparator inverter before each flop would narrow the window but not close it, so the logic must take both flags through two flops on REF.
 - **The flag deck stored voltages instead of levels,** because `>` in an ngspice `let` line is an output redirection. Fix: `gt`.
+
+- **The proportional pump's up current falls 3.2% below its down current at Vp = 1.25 V at the slow corner** (code 8, worst over 0.55 to 1.25 V, bench/blocks/pump_dc.sp, schematic), against 2% over the window. Most of it is the -1.5% offset of the slow corner at mid-window, and the rest is the PMOS side running out of headroom at 1.71 V. The first cut gave 3.1% in the same deck, so the move to res_high_po did not cause it. Not fixed: an equal-finger PMOS reference is the next step. The integral pump stays within 1.4% over 0.45 to 1.30 V at every corner.
+
+## Scaled filter and DC control, sign-off bench (bench/filter.sp)
+
+- **An up event fired one reference period late in one mismatch sample at tt.** The pump pulse left Vcp 31 mV under VL, and with that sample's offset the low comparator's output hung near mid-swing, so CMP_LO was undecided at the first edge (0.79 V) and the event ran from the next one, past the end of the run. Fix: the bench aims 60 mV past each threshold and waits for two sampling edges before it reads the step. The event gate's keeper held both currents off for the undecided period, as designed.
+- **Runaway down events at the slow corner in three of the first six mismatch samples.** One down event became two or three, and Vcp fell 0.46 to 0.66 V instead of about 0.26 V, so those runs printed no figure. The latch passed the comparator output through a single NMOS, which carries the idle level only up to about 0.95 V at 1.71 V and 125 °C. XFH2 then stayed partly on and fought XFH4, CMP_HI stopped near 1.3 V instead of falling, and the bistable event gate read that as a new event. Fix: a PMOS in parallel with each sampling NMOS (XFH6, XFL6), gated by REF, so each latch samples at full swing. The trip points moved by at most 0.3 mV and the overshoot past VH on the acquisition ramp grew from 86 to 95 mV at tt (dcctl_trip.sp, schematic).
+- **Part of the step cannot be trimmed.** Without mismatch at tt the down and up steps are -0.24 and -0.27 mV at TRIM = 6, where they cross, so each event, whichever its direction, leaves about -0.25 mV on Vi that does not depend on the ratio (sign-off filter bench at tt, schematic). It comes from switch charge on Vi and does not threaten the 2 mV limit.
+- **The effective capacitance read 53.1 pF instead of 56.1 pF in two slow samples.** Their calibrated pump pulses were 15 ns long and started before the fixed window that read Vi ahead of the pulse, so part of the charge was missed. Fix: the windows follow each pulse's start, and a pulse that would start sooner than 4 ns after the preset release voids the run (56.25 and 56.13 pF in the same sample).
+- **The idle leakage deck first read 79 nA on Vcp.** With REF held high and no sampling edge, the latch outputs took whatever the operating point picked, both high, so both events ran. Fix: DC_EN low in that deck, which leaves every switch as it is between events.
