@@ -2,37 +2,46 @@
 
 .subckt rcc_vco VI VP VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS
 
-* filter the reference level
-XRREF VPREF pref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14.73 $ 100k with the gate cap below, corner near 1.6 MHz
-XMCREF VSS pref VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF of gate
+* Vgs-over-R reference, independent of VDD
+XMR1 rg rs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its Vgs across XRR sets the reference, long for output resistance
+XMR2 rm rg rs VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold keeps rg clear of VDD at 1.71 V
+XRR rs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ 131 kOhm, 5.2 uA at tt, falling when hot to offset the ring's own speed-up
+XMR3 rm rm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode
+XMR4 rg rm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feeds MR1 the same current
+cw_rs rs VSS 3f
+cw_rg rg VSS 3f
 
-* bias the amplifier
-XRAMP VDD ampb VSS sky130_fd_pr__res_xhigh_po w=0.35 l=16.20 $ about 10 uA from the supply
-XMAB ampb ampb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a quiet tail mirror
-XMAT tail ampb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the diode
+* start-up of the reference
+XMS1 st VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+XMS2 st rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds st low once the reference runs
+XMS3 rm st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the mirror from the zero state
 
-* hold VPREF across the fixed resistor
-XMA1 amir pref tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for headroom
-XMA2 gfix sfix tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MA1, so the fixed level tracks VPREF
-XMA3 amir amir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lets gfix rise to VDD - 0.2 V
-XMA4 gfix amir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MA3
-XMCC VSS gfix VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 pF sets the dominant pole
-XMFX sum gfix sfix VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, wide for a small gate-source drop
-XRFH sfix VSS VSS sky130_fd_pr__res_high_po w=0.35 l=82.93 $ sets the fixed current
+* fixed current, less a share that grows with VDD
+XMFX xfix rs VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 copies of MR1, 18 uA
+XMFC sum rg xfix VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode at MR2's density, so xfix sits near rs
+XRC VDD xfix VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ 181 kOhm draws 6.2 uA from xfix at tt, 5.5 uA/V more with VDD, which cancels most of the ring's own rise with supply
+cw_xfix xfix VSS 2f
 
-* integral and proportional inputs
+* integral input
 XMVI sum VI svi VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, small 1/gm beside the resistor
 XRVH svi VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80.32 $ sets Ki
+
+* proportional input, against VPREF
 XMVP sum VP svp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 1/gm under a tenth of the resistor
-XRPH svp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=245.90 $ sets Kp
+XMVR VDD VPREF svr VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as MVP, so the rest level of Vp cancels
+XRPH svp svr VSS sky130_fd_pr__res_high_po w=0.35 l=240 $ sets Kp, less the pair's 2/gm
+XMTP svp rs VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.6 uA, over the 1.4 uA that Vp's swing of 0.35 V moves
+XMTR svr rs VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, as MTP
 
 * mirror the summed current to the starve gates
 XMSUM sum sum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold keeps sum high enough for MVI at VI = 1.3 V
-XMSC vbn sum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice MSUM so the starve gates settle fast
+XMSC vbc sum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice MSUM so the starve gates settle fast
+XMSK vbn vbp vbc VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode on the low starve level, holds MSC near MSUM's own drop
 XMBN vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of a starve device at twice the reference
 XMBC vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the reference into MBP
 XMBP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS starve at three times the NMOS current
 cw_sum sum VSS 2f
+cw_vbc vbc VSS 2f
 cw_vbn vbn VSS 5f
 cw_vbp vbp VSS 5f
 
