@@ -38,6 +38,9 @@ op
 let supply = v(vdd)
 setplot const
 let supply = op1.supply
+
+* Take 100 points a ring period, where the frequency under trap has settled to about 0.03 %.
+let ppc = 100
 let vth = supply/2
 let fr = vector(192)*0
 let vilist = vector(3)
@@ -97,7 +100,7 @@ while const.j < 3
     alter VB0 dc = $&const.lvl
 
     * Size the step on the fastest period expected and the start-up on the slowest.
-    let const.tstep = const.perest/30
+    let const.tstep = const.perest/const.ppc
     let const.tnext = 5.5*const.perslow
     let const.tstop = const.tnext + 16*4.5*const.perslow*1.8
     stop when time = $&const.tnext
@@ -212,48 +215,60 @@ while k < 64
 end
 echo "osc: band $&best is nearest 800 MHz"
 
-* run the centre point, 50 mV steps of VI and 100 mV steps of VP
-let gvi = vector(5)*0 + 0.9
+* Run the centre point, 50 mV steps of VI, 100 mV steps of VP and 50 mV steps of VDD.
+* VPREF and VP follow VDD/2 in the supply runs, as they do from the bias ladder.
+let gvi = vector(7)*0 + 0.9
 let gvi[1] = 0.85
 let gvi[2] = 0.95
-let gvp = vector(5)*0 + supply/2
+let gsup = vector(7)*0 + supply
+let gsup[5] = supply - 0.05
+let gsup[6] = supply + 0.05
+let gref = gsup/2
+let gvp = gsup/2
 let gvp[3] = supply/2 - 0.1
 let gvp[4] = supply/2 + 0.1
-let gf = vector(5)*0
+let gf = vector(7)*0
+let supnow = 0
+let refnow = 0
 let pwr = 0
 let perest = 1e-6/f09[best]
 let m = 0
-while const.m < 5
+while const.m < 7
   delete all
   let const.vinow = const.gvi[const.m]
   let const.vpnow = const.gvp[const.m]
+  let const.supnow = const.gsup[const.m]
+  let const.refnow = const.gref[const.m]
   alter VVI dc = $&const.vinow
   alter VVP dc = $&const.vpnow
+  alter VREF dc = $&const.refnow
+  alter VDD dc = $&const.supnow
   let const.code = const.best
-  let const.lvl = const.supply*(floor(const.code/32) % 2)
+  let const.lvl = const.supnow*(floor(const.code/32) % 2)
   alter VB5 dc = $&const.lvl
-  let const.lvl = const.supply*(floor(const.code/16) % 2)
+  let const.lvl = const.supnow*(floor(const.code/16) % 2)
   alter VB4 dc = $&const.lvl
-  let const.lvl = const.supply*(floor(const.code/8) % 2)
+  let const.lvl = const.supnow*(floor(const.code/8) % 2)
   alter VB3 dc = $&const.lvl
-  let const.lvl = const.supply*(floor(const.code/4) % 2)
+  let const.lvl = const.supnow*(floor(const.code/4) % 2)
   alter VB2 dc = $&const.lvl
-  let const.lvl = const.supply*(floor(const.code/2) % 2)
+  let const.lvl = const.supnow*(floor(const.code/2) % 2)
   alter VB1 dc = $&const.lvl
-  let const.lvl = const.supply*(const.code % 2)
+  let const.lvl = const.supnow*(const.code % 2)
   alter VB0 dc = $&const.lvl
-  let const.tstep = const.perest/30
+  let const.tstep = const.perest/const.ppc
   let const.tstop = 15.5*const.perest
   tran $&const.tstep $&const.tstop 0 $&const.tstep
   let tfrom = 6*const.perest
+  let vmid = const.supnow/2
   let tone = -1
   let tseven = -1
   let fone = -1
   let fseven = -1
-  meas tran tone when v(ckv)=$&const.vth rise=1 from=$&tfrom > /dev/null
-  meas tran tseven when v(ckv)=$&const.vth rise=7 from=$&tfrom > /dev/null
-  meas tran fone when v(ckv)=$&const.vth fall=1 from=$&tfrom > /dev/null
-  meas tran fseven when v(ckv)=$&const.vth fall=7 from=$&tfrom > /dev/null
+  meas tran tone when v(ckv)=$&vmid rise=1 from=$&tfrom > /dev/null
+  meas tran tseven when v(ckv)=$&vmid rise=7 from=$&tfrom > /dev/null
+  meas tran fone when v(ckv)=$&vmid fall=1 from=$&tfrom > /dev/null
+  meas tran fseven when v(ckv)=$&vmid fall=7 from=$&tfrom > /dev/null
   if (tone > 0) & (tseven > tone) & (fone > 0) & (fseven > fone)
     let const.gf[const.m] = 12e-6/(tseven - tone + fseven - fone)
     if const.m eq 0
@@ -285,9 +300,14 @@ if errors eq 0
   let margin_mid_high_pct = 100*(f_mid_max_mhz/1070 - 1)
   let margin_mid_low_pct = 100*(300/f_mid_min_mhz - 1)
   let power_mw = pwr
+  let f_center_mhz = gf[0]
+  let push_mhz_per_v = (gf[6] - gf[5])/0.1
+  let push_pct_per_v = 100*push_mhz_per_v/gf[0]
+  let push_abs_mhz_per_v = abs(push_mhz_per_v)
   print f_min_mhz f_max_mhz overlap_min_pct step_max_pct ki_mhz_per_v kp_mhz_per_v
   print speed_mhz margin_high_pct margin_low_pct
   print f_mid_min_mhz f_mid_max_mhz margin_mid_high_pct margin_mid_low_pct power_mw
+  print f_center_mhz push_mhz_per_v push_pct_per_v push_abs_mhz_per_v
 else
   echo "osc: $&errors failed checks, no figures printed"
 end

@@ -10,11 +10,12 @@ XMR3 rm rm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 XMR4 rg rm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feeds MR1 the same current
 cw_rs rs VSS 3f
 cw_rg rg VSS 3f
+XMCR VSS rg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.9 pF makes rg the slow node, without it the reference relaxes with a 100 ns period
 
 * start-up of the reference
 XMS1 st VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
 XMS2 st rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds st low once the reference runs
-XMS3 rm st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the mirror from the zero state
+XMS3 rm st rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feeds the diode current into XRR from the zero state
 
 * fixed current, less a share that grows with VDD
 XMFX xfix rs VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 copies of MR1, 18 uA
@@ -36,12 +37,15 @@ XMTR svr rs VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 * mirror the summed current to the starve gates
 XMSUM sum sum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold keeps sum high enough for MVI at VI = 1.3 V
 XMSC vbc sum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice MSUM so the starve gates settle fast
-XMSK vbn vbp vbc VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode on the low starve level, holds MSC near MSUM's own drop
+XMSK vbn kb vbc VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, so MSC sees about MSUM's own drop at any VDD
+XMKB kb rs VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of MR1, 1.3 uA
+XMKD kb kb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold puts kb near VDD - 1.2 V
 XMBN vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of a starve device at twice the reference
 XMBC vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the reference into MBP
 XMBP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS starve at three times the NMOS current
 cw_sum sum VSS 2f
 cw_vbc vbc VSS 2f
+cw_kb kb VSS 2f
 cw_vbn vbn VSS 5f
 cw_vbp vbp VSS 5f
 

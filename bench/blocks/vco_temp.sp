@@ -1,4 +1,4 @@
-* Oscillator drift over temperature
+* Oscillator band hold over temperature and supply
 
 * supplies and control levels
 VDD vdd 0 {vdd}
@@ -7,13 +7,19 @@ VREF vpref 0 {vdd/2}
 VVI vi 0 0.9
 VVP vp 0 {vdd/2}
 
-* band code through the 1 kOhm output stage of the logic
-VB5 drv5 0 0
-VB4 drv4 0 0
-VB3 drv3 0 0
-VB2 drv2 0 0
-VB1 drv1 0 0
-VB0 drv0 0 0
+* band code through the 1 kOhm output stage of the logic, high at the supply in use
+VS5 sel5 0 0
+VS4 sel4 0 0
+VS3 sel3 0 0
+VS2 sel2 0 0
+VS1 sel1 0 0
+VS0 sel0 0 0
+BB5 drv5 0 v=v(vdd)*v(sel5)
+BB4 drv4 0 v=v(vdd)*v(sel4)
+BB3 drv3 0 v=v(vdd)*v(sel3)
+BB2 drv2 0 v=v(vdd)*v(sel2)
+BB1 drv1 0 v=v(vdd)*v(sel1)
+BB0 drv0 0 v=v(vdd)*v(sel0)
 RB5 drv5 band5 1k
 RB4 drv4 band4 1k
 RB3 drv3 band3 1k
@@ -32,94 +38,127 @@ CLOAD ckv 0 15f
 
 .control
 set num_threads=1
-
-* read the supply and set up the result vectors
 op
-let supply = v(vdd)
 setplot const
-let supply = op1.supply
-let vth = supply/2
 let errors = 0
+
+* Take 100 points a ring period for every figure, and 50 for the band sweep, which only ranks the bands.
+let ppc = 100
+let ppcsweep = 50
+let residual = 0.028
+
+* corners: the band is chosen at the first four and held at all six
+let hsup = vector(6)
+let htemp = vector(6)
+let hsup[0] = 1.71
+let htemp[0] = -40
+let hsup[1] = 1.71
+let htemp[1] = 125
+let hsup[2] = 1.89
+let htemp[2] = -40
+let hsup[3] = 1.89
+let htemp[3] = 125
+let hsup[4] = 1.71
+let htemp[4] = 27
+let hsup[5] = 1.89
+let htemp[5] = 27
 let targets = vector(2)
 let targets[0] = 800
 let targets[1] = 400
-let temps = vector(3)
-let temps[0] = -40
-let temps[1] = 27
-let temps[2] = 125
+let vilist = vector(3)
+let vilist[0] = 0.5
+let vilist[1] = 0.9
+let vilist[2] = 1.3
+
+* result vectors: three VI points for each band and corner, the chosen bands and the VI found
+let fcurve = vector(1152)*0
 let fsweep = vector(64)*0
-let bandsel = vector(4)*0
-let vifound = vector(12)*0
-let fnine = vector(12)*0
-let tsel = 0
-let slot = 0
+let bandsel = vector(8)*0
+let vifound = vector(96)*0
+let vislot = vector(96)*0
+let ftarget = vector(96)*0
+let supnow = 0
+let half = 0
+let vth = 0
+let tnow = 0
 let perest = 0
+let pernine = 0
 let perslow = 0
 let tnext = 0
 let tstep = 0
 let tstop = 0
 let code = 0
-let lvl = 0
+let bit = 0
 let group = 0
 let b = 0
+let c = 0
 let t = 0
-let n = 0
-let it = 0
+let s = 0
+let h = 0
+let k = 0
+let slot = 0
+let idx = 0
 let vinow = 0
-let vilast = 0
 let fnow = 0
-let flast = 0
-let temp = 0
+let it = 0
+let ca = 0
+let cb = 0
+let du = 0
+let root = 0
 let slope = 0
 
-* Check that option temp reaches the devices, by the source of the VI input device.
+* Check that option temp reaches the devices, by the reference level inside the ring.
 option temp=-40
 op
-let svicold = v(xvco.svi)
+let rscold = v(xvco.rs)
 option temp=125
 op
-let tempshift = abs(v(xvco.svi) - op2.svicold)
+let tempshift = abs(v(xvco.rs) - op2.rscold)
+setplot const
 if tempshift < 0.02
-  setplot const
   let errors = errors + 1
   echo "vco_temp: option temp has no effect"
 else
-  setplot const
   echo "vco_temp: option temp takes effect"
 end
 
-* Choose the bands at one end of the range and hold them to the other, warming from -40 C and cooling from 125 C.
-let s = 0
-while s < 2
-  let const.tsel = const.temps[2*const.s]
-  option temp=$&const.tsel
-
-  * sweep every band at VI = 0.9 V, sixteen bands a transient
+* Sweep every band at VI = 0.9 V at each choice corner and keep the bands nearest 400 and 800 MHz.
+let c = 0
+while const.c < 4
+  let const.supnow = const.hsup[const.c]
+  let const.half = const.supnow/2
+  let const.vth = const.half
+  let const.tnow = const.htemp[const.c]
+  alter VDD dc = $&const.supnow
+  alter VREF dc = $&const.half
+  alter VVP dc = $&const.half
   alter VVI dc = 0.9
+  option temp=$&const.tnow
+  echo "vco_temp: band sweep at $&const.supnow V, $&const.tnow C"
   let const.perest = 0.65n
   let const.perslow = 1.5n
   let const.fsweep = vector(64)*0
   let const.group = 0
   while const.group < 4
+
+    * start up on the neighbouring code
     let const.code = 16*const.group - 1
     if const.code < 0
       let const.code = 1
     end
-    let const.lvl = const.supply*(floor(const.code/32) % 2)
-    alter VB5 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/16) % 2)
-    alter VB4 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/8) % 2)
-    alter VB3 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/4) % 2)
-    alter VB2 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/2) % 2)
-    alter VB1 dc = $&const.lvl
-    let const.lvl = const.supply*(const.code % 2)
-    alter VB0 dc = $&const.lvl
-
-    * start up on the neighbouring code
-    let const.tstep = const.perest/30
+    let const.bit = floor(const.code/32) % 2
+    alter VS5 dc = $&const.bit
+    let const.bit = floor(const.code/16) % 2
+    alter VS4 dc = $&const.bit
+    let const.bit = floor(const.code/8) % 2
+    alter VS3 dc = $&const.bit
+    let const.bit = floor(const.code/4) % 2
+    alter VS2 dc = $&const.bit
+    let const.bit = floor(const.code/2) % 2
+    alter VS1 dc = $&const.bit
+    let const.bit = const.code % 2
+    alter VS0 dc = $&const.bit
+    let const.tstep = const.perest/const.ppcsweep
     let const.tnext = 6*const.perslow
     let const.tstop = const.tnext + 16*5*const.perslow*1.8
     delete all
@@ -133,7 +172,7 @@ while s < 2
     if (tone > 0) & (tthree > tone)
       let const.perest = (tthree - tone)/2
     else
-      echo "vco_temp: no start-up before band $&const.code at $&const.tsel C"
+      echo "vco_temp: no start-up before band $&const.code"
       let const.errors = const.errors + 1
     end
 
@@ -141,18 +180,18 @@ while s < 2
     let const.b = 0
     while const.b < 16
       let const.code = 16*const.group + const.b
-      let const.lvl = const.supply*(floor(const.code/32) % 2)
-      alter VB5 dc = $&const.lvl
-      let const.lvl = const.supply*(floor(const.code/16) % 2)
-      alter VB4 dc = $&const.lvl
-      let const.lvl = const.supply*(floor(const.code/8) % 2)
-      alter VB3 dc = $&const.lvl
-      let const.lvl = const.supply*(floor(const.code/4) % 2)
-      alter VB2 dc = $&const.lvl
-      let const.lvl = const.supply*(floor(const.code/2) % 2)
-      alter VB1 dc = $&const.lvl
-      let const.lvl = const.supply*(const.code % 2)
-      alter VB0 dc = $&const.lvl
+      let const.bit = floor(const.code/32) % 2
+      alter VS5 dc = $&const.bit
+      let const.bit = floor(const.code/16) % 2
+      alter VS4 dc = $&const.bit
+      let const.bit = floor(const.code/8) % 2
+      alter VS3 dc = $&const.bit
+      let const.bit = floor(const.code/4) % 2
+      alter VS2 dc = $&const.bit
+      let const.bit = floor(const.code/2) % 2
+      alter VS1 dc = $&const.bit
+      let const.bit = const.code % 2
+      alter VS0 dc = $&const.bit
       let tfrom = const.tnext
       let const.tnext = const.tnext + 4.8*const.perest*1.04
       stop when time = $&const.tnext
@@ -169,7 +208,7 @@ while s < 2
         let const.perest = (tfour - ttwo + ffour - ftwo)/4
         let const.fsweep[const.code] = 1e-6/const.perest
       else
-        echo "vco_temp: no frequency at band $&const.code at $&const.tsel C"
+        echo "vco_temp: no frequency at band $&const.code"
         let const.errors = const.errors + 1
       end
       let const.b = const.b + 1
@@ -190,41 +229,57 @@ while s < 2
       end
       let k = k + 1
     end
-    let bandsel[2*s + t] = best
+    let bandsel[2*c + t] = best
     let tg = targets[t]
-    echo "vco_temp: band $&best is nearest $&tg MHz at $&tsel C"
+    echo "vco_temp: band $&best is nearest $&tg MHz"
     let t = t + 1
   end
+  let c = c + 1
+end
 
-  * Find the VI of each target at each temperature by the secant method, eight runs at most.
-  let const.t = 0
-  while const.t < 2
-    let const.code = const.bandsel[2*const.s + const.t]
-    let const.lvl = const.supply*(floor(const.code/32) % 2)
-    alter VB5 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/16) % 2)
-    alter VB4 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/8) % 2)
-    alter VB3 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/4) % 2)
-    alter VB2 dc = $&const.lvl
-    let const.lvl = const.supply*(floor(const.code/2) % 2)
-    alter VB1 dc = $&const.lvl
-    let const.lvl = const.supply*(const.code % 2)
-    alter VB0 dc = $&const.lvl
-    let const.n = 0
-    while const.n < 3
-      let const.temp = const.temps[const.n]
-      option temp=$&const.temp
-      let const.slot = 6*const.s + 3*const.t + const.n
-      let const.vinow = 0.9
-      let const.perest = 1e-6/const.targets[const.t]
-      let const.it = 0
-      while const.it < 8
+* Time each chosen band at VI = 0.5, 0.9 and 1.3 V at every corner, once per band and corner.
+let c = 0
+while const.c < 8
+  let const.code = const.bandsel[const.c]
+  let const.bit = floor(const.code/32) % 2
+  alter VS5 dc = $&const.bit
+  let const.bit = floor(const.code/16) % 2
+  alter VS4 dc = $&const.bit
+  let const.bit = floor(const.code/8) % 2
+  alter VS3 dc = $&const.bit
+  let const.bit = floor(const.code/4) % 2
+  alter VS2 dc = $&const.bit
+  let const.bit = floor(const.code/2) % 2
+  alter VS1 dc = $&const.bit
+  let const.bit = const.code % 2
+  alter VS0 dc = $&const.bit
+  let const.h = 0
+  while const.h < 6
+    let const.idx = 18*const.code + 3*const.h
+    if const.fcurve[const.idx + 1] eq 0
+      let const.supnow = const.hsup[const.h]
+      let const.half = const.supnow/2
+      let const.vth = const.half
+      let const.tnow = const.htemp[const.h]
+      alter VDD dc = $&const.supnow
+      alter VREF dc = $&const.half
+      alter VVP dc = $&const.half
+      option temp=$&const.tnow
+      let const.pernine = 1e-6/const.targets[const.c % 2]
+      let const.k = 1
+      while const.k < 4
 
-        * time four periods after six of start-up
+        * time four periods after six of start-up, VI = 0.9 V first, then 1.3 and 0.5 V from its period
+        let const.vinow = const.vilist[const.k % 3]
         alter VVI dc = $&const.vinow
-        let const.tstep = const.perest/30
+        let const.perest = const.pernine
+        if const.k eq 2
+          let const.perest = const.pernine/1.25
+        end
+        if const.k eq 3
+          let const.perest = const.pernine*1.25
+        end
+        let const.tstep = const.perest/const.ppc
         let const.tstop = 12*const.perest
         delete all
         tran $&const.tstep $&const.tstop 0 $&const.tstep
@@ -238,173 +293,173 @@ while s < 2
         meas tran fone when v(ckv)=$&const.vth fall=1 from=$&tfrom > /dev/null
         meas tran ffive when v(ckv)=$&const.vth fall=5 from=$&tfrom > /dev/null
         if (tone > 0) & (tfive > tone) & (fone > 0) & (ffive > fone)
-          let const.perest = (tfive - tone + ffive - fone)/8
-          let const.fnow = 1e-6/const.perest
-        else
-          echo "vco_temp: no frequency at VI $&const.vinow V, $&const.temp C"
-          let const.fnow = 0
-          let const.it = 8
-        end
-
-        * keep the VI = 0.9 V frequency for the drift
-        if (const.it eq 0) & (const.fnow > 0)
-          let const.fnine[const.slot] = const.fnow
-        end
-
-        * stop within 0.15 %, else step by the secant (a guessed slope on the first pass)
-        if const.fnow > 0
-          if abs(const.fnow - const.targets[const.t]) < 0.0015*const.targets[const.t]
-            let const.vifound[const.slot] = const.vinow
-            let const.it = 8
-          else
-            if const.it eq 0
-              let const.slope = 0.37*const.fnow
-            else
-              let const.slope = (const.fnow - const.flast)/(const.vinow - const.vilast)
-            end
-            let const.vilast = const.vinow
-            let const.flast = const.fnow
-            let const.vinow = const.vinow + (const.targets[const.t] - const.fnow)/const.slope
-            if (const.vinow < 0.2) | (const.vinow > 1.6)
-              echo "vco_temp: VI search left 0.2 to 1.6 V at $&const.temp C"
-              let const.it = 8
-            end
+          let const.fcurve[const.idx + (const.k % 3)] = 8e-6/(tfive - tone + ffive - fone)
+          if const.k eq 1
+            let const.pernine = (tfive - tone + ffive - fone)/8
           end
+        else
+          echo "vco_temp: no frequency at band $&const.code, VI $&const.vinow V, corner $&const.h"
+          let const.errors = const.errors + 1
         end
-        let const.it = const.it + 1
+        let const.k = const.k + 1
       end
-      let const.n = const.n + 1
+      setplot const
     end
-    let const.t = const.t + 1
+    let const.h = const.h + 1
+  end
+  let const.c = const.c + 1
+end
+setplot const
+
+* Solve each curve for the target, the band's own VI = 0.9 V frequency at its choice corner over 1 +- the residual.
+let slot = 0
+while slot < 96
+  let c = floor(slot/24)
+  let t = floor(slot/12) % 2
+  let s = floor(slot/6) % 2
+  let h = slot % 6
+  let code = bandsel[2*c + t]
+  let idx = 18*code + 3*h
+  let ftarget[slot] = fcurve[18*code + 3*c + 1]/(1 + residual*(1 - 2*s))
+  let ca = (fcurve[idx + 2] - fcurve[idx])/0.8
+  let cb = (fcurve[idx + 2] - 2*fcurve[idx + 1] + fcurve[idx])/0.32
+  let du = ftarget[slot] - fcurve[idx + 1]
+  let root = ca*ca + 4*cb*du
+  if (fcurve[idx] > 0) & (fcurve[idx + 1] > 0) & (fcurve[idx + 2] > 0) & (ca > 0) & (root > 0)
+    let vislot[slot] = 0.9 + 2*du/(ca + sqrt(root))
+  else
+    echo "vco_temp: no VI on the curve of slot $&slot"
+    let errors = errors + 1
+  end
+  let slot = slot + 1
+end
+
+* Refine the least and greatest VI by Newton steps on the ring itself, three runs at most.
+let vilo = 0
+let vihi = 0
+let slot = 1
+while slot < 96
+  if vislot[slot] < vislot[vilo]
+    let vilo = slot
+  end
+  if vislot[slot] > vislot[vihi]
+    let vihi = slot
+  end
+  let slot = slot + 1
+end
+let ends = vector(2)
+let ends[0] = vilo
+let ends[1] = vihi
+let k = 0
+while const.k < 2
+  let const.slot = const.ends[const.k]
+  let const.c = floor(const.slot/24)
+  let const.t = floor(const.slot/12) % 2
+  let const.h = const.slot % 6
+  let const.code = const.bandsel[2*const.c + const.t]
+  let const.idx = 18*const.code + 3*const.h
+  let const.bit = floor(const.code/32) % 2
+  alter VS5 dc = $&const.bit
+  let const.bit = floor(const.code/16) % 2
+  alter VS4 dc = $&const.bit
+  let const.bit = floor(const.code/8) % 2
+  alter VS3 dc = $&const.bit
+  let const.bit = floor(const.code/4) % 2
+  alter VS2 dc = $&const.bit
+  let const.bit = floor(const.code/2) % 2
+  alter VS1 dc = $&const.bit
+  let const.bit = const.code % 2
+  alter VS0 dc = $&const.bit
+  let const.supnow = const.hsup[const.h]
+  let const.half = const.supnow/2
+  let const.vth = const.half
+  let const.tnow = const.htemp[const.h]
+  alter VDD dc = $&const.supnow
+  alter VREF dc = $&const.half
+  alter VVP dc = $&const.half
+  option temp=$&const.tnow
+  let const.vinow = const.vislot[const.slot]
+  let const.perest = 1e-6/const.ftarget[const.slot]
+  echo "vco_temp: refining VI $&const.vinow V in band $&const.code at $&const.supnow V, $&const.tnow C"
+  let const.it = 0
+  while const.it < 3
+    alter VVI dc = $&const.vinow
+    let const.tstep = const.perest/const.ppc
+    let const.tstop = 12*const.perest
+    delete all
+    tran $&const.tstep $&const.tstop 0 $&const.tstep
+    let tfrom = 6*const.perest
+    let tone = -1
+    let tfive = -1
+    let fone = -1
+    let ffive = -1
+    meas tran tone when v(ckv)=$&const.vth rise=1 from=$&tfrom > /dev/null
+    meas tran tfive when v(ckv)=$&const.vth rise=5 from=$&tfrom > /dev/null
+    meas tran fone when v(ckv)=$&const.vth fall=1 from=$&tfrom > /dev/null
+    meas tran ffive when v(ckv)=$&const.vth fall=5 from=$&tfrom > /dev/null
+    if (tone > 0) & (tfive > tone) & (fone > 0) & (ffive > fone)
+      let const.fnow = 8e-6/(tfive - tone + ffive - fone)
+      if abs(const.fnow - const.ftarget[const.slot]) < 0.001*const.ftarget[const.slot]
+        let const.vifound[const.slot] = const.vinow
+        let const.it = 3
+      else
+        let const.slope = (const.fcurve[const.idx + 2] - const.fcurve[const.idx])/0.8
+        let const.slope = const.slope + 2*(const.vinow - 0.9)*(const.fcurve[const.idx + 2] - 2*const.fcurve[const.idx + 1] + const.fcurve[const.idx])/0.32
+        let const.vinow = const.vinow + (const.ftarget[const.slot] - const.fnow)/const.slope
+      end
+    else
+      echo "vco_temp: no frequency at VI $&const.vinow V"
+      let const.it = 3
+    end
+    let const.it = const.it + 1
   end
   setplot const
-  let s = s + 1
+  let const.k = const.k + 1
+end
+setplot const
+
+* drift at VI = 0.9 V of each chosen band, over temperature at each supply and over supply at 27 C
+let driftmax = 0
+let supplymax = 0
+let c = 0
+while c < 8
+  let idx = 18*bandsel[c]
+  let dhot = 100*abs(fcurve[idx + 4] - fcurve[idx + 1])/fcurve[idx + 13]
+  let dcold = 100*abs(fcurve[idx + 10] - fcurve[idx + 7])/fcurve[idx + 16]
+  let dsup = 100*abs(fcurve[idx + 16] - fcurve[idx + 13])/fcurve[idx + 13]
+  if dhot > driftmax
+    let driftmax = dhot
+  end
+  if dcold > driftmax
+    let driftmax = dcold
+  end
+  if dsup > supplymax
+    let supplymax = dsup
+  end
+  let c = c + 1
 end
 
-* Print each converged figure alone, so that a failed search prints nothing.
-let found = 0
-let vimin = 10
-let vimax = -10
-let driftmax = -1
-let k = 0
-while k < 12
-  if vifound[k] > 0
-    let found = found + 1
-    if vifound[k] < vimin
-      let vimin = vifound[k]
-    end
-    if vifound[k] > vimax
-      let vimax = vifound[k]
-    end
-  else
-    echo "vco_temp: VI search $&k did not converge"
-  end
-  let k = k + 1
-end
-if errors eq 0
-  let warm_band_800 = bandsel[0]
-  print warm_band_800
-  if vifound[0] > 0
-    let warm_vi_800_cold_v = vifound[0]
-    print warm_vi_800_cold_v
-  end
-  if vifound[1] > 0
-    let warm_vi_800_room_v = vifound[1]
-    print warm_vi_800_room_v
-  end
-  if vifound[2] > 0
-    let warm_vi_800_hot_v = vifound[2]
-    print warm_vi_800_hot_v
-  end
-  if (fnine[0] > 0) & (fnine[1] > 0) & (fnine[2] > 0)
-    let warm_drift_800_pct = 100*(fnine[2] - fnine[0])/fnine[1]
-    print warm_drift_800_pct
-    if abs(warm_drift_800_pct) > driftmax
-      let driftmax = abs(warm_drift_800_pct)
-    end
-  else
-    let driftmax = 1e3
-  end
-  let warm_band_400 = bandsel[1]
-  print warm_band_400
-  if vifound[3] > 0
-    let warm_vi_400_cold_v = vifound[3]
-    print warm_vi_400_cold_v
-  end
-  if vifound[4] > 0
-    let warm_vi_400_room_v = vifound[4]
-    print warm_vi_400_room_v
-  end
-  if vifound[5] > 0
-    let warm_vi_400_hot_v = vifound[5]
-    print warm_vi_400_hot_v
-  end
-  if (fnine[3] > 0) & (fnine[4] > 0) & (fnine[5] > 0)
-    let warm_drift_400_pct = 100*(fnine[5] - fnine[3])/fnine[4]
-    print warm_drift_400_pct
-    if abs(warm_drift_400_pct) > driftmax
-      let driftmax = abs(warm_drift_400_pct)
-    end
-  else
-    let driftmax = 1e3
-  end
-  let cool_band_800 = bandsel[2]
-  print cool_band_800
-  if vifound[6] > 0
-    let cool_vi_800_cold_v = vifound[6]
-    print cool_vi_800_cold_v
-  end
-  if vifound[7] > 0
-    let cool_vi_800_room_v = vifound[7]
-    print cool_vi_800_room_v
-  end
-  if vifound[8] > 0
-    let cool_vi_800_hot_v = vifound[8]
-    print cool_vi_800_hot_v
-  end
-  if (fnine[6] > 0) & (fnine[7] > 0) & (fnine[8] > 0)
-    let cool_drift_800_pct = 100*(fnine[8] - fnine[6])/fnine[7]
-    print cool_drift_800_pct
-    if abs(cool_drift_800_pct) > driftmax
-      let driftmax = abs(cool_drift_800_pct)
-    end
-  else
-    let driftmax = 1e3
-  end
-  let cool_band_400 = bandsel[3]
-  print cool_band_400
-  if vifound[9] > 0
-    let cool_vi_400_cold_v = vifound[9]
-    print cool_vi_400_cold_v
-  end
-  if vifound[10] > 0
-    let cool_vi_400_room_v = vifound[10]
-    print cool_vi_400_room_v
-  end
-  if vifound[11] > 0
-    let cool_vi_400_hot_v = vifound[11]
-    print cool_vi_400_hot_v
-  end
-  if (fnine[9] > 0) & (fnine[10] > 0) & (fnine[11] > 0)
-    let cool_drift_400_pct = 100*(fnine[11] - fnine[9])/fnine[10]
-    print cool_drift_400_pct
-    if abs(cool_drift_400_pct) > driftmax
-      let driftmax = abs(cool_drift_400_pct)
-    end
-  else
-    let driftmax = 1e3
-  end
-  if found eq 12
-    let vi_min_v = vimin
-    let vi_max_v = vimax
-    print vi_min_v vi_max_v
-  end
-  if driftmax < 1e3
-    let drift_pct = driftmax
-    print drift_pct
-  end
+* print the figures only when every run measured and both ends converged
+if (errors eq 0) & (vifound[vilo] > 0) & (vifound[vihi] > 0)
+  let band_800_low_cold = bandsel[0]
+  let band_400_low_cold = bandsel[1]
+  let band_800_low_hot = bandsel[2]
+  let band_400_low_hot = bandsel[3]
+  let band_800_high_cold = bandsel[4]
+  let band_400_high_cold = bandsel[5]
+  let band_800_high_hot = bandsel[6]
+  let band_400_high_hot = bandsel[7]
+  print band_800_low_cold band_400_low_cold band_800_low_hot band_400_low_hot
+  print band_800_high_cold band_400_high_cold band_800_high_hot band_400_high_hot
+  let vi_min_v = vifound[vilo]
+  let vi_max_v = vifound[vihi]
+  let vi_min_slot = vilo
+  let vi_max_slot = vihi
+  let drift_pct = driftmax
+  let supply_drift_pct = supplymax
+  print vi_min_v vi_max_v vi_min_slot vi_max_slot drift_pct supply_drift_pct
 else
-  echo "vco_temp: $&errors failed checks, no figures printed"
+  echo "vco_temp: $&errors failed checks or an unconverged end, no figures printed"
 end
 .endc
 
