@@ -16,6 +16,7 @@ XMCR VSS rg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 XMS1 st VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
 XMS2 st rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds st low once the reference runs
 XMS3 rm st rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feeds the diode current into XRR from the zero state
+XMS4 kb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the starve cascode until the reference runs, so the ring starts on VI alone
 
 * fixed current, less a share that grows with VDD
 XMFX xfix rs VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 copies of MR1, 18 uA

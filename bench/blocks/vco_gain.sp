@@ -84,8 +84,8 @@ while const.c < 4
     alter VVI dc = $&const.vinow
     alter VVP dc = $&const.vpnow
 
-    * Allow the centre point of a band up to 1.8 times the last period; the steps reuse its period.
-    let const.tstep = const.perest/30
+    * Take 100 points a period, and allow the centre point of a band up to 1.8 times the last period.
+    let const.tstep = const.perest/100
     let const.stretch = 1
     if const.m eq 0
       let const.stretch = 1.8

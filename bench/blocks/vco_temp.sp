@@ -114,11 +114,12 @@ let rscold = v(xvco.rs)
 option temp=125
 op
 let tempshift = abs(v(xvco.rs) - op2.rscold)
-setplot const
 if tempshift < 0.02
+  setplot const
   let errors = errors + 1
   echo "vco_temp: option temp has no effect"
 else
+  setplot const
   echo "vco_temp: option temp takes effect"
 end
 

@@ -64,3 +64,22 @@ In the closed loop, Vi was still falling at 0.912 V at the end of the tt run, ab
 ![Lock transient at tt](plots/lock_tt.png)
 
 The plot is drawn by bench/plots.py from the run alone.
+
+## Time step of the oscillator figures
+
+Under the trapezoidal method a ring's simulated frequency falls as the time step grows, so the oscillator bench (bench/osc.sp) and the hold bench (bench/blocks/vco_temp.sp) size every step from the period they expect, at 100 points a ring period (`let ppc = 100` near the top of each deck). The hold bench ranks the bands in its sweep at 50 points a period, which moves a band's frequency by about 0.1% and is covered by the search residual, and it takes every VI from runs at 100 points.
+
+You can check the convergence by running the oscillator deck at another step. The table compares the deck as committed (`signoff sim signoff/raisecapclock.toml osc --corner tt`) with copies at 200 and at 30 points a period (`bench/run_block.sh` on a copy of bench/osc.sp with `let ppc` changed), all on the schematic at tt. The figures at 100 points lie within 0.03% of those at 200, while 30 points, the step that the deck used before, runs 0.2 to 0.3% slow at the top of the range.
+
+| Figure | 30 points | 100 points | 200 points |
+|---|---|---|---|
+| f_center_mhz (band 12, VI = 0.9 V) | 796.54 | 798.88 | 798.83 |
+| f_mid_max_mhz | 1118.76 | 1121.26 | 1121.04 |
+| f_max_mhz | 1262.99 | 1265.00 | 1264.92 |
+| f_min_mhz | 210.37 | 210.58 | 210.60 |
+| ki_mhz_per_v | 297.5 | 294.1 | 295.2 |
+| kp_mhz_per_v | 99.1 | 101.5 | 101.7 |
+| push_mhz_per_v | 22.9 | 17.4 | 17.4 |
+| CPU time of the deck (s) | 154 | 232 | 647 |
+
+The supply sensitivity is a difference of two nearby frequencies and is the figure most sensitive to the step. The CPU times were taken on a shared machine and include its load. At 100 points the hold bench took 447 s of CPU at tt and 691 s at slow (`signoff sim signoff/raisecapclock.toml hold`).

@@ -77,3 +77,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The preset runs' operating point was fragile.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the ring and the PFD's dynamic nodes at some values of Vi and not at others a fraction of a millivolt away (at slow, 0.9374 V converged and 0.9339 V did not, even with every other node guessed from the plain operating point). ngspice then fell back to a transient operating point of 10 µs in 100 ns steps, which crept along for 15 minutes and does not hold the presets. 1000 iterations a stepping step cured slow but left tt on a bad state ("timestep too small" at IIC2). Fix: the runs start Newton from the plain operating point of the same netlist (.nodeset), cut the fallback to 1 ps, and repeat an open-loop run whose operating point failed at Vi nudged up by 0.3 mV, up to six times (at slow, 0.9345 V converged on the third try). The closed loop then starts from the Vi that converged.
 - **The loop at slow had not settled after 120 reference cycles** (offset still moving 62.5 ps between the last two windows of 20 cycles, phase error -181 ps, sign-off run). In the closed loop Vi creeps about 22 mV below the preset that gave 800 MHz in the open-loop run of the same netlist (11 mV at tt), so the integral path needs several DC-control events and a long tail to get there. The ring sees only VI, VP and VPREF, so the difference must reach it through Vp or VPREF while REF, the PFD and the pumps run. Not fixed yet, and the row lock_corners stays pending.
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
+
+## Oscillator (rcc_vco), supply path
+
+- **The ring followed VDD at 462 MHz/V at tt** (57%/V at 800 MHz), about 215 MHz/V of it through VPREF, which set both the fixed current and Vp's rest level. Fix: the fixed current comes from a Vgs-over-R reference inside the block, and Vp enters through a degenerated pair whose other side sits on VPREF, so Vp's rest level cancels (834.5 against 834.6 MHz with VPREF at 0.9 and 0.925 V).
+- **The ring's own share stayed at 231 MHz/V.** With ideal starve gate levels the ring alone still moved 114 MHz/V (14%/V), and the rest came through the channel-length modulation of the starve mirror. Longer starve devices did not help (NMOS L = 1 µm gave 16%/V, PMOS L = 0.7 µm 13.8%/V), because the PMOS starve device sits at 1.36 V of Vsg and barely starves, so the rising edges behave as in a plain inverter ring. A PMOS starve level of 1.2 V cut the ring's share to 4.9%/V but slowed band 12 by 16%, which the top band at the slow corner cannot afford. Fix: a cascode on the starve mirror, biased from the reference and referred to VDD, and a 181 kΩ res_high_po from VDD that takes 5.5 µA/V from the fixed current.
+- **A cascode gated from vbp held the starve chain off from zero.** vbp only moves once vbn does, so vbn stayed at 0.1 V after the supply ramp. A gate on the reference level instead started, but held MSC's drain fixed to VSS, so MSC's own drop followed VDD again (104 MHz/V). Fix: the gate is kb, a long PMOS diode on a copy of the reference, about 1.24 V below VDD.
+- **The reference did not start** when its start-up device pulled the mirror diode to VSS, because MR2 then had no drain voltage. Fix: the start-up device feeds the diode's current into XRR.
+- **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.6 µs of the supply at every corner.
