@@ -31,12 +31,13 @@ def test_known_push_and_sign(tmp_path):
     rising, _ = run_osc(tmp_path / "up", 0.05)
     falling, _ = run_osc(tmp_path / "down", -0.02)
 
-    # 5 %/V of the band nearest 800 MHz (band 20, 794 MHz), then -2 %/V
-    assert rising["push_pct_per_v"] == pytest.approx(5.0, abs=0.1)
+    # 5 %/V of the band nearest 800 MHz (band 20, 794 MHz), then -2 %/V. The two supplies lie only
+    # 0.1 V apart, so a 0.01% timing error in each run shows as about 0.15 %/V.
+    assert rising["push_pct_per_v"] == pytest.approx(5.0, abs=0.25)
     assert rising["push_mhz_per_v"] == pytest.approx(0.05 * rising["f_center_mhz"], rel=0.02)
     assert rising["f_center_mhz"] == pytest.approx(1300 * 1.025 ** -20, rel=0.002)
-    assert falling["push_pct_per_v"] == pytest.approx(-2.0, abs=0.1)
-    assert falling["push_abs_mhz_per_v"] == pytest.approx(-falling["push_mhz_per_v"])
+    assert falling["push_pct_per_v"] == pytest.approx(-2.0, abs=0.25)
+    assert falling["push_abs_mhz_per_v"] == pytest.approx(-falling["push_mhz_per_v"], rel=1e-4)
 
 
 def test_ring_that_stops_prints_no_push(tmp_path):

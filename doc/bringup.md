@@ -82,4 +82,4 @@ You can check the convergence by running the oscillator deck at another step. Th
 | push_mhz_per_v | 22.9 | 17.4 | 17.4 |
 | CPU time of the deck (s) | 154 | 232 | 647 |
 
-The supply sensitivity is a difference of two nearby frequencies and is the figure most sensitive to the step. The CPU times were taken on a shared machine and include its load. At 100 points the hold bench took 447 s of CPU at tt and 691 s at slow (`signoff sim signoff/raisecapclock.toml hold`).
+The supply sensitivity is a difference of two nearby frequencies and is the figure most sensitive to the step. The CPU times were taken on a shared machine and include its load. At 100 points the hold bench took 447 s of CPU at tt, 691 s at slow and 611 s at fast (`signoff sim signoff/raisecapclock.toml hold`), inside its 15 minutes a corner.
