@@ -84,4 +84,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The ring's own share stayed at 231 MHz/V.** With ideal starve gate levels the ring alone still moved 114 MHz/V (14%/V), and the rest came through the channel-length modulation of the starve mirror. Longer starve devices did not help (NMOS L = 1 µm gave 16%/V, PMOS L = 0.7 µm 13.8%/V), because the PMOS starve device sits at 1.36 V of Vsg and barely starves, so the rising edges behave as in a plain inverter ring. A PMOS starve level of 1.2 V cut the ring's share to 4.9%/V but slowed band 12 by 16%, which the top band at the slow corner cannot afford. Fix: a cascode on the starve mirror, biased from the reference and referred to VDD, and a 181 kΩ res_high_po from VDD that takes 5.5 µA/V from the fixed current.
 - **A cascode gated from vbp held the starve chain off from zero.** vbp only moves once vbn does, so vbn stayed at 0.1 V after the supply ramp. A gate on the reference level instead started, but held MSC's drain fixed to VSS, so MSC's own drop followed VDD again (104 MHz/V). Fix: the gate is kb, a long PMOS diode on a copy of the reference, about 1.24 V below VDD.
 - **The reference did not start** when its start-up device pulled the mirror diode to VSS, because MR2 then had no drain voltage. Fix: the start-up device feeds the diode's current into XRR.
-- **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.6 µs of the supply at every corner.
+- **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.5 µs of the end of a 100 ns supply ramp at every corner.
+- **The ring no longer started within the start-up deck's 100 ns** (vco_start.sp at tt), because kb sits near VDD until the reference runs and holds the starve cascode off. Fix: the start-up device MS4 pulls kb low while st is high, so the ring starts on VI alone (16 to 42 ns after the ramp over the three corners).
