@@ -85,4 +85,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A cascode gated from vbp held the starve chain off from zero.** vbp only moves once vbn does, so vbn stayed at 0.1 V after the supply ramp. A gate on the reference level instead started, but held MSC's drain fixed to VSS, so MSC's own drop followed VDD again (104 MHz/V). Fix: the gate is kb, a long PMOS diode on a copy of the reference, about 1.24 V below VDD.
 - **The reference did not start** when its start-up device pulled the mirror diode to VSS, because MR2 then had no drain voltage. Fix: the start-up device feeds the diode's current into XRR.
 - **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.5 µs of the end of a 100 ns supply ramp at every corner.
-- **The ring no longer started within the start-up deck's 100 ns** (vco_start.sp at tt), because kb sits near VDD until the reference runs and holds the starve cascode off. Fix: the start-up device MS4 pulls kb low while st is high, so the ring starts on VI alone (16 to 42 ns after the ramp over the three corners).
+- **The ring no longer started within the start-up deck's 100 ns** (vco_start.sp at tt), because kb sits near VDD until the reference runs and holds the starve cascode off. Fix: the start-up device MS4 pulls kb low while st is high, so the ring starts on VI alone (9 to 42 ns after the ramp over the three corners).
