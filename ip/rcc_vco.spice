@@ -21,7 +21,7 @@ XMS4 kb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * fixed current, less a share that grows with VDD
 XMFX xfix rs VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 copies of MR1, 18 uA
 XMFC sum rg xfix VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode at MR2's density, so xfix sits near rs
-XRC VDD xfix VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ 181 kOhm draws 6.2 uA from xfix at tt, 5.5 uA/V more with VDD, which cancels most of the ring's own rise with supply
+XRC VDD xfix VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ 181 kOhm feeds 6.2 uA into xfix at tt and 5.5 uA/V more with VDD, taken off the fixed current against the ring's own rise with supply
 cw_xfix xfix VSS 2f
 
 * integral input
