@@ -113,6 +113,8 @@ module rcc_pll_model #(
 
   // Output clock resynchronisation
   integer ring_serial = 0;
+  bit ring_steady = 1'b1;
+  real t_ring_edge = -1.0e30;
 
   // Internal events
   real t_substep = NEVER_S;
@@ -444,6 +446,7 @@ module rcc_pll_model #(
     LD_FAR <= #(FLAG_DELAY_S * PS) far;
     widest_up = 0.0;
     widest_dn = 0.0;
+    ring_steady = !loop_on || near;
 
     cmp_hi_q = bias_ready && vcp > PARAM_VH_V;
     cmp_lo_q = bias_ready && vcp < PARAM_VL_V;
@@ -563,6 +566,7 @@ module rcc_pll_model #(
       band_checked = 1'b0;
     end else check_band();
     finish_event();
+    ring_serial++;
   end
 
   // Divider run, retimed onto the ring
@@ -604,6 +608,7 @@ module rcc_pll_model #(
     advance($realtime * 1.0e-12);
     decode();
     finish_event();
+    ring_serial++;
   end
 
   // A new band or modulus with the loop closed is checked again
@@ -660,36 +665,52 @@ module rcc_pll_model #(
                       || select_state == SELECT_JOIN_RING;
 
   // Ring clock divided by 1, 2 or 4
-  // Edges are placed on the ring's phase once a REF period and after any change of band, scale or
-  // power, and are spaced by the mean frequency of the coming REF period in between, because an
-  // exact edge every half cycle would cost most of the run time. In lock an edge is off by under a
-  // picosecond, and no edge is dropped or added.
+  // Edges are placed on the ring's phase once a REF period and at once after any event that moves
+  // the ring or changes the division, and are spaced by the mean frequency of the coming REF period
+  // in between, because an exact edge every half cycle would cost most of the run time. In lock an
+  // edge is off by under a picosecond, and no edge is dropped or added. Out of lock the pumps move
+  // the frequency within the period, so every edge is placed on the phase instead.
   always begin : ring_output
-    real now_phase, half, next, f, half_s, since, span, average;
-    integer index, serial;
+    real now_phase, half, next, f, half_s, since, span, average, earliest;
+    integer index;
     if (!ring_tracked || !ring_on) begin
       @(ring_wake or ring_tracked or ring_on);
-    end else begin
+    end else begin : placement
       half = 0.5 * output_division();
       now_phase = phase_now();
-      index = $rtoi($floor(now_phase / half));
-      if (((index + 1) % 2 == 0) == ring_div) index++;
-      next = (index + 1) * half;
       since = $realtime * 1.0e-12 - t_state;
       f = hz_after(since);
       if (f < 1.0e6) f = 1.0e6;
-      span = ref_period > 0.0 ? ref_period : 20.0e-9;
-      average = (phase_gain(since + span) - phase_gain(since)) / span;
-      half_s = half / (average > 1.0e6 ? average : f);
-      serial = ring_serial;
+
+      // Keep the next edge at least half a boundary past the last one. A spaced edge can land a
+      // fraction of a picosecond before its boundary, which after a change of division may have
+      // the opposite sense and would follow at once as a runt.
+      earliest = now_phase + 0.5 * half - f * ($realtime - t_ring_edge) / PS;
+      if (earliest < now_phase) earliest = now_phase;
+      index = $rtoi($floor(earliest / half));
+      if (((index + 1) % 2 == 0) == ring_div) index++;
+      next = (index + 1) * half;
       #(((next - now_phase) / f + 1.0e-15) * PS);
       ring_div = ~ring_div;
-      while (serial == ring_serial && ring_tracked && ring_on) begin
-        #(half_s * PS);
-        ring_div = ~ring_div;
+      t_ring_edge = $realtime;
+
+      // Space the rest of the period only while the loop is steady
+      if (ring_steady) begin
+        since = $realtime * 1.0e-12 - t_state;
+        span = ref_period > 0.0 ? ref_period : 20.0e-9;
+        average = (phase_gain(since + span) - phase_gain(since)) / span;
+        half_s = half / (average > 1.0e6 ? average : f);
+        while (ring_tracked && ring_on) begin
+          #(half_s * PS);
+          ring_div = ~ring_div;
+          t_ring_edge = $realtime;
+        end
       end
     end
   end
+
+  // Drop the pending edge and place it again
+  always @(ring_serial) disable ring_output.placement;
 
   always @(OUTSEL or ring_stop) begin
     ring_serial++;

@@ -94,6 +94,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Icomp of 48 A at TRIM codes below 8.** The 4-bit code and the integer 8 met in a conditional, which made the difference unsigned. Fix: the code goes through a signed integer first.
 - **The saturation alarm fired on every REF period of an excursion** that dipped back inside for a moment. Fix: the alarm is rearmed only after a whole REF period inside compliance.
 - **A failing example exited with status 0,** because Icarus takes the argument of $finish as a message level. Fix: the testbenches end a failure with $fatal.
+- **A 0.2 ps low pulse on CLKOUT with the fast set** (tb_checks, select to REF and back, model). OUTSEL went from /4 to /1 inside the check's window with the ring selected. The /4 falling edge still due had been spaced by the mean frequency and came a fraction of a picosecond before the ring's phase reached its boundary, and the placement that followed took the first boundary above the phase as the next edge. After the change of division that boundary was a rising edge of /1. The same rule shortened pulses out of lock, where the pumps move the frequency within a REF period, and after a step of the ring's speed. Fix: the next edge is placed at least half a boundary past the last one, any event that moves the ring or changes OUTSEL places the pending edge again at once, and every edge is placed on the phase while the loop is closed and the last REF period was outside the LD_NEAR window. The check now reads 625.0 ps high and low at tt and slow, and 624.9 ps high and 625.0 ps low at fast (tb_checks, model).
 - **Static phase error of 2.0 ps at tt against -61.0 ps in the transistor loop.** The model carries only the pumps' mismatch and lock charge from the pump and PFD decks, which explain 2 ps. Not fixed, because the cause in the transistor loop is not isolated (doc/bringup.md).
 
 ## Control logic (rcc_ctrl)
