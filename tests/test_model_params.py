@@ -141,7 +141,7 @@ def test_command_fails_on_unknown_corner(tmp_path):
 
 def test_committed_sets_match_their_dictionary():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "model", "params", "first_cut.json")) as handle:
+    with open(os.path.join(root, "model", "params", "blocks.json")) as handle:
         sets = json.load(handle)
     for corner in ("tt", "slow", "fast"):
         with open(os.path.join(root, "model", "params", f"rcc_params_{corner}.svh")) as handle:
