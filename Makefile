@@ -49,7 +49,7 @@ CORNER    ?= tt
 HOLD_US   ?= 1000
 
 model-params:
-	python3 python/rcc/model_params.py $(MODEL_DIR)/params/first_cut.json --out $(MODEL_DIR)/params
+	python3 python/rcc/model_params.py $(MODEL_DIR)/params/blocks.json --out $(MODEL_DIR)/params
 
 model-example:
 	python3 $(MODEL_DIR)/run_example.py --model-dir $(MODEL_DIR) --corner $(CORNER) --hold-us $(HOLD_US)

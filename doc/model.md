@@ -72,12 +72,12 @@ iverilog -g2012 '-DRCC_PARAMS="model/params/rcc_params_slow.svh"' -o build/model
 python/rcc/model_params.py writes one include per corner from a JSON dictionary of measured values, with one object per corner. It checks every key and prints the loop's Ceff, crossover and zero for each set. It refuses a missing key, a value that is not a finite number, and a non-positive capacitance, resistance or current. From the ratio errors it also writes the best TRIM code (PARAM_TRIM_BEST), the code with the smaller worse error of the two event directions.
 
 ```
-python3 python/rcc/model_params.py model/params/first_cut.json --out model/params
+python3 python/rcc/model_params.py model/params/blocks.json --out model/params
 ```
 
-The committed sets come from model/params/first_cut.json, filled from schematic runs of the first-cut blocks. Block decks were run with `bench/run_block.sh DECK CORNER`, and the tuning table at tt is that of the oscillator bench (`signoff sim signoff/raisecapclock.toml osc --corner tt`).
+The committed sets come from model/params/blocks.json, the dictionaries that the model bench (doc/model_bench.md) wrote from its block runs at each corner. model/params/first_cut.json holds the earlier first-cut values, filled from block decks and the oscillator bench, with the sources in the last column below; it is kept for the generator's tests and is no longer used for the committed sets.
 
-| Key | Unit | Meaning | First-cut source |
+| Key | Unit | Meaning | First-cut source (first_cut.json) |
 |---|---|---|---|
 | vdd_v, temp_c | V, °C | corner | corner definition |
 | vpref_v, vl_v, vh_v, vipre_v, vcppre_v | V | bias levels | doc/blocks.md fractions of VDD |
