@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
-from rcc.lock import count_events, extremes, headroom, judge_lock, settling_time  # noqa: E402
+from rcc.lock import event_flags, extremes, headroom, judge_lock, settling_time  # noqa: E402
 from rcc.waveform import WaveformError, crossings, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -28,12 +28,18 @@ BAND_STEPS = 10
 OSC_STOP = 45e-9
 OSC_SETTLE = 15e-9
 PHASE_STOP = 75e-9
+OPEN_REF_START = 5e-9
+PLATE_STOP = 1.5e-6
+PLATE_WINDOW = 100e-9
+PFD_CYCLES = 3
 CYCLES = 120
 
-# Cap the step at 40 ps, about 31 points a cycle at 800 MHz. The truncation-error control
-# alone settles near 37 ps in this loop, and the tuning runs use the same cap, so the Vi preset
-# matches the closed loop. KLU halves the time spent in the matrix; .noise is never run here.
+# Cap the step at 40 ps, about 31 points a cycle at 800 MHz, for the closed loop's cost. Under trap the ring
+# then runs a few tenths of a percent slow, so the Vi preset comes from an open-loop run of the whole PLL with
+# the same cap and REF running, and the bench prints the error against a 10 ps step. KLU halves the time spent
+# in the matrix; .noise is never run here.
 MAX_STEP = 40e-12
+FINE_STEP = 10e-12
 VCP_BELOW_VH = 0.04
 
 # With Vi, Vp and Vcp held by .ic, gmin and source stepping can fail on the dynamic nodes of the PFD and the
@@ -77,9 +83,10 @@ def code_sources(codes, vdd):
     return "\n".join(lines)
 
 
-def pll_codes(band, nhalf):
+def pll_codes(band, nhalf, pump_code=8):
     codes = {}
-    for name, value, width in (("BAND", band, 6), ("NHALF", nhalf % 8, 3), ("IPC", 8, 4), ("IIC", 8, 4),
+    for name, value, width in (("BAND", band, 6), ("NHALF", nhalf % 8, 3), ("IPC", pump_code, 4),
+                               ("IIC", pump_code, 4),
                                ("TRIM", 8, 4), ("OUTSEL", 0, 2)):
         for index, bit in zip(reversed(range(width)), bits(value, width)):
             codes[f"{name}{index}"] = bit
@@ -125,8 +132,9 @@ class Bench:
         return read_table(os.path.join(self.folder, f"{name}.txt"), signals)
 
 
-def measure_oscillator(bench, band, vi):
+def measure_oscillator(bench, band, vi, step=None, name="osc"):
     """Frequency at CKV and the bias levels, with the loop open and VI forced."""
+    step = step or MAX_STEP
     vdd = bench.vdd
     codes = code_sources({f"BAND{index}": bit for index, bit in zip(reversed(range(6)), bits(band, 6))}, vdd)
     body = f"""
@@ -147,14 +155,14 @@ cbuffer CKV 0 {BUFFER_INPUT_F:.3e}
 cw_ckv CKV 0 4f
 .options method=trap klu
 .control
-tran {MAX_STEP:.3e} {OSC_STOP:.3e} 0 {MAX_STEP:.3e}
+tran {step:.3e} {OSC_STOP:.3e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata osc.txt v(ckv) v(vpref) v(vl) v(vh)
+wrdata {name}.txt v(ckv) v(vpref) v(vl) v(vh)
 .endc
 """
-    bench.run("osc", body)
-    table = bench.table("osc", ["v(ckv)", "v(vpref)", "v(vl)", "v(vh)"])
+    bench.run(name, body)
+    table = bench.table(name, ["v(ckv)", "v(vpref)", "v(vl)", "v(vh)"])
     edges = crossings(table["time"], table["v(ckv)"], vdd / 2, hysteresis=0.1 * vdd)
     edges = edges[edges > OSC_SETTLE]
     if len(edges) < 5:
@@ -163,6 +171,83 @@ wrdata osc.txt v(ckv) v(vpref) v(vl) v(vh)
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     levels = {name: float(table[f"v({name})"][-1]) for name in ("vpref", "vl", "vh")}
     return frequency, levels
+
+
+def bank_plates(path):
+    """Bottom plates of the band bank: the second node of every MIM capacitor in rcc_vco."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    plates, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "rcc_vco"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 3 and words[0][0] in "xX" and "cap_mim" in words[3]:
+            plates.append(words[2].lower())
+    if not plates:
+        raise BenchError(f"no bank capacitor of rcc_vco in {path}")
+    return plates
+
+
+def settle_plates(bench, band, vi, plates):
+    """Run the ring until the bank's floating plates settle, and return their levels and the ring's drift.
+
+    The plates of the capacitors that are switched off float, and the ring's swing pumps them through the off
+    switches' junctions for about a microsecond after start, which speeds the ring up by a few tenths of a
+    percent. Every whole-PLL run then starts with the plates at these levels."""
+    vdd = bench.vdd
+    codes = code_sources({f"BAND{index}": bit for index, bit in zip(reversed(range(6)), bits(band, 6))}, vdd)
+    probes = " ".join(f"v(xvco.{plate})" for plate in plates)
+    body = f"""
+vdd VDD 0 {vdd}
+vpd s_pd 0 0
+rpd s_pd PD 1k
+xbias PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD 0 rcc_bias
+xdcpp IB_CPP IB_CPP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcpi IB_CPI IB_CPI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddc IB_DC IB_DC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vvi VI 0 {vi}
+{codes}
+xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
+cbuffer CKV 0 {BUFFER_INPUT_F + 13e-15:.3e}
+.options method=trap klu
+.control
+save v(ckv) {probes}
+tran {MAX_STEP:.3e} {PLATE_STOP:.3e} 0 {MAX_STEP:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata plates.txt v(ckv) {probes}
+.endc
+"""
+    bench.run("plates", body)
+    names = [f"v(xvco.{plate})" for plate in plates]
+    table = bench.table("plates", ["v(ckv)"] + names)
+    time = table["time"]
+    edges = crossings(time, table["v(ckv)"], vdd / 2, hysteresis=0.1 * vdd)
+
+    def frequency(start, stop):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if len(inside) < 5:
+            raise BenchError(f"the plate run gave {len(inside)} ring edges between {start:.2e} and {stop:.2e} s")
+        return (len(inside) - 1) / (inside[-1] - inside[0])
+
+    early = frequency(OSC_SETTLE, OSC_SETTLE + PLATE_WINDOW)
+    late = frequency(time[-1] - PLATE_WINDOW, time[-1])
+    levels = {plate: window_mean(time, table[name], time[-1] - PLATE_WINDOW, time[-1])
+              for plate, name in zip(plates, names)}
+    return levels, late / early - 1
 
 
 def find_operating_point(bench):
@@ -221,12 +306,21 @@ def find_operating_point(bench):
     return band, vi_target, ki, levels
 
 
-def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop", nodeset=""):
-    """Deck body of the whole PLL with its presets, or its plain operating point when stop is None."""
-    codes = pll_codes(band, NHALF)
-    ref = f"PULSE(0 {vdd} {ref_start:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})" if closed \
-        else "0"
+def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop", nodeset="", ref_running=None,
+              pumps=True, plates=None):
+    """Deck body of the whole PLL with its presets, or its plain operating point when stop is None.
+
+    With the loop open, REF runs when ref_running is True. With pumps False the PFD runs but both pumps are
+    at code 0 and the DC control stays off, so the loop is open while the PFD and the pump switches take
+    their time points at the same edges as in the closed loop."""
+    codes = pll_codes(band, NHALF, 8 if pumps else 0)
+    if ref_running is None:
+        ref_running = closed
+    ref = f"PULSE(0 {vdd} {ref_start:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})" \
+        if ref_running else "0"
     enable = f"PWL(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {vdd})" if closed else "0"
+    dc_at = ref_start + REF_PERIOD / 2
+    dc_enable = f"PWL(0 0 {dc_at:.4e} 0 {dc_at + 100e-12:.4e} {vdd})" if closed and pumps else "0"
     ports = ("REF CLKOUT DIVCLK BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 NHALF2 NHALF1 NHALF0 "
              "IPC3 IPC2 IPC1 IPC0 IIC3 IIC2 IIC1 IIC0 TRIM3 TRIM2 TRIM1 TRIM0 LOOP_EN PRESET "
              "DC_EN DC_FUP DC_FDN DC_FINE OUTSEL1 OUTSEL0 BYPASS OUT_EN PD CMP_HI CMP_LO UP_MON DN_MON VDD 0")
@@ -236,6 +330,8 @@ def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output=
     else:
         presets = (f"{nodeset}\n.ic v(xpll.vi)={vi:.4f} v(xpll.vp)={levels['vpref']:.4f} "
                    f"v(xpll.vcp)={levels['vh'] - VCP_BELOW_VH:.4f}")
+        for plate, level in sorted((plates or {}).items()):
+            presets += f"\n.ic v(xpll.xvco.{plate})={level:.4f}"
         analysis = f"""optran 1 1 1 1e-13 1e-12 0
 save v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(vdd) v(xpll.ckv)
 tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}
@@ -249,7 +345,8 @@ vref s_ref 0 {ref}
 rref s_ref REF 1k
 ven s_en 0 {enable}
 ren s_en LOOP_EN 1k
-rdcen s_en DC_EN 1k
+vdcen s_dcen 0 {dc_enable}
+rdcen s_dcen DC_EN 1k
 {code_sources(codes, vdd)}
 xpll {ports} rcc_pll
 cclkout CLKOUT 0 200f
@@ -293,16 +390,26 @@ def op_failed(log):
     return "Transient op started" in log
 
 
-def open_loop(bench, band, vi, levels, name, nodeset):
+def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=None):
     """Whole PLL from the presets with the loop open: the ring's frequency, the first DIVCLK edge and the Vi used.
 
+    REF runs from OPEN_REF_START with LOOP_EN low, or, given divclk_at (the first DIVCLK edge of an earlier run),
+    it is lined up with DIVCLK and the PFD runs with both pumps at code 0, so the ring is timed as in lock.
     Under the .ic presets the operating point of the ring and the PFD's dynamic nodes sometimes defeats gmin and
     source stepping at one Vi and not at another a fraction of a millivolt away. The run is then repeated at a
     nudged Vi, because ngspice's transient operating point would not hold the presets."""
+    if divclk_at is None:
+        ref_start, enable_at, stop, closed, measure_from = OPEN_REF_START, 0, PHASE_STOP, False, OSC_SETTLE
+    else:
+        ref_start = divclk_at
+        enable_at = divclk_at - 1e-9
+        stop = divclk_at + PFD_CYCLES * REF_PERIOD
+        closed, measure_from = True, divclk_at
     for attempt in range(OP_ATTEMPTS):
         trial = round(vi + attempt * OP_NUDGE, 4)
-        log = bench.run(name, loop_body(bench.vdd, band, trial, levels, 0, 0, PHASE_STOP, closed=False,
-                                        output=name, nodeset=nodeset))
+        log = bench.run(name, loop_body(bench.vdd, band, trial, levels, ref_start, enable_at, stop, closed=closed,
+                                        output=name, nodeset=nodeset, ref_running=True, pumps=False,
+                                        plates=plates))
         if not op_failed(log):
             break
         say(f"no operating point at VI = {trial:.4f} V in {name}, nudging VI")
@@ -311,7 +418,7 @@ def open_loop(bench, band, vi, levels, name, nodeset):
     table = bench.table(name, ["v(divclk)", "v(xpll.ckv)"])
     hysteresis = 0.1 * bench.vdd
     ring = crossings(table["time"], table["v(xpll.ckv)"], bench.vdd / 2, hysteresis=hysteresis)
-    ring = ring[ring > OSC_SETTLE]
+    ring = ring[ring > measure_from]
     edges = crossings(table["time"], table["v(divclk)"], bench.vdd / 2, hysteresis=hysteresis)
     edges = edges[edges > 30e-9]
     if len(ring) < 5 or len(edges) < 2:
@@ -319,14 +426,19 @@ def open_loop(bench, band, vi, levels, name, nodeset):
     return (len(ring) - 1) / (ring[-1] - ring[0]), edges[0], trial
 
 
-def preset_in_loop(bench, band, vi, ki, levels, nodeset):
-    """Correct the Vi preset on the whole PLL, whose ring loading differs a little from the tuning runs."""
-    frequency, _, vi = open_loop(bench, band, vi, levels, "phase0", nodeset)
+def preset_in_loop(bench, band, vi, ki, levels, nodeset, plates):
+    """Correct the Vi preset on the whole PLL with the PFD running and the pumps off."""
+    frequency, divclk_at, vi = open_loop(bench, band, vi, levels, "phase0", nodeset, plates=plates)
+    say(f"open loop, PFD off, at VI = {vi:.4f} V: {frequency / 1e6:.2f} MHz")
+    quiet = frequency
+    frequency, _, vi = open_loop(bench, band, vi, levels, "phase1", nodeset, divclk_at=divclk_at, plates=plates)
     corrected = round(vi + (TARGET_HZ - frequency) / ki, 4)
-    say(f"open loop at VI = {vi:.4f} V: {frequency / 1e6:.1f} MHz, preset moved to {corrected:.4f} V")
-    frequency, divclk_start, corrected = open_loop(bench, band, corrected, levels, "phase", nodeset)
-    say(f"open loop at VI = {corrected:.4f} V: {frequency / 1e6:.1f} MHz")
-    return corrected, frequency, divclk_start
+    say(f"open loop, PFD on, at VI = {vi:.4f} V: {frequency / 1e6:.2f} MHz, preset moved to {corrected:.4f} V")
+    shift = frequency / quiet - 1
+    frequency, divclk_start, corrected = open_loop(bench, band, corrected, levels, "phase", nodeset,
+                                                   divclk_at=divclk_at, plates=plates)
+    say(f"open loop, PFD on, at VI = {corrected:.4f} V: {frequency / 1e6:.2f} MHz")
+    return corrected, frequency, divclk_start, shift
 
 
 def parse_rusage(log):
@@ -346,6 +458,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to replace by bench/behavioural stand-ins")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--presets-only", action="store_true", help="stop after the presets, for diagnosis")
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="REF ahead of the first DIVCLK edge in seconds; negative puts DIVCLK first")
     args = parser.parse_args()
@@ -390,6 +503,10 @@ def main():
 
     # Tuning curve and operating point
     band, vi, ki, levels = find_operating_point(bench)
+    coarse, _ = measure_oscillator(bench, band, vi)
+    fine, _ = measure_oscillator(bench, band, vi, step=FINE_STEP, name="osc_fine")
+    say(f"band {band} at VI = {vi:.4f} V: {coarse / 1e6:.2f} MHz at a {MAX_STEP * 1e12:.0f} ps cap, "
+        f"{fine / 1e6:.2f} MHz at {FINE_STEP * 1e12:.0f} ps")
     print(f"band = {band}")
     print(f"vi_preset_v = {vi:.4f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.1f}")
@@ -397,16 +514,23 @@ def main():
     # Phase of DIVCLK from the presets, then the closed loop
     # Behavioural stand-ins have no plain operating point of their own (the oscillator integrates its phase).
     nodeset = "" if swapped else operating_point(bench, band, levels)
-    vi, preset_hz, divclk_start = preset_in_loop(bench, band, vi, ki, levels, nodeset)
+    plates, drift = settle_plates(bench, band, vi, bank_plates(netlist or os.path.join(ROOT, "ip", "rcc_vco.spice")))
+    say(f"the ring sped up {drift * 100:.3f}% while {len(plates)} bank plates settled")
+    print(f"ring_drift_pct = {drift * 100:.3f}")
+    vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates)
     print(f"vi_loop_preset_v = {vi:.4f}")
+    print(f"pfd_shift_pct = {shift * 100:.3f}")
+    print(f"step_error_pct = {(coarse / fine - 1) * 100:.3f}")
     print(f"preset_error_pct = {(preset_hz / TARGET_HZ - 1) * 100:.3f}")
+    if args.presets_only:
+        return
     ref_start = divclk_start - args.lead
     enable_at = min(ref_start, divclk_start) - 1e-9
     stop = ref_start + args.cycles * REF_PERIOD + 2e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
     started = time.time()
     log = bench.run("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True,
-                                                 nodeset=nodeset))
+                                      nodeset=nodeset, plates=plates))
     say(f"closed loop took {time.time() - started:.0f} s")
     if op_failed(log):
         raise BenchError(f"no operating point for the closed loop at VI = {vi:.4f} V")
@@ -416,13 +540,18 @@ def main():
     if times[-1] < stop * 0.999:
         raise BenchError(f"the run ended at {times[-1]:.3e} s, before {stop:.3e} s")
 
-    # Edges and lock
+    # Edges, DC-control events and lock by the settle rule
     ref_edges = crossings(times, table["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
     div_edges = crossings(times, table["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
-    result = judge_lock(ref_edges, div_edges, REF_PERIOD)
+    events = event_flags(ref_edges, times, [table["v(cmp_hi)"], table["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
+    result = judge_lock(ref_edges, div_edges, REF_PERIOD, events=events)
     print(f"locked = {result.locked}")
-    print(f"phase_error_ps = {result.phase_error_ps:.1f}")
+    if result.locked:
+        print(f"phase_error_ps = {result.phase_error_ps:.1f}")
+    else:
+        say("not settled: no phase error is printed")
     print(f"phase_drift_ps = {result.drift_ps:.2f}")
+    print(f"events_in_window = {0 if result.quiet else 1}")
     print(f"divclk_error_pct = {result.frequency_error_pct:.4f}")
     print(f"cycle_slips = {result.slips}")
     print(f"phase_start_ps = {result.offsets_ps[0]:.0f}")
@@ -430,13 +559,16 @@ def main():
         settle = settling_time(ref_edges, result.offsets_ps, result.phase_error_ps)
         print(f"settle_ns = {(settle - ref_start) * 1e9:.0f}")
 
+    # Vi at the end against its open-loop preset
+    last = times > ref_edges[-21]
+    print(f"vi_creep_mv = {(float(numpy.mean(table['v(xpll.vi)'][last])) - vi) * 1e3:.2f}")
+
     # Power over the last 200 ns
     power = -window_mean(times, table["i(vdd)"] * vdd, times[-1] - 200e-9, times[-1])
     print(f"power_mw = {power * 1e3:.3f}")
 
     # DC-control events and the pump nodes
-    events = count_events(ref_edges, times, [table["v(cmp_hi)"], table["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
-    print(f"dc_events = {events}")
+    print(f"dc_events = {int(numpy.sum(events))}")
     for node, key in (("vcp", "v(xpll.vcp)"), ("vp", "v(xpll.vp)")):
         low, high = extremes(table[key][times > ref_start])
         floor, ceiling = COMPLIANCE[node]

@@ -77,3 +77,53 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - The oscillator bench also prints the bands' span at VI = 0.9 V and the extraction margins there, and the project's own rows hold that span to 400 to 800 MHz at every corner.
      - Oscillator bench f_mid_min_mhz, f_mid_max_mhz, margin_mid_high_pct and margin_mid_low_pct, rows mid_range_low and mid_range_high.
+   * - DR-14
+     - The static phase error row passed on a run that never settled. At slow the loop bench gave locked = 0 and -180.9 ps still moving 62.5 ps between windows, and the ±200 ps row passed on it. At tt Vi was still falling 11 mV below its preset at the end.
+     - high
+     - The settle rule: the mean REF-to-DIVCLK offset of the last 20 cycles within 10 ps of the 20 before, and no DC-control event in those 40 cycles. The loop bench prints phase_error_ps only from a run that meets it.
+     - Loop bench rows lock_typical, lock_corners and static_phase_error. The rule is python/rcc/lock.py (judge_lock), with tests of drift either way and of an event inside and outside the window.
+   * - DR-15
+     - ngspice drops res_xhigh_po's temperature coefficient (tc1 -2.47e-3/K), so the loop R, the PFD's reset delay, the pumps' cascode drops and the comparator tails were simulated about 1.3 times high at slow and 0.86 times at fast.
+     - medium
+     - Every resistor whose value sets a figure is res_high_po, whose coefficient ngspice applies.
+     - PENDING_DR15
+   * - DR-16
+     - VPREF is VDD/2 and set both the ring's fixed current and Vp's rest level, so the ring moved 462 MHz/V of supply at tt. A band chosen at one supply end left Vi outside its window at the other.
+     - high
+     - PENDING_DR16_FIX
+     - PENDING_DR16
+   * - DR-17
+     - The loop bench capped the step at 40 ps, where the ring runs 0.32% slow under trap, and its presets came from runs whose step pattern differed from the closed loop's.
+     - medium
+     - Figures that rest on the ring's absolute frequency use a converged step. The loop keeps its 40 ps cap for its cost, takes its presets from open-loop runs of the whole PLL with REF and the PFD running and both pumps at code 0, and prints the error of the cap against a 10 ps step (step_error_pct).
+     - PENDING_DR17
+   * - DR-18
+     - DC_EN rose 1 ns before the first REF edge while the comparator latches float until it, the DC-control step deck had no pump load on Vcp, and the hold bench left out the search residual.
+     - medium
+     - DC_EN rises half a reference period after the first REF edge in the loop bench (and one cycle after LOOP_EN in the logic), the step deck carries the real loads, and the hold bench adds the residual.
+     - PENDING_DR18
+   * - DR-19
+     - DIV_RUN held only the counter while the divide by 2 ran free, so the first DIVCLK edge could land two ring periods late (5 ns at N = 8), enough to saturate the pumps.
+     - high
+     - DIV_RUN holds both dividers, its rise is retimed onto the ring clock, and the counter's first cycle is shortened so that the remaining window of one ring period is centred on REF.
+     - PENDING_DR19
+   * - DR-20
+     - The closed loop settled 11 mV (tt) and 22 mV (slow) lower in Vi than its open-loop preset, so a model with open-loop tuning curves and the transistor loop differ by 17 to 26% of a 2.5 ns step.
+     - high
+     - The shift was isolated: the off-state bottom plates of the band bank float and are pumped up by the ring's swing over about a microsecond, which speeds the ring 0.33% after start at band 12 (doc/failures.md). PENDING_DR20_FIX
+     - PENDING_DR20
+   * - DR-21
+     - A trim that reads only the sign of CMP_HI after a pair of events is defeated by leakage drift and by the walk's offset.
+     - high
+     - The trim counts fine steps back to the trip point after each pair, and the difference of the two orders' counts drives the TRIM search.
+     - Logic bench cases trim_cold (-40 °C, no leakage) and trim_hot (125 °C, fitted leakage), each within one code of the set's best code (model).
+   * - DR-22
+     - The UP-first trim pair started at CMP_HI's trip point took Vcp to 1.46 V at tt, outside the pump's compliance, for the whole settle.
+     - high
+     - The UP-first order starts at CMP_LO's trip point and reads CMP_LO.
+     - Logic bench trim cases with the model's saturation assertion (no alarm fired in trim_cold and trim_hot).
+   * - DR-23
+     - A change of output divide switched the output mux statically and could put a 0 to 625 ps high pulse on CLKOUT.
+     - medium
+     - A change of output divide goes through SEL_REF like every mode change.
+     - Logic bench case output_divide (shortest high and low times 625.0 ps at /4 to /1, model); PENDING_DR23

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rcc.lock import count_events, extremes, headroom, judge_lock, pair_offsets, settling_time
+from rcc.lock import count_events, event_flags, extremes, headroom, judge_lock, pair_offsets, settling_time
 from rcc.waveform import WaveformError
 
 PERIOD = 20e-9
@@ -30,19 +30,37 @@ def test_phase_error_of_the_last_twenty():
     # settling from 2 ns: only the last 20 offsets count
     ref = ref_edges()
     offsets = np.where(np.arange(60) < 19, 2e-9, 30e-12)
-    offsets[19:40] = 30e-12 + 20e-12
+    offsets[19:40] = 30e-12 + 8e-12
     result = judge_lock(ref, ref + offsets, PERIOD)
     assert result.phase_error_ps == pytest.approx(30.0, abs=0.01)
-    assert result.drift_ps == pytest.approx(-20.0, abs=0.01)
+    assert result.drift_ps == pytest.approx(-8.0, abs=0.01)
     assert result.locked == 1
 
 
-def test_drift_over_limit_is_not_lock():
+def test_drift_over_the_settle_rule_is_not_lock():
+    # 12 ps between the two windows, either way
     ref = ref_edges()
-    offsets = np.where(np.arange(60) < 40, 100e-12, 40e-12)
-    result = judge_lock(ref, ref + offsets, PERIOD)
-    assert result.drift_ps == pytest.approx(-60.0, abs=0.01)
-    assert result.locked == 0
+    for step in (12e-12, -12e-12):
+        offsets = np.where(np.arange(60) < 40, 100e-12 + step, 100e-12)
+        result = judge_lock(ref, ref + offsets, PERIOD)
+        assert result.drift_ps == pytest.approx(-step * 1e12, abs=0.01)
+        assert result.locked == 0
+
+
+def test_an_event_in_the_window_is_not_lock():
+    ref = ref_edges()
+    for index, expected in ((25, 0), (55, 0), (15, 1)):
+        events = np.zeros(60, dtype=bool)
+        events[index] = True
+        result = judge_lock(ref, ref + 20e-12, PERIOD, events=events)
+        assert result.quiet == expected
+        assert result.locked == expected
+
+
+def test_event_flags_must_match_the_edges():
+    ref = ref_edges()
+    with pytest.raises(ValueError):
+        judge_lock(ref, ref, PERIOD, events=np.zeros(59, dtype=bool))
 
 
 def test_frequency_off_is_not_lock():
@@ -119,3 +137,37 @@ def test_headroom_takes_the_smaller_margin():
     assert headroom(0.40, 1.00, 0.45, 1.30) == pytest.approx(-0.05)
     with pytest.raises(ValueError):
         headroom(0.5, 1.0, 1.3, 0.45)
+
+
+def test_event_flags_mark_the_periods():
+    time = np.linspace(0, 100e-9, 1001)
+    high = np.where((time > 20e-9) & (time < 40e-9), 1.8, 0.0)
+    edges = np.array([0, 20e-9, 40e-9, 60e-9, 80e-9, 120e-9]) + 0.5e-9
+    assert list(event_flags(edges, time, [high], 0.9, 10e-9)) == [False, True, False, False, False, False]
+
+
+def test_agreement_known_answer():
+    from rcc.lock import agreement
+    cycles = np.arange(80)
+    model = 2500 * np.exp(-cycles / 20)
+    assert agreement(model, model, 2500) == pytest.approx(0.0)
+    # a response 10% slower at its worst cycle, in both orders
+    slower = 2500 * np.exp(-cycles / 22)
+    worst = np.max(np.abs(slower - model)) / 2500 * 100
+    assert agreement(slower, model, 2500) == pytest.approx(worst)
+    assert agreement(model, slower, 2500) == pytest.approx(worst)
+    # twice the response is off by its whole first offset, and a flipped sign by twice it
+    assert agreement(2 * model, model, 2500) == pytest.approx(100.0)
+    assert agreement(-model, model, 2500) == pytest.approx(200.0)
+    assert agreement(model, model + 250, -2500) == pytest.approx(10.0)
+
+
+def test_agreement_refuses_bad_records():
+    from rcc.lock import agreement
+    good = np.zeros(80)
+    with pytest.raises(WaveformError):
+        agreement(good[:79], good, 2500)
+    with pytest.raises(WaveformError):
+        agreement(good, np.where(np.arange(80) == 5, np.nan, 0.0), 2500)
+    with pytest.raises(ValueError):
+        agreement(good, good, 0)

@@ -38,3 +38,19 @@ def test_op_failed_reads_the_fallback_note():
     assert op_failed("Warning: source stepping failed\nNote: Transient op started\n")
     assert not op_failed("Note: Dynamic gmin stepping completed\n")
     assert not op_failed("")
+
+
+def test_bank_plates_of_the_oscillator_only():
+    from loop import bank_plates
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "bank_vco.spice")
+    assert bank_plates(path) == ["f0_ring1p", "w5_ring1n"]
+
+
+def test_bank_plates_missing_or_empty(tmp_path):
+    from loop import BenchError, bank_plates
+    with pytest.raises(BenchError):
+        bank_plates(str(tmp_path / "none.spice"))
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt rcc_vco A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(BenchError):
+        bank_plates(str(empty))

@@ -13,6 +13,7 @@ class LockResult:
     drift_ps: float
     frequency_error_pct: float
     slips: int
+    quiet: int
     offsets_ps: np.ndarray
     ref_times: np.ndarray
 
@@ -36,14 +37,16 @@ def pair_offsets(ref_edges, div_edges, period):
     return offsets, slips
 
 
-def judge_lock(ref_edges, div_edges, period, cycles=40, half=20, frequency_tolerance=1e-3,
-               drift_limit=50e-12):
-    """Lock over the last cycles REF periods.
+def judge_lock(ref_edges, div_edges, period, events=None, cycles=40, half=20, frequency_tolerance=1e-3,
+               drift_limit=10e-12):
+    """Lock over the last cycles REF periods, by the settle rule.
 
     Locked means: DIVCLK's mean frequency over that window is within frequency_tolerance
-    of 1/period, no REF period in it slips, and the mean offset of the last half cycles
-    differs from that of the half before by under drift_limit. The phase error is the
-    mean offset of the last half cycles, positive when DIVCLK lags REF.
+    of 1/period, no REF period in it slips, the mean offset of the last half cycles
+    differs from that of the half before by under drift_limit, and no DC-control event
+    fell in the window. events holds one flag for each REF edge (True where an event
+    followed that edge); None means that the run has no DC control. The phase error
+    is the mean offset of the last half cycles, positive when DIVCLK lags REF.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
@@ -51,6 +54,11 @@ def judge_lock(ref_edges, div_edges, period, cycles=40, half=20, frequency_toler
         raise ValueError("the window must hold two halves")
     if len(ref_edges) < cycles + 1:
         raise WaveformError(f"only {len(ref_edges)} REF edges, {cycles + 1} needed to judge lock")
+    if events is None:
+        events = np.zeros(len(ref_edges), dtype=bool)
+    events = np.asarray(events, dtype=bool)
+    if events.shape != ref_edges.shape:
+        raise ValueError(f"{events.size} event flags for {ref_edges.size} REF edges")
     window = ref_edges[-(cycles + 1):]
     start, stop = window[0] - period / 2, window[-1] + period / 2
     inside = div_edges[(div_edges >= start) & (div_edges < stop)]
@@ -67,9 +75,11 @@ def judge_lock(ref_edges, div_edges, period, cycles=40, half=20, frequency_toler
     else:
         phase_error = float(np.mean(last))
         drift = float(np.mean(last) - np.mean(before))
-    locked = int(slips == 0 and abs(frequency_error) < frequency_tolerance and abs(drift) < drift_limit)
+    quiet = int(not np.any(events[-(cycles + 1):]))
+    locked = int(slips == 0 and abs(frequency_error) < frequency_tolerance and abs(drift) < drift_limit
+                 and quiet)
     all_offsets, _ = pair_offsets(ref_edges, div_edges, period)
-    return LockResult(locked, phase_error * 1e12, drift * 1e12, frequency_error * 100, slips,
+    return LockResult(locked, phase_error * 1e12, drift * 1e12, frequency_error * 100, slips, quiet,
                       all_offsets * 1e12, ref_edges)
 
 
@@ -85,17 +95,21 @@ def settling_time(ref_edges, offsets_ps, final_ps, band_ps=50.0):
     return float(ref_edges[last + 1])
 
 
-def count_events(ref_edges, time, flags, level, delay):
-    """Reference periods in which any flag is high, sampled delay after each REF edge."""
-    count = 0
+def event_flags(ref_edges, time, flags, level, delay):
+    """For each REF edge, whether any flag is high delay after it (False past the end of the run)."""
     time = np.asarray(time, dtype=float)
-    for ref in ref_edges:
+    marks = np.zeros(len(ref_edges), dtype=bool)
+    for index, ref in enumerate(ref_edges):
         sample = ref + delay
         if sample > time[-1]:
             break
-        if any(np.interp(sample, time, flag) > level for flag in flags):
-            count += 1
-    return count
+        marks[index] = any(np.interp(sample, time, flag) > level for flag in flags)
+    return marks
+
+
+def count_events(ref_edges, time, flags, level, delay):
+    """Reference periods in which any flag is high, sampled delay after each REF edge."""
+    return int(np.sum(event_flags(ref_edges, time, flags, level, delay)))
 
 
 def extremes(values):
@@ -111,3 +125,22 @@ def headroom(low, high, floor, ceiling):
     if not floor < ceiling:
         raise ValueError("the compliance range is empty")
     return min(low - floor, ceiling - high)
+
+
+def agreement(measured_ps, modelled_ps, step_ps, cycles=80):
+    """Largest cycle-by-cycle difference of two offset records after a phase step, in percent of the step.
+
+    Both records start at the step's first REF edge and hold one offset a REF cycle. The first cycles
+    records are compared, so each must hold at least that many.
+    """
+    measured = np.asarray(measured_ps, dtype=float)
+    modelled = np.asarray(modelled_ps, dtype=float)
+    if not step_ps or not np.isfinite(step_ps):
+        raise ValueError("the step must be a finite, non-zero offset")
+    for name, record in (("transistor", measured), ("model", modelled)):
+        if len(record) < cycles:
+            raise WaveformError(f"the {name} record holds {len(record)} cycles, {cycles} needed")
+        if not np.all(np.isfinite(record[:cycles])):
+            raise WaveformError(f"the {name} record has a missing offset (a slip) in its first {cycles} cycles")
+    difference = np.abs(measured[:cycles] - modelled[:cycles])
+    return float(difference.max() / abs(step_ps) * 100)

@@ -77,3 +77,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The preset runs' operating point was fragile.** With Vi, Vp and Vcp held by .ic, gmin and source stepping failed on the ring and the PFD's dynamic nodes at some values of Vi and not at others a fraction of a millivolt away (at slow, 0.9374 V converged and 0.9339 V did not, even with every other node guessed from the plain operating point). ngspice then fell back to a transient operating point of 10 µs in 100 ns steps, which crept along for 15 minutes and does not hold the presets. 1000 iterations a stepping step cured slow but left tt on a bad state ("timestep too small" at IIC2). Fix: the runs start Newton from the plain operating point of the same netlist (.nodeset), cut the fallback to 1 ps, and repeat an open-loop run whose operating point failed at Vi nudged up by 0.3 mV, up to six times (at slow, 0.9345 V converged on the third try). The closed loop then starts from the Vi that converged.
 - **The loop at slow had not settled after 120 reference cycles** (offset still moving 62.5 ps between the last two windows of 20 cycles, phase error -181 ps, sign-off run). In the closed loop Vi creeps about 22 mV below the preset that gave 800 MHz in the open-loop run of the same netlist (11 mV at tt), so the integral path needs several DC-control events and a long tail to get there. The ring sees only VI, VP and VPREF, so the difference must reach it through Vp or VPREF while REF, the PFD and the pumps run. Not fixed yet, and the row lock_corners stays pending.
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
+- **Vi in the closed loop settled 11 mV below its open-loop preset at tt** (0.9116 V against 0.9230 V, a 0.36% faster ring), so the integral path had to walk Vcp through DC-control events before the loop settled. Neither REF nor the PFD was the cause: the open-loop preset run with REF running and the PFD on (both pumps at code 0) took as many time points a nanosecond as the closed loop (27.4) and moved the ring by only 0.065%. A 2 µs run of the bias, ring and dividers alone at fixed Vi showed the ring itself speeding up after start, from 800.0 MHz at 50 ns to 802.6 MHz at 1.9 µs. The bottom plates of the bank capacitors whose switches are off float, the ring's swing pumps them through the off switch's drain junction, and they rise from about 0.33 V to 0.50 V over a microsecond, which unloads the ring. Every tuning run shorter than a few microseconds therefore read the ring about 0.3% slow.
+- **A PMOS pull-up on each off plate** (minimum size, gated with its switch) held the plates at VDD and removed the drift, but it ties the off capacitors to an AC ground as firmly as the switch does, so band 12 fell from 800 to 539 MHz. A pull-up that sets the plates' DC without loading the ring would need about ten times the unit capacitor's reactance (1 MΩ for the 2 fF unit), several millimetres of poly. The bench fix below was kept, and the floating plates stay in the design.
