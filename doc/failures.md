@@ -23,6 +23,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Input capacitance read 0.38 fF instead of about 4 fF.** The source's energy over V²f misses the charge that the source gets back on the falling edge. Fix: the charge per edge, mean(|i|)/(2Vf).
 - **ngspice decks lost their loop variables after each tran,** because every tran opens a new plot, and string comparisons in if never matched. Fix: loop state kept in the const plot and numeric mode codes.
 
+## Dividers and output select (rcc_div2, rcc_count, rcc_outbuf)
+
+- **The first DIVCLK edge misses ±1.25 ns at N = 8 by the window's centring error.** The retiming flop samples DIV_RUN on rising edges of CKV, so the first edge can fall anywhere in a window exactly one ring period wide, and at N = 8 that window only fits inside ±1.25 ns when its centre sits on REF with no error at all. The delay from the REF edge to the sample (0.5 ns taken for the logic, the input delay, the flop and the dividers) moves by about 0.2 ns over the corners, and N = 10 to 16 need the latest edge under 1.25 ns at the slow corner, so the window is centred slightly early. At tt the window runs from -1432 to +1063 ps at N = 8 (div_start.sp, schematic). Not fixed. Starting the dividers on either edge of CKV, with a clock polarity chosen while they are held, would halve the window and leave ±0.6 ns for centring, for about 30 more MOSFETs.
+- **An RC delay on DIV_RUN grew too much at the slow corner.** A 12.1 kΩ res_high_po into a 22 fF MIM added 0.35 ns at slow against about 0.23 ns at tt, because both the resistor and the capacitor corner are high there, and the latest edge at N = 16 reached 1.30 ns. Fix: two inverters with long channels, whose delay follows the other gates in the path.
+- **A TSPC retiming flop does not regenerate.** A sample taken in its aperture can stay between the rails for one ring period. In the bisection of div_start.sp the first edge still landed at one end of the window or the other, never between, but no metastability figure is claimed.
+- **The /1 ring path at CLKOUT is not 50% duty.** At 800 MHz the high time is about 705 ps and the low time about 538 ps at tt from a 50% CKV, with or without a change of select (outbuf_select.sp, schematic), which is less than the ring's half period. The select adds no shorter pulse than this. Not fixed, and the inverter ratios in the path are the next thing to trim.
+- **The escape deck first cut a ring pulse itself.** The bench stopped its clock source at a time that fell inside the wrong phase, which put a 109 ps low pulse on CLKOUT that came from the source, not the select. Fix: the source stops in the middle of its high or low phase.
+- **ngspice took the file name after a loop variable as part of the variable** (select_$case.txt read the variable case.txt), and the tran progress line has no newline, which glued the first printed figure to it. Fix: fixed table names and an empty first line from bench/pulses.py.
+
 ## Scaled filter and DC control (rcc_filter, rcc_dcctl)
 
 - **The kit's res_xhigh_po has no temperature coefficient in ngspice.** R read 34.0 kΩ at -40, 27 and 125 °C, because the body is written as an expression of its own voltage and ngspice then drops the model's tc1 and tc2 (about -2.5e-3/K). res_high_po does follow its coefficient. Fix: the filter deck also prints R with the coefficient applied by hand (29.9 kΩ at the slow corner, 33.6 kΩ at the fast one), and any budget that rests on xhigh_po must do the same.
@@ -79,3 +88,28 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **`make` stopped after the loop bench** although the loop locked, because `signoff sim` exits non-zero while a row of the bench (model_agreement) has no figure. Fix: the Makefile runs both sims without stopping, and the table step fails on any figure that was not printed.
 - **Vi in the closed loop settled 11 mV below its open-loop preset at tt** (0.9116 V against 0.9230 V, a 0.36% faster ring), so the integral path had to walk Vcp through DC-control events before the loop settled. Neither REF nor the PFD was the cause: the open-loop preset run with REF running and the PFD on (both pumps at code 0) took as many time points a nanosecond as the closed loop (27.4) and moved the ring by only 0.065%. A 2 µs run of the bias, ring and dividers alone at fixed Vi showed the ring itself speeding up after start, from 800.0 MHz at 50 ns to 802.6 MHz at 1.9 µs. The bottom plates of the bank capacitors whose switches are off float, the ring's swing pumps them through the off switch's drain junction, and they rise from about 0.33 V to 0.50 V over a microsecond, which unloads the ring. Every tuning run shorter than a few microseconds therefore read the ring about 0.3% slow.
 - **A PMOS pull-up on each off plate** (minimum size, gated with its switch) held the plates at VDD and removed the drift, but it ties the off capacitors to an AC ground as firmly as the switch does, so band 12 fell from 800 to 539 MHz. A pull-up that sets the plates' DC without loading the ring would need about ten times the unit capacitor's reactance (1 MΩ for the 2 fF unit), several millimetres of poly. The bench fix below was kept, and the floating plates stay in the design.
+
+
+## Model (model/rcc_pll_model.sv)
+
+- **1 ms of loop time took about 100 s in Icarus** when every CLKOUT edge was solved on the ring's phase, because vvp spends about 0.3 µs on each real operation and an exact edge costs over 100 of them. Fix: the ring edges are placed on the phase once a REF period, after the PFD reset, and spaced by the mean frequency of the coming period in between, and the pump currents are decoded only when a code changes (16.9 s for 1 ms at tt).
+- **CLKOUT periods 1.9 ps short at slow** with the first form of that fix, which spaced the edges by the frequency just after the PFD pulses. The proportional kick of a -20 ps static error decays over R·Cp, so that frequency held for only part of the period. Fix: the mean frequency over the coming REF period (periods within 0.2 ps).
+- **Icomp of 48 A at TRIM codes below 8.** The 4-bit code and the integer 8 met in a conditional, which made the difference unsigned. Fix: the code goes through a signed integer first.
+- **The saturation alarm fired on every REF period of an excursion** that dipped back inside for a moment. Fix: the alarm is rearmed only after a whole REF period inside compliance.
+- **A failing example exited with status 0,** because Icarus takes the argument of $finish as a message level. Fix: the testbenches end a failure with $fatal.
+- **Static phase error of 2.0 ps at tt against -61.0 ps in the transistor loop.** The model carries only the pumps' mismatch and lock charge from the pump and PFD decks, which explain 2 ps. Not fixed, because the cause in the transistor loop is not isolated (doc/bringup.md).
+
+## Control logic (rcc_ctrl)
+
+- **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.
+- **The ratio trim read part of its own walk.** The first fine walk to a trip point moved Vcp by up to 0.46 V, and its Vi error (ε times its charge) was still being corrected by the loop during the settle of the coarse pair, so the count depended on how far that walk had gone. Fix: after the first walk the trim waits one settle time and walks to the trip point again before the coarse event.
+
+## Model bench (bench/model.py)
+
+- **Pump sweeps took gmin stepping at every point and sometimes settled on a wrong solution** (the integral pump's up current read 0.06 µA at 0.32 V with a raised iteration limit). The replica loop that holds the dummy node has more than one DC solution near the rails. Fix: a 10 µs output ramp in a transient stands in for the DC sweep, and its capacitive current is under 0.02% of the pump current.
+- **The pumps' compliance came out as the ends of the first sweep** (0.30 and 1.50 V at tt), because the current stayed within 10% over the whole 0.3 to 1.5 V range. Fix: the ramp runs from 0.05 V to VDD − 0.05 V, and the bench fails when an edge is not found inside it.
+- **The DC-control charge deck stopped with "timestep too small" at a REF edge** while Vcp was ramped from VH to VL inside the run. Fix: one deck for each event direction, with Vcp held at its comparator threshold throughout.
+- **Figures went missing at 125 °C** because ngspice's notes on stderr broke printed lines in two. Fix: the bench keeps stdout and stderr in separate files and reads figures from stdout only.
+- **The ring drifts for about 100 ns after it starts.** Band 0 at tt read 1088.6 MHz over 10 to 20 ns, 1091.4 MHz from 29 ns and 1094.8 MHz from 139 ns. The bias levels and the oscillator's own bias nodes hold still over the run, and a VPREF held by a source gave the same drift, so it comes from the ring stages or the bank. Not fixed: every point is read over 10 cycles from 12 ns, which at band 0 at tt lies 0.57% under the reading from 139 ns. Ki and Kp come from differences of points read alike.
+- **The 1 ms hold lost lock** with the model's first revision. At tt, Vcp ran to 0 V about 70 µs after lock, with 46,543 DC-control events in 1 ms, and the committed first-cut tt set did the same at 90 µs, so the fault lay in the model and not in the measured set. The model's later revision holds at tt, slow and fast with no lock loss and no alarm.
+- **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.

@@ -1,0 +1,111 @@
+# Model bench
+
+bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner and again at 125 °C for the hold row. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side.
+
+## Running it
+
+While designing, run it through the sign-off command:
+
+```
+signoff sim signoff/raisecapclock.toml model --corner tt --out build/sim-model-tt
+```
+
+You can also run it directly. It then writes its own kit header and takes the blocks from ip/:
+
+```
+.venv/bin/python bench/model.py --corner slow --folder build/model/slow
+```
+
+| Option or variable | Default | Use |
+|---|---|---|
+| `--temp` | the corner's | temperature of a direct run in °C |
+| `--model-dir`, RCC_MODEL_DIR | model | folder of rcc_pll_model.sv and the committed parameter sets |
+| `--rtl-dir`, RCC_RTL_DIR | rtl | folder of the control logic |
+| `--params-tool`, RCC_PARAMS_TOOL | python/rcc/model_params.py | parameter generator |
+| `--blocks-only` | off | stop after the block runs and the loop figures |
+| `--step-check` | off | run the top band again at half the time step |
+| `--dictionary FILE` | none | also write the measured dictionary to FILE |
+| `--stand-in KEY=VALUE` | none | a model value that no block run gives, refused under sign-off |
+| `--cell-file CELL=PATH` | none | a block from another file, refused under sign-off |
+| `--from-measured FILE` | none | run only the model on an earlier run's measured.json, refused under sign-off |
+
+## Block runs
+
+Each block is run with its real neighbours or with the loads the top level gives it. Codes reach the blocks through 1 kΩ, as from the logic.
+
+| Block | Run | Figures |
+|---|---|---|
+| rcc_bias | 3 µs transient from PD falling | VPREF, VL, VH, VIPRE, VCPPRE, start-up time to 1% of VPREF |
+| rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
+| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance as the range within 10% of the 0.9 V current |
+| rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
+| rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
+| rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
+| rcc_pfd with both pumps | six cycles with DIVCLK at REF, and a second deck with the DIVCLK offset stepped every two cycles (0.6 to 1.2 ns and 3.5 to 4.5 ns) | reset pulse, net pump charge a cycle in lock, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
+| rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
+
+The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
+
+R is res_xhigh_po in the first-cut filter, whose temperature coefficient ngspice drops. The bench then applies the kit's coefficient (tc1 = −2.47e-3/K, tc2 = 2.7e-6/K², from 25 °C) to the measured R and prints r_tc_applied = 1.
+
+## Loop bandwidth and margin
+
+python/rcc/loopgain.py forms the open-loop gain
+
+L(s) = [Kp·Ip·R / (1 + s·R·Cp) + Ki·Ii / (s·Ceff)] · e^(−s·Tref/2) / (s·N)
+
+with Kp and Ki in Hz/V, so that the PFD's 1/2π cancels the oscillator's 2π. The rational part is a python-control transfer function, and the sampling delay is applied exactly on a grid of 6001 points from 1 kHz to 10 GHz (a Padé form is available). The crossover and the closed-loop −3 dB frequency are refined between grid points. The bench evaluates every N from 8 to 16 at the band nearest its target, with Kp and Ki read at the Vi where that band reaches the target and the pump codes of the register table (IPC = IIC = 8 after reset).
+
+## Model runs
+
+The measured dictionary is turned into rcc_params_CORNER.svh in the run folder by the model's generator, and the bench prints the largest relative change of any key against the committed set of its corner (param_change_max_pct, with the key in the log). The logic and the model are compiled with bench/model/tb_cold.sv.
+
+| Run | Conditions | Figure |
+|---|---|---|
+| cold start | every N, start_fraction 0, 0.5 and 1, ring_scale set so that the target lies midway between the chosen band and its farther neighbour | lock_us, the slowest, from the enable write to `locked` |
+| hold | N = 16, 1 ms after lock, leakage of the run's temperature | hold_1ms = 1 when no lock loss was seen |
+| every run | | alarms, the sum of the model's assertions |
+
+A block run, a model run or the generator that fails makes the bench exit non-zero.
+
+## Committed parameter sets
+
+model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are generated from model/params/blocks.json, the dictionaries that the bench wrote at each corner's own temperature (`--dictionary`), with:
+
+```
+python3 python/rcc/model_params.py model/params/blocks.json --out model/params
+```
+
+Three keys in that file do not come from this bench's block runs. The first-cut PFD has no lock flags, so ld_near_s and ld_far_s hold the thresholds of the plan (1 ns and 4 ns). ring_vi_shift_v holds the closed loop's Vi offset seen in the loop bench's sign-off run (11 mV at tt and 22 mV at slow) and 0 at fast, where no offset was recorded, because no block run isolates it yet. A run of the bench itself sets ring_vi_shift_v to 0 and says so.
+
+## Results
+
+Direct runs of bench/model.py on the first-cut schematics of this tree, with the model of the model branch at 9ba20fb and the logic of the logic branch at 12e13ad, `--step-check` (except tt at 125 °C), and ld_near_s = 1 ns and ld_far_s = 4 ns as stand-ins. Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model. The machine ran other simulations beside them, so the times are upper bounds.
+
+| Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
+|---|---|---|---|---|---|
+| Closed-loop bandwidth, least (MHz) | 2.001 | 1.433 | 1.619 | 1.989 | 1.230 |
+| Closed-loop bandwidth, greatest (MHz) | 2.250 | 1.511 | 1.884 | 2.168 | 1.259 |
+| Phase margin, least (°) | 68.41 | 65.75 | 69.11 | 67.63 | 58.30 |
+| Cold start to lock, slowest (µs) | 20.67 | 20.73 | 23.21 | 20.03 | 22.83 |
+| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 |
+| Alarms | 0 | 0 | 0 | 0 | 0 |
+| Ki at N = 16 (MHz/V) | 313.9 | 284.4 | 291.1 | 323.7 | 255.8 |
+| Kp at N = 16 (MHz/V) | 105.9 | 95.5 | 97.8 | 109.8 | 87.1 |
+| Ip and Ii at code 8 (µA) | 37.05, 33.30 | 37.18, 33.34 | 36.82, 33.34 | 37.16, 33.21 | 37.30, 33.35 |
+| Largest up/down mismatch, prop and int (%) | 1.07, 1.48 | 2.87, 2.26 | 2.64, 1.41 | 0.70, 2.81 | 4.72, 3.94 |
+| C1, Cb, C2 (pF, fF, pF) | 1.023, 22.71, 1.025 | 1.037, 22.71, 1.047 | 1.213, 26.77, 1.224 | 0.863, 19.09, 0.866 | 0.879, 19.09, 0.886 |
+| Ceff (pF) | 48.21 | 49.90 | 57.90 | 40.86 | 42.57 |
+| R with the kit's coefficient (kΩ), Cp (pF) | 34.35, 0.363 | 26.93, 0.362 | 30.96, 0.407 | 34.38, 0.321 | 22.95, 0.321 |
+| Ratio error at TRIM = 8, best code and its error (%) | 4.97, 6, −1.48 | 6.51, 6, −0.02 | 5.73, 6, −0.73 | 5.50, 6, −1.00 | 7.65, 6, 1.04 |
+| Leakage out of Vi and Vcp (pA) | 0.0003, 0.0011 | 1.161, 4.593 | 1.161, 4.593 | −0.0002, −0.0005 | 1.161, 4.592 |
+| PFD reset pulse (ps) | 339.0 | 318.3 | 402.2 | 273.3 | 253.8 |
+| CKV to DIVCLK at 800 MHz (ps) | 391.9 | 394.2 | 496.1 | 320.1 | 327.3 |
+| Ring at 100 against 200 points a period (%) | −0.024 | not run | 0.000 | −0.035 | −0.012 |
+| CPU time of the bench (s) | 674 | 665 | 386 | 554 | 602 |
+| Wall time of the bench (min:s) | 7:17 | 6:45 | 4:12 | 6:04 | 6:24 |
+
+Every N from 8 to 16 lies inside the bandwidth and margin rows with the reset codes of the pump table (IPC = IIC = 8), so no other codes are proposed.
+
+With the PFD of the PFD branch (lock flags added, at d026b75 with later edits) and the other branches' blocks in place of this tree's (`--cell-file`), the bench measured LD_NEAR at 1.03 ns and LD_FAR at 4.08 ns at tt, the first DIVCLK edge 16.31 ring periods after DIV_RUN at N = 16, a bandwidth of 1.911 to 2.130 MHz, a margin of 68.63°, lock in 20.69 µs, the 1 ms hold and no alarm, with no stand-in. That run took 907 s of CPU, most of it in the new PFD's flag deck, which has since been shortened.
+
