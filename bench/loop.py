@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
-from rcc.lock import event_flags, extremes, headroom, judge_lock, settling_time  # noqa: E402
+from rcc.lock import agreement, event_flags, extremes, headroom, judge_lock, pair_offsets, settling_time  # noqa: E402
 from rcc.waveform import WaveformError, crossings, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -32,7 +32,7 @@ OPEN_REF_START = 5e-9
 PLATE_STOP = 1.5e-6
 PLATE_WINDOW = 100e-9
 PFD_CYCLES = 3
-CYCLES = 120
+CYCLES = 140
 
 # Cap the step at 40 ps, about 31 points a cycle at 800 MHz, for the closed loop's cost. Under trap the ring
 # then runs a few tenths of a percent slow, so the Vi preset comes from an open-loop run of the whole PLL with
@@ -58,6 +58,9 @@ COMPLIANCE = {
     "vcp": (0.45, 1.30),
     "vp": (0.55, 1.25),
 }
+
+AGREEMENT_CYCLES = 80
+MODEL_STEP_TB = os.path.join(ROOT, "bench", "loop_step.sv")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -90,7 +93,8 @@ def pll_codes(band, nhalf, pump_code=8):
                                ("TRIM", 8, 4), ("OUTSEL", 0, 2)):
         for index, bit in zip(reversed(range(width)), bits(value, width)):
             codes[f"{name}{index}"] = bit
-    codes.update({"PRESET": 0, "DC_FUP": 0, "DC_FDN": 0, "DC_FINE": 0, "BYPASS": 0, "OUT_EN": 1, "PD": 0})
+    codes.update({"PRESET": 0, "DIV_RUN": 1, "DC_FUP": 0, "DC_FDN": 0, "DC_FINE": 0, "SEL_REF": 0, "OUT_EN": 1,
+                  "PD": 0})
     return codes
 
 
@@ -148,8 +152,10 @@ xddc IB_DC IB_DC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 vvi VI 0 {vi}
 {codes}
 xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
-xdiv2 CKV CK2 VDD 0 rcc_div2
-xcount CK2 0 0 0 DIVCLK VDD 0 rcc_count
+vrun s_run 0 {vdd}
+rrun s_run DIV_RUN 1k
+xdiv2 CKV DIV_RUN CK2 RUN_CK VDD 0 rcc_div2
+xcount CK2 RUN_CK 0 0 0 DIVCLK VDD 0 rcc_count
 cdivclk DIVCLK 0 13f
 cbuffer CKV 0 {BUFFER_INPUT_F:.3e}
 cw_ckv CKV 0 4f
@@ -322,8 +328,8 @@ def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output=
     dc_at = ref_start + REF_PERIOD / 2
     dc_enable = f"PWL(0 0 {dc_at:.4e} 0 {dc_at + 100e-12:.4e} {vdd})" if closed and pumps else "0"
     ports = ("REF CLKOUT DIVCLK BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 NHALF2 NHALF1 NHALF0 "
-             "IPC3 IPC2 IPC1 IPC0 IIC3 IIC2 IIC1 IIC0 TRIM3 TRIM2 TRIM1 TRIM0 LOOP_EN PRESET "
-             "DC_EN DC_FUP DC_FDN DC_FINE OUTSEL1 OUTSEL0 BYPASS OUT_EN PD CMP_HI CMP_LO UP_MON DN_MON VDD 0")
+             "IPC3 IPC2 IPC1 IPC0 IIC3 IIC2 IIC1 IIC0 TRIM3 TRIM2 TRIM1 TRIM0 LOOP_EN PRESET DIV_RUN "
+             "DC_EN DC_FUP DC_FDN DC_FINE OUTSEL1 OUTSEL0 SEL_REF OUT_EN PD CMP_HI CMP_LO LD_NEAR LD_FAR REF_SELD VDD 0")
     if stop is None:
         presets = ""
         analysis = f"op\nprint all > {output}.txt"
@@ -353,8 +359,9 @@ cclkout CLKOUT 0 200f
 cdivclk DIVCLK 0 10f
 ccmphi CMP_HI 0 10f
 ccmplo CMP_LO 0 10f
-cupmon UP_MON 0 10f
-cdnmon DN_MON 0 10f
+cldnear LD_NEAR 0 10f
+cldfar LD_FAR 0 10f
+crefseld REF_SELD 0 10f
 {presets}
 .options method=trap klu
 .control
@@ -441,6 +448,55 @@ def preset_in_loop(bench, band, vi, ki, levels, nodeset, plates):
     return corrected, frequency, divclk_start, shift
 
 
+def start_model_blocks(folder, corner):
+    """Start the model bench's block runs at this corner in the background, for the model's parameters."""
+    os.makedirs(folder, exist_ok=True)
+    log = open(os.path.join(folder, "blocks.log"), "w")
+    command = [sys.executable, os.path.join(ROOT, "bench", "model.py"), "--blocks-only", "--corner", corner,
+               "--folder", folder]
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def model_step(folder, process, log, corner, band, vcp, vp, lead, cycles):
+    """Wait for the block runs, then run the same phase step in the model and return its offsets in ps."""
+    if process.wait() != 0:
+        log.close()
+        tail = "\n".join(open(log.name).read().splitlines()[-10:])
+        raise BenchError(f"the model's block runs failed:\n{tail}")
+    log.close()
+    measured = os.path.join(folder, "measured.json")
+    if not os.path.isfile(measured):
+        raise BenchError("the model's block runs wrote no measured.json")
+    generator = os.path.join(ROOT, "python", "rcc", "model_params.py")
+    result = subprocess.run([sys.executable, generator, measured, "--out", folder], cwd=ROOT,
+                            capture_output=True, text=True)
+    params = os.path.join(folder, f"rcc_params_{corner}.svh")
+    if result.returncode != 0 or not os.path.isfile(params):
+        raise BenchError(f"the model's parameter set was not written:\n{result.stdout}{result.stderr}")
+    image = os.path.join(folder, "loop_step.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", image, f'-DRCC_PARAMS="{params}"',
+                             os.path.join(ROOT, "model", "rcc_pll_model.sv"), MODEL_STEP_TB],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the model step:\n{result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", image, f"+band={band}", f"+vcp={vcp:.5f}", f"+vp={vp:.5f}",
+                             f"+lead_ps={round(lead * 1e12)}", f"+cycles={cycles}", f"+nhalf={NHALF}"],
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, "loop_step.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "loop_step: Vi" not in result.stdout:
+        raise BenchError(f"the model step failed:\n{result.stdout[-2000:]}{result.stderr}")
+    ref, div = [], []
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "edge":
+            (ref if words[1] == "ref" else div).append(float(words[2]) * 1e-12)
+        elif line.startswith("loop_step:"):
+            say(f"model: {line[len('loop_step: '):]}")
+    offsets, _ = pair_offsets(ref, div, REF_PERIOD)
+    return offsets * 1e12
+
+
 def parse_rusage(log):
     points = seconds = None
     for line in log.splitlines():
@@ -459,6 +515,8 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--presets-only", action="store_true", help="stop after the presets, for diagnosis")
+    parser.add_argument("--no-agreement", dest="agreement", action="store_false",
+                        help="leave out the model's block runs and its phase step")
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="REF ahead of the first DIVCLK edge in seconds; negative puts DIVCLK first")
     args = parser.parse_args()
@@ -528,6 +586,8 @@ def main():
     enable_at = min(ref_start, divclk_start) - 1e-9
     stop = ref_start + args.cycles * REF_PERIOD + 2e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
+    model_folder = os.path.join(folder, "model")
+    model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None
     started = time.time()
     log = bench.run("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True,
                                       nodeset=nodeset, plates=plates))
@@ -562,6 +622,14 @@ def main():
     # Vi at the end against its open-loop preset
     last = times > ref_edges[-21]
     print(f"vi_creep_mv = {(float(numpy.mean(table['v(xpll.vi)'][last])) - vi) * 1e3:.2f}")
+
+    # Same step in the model, from the same presets
+    if model_run:
+        modelled = model_step(model_folder, *model_run, args.corner, band, levels["vh"] - VCP_BELOW_VH,
+                              levels["vpref"], args.lead, args.cycles)
+        measured = result.offsets_ps
+        print(f"model_phase_start_ps = {modelled[0]:.0f}")
+        print(f"agreement_pct = {agreement(measured, modelled, measured[0], AGREEMENT_CYCLES):.1f}")
 
     # Power over the last 200 ns
     power = -window_mean(times, table["i(vdd)"] * vdd, times[-1] - 200e-9, times[-1])
