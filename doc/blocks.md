@@ -16,7 +16,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 
 | Block | Ports in order |
 |---|---|
-| rcc_pfd | REF FB LOOP_EN UP UPB DN DNB UP_MON DN_MON VDD VSS |
+| rcc_pfd | REF DIVCLK LOOP_EN UP UPB DN DNB LD_NEAR LD_FAR VDD VSS |
 | rcc_cp_prop | UP UPB DN DNB IPC3 IPC2 IPC1 IPC0 IBIAS OUT VDD VSS |
 | rcc_cp_int | UP UPB DN DNB IIC3 IIC2 IIC1 IIC0 IBIAS OUT VDD VSS |
 | rcc_filter | VCP VI VP VPREF VIPRE VCPPRE PRESET VDD VSS |
@@ -31,10 +31,10 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 
 | Block | Function |
 |---|---|
-| rcc_pfd | UP rises on REF, DN on FB, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. UP_MON and DN_MON are buffered copies for the logic. |
+| rcc_pfd | UP rises on REF, DN on DIVCLK, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. LD_NEAR and LD_FAR are the REF-latched lock flags described below. |
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
-| rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ from VP to VPREF, Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
+| rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
 | rcc_dcctl | Comparators on VCP at VL and VH, latched at each rising edge of REF. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 15 µA moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. CMP_HI and CMP_LO are the latched comparator outputs. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
 | rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low with the ring running, and the first rising edge of CKV after RUN_CK rises raises CK2. |
@@ -72,3 +72,63 @@ You raise SEL_REF to ask for REF and lower it to go back to the ring. REF_SELD r
 | back to the ring, 400 MHz at /4 | 42.0 to 42.4 ns | edge 3 |
 
 The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). In both directions, and after the escape with the ring stopped high or low, the shortest high and low times at CLKOUT are those of the steady clock before the change, so the select adds no short pulse. The /1 path itself is not 50% duty (lowest low time 486 ps at 800 MHz at slow). Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
+
+## Lock flags
+
+LD_NEAR and LD_FAR report how wide the PFD pulses were. The wider of UP and DN drives two integrators, each a res_high_po into a MOS capacitor, and a TSPC flop takes each integrator on the falling edge of REF. The integrators hold their value from the end of the pulse until that edge and are cleared while REF is low. You therefore get the result for the pulses around one rising edge of REF during the whole following period, and your logic samples it on the next rising edge with about half a period of setup and hold. Note that every pulse lasts at least the reset pulse on both outputs, so LD_NEAR can be high only while the phase offset is below about 0.7 ns.
+
+| Flag | High when | Threshold (pulse width at the 50% points) |
+|---|---|---|
+| LD_NEAR | both UP and DN were shorter than 1 ns | 0.7 to 1.3 ns at every corner |
+| LD_FAR | UP or DN was longer than 4 ns | 2.8 to 5.2 ns at every corner |
+
+| Situation | LD_NEAR | LD_FAR |
+|---|---|---|
+| LOOP_EN low, REF running | low | high |
+| first rising edge of REF after LOOP_EN rises | low | high |
+| every later rising edge | pulses of the previous edge | pulses of the previous edge |
+| a pulse still running when REF falls (offset above about 9.7 ns, or DIVCLK stopped) | low | high |
+
+The flags change after REF falls and hold until the next fall. In the flag deck they settled 0.23 to 0.70 ns after the fall, and 1.9 ns once at slow for a pulse 30 ps from the far threshold. A pulse that close to a threshold can also leave a flag between levels, and at ff and 125 °C it was seen to drift across the rising edge of REF, so your logic must take both flags through two flops on REF before it counts them. Both thresholds scale with the resistors, which follow their corner (±14%) and their coefficient (+0.51e-3/K), partly offset by the gate oxide of the capacitors. The near flag trips near an NMOS threshold and the far flag near VDD less a PMOS threshold.
+
+| Run (bench/run_block.sh bench/blocks/pfd_flags.sp, schematic) | LD_NEAR, REF leads (ns) | LD_NEAR, DIVCLK leads (ns) | LD_FAR, REF leads (ns) | LD_FAR, DIVCLK leads (ns) |
+|---|---|---|---|---|
+| tt | 0.97 | 1.04 | 3.94 | 3.97 |
+| slow | 1.06 | 1.18 | 4.81 | 4.78 |
+| fast | 0.87 | 0.93 | 3.34 | 3.36 |
+| ss/high, 1.71 V, -40 °C | 1.03 | 1.17 | 3.86 | 3.88 |
+| ff/low, 1.71 V, 125 °C | 0.86 | 0.98 | 4.21 | 4.19 |
+| ss/low, 1.71 V, 125 °C | 0.82 | 0.94 | 3.69 | 3.72 |
+| ff/high, 1.89 V, -40 °C | 1.10 | 1.21 | 4.39 | 4.36 |
+
+## Filter sign-off bench
+
+bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp. For each of the 16 TRIM codes the bench then runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure. bench/filter_post.py reads the results that the deck writes into its run folder and prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| step_untrimmed_mv | larger of the down and up step magnitudes at TRIM = 8 |
+| step_mv | the same at the code with the smallest worst step |
+| trim_code | that code, for the logic bench's trim result |
+| cap_ratio | charge from the integral pump over the move of Vi it causes, divided by the capacitance of bare copies of C1, C2 and Cb at the same corner, the smaller of the up and down pulses |
+| ceff_pf | the effective capacitance in that ratio |
+
+You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`. One run takes about 2 minutes at tt and 2.6 minutes at slow on one core. The 0.2 ns step moves the steps by less than 0.03 mV against 0.1 ns.
+
+The sign-off runs below come from `signoff sim signoff/raisecapclock.toml filter --corner CORNER --samples 10`, schematic, with the DC control's full-swing latches. The sample columns give the worst of ten mismatch samples, and the nominal columns come from the run without mismatch.
+
+| Corner | step_mv, worst sample | step_untrimmed_mv, worst sample | trim_code, samples | step_mv, nominal | step_untrimmed_mv, nominal | cap_ratio, nominal |
+|---|---|---|---|---|---|---|
+| tt | 0.471 | 0.965 | 4 to 8 | 0.239 | 0.632 | 23.63 |
+| slow | 0.441 | 0.890 | 5 to 8 | 0.228 | 0.570 | 23.51 |
+| fast | 0.542 | 1.198 | 4 to 8 | 0.356 | 0.837 | 23.78 |
+
+Without mismatch at tt, each down event moves 297.6 fC out of Vcp and each up event 284.7 fC into it. Icomp carries 5.10 + 0.205 × TRIM fC into Vi on a down event and 5.12 + 0.209 × TRIM fC out of it on an up event (sign-off filter bench, tt, schematic).
+
+With the loop idle, the blocks on the filter nodes (both pumps, the DC control with its events off, the filter and the oscillator's input devices) leak the currents below, positive when they raise the node (bench/blocks/filter_leak_idle.sp at tt, schematic, Vi at 0.9 V and Vcp at 0.85 V). The slow and fast corners give the same values within 0.05 pA.
+
+| Temperature | Vi | Vcp |
+|---|---|---|
+| -40 °C | under 0.001 pA | under 0.001 pA |
+| 27 °C | -0.0003 pA | -0.001 pA |
+| 125 °C | -1.16 pA | -4.59 pA |

@@ -44,6 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Compensating switches at L = 0.15 µm lost about 9% of their charge per event** through drain-induced barrier lowering. Fix: L = 0.5 µm.
 - **The Icomp mirror varied 7% over the Vi window** and up and down events disagreed by 8%. Fix: L = 8 µm in the NMOS mirror.
 - **The comparators took 11 to 13 ns on a 10 mV/ns ramp.** Fix: 5 µA a comparator (8 ns).
+- **Figures that rest on res_xhigh_po were wrong at both ends of the temperature range** (DR-15). The hand correction in the filter deck covered R alone, while the pump cascode drops (XRN, XRP) and the comparator tails (XRHT, XRLT) kept a flat resistance. Fix: every one of them is now res_high_po, sized for the same resistance at 27 °C (R = 34.0 kΩ, 29.3 kΩ for the cascode drops, 126 kΩ and 189 kΩ for the tails), and the filter deck prints R as ngspice computes it: 33.0, 34.0 and 36.1 kΩ at -40, 27 and 125 °C at tt, a slope of +542 ppm/K against the kit's body tc1 of +514 ppm/K and tc2 of 1.22 ppm/K² (bench/blocks/filter_res.sp, schematic). The pump currents, their up/down match and the comparator trip points and spreads moved by at most 0.12% and 0.06 mV at tt, slow and fast (pump_dc.sp, dcctl_trip.sp).
 
 ## Phase detector and pumps (rcc_pfd, rcc_cp_prop, rcc_cp_int)
 
@@ -113,3 +114,32 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The ring drifts for about 100 ns after it starts.** Band 0 at tt read 1088.6 MHz over 10 to 20 ns, 1091.4 MHz from 29 ns and 1094.8 MHz from 139 ns. The bias levels and the oscillator's own bias nodes hold still over the run, and a VPREF held by a source gave the same drift, so it comes from the ring stages or the bank. Not fixed: every point is read over 10 cycles from 12 ns, which at band 0 at tt lies 0.57% under the reading from 139 ns. Ki and Kp come from differences of points read alike.
 - **The 1 ms hold lost lock** with the model's first revision. At tt, Vcp ran to 0 V about 70 µs after lock, with 46,543 DC-control events in 1 ms, and the committed first-cut tt set did the same at 90 µs, so the fault lay in the model and not in the measured set. The model's later revision holds at tt, slow and fast with no lock loss and no alarm.
 - **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.
+
+## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
+
+- **Reset pulse of 232 ps at fast and 417 ps at slow** after res_high_po replaced res_xhigh_po, with a NOR on ry and fy driving the resistor and a sense inverter that tripped near VDD less a PMOS threshold. That trip rises with temperature, and the weak NMOS that set it also drove the RST gate, so the hot slow corner ran long. Fix: the falling RC of the first cut into the RST NAND, now sized to trip near VDD/2 with the rdl NMOS at the bottom of the stack, and XRD cut to 8.2 kΩ (253 to 394 ps over the corners and crossings, pfd_reset.sp).
+- **A RST NAND that trips near an NMOS threshold gave no real gain** (1.48 times from fast to the cold crossing against 1.52 near VDD/2), because its weak PMOS then took about 150 ps to raise RST, a gate delay that follows the slow corners. Not adopted.
+- **The reset pulse keeps only about 1.5% of margin** at fast (253 ps) and at ss, 1.71 V, -40 °C (394 ps). The gates spread about 1.6 times and the resistor 1.44 times between those two, and no trip point shortens both the hot slow corner and the cold crossing, because the thresholds at ss and 125 °C are close to those at ff and -40 °C. Not fixed.
+- **The flag flops slowed the REF path by about 40 ps** (UP rose 85 ps after DN instead of 47 ps, -1.6 fC a cycle in lock at tt), because their clocks load rcb. Fix: the same PMOS and NMOS gate area as a load on fcb, which brings the difference to within 4 ps of the first cut at every corner.
+- **The far flag took 1.9 ns to settle after REF fell at slow,** on an edge whose pulse was 30 ps from the threshold, because the first flop stage has little gain near its trip. Not fixed, because the logic reads the flag 8 ns later. The deck checks the hold from 3 ns after each fall.
+- **The far flag drifted within the period at ff, 1.71 V, 125 °C** (one read in the flag deck, a pulse about 90 ps under the 4.19 ns threshold). The integrator sat at the first flop stage's trip, so that stage gave a mid level, and once REF fell the weak data NMOS pulled it low and froze the second stage half discharged. Leakage then moved that node and LD_FAR rose to 1.67 V before the next rising edge of REF and fell again after it. Not fixed. A comparator inverter before each flop would narrow the window but not close it, so the logic must take both flags through two flops on REF.
+- **The flag deck stored voltages instead of levels,** because `>` in an ngspice `let` line is an output redirection. Fix: `gt`.
+
+- **The proportional pump's up current falls 3.2% below its down current at Vp = 1.25 V at the slow corner** (code 8, worst over 0.55 to 1.25 V, bench/blocks/pump_dc.sp, schematic), against 2% over the window. Most of it is the -1.5% offset of the slow corner at mid-window, and the rest is the PMOS side running out of headroom at 1.71 V. The first cut gave 3.1% in the same deck, so the move to res_high_po did not cause it. Not fixed: an equal-finger PMOS reference is the next step. The integral pump stays within 1.4% over 0.45 to 1.30 V at every corner.
+
+## Scaled filter and DC control, sign-off bench (bench/filter.sp)
+
+- **An up event fired one reference period late in one mismatch sample at tt.** The pump pulse left Vcp 31 mV under VL, and with that sample's offset the low comparator's output hung near mid-swing, so CMP_LO was undecided at the first edge (0.79 V) and the event ran from the next one, past the end of the run. Fix: the bench aims 60 mV past each threshold and waits for two sampling edges before it reads the step. The event gate's keeper held both currents off for the undecided period, as designed.
+- **Runaway down events at the slow corner in three of the first six mismatch samples.** One down event became two or three, and Vcp fell 0.46 to 0.66 V instead of about 0.26 V, so those runs printed no figure. The latch passed the comparator output through a single NMOS, which carries the idle level only up to about 0.95 V at 1.71 V and 125 °C. XFH2 then stayed partly on and fought XFH4, CMP_HI stopped near 1.3 V instead of falling, and the bistable event gate read that as a new event. Fix: a PMOS in parallel with each sampling NMOS (XFH6, XFL6), gated by REF, so each latch samples at full swing. The trip points moved by at most 0.3 mV and the overshoot past VH on the acquisition ramp grew from 86 to 95 mV at tt (dcctl_trip.sp, schematic).
+- **Part of the step cannot be trimmed.** Without mismatch at tt the down and up steps are -0.24 and -0.27 mV at TRIM = 6, where they cross, so each event, whichever its direction, leaves about -0.25 mV on Vi that does not depend on the ratio (sign-off filter bench at tt, schematic). It comes from switch charge on Vi and does not threaten the 2 mV limit.
+- **The effective capacitance read 53.1 pF instead of 56.1 pF in two slow samples.** Their calibrated pump pulses were 15 ns long and started before the fixed window that read Vi ahead of the pulse, so part of the charge was missed. Fix: the windows follow each pulse's start, and a pulse that would start sooner than 4 ns after the preset release voids the run (56.25 and 56.13 pF in the same sample).
+- **The idle leakage deck first read 79 nA on Vcp.** With REF held high and no sampling edge, the latch outputs took whatever the operating point picked, both high, so both events ran. Fix: DC_EN low in that deck, which leaves every switch as it is between events.
+
+## Oscillator (rcc_vco), supply path
+
+- **The ring followed VDD at 462 MHz/V at tt** (57%/V at 800 MHz), about 215 MHz/V of it through VPREF, which set both the fixed current and Vp's rest level. Fix: the fixed current comes from a Vgs-over-R reference inside the block, and Vp enters through a degenerated pair whose other side sits on VPREF, so Vp's rest level cancels (834.5 against 834.6 MHz with VPREF at 0.9 and 0.925 V).
+- **The ring's own share stayed at 231 MHz/V.** With ideal starve gate levels the ring alone still moved 114 MHz/V (14%/V), and the rest came through the channel-length modulation of the starve mirror. Longer starve devices did not help (NMOS L = 1 µm gave 16%/V, PMOS L = 0.7 µm 13.8%/V), because the PMOS starve device sits at 1.36 V of Vsg and barely starves, so the rising edges behave as in a plain inverter ring. A PMOS starve level of 1.2 V cut the ring's share to 4.9%/V but slowed band 12 by 16%, which the top band at the slow corner cannot afford. Fix: a cascode on the starve mirror, biased from the reference and referred to VDD, and a 181 kΩ res_high_po from VDD that takes 5.5 µA/V from the fixed current.
+- **A cascode gated from vbp held the starve chain off from zero.** vbp only moves once vbn does, so vbn stayed at 0.1 V after the supply ramp. A gate on the reference level instead started, but held MSC's drain fixed to VSS, so MSC's own drop followed VDD again (104 MHz/V). Fix: the gate is kb, a long PMOS diode on a copy of the reference, about 1.24 V below VDD.
+- **The reference did not start** when its start-up device pulled the mirror diode to VSS, because MR2 then had no drain voltage. Fix: the start-up device feeds the diode's current into XRR.
+- **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.5 µs of the end of a 100 ns supply ramp at every corner.
+- **The ring no longer started within the start-up deck's 100 ns** (vco_start.sp at tt), because kb sits near VDD until the reference runs and holds the starve cascode off. Fix: the start-up device MS4 pulls kb low while st is high, so the ring starts on VI alone (9 to 42 ns after the ramp over the three corners).
