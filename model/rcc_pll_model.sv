@@ -717,6 +717,15 @@ module rcc_pll_model #(
     -> ring_wake;
   end
 
+  // The transistor buffer switches OUTSEL statically and can leave a runt, so a change must go through REF
+  integer select_hazards = 0;
+  always @(OUTSEL) begin
+    if (select_state == SELECT_RING && OUT_EN === 1'b1 && $realtime > 0) begin
+      select_hazards++;
+      alarm("output divide changed while CLKOUT runs from the ring");
+    end
+  end
+
   always_comb begin
     case (select_state)
       SELECT_RING, SELECT_LEAVE_RING: mux_out = ring_div;

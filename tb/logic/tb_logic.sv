@@ -268,6 +268,8 @@ module tb_logic;
           $sformatf("shortest high %0.1f ps", shortest_high));
     check("output_divide_low", shortest_low >= 625.0 * (1 - 0.05),
           $sformatf("shortest low %0.1f ps", shortest_low));
+    check("output_divide_through_ref", dut.select_hazards == 0,
+          $sformatf("%0d changes of OUTSEL while CLKOUT ran from the ring", dut.select_hazards));
     measure_frequency(1000.0, frequency);
     check("output_divide_clkout", frequency > 799.0e6 && frequency < 801.0e6,
           $sformatf("CLKOUT %0.3f MHz", frequency * 1.0e-6));

@@ -101,6 +101,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A 0.2 ps low pulse on CLKOUT with the fast set** (tb_checks, select to REF and back, model). OUTSEL went from /4 to /1 inside the check's window with the ring selected. The /4 falling edge still due had been spaced by the mean frequency and came a fraction of a picosecond before the ring's phase reached its boundary, and the placement that followed took the first boundary above the phase as the next edge. After the change of division that boundary was a rising edge of /1. The same rule shortened pulses out of lock, where the pumps move the frequency within a REF period, and after a step of the ring's speed. Fix: the next edge is placed at least half a boundary past the last one, any event that moves the ring or changes OUTSEL places the pending edge again at once, and every edge is placed on the phase while the loop is closed and the last REF period was outside the LD_NEAR window. The check now reads 625.0 ps high and low at tt and slow, and 624.9 ps high and 625.0 ps low at fast (tb_checks, model).
 - **Static phase error of 2.0 ps at tt against -61.0 ps in the transistor loop.** The model carries only the pumps' mismatch and lock charge from the pump and PFD decks, which explain 2 ps. Not fixed, because the cause in the transistor loop is not isolated (doc/bringup.md).
 
+- **A change of output divide through the ring path left no trace** once the edge placement was mended, because the model no longer drew the transistor buffer's runt, so the logic bench could not tell a sequencer that skips SEL_REF. Fix: an assertion on a change of OUTSEL while the ring drives CLKOUT, counted in select_hazards, which the logic bench's output_divide case checks.
+
 ## Control logic (rcc_ctrl)
 
 - **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.

@@ -59,7 +59,7 @@ The lock claim is the model's own and follows the rule of the logic. It is dropp
 
 ## Output select
 
-SEL_REF switches CLKOUT between the ring path and REF without a runt pulse. The path that is left is gated low at its second falling edge, and the new one is let through at its second falling edge, where REF_SELD changes. If the ring path shows no falling edge for four REF periods (a stopped ring), it is gated at once. OUT_EN takes effect while the selected clock is low. A change of OUTSEL while the ring is selected takes effect at once, and the pulse under way ends on the next edge of the new division that leaves it no shorter than the shorter half period of the two divisions. The transistor buffer switches OUTSEL statically and can leave a short pulse (DR-23), which the model does not show, so a change of divide must still pass through SEL_REF. Power-down (PD) stops the ring, the pumps, the DC control and the comparators, and the ring restarts bias_start_s after PD falls.
+SEL_REF switches CLKOUT between the ring path and REF without a runt pulse. The path that is left is gated low at its second falling edge, and the new one is let through at its second falling edge, where REF_SELD changes. If the ring path shows no falling edge for four REF periods (a stopped ring), it is gated at once. OUT_EN takes effect while the selected clock is low. A change of OUTSEL while the ring is selected takes effect at once, and the pulse under way ends on the next edge of the new division that leaves it no shorter than the shorter half period of the two divisions. The transistor buffer switches OUTSEL statically and can leave a short pulse (DR-23), which the model does not draw. Instead an assertion fires on a change of OUTSEL while the ring drives CLKOUT with OUT_EN high, and counts it in select_hazards, so a change of divide must pass through SEL_REF. Power-down (PD) stops the ring, the pumps, the DC control and the comparators, and the ring restarts bias_start_s after PD falls.
 
 ## Parameter sets
 
