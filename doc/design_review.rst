@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each finding below came with a failing case, worked by hand or with a small numerical model. A second reading of the plan later added DR-9, DR-10, DR-12 and DR-13, and the DC-control block bench showed DR-11. The last column names the test or run that covers each finding, or the pending row that will.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each finding below came with a failing case, worked by hand or with a small numerical model. A second reading of the plan later added DR-9, DR-10, DR-12 and DR-13, and the DC-control block bench showed DR-11. DR-14 to DR-23 came from reading the first transistor loop's netlists and recorded runs and from a review of the revised plan for the logic, the model and the corners. The last column names the test or run that covers each finding, or the pending row that will.
 
 .. list-table::
    :header-rows: 1
@@ -16,37 +16,37 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The bandwidth was budgeted as the open-loop crossover, but the rows limit the closed-loop -3 dB bandwidth, 1.4 to 1.74 times higher. At a crossover of 2.7 MHz the bandwidth reaches 4.7 MHz.
      - high
      - Crossover centred at 1.25 MHz (Ip = 37 µA, Ii = 33 µA), giving 1.8 MHz nominal and 1.1 to 2.7 MHz over corners.
-     - Rows loop_bw_low, loop_bw_high and phase_margin of the model bench (pending, model not built).
+     - Rows loop_bw_low, loop_bw_high and phase_margin of the model bench at every corner and N. python/rcc/loopgain.py has a known-answer test on a second-order loop that catches a factor of 2 in each gain and the Tref/2 delay left out.
    * - DR-2
      - In acquisition the pump node moved 0.88 V a cycle while a hold-off cut recentring to one event every two cycles, so the pump saturated for 4 to 44 cycles at a 5% residual.
      - high
      - The REF-latched flops gate Irc and Icomp directly, so events can follow back to back. Lower pump currents and a 2.8% residual keep the duty near 10%.
-     - Loop bench at tt: 4 DC-control events with Vcp 75 mV and Vp 107 mV inside the pumps' compliance (dc_events, vcp_headroom_mv, vp_headroom_mv). Model row model_alarms (pending).
+     - Loop bench dc_events, vcp_headroom_mv and vp_headroom_mv at every corner. Model row model_alarms over cold starts at every N with the largest residual.
    * - DR-3
      - A successive-approximation band search can end one 8% step from the target, and at a 9.6% residual Vp would have to swing past the supply.
      - high
      - A 6-bit bank with steps of at most 4%, and a final count on the chosen band and both neighbours that keeps the nearest (residual at most 2.8%).
-     - Oscillator bench step_max_pct and row band_overlap. Logic bench and model row cold_lock (pending, logic not built).
+     - Oscillator bench step_max_pct and row band_overlap. Logic bench cases edge_8 and edge_16 on every committed set, and model row cold_lock.
    * - DR-4
      - The ratio trim read CMP_HI one settling time after a crossing, so leakage drift at Vcp read as a 19 to 30% ratio error, and at -40 °C the crossing might never come.
      - high
      - Forced events on a fixed schedule, a fine step that walks Vcp to the CMP_HI crossing, pairs in both orders to cancel drift, and a 1 ms time-out.
-     - Logic bench trim cases (pending, logic not built). The DC-control block already has DC_FUP, DC_FDN and DC_FINE.
+     - Logic bench cases trim_cold, trim_hot and trim_timeout (model).
    * - DR-5
      - A change of N re-ran the band search on the only ring, so CLKOUT carried trial bands up to 9.6% fast, and bypass with power-down stopped the clock that the select needed to leave.
      - high
      - CLKOUT moves to REF through a glitch-free select first, and PD follows only once the select reports REF. The select has an escape for a stopped clock.
-     - Logic bench relock and power-down cases (pending, logic and glitch-free select not built).
+     - Logic bench cases relock and bypass_pd (model). bench/blocks/outbuf_select.sp and outbuf_escape.sp at every corner (transistors).
    * - DR-6
      - With Ip·R = 1.7 V and a 5 to 10% residual, Vp peaked at 1.5 to 1.6 V against about 1.41 V of headroom at 1.71 V.
      - medium
      - Ip·R lowered to 1.26 V and the residual to 2.8%, so Vp stays within ±0.35 V of VPREF.
-     - Loop bench vp_min_v, vp_max_v and vp_headroom_mv. Model peak of Vp at every corner (pending).
+     - Loop bench vp_min_v, vp_max_v and vp_headroom_mv, and the model's saturation assertion (row model_alarms) at every corner.
    * - DR-7
      - Only the top band had margin for extraction, while wire loads can be wrong either way (extracted ring at 0.45 to 0.8 of bare).
      - medium
      - The schematic with wire loads must reach 1.07 GHz in its top band at the slow corner and 300 MHz in its bottom band at the fast corner.
-     - Oscillator bench rows extraction_margin_high (-1.2% at slow) and extraction_margin_low (-3.1% at fast), both pending, and speed_mhz (the fast-to-slow ratio, 1.81), with rows range_low, range_high and band_overlap met at every corner.
+     - Oscillator bench rows extraction_margin_high (-0.09% at slow) and extraction_margin_low (-3.6% at fast), both pending, and speed_mhz (the fast-to-slow ratio, 1.81), with rows range_low, range_high and band_overlap met at every corner.
    * - DR-8
      - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
      - medium
@@ -61,17 +61,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Lock is defined by UP and DN pulses under 1 ns and over 4 ns, but the logic runs on REF and sees only buffered PFD outputs. Sampled at REF edges, pulses of 0.5 ns and 5 ns both read 0, so the routed logic cannot tell lock from a 5 ns error.
      - high
      - Pulse-width detectors at 1 ns and 4 ns beside the PFD, in transistors, whose latched flags replace UP_MON and DN_MON at the logic.
-     - Pending row for the lock detector (neither the detectors nor the logic are built). The PFD block bench will check both thresholds at every corner.
+     - bench/blocks/pfd_flags.sp at every corner and the four crossings (thresholds within ±30%). The logic passes both flags through two REF flops, because a flag can settle late at a threshold.
    * - DR-11
      - The ratio trim of DR-4 cannot see the ratio error. Once the loop has settled Vi is fixed, so Vcp after any sequence of events depends only on the charge that reached Vi. A coarse event then moves Vcp by 0.293 V × (1 + ε) and each fine step by 18 mV × (1 + ε), so the fine walk counts 16 whatever ε is, and an UP and DOWN pair returns Vcp to its start in either order.
      - high
      - Not fixed yet. The error shows only in the loop's correction after an event: a Vi step of ε × 6.5 mV, or the Vcp difference between a few cycles after the event and after settling. The trim must measure one of these.
-     - Pending row for the ratio trim (logic and model not built). bench/blocks/dcctl_step.sp gives the Vi step per event against TRIM.
+     - Fixed as DR-21: the trim counts fine steps. Logic bench trim cases, and the filter bench's trim search on transistors (trim_code).
    * - DR-12
      - The counter free-runs during the band search, so DIVCLK has an arbitrary phase when LOOP_EN rises. If DIVCLK arrives 2 ns after a REF edge that the PFD missed, DN stays on for 18 ns, and Vcp falls about 0.58 V in one cycle against 0.293 V of recentring a cycle. The loop bench run with behavioural blocks from that phase (``bench/loop.py --lead=-18e-9``) took Vcp to 0.11 V and Vp to -0.23 V, far outside the pumps' compliance, and had not locked after 120 cycles. The same run from a 2.5 ns error locked in 1.3 µs.
      - high
-     - Not fixed yet. The counter must restart from a REF edge as LOOP_EN rises, so that the first DIVCLK edge lands within one counter clock of REF, and the model's compliance check must start from the worst remaining phase.
-     - Pending rows counter_restart and model_alarms (restart input, logic and model not built).
+     - DIV_RUN holds both dividers and is retimed onto the ring clock (DR-19).
+     - bench/blocks/div_start.sp, and model row model_alarms from the worst start phase.
    * - DR-13
      - The oscillator targets sat at the window's edges, while the band search runs at VI = 0.9 V. A ring slowed to 0.76 by extraction would still pass range_high at VI = 1.3 V, but its top band at 0.9 V would sit about 13% below 800 MHz, and the search would fail.
      - medium
@@ -86,32 +86,32 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - ngspice drops res_xhigh_po's temperature coefficient (tc1 -2.47e-3/K), so the loop R, the PFD's reset delay, the pumps' cascode drops and the comparator tails were simulated about 1.3 times high at slow and 0.86 times at fast.
      - medium
      - Every resistor whose value sets a figure is res_high_po, whose coefficient ngspice applies.
-     - PENDING_DR15
+     - bench/blocks/filter_res.sp prints R as ngspice computes it at -40, 27 and 125 °C beside the kit's coefficients (33.0, 34.0 and 36.1 kΩ at tt). The loop R, the pumps' cascode drops, the comparator tails, the PFD's reset and flag resistors and the ring's references are res_high_po. The model bench takes R with its coefficient at each corner.
    * - DR-16
      - VPREF is VDD/2 and set both the ring's fixed current and Vp's rest level, so the ring moved 462 MHz/V of supply at tt. A band chosen at one supply end left Vi outside its window at the other.
      - high
-     - PENDING_DR16_FIX
-     - PENDING_DR16
+     - The ring's fixed current comes from a Vgs-over-R reference inside rcc_vco, Vp enters through a pair whose other side is VPREF, the starve mirror has a VDD-referenced cascode, and a resistor from VDD takes a share of the fixed current that cancels most of the ring's own rise.
+     - Oscillator bench push_mhz_per_v at 800 MHz (17.4 MHz/V at tt, 46.0 at slow, -24.7 at fast, schematic). Hold bench rows band_hold_low and band_hold_high with the band chosen at 1.71 or 1.89 V and -40 or 125 °C and the 2.8% residual (Vi 0.745 to 1.077 V over the corners, schematic).
    * - DR-17
      - The loop bench capped the step at 40 ps, where the ring runs 0.32% slow under trap, and its presets came from runs whose step pattern differed from the closed loop's.
      - medium
      - Figures that rest on the ring's absolute frequency use a converged step. The loop keeps its 40 ps cap for its cost, takes its presets from open-loop runs of the whole PLL with REF and the PFD running and both pumps at code 0, and prints the error of the cap against a 10 ps step (step_error_pct).
-     - PENDING_DR17
+     - The oscillator bench and the hold bench take 100 points a ring period, within 0.03% of 200 (doc/bringup.md). The model bench checks its ring at two steps. The loop bench prints step_error_pct (-0.32% at tt) and pfd_shift_pct, the ring's move between the open-loop runs with the PFD off and on.
    * - DR-18
      - DC_EN rose 1 ns before the first REF edge while the comparator latches float until it, the DC-control step deck had no pump load on Vcp, and the hold bench left out the search residual.
      - medium
      - DC_EN rises half a reference period after the first REF edge in the loop bench (and one cycle after LOOP_EN in the logic), the step deck carries the real loads, and the hold bench adds the residual.
-     - PENDING_DR18
+     - Loop bench (DC_EN after the first REF edge). bench/blocks/dcctl_step.sp with the integral pump on Vcp, the proportional pump on Vp and the oscillator's input stage on Vi, and the filter bench with the same loads. Hold bench with the residual.
    * - DR-19
      - DIV_RUN held only the counter while the divide by 2 ran free, so the first DIVCLK edge could land two ring periods late (5 ns at N = 8), enough to saturate the pumps.
      - high
      - DIV_RUN holds both dividers, its rise is retimed onto the ring clock, and the counter's first cycle is shortened so that the remaining window of one ring period is centred on REF.
-     - PENDING_DR19
+     - bench/blocks/div_start.sp at every corner (first edge at N = 16 within -299 to +1235 ps). At N = 8 the window misses ±1.25 ns by up to 299 ps at fast, and the pending row counter_start_window stands. Model row model_alarms over the start window (start_fraction 0, 0.5 and 1).
    * - DR-20
      - The closed loop settled 11 mV (tt) and 22 mV (slow) lower in Vi than its open-loop preset, so a model with open-loop tuning curves and the transistor loop differ by 17 to 26% of a 2.5 ns step.
      - high
-     - The shift was isolated: the off-state bottom plates of the band bank float and are pumped up by the ring's swing over about a microsecond, which speeds the ring 0.33% after start at band 12 (doc/failures.md). PENDING_DR20_FIX
-     - PENDING_DR20
+     - The shift was isolated: the off-state bottom plates of the band bank float and are pumped up by the ring's swing over about a microsecond, which speeds the ring 0.33% after start at band 12 (doc/failures.md). The loop bench runs the ring for 1.5 µs first and starts every whole-PLL run with the plates at their settled levels, so its presets match the closed loop.
+     - Loop bench ring_drift_pct, vi_creep_mv and agreement_pct (row model_agreement) at every corner. The model bench's ring runs are short and still read the unsettled ring (pending row model_vi_shift).
    * - DR-21
      - A trim that reads only the sign of CMP_HI after a pair of events is defeated by leakage drift and by the walk's offset.
      - high
@@ -126,4 +126,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A change of output divide switched the output mux statically and could put a 0 to 625 ps high pulse on CLKOUT.
      - medium
      - A change of output divide goes through SEL_REF like every mode change.
-     - Logic bench case output_divide (shortest high and low times 625.0 ps at /4 to /1, model); PENDING_DR23
+     - Logic bench case output_divide (shortest high and low times 625.0 ps at /4 to /1, model), with the model's assertion on a change of OUTSEL while the ring drives CLKOUT (output_divide_through_ref).
