@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-11
      - The ratio trim of DR-4 cannot see the ratio error. Once the loop has settled Vi is fixed, so Vcp after any sequence of events depends only on the charge that reached Vi. A coarse event then moves Vcp by 0.293 V × (1 + ε) and each fine step by 18 mV × (1 + ε), so the fine walk counts 16 whatever ε is, and an UP and DOWN pair returns Vcp to its start in either order.
      - high
-     - Not fixed yet. The error shows only in the loop's correction after an event: a Vi step of ε × 6.5 mV, or the Vcp difference between a few cycles after the event and after settling. The trim must measure one of these.
-     - Fixed as DR-21: the trim counts fine steps. Logic bench trim cases, and the filter bench's trim search on transistors (trim_code).
+     - The error shows only in the loop's correction after an event, so the trim measures it as a count of fine steps after a pair of forced events in both orders (DR-21, DR-22).
+     - The trim counts fine steps. Logic bench trim cases, and the filter bench's trim search on transistors (trim_code).
    * - DR-12
      - The counter free-runs during the band search, so DIVCLK has an arbitrary phase when LOOP_EN rises. If DIVCLK arrives 2 ns after a REF edge that the PFD missed, DN stays on for 18 ns, and Vcp falls about 0.58 V in one cycle against 0.293 V of recentring a cycle. The loop bench run with behavioural blocks from that phase (``bench/loop.py --lead=-18e-9``) took Vcp to 0.11 V and Vp to -0.23 V, far outside the pumps' compliance, and had not locked after 120 cycles. The same run from a 2.5 ns error locked in 1.3 µs.
      - high
