@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 
-.PHONY: all check osc loop table bringup cost blocks plots model-params model-example clean
+.PHONY: all check osc loop table bringup cost blocks crossings plots model-params model-example clean
 
 # main job: oscillator and loop at tt, then the results table
 all: osc loop table
@@ -35,6 +35,17 @@ bringup: $(VENV)/ok
 # cost per time point of the oscillator and dividers
 cost: $(VENV)/ok
 	$(PYTHON) bench/cost.py tt
+
+# shortest deck of each block at the crossings of process, supply and temperature
+CROSSING_DECKS := bias_start pfd_reset pfd_flags pump_dc filter_res dcctl_trip vco_start div_start outbuf_escape
+CROSSINGS      := ss/high,1.71,-40 ff/low,1.71,125 ss/low,1.71,125 ff/high,1.89,-40
+
+crossings:
+	@mkdir -p build
+	@for deck in $(CROSSING_DECKS); do for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr , ' '); \
+	  bench/run_block.sh bench/blocks/$$deck.sp $$1 --vdd $$2 --temp $$3 || echo "crossings: $$deck failed at $$crossing"; \
+	done; done 2>&1 | tee build/crossings.log
 
 # every block deck at tt
 blocks:
