@@ -817,7 +817,7 @@ echo "leak_vcp_high = $&leak_vcp"
 # PFD: reset pulse and charge in lock, then the lock flags' thresholds
 
 LOCK_CYCLES = 6
-FLAG_OFFSETS = [0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 3.5e-9, 4.0e-9, 4.5e-9]
+FLAG_OFFSETS = [0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 3.5e-9, 4.0e-9, 4.5e-9]
 FLAG_HOLD = 2
 FLAG_WARM = 2
 REF_START = 25e-9

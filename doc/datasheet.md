@@ -1,6 +1,6 @@
 # raisecapclock datasheet
 
-raisecapclock is an integer-N ring PLL for SKY130 that multiplies a 50 MHz reference by N = 8 to 16 (even) into 400 to 800 MHz and delivers it divided by 1, 2 or 4 into 200 fF. This sheet covers the analog macro (ip/rcc_pll.spice) as it stands: the blocks are schematic netlists with estimated wire loads, and the control logic, the model and the layout are not built yet, so the control codes below are driven by the testbench.
+raisecapclock is an integer-N ring PLL for SKY130 that multiplies a 50 MHz reference by N = 8 to 16 (even) into 400 to 800 MHz and delivers it divided by 1, 2 or 4 into 200 fF. This sheet covers the analog macro (ip/rcc_pll.spice), its control logic rcc_ctrl and its real-number model. The analog blocks are schematic netlists with estimated wire loads, and nothing is drawn yet.
 
 ## Operating conditions
 
@@ -16,21 +16,27 @@ raisecapclock is an integer-N ring PLL for SKY130 that multiplies a 50 MHz refer
 
 | Port | Direction | Function |
 |---|---|---|
-| REF | in | 50 MHz reference |
-| CLKOUT | out | output clock |
-| DIVCLK | out | counter output, 50 MHz in lock |
+| REF | in | 50 MHz reference, also the logic's clock |
+| CLKOUT | out | output clock into 200 fF |
+| DIVCLK | out | counter output, 50 MHz in lock, counted by the logic |
 | BAND[5:0] | in | oscillator band, 0 is the fastest |
-| NHALF[2:0] | in | counter modulus N/2 |
+| NHALF[2:0] | in | counter modulus N/2 (code 000 is 8) |
 | IPC[3:0], IIC[3:0] | in | proportional and integral pump currents, IPC × 37/8 µA and IIC × 33/8 µA |
-| TRIM[3:0] | in | compensating-current ratio trim, 8 is nominal |
+| TRIM[3:0] | in | compensating-current ratio trim, 8 is the reset code |
 | LOOP_EN | in | PFD enable |
 | PRESET | in | ties Vi, Vcp and Vp to their preset levels |
+| DIV_RUN | in | holds both dividers at their start state while low; its rise is retimed onto the ring clock |
 | DC_EN, DC_FUP, DC_FDN, DC_FINE | in | automatic recentring, forced events, fine step |
-| OUTSEL[1:0], BYPASS, OUT_EN | in | output divide, reference bypass, output gate |
-| PD | in | power-down of the bias |
+| OUTSEL[1:0] | in | output divide /1, /2, /4 (00, 01, 10); change it only while REF is selected |
+| SEL_REF | in | asks for REF at CLKOUT through the glitch-free select |
+| OUT_EN | in | output gate |
+| PD | in | power-down of the bias; assert it only once REF_SELD is high |
 | CMP_HI, CMP_LO | out | REF-latched DC-control comparator outputs |
-| UP_MON, DN_MON | out | buffered PFD outputs |
+| LD_NEAR, LD_FAR | out | lock flags: both PFD pulses under 1 ns, or either over 4 ns, in the previous REF cycle; they change after REF falls |
+| REF_SELD | out | high while CLKOUT runs from REF, low while it runs from the ring |
 | VDD, VSS | supply | 1.8 V and ground |
+
+The control inputs are driven by the logic, rcc_ctrl (rtl/), whose register map is in doc/registers.md. The real-number model of the macro, rcc_pll_model (model/), has the same ports with the numbered bits gathered into vectors (doc/model.md).
 
 ## Performance
 
