@@ -65,6 +65,15 @@ module tb_checks;
     #100;
   endtask
 
+  task automatic mean_offset(input integer cycles, output real mean);
+    mean = 0.0;
+    repeat (cycles) begin
+      @(posedge REF);
+      #(REF_PERIOD_S * 0.5e12);
+      mean += dut.phase_offset_s / cycles;
+    end
+  endtask
+
   task automatic wait_us(input real microseconds);
     #(microseconds * US);
   endtask
@@ -153,12 +162,14 @@ module tb_checks;
     dut.start_fraction = 0.5;
 
     // Vi leakage of 1 nA moves the static phase error by about 45 nA of pump charge
+    // Each offset is the mean of 40 REF cycles, because DC-control events ripple the single readings
     start_loop(8, locked);
     wait_us(10.0);
-    offset_before = dut.phase_offset_s;
+    mean_offset(40, offset_before);
     dut.leak_vi = 1.0e-9;
     wait_us(15.0);
-    value = (dut.phase_offset_s - offset_before) * 1.0e12;
+    mean_offset(40, value);
+    value = (value - offset_before) * 1.0e12;
     check("1 nA on Vi", value > 20.0 && value < 35.0, $sformatf("offset moved %0.1f ps, +27 ps expected", value));
     dut.leak_vi = -1.0;
     wait_us(10.0);

@@ -103,6 +103,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **A change of output divide through the ring path left no trace** once the edge placement was mended, because the model no longer drew the transistor buffer's runt, so the logic bench could not tell a sequencer that skips SEL_REF. Fix: an assertion on a change of OUTSEL while the ring drives CLKOUT, counted in select_hazards, which the logic bench's output_divide case checks.
 
+- **The 1 nA leakage check read 37.5 ps at tt** against 20 to 35 ps once the sets were regenerated from the final blocks, because it took one cycle's offset before and after, and DC-control events ripple single readings. Fix: the check takes the mean of 40 REF cycles on each side (33.5, 28.9 and 28.0 ps at tt, slow and fast).
+
 ## Control logic (rcc_ctrl)
 
 - **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.
