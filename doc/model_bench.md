@@ -70,13 +70,13 @@ A block run, a model run or the generator that fails makes the bench exit non-ze
 
 ## Committed parameter sets
 
-model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are generated from model/params/blocks.json, the dictionaries that the bench wrote at each corner's own temperature (`--dictionary`), with:
+model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are generated from model/params/blocks.json with:
 
 ```
 python3 python/rcc/model_params.py model/params/blocks.json --out model/params
 ```
 
-Three keys in that file do not come from this bench's block runs. The first-cut PFD has no lock flags, so ld_near_s and ld_far_s hold the thresholds of the plan (1 ns and 4 ns). ring_vi_shift_v holds the closed loop's Vi offset seen in the loop bench's sign-off run (11 mV at tt and 22 mV at slow) and 0 at fast, where no offset was recorded, because no block run isolates it yet. A run of the bench itself sets ring_vi_shift_v to 0 and says so.
+blocks.json holds the dictionaries that `signoff sim signoff/raisecapclock.toml model --corner C` wrote (measured.json in each run folder) at tt, slow and fast, each at the corner's own temperature, on the blocks of this revision with the PFD's lock flags. One key does not come from the model bench. The bench reads the ring in short runs, before the floating plates of the band bank have settled, so it sets ring_vi_shift_v to 0. The committed sets carry instead the shift that the loop bench measured while the plates settled (ring_drift_pct of 0.351, 0.688 and 0.146% at tt, slow and fast, divided by Ki at N = 16), which is 9.5, 20.0 and 3.8 mV.
 
 ## Results
 
