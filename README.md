@@ -1,49 +1,59 @@
 # raisecapclock
 
-raisecapclock is an integer-N ring PLL on SKY130 that clocks a many-core accelerator at 400 to 800 MHz from a 50 MHz reference, at 1.8 V ±5% and -40 to 125 °C. Its dual-path loop filter enlarges the integrating capacitor by passive scaling: the integral pump charges C1, which couples through a small series Cb onto C2 at the integral control node Vi. A DC-control circuit keeps the pump node Vcp in range by recentring C1 while a compensating current holds Vi still. The analog blocks are hand-written SPICE subcircuits on the kit's devices. The start-up logic and the real-number SystemVerilog model are not built yet.
+raisecapclock is an integer-N ring PLL on SKY130 that clocks a many-core accelerator at 400 to 800 MHz from a 50 MHz reference, at 1.8 V ±5% and -40 to 125 °C. Its dual-path loop filter enlarges the integrating capacitor by passive scaling: the integral pump charges C1, which couples through a small series Cb onto C2 at the integral control node Vi. A DC-control circuit keeps the pump node Vcp in range by recentring C1 while a compensating current holds Vi still. The analog blocks are hand-written SPICE subcircuits on the kit's devices. The start-up and calibration logic rcc_ctrl is synthesisable SystemVerilog, and rcc_pll_model is a real-number SystemVerilog model of the analog macro with the same ports.
 
 ```
  REF ──► PFD ──UP/DN──┬─► CP_PROP ─► Vp ── R to VPREF, Cp ──────────┐
-          ▲           └─► CP_INT ──► Vcp ─C1─┐                      ▼
-          │                 DCCTL ◄─ Vcp     Cb─► Vi ─C2         VCO (ring, band bank) ─► OUTBUF ─► CLKOUT
-          │     Irc into Vcp, Icomp into Vi ─┘                      │   /1 /2 /4, REF bypass
-          └──────── COUNT (/4 to /8) ◄── DIV2 (TSPC) ◄──────────────┘
- BIAS (constant-gm) feeds every block.
+          ▲    │      └─► CP_INT ──► Vcp ─C1─┐                      ▼
+          │    └► LD_NEAR, LD_FAR  DCCTL ◄─ Vcp  Cb─► Vi ─C2     VCO (V-to-I, ring, band bank) ─► OUTBUF ─► CLKOUT
+          │     Irc into Vcp, Icomp into Vi ─┘                      │   /1 /2 /4, glitch-free REF select
+          └──────── COUNT (/4 to /8, DIV_RUN) ◄── DIV2 (TSPC) ◄─────┘
+ BIAS (constant-gm) feeds every block.  rcc_ctrl (SystemVerilog, on REF) sets the codes and reads the flags.
 ```
 
 ## Results
 
-Every figure below is schematic simulation (transistors with estimated wire loads), at the typical corner (tt, 1.8 V, 27 °C) unless the row says otherwise. Nothing is extracted yet. `make` reruns the two sign-off benches at tt and prints their table.
+Every analog figure below is schematic simulation (transistors with estimated wire loads); nothing is drawn or extracted yet. Model figures come from rcc_pll_model with parameters that the model bench measured on the schematic blocks at the same corner. Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C, resistors and capacitors high; fast is ff, 1.89 V, -40 °C, low.
 
-| Figure | Specification | Result | Run |
-|---|---|---|---|
-| Lowest frequency, band 63 at Vi = 0.5 V | at most 400 MHz | 202 MHz (tt), 141 (slow), 310 (fast) | osc bench |
-| Highest frequency, band 0 at Vi = 1.3 V | at least 800 MHz | 1249 MHz (tt), 1057 (slow), 1529 (fast) | osc bench |
-| Least overlap of adjacent bands | at least 3% | 28.8% (tt), 26.2 (slow), 29.3 (fast) | osc bench |
-| Largest band step | at most 4% (plan) | 3.3% (tt), 3.8 (slow), 3.1 (fast) | osc bench |
-| Band span at Vi = 0.9 V | 400 to 800 MHz inside | 240 to 1096 MHz (tt), 168 to 936 (slow), 361 to 1343 (fast) | osc bench |
-| Ki, Kp at 800 MHz | near 300 and 100 MHz/V (plan) | 315 and 101 MHz/V | osc bench |
-| Vi holding 400 or 800 MHz from -40 to 125 °C in a band chosen at either end | 0.5 to 1.3 V | 0.69 to 1.11 V (tt), 0.64 to 1.19 (slow), 0.71 to 1.10 (fast) | hold bench |
-| Lock from a 2.5 ns phase error, N = 16 | locked | locked, settled in 1.58 µs (tt); not settled after 120 cycles (slow); locked, settled in 1.48 µs (fast) | loop bench |
-| Static phase error, untrimmed | within ±200 ps | -61.0 ps (tt), -180.9 (slow, still moving), 13.7 (fast) | loop bench |
-| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.15 mW | loop bench |
-| DC-control events during settling | at least one | 4 | loop bench |
-| Vcp and Vp during the run | inside the pumps' compliance (0.45 to 1.30 V and 0.55 to 1.25 V) | 0.53 to 1.21 V and 0.84 to 1.14 V | loop bench |
-| CPU time of the loop bench | under 30 minutes | 25.5 minutes alone (`make` in a clean clone, 72,000 time points, 18.9 ms a point), 32.3 minutes beside the other corners in `signoff run` | loop bench |
+| Figure | Specification | tt | slow | fast | Source and run |
+|---|---|---|---|---|---|
+| Lowest band at Vi = 0.5 V | at most 400 MHz | 210.6 | 147.6 | 311.3 MHz | schematic, osc bench |
+| Highest band at Vi = 1.3 V | at least 800 MHz | 1265.0 | 1069.0 | 1530.8 MHz | schematic, osc bench |
+| Least overlap of adjacent bands | at least 3% | 26.1 | 23.5 | 27.7% | schematic, osc bench |
+| Band span at Vi = 0.9 V | 400 to 800 MHz inside | 245 to 1121 | 172 to 956 | 362 to 1350 MHz | schematic, osc bench |
+| Ki, Kp at 800 MHz | | 294, 102 | 273, 92 | 314, 110 MHz/V | schematic, osc bench |
+| Supply sensitivity at 800 MHz | | 17.4 | 46.0 | -24.7 MHz/V | schematic, osc bench |
+| Vi holding 400 or 800 MHz in a band chosen at either supply and temperature end, 2.8% residual | 0.5 to 1.3 V | 0.776 to 1.044 | 0.745 to 1.077 | 0.754 to 1.063 V | schematic, hold bench |
+| Vi step per DC-control event after trim, worst of 10 mismatch samples | at most 2 mV | 0.471 | 0.441 | 0.542 mV | schematic, filter bench |
+| The same step before trim | printed | 0.965 | 0.890 | 1.198 mV | schematic, filter bench |
+| Capacitance ratio | at least 20 | 23.63 | 23.51 | 23.78 | schematic, filter bench |
+| Closed-loop bandwidth over N = 8 to 16 | 1.0 to 3.0 MHz | 1.91 to 2.13 | 2.12 to 2.49 | 1.67 to 1.80 MHz | model, model bench |
+| Phase margin, least | at least 50° | 68.6 | 68.1 | 65.7° | model, model bench |
+| Cold start to lock, slowest N | at most 30 µs | 20.7 | 22.7 | 20.5 µs | model with rcc_ctrl, model bench |
+| 1 ms hold at 125 °C | stays locked | held | held | held | model, model bench rerun at 125 °C |
+| Assertions fired | none | 0 | 0 | 0 | model, model bench |
+| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.44 µs | locked, settled in 1.90 µs | not run | schematic, loop bench |
+| Static phase error, untrimmed, settled runs only | within ±200 ps | -23.1 | -73.6 | not run ps | schematic, loop bench |
+| Model against transistors on the same phase step | within 20% | 4.9 | 3.5 | not run % | schematic and model, loop bench |
+| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.32 | 2.88 | not run mW | schematic, loop bench |
+| Logic bench failures, unknown outputs after reset | none | 0, 0 | model with rcc_ctrl, logic bench (tt set, every committed set in its cases) |
 
-The tt figures of the osc and hold benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, and their slow and fast figures from the same decks run with `bench/run_block.sh`. The loop figures at every corner come from `signoff run signoff/raisecapclock.toml` in a clean clone (the CI run of this revision), except the CPU time alone, which comes from `make` in a clean clone (the same figures, from `signoff sim` of the loop bench at tt). At slow, Vi in the closed loop creeps about 22 mV below its open-loop preset and the loop has not settled after 120 cycles (doc/failures.md). The model, the jitter budget, the filter and pump sign-off benches, the logic and the layout are not built.
+The osc, hold, model, loop and logic figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner on this revision's blocks, and the filter figures from the same command with `--samples 10`. The hold bench at fast ran on the oscillator one revision earlier, before a start-up device that is off in steady state was added. The loop bench runs every block as transistors for 140 reference cycles from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. It takes its presets from open-loop runs of the whole PLL with the PFD running and the pumps at code 0, after the band bank's floating plates have settled, and it carries a ring frequency error of about -0.3% from its 40 ps step against a 10 ps step (step_error_pct). The same phase step is run in the model with parameters from the model bench's block runs at that corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. The loop bench took 3001 s of CPU at tt, 2730 s at slow and not run s at fast, with the three corners and the model's block runs sharing the machine.
 
-The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built, are listed with their reasons in signoff/pending.
+The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, and the design review of the plan is in doc/design_review.rst.
 
 ## Using the project
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with its venv module, GNU make and the sign-off command `signoff`, which judges the design against the specification. Only a sign-off run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that what fails is on the pending list.
+You need ngspice 45, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with its venv module, GNU make and the sign-off command `signoff`, which judges the design against the specification. Only a sign-off run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the oscillator and loop benches at tt through `signoff sim` and prints the results table (about 35 minutes on one core) |
+| `make` | Runs the oscillator and loop benches at tt through `signoff sim` and prints the results table (about an hour on one core) |
 | `make check` | Runs the tests of the measurement code, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 | `make blocks` | Runs every block deck in bench/blocks/ at tt |
+| `make crossings` | Runs each block's shortest deck at the four crossings of process, supply and temperature |
+| `make model-example` | Locks the model by hand at `CORNER` (default tt) and holds it for `HOLD_US` (default 1000 µs) |
+| `make model-params` | Writes the model's parameter sets from model/params/blocks.json |
 | `make bringup` | Closes the loop on behavioural blocks and swaps them for transistors one at a time (doc/bringup_runs.md) |
 | `make cost` | Times 200 ns of the oscillator and dividers (doc/bringup.md) |
 | `make plots` | Redraws the plots in doc/plots/ from the runs of `make` |
@@ -55,11 +65,14 @@ Both `make` and `make check` create the Python environment in .venv from require
 | Path | Contents |
 |---|---|
 | ip/ | One subcircuit a block, and ip/rcc_pll.spice, which connects them |
-| bench/osc.sp | Oscillator sign-off deck (tuning curves over the 64 bands) |
-| bench/loop.py | Closed-loop sign-off bench on transistors |
+| rtl/ | rcc_ctrl and its submodules, one module a file |
+| model/ | rcc_pll_model, its parameter sets for tt, slow and fast, and two example testbenches |
+| bench/osc.sp, bench/filter.sp | Oscillator and filter sign-off decks |
+| bench/loop.py, bench/model.py, bench/logic.py | Closed-loop transistor bench, model bench and logic bench |
 | bench/blocks/ | Block decks, run with bench/run_block.sh |
 | bench/behavioural/ | Behavioural stand-ins for bring-up, never part of the IP |
-| python/rcc/ | Edge, phase, lock and power measurement of the loop bench |
-| tests/ | Tests of the measurement code |
+| tb/logic/ | The logic's self-checking testbench and reset test |
+| python/rcc/ | Measurements of the benches: edges, lock, loop gain, filter steps, the model's parameter generator |
+| tests/ | Tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the specification's limits and the pending list |
-| doc/ | Block contract, datasheet, bring-up record, design review and design failures |
+| doc/ | Datasheet, block contract, registers, model, model bench, bring-up record, design review and design failures |

@@ -40,23 +40,39 @@ The control inputs are driven by the logic, rcc_ctrl (rtl/), whose register map 
 
 ## Performance
 
-Schematic simulation with estimated wire loads. Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C; fast is ff, 1.89 V, -40 °C.
+Schematic simulation with estimated wire loads, and the model with parameters measured on those schematics at the same corner. Typical is tt, 1.8 V, 27 °C; slow is ss, 1.71 V, 125 °C, resistors and capacitors high; fast is ff, 1.89 V, -40 °C, low.
 
-| Parameter | Condition | Typical | Slow | Fast | Unit | Run |
+| Parameter | Condition | Typical | Slow | Fast | Unit | Source and run |
 |---|---|---|---|---|---|---|
-| Frequency range covered by the bands | Vi 0.5 to 1.3 V | 202 to 1249 | 141 to 1057 | 310 to 1529 | MHz | osc bench |
-| Frequency range at the search level | Vi = 0.9 V | 240 to 1096 | 168 to 936 | 361 to 1343 | MHz | osc bench |
-| Band step, largest | Vi = 0.9 V | 3.3 | 3.8 | 3.1 | % | osc bench |
-| Band overlap, least | | 28.8 | 26.2 | 29.3 | % | osc bench |
-| Integral gain Ki | 800 MHz | 315 | 289 | 321 | MHz/V | osc bench |
-| Proportional gain Kp | 800 MHz | 101 | 98 | 112 | MHz/V | osc bench |
-| Oscillator power | 800 MHz | 1.70 | 1.39 | 2.12 | mW | osc bench |
-| Vi range holding a band over -40 to 125 °C | 400 and 800 MHz | 0.69 to 1.11 | 0.64 to 1.19 | 0.71 to 1.10 | V | hold bench |
-| Settling from a 2.5 ns phase error | N = 16 | 1.58 | not settled in 2.4 | 1.48 | µs | loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive | -61.0 | -180.9 (still moving) | 13.7 | ps | loop bench |
-| Supply power | 800 MHz, /1 into 200 fF | 3.15 | 2.74 | 3.69 | mW | loop bench |
+| Frequency range covered by the bands | Vi 0.5 to 1.3 V | 210.6 to 1265.0 | 147.6 to 1069.0 | 311.3 to 1530.8 | MHz | schematic, osc bench |
+| Frequency range at the search level | Vi = 0.9 V | 245.4 to 1121.3 | 172.1 to 956.3 | 362.1 to 1349.7 | MHz | schematic, osc bench |
+| Band step, largest | Vi = 0.9 V | 3.11 | 3.78 | 2.83 | % | schematic, osc bench |
+| Band overlap, least | | 26.1 | 23.5 | 27.7 | % | schematic, osc bench |
+| Integral gain Ki | 800 MHz | 294 | 273 | 314 | MHz/V | schematic, osc bench |
+| Proportional gain Kp | 800 MHz | 101.5 | 92.0 | 109.5 | MHz/V | schematic, osc bench |
+| Supply sensitivity | 800 MHz, Vi = 0.9 V | 17.4 | 46.0 | -24.7 | MHz/V | schematic, osc bench |
+| Oscillator power | 800 MHz | 1.74 | 1.42 | 2.14 | mW | schematic, osc bench |
+| Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.776 to 1.044 | 0.745 to 1.077 | 0.754 to 1.063 | V | schematic, hold bench |
+| Vi step per DC-control event after trim | worst of 10 mismatch samples | 0.471 | 0.441 | 0.542 | mV | schematic, filter bench |
+| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.965 | 0.890 | 1.198 | mV | schematic, filter bench |
+| Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.63 | 23.51 | 23.78 | | schematic, filter bench |
+| PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
+| Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
+| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.13 | 2.12 to 2.49 | 1.67 to 1.80 | MHz | model bench (block runs and loop gain) |
+| Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 68.1 | 65.7 | ° | model bench (block runs and loop gain) |
+| Cold start to lock, slowest | every N, start window and largest residual | 20.7 | 22.7 | 20.5 | µs | model with rcc_ctrl, model bench |
+| 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
+| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.44 µs | locked, settled in 1.90 µs | not run | | schematic, loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive | -23.1 | -73.6 | not run | ps | schematic, loop bench |
+| Change of the mean offset between the last two windows | 20 cycles each | -1.56 | -0.37 | not run | ps | schematic, loop bench |
+| Vi at the end against its open-loop preset |  | -0.97 | -2.13 | not run | mV | schematic, loop bench |
+| DC-control events during settling |  | 3 | 3 | not run |  | schematic, loop bench |
+| Vcp, least and greatest | | 0.541 to 1.224 | 0.516 to 1.155 | not run to not run | V | schematic, loop bench |
+| Vp, least and greatest | | 0.860 to 1.141 | 0.818 to 1.097 | not run to not run | V | schematic, loop bench |
+| Model against transistors | same 2.5 ns step, 80 cycles | 4.9 | 3.5 | not run | % | schematic, loop bench |
+| Supply power | 800 MHz, /1 into 200 fF | 3.322 | 2.875 | not run | mW | schematic, loop bench |
 
-The typical figures of the three benches come from `signoff sim signoff/raisecapclock.toml BENCH --corner tt`, the slow and fast ones of the osc and hold benches from `bench/run_block.sh DECK CORNER`, and those of the loop from `signoff run signoff/raisecapclock.toml` in a clean clone.
+The osc, hold, filter, model and loop figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and the PFD figures from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits.
 
 ## Plots
 
