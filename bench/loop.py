@@ -60,6 +60,11 @@ COMPLIANCE = {
 }
 
 AGREEMENT_CYCLES = 80
+
+# The closed loop is refused when the open-loop run's density of time points predicts more than this, about
+# 30 minutes alone at 20 ms a point. The specification's two-run form would then serve, and it is not built.
+LOOP_POINT_BUDGET = 90000
+DENSITY_WINDOW = 40e-9
 MODEL_STEP_TB = os.path.join(ROOT, "bench", "loop_step.sv")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -583,8 +588,15 @@ def main():
     if args.presets_only:
         return
     ref_start = divclk_start - args.lead
-    enable_at = min(ref_start, divclk_start) - 1e-9
     stop = ref_start + args.cycles * REF_PERIOD + 2e-9
+    opened = bench.table("phase", ["v(divclk)"])["time"]
+    density = numpy.count_nonzero(opened > opened[-1] - DENSITY_WINDOW) / DENSITY_WINDOW
+    predicted = density * stop
+    print(f"loop_points_predicted = {predicted:.0f}")
+    if predicted > LOOP_POINT_BUDGET:
+        raise BenchError(f"the closed loop would take about {predicted:.0f} time points ({density * 1e-9:.1f} a ns), "
+                         f"over the budget of {LOOP_POINT_BUDGET}; the two-run form is not built")
+    enable_at = min(ref_start, divclk_start) - 1e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
     model_folder = os.path.join(folder, "model")
     model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None

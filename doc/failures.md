@@ -148,3 +148,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The reference did not start** when its start-up device pulled the mirror diode to VSS, because MR2 then had no drain voltage. Fix: the start-up device feeds the diode's current into XRR.
 - **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.5 µs of the end of a 100 ns supply ramp at every corner.
 - **The ring no longer started within the start-up deck's 100 ns** (vco_start.sp at tt), because kb sits near VDD until the reference runs and holds the starve cascode off. Fix: the start-up device MS4 pulls kb low while st is high, so the ring starts on VI alone (9 to 42 ns after the ramp over the three corners).
+
+## Closed loop, second cut (bench/loop.py)
+
+- **The whole-transistor loop at fast did not finish in 90 minutes** on a shared machine (`signoff sim` beside the other corners), while tt and slow took 50 and 46 minutes of CPU. At -40 °C the faster edges raise the density of time points from about 27 to 33 a nanosecond, and with 160 more MOSFETs than the first loop (the lock flags, the divider run control and the output select) each point costs more. Not fixed: the bench now predicts the closed loop's time points from its open-loop run and refuses a run over 90,000 points (about 30 minutes alone), which leaves fast to the specification's two-run form, not built yet.
