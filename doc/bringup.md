@@ -39,31 +39,37 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench as committed, run by `signoff run signoff/raisecapclock.toml` in a clean clone, with every block as transistors (518 MOSFETs) and 120 reference cycles. The sign-off command runs the three corners and the other benches side by side, which slows each run by about a third against a run alone.
+The loop bench as committed, with every block as transistors (685 MOSFETs) and 140 reference cycles, run by `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner. The three corners ran side by side with the model's block runs inside each bench, so the CPU times are those of a shared machine.
+
+Before the closed loop the bench runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and starts every later run of the whole PLL with the plates at those levels. Its open-loop runs then take the ring's frequency with REF and the PFD running and both pumps at code 0, so their time points fall as in the closed loop. The first loop's Vi creep (11 mV at tt and 22 mV at slow) came from the plates (doc/failures.md) and is gone.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band | 12 | 5 | 24 |
-| Vi preset from the tuning runs (V) | 0.9257 | 0.9374 | 0.8976 |
-| Vi preset after the open-loop correction (V) | 0.9230 | 0.9345 | 0.8979 |
-| Locked | 1 | 0 | 1 |
-| Static phase error, last 20 cycles (ps) | -61.0 | -180.9 | 13.7 |
-| Change of the mean offset between the last two windows of 20 cycles (ps) | 19.3 | 62.5 | 28.7 |
-| Settling time (ns) | 1580 | not settled | 1480 |
-| DC-control events | 4 | 4 | 3 |
-| Vcp, least and greatest (V) | 0.526, 1.213 | 0.501, 1.142 | 0.547, 1.287 |
-| Vp, least and greatest (V) | 0.837, 1.143 | 0.765, 1.096 | 0.889, 1.194 |
-| Supply power, last 200 ns (mW) | 3.154 | 2.736 | 3.692 |
-| Time points of the closed-loop run | 71,984 | 68,243 | 76,655 |
-| CPU time of the whole bench (s) | 1938 | 1982 | 2335 |
+| Band | 13 | 5 | 24 |
+| Vi preset from the tuning runs (V) | 0.9261 | 0.8791 | 0.8938 |
+| Ring speed-up while the plates settle (%) | 0.351 | 0.688 | 0.146 |
+| Vi preset after the open-loop runs (V) | 0.9078 | 0.8485 | 0.8833 |
+| Ring move between the PFD off and on (%) | -0.006 | -0.014 | -0.006 |
+| Ring at the 40 ps cap against 10 ps (%) | -0.359 | -0.284 | -0.384 |
+| Locked by the settle rule | 1 | 1 | refused |
+| Static phase error, last 20 cycles (ps) | -23.1 | -73.6 | refused |
+| Change of the mean offset between the last two windows (ps) | -1.56 | -0.37 | refused |
+| Settling time (ns) | 1440 | 1900 | refused |
+| Vi at the end against its preset (mV) | -0.97 | -2.13 | refused |
+| DC-control events | 3 | 3 | refused |
+| Vcp headroom to compliance (mV) | 76.3 | 66.2 | refused |
+| Vp headroom to compliance (mV) | 109.2 | 153.5 | refused |
+| Model against transistors, same step (%) | 4.9 | 3.5 | refused |
+| Supply power, last 200 ns (mW) | 3.322 | 2.875 | refused |
+| Time points of the closed-loop run | 87934 | 80458 | refused |
+| Cost a point (ms) | 28.62 | 27.16 | refused |
+| CPU time of the whole bench (s) | 3001 | 2730 | refused |
 
-Alone, the bench as committed took 1529 s (25.5 minutes) of CPU at tt, for 71,984 points at 18.9 ms a point, with the same figures as above (`make` in a clean clone, which runs `signoff sim signoff/raisecapclock.toml loop --corner tt`). An earlier run alone, before the bench gained its operating-point guess, took 1430 s and locked with a static phase error of -62.8 ps; the lock plot below is drawn from it.
-
-In the closed loop, Vi was still falling at 0.912 V at the end of the tt run, about 11 mV below the open-loop preset, so the ring runs about 0.4% faster in the closed loop at the same Vi. At slow the difference is about 22 mV, and the loop has not settled after 120 cycles. The cause is not isolated. An earlier run at tt with 110 cycles and without the open-loop correction ended with the offset still moving 66 ps between the last two windows and was judged not locked.
+The settling figures are schematic simulation, and agreement_pct compares them with the model run from the same presets and step. The first loop's sign-off run, with 120 cycles and presets from runs without the PFD or the settled plates, locked at tt (-61.0 ps) and fast (13.7 ps) and had not settled at slow.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The plot is drawn by bench/plots.py from the run alone.
+The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
 
 ## Time step of the oscillator figures
 

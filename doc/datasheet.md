@@ -62,15 +62,15 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 68.1 | 65.7 | ° | model bench (block runs and loop gain) |
 | Cold start to lock, slowest | every N, start window and largest residual | 20.7 | 22.7 | 20.5 | µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
-| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.44 µs | locked, settled in 1.90 µs | not run | | schematic, loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive | -23.1 | -73.6 | not run | ps | schematic, loop bench |
-| Change of the mean offset between the last two windows | 20 cycles each | -1.56 | -0.37 | not run | ps | schematic, loop bench |
-| Vi at the end against its open-loop preset |  | -0.97 | -2.13 | not run | mV | schematic, loop bench |
-| DC-control events during settling |  | 3 | 3 | not run |  | schematic, loop bench |
-| Vcp, least and greatest | | 0.541 to 1.224 | 0.516 to 1.155 | not run to not run | V | schematic, loop bench |
-| Vp, least and greatest | | 0.860 to 1.141 | 0.818 to 1.097 | not run to not run | V | schematic, loop bench |
-| Model against transistors | same 2.5 ns step, 80 cycles | 4.9 | 3.5 | not run | % | schematic, loop bench |
-| Supply power | 800 MHz, /1 into 200 fF | 3.322 | 2.875 | not run | mW | schematic, loop bench |
+| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.44 µs | locked, settled in 1.90 µs | refused, over the point budget | | schematic, loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive | -23.1 | -73.6 | refused | ps | schematic, loop bench |
+| Change of the mean offset between the last two windows | 20 cycles each | -1.56 | -0.37 | refused | ps | schematic, loop bench |
+| Vi at the end against its open-loop preset |  | -0.97 | -2.13 | refused | mV | schematic, loop bench |
+| DC-control events during settling |  | 3 | 3 | refused |  | schematic, loop bench |
+| Vcp, least and greatest | | 0.541 to 1.224 | 0.516 to 1.155 | refused to refused | V | schematic, loop bench |
+| Vp, least and greatest | | 0.860 to 1.141 | 0.818 to 1.097 | refused to refused | V | schematic, loop bench |
+| Model against transistors | same 2.5 ns step, 80 cycles | 4.9 | 3.5 | refused | % | schematic, loop bench |
+| Supply power | 800 MHz, /1 into 200 fF | 3.322 | 2.875 | refused | mW | schematic, loop bench |
 
 The osc, hold, filter, model and loop figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and the PFD figures from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits.
 
