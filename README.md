@@ -33,7 +33,7 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 | 1 ms hold at 125 °C | stays locked | held | held | held | model, model bench rerun at 125 °C |
 | Assertions fired | none | 0 | 0 | 0 | model, model bench |
 | Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.44 µs | locked, settled in 1.90 µs | refused, over the point budget | schematic, loop bench |
-| Static phase error, untrimmed, settled runs only | within ±200 ps ps | -23.1 | -73.6 | refused | schematic, loop bench |
+| Static phase error, untrimmed, settled runs only | within ±200 ps | -23.1 ps | -73.6 ps | refused | schematic, loop bench |
 | Model against transistors on the same phase step | within 20% | 4.9 | 3.5 | refused | schematic and model, loop bench |
 | Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.32 | 2.88 | refused | schematic, loop bench |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | one run | one run | model with rcc_ctrl, logic bench (no corners; its cases use every committed set) |
