@@ -67,8 +67,8 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Change of the mean offset between the last two windows | 20 cycles each | -1.56 | -0.37 | refused | ps | schematic, loop bench |
 | Vi at the end against its open-loop preset |  | -0.97 | -2.13 | refused | mV | schematic, loop bench |
 | DC-control events during settling |  | 3 | 3 | refused |  | schematic, loop bench |
-| Vcp, least and greatest | | 0.541 to 1.224 | 0.516 to 1.155 | refused to refused | V | schematic, loop bench |
-| Vp, least and greatest | | 0.860 to 1.141 | 0.818 to 1.097 | refused to refused | V | schematic, loop bench |
+| Vcp, least and greatest | | 0.541 to 1.224 | 0.516 to 1.155 | refused | V | schematic, loop bench |
+| Vp, least and greatest | | 0.860 to 1.141 | 0.818 to 1.097 | refused | V | schematic, loop bench |
 | Model against transistors | same 2.5 ns step, 80 cycles | 4.9 | 3.5 | refused | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF | 3.322 | 2.875 | refused | mW | schematic, loop bench |
 
