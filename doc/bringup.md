@@ -39,7 +39,7 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench as committed, with every block as transistors (685 MOSFETs) and 140 reference cycles, run by `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner. The three corners ran side by side with the model's block runs inside each bench, so the CPU times are those of a shared machine.
+The loop bench as committed, with every block as transistors (685 MOSFETs) and 140 reference cycles, run by `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner. The three corners ran side by side with the model's block runs inside each bench, so the CPU times are those of a shared machine. That run came just before the bench gained its budget of time points; at fast its closed loop had not finished when `signoff sim` stopped it after 90 minutes, so the fast column holds only the figures printed before the closed loop, and the bench as committed now refuses the closed loop there (about 94,500 points predicted against 90,000).
 
 Before the closed loop the bench runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and starts every later run of the whole PLL with the plates at those levels. Its open-loop runs then take the ring's frequency with REF and the PFD running and both pumps at code 0, so their time points fall as in the closed loop. The first loop's Vi creep (11 mV at tt and 22 mV at slow) came from the plates (doc/failures.md) and is gone.
 
