@@ -120,6 +120,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The 1 ms hold lost lock** with the model's first revision. At tt, Vcp ran to 0 V about 70 µs after lock, with 46,543 DC-control events in 1 ms, and the committed first-cut tt set did the same at 90 µs, so the fault lay in the model and not in the measured set. The model's later revision holds at tt, slow and fast with no lock loss and no alarm.
 - **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.
 
+- **The model bench found no LD_NEAR threshold at fast** (`signoff sim ... model --corner fast`): its flag sweep started at 0.6 ns of offset, and with the 253 ps reset pulse that is already a 0.85 ns pulse against a near threshold of 0.87 ns at -40 °C, so every reading was off and the bench stopped. Fix: the sweep starts at 0.2 ns (thresholds then read, and every model row was met at fast).
+
 ## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
 
 - **Reset pulse of 232 ps at fast and 417 ps at slow** after res_high_po replaced res_xhigh_po, with a NOR on ry and fy driving the resistor and a sense inverter that tripped near VDD less a PMOS threshold. That trip rises with temperature, and the weak NMOS that set it also drove the RST gate, so the hot slow corner ran long. Fix: the falling RC of the first cut into the RST NAND, now sized to trip near VDD/2 with the rdl NMOS at the bottom of the stack, and XRD cut to 8.2 kΩ (253 to 394 ps over the corners and crossings, pfd_reset.sp).
