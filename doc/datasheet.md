@@ -76,7 +76,7 @@ The osc, hold, filter, model and loop figures come from `signoff sim signoff/rai
 
 ## Plots
 
-The plots are drawn by bench/plots.py (`make plots`) from the runs of `make`.
+The plots are drawn by bench/plots.py (`make plots`) from the runs of `make`. Both were drawn from the first loop's revision (schematic, tt) and have not been redrawn for this one: the ring's supply path and the loop's presets have changed since, so the tuning curves and the lock transient show the earlier circuit.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
