@@ -14,7 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
-from rcc.lock import agreement, event_flags, extremes, headroom, judge_lock, pair_offsets, settling_time  # noqa: E402
+from rcc.lock import (agreement, correction_right, event_flags, extremes, headroom, judge_handoff,  # noqa: E402
+                      judge_lock, pair_offsets, settling_time, stepped_edges)
 from rcc.waveform import WaveformError, crossings, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -33,6 +34,8 @@ PLATE_STOP = 1.5e-6
 PLATE_WINDOW = 100e-9
 PFD_CYCLES = 3
 CYCLES = 140
+FIRST_CHECK = 100
+CHECK_EVERY = 5
 
 # Cap the step at 40 ps, about 31 points a cycle at 800 MHz, for the closed loop's cost. Under trap the ring
 # then runs a few tenths of a percent slow, so the Vi preset comes from an open-loop run of the whole PLL with
@@ -61,10 +64,24 @@ COMPLIANCE = {
 
 AGREEMENT_CYCLES = 80
 
-# The closed loop is refused when the open-loop run's density of time points predicts more than this, about
-# 30 minutes alone at 20 ms a point. The specification's two-run form would then serve, and it is not built.
+# The whole closed loop is run when the open-loop run's density of time points predicts no more than this, about
+# 30 minutes alone at 20 ms a point. Over it, the specification's two-run form serves.
 LOOP_POINT_BUDGET = 90000
 DENSITY_WINDOW = 40e-9
+
+# Two-run form: a settling run with the ring and dividers behavioural, fitted to the ring's runs at the corner,
+# then a transistor run started in lock from its state, ten cycles in lock and a REF step for the agreement.
+# The behavioural ring leaves CKV low, so nothing switches at the ring's rate and the step can be longer.
+TWIN_CYCLES = 160
+TWIN_MAX_STEP = 200e-12
+TWIN_SHARPNESS = 100
+TWIN_FIRST_DIVCLK = 37e-9
+TWIN_INSTANCES = ("xvco", "xdiv2", "xcount")
+LOCK_CYCLES = 10
+CORRECTION_SPAN = 10
+KI_STEP = 0.02
+KP_STEP = 0.05
+REF_MIDPOINT = 50e-12
 MODEL_STEP_TB = os.path.join(ROOT, "bench", "loop_step.sv")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -103,6 +120,39 @@ def pll_codes(band, nhalf, pump_code=8):
     return codes
 
 
+class Pipe:
+    """ngspice in its pipe mode, fed one group of commands at a time."""
+
+    def __init__(self, deck, folder, log):
+        self.log = log
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, *commands):
+        """Run the commands and return what ngspice printed for them."""
+        self.count += 1
+        mark = f"loop_mark_{self.count}"
+        self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+        self.process.stdin.flush()
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            printed.append(line)
+            if line.strip() == mark:
+                return "".join(printed)
+        raise BenchError("ngspice ended in its pipe mode:\n" + "".join(printed[-15:]))
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        return self.process.wait()
+
+
 class Bench:
     def __init__(self, folder, header, cells, vdd, corner):
         self.folder = folder
@@ -115,13 +165,13 @@ class Bench:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
 
-    def run(self, name, body):
+    def run(self, name, body, top=None):
         """Run one deck in the bench folder and return its log."""
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(f"* raisecapclock {name} at {self.corner}\n")
             handle.write(f".include {self.header}\n.include {self.cells}\n")
-            handle.write(f".include {os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
+            handle.write(f".include {top or os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
             handle.write(body)
             handle.write("\n.end\n")
         log = os.path.join(self.folder, f"{name}.log")
@@ -140,9 +190,49 @@ class Bench:
     def table(self, name, signals):
         return read_table(os.path.join(self.folder, f"{name}.txt"), signals)
 
+    def run_until(self, name, body, start, checks, finish, settled):
+        """Run one deck in ngspice's pipe mode, halting at each check time, until settled(name) holds.
 
-def measure_oscillator(bench, band, vi, step=None, name="osc"):
-    """Frequency at CKV and the bias levels, with the loop open and VI forced."""
+        start holds the commands up to and with the transient, which runs to the last check time, and finish
+        those after it, the last of which writes {name}.txt; each halt writes it too. Returns the log and the
+        time at which the run stopped."""
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"* raisecapclock {name} at {self.corner}\n")
+            handle.write(f".include {self.header}\n.include {self.cells}\n")
+            handle.write(f".include {os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
+            handle.write(body)
+            handle.write("\n.end\n")
+        log = os.path.join(self.folder, f"{name}.log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            pipe = Pipe(deck, self.folder, handle)
+            try:
+                ended = checks[-1]
+                halts = list(checks[:-1])
+                pipe.send(*([f"stop when time > {halts[0]:.5e}"] if halts else []), *start)
+                for index, halt in enumerate(halts):
+                    pipe.send(finish[-1])
+                    if settled(name):
+                        say(f"settled by {halt * 1e6:.3f} us: the run stops there")
+                        ended = halt
+                        break
+                    following = [f"stop when time > {halts[index + 1]:.5e}"] if index + 1 < len(halts) else []
+                    pipe.send("delete all", *following, "resume")
+                pipe.send(*finish)
+            finally:
+                code = pipe.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = open(log).read()
+        if code != 0 or "fatal" in text.lower() or "simulation(s) aborted" in text:
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BenchError(f"ngspice failed on {name} (exit {code}):\n{tail}")
+        return text, ended
+
+
+def measure_oscillator(bench, band, vi, step=None, name="osc", vp_offset=0.0):
+    """Frequency at CKV and the bias levels, with the loop open, VI forced and VP vp_offset above VPREF."""
     step = step or MAX_STEP
     vdd = bench.vdd
     codes = code_sources({f"BAND{index}": bit for index, bit in zip(reversed(range(6)), bits(band, 6))}, vdd)
@@ -155,8 +245,9 @@ xdcpp IB_CPP IB_CPP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xdcpi IB_CPI IB_CPI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xddc IB_DC IB_DC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvi VI 0 {vi}
+vvp VPX VPREF {vp_offset}
 {codes}
-xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
+xvco VI VPX VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
 vrun s_run 0 {vdd}
 rrun s_run DIV_RUN 1k
 xdiv2 CKV DIV_RUN CK2 RUN_CK VDD 0 rcc_div2
@@ -318,7 +409,7 @@ def find_operating_point(bench):
 
 
 def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop", nodeset="", ref_running=None,
-              pumps=True, plates=None):
+              pumps=True, plates=None, vcp=None, ref_edges=None, max_step=MAX_STEP, extra_ic="", control=True):
     """Deck body of the whole PLL with its presets, or its plain operating point when stop is None.
 
     With the loop open, REF runs when ref_running is True. With pumps False the PFD runs but both pumps are
@@ -329,6 +420,8 @@ def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output=
         ref_running = closed
     ref = f"PULSE(0 {vdd} {ref_start:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})" \
         if ref_running else "0"
+    if ref_edges is not None:
+        ref = ref_pwl(ref_edges, vdd)
     enable = f"PWL(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {vdd})" if closed else "0"
     dc_at = ref_start + REF_PERIOD / 2
     dc_enable = f"PWL(0 0 {dc_at:.4e} 0 {dc_at + 100e-12:.4e} {vdd})" if closed and pumps else "0"
@@ -339,17 +432,12 @@ def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output=
         presets = ""
         analysis = f"op\nprint all > {output}.txt"
     else:
-        presets = (f"{nodeset}\n.ic v(xpll.vi)={vi:.4f} v(xpll.vp)={levels['vpref']:.4f} "
-                   f"v(xpll.vcp)={levels['vh'] - VCP_BELOW_VH:.4f}")
+        vcp = levels["vh"] - VCP_BELOW_VH if vcp is None else vcp
+        presets = (f"{nodeset}\n.ic v(xpll.vi)={vi:.5f} v(xpll.vp)={levels['vpref']:.4f} "
+                   f"v(xpll.vcp)={vcp:.5f}\n{extra_ic}")
         for plate, level in sorted((plates or {}).items()):
             presets += f"\n.ic v(xpll.xvco.{plate})={level:.4f}"
-        analysis = f"""optran 1 1 1 1e-13 1e-12 0
-save v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(vdd) v(xpll.ckv)
-tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}
-rusage tranpoints traniter trantime
-set wr_singlescale
-set wr_vecnames
-wrdata {output}.txt v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(xpll.ckv)"""
+        analysis = "\n".join(loop_commands(output, stop, max_step) + FINISH_COMMANDS + [wrdata_command(output)])
     return f"""
 vdd VDD 0 {vdd}
 vref s_ref 0 {ref}
@@ -369,10 +457,54 @@ cldfar LD_FAR 0 10f
 crefseld REF_SELD 0 10f
 {presets}
 .options method=trap klu
-.control
-{analysis}
-.endc
-"""
+""" + (f".control\n{analysis}\n.endc\n" if control else "")
+
+
+SAVED = "v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) i(vdd) v(xpll.ckv)"
+FINISH_COMMANDS = ["rusage tranpoints traniter trantime"]
+
+
+def loop_commands(output, stop, max_step=MAX_STEP):
+    """Commands of a whole-PLL transient up to and with the tran line."""
+    return ["set wr_singlescale", "set wr_vecnames", "optran 1 1 1 1e-13 1e-12 0", f"save {SAVED} v(vdd)",
+            f"tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}"]
+
+
+def wrdata_command(output):
+    return f"wrdata {output}.txt {SAVED}"
+
+
+def loop_edges(table, vdd):
+    """REF and DIVCLK rising edges, and the DC-control event flag of each REF edge."""
+    times = table["time"]
+    ref_edges = crossings(times, table["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
+    div_edges = crossings(times, table["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
+    events = event_flags(ref_edges, times, [table["v(cmp_hi)"], table["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
+    return ref_edges, div_edges, events
+
+
+def settled_run(bench, name):
+    """True when the run so far has settled by the settle rule; too few cycles yet is not settled."""
+    table = bench.table(name, ["v(ref)", "v(divclk)", "v(cmp_hi)", "v(cmp_lo)"])
+    ref_edges, div_edges, events = loop_edges(table, bench.vdd)
+    try:
+        result = judge_lock(ref_edges, div_edges, REF_PERIOD, events=events)
+    except WaveformError:
+        return False
+    say(f"check at {table['time'][-1] * 1e6:.3f} us: drift {result.drift_ps:.1f} ps, "
+        f"{'settled' if result.locked else 'not settled'}")
+    return bool(result.locked)
+
+
+def ref_pwl(edges, vdd):
+    """PWL source of a REF whose rising edges start at the given times, each high for half a period."""
+    points = []
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + REF_PERIOD / 2, vdd), (edge + REF_PERIOD / 2 + 100e-12, 0.0)]
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or times[0] <= 0:
+        raise BenchError("the REF edges overlap or start before the run")
+    return "PWL(0 0 " + " ".join(f"{time:.5e} {level:.4f}" for time, level in points) + ")"
 
 
 def operating_point(bench, band, levels):
@@ -402,7 +534,7 @@ def op_failed(log):
     return "Transient op started" in log
 
 
-def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=None):
+def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=None, vcp=None):
     """Whole PLL from the presets with the loop open: the ring's frequency, the first DIVCLK edge and the Vi used.
 
     REF runs from OPEN_REF_START with LOOP_EN low, or, given divclk_at (the first DIVCLK edge of an earlier run),
@@ -421,7 +553,7 @@ def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=Non
         trial = round(vi + attempt * OP_NUDGE, 4)
         log = bench.run(name, loop_body(bench.vdd, band, trial, levels, ref_start, enable_at, stop, closed=closed,
                                         output=name, nodeset=nodeset, ref_running=True, pumps=False,
-                                        plates=plates))
+                                        plates=plates, vcp=vcp))
         if not op_failed(log):
             break
         say(f"no operating point at VI = {trial:.4f} V in {name}, nudging VI")
@@ -451,6 +583,207 @@ def preset_in_loop(bench, band, vi, ki, levels, nodeset, plates):
                                                    divclk_at=divclk_at, plates=plates)
     say(f"open loop, PFD on, at VI = {corrected:.4f} V: {frequency / 1e6:.2f} MHz")
     return corrected, frequency, divclk_start, shift
+
+
+def ring_gains(bench, band, vi):
+    """Ki and Kp of the ring in Hz/V about VI = vi and VP = VPREF, from four ring runs at the loop's step."""
+    found = {}
+    for name, dvi, dvp in (("gain_vi_low", -KI_STEP, 0.0), ("gain_vi_high", KI_STEP, 0.0),
+                           ("gain_vp_low", 0.0, -KP_STEP), ("gain_vp_high", 0.0, KP_STEP)):
+        found[name], _ = measure_oscillator(bench, band, round(vi + dvi, 5), name=name, vp_offset=dvp)
+    ki = (found["gain_vi_high"] - found["gain_vi_low"]) / (2 * KI_STEP)
+    kp = (found["gain_vp_high"] - found["gain_vp_low"]) / (2 * KP_STEP)
+    if ki <= 0 or kp <= 0:
+        raise BenchError(f"the ring's gains have the wrong sign: Ki {ki / 1e6:.1f}, Kp {kp / 1e6:.1f} MHz/V")
+    return ki, kp
+
+
+def twin_top(folder, vdd, f0, vi0, ki, kp):
+    """rcc_pll with the ring and dividers replaced by the fitted behavioural ring, written into the run folder."""
+    source = os.path.join(ROOT, "ip", "rcc_pll.spice")
+    lines, removed, dropping = [], [], False
+    for line in open(source).read().splitlines():
+        words = line.split()
+        if dropping and line.startswith("+"):
+            continue
+        dropping = bool(words) and words[0].lower() in TWIN_INSTANCES
+        if dropping:
+            removed.append(words[0].lower())
+            if words[0].lower() == "xvco":
+                lines.append("xtwin VI VP VPREF CKV CK2 RUN_CK DIVCLK VSS rcc_ring_twin")
+            continue
+        lines.append(line)
+    if sorted(removed) != sorted(TWIN_INSTANCES):
+        raise BenchError(f"{source} holds {', '.join(removed) or 'none'} of {', '.join(TWIN_INSTANCES)}")
+    scale = 1e-9 / (2 * NHALF)
+    lines += ["",
+              "* Ring and dividers of the two-run form: the phase in REF cycles is integrated on cphase, DIVCLK",
+              "* rises as it passes each whole cycle, and CKV stays low",
+              ".subckt rcc_ring_twin VI VP VPREF CKV CK2 RUN_CK DIVCLK VSS",
+              "rckv CKV VSS 1k",
+              "rck2 CK2 VSS 1k",
+              "rrunck RUN_CK VSS 1k",
+              f"bcycles VSS phase I = ({f0:.7e} + {ki:.6e}*(v(VI)-{vi0:.5f}) + {kp:.6e}*(v(VP)-v(VPREF)))*{scale:.6e}",
+              "cphase phase VSS 1e-9",
+              f"bdivclk DIVCLK VSS V = {vdd / 2:.4f}*(1 + tanh({TWIN_SHARPNESS}*sin(2*pi*v(phase))))",
+              ".ends", ""]
+    path = os.path.join(folder, "rcc_pll_twin.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path
+
+
+def drop_nodes(nodeset, prefixes):
+    """A .nodeset line without the nodes under the given instance prefixes."""
+    words = nodeset.replace(".nodeset", " ").replace("\n+", " ").split()
+    kept = [word for word in words if not any(word.lower().startswith(f"v({prefix}") for prefix in prefixes)]
+    if not kept:
+        return ""
+    return ".nodeset " + "\n+ ".join(" ".join(kept[index:index + 8]) for index in range(0, len(kept), 8))
+
+
+def quiet_level(times, values, before):
+    """A node's level 1 ns before a REF edge, where the pumps are idle."""
+    return float(numpy.interp(before - 1e-9, times, values))
+
+
+def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_run, model_folder,
+                 agreement_wanted):
+    """The settling run on the behavioural ring, then the transistor run in lock and through a REF step."""
+    vdd = bench.vdd
+
+    # Fit the behavioural ring at the preset
+    ki, kp = ring_gains(bench, band, vi)
+    say(f"two-run form: ring at {preset_hz / 1e6:.3f} MHz at VI = {vi:.4f} V, Ki {ki / 1e6:.1f} MHz/V, "
+        f"Kp {kp / 1e6:.1f} MHz/V (ring runs at the loop's step)")
+    print(f"twin_ki_mhz_per_v = {ki / 1e6:.1f}")
+    print(f"twin_kp_mhz_per_v = {kp / 1e6:.1f}")
+    top = twin_top(bench.folder, vdd, preset_hz, vi, ki, kp)
+
+    # Settling run from the same phase step as the whole loop
+    ref_start = TWIN_FIRST_DIVCLK - LEAD
+    stop = ref_start + TWIN_CYCLES * REF_PERIOD + 2e-9
+    phase0 = -TWIN_FIRST_DIVCLK * preset_hz / (2 * NHALF)
+    twin_nodeset = drop_nodes(nodeset, [f"xpll.{name}." for name in TWIN_INSTANCES])
+    started = time.time()
+    log = bench.run("settle", loop_body(vdd, band, vi, levels, ref_start, ref_start - 1e-9, stop, closed=True,
+                                        output="settle", nodeset=twin_nodeset, max_step=TWIN_MAX_STEP,
+                                        extra_ic=f".ic v(xpll.xtwin.phase)={phase0:.6f}"), top=top)
+    say(f"settling run took {time.time() - started:.0f} s")
+    if op_failed(log):
+        raise BenchError("no operating point for the settling run")
+    settle = bench.table("settle", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
+                                    "v(cmp_lo)"])
+    times = settle["time"]
+    if times[-1] < stop * 0.999:
+        raise BenchError(f"the settling run ended at {times[-1]:.3e} s, before {stop:.3e} s")
+    ref_edges = crossings(times, settle["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
+    div_edges = crossings(times, settle["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
+    events = event_flags(ref_edges, times, [settle["v(cmp_hi)"], settle["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
+    settled = judge_lock(ref_edges, div_edges, REF_PERIOD, events=events)
+    print(f"settling_locked = {settled.locked}")
+    print(f"settling_drift_ps = {settled.drift_ps:.2f}")
+    print(f"phase_start_ps = {settled.offsets_ps[0]:.0f}")
+    print(f"cycle_slips = {settled.slips}")
+    print(f"divclk_error_pct = {settled.frequency_error_pct:.4f}")
+    if not settled.locked:
+        print("locked = 0")
+        say("the settling run did not settle: no phase error and no transistor run")
+        return
+    print(f"settling_phase_error_ps = {settled.phase_error_ps:.1f}")
+    print(f"settle_ns = {(settling_time(ref_edges, settled.offsets_ps, settled.phase_error_ps) - ref_start) * 1e9:.0f}")
+    vi_end = quiet_level(times, settle["v(xpll.vi)"], ref_edges[-1])
+    vcp_end = quiet_level(times, settle["v(xpll.vcp)"], ref_edges[-1])
+    print(f"vi_creep_mv = {(vi_end - vi) * 1e3:.2f}")
+    ranges = {"vcp": extremes(settle["v(xpll.vcp)"][times > ref_start]),
+              "vp": extremes(settle["v(xpll.vp)"][times > ref_start])}
+    dc_events = int(numpy.sum(events))
+
+    # Ring timed in the open loop at the settled state
+    frequency, divclk_first, vi_end = open_loop(bench, band, round(vi_end, 5), levels, "handoff", nodeset,
+                                                divclk_at=divclk_start, plates=plates, vcp=vcp_end)
+    say(f"open loop at the settled state (VI = {vi_end:.5f} V, VCP = {vcp_end:.4f} V): {frequency / 1e6:.3f} MHz")
+    print(f"handoff_error_pct = {(frequency / TARGET_HZ - 1) * 100:.4f}")
+
+    # Transistor run: ten cycles in lock, then REF LEAD earlier
+    edges = stepped_edges(divclk_first - settled.phase_error_ps * 1e-12 - REF_MIDPOINT, REF_PERIOD,
+                          LOCK_CYCLES + AGREEMENT_CYCLES + 2, LOCK_CYCLES, -LEAD)
+    stop = edges[-1] + REF_PERIOD / 2 + 1e-9
+    predicted = density * stop
+    print(f"loop_points_predicted = {predicted:.0f}")
+    if predicted > LOOP_POINT_BUDGET:
+        raise BenchError(f"the transistor run would take about {predicted:.0f} time points, over {LOOP_POINT_BUDGET}")
+    enable_at = min(edges[0], divclk_first) - 1e-9
+    started = time.time()
+    log = bench.run("lock", loop_body(vdd, band, vi_end, levels, edges[0], enable_at, stop, closed=True,
+                                      output="lock", nodeset=nodeset, plates=plates, vcp=vcp_end, ref_edges=edges))
+    say(f"transistor run took {time.time() - started:.0f} s")
+    if op_failed(log):
+        raise BenchError(f"no operating point for the transistor run at VI = {vi_end:.5f} V")
+    table = bench.table("lock", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
+                                 "v(cmp_lo)", "i(vdd)"])
+    times = table["time"]
+    if times[-1] < stop * 0.999:
+        raise BenchError(f"the transistor run ended at {times[-1]:.3e} s, before {stop:.3e} s")
+    ref_edges = crossings(times, table["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
+    div_edges = crossings(times, table["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
+    if len(ref_edges) != len(edges):
+        raise BenchError(f"the transistor run shows {len(ref_edges)} REF edges, {len(edges)} driven")
+    offsets, _ = pair_offsets(ref_edges, div_edges, REF_PERIOD)
+    offsets = offsets * 1e12
+    events = event_flags(ref_edges, times, [table["v(cmp_hi)"], table["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
+    handoff = judge_handoff(offsets, settled.phase_error_ps, LOCK_CYCLES)
+    quiet = int(not numpy.any(events[:LOCK_CYCLES + 1]))
+    right = handoff.count_ok and correction_right(offsets, LOCK_CYCLES, handoff.phase_error_ps, CORRECTION_SPAN)
+    locked = int(settled.locked and handoff.count_ok and handoff.steady and quiet and right)
+    print(f"lock_count_ok = {handoff.count_ok}")
+    print(f"lock_drift_ps = {handoff.drift_ps:.2f}")
+    print(f"handoff_ps = {handoff.handoff_ps:.1f}")
+    print(f"correction_ok = {int(right)}")
+    print(f"events_in_window = {1 - quiet}")
+    print(f"locked = {locked}")
+    if locked:
+        print(f"phase_error_ps = {handoff.phase_error_ps:.1f}")
+    else:
+        say("the transistor run did not hold lock: no phase error is printed")
+
+    # Same step in the model, from the state at the step
+    step_edge = ref_edges[LOCK_CYCLES]
+    if model_run:
+        measured = offsets[LOCK_CYCLES:]
+        vcp_step = quiet_level(times, table["v(xpll.vcp)"], step_edge)
+        vp_step = quiet_level(times, table["v(xpll.vp)"], step_edge)
+        modelled = model_step(model_folder, *model_run, bench.corner, band, vcp_step, vp_step,
+                              measured[0] * 1e-12, AGREEMENT_CYCLES + 2)
+        print(f"model_phase_start_ps = {modelled[0]:.0f}")
+        step = measured[0] - handoff.phase_error_ps if handoff.count_ok else measured[0]
+        print(f"agreement_pct = {agreement(measured, modelled, step, AGREEMENT_CYCLES):.1f}")
+    elif agreement_wanted:
+        raise BenchError("the model's block runs were not started")
+
+    # Power over the cycles in lock
+    power = -window_mean(times, table["i(vdd)"] * vdd, step_edge - LOCK_CYCLES * REF_PERIOD + 2e-9, step_edge - 1e-9)
+    print(f"power_mw = {power * 1e3:.3f}")
+
+    # DC-control events and the pump nodes over both runs
+    print(f"dc_events = {dc_events + int(numpy.sum(events))}")
+    for node, key in (("vcp", "v(xpll.vcp)"), ("vp", "v(xpll.vp)")):
+        low, high = extremes(table[key][times > edges[0]])
+        low, high = min(low, ranges[node][0]), max(high, ranges[node][1])
+        floor, ceiling = COMPLIANCE[node]
+        print(f"{node}_min_v = {low:.4f}")
+        print(f"{node}_max_v = {high:.4f}")
+        print(f"{node}_headroom_mv = {headroom(low, high, floor, ceiling) * 1e3:.1f}")
+
+    # Cost of both runs
+    points, seconds = parse_rusage(log)
+    settle_points, _ = parse_rusage(open(os.path.join(bench.folder, "settle.log")).read())
+    if points is None or seconds is None or settle_points is None:
+        raise BenchError("ngspice printed no transient time points or time")
+    print(f"settle_points = {settle_points}")
+    print(f"loop_points = {points}")
+    print(f"loop_cpu_s = {bench.cpu:.0f}")
+    print(f"cost_ms_per_point = {seconds / points * 1e3:.3f}")
 
 
 def start_model_blocks(folder, corner):
@@ -522,6 +855,8 @@ def main():
     parser.add_argument("--presets-only", action="store_true", help="stop after the presets, for diagnosis")
     parser.add_argument("--no-agreement", dest="agreement", action="store_false",
                         help="leave out the model's block runs and its phase step")
+    parser.add_argument("--form", choices=("auto", "whole", "two-run"), default="auto",
+                        help="whole transistor loop, the two-run form, or the two-run form when over the budget")
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="REF ahead of the first DIVCLK edge in seconds; negative puts DIVCLK first")
     args = parser.parse_args()
@@ -592,18 +927,32 @@ def main():
     opened = bench.table("phase", ["v(divclk)"])["time"]
     density = numpy.count_nonzero(opened > opened[-1] - DENSITY_WINDOW) / DENSITY_WINDOW
     predicted = density * stop
+    model_folder = os.path.join(folder, "model")
+    two_run = args.form == "two-run" or (args.form == "auto" and predicted > LOOP_POINT_BUDGET)
+    print(f"two_run = {int(two_run)}")
+    if two_run:
+        say(f"the whole loop would take about {predicted:.0f} time points ({density * 1e-9:.1f} a ns) against "
+            f"{LOOP_POINT_BUDGET}: the two-run form serves" if args.form == "auto" else "two-run form asked for")
+        model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None
+        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_run,
+                     model_folder, args.agreement)
+        return
     print(f"loop_points_predicted = {predicted:.0f}")
     if predicted > LOOP_POINT_BUDGET:
         raise BenchError(f"the closed loop would take about {predicted:.0f} time points ({density * 1e-9:.1f} a ns), "
-                         f"over the budget of {LOOP_POINT_BUDGET}; the two-run form is not built")
+                         f"over the budget of {LOOP_POINT_BUDGET}")
     enable_at = min(ref_start, divclk_start) - 1e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
-    model_folder = os.path.join(folder, "model")
     model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None
+    # Closed loop, halted every few cycles once it may have settled, and stopped at the first settled check
+    checks = [ref_start + cycles * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9
+              for cycles in range(min(FIRST_CHECK, args.cycles), args.cycles, CHECK_EVERY)] + [stop]
     started = time.time()
-    log = bench.run("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True,
-                                      nodeset=nodeset, plates=plates))
-    say(f"closed loop took {time.time() - started:.0f} s")
+    log, stop = bench.run_until("loop", loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed=True,
+                                                  nodeset=nodeset, plates=plates, control=False),
+                                loop_commands("loop", stop), checks, FINISH_COMMANDS + [wrdata_command("loop")],
+                                lambda name: settled_run(bench, name))
+    say(f"closed loop took {time.time() - started:.0f} s and ran to {stop * 1e6:.3f} us")
     if op_failed(log):
         raise BenchError(f"no operating point for the closed loop at VI = {vi:.4f} V")
     table = bench.table("loop", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
@@ -613,9 +962,7 @@ def main():
         raise BenchError(f"the run ended at {times[-1]:.3e} s, before {stop:.3e} s")
 
     # Edges, DC-control events and lock by the settle rule
-    ref_edges = crossings(times, table["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
-    div_edges = crossings(times, table["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
-    events = event_flags(ref_edges, times, [table["v(cmp_hi)"], table["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
+    ref_edges, div_edges, events = loop_edges(table, vdd)
     result = judge_lock(ref_edges, div_edges, REF_PERIOD, events=events)
     print(f"locked = {result.locked}")
     if result.locked:

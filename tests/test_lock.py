@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rcc.lock import count_events, event_flags, extremes, headroom, judge_lock, pair_offsets, settling_time
+from rcc.lock import (correction_right, count_events, event_flags, extremes, headroom, judge_handoff, judge_lock,
+                      pair_offsets, settling_time, stepped_edges)
 from rcc.waveform import WaveformError
 
 PERIOD = 20e-9
@@ -171,3 +172,62 @@ def test_agreement_refuses_bad_records():
         agreement(good, np.where(np.arange(80) == 5, np.nan, 0.0), 2500)
     with pytest.raises(ValueError):
         agreement(good, good, 0)
+
+
+def test_handoff_steady_run():
+    offsets = [-40.0, -42.0, -41.0, -39.0, -40.0, -41.0, -40.0, -42.0, -39.0, -40.0, 2500.0]
+    result = judge_handoff(offsets, settled_ps=-30.0)
+    assert result.count_ok == 1 and result.steady == 1
+    assert result.phase_error_ps == pytest.approx(-40.4)
+    assert result.handoff_ps == pytest.approx(-10.4)
+    assert result.drift_ps == pytest.approx(0.0, abs=1e-9)
+
+
+def test_handoff_drift_either_way():
+    rising = [0.0] * 5 + [12.0] * 5
+    falling = [12.0] * 5 + [0.0] * 5
+    assert judge_handoff(rising, 0.0).steady == 0
+    assert judge_handoff(rising, 0.0).drift_ps == pytest.approx(12.0)
+    assert judge_handoff(falling, 0.0).steady == 0
+    assert judge_handoff(falling, 0.0).drift_ps == pytest.approx(-12.0)
+    assert judge_handoff([0.0] * 5 + [6.0] * 5, 0.0).steady == 1
+
+
+def test_handoff_slip_is_a_wrong_count():
+    offsets = [0.0] * 4 + [float("nan")] + [0.0] * 5
+    result = judge_handoff(offsets, 0.0)
+    assert result.count_ok == 0 and result.steady == 0
+
+
+def test_handoff_refuses_short_or_bad_input():
+    with pytest.raises(WaveformError):
+        judge_handoff([0.0] * 9, 0.0)
+    with pytest.raises(ValueError):
+        judge_handoff([0.0] * 10, float("nan"))
+    with pytest.raises(ValueError):
+        judge_handoff([0.0] * 10, 0.0, cycles=5)
+
+
+def test_correction_of_a_lag_and_a_lead():
+    lag = [0.0, 2500.0, 1800.0, 1200.0, 700.0]
+    lead = [0.0, -2500.0, -1800.0, -1200.0, -700.0]
+    assert correction_right(lag, 1, 0.0, span=3)
+    assert correction_right(lead, 1, 0.0, span=3)
+
+
+def test_correction_of_the_wrong_sign():
+    growing = [0.0, 2500.0, 2600.0, 2900.0, 3300.0]
+    overshoot = [0.0, 2500.0, 1000.0, -500.0, -2600.0]
+    assert not correction_right(growing, 1, 0.0, span=3)
+    assert not correction_right(overshoot, 1, 0.0, span=3)
+    assert not correction_right([0.0, 2500.0, float("nan"), 0.0, 100.0], 1, 0.0, span=1)
+    with pytest.raises(WaveformError):
+        correction_right([0.0, 2500.0, 1000.0], 1, 0.0, span=3)
+
+
+def test_stepped_edges():
+    edges = stepped_edges(10e-9, 20e-9, 5, 2, -2.5e-9)
+    assert edges == pytest.approx([10e-9, 30e-9, 47.5e-9, 67.5e-9, 87.5e-9])
+    assert stepped_edges(0.0, 1.0, 3, 3, 0.5) == pytest.approx([0.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        stepped_edges(0.0, 1.0, 3, 4, 0.5)

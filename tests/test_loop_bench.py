@@ -54,3 +54,107 @@ def test_bank_plates_missing_or_empty(tmp_path):
     empty.write_text(".subckt rcc_vco A B\nR1 A B 1k\n.ends\n")
     with pytest.raises(BenchError):
         bank_plates(str(empty))
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def clock(times, edges, vdd, width=10e-9):
+    """Square wave high for width after each edge, with 20 ps ramps."""
+    import numpy as np
+    level = np.zeros_like(times)
+    for edge in edges:
+        level = np.maximum(level, np.clip((times - edge) / 20e-12, 0, 1) * np.clip((edge + width - times) / 20e-12, 0, 1))
+    return level * vdd
+
+
+def loop_table(tmp_path, offsets, cycles=60, events_at=()):
+    import numpy as np
+    vdd = 1.8
+    times = np.arange(0, 37e-9 + cycles * 20e-9 + 10.5e-9, 10e-12)
+    ref = 37e-9 + 20e-9 * np.arange(cycles + 1)
+    div = ref + np.asarray(offsets(np.arange(cycles + 1)), dtype=float)
+    flags = np.zeros_like(times)
+    for index in events_at:
+        flags[(times > ref[index] + 5e-9) & (times < ref[index] + 15e-9)] = vdd
+    write_table(tmp_path / "loop.txt", {"time": times, "v(ref)": clock(times, ref, vdd),
+                                        "v(divclk)": clock(times, div, vdd), "v(cmp_hi)": flags,
+                                        "v(cmp_lo)": np.zeros_like(times)})
+    from loop import Bench
+    return Bench(str(tmp_path), "header", "cells", vdd, "tt")
+
+
+def test_settled_run_on_a_quiet_lock(tmp_path):
+    from loop import settled_run
+    bench = loop_table(tmp_path, lambda index: -30e-12 + 0 * index)
+    assert settled_run(bench, "loop")
+
+
+def test_settled_run_refuses_drift_and_events(tmp_path):
+    from loop import settled_run
+    bench = loop_table(tmp_path, lambda index: -30e-12 + 1e-12 * index)
+    assert not settled_run(bench, "loop")
+    bench = loop_table(tmp_path, lambda index: -30e-12 + 0 * index, events_at=(50,))
+    assert not settled_run(bench, "loop")
+    bench = loop_table(tmp_path, lambda index: -30e-12 + 0 * index, cycles=30)
+    assert not settled_run(bench, "loop")
+
+
+def test_settled_run_needs_its_waveforms(tmp_path):
+    from loop import Bench, settled_run
+    from rcc.waveform import WaveformError
+    bench = Bench(str(tmp_path), "header", "cells", 1.8, "tt")
+    with pytest.raises((WaveformError, OSError)):
+        settled_run(bench, "loop")
+
+
+RC_DECK = """
+vin a 0 PULSE(0 1 1n 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+"""
+
+
+def rc_bench(tmp_path):
+    from loop import Bench
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    bench = Bench(str(tmp_path), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8, "tt")
+    return bench
+
+
+def rc_run(bench, settle_at):
+    checks = [30e-9, 50e-9, 70e-9, 100e-9]
+    seen = []
+
+    def settled(name):
+        end = float(open(os.path.join(bench.folder, f"{name}.txt")).read().split()[-2])
+        seen.append(end)
+        return end > settle_at
+
+    start = ["set wr_singlescale", "set wr_vecnames", "tran 0.1n 100n"]
+    finish = ["rusage tranpoints", "wrdata rc.txt v(b)"]
+    return bench.run_until("rc", RC_DECK, start, checks, finish, settled), seen
+
+
+def test_run_until_stops_at_the_first_settled_check(tmp_path):
+    bench = rc_bench(tmp_path)
+    (log, ended), seen = rc_run(bench, 45e-9)
+    assert ended == pytest.approx(50e-9)
+    assert seen == [pytest.approx(30e-9, rel=1e-3), pytest.approx(50e-9, rel=1e-3)]
+    assert "Transient timepoints" in log
+
+
+def test_run_until_runs_to_the_end_when_never_settled(tmp_path):
+    bench = rc_bench(tmp_path)
+    (log, ended), seen = rc_run(bench, 1.0)
+    assert ended == pytest.approx(100e-9)
+    assert len(seen) == 3
+    times = [float(line.split()[0]) for line in open(tmp_path / "rc.txt").read().splitlines()[1:]]
+    assert times[-1] == pytest.approx(100e-9)

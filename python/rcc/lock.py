@@ -144,3 +144,61 @@ def agreement(measured_ps, modelled_ps, step_ps, cycles=80):
             raise WaveformError(f"the {name} record has a missing offset (a slip) in its first {cycles} cycles")
     difference = np.abs(measured[:cycles] - modelled[:cycles])
     return float(difference.max() / abs(step_ps) * 100)
+
+
+@dataclass
+class HandoffResult:
+    count_ok: int
+    steady: int
+    drift_ps: float
+    phase_error_ps: float
+    handoff_ps: float
+
+
+def judge_handoff(offsets_ps, settled_ps, cycles=10, drift_limit_ps=10.0):
+    """The first cycles offsets of a transistor run started in lock from a settling run.
+
+    The count is right when every one of those REF periods holds exactly one DIVCLK edge (no NaN offset).
+    The drift is the mean of the second half less that of the first; the run is steady when it stays
+    under the settle rule's limit. handoff_ps is how far the run's mean offset lies from the settling
+    run's phase error.
+    """
+    offsets = np.asarray(offsets_ps, dtype=float)
+    if cycles < 2 or cycles % 2:
+        raise ValueError("the cycles in lock must be an even number, two or more")
+    if len(offsets) < cycles:
+        raise WaveformError(f"the transistor run holds {len(offsets)} REF cycles, {cycles} needed in lock")
+    if not np.isfinite(settled_ps):
+        raise ValueError("the settling run's phase error must be finite")
+    first = offsets[:cycles]
+    if not np.all(np.isfinite(first)):
+        return HandoffResult(0, 0, float("nan"), float("nan"), float("nan"))
+    half = cycles // 2
+    drift = float(np.mean(first[half:]) - np.mean(first[:half]))
+    mean = float(np.mean(first))
+    return HandoffResult(1, int(abs(drift) < drift_limit_ps), drift, mean, mean - settled_ps)
+
+
+def correction_right(offsets_ps, step_index, settled_ps, span=10):
+    """True when a phase step is corrected with the right sign.
+
+    The offset at step_index must have moved away from settled_ps, and span cycles later it must lie
+    closer to settled_ps, on the same side, than it did at the step.
+    """
+    offsets = np.asarray(offsets_ps, dtype=float)
+    if step_index + span >= len(offsets):
+        raise WaveformError(f"the run ends {len(offsets) - step_index} cycles after the step, {span + 1} needed")
+    at_step = offsets[step_index] - settled_ps
+    later = offsets[step_index + span] - settled_ps
+    if not (np.isfinite(at_step) and np.isfinite(later)):
+        return False
+    return bool(abs(later) < abs(at_step) and later * at_step >= 0)
+
+
+def stepped_edges(first, period, cycles, step_at, step):
+    """Rising REF edges: cycles of them from first, every one from index step_at on moved by step."""
+    if not 0 <= step_at <= cycles:
+        raise ValueError("the step must fall inside the run")
+    edges = first + period * np.arange(cycles)
+    edges[step_at:] += step
+    return edges
