@@ -91,6 +91,8 @@ LD_NEAR and LD_FAR report how wide the PFD pulses were. The wider of UP and DN d
 
 The flags change after REF falls and hold until the next fall. In the flag deck they settled 0.23 to 0.70 ns after the fall, and 1.9 ns once at slow for a pulse 30 ps from the far threshold. A pulse that close to a threshold can also leave a flag between levels, and at ff and 125 °C it was seen to drift across the rising edge of REF, so your logic must take both flags through two flops on REF before it counts them. Both thresholds scale with the resistors, which follow their corner (±14%) and their coefficient (+0.51e-3/K), partly offset by the gate oxide of the capacitors. The near flag trips near an NMOS threshold and the far flag near VDD less a PMOS threshold.
 
+The flag deck walks the phase offset over three ranges, writes the waveforms of each walk into its run folder, and ends by running bench/pfd_flags.py on them, which you can also run on a finished folder (`python3 bench/pfd_flags.py build/blocks/pfd_flags/tt`). Each threshold is the mean width of the wider pulse on the two edges around the flag's one change on that side, and the script fails when a walk is missing, short or garbled, or when a flag changes more or less than once a side or in the wrong sense.
+
 | Run (bench/run_block.sh bench/blocks/pfd_flags.sp, schematic) | LD_NEAR, REF leads (ns) | LD_NEAR, DIVCLK leads (ns) | LD_FAR, REF leads (ns) | LD_FAR, DIVCLK leads (ns) |
 |---|---|---|---|---|
 | tt | 0.97 | 1.04 | 3.94 | 3.97 |
@@ -100,6 +102,8 @@ The flags change after REF falls and hold until the next fall. In the flag deck 
 | ff/low, 1.71 V, 125 °C | 0.86 | 0.98 | 4.21 | 4.19 |
 | ss/low, 1.71 V, 125 °C | 0.82 | 0.94 | 3.69 | 3.72 |
 | ff/high, 1.89 V, -40 °C | 1.10 | 1.21 | 4.39 | 4.36 |
+
+Every row comes from bench/pfd_flags.py. The deck's earlier measurement in the ngspice control language, run on the same stimulus, gave the tt, slow and fast thresholds within 0.2 ps of these.
 
 ## Filter sign-off bench
 
