@@ -154,3 +154,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Closed loop, second cut (bench/loop.py)
 
 - **The whole-transistor loop at fast did not finish in 90 minutes** on a shared machine (`signoff sim` beside the other corners), while tt and slow took 50 and 46 minutes of CPU. At -40 °C the faster edges raise the density of time points from about 27 to 33 a nanosecond, and with 160 more MOSFETs than the first loop (the lock flags, the divider run control and the output select) each point costs more. Not fixed: the bench now predicts the closed loop's time points from its open-loop run and refuses a run over 90,000 points (about 30 minutes alone), which leaves fast to the specification's two-run form, not built yet.
+
+## Block decks at the crossings (make crossings)
+
+Figures in this section come from the runs of `make crossings` on the schematic (doc/crossings.md), unless an entry names a copy of a deck. The blocks are held as they are for the loop runs, so none of these is fixed yet.
+
+- **Reference currents of 6.2 to 19.6 µA at the crossings** against 10.0 to 10.4 µA at tt, slow and fast (bias_start.sp). The constant-gm core sets its current by XR1 (res_high_po) and the NMOS mobility, roughly as 1/(µ·R²), so the current rises with temperature and falls as the resistor corner rises. At the corners the two cancel, because slow pairs heat with high resistors and fast pairs cold with low ones, while the crossings pair them the other way. The pumps copy IB_CPP and IB_CPI, so Ip·R moves to 1.71 and 1.76 times its tt value at the two hot crossings, outside the ±35% that the loop budget gives Kp·Ip·R, and to 0.66 and 0.69 times at the cold ones. The recentring current is mirrored from IB_DC in the same way, so a DC-control event at the hot crossings should move Vcp by about 0.55 to 0.57 V, an estimate from IB with C1 at its tt value, against 0.57 V between VL and VH at 1.71 V. No deck or model run covers that yet. Not fixed. A pump reference made as a fixed voltage over a res_high_po that tracks R would hold Ip·R instead.
+- **Bias start of 537 ns at ss, 1.71 V, -40 °C** against the 0.5 µs planned for the block (502 ns at slow in the same deck). It stays inside the 2 µs that the cold-start budget gives the bias. Not fixed.
+- **Pump up and down currents differ by more than 2% at three crossings** (pump_dc.sp, ideal 10 µA bias). At ss, 1.71 V, -40 °C the up current sits 5.1% (proportional) and 3.3% (integral) under the down current across the whole window, so the cause is the ratio of the references rather than headroom. Both references are width-trimmed copies of their legs (XMPR at 5.488 µm against 5 µm legs, XMNR at 2.162 µm against 2 µm), and that ratio holds only near the tt point where it was trimmed, which the earlier entries on the pump's mismatch already point to. At the hot crossings the proportional up current at code 15 falls 2.6 to 4.1% between 0.9 and 1.25 V, where the PMOS legs and cascode run short of headroom at 1.71 V, and the integral pump at code 15 is 3.0 to 4.6% off at 0.45 V. The slow corner already misses at code 15 in the same deck (5.07% proportional over 0.55 to 1.25 V, 2.26% integral). Not fixed. An equal-finger reference on both sides is the next step.
+- **pump_dc.sp reads the proportional worst over 0.45 to 1.30 V** instead of 0.55 to 1.25 V, because `if $pump = prop` compares strings, which never match in an ngspice `if` (see the divider entries above). Its mismatch_worst_pct_prop figures therefore come from Vp = 1.30 V where they peak: 3.15% at slow is 2.39% over the proportional window, and 8.28% at ss, 1.71 V, 125 °C is 5.23% (copies of the deck that scan 0.55 to 1.25 V). Not fixed in the deck. A numeric code for the pump would mend it.
+- **vco_start.sp fails at ss, 1.71 V, -40 °C with resistors and capacitors high** ("no duty cycle at band 63"), so the deck prints no figures there. The ring starts 59.5 ns after the ramp, but its Vgs-over-R reference is not yet up. The start-up device XMS3 (0.42/1 µm) and the mirror charge the 0.9 pF on rg (XMCR) slowly with cold ss devices at 1.71 V, and until st falls the ring runs on VI alone. In a 1.5 µs copy of the band 63 run, rs rose from 0.45 to 0.74 V between 50 and 200 ns after the ramp, the ring ran at 43 to 56 MHz over that time, and it settled within 1% of 169 MHz only 470 ns after the ramp. The deck reads the duty 70 to 100 ns after the ramp and finds one CKV edge. The cold start is not at risk, because the bias alone takes 2 µs, but the deck's own check fails. Not fixed. A wider XMS3 would start the reference sooner.
+- **The latest first DIVCLK edge at N = 16 reaches +1266.8 ps at ss, 1.71 V, -40 °C**, 16.8 ps past +1.25 ns (+1260.7 ps at N = 8), while the early side at N = 8 misses at the other three crossings as it does at the corners (div_start.sp). The delay from REF to the sample of DIV_RUN, through the long-channel inverters and the retiming flop in rcc_div2, is longest with cold ss devices at 1.71 V. It moves the window about 30 ps later than at the slow corner, for which the window was centred. Not fixed. Starting the dividers on either edge of CKV, as the entry above proposes, would leave room for it.
+- **One flag read did not hold within the period at ff, 1.71 V, 125 °C** (unlatched_reads = 1 in pfd_flags.sp). This is the far-flag drift at that crossing in the lock-flag entries above, and the logic takes both flags through two REF flops for it. Not fixed.

@@ -1,0 +1,191 @@
+# Block decks at the crossings
+
+The sign-off corners pair each process corner with the supply, temperature and passives that slow it down or speed it up together. Slow is ss at 1.71 V and 125 °C with resistors and capacitors high, and fast is ff at 1.89 V and -40 °C with them low. The crossings are the cases that the specification's ranges also allow but that no corner reaches: slow devices when cold, fast devices when hot at low supply, and each process corner with the passives of the other.
+
+| Crossing | Process | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| ss/high, -40 °C | ss | high | 1.71 V | -40 °C |
+| ff/low, 125 °C | ff | low | 1.71 V | 125 °C |
+| ss/low, 125 °C | ss | low | 1.71 V | 125 °C |
+| ff/high, -40 °C | ff | high | 1.89 V | -40 °C |
+
+## Running the crossings
+
+`make crossings` runs the shortest deck of each block (CROSSING_DECKS in the Makefile) at each crossing of CROSSINGS through bench/run_block.sh, with the corner written as PROCESS/RESCAP and the supply and temperature given by `--vdd` and `--temp`. The output goes to build/crossings.log. A deck that fails prints `crossings: DECK failed at CROSSING`, and the target goes on with the next case. The whole target takes about 40 minutes of one core, most of it in pfd_flags and div_start.
+
+Every figure below comes from the runs that `make crossings` makes, on the schematic (transistors with estimated wire loads). A few rows come from a copy of a deck that prints more, and those rows say so. Note that the other decks feed their blocks from an ideal 10 µA reference current where they need one, so the spread of the bias currents at the crossings (bias_start) reaches none of their figures.
+
+## Summary
+
+| Deck | Block | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C |
+|---|---|---|---|---|---|
+| bias_start | rcc_bias | holds | misses (Ip·R) | misses (Ip·R) | holds |
+| pfd_reset | rcc_pfd, both pumps | holds | holds | holds | holds |
+| pfd_flags | rcc_pfd | holds | misses (one unlatched read) | holds | holds |
+| pump_dc | rcc_cp_prop, rcc_cp_int | misses (match) | misses (match) | misses (match) | holds |
+| filter_res | rcc_filter | holds | holds | holds | holds |
+| dcctl_trip | rcc_dcctl, rcc_filter | holds | holds | holds | holds |
+| vco_start | rcc_vco | fails (no figures) | holds | holds | holds |
+| div_start | rcc_div2, rcc_count | misses (N = 8 and 16) | misses (N = 8) | misses (N = 8) | misses (N = 8) |
+| outbuf_escape | rcc_outbuf | holds | holds | holds | holds |
+
+Every deck simulated to its end at every crossing. vco_start failed on its own check at ss/high, where a measurement found no second CKV edge in its window. The causes of the misses are in doc/failures.md.
+
+## Bias (bias_start)
+
+The reference currents have no tolerance of their own. The pumps copy IB_CPP and IB_CPI, so they are judged through the loop budget, which allows Kp·Ip·R to spread ±35% from tt. The Ip·R row combines ib_on_ua, the mean of the up and down currents of the proportional pump at code 8 (pump_dc) and R (filter_res), each at the crossing and against the same deck run at tt with bench/run_block.sh (10.02 µA, 37.05 µA and 34.00 kΩ). Kp is left out, because the ring's gain was not measured at the crossings. Start times run from the beginning of the 200 ns supply ramp.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| ib_on_ua | 10 µA, no tolerance | 6.26 | 18.70 | 19.65 | 6.15 | 0.61 to 1.96 times tt |
+| Ip·R against tt | 0.65 to 1.35 | 0.66 | 1.71 | 1.76 | 0.69 | misses at both hot crossings, by 0.36 and 0.41, and holds by 0.01 and 0.04 when cold |
+| start_ib_ns | 2 µs of cold start (0.5 µs planned) | 536.7 | 431.8 | 453.0 | 475.5 | holds, 37 ns over the plan at ss/high |
+| start_vpref_ns | 2 µs of cold start | 792.6 | 557.6 | 550.2 | 797.7 | holds |
+| restart_ns | 2 µs of cold start | 388.3 | 260.7 | 266.4 | 185.4 | holds |
+| restart_shift_pct | same current after power-down | 0.0 | 0.0 | 0.0 | 0.0 | holds |
+| ib_pd_na | none | 0.52 | 14.33 | 1.85 | 0.79 | |
+
+## Phase detector and pumps in lock (pfd_reset)
+
+UP and UPB must cross low and DN and DNB high, so that each pump switch makes before its dummy breaks. The net charge and power have no limit of their own.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| reset_ps | 250 to 400 | 394.1 | 286.2 | 354.9 | 288.7 | holds, 5.9 ps from the limit at ss/high |
+| input_skew_ps | none (bench check) | 7.7 | -3.8 | 1.9 | -2.8 | |
+| up_skew_ps | above 0 | 31.1 | 23.1 | 17.3 | 34.1 | holds |
+| dn_skew_ps | below 0 | -77.4 | -70.8 | -108.4 | -38.2 | holds |
+| up_cross_v | below VDD/2 | 0.549 | 0.574 | 0.681 | 0.445 | holds |
+| dn_cross_v | above VDD/2 | 1.524 | 1.500 | 1.585 | 1.503 | holds |
+| q_prop_fc | none | 0.093 | -0.831 | 0.395 | -0.115 | |
+| q_int_fc | none | 0.374 | -0.346 | 0.547 | -0.390 | |
+| p_pfd_uw | none | 27.3 | 32.1 | 29.2 | 33.5 | |
+| p_cp_prop_uw | none | 115.4 | 119.2 | 119.8 | 128.8 | |
+| p_cp_int_uw | none | 110.1 | 110.9 | 112.5 | 121.1 | |
+
+## Lock flags (pfd_flags)
+
+Each of the three walks must give exactly one change of each flag, and a flag read must hold from 3 ns after the fall of REF until the next fall. While LOOP_EN is low, and at the first edge after it rises, LD_NEAR must read low and LD_FAR high in each walk.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| near_threshold_up_ns | 0.7 to 1.3 | 1.028 | 0.862 | 0.820 | 1.101 | holds |
+| near_threshold_dn_ns | 0.7 to 1.3 | 1.173 | 0.981 | 0.939 | 1.215 | holds |
+| far_threshold_up_ns | 2.8 to 5.2 | 3.859 | 4.211 | 3.691 | 4.390 | holds |
+| far_threshold_dn_ns | 2.8 to 5.2 | 3.879 | 4.186 | 3.723 | 4.362 | holds |
+| near_changes, far_changes | 2 each | 2, 2 | 2, 2 | 2, 2 | 2, 2 | holds |
+| unlatched_reads | 0 | 0 | 1 | 0 | 0 | misses by one read at ff/low |
+| flag_delay_ps | under 3000 | 483.1 | 372.0 | 702.2 | 286.7 | holds |
+| near_while_disabled, far_while_disabled | 0, 3 | 0, 3 | 0, 3 | 0, 3 | 0, 3 | holds |
+| near_first_edge_after_enable, far_first_edge_after_enable | 0, 3 | 0, 3 | 0, 3 | 0, 3 | 0, 3 | holds |
+
+The thresholds agree with the crossing rows of the flag table in doc/blocks.md.
+
+## Pump currents (pump_dc)
+
+The pumps run from an ideal 10 µA here, so the currents show the pumps' own ratio. Their limit is an up and down match within 2% over the window of each node: 0.55 to 1.25 V for the proportional pump and 0.45 to 1.30 V for the integral pump. The compliance (current within 10% of its value at 0.9 V) must cover the same windows.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| ua_prop_up8, ua_prop_dn8 | 37 µA | 34.73, 36.54 | 36.89, 37.56 | 36.66, 37.37 | 37.30, 36.89 | |
+| ua_prop_up15, ua_prop_dn15 | 69.4 µA | 64.10, 67.67 | 66.58, 66.70 | 64.89, 65.49 | 69.34, 68.41 | |
+| ua_int_up8, ua_int_dn8 | 33 µA | 32.38, 33.48 | 33.31, 33.16 | 33.32, 33.58 | 33.04, 33.28 | |
+| ua_int_up15, ua_int_dn15 | 61.9 µA | 59.95, 61.91 | 59.67, 58.05 | 58.01, 57.44 | 61.46, 61.65 | |
+| lo_* (every copy) | at most 0.45 V | 0.40 | 0.40 | 0.40 | 0.40 | holds (end of the sweep) |
+| hi_* (lowest copy) | at least 1.30 V | 1.40 | 1.36 | 1.33 | 1.40 | holds |
+| mismatch_pct_prop8 | within ±2% | -5.07 | -1.79 | -1.92 | 1.09 | misses at ss/high by 3.07 |
+| mismatch_pct_prop15 | within ±2% | -5.42 | -0.18 | -0.93 | 1.35 | misses at ss/high by 3.42 |
+| mismatch_pct_int8 | within ±2% | -3.34 | 0.43 | -0.80 | -0.73 | misses at ss/high by 1.34 |
+| mismatch_pct_int15 | within ±2% | -3.22 | 2.77 | 0.99 | -0.30 | misses at ss/high by 1.22 and ff/low by 0.77 |
+| mismatch_worst_pct_prop8 | under 2% | 5.55 | 3.08 | 3.67 | 1.27 | see the next rows |
+| mismatch_worst_pct_prop15 | under 2% | 7.99 | 5.40 | 8.28 | 1.64 | see the next rows |
+| worst proportional, code 8, 0.55 to 1.25 V | under 2% | 5.29 | 2.45 | 2.77 | 1.20 | misses at three crossings, by up to 3.29 |
+| worst proportional, code 15, 0.55 to 1.25 V | under 2% | 6.82 | 3.10 | 5.23 | 1.52 | misses at three crossings, by up to 4.82 |
+| mismatch_worst_pct_int8 | under 2% | 3.55 | 1.15 | 1.60 | 0.81 | misses at ss/high by 1.55 |
+| mismatch_worst_pct_int15 | under 2% | 4.41 | 4.65 | 3.07 | 0.43 | misses at three crossings, by up to 2.65 |
+
+The deck's mismatch_worst_pct_prop figures cover 0.45 to 1.30 V instead of the proportional window, because the line that should narrow the window compares strings and never matches (doc/failures.md). The two rows for 0.55 to 1.25 V come from a copy of the deck at each crossing that scans that window alone. The miss stands in both forms.
+
+## Filter resistor (filter_res)
+
+R, Cp and the ripple pole have no limits of their own and enter the loop budget through Ip·R (see the bias). The deck measures R at the crossing's temperature and then at -40, 27 and 125 °C, and the resistor must follow the kit's coefficient (tc1 + 25 K × tc2 = 544.5 ppm/K over the chord, less the share of the head).
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| r_kohm | none | 37.32 | 30.99 | 30.51 | 37.90 | |
+| r_high_kohm, r_low_kohm | equal to r_kohm | 37.32, 37.32 | 30.99, 30.99 | 30.51, 30.51 | 37.90, 37.90 | holds |
+| r_kohm_m40 | none | 37.32 | 28.38 | 27.94 | 37.90 | |
+| r_kohm_27 | none | 38.40 | 29.21 | 28.76 | 39.01 | |
+| r_kohm_125 | none | 40.75 | 30.99 | 30.51 | 41.39 | |
+| tc_sim_ppm | near 544.5 | 541.8 | 541.7 | 541.7 | 541.6 | holds |
+| tc1_kit_ppm, tc2_kit_ppm | kit values | 514, 1.22 | 514, 1.22 | 514, 1.22 | 514, 1.22 | |
+| fp_mhz | none | 10.93 | 17.03 | 17.27 | 10.77 | |
+| cp_ff | none | 390.3 | 301.6 | 302.0 | 389.8 | |
+
+## DC control (dcctl_trip)
+
+The integral pump is ramped at 0.07 V a cycle, the acquisition bound, and the DC control must hold Vcp inside the pump's compliance at the same crossing (pump_dc, at least 0.40 to 1.38 V). The Vcp range row is VH plus vcp_peak_over_vh_mv and VL less vcp_peak_under_vl_mv, with VH and VL at 0.639 and 0.306 of VDD. An event duty under 1 shows that recentring keeps up with the ramp. The trip offsets and delays have no limit of their own.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| trip_low_mv | none | 525.8 | 547.1 | 529.2 | 584.4 | |
+| offset_low_mv | none | 2.5 | 23.8 | 6.0 | 6.1 | |
+| spread_low_mv | none | 4.3 | 0.5 | 1.8 | 2.9 | |
+| trip_high_mv | none | 1088.4 | 1092.6 | 1091.9 | 1204.9 | |
+| offset_high_mv | none | -4.3 | -0.1 | -0.8 | -2.8 | |
+| spread_high_mv | none | 5.0 | 3.9 | 4.7 | 3.9 | |
+| vcp_peak_over_vh_mv | see Vcp range | 62.4 | 108.8 | 115.0 | 76.8 | |
+| vcp_peak_under_vl_mv | see Vcp range | 84.9 | 61.4 | 108.8 | 56.4 | |
+| Vcp range on the ramps (V) | inside the compliance | 0.438 to 1.155 | 0.462 to 1.201 | 0.415 to 1.208 | 0.522 to 1.284 | holds |
+| vcp_min_up_v | none | 0.946 | 0.872 | 0.878 | 1.048 | |
+| vcp_max_down_v | none | 0.633 | 0.715 | 0.694 | 0.709 | |
+| event_duty_up | under 1 | 0.229 | 0.229 | 0.230 | 0.237 | holds |
+| event_duty_down | under 1 | 0.238 | 0.238 | 0.246 | 0.235 | holds |
+| cmp_delay_ns | none | 0.445 | 0.266 | 0.444 | 0.252 | |
+| switch_delay_ns | none | 0.741 | 0.484 | 0.766 | 0.405 | |
+
+Note that Vcp reaches 0.415 V at ss/low, which is inside the pump's compliance but 35 mV under the window in which the pump's match is specified.
+
+## Oscillator start (vco_start)
+
+The deck ramps the supply from zero in 100 ns at bands 0, 32 and 63, then holds the ring halves in phase at band 32. It prints its figures only when every check passes: a first CKV edge after the ramp, the ring halves in antiphase over the last 30 ns, two CKV edges between 70 and 100 ns after the ramp for the duty cycle, and the escape from common mode. Start times run from the end of the ramp.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| start_band0_ns | under 100 | (52.6) | 11.2 | 32.1 | 9.4 | holds |
+| start_band32_ns | under 100 | (29.0) | 12.6 | 36.2 | 10.5 | holds |
+| start_band63_ns | under 100 | (59.5) | 12.7 | 36.3 | 31.5 | holds |
+| cm_escape_ns | under 100 | (57.8) | 26.6 | 38.1 | 35.2 | holds |
+| duty_band0_pct | none | (48.4) | 44.5 | 45.7 | 45.8 | |
+| duty_band32_pct | none | (49.6) | 49.1 | 49.8 | 48.4 | |
+| duty_band63_pct | two edges in the window | none | 46.0 | 46.9 | 44.6 | fails at ss/high |
+
+At ss/high the deck stopped with "no duty cycle at band 63" and printed no figures, and `make crossings` logged `vco_start failed`. The ring had started, but only one CKV edge fell in the window. The figures in parentheses come from a copy of that run with the print condition removed. A 1.5 µs copy of the band 63 run showed the ring at 43 to 56 MHz until about 200 ns after the ramp, while its own reference came up, and within 1% of its final 169 MHz only 470 ns after the ramp.
+
+## Divider start (div_start)
+
+The first DIVCLK edge must land within ±1.25 ns of its REF edge (the search residual, which the deck leaves out, comes on top), and the next period must be N ring periods.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| start_n8_early_ps | at least -1250 | -1234.4 | -1472.3 | -1264.3 | -1548.7 | misses at three crossings, by up to 298.7 |
+| start_n8_late_ps | at most 1250 | 1260.7 | 1022.8 | 1230.8 | 946.4 | misses at ss/high by 10.7 |
+| start_n16_early_ps | at least -1250 | 19.2 | -216.6 | -13.0 | -298.5 | holds |
+| start_n16_late_ps | at most 1250 | 1266.8 | 1031.0 | 1234.6 | 949.0 | misses at ss/high by 16.8 |
+| start_early_ps, start_late_ps | ±1250 | -1234.4, 1266.8 | -1472.3, 1031.0 | -1264.3, 1234.6 | -1548.7, 949.0 | misses at every crossing |
+| start_wrong_periods | 0 | 0 | 0 | 0 | 0 | holds |
+
+At N = 8 the window is one 400 MHz period (2.5 ns) wide, so it misses ±1.25 ns wherever its centre is off REF at all, as at the corners (signoff/pending, counter_start_window). The late miss at N = 16 is new at ss/high.
+
+## Output select with a stopped ring (outbuf_escape)
+
+After the escape, with the ring stopped high or low, CLKOUT must carry no pulse shorter than the steady /1 clock before the change, and REF_SELD must be high by REF edge 3 (60 ns after edge 0). The steady figures come from bench/pulses.py with `--steady 5e-9 15.5e-9` on the run's own waveform table of the stopped-low case. Up to 15.5 ns both cases have the same stimulus.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| escape_high_high_min_ps, escape_low_high_min_ps | at least the steady high time | 649.0, 649.0 | 720.1, 720.1 | 755.7, 755.7 | 680.7, 680.7 | holds |
+| escape_high_low_min_ps, escape_low_low_min_ps | at least the steady low time | 595.7, 595.7 | 523.1, 523.1 | 485.9, 485.9 | 565.1, 565.1 | holds |
+| steady high and low time | none | 649.0, 595.7 | 720.1, 523.1 | 755.7, 485.9 | 680.7, 565.1 | |
+| escape_high_ref_seld_rise_ns, escape_low_ref_seld_rise_ns | under 60 | 50.70, 50.70 | 50.43, 50.43 | 50.63, 50.63 | 50.40, 50.40 | holds |
+
+The steady low time of 485.9 ps at ss/low is that of the /1 path's duty cycle, the same as at the slow corner (signoff/pending, outbuf_duty).
