@@ -92,12 +92,14 @@ echo mismatch_pct_int15 = $&mis_int15
 
 * worst up and down mismatch over each pump's compliance window
 * Vp spans 0.55 to 1.25 V (points 15 to 85) and Vcp 0.45 to 1.30 V (points 5 to 90).
+* The window is chosen by a count, because an if on a string never matches in ngspice.
+let pumps_done = 0
 foreach pump prop int
   foreach code 8 15
     let up = {$pump}_up{$code}
     let dn = {$pump}_dn{$code}
     let mis = 200*(up - dn)/(up + dn)
-    if $pump = prop
+    if pumps_done = 0
       let first = 15
       let last = 85
     else
@@ -115,6 +117,7 @@ foreach pump prop int
     let worst_abs = abs(worst)
     echo mismatch_worst_pct_{$pump}{$code} = $&worst_abs
   end
+  let pumps_done = pumps_done + 1
 end
 .endc
 .end
