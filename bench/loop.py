@@ -37,11 +37,11 @@ CYCLES = 140
 FIRST_CHECK = 100
 CHECK_EVERY = 5
 
-# Cap the step at 40 ps, about 31 points a cycle at 800 MHz, for the closed loop's cost. Under trap the ring
-# then runs a few tenths of a percent slow, so the Vi preset comes from an open-loop run of the whole PLL with
-# the same cap and REF running, and the bench prints the error against a 10 ps step. KLU halves the time spent
-# in the matrix; .noise is never run here.
-MAX_STEP = 40e-12
+# Cap the step at 25 ps, 50 points a cycle at 800 MHz. A 40 ps cap takes fewer points but about nine Newton
+# iterations a point at fast against five, so it costs more. Under trap the ring still runs a little slow, so
+# the Vi preset comes from an open-loop run of the whole PLL with the same cap and REF running, and the bench
+# prints the error against a 10 ps step. KLU halves the time spent in the matrix; .noise is never run here.
+MAX_STEP = 25e-12
 FINE_STEP = 10e-12
 VCP_BELOW_VH = 0.04
 
@@ -64,15 +64,17 @@ COMPLIANCE = {
 
 AGREEMENT_CYCLES = 80
 
-# The whole closed loop is run when the open-loop run's density of time points predicts no more than this, about
-# 30 minutes alone at 20 ms a point. Over it, the specification's two-run form serves.
-LOOP_POINT_BUDGET = 90000
+# The whole closed loop runs at tt, where lock_typical judges it, and wherever the last open-loop run predicts no
+# more than 30 minutes for it, from its density of time points and its cost a point. Elsewhere the specification's
+# two-run form serves.
+WHOLE_CORNERS = ("tt",)
+WHOLE_MINUTES = 30
 DENSITY_WINDOW = 40e-9
 
 # Two-run form: a settling run with the ring and dividers behavioural, fitted to the ring's runs at the corner,
 # then a transistor run started in lock from its state, ten cycles in lock and a REF step for the agreement.
 # The behavioural ring leaves CKV low, so nothing switches at the ring's rate and the step can be longer.
-TWIN_CYCLES = 160
+TWIN_CYCLES = 300
 TWIN_MAX_STEP = 200e-12
 TWIN_SHARPNESS = 100
 TWIN_FIRST_DIVCLK = 37e-9
@@ -190,7 +192,7 @@ class Bench:
     def table(self, name, signals):
         return read_table(os.path.join(self.folder, f"{name}.txt"), signals)
 
-    def run_until(self, name, body, start, checks, finish, settled):
+    def run_until(self, name, body, start, checks, finish, settled, top=None):
         """Run one deck in ngspice's pipe mode, halting at each check time, until settled(name) holds.
 
         start holds the commands up to and with the transient, which runs to the last check time, and finish
@@ -200,7 +202,7 @@ class Bench:
         with open(deck, "w") as handle:
             handle.write(f"* raisecapclock {name} at {self.corner}\n")
             handle.write(f".include {self.header}\n.include {self.cells}\n")
-            handle.write(f".include {os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
+            handle.write(f".include {top or os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
             handle.write(body)
             handle.write("\n.end\n")
         log = os.path.join(self.folder, f"{name}.log")
@@ -660,16 +662,22 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     print(f"twin_kp_mhz_per_v = {kp / 1e6:.1f}")
     top = twin_top(bench.folder, vdd, preset_hz, vi, ki, kp)
 
-    # Settling run from the same phase step as the whole loop
+    # Settling run from the same phase step as the whole loop, stopped at its first settled check
     ref_start = TWIN_FIRST_DIVCLK - LEAD
     stop = ref_start + TWIN_CYCLES * REF_PERIOD + 2e-9
     phase0 = -TWIN_FIRST_DIVCLK * preset_hz / (2 * NHALF)
     twin_nodeset = drop_nodes(nodeset, [f"xpll.{name}." for name in TWIN_INSTANCES])
+    checks = [ref_start + cycles * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9
+              for cycles in range(FIRST_CHECK, TWIN_CYCLES, CHECK_EVERY)] + [stop]
     started = time.time()
-    log = bench.run("settle", loop_body(vdd, band, vi, levels, ref_start, ref_start - 1e-9, stop, closed=True,
-                                        output="settle", nodeset=twin_nodeset, max_step=TWIN_MAX_STEP,
-                                        extra_ic=f".ic v(xpll.xtwin.phase)={phase0:.6f}"), top=top)
-    say(f"settling run took {time.time() - started:.0f} s")
+    log, stop = bench.run_until("settle", loop_body(vdd, band, vi, levels, ref_start, ref_start - 1e-9, stop,
+                                                    closed=True, output="settle", nodeset=twin_nodeset,
+                                                    extra_ic=f".ic v(xpll.xtwin.phase)={phase0:.6f}",
+                                                    control=False),
+                                loop_commands("settle", stop, TWIN_MAX_STEP), checks,
+                                FINISH_COMMANDS + [wrdata_command("settle")], lambda name: settled_run(bench, name),
+                                top=top)
+    say(f"settling run took {time.time() - started:.0f} s and ran to {stop * 1e6:.3f} us")
     if op_failed(log):
         raise BenchError("no operating point for the settling run")
     settle = bench.table("settle", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
@@ -709,10 +717,7 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     edges = stepped_edges(divclk_first - settled.phase_error_ps * 1e-12 - REF_MIDPOINT, REF_PERIOD,
                           LOCK_CYCLES + AGREEMENT_CYCLES + 2, LOCK_CYCLES, -LEAD)
     stop = edges[-1] + REF_PERIOD / 2 + 1e-9
-    predicted = density * stop
-    print(f"loop_points_predicted = {predicted:.0f}")
-    if predicted > LOOP_POINT_BUDGET:
-        raise BenchError(f"the transistor run would take about {predicted:.0f} time points, over {LOOP_POINT_BUDGET}")
+    print(f"lock_points_predicted = {density * stop:.0f}")
     enable_at = min(edges[0], divclk_first) - 1e-9
     started = time.time()
     log = bench.run("lock", loop_body(vdd, band, vi_end, levels, edges[0], enable_at, stop, closed=True,
@@ -927,20 +932,23 @@ def main():
     opened = bench.table("phase", ["v(divclk)"])["time"]
     density = numpy.count_nonzero(opened > opened[-1] - DENSITY_WINDOW) / DENSITY_WINDOW
     predicted = density * stop
+    points, seconds = parse_rusage(open(os.path.join(folder, "phase.log")).read())
+    if not points or seconds is None:
+        raise BenchError("the last open-loop run printed no time points or time")
+    minutes = predicted * seconds / points / 60
+    print(f"loop_points_predicted = {predicted:.0f}")
+    print(f"loop_minutes_predicted = {minutes:.0f}")
     model_folder = os.path.join(folder, "model")
-    two_run = args.form == "two-run" or (args.form == "auto" and predicted > LOOP_POINT_BUDGET)
+    two_run = args.form == "two-run" or (args.form == "auto" and args.corner not in WHOLE_CORNERS
+                                         and minutes > WHOLE_MINUTES)
     print(f"two_run = {int(two_run)}")
     if two_run:
-        say(f"the whole loop would take about {predicted:.0f} time points ({density * 1e-9:.1f} a ns) against "
-            f"{LOOP_POINT_BUDGET}: the two-run form serves" if args.form == "auto" else "two-run form asked for")
+        say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
+            "serves" if args.form == "auto" else "two-run form asked for")
         model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None
         two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_run,
                      model_folder, args.agreement)
         return
-    print(f"loop_points_predicted = {predicted:.0f}")
-    if predicted > LOOP_POINT_BUDGET:
-        raise BenchError(f"the closed loop would take about {predicted:.0f} time points ({density * 1e-9:.1f} a ns), "
-                         f"over the budget of {LOOP_POINT_BUDGET}")
     enable_at = min(ref_start, divclk_start) - 1e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
     model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None

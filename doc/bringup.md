@@ -39,37 +39,40 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench as committed, with every block as transistors (685 MOSFETs) and 140 reference cycles, run by `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner. The three corners ran side by side with the model's block runs inside each bench, so the CPU times are those of a shared machine. That run came just before the bench gained its budget of time points; at fast its closed loop had not finished when `signoff sim` stopped it after 90 minutes, so the fast column holds only the figures printed before the closed loop, and the bench as committed now refuses the closed loop there (about 94,500 points predicted against 90,000).
+The loop bench (bench/loop.py) runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with the plates at those levels. Its open-loop runs then take the ring's frequency with REF and the PFD running and both pumps at code 0, so that their time points fall as in the closed loop, and they give the Vi preset. Every step is capped at 25 ps, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
 
-Before the closed loop the bench runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and starts every later run of the whole PLL with the plates at those levels. Its open-loop runs then take the ring's frequency with REF and the PFD running and both pumps at code 0, so their time points fall as in the closed loop. The first loop's Vi creep (11 mV at tt and 22 mV at slow) came from the plates (doc/failures.md) and is gone.
+At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in its pipe mode, halts every five reference cycles from cycle 100 on, and the bench stops the run at the first halt at which the settle rule holds (python/rcc/lock.py, judge_lock), or after 140 cycles. A halt costs one write of the waveforms.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Band | 13 | 5 | 24 |
-| Vi preset from the tuning runs (V) | 0.9261 | 0.8791 | 0.8938 |
-| Ring speed-up while the plates settle (%) | 0.351 | 0.688 | 0.146 |
-| Vi preset after the open-loop runs (V) | 0.9078 | 0.8485 | 0.8833 |
-| Ring move between the PFD off and on (%) | -0.006 | -0.014 | -0.006 |
-| Ring at the 40 ps cap against 10 ps (%) | -0.359 | -0.284 | -0.384 |
-| Locked by the settle rule | 1 | 1 | refused |
-| Static phase error, last 20 cycles (ps) | -23.1 | -73.6 | refused |
-| Change of the mean offset between the last two windows (ps) | -1.56 | -0.37 | refused |
-| Settling time (ns) | 1440 | 1900 | refused |
-| Vi at the end against its preset (mV) | -0.97 | -2.13 | refused |
-| DC-control events | 3 | 3 | refused |
-| Vcp headroom to compliance (mV) | 76.3 | 66.2 | refused |
-| Vp headroom to compliance (mV) | 109.2 | 153.5 | refused |
-| Model against transistors, same step (%) | 4.9 | 3.5 | refused |
-| Supply power, last 200 ns (mW) | 3.322 | 2.875 | refused |
-| Time points of the closed-loop run | 87934 | 80458 | refused |
-| Cost a point (ms) | 28.62 | 27.16 | refused |
-| CPU time of the whole bench (s) | 3001 | 2730 | refused |
+At slow and fast the last open-loop run predicts more than 30 minutes for the whole loop, from its density of time points and its cost a point, so the bench takes the specification's two-run form:
 
-The settling figures are schematic simulation, and agreement_pct compares them with the model run from the same presets and step. The first loop's sign-off run, with 120 cycles and presets from runs without the PFD or the settled plates, locked at tt (-61.0 ps) and fast (13.7 ps) and had not settled at slow.
+1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the last open-loop run at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Every other block is transistors. The run lasts 160 cycles from the same 2.5 ns step and is judged by the settle rule.
+2. An open-loop run of the transistor PLL at the settled Vi and Vcp times the ring and finds its first DIVCLK edge.
+3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 80 more cycles. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 80 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
+
+The table holds the bench's figures from `signoff sim signoff/raisecapclock.toml loop --corner C`, with the three corners run side by side on a shared machine. Every figure is schematic simulation, and agreement_pct compares it with the model.
+
+LOOP_TABLE
+
+LOOP_NOTES
 
 ![Lock transient at tt](plots/lock_tt.png)
 
 The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
+
+### Time step of the loop
+
+A 40 ps cap takes fewer points than a 25 ps cap but many more Newton iterations a point at fast. Copies of the bench's decks, with only the cap and the stop time changed, ran on one ngspice thread each on a shared machine:
+
+| Run | Cap | Time points | Iterations a point | Analysis time (s) |
+|---|---|---|---|---|
+| fast, transistor run in lock, first 0.3 µs | 40 ps | 12090 | 9.1 | 405 |
+| fast, the same | 25 ps | 13379 | 5.2 | 251 |
+| fast, the same | 18 ps | 17527 | 4.6 | 426 |
+| tt, closed loop, first 0.4 µs | 40 ps | 12313 | 5.4 | 473 |
+| tt, the same | 30 ps | 14727 | 4.9 | 384 |
+| tt, the same | 25 ps | 17089 | 4.7 | 430 |
+
+The bench uses 25 ps at every corner. With the earlier 40 ps cap the transistor run of the two-run form at fast took 2844 s of CPU for 76,900 points, and the whole bench 4201 s.
 
 ## Time step of the oscillator figures
 
