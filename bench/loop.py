@@ -37,11 +37,14 @@ CYCLES = 140
 FIRST_CHECK = 100
 CHECK_EVERY = 5
 
-# Cap the step at 25 ps, 50 points a cycle at 800 MHz. A 40 ps cap takes fewer points but about nine Newton
-# iterations a point at fast against five, so it costs more. Under trap the ring still runs a little slow, so
-# the Vi preset comes from an open-loop run of the whole PLL with the same cap and REF running, and the bench
-# prints the error against a 10 ps step. KLU halves the time spent in the matrix; .noise is never run here.
-MAX_STEP = 25e-12
+# Cap the step at 40 ps at tt, about 31 points a cycle at 800 MHz, and at 25 ps elsewhere. At fast a 40 ps
+# cap needs about nine Newton iterations a point against five at 25 ps and costs more, while at tt it is the
+# cheaper cap. Under trap the ring runs a little slow, so the Vi preset comes from an open-loop run of the whole
+# PLL with the same cap and REF running, and the bench prints the error against a 10 ps step. KLU halves the
+# time spent in the matrix; .noise is never run here.
+STEP_CAPS = {"tt": 40e-12}
+OTHER_CAP = 25e-12
+MAX_STEP = OTHER_CAP
 FINE_STEP = 10e-12
 VCP_BELOW_VH = 0.04
 
@@ -411,7 +414,7 @@ def find_operating_point(bench):
 
 
 def loop_body(vdd, band, vi, levels, ref_start, enable_at, stop, closed, output="loop", nodeset="", ref_running=None,
-              pumps=True, plates=None, vcp=None, ref_edges=None, max_step=MAX_STEP, extra_ic="", control=True):
+              pumps=True, plates=None, vcp=None, ref_edges=None, max_step=None, extra_ic="", control=True):
     """Deck body of the whole PLL with its presets, or its plain operating point when stop is None.
 
     With the loop open, REF runs when ref_running is True. With pumps False the PFD runs but both pumps are
@@ -466,8 +469,9 @@ SAVED = "v(ref) v(divclk) v(xpll.vi) v(xpll.vcp) v(xpll.vp) v(cmp_hi) v(cmp_lo) 
 FINISH_COMMANDS = ["rusage tranpoints traniter trantime"]
 
 
-def loop_commands(output, stop, max_step=MAX_STEP):
+def loop_commands(output, stop, max_step=None):
     """Commands of a whole-PLL transient up to and with the tran line."""
+    max_step = max_step or MAX_STEP
     return ["set wr_singlescale", "set wr_vecnames", "optran 1 1 1 1e-13 1e-12 0", f"save {SAVED} v(vdd)",
             f"tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}"]
 
@@ -865,6 +869,8 @@ def main():
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="REF ahead of the first DIVCLK edge in seconds; negative puts DIVCLK first")
     args = parser.parse_args()
+    global MAX_STEP
+    MAX_STEP = STEP_CAPS.get(args.corner, OTHER_CAP)
 
     folder = args.folder or os.path.join(ROOT, "build", "loop", args.corner + (
         "-beh-" + args.behavioural.replace(",", "-") if args.behavioural else ""))

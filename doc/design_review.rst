@@ -50,8 +50,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-8
      - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
      - medium
-     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form is kept for any corner over 30 minutes.
-     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (25.5 minutes at tt alone, 32.3 minutes beside the other corners in the sign-off run), both in doc/bringup.md.
+     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form serves at any corner but tt where the whole loop would take over 30 minutes.
+     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (25.5 minutes at tt alone in the first loop), both in doc/bringup.md. The loop bench prints loop_minutes_predicted from its last open-loop run and takes the two-run form where it passes 30 minutes (50 and 52 minutes at slow and fast).
    * - DR-9
      - The band is chosen once, at start-up. If the ring's fixed current follows a constant-gm bias (2.2 times over -40 to 125 °C), a band chosen cold leaves Vi outside its window when the chip warms, while every corner run passes because each searches afresh at one temperature.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The static phase error row passed on a run that never settled. At slow the loop bench gave locked = 0 and -180.9 ps still moving 62.5 ps between windows, and the ±200 ps row passed on it. At tt Vi was still falling 11 mV below its preset at the end.
      - high
      - The settle rule: the mean REF-to-DIVCLK offset of the last 20 cycles within 10 ps of the 20 before, and no DC-control event in those 40 cycles. The loop bench prints phase_error_ps only from a run that meets it.
-     - Loop bench rows lock_typical, lock_corners and static_phase_error. The rule is python/rcc/lock.py (judge_lock), with tests of drift either way and of an event inside and outside the window.
+     - Loop bench rows lock_typical, lock_corners and static_phase_error. The rule is python/rcc/lock.py (judge_lock), with tests of drift either way and of an event inside and outside the window. The whole loop at tt and the settling run of the two-run form halt every five cycles from cycle 100 and stop at the first halt that meets the rule (tests of bench/loop.py's run_until and settled_run). The two-run form's ten transistor cycles are judged by judge_handoff and correction_right, with tests.
    * - DR-15
      - ngspice drops res_xhigh_po's temperature coefficient (tc1 -2.47e-3/K), so the loop R, the PFD's reset delay, the pumps' cascode drops and the comparator tails were simulated about 1.3 times high at slow and 0.86 times at fast.
      - medium
@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-17
      - The loop bench capped the step at 40 ps, where the ring runs 0.32% slow under trap, and its presets came from runs whose step pattern differed from the closed loop's.
      - medium
-     - Figures that rest on the ring's absolute frequency use a converged step. The loop keeps its 40 ps cap for its cost, takes its presets from open-loop runs of the whole PLL with REF and the PFD running and both pumps at code 0, and prints the error of the cap against a 10 ps step (step_error_pct).
-     - The oscillator bench and the hold bench take 100 points a ring period, within 0.03% of 200 (doc/bringup.md). The model bench checks its ring at two steps. The loop bench prints step_error_pct (-0.32% at tt) and pfd_shift_pct, the ring's move between the open-loop runs with the PFD off and on.
+     - Figures that rest on the ring's absolute frequency use a converged step. The loop caps its step at 25 ps for its cost (a 40 ps cap took nine Newton iterations a point at fast), takes its presets from open-loop runs of the whole PLL with REF and the PFD running and both pumps at code 0, and prints the error of the cap against a 10 ps step (step_error_pct).
+     - The oscillator bench and the hold bench take 100 points a ring period, within 0.03% of 200 (doc/bringup.md). The model bench checks its ring at two steps. The loop bench prints step_error_pct (-0.10% at slow at the 25 ps cap, -0.34% at tt at the earlier 40 ps cap) and pfd_shift_pct, the ring's move between the open-loop runs with the PFD off and on.
    * - DR-18
      - DC_EN rose 1 ns before the first REF edge while the comparator latches float until it, the DC-control step deck had no pump load on Vcp, and the hold bench left out the search residual.
      - medium
