@@ -95,7 +95,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-17
      - The loop bench capped the step at 40 ps, where the ring runs 0.32% slow under trap, and its presets came from runs whose step pattern differed from the closed loop's.
      - medium
-     - Figures that rest on the ring's absolute frequency use a converged step. The loop caps its step at 25 ps for its cost (a 40 ps cap took nine Newton iterations a point at fast), takes its presets from open-loop runs of the whole PLL with REF and the PFD running and both pumps at code 0, and prints the error of the cap against a 10 ps step (step_error_pct).
+     - Figures that rest on the ring's absolute frequency use a converged step. The loop caps its step at 40 ps at tt and 25 ps at slow and fast for its cost (a 40 ps cap took nine Newton iterations a point at fast), takes its presets from open-loop runs of the whole PLL with REF and the PFD running and both pumps at code 0, and prints the error of the cap against a 10 ps step (step_error_pct).
      - The oscillator bench and the hold bench take 100 points a ring period, within 0.03% of 200 (doc/bringup.md). The model bench checks its ring at two steps. The loop bench prints step_error_pct (-0.10% at slow at the 25 ps cap, -0.34% at tt at the earlier 40 ps cap) and pfd_shift_pct, the ring's move between the open-loop runs with the PFD off and on.
    * - DR-18
      - DC_EN rose 1 ns before the first REF edge while the comparator latches float until it, the DC-control step deck had no pump load on Vcp, and the hold bench left out the search residual.

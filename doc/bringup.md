@@ -39,7 +39,7 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench (bench/loop.py) runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with the plates at those levels. Its open-loop runs then take the ring's frequency with REF and the PFD running and both pumps at code 0, so that their time points fall as in the closed loop, and they give the Vi preset. Every step is capped at 25 ps, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
+The loop bench (bench/loop.py) runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with the plates at those levels. Its open-loop runs then take the ring's frequency with REF and the PFD running and both pumps at code 0, so that their time points fall as in the closed loop, and they give the Vi preset. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
 
 At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in its pipe mode, halts every five reference cycles from cycle 100 on, and the bench stops the run at the first halt at which the settle rule holds (python/rcc/lock.py, judge_lock), or after 140 cycles. A halt costs one write of the waveforms.
 
@@ -61,7 +61,7 @@ The plot is drawn by bench/plots.py from the first loop's run alone at tt and ha
 
 ### Time step of the loop
 
-A 40 ps cap takes fewer points than a 25 ps cap but many more Newton iterations a point at fast. Copies of the bench's decks, with only the cap and the stop time changed, ran on one ngspice thread each on a shared machine:
+A 40 ps cap takes fewer points than a 25 ps cap but many more Newton iterations a point at fast, while at tt it is the cheaper cap over a whole run. Copies of the bench's decks, with only the cap and the stop time changed, ran on one ngspice thread each on a shared machine:
 
 | Run | Cap | Time points | Iterations a point | Analysis time (s) |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ A 40 ps cap takes fewer points than a 25 ps cap but many more Newton iterations 
 | tt, the same | 30 ps | 14727 | 4.9 | 384 |
 | tt, the same | 25 ps | 17089 | 4.7 | 430 |
 
-The bench uses 25 ps at every corner. With the earlier 40 ps cap the transistor run of the two-run form at fast took 2844 s of CPU for 76,900 points, and the whole bench 4201 s.
+With a 40 ps cap the transistor run of the two-run form at fast took 2844 s of CPU for 76,900 points (bench/loop.py run directly with `--form two-run`), and the whole bench 4201 s. The first 0.4 µs of the tt loop favoured 25 ps slightly, but over a whole run at tt the last open-loop run predicted 23.5 ms a point and 117,600 points at 25 ps against 24.5 ms and 75,900 points taken at 40 ps, so the bench keeps 40 ps at tt and uses 25 ps at slow and fast.
 
 ## Time step of the oscillator figures
 

@@ -156,7 +156,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Closed loop, second cut (bench/loop.py)
 
 - **The whole-transistor loop at fast did not finish in 90 minutes** on a shared machine (`signoff sim` beside the other corners), while tt and slow took 50 and 46 minutes of CPU. At -40 °C the faster edges raise the density of time points from about 27 to 33 a nanosecond, and with 160 more MOSFETs than the first loop (the lock flags, the divider run control and the output select) each point costs more. The bench then refused a closed loop over 90,000 predicted points. Fix: slow and fast now take the specification's two-run form (doc/bringup.md), and the whole loop runs at tt only.
-- **A 40 ps cap made fast slow.** The two-run form's transistor run at fast (92 reference cycles, bench/loop.py run directly with `--form two-run`) took 2844 s of CPU for 76,900 points, because at fast the 40 ps cap needs about nine Newton iterations a point against five at tt. Fix: a 25 ps cap, which took 5.2 iterations a point and 38% less time on the first 0.3 µs of the same run.
+- **A 40 ps cap made fast slow.** The two-run form's transistor run at fast (92 reference cycles, bench/loop.py run directly with `--form two-run`) took 2844 s of CPU for 76,900 points, because at fast the 40 ps cap needs about nine Newton iterations a point against five at tt. Fix: a 25 ps cap at slow and fast, which took 5.2 iterations a point and 38% less time on the first 0.3 µs of the same run. At tt the 40 ps cap stays, because there a whole run at 25 ps takes more points than it saves in iterations.
 - **The whole loop at tt ran on for 20 cycles after it had settled.** It was sized at 140 cycles for slow, which settled at 1.9 µs. Fix: the run halts every five cycles from cycle 100 and stops at the first halt that meets the settle rule.
 
 ## Block decks at the crossings (make crossings)
