@@ -40,7 +40,7 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 
 The osc, hold, model, loop and logic figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner on this revision's blocks, and the filter figures from the same command with `--samples 10`. The hold bench at fast ran on the oscillator one revision earlier, before a start-up device that is off in steady state was added. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. It takes its presets from open-loop runs of the whole PLL with the PFD running and the pumps at code 0, after the band bank's floating plates have settled, and it carries a ring frequency error from its step cap (40 ps at tt, 25 ps elsewhere) against a 10 ps step (step_error_pct). At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes, so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with parameters from the model bench's block runs at that corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md holds every figure of the three runs and their cost.
 
-The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, and the design review of the plan is in doc/design_review.rst.
+The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan is in doc/design_review.rst.
 
 ## Using the project
 
