@@ -170,8 +170,8 @@ class Bench:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
 
-    def run(self, name, body, top=None):
-        """Run one deck in the bench folder and return its log."""
+    def write_deck(self, name, body, top=None):
+        """Write {name}.sp: title, models, cells, the top level and the body."""
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(f"* raisecapclock {name} at {self.corner}\n")
@@ -179,6 +179,11 @@ class Bench:
             handle.write(f".include {top or os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
             handle.write(body)
             handle.write("\n.end\n")
+        return deck
+
+    def run(self, name, body, top=None):
+        """Run one deck in the bench folder and return its log."""
+        deck = self.write_deck(name, body, top)
         log = os.path.join(self.folder, f"{name}.log")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:
@@ -201,13 +206,7 @@ class Bench:
         start holds the commands up to and with the transient, which runs to the last check time, and finish
         those after it, the last of which writes {name}.txt; each halt writes it too. Returns the log and the
         time at which the run stopped."""
-        deck = os.path.join(self.folder, f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write(f"* raisecapclock {name} at {self.corner}\n")
-            handle.write(f".include {self.header}\n.include {self.cells}\n")
-            handle.write(f".include {top or os.path.join(ROOT, 'ip', 'rcc_pll.spice')}\n")
-            handle.write(body)
-            handle.write("\n.end\n")
+        deck = self.write_deck(name, body, top)
         log = os.path.join(self.folder, f"{name}.log")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:

@@ -158,3 +158,22 @@ def test_run_until_runs_to_the_end_when_never_settled(tmp_path):
     assert len(seen) == 3
     times = [float(line.split()[0]) for line in open(tmp_path / "rc.txt").read().splitlines()[1:]]
     assert times[-1] == pytest.approx(100e-9)
+
+
+def test_run_writes_the_deck_and_returns_its_log(tmp_path):
+    bench = rc_bench(tmp_path)
+    top = tmp_path / "top.spice"
+    top.write_text("* no top level\n")
+    body = RC_DECK + ".control\ntran 0.1n 20n\nrusage tranpoints\n.endc\n"
+    log = bench.run("rc_plain", body, top=str(top))
+    deck = (tmp_path / "rc_plain.sp").read_text().splitlines()
+    assert deck[0] == "* raisecapclock rc_plain at tt"
+    assert f".include {top}" in deck and deck[-1] == ".end"
+    assert "Transient timepoints" in log
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    from loop import BenchError
+    bench = rc_bench(tmp_path)
+    with pytest.raises(BenchError):
+        bench.run("rc_broken", "x1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 0.1n 20n\n.endc\n")
