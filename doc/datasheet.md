@@ -57,7 +57,6 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.965 | 0.890 | 1.198 | mV | schematic, filter bench |
 | Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.63 | 23.51 | 23.78 | | schematic, filter bench |
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
-| CLKOUT duty cycle, /1 | 800 MHz from a 50% CKV, 200 fF | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
 | Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.13 | 2.12 to 2.49 | 1.67 to 1.80 | MHz | model bench (block runs and loop gain) |
 | Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 68.1 | 65.7 | ° | model bench (block runs and loop gain) |
@@ -73,7 +72,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Model against transistors | same 2.5 ns step, 80 cycles | 4.9 | 3.5 | refused | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF | 3.322 | 2.875 | refused | mW | schematic, loop bench |
 
-The osc, hold, filter, model and loop figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and the PFD and CLKOUT duty figures from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits.
+The osc, hold, filter, model and loop figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and the PFD figures from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits.
 
 ## Plots
 
