@@ -49,11 +49,40 @@ At slow and fast the last open-loop run predicts more than 30 minutes for the wh
 2. An open-loop run of the transistor PLL at the settled Vi and Vcp times the ring and finds its first DIVCLK edge.
 3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 80 more cycles. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 80 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
 
-The table holds the bench's figures from `signoff sim signoff/raisecapclock.toml loop --corner C`, with the three corners run side by side on a shared machine. Every figure is schematic simulation, and agreement_pct compares it with the model.
+The tt column is `signoff sim signoff/raisecapclock.toml loop --corner tt` on this revision. The fast column is `bench/loop.py --corner fast --form two-run` run directly one revision of the bench earlier, with a 40 ps cap and a settling run of a fixed 160 cycles. At slow the run of this revision had not finished when these figures were written. The run before it, at a 25 ps cap with a settling run of a fixed 160 cycles, did not settle (11.3 ps between the last two windows), which is why the settling run now stops at its first settled check, up to 300 cycles. The whole loop of the bench before the two-run form locked at slow at -73.6 ps, with 3.5% agreement and 2.88 mW (40 ps cap, 140 cycles). Every figure is schematic simulation, and agreement_pct compares it with the model. The runs shared the machine with other work, so their CPU times include its load.
 
-LOOP_TABLE
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Form of the run | whole loop | – | two-run |
+| Band | 13 | 5 | 24 |
+| Vi preset from the tuning runs (V) | 0.9262 | 0.8737 | 0.8946 |
+| Ring speed-up while the plates settle (%) | 0.349 | 0.687 | 0.150 |
+| Vi preset after the open-loop runs (V) | 0.9078 | – | 0.8831 |
+| Ring at the step cap against 10 ps (%) | -0.336 | – | -0.355 |
+| Whole closed loop, predicted (minutes) | – | – | – |
+| Ring fit of the settling run, Ki and Kp (MHz/V) | – | – | 307.8, 107.6 |
+| Settling run settled, its phase error (ps) | – | – | 1, 7.7 |
+| Settling time to within 50 ps (ns) | 1440 | – | 1200 |
+| Whole loop stopped at its first settled check (µs) | 2.448 | – | – |
+| Transistor ring at the settled state against 800 MHz (%) | – | – | -0.0119 |
+| Ten cycles in lock: mean offset less the settling run's (ps) | – | – | -24.1 |
+| Ten cycles in lock: drift between their halves (ps) | – | – | 1.67 |
+| Correction of the REF step of the right sign | – | – | 1 |
+| Locked by the settle rule | 1 | – | 1 |
+| Static phase error (ps) | -18.4 | – | -16.4 |
+| Change of the mean offset between the last two windows (ps) | 6.67 | – | – |
+| Vi at the end against its preset (mV) | -1.00 | – | -0.30 |
+| DC-control events | 3 | – | 5 |
+| Vcp headroom to compliance (mV) | 76.2 | – | 10.9 |
+| Vp headroom to compliance (mV) | 108.4 | – | 55.9 |
+| Model against transistors, same step (%) | 4.8 | – | 4.6 |
+| Supply power (mW) | 3.321 | – | 3.826 |
+| Time points of the settling run | – | – | 23427 |
+| Time points of the transistor closed loop | 75869 | – | 76900 |
+| Cost a point of the transistor closed loop (ms) | 24.454 | – | 36.598 |
+| CPU time of the whole bench (s) | 2323 | – | 4201 |
 
-LOOP_NOTES
+At tt the whole loop met the settle rule at its fifth check, 120 cycles after REF started (2.448 µs), where the 140-cycle run of the bench before would have gone on for another 20 cycles. At fast the settling run on the behavioural ring settled at 7.7 ps, and the transistor ring at the settled Vi and Vcp ran 0.012% slow of 800 MHz. Started in lock, the transistor run held its ten cycles 24 ps from the settling run's phase error with 1.7 ps of drift between their halves, which is the gap between the behavioural and the transistor ring and dividers, and it corrected the 2.5 ns step with the right sign. Vcp came within 10.9 mV of the integral pump's compliance at fast during the settling run's acquisition.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
