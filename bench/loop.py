@@ -78,6 +78,8 @@ DENSITY_WINDOW = 40e-9
 # then a transistor run started in lock from its state, ten cycles in lock and a REF step for the agreement.
 # The behavioural ring leaves CKV low, so nothing switches at the ring's rate and the step can be longer.
 TWIN_CYCLES = 300
+# The settling run stops at half the settle rule's drift, so that the transistor run starts from a quieter state
+TWIN_STOP_DRIFT = 5e-12
 TWIN_MAX_STEP = 200e-12
 TWIN_SHARPNESS = 100
 TWIN_FIRST_DIVCLK = 37e-9
@@ -488,12 +490,12 @@ def loop_edges(table, vdd):
     return ref_edges, div_edges, events
 
 
-def settled_run(bench, name):
+def settled_run(bench, name, drift_limit=10e-12):
     """True when the run so far has settled by the settle rule; too few cycles yet is not settled."""
     table = bench.table(name, ["v(ref)", "v(divclk)", "v(cmp_hi)", "v(cmp_lo)"])
     ref_edges, div_edges, events = loop_edges(table, bench.vdd)
     try:
-        result = judge_lock(ref_edges, div_edges, REF_PERIOD, events=events)
+        result = judge_lock(ref_edges, div_edges, REF_PERIOD, events=events, drift_limit=drift_limit)
     except WaveformError:
         return False
     say(f"check at {table['time'][-1] * 1e6:.3f} us: drift {result.drift_ps:.1f} ps, "
@@ -678,7 +680,8 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
                                                     extra_ic=f".ic v(xpll.xtwin.phase)={phase0:.6f}",
                                                     control=False),
                                 loop_commands("settle", stop, TWIN_MAX_STEP), checks,
-                                FINISH_COMMANDS + [wrdata_command("settle")], lambda name: settled_run(bench, name),
+                                FINISH_COMMANDS + [wrdata_command("settle")],
+                                lambda name: settled_run(bench, name, TWIN_STOP_DRIFT),
                                 top=top)
     say(f"settling run took {time.time() - started:.0f} s and ran to {stop * 1e6:.3f} us")
     if op_failed(log):

@@ -177,3 +177,10 @@ def test_run_fails_on_a_broken_deck(tmp_path):
     bench = rc_bench(tmp_path)
     with pytest.raises(BenchError):
         bench.run("rc_broken", "x1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 0.1n 20n\n.endc\n")
+
+
+def test_settled_run_with_a_tighter_drift(tmp_path):
+    from loop import settled_run
+    bench = loop_table(tmp_path, lambda index: -30e-12 + 0.35e-12 * index)
+    assert settled_run(bench, "loop")
+    assert not settled_run(bench, "loop", 5e-12)

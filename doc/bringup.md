@@ -45,7 +45,7 @@ At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in
 
 At slow and fast the last open-loop run predicts more than 30 minutes for the whole loop, from its density of time points and its cost a point, so the bench takes the specification's two-run form:
 
-1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the last open-loop run at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Every other block is transistors. The run lasts 160 cycles from the same 2.5 ns step and is judged by the settle rule.
+1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the last open-loop run at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Every other block is transistors. It starts from the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state. It is then judged by the settle rule itself.
 2. An open-loop run of the transistor PLL at the settled Vi and Vcp times the ring and finds its first DIVCLK edge.
 3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 80 more cycles. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 80 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
 
