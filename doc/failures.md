@@ -157,6 +157,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A 40 ps cap made fast slow.** The two-run form's transistor run at fast (92 reference cycles, bench/loop.py run directly with `--form two-run`) took 2844 s of CPU for 76,900 points, because at fast the 40 ps cap needs about nine Newton iterations a point against five at tt. Fix: a 25 ps cap at slow and fast, which took 5.2 iterations a point and 38% less time on the first 0.3 µs of the same run. At tt the 40 ps cap stays, because there a whole run at 25 ps takes more points than it saves in iterations.
 - **The whole loop at tt ran on for 20 cycles after it had settled.** It was sized at 140 cycles for slow, which settled at 1.9 µs. Fix: the run halts every five cycles from cycle 100 and stops at the first halt that meets the settle rule.
 
+- **The settling run at slow did not settle in a fixed 160 cycles** (`signoff sim` at slow, 25 ps cap): the mean offset still moved 11.3 ps between the last two windows, because at 125 °C the offset creeps about 0.7 ps a cycle after the 2.5 ns step. Fix: the settling run halts every five cycles from cycle 100 up to 300 and stops at its first settled check; on this revision it stopped at 140 cycles with 6.6 ps.
+- **The ten transistor cycles at fast drifted 8.76 ps between their halves,** close to the 10 ps limit, in a rehearsal where the settling run had stopped at a check with 9.4 ps of drift. Fix: the settling run now stops only where its drift is under 5 ps, half the rule's limit. This fix was not run on the loop before the stop.
 - **The balanced output buffer stalled the loop bench at slow.** A revision of rcc_outbuf that brings the /1 duty to 50.1 to 51.8% in the block decks (branch outbuf-duty) was merged, and in a clean-clone rehearsal of `.ci/run` the loop bench's plain operating point of the whole PLL at slow was still running after 30 minutes, where it takes about a minute with the committed buffer. The cause was not isolated. Not fixed: the revision was taken back out, and the pending row outbuf_duty stands.
 
 ## Block decks at the crossings (make crossings)
