@@ -14,8 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
-from rcc.lock import (agreement, correction_right, event_flags, extremes, headroom, judge_handoff,  # noqa: E402
-                      judge_lock, pair_offsets, settling_time, stepped_edges)
+from rcc.lock import (agreement, correction_right, cycles_to_limit, event_flags, extremes, headroom,  # noqa: E402
+                      judge_handoff, judge_lock, pair_offsets, settling_time, stepped_edges)
 from rcc.waveform import WaveformError, crossings, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -67,11 +67,13 @@ COMPLIANCE = {
 
 AGREEMENT_CYCLES = 80
 
-# The whole closed loop runs at tt, where lock_typical judges it, and wherever the last open-loop run predicts no
-# more than 30 minutes for it, from its density of time points and its cost a point. Elsewhere the specification's
-# two-run form serves.
+# The whole closed loop runs at tt, where lock_typical judges it, and wherever the open-loop run predicts no more
+# than 30 minutes for it. The prediction is its density of time points times the run's length, at a fixed cost of
+# a point (about 24 ms for the whole PLL at tt, doc/bringup.md), so the choice does not follow the machine's
+# load. Elsewhere the specification's two-run form serves.
 WHOLE_CORNERS = ("tt",)
 WHOLE_MINUTES = 30
+COST_PER_POINT = 24e-3
 DENSITY_WINDOW = 40e-9
 
 # Two-run form: a settling run with the ring and dividers behavioural, fitted to the ring's runs at the corner,
@@ -86,10 +88,17 @@ TWIN_FIRST_DIVCLK = 37e-9
 TWIN_INSTANCES = ("xvco", "xdiv2", "xcount")
 LOCK_CYCLES = 10
 CORRECTION_SPAN = 10
+# At 125 C leakage walks Vcp towards a DC-control limit in lock, so the settling run also stops only where Vcp's
+# trend over its last cycles keeps it clear of VL and VH for half as long again as the transistor run lasts.
+TREND_CYCLES = 20
+EVENT_MARGIN = 1.5
 KI_STEP = 0.02
 KP_STEP = 0.05
 REF_MIDPOINT = 50e-12
 MODEL_STEP_TB = os.path.join(ROOT, "bench", "loop_step.sv")
+# The model runs with the committed parameter set of the corner, the one that ships; the model bench reports how
+# far that set lies from its own block runs at the corner.
+MODEL_SETS = os.path.join(ROOT, "model", "params")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -503,6 +512,17 @@ def settled_run(bench, name, drift_limit=10e-12):
     return bool(result.locked)
 
 
+def cycles_clear(bench, name, levels):
+    """REF cycles until Vcp's trend over the run's last cycles reaches VL or VH."""
+    table = bench.table(name, ["v(ref)", "v(xpll.vcp)"])
+    times = table["time"]
+    ref_edges = crossings(times, table["v(ref)"], bench.vdd / 2, hysteresis=0.1 * bench.vdd)
+    samples = [quiet_level(times, table["v(xpll.vcp)"], edge) for edge in ref_edges[-TREND_CYCLES:]]
+    left = cycles_to_limit(samples, levels["vl"], levels["vh"])
+    say(f"VCP at {samples[-1]:.4f} V, {left:.0f} cycles from VL or VH on its trend")
+    return left
+
+
 def ref_pwl(edges, vdd):
     """PWL source of a REF whose rising edges start at the given times, each high for half a period."""
     points = []
@@ -577,11 +597,10 @@ def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=Non
     return (len(ring) - 1) / (ring[-1] - ring[0]), edges[0], trial
 
 
-def preset_in_loop(bench, band, vi, ki, levels, nodeset, plates):
-    """Correct the Vi preset on the whole PLL with the PFD running and the pumps off."""
-    frequency, divclk_at, vi = open_loop(bench, band, vi, levels, "phase0", nodeset, plates=plates)
-    say(f"open loop, PFD off, at VI = {vi:.4f} V: {frequency / 1e6:.2f} MHz")
-    quiet = frequency
+def preset_in_loop(bench, band, vi, ki, levels, nodeset, plates, quiet, divclk_at):
+    """Correct the Vi preset on the whole PLL with the PFD running and the pumps off.
+
+    quiet and divclk_at are the ring's frequency and the first DIVCLK edge of the open loop with the PFD off."""
     frequency, _, vi = open_loop(bench, band, vi, levels, "phase1", nodeset, divclk_at=divclk_at, plates=plates)
     corrected = round(vi + (TARGET_HZ - frequency) / ki, 4)
     say(f"open loop, PFD on, at VI = {vi:.4f} V: {frequency / 1e6:.2f} MHz, preset moved to {corrected:.4f} V")
@@ -654,8 +673,7 @@ def quiet_level(times, values, before):
     return float(numpy.interp(before - 1e-9, times, values))
 
 
-def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_run, model_folder,
-                 agreement_wanted):
+def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder):
     """The settling run on the behavioural ring, then the transistor run in lock and through a REF step."""
     vdd = bench.vdd
 
@@ -671,6 +689,7 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     ref_start = TWIN_FIRST_DIVCLK - LEAD
     stop = ref_start + TWIN_CYCLES * REF_PERIOD + 2e-9
     phase0 = -TWIN_FIRST_DIVCLK * preset_hz / (2 * NHALF)
+    needed = EVENT_MARGIN * (LOCK_CYCLES + AGREEMENT_CYCLES + 2)
     twin_nodeset = drop_nodes(nodeset, [f"xpll.{name}." for name in TWIN_INSTANCES])
     checks = [ref_start + cycles * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9
               for cycles in range(FIRST_CHECK, TWIN_CYCLES, CHECK_EVERY)] + [stop]
@@ -681,7 +700,8 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
                                                     control=False),
                                 loop_commands("settle", stop, TWIN_MAX_STEP), checks,
                                 FINISH_COMMANDS + [wrdata_command("settle")],
-                                lambda name: settled_run(bench, name, TWIN_STOP_DRIFT),
+                                lambda name: (settled_run(bench, name, TWIN_STOP_DRIFT)
+                                              and cycles_clear(bench, name, levels) > needed),
                                 top=top)
     say(f"settling run took {time.time() - started:.0f} s and ran to {stop * 1e6:.3f} us")
     if op_failed(log):
@@ -706,6 +726,7 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
         return
     print(f"settling_phase_error_ps = {settled.phase_error_ps:.1f}")
     print(f"settle_ns = {(settling_time(ref_edges, settled.offsets_ps, settled.phase_error_ps) - ref_start) * 1e9:.0f}")
+    print(f"vcp_clear_cycles = {min(cycles_clear(bench, 'settle', levels), 1e6):.0f}")
     vi_end = quiet_level(times, settle["v(xpll.vi)"], ref_edges[-1])
     vcp_end = quiet_level(times, settle["v(xpll.vcp)"], ref_edges[-1])
     print(f"vi_creep_mv = {(vi_end - vi) * 1e3:.2f}")
@@ -760,17 +781,15 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
 
     # Same step in the model, from the state at the step
     step_edge = ref_edges[LOCK_CYCLES]
-    if model_run:
+    if model_folder:
         measured = offsets[LOCK_CYCLES:]
         vcp_step = quiet_level(times, table["v(xpll.vcp)"], step_edge)
         vp_step = quiet_level(times, table["v(xpll.vp)"], step_edge)
-        modelled = model_step(model_folder, *model_run, bench.corner, band, vcp_step, vp_step,
-                              measured[0] * 1e-12, AGREEMENT_CYCLES + 2)
+        modelled = model_step(model_folder, bench.corner, band, vcp_step, vp_step, measured[0] * 1e-12,
+                              AGREEMENT_CYCLES + 2)
         print(f"model_phase_start_ps = {modelled[0]:.0f}")
         step = measured[0] - handoff.phase_error_ps if handoff.count_ok else measured[0]
         print(f"agreement_pct = {agreement(measured, modelled, step, AGREEMENT_CYCLES):.1f}")
-    elif agreement_wanted:
-        raise BenchError("the model's block runs were not started")
 
     # Power over the cycles in lock
     power = -window_mean(times, table["i(vdd)"] * vdd, step_edge - LOCK_CYCLES * REF_PERIOD + 2e-9, step_edge - 1e-9)
@@ -797,31 +816,12 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     print(f"cost_ms_per_point = {seconds / points * 1e3:.3f}")
 
 
-def start_model_blocks(folder, corner):
-    """Start the model bench's block runs at this corner in the background, for the model's parameters."""
+def model_step(folder, corner, band, vcp, vp, lead, cycles):
+    """Run the same phase step in the model with the corner's committed set, and return its offsets in ps."""
     os.makedirs(folder, exist_ok=True)
-    log = open(os.path.join(folder, "blocks.log"), "w")
-    command = [sys.executable, os.path.join(ROOT, "bench", "model.py"), "--blocks-only", "--corner", corner,
-               "--folder", folder]
-    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def model_step(folder, process, log, corner, band, vcp, vp, lead, cycles):
-    """Wait for the block runs, then run the same phase step in the model and return its offsets in ps."""
-    if process.wait() != 0:
-        log.close()
-        tail = "\n".join(open(log.name).read().splitlines()[-10:])
-        raise BenchError(f"the model's block runs failed:\n{tail}")
-    log.close()
-    measured = os.path.join(folder, "measured.json")
-    if not os.path.isfile(measured):
-        raise BenchError("the model's block runs wrote no measured.json")
-    generator = os.path.join(ROOT, "python", "rcc", "model_params.py")
-    result = subprocess.run([sys.executable, generator, measured, "--out", folder], cwd=ROOT,
-                            capture_output=True, text=True)
-    params = os.path.join(folder, f"rcc_params_{corner}.svh")
-    if result.returncode != 0 or not os.path.isfile(params):
-        raise BenchError(f"the model's parameter set was not written:\n{result.stdout}{result.stderr}")
+    params = os.path.join(MODEL_SETS, f"rcc_params_{corner}.svh")
+    if not os.path.isfile(params):
+        raise BenchError(f"no committed model set for corner {corner} at {params}")
     image = os.path.join(folder, "loop_step.vvp")
     result = subprocess.run(["iverilog", "-g2012", "-o", image, f'-DRCC_PARAMS="{params}"',
                              os.path.join(ROOT, "model", "rcc_pll_model.sv"), MODEL_STEP_TB],
@@ -865,7 +865,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--presets-only", action="store_true", help="stop after the presets, for diagnosis")
     parser.add_argument("--no-agreement", dest="agreement", action="store_false",
-                        help="leave out the model's block runs and its phase step")
+                        help="leave out the model's phase step")
     parser.add_argument("--form", choices=("auto", "whole", "two-run"), default="auto",
                         help="whole transistor loop, the two-run form, or the two-run form when over the budget")
     parser.add_argument("--lead", type=float, default=LEAD,
@@ -928,38 +928,41 @@ def main():
     plates, drift = settle_plates(bench, band, vi, bank_plates(netlist or os.path.join(ROOT, "ip", "rcc_vco.spice")))
     say(f"the ring sped up {drift * 100:.3f}% while {len(plates)} bank plates settled")
     print(f"ring_drift_pct = {drift * 100:.3f}")
-    vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates)
+    print(f"step_error_pct = {(coarse / fine - 1) * 100:.3f}")
+
+    # The open loop with REF running: DIVCLK's phase, and the density of time points that predicts the whole loop
+    quiet, divclk_at, vi = open_loop(bench, band, vi, levels, "phase0", nodeset, plates=plates)
+    say(f"open loop, PFD off, at VI = {vi:.4f} V: {quiet / 1e6:.2f} MHz")
+    opened = bench.table("phase0", ["v(divclk)"])["time"]
+    density = numpy.count_nonzero(opened > opened[-1] - DENSITY_WINDOW) / DENSITY_WINDOW
+    predicted = density * (divclk_at - args.lead + args.cycles * REF_PERIOD + 2e-9)
+    minutes = predicted * COST_PER_POINT / 60
+    print(f"loop_points_predicted = {predicted:.0f}")
+    print(f"loop_minutes_predicted = {minutes:.0f}")
+    model_folder = os.path.join(folder, "model") if args.agreement else None
+    two_run = args.form == "two-run" or (args.form == "auto" and args.corner not in WHOLE_CORNERS
+                                         and minutes > WHOLE_MINUTES)
+    print(f"two_run = {int(two_run)}")
+    if two_run:
+        # The behavioural ring is fitted at this preset and the transistor run starts from the settled Vi, so the
+        # PFD's small pull on the ring needs no preset of its own here.
+        print(f"preset_error_pct = {(quiet / TARGET_HZ - 1) * 100:.3f}")
+        if args.presets_only:
+            return
+        say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
+            "serves" if args.form == "auto" else "two-run form asked for")
+        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, quiet, density, model_folder)
+        return
+    vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates, quiet, divclk_at)
     print(f"vi_loop_preset_v = {vi:.4f}")
     print(f"pfd_shift_pct = {shift * 100:.3f}")
-    print(f"step_error_pct = {(coarse / fine - 1) * 100:.3f}")
     print(f"preset_error_pct = {(preset_hz / TARGET_HZ - 1) * 100:.3f}")
     if args.presets_only:
         return
     ref_start = divclk_start - args.lead
     stop = ref_start + args.cycles * REF_PERIOD + 2e-9
-    opened = bench.table("phase", ["v(divclk)"])["time"]
-    density = numpy.count_nonzero(opened > opened[-1] - DENSITY_WINDOW) / DENSITY_WINDOW
-    predicted = density * stop
-    points, seconds = parse_rusage(open(os.path.join(folder, "phase.log")).read())
-    if not points or seconds is None:
-        raise BenchError("the last open-loop run printed no time points or time")
-    minutes = predicted * seconds / points / 60
-    print(f"loop_points_predicted = {predicted:.0f}")
-    print(f"loop_minutes_predicted = {minutes:.0f}")
-    model_folder = os.path.join(folder, "model")
-    two_run = args.form == "two-run" or (args.form == "auto" and args.corner not in WHOLE_CORNERS
-                                         and minutes > WHOLE_MINUTES)
-    print(f"two_run = {int(two_run)}")
-    if two_run:
-        say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
-            "serves" if args.form == "auto" else "two-run form asked for")
-        model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None
-        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_run,
-                     model_folder, args.agreement)
-        return
     enable_at = min(ref_start, divclk_start) - 1e-9
     say(f"REF starts at {ref_start * 1e9:.2f} ns, run to {stop * 1e6:.2f} us")
-    model_run = start_model_blocks(model_folder, args.corner) if args.agreement else None
     # Closed loop, halted every few cycles once it may have settled, and stopped at the first settled check
     checks = [ref_start + cycles * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9
               for cycles in range(min(FIRST_CHECK, args.cycles), args.cycles, CHECK_EVERY)] + [stop]
@@ -999,9 +1002,9 @@ def main():
     print(f"vi_creep_mv = {(float(numpy.mean(table['v(xpll.vi)'][last])) - vi) * 1e3:.2f}")
 
     # Same step in the model, from the same presets
-    if model_run:
-        modelled = model_step(model_folder, *model_run, args.corner, band, levels["vh"] - VCP_BELOW_VH,
-                              levels["vpref"], args.lead, args.cycles)
+    if model_folder:
+        modelled = model_step(model_folder, args.corner, band, levels["vh"] - VCP_BELOW_VH, levels["vpref"],
+                              args.lead, args.cycles)
         measured = result.offsets_ps
         print(f"model_phase_start_ps = {modelled[0]:.0f}")
         print(f"agreement_pct = {agreement(measured, modelled, measured[0], AGREEMENT_CYCLES):.1f}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rcc.lock import (correction_right, count_events, event_flags, extremes, headroom, judge_handoff, judge_lock,
+from rcc.lock import (correction_right, count_events, cycles_to_limit, event_flags, extremes, headroom, judge_handoff, judge_lock,
                       pair_offsets, settling_time, stepped_edges)
 from rcc.waveform import WaveformError
 
@@ -231,3 +231,31 @@ def test_stepped_edges():
     assert stepped_edges(0.0, 1.0, 3, 3, 0.5) == pytest.approx([0.0, 1.0, 2.0])
     with pytest.raises(ValueError):
         stepped_edges(0.0, 1.0, 3, 4, 0.5)
+
+
+def test_cycles_to_limit_falling_and_rising():
+    # 0.8 mV a cycle down from 0.538 V reaches 0.522 V in 20 cycles; the mirror case reaches the top
+    falling = 0.538 + 0.0008 * (19 - np.arange(20))
+    assert falling[-1] == pytest.approx(0.538)
+    assert cycles_to_limit(falling, 0.522, 1.09) == pytest.approx(20.0)
+    rising = 1.074 + 0.0008 * np.arange(-19, 1)
+    assert cycles_to_limit(rising, 0.522, 1.09) == pytest.approx(20.0)
+
+
+def test_cycles_to_limit_picks_the_side_it_moves_to():
+    # Near the top but falling: the bottom limit counts, not the nearer top one
+    falling = 1.08 - 0.001 * np.arange(20)
+    assert cycles_to_limit(falling, 0.5, 1.1) == pytest.approx((falling[-1] - 0.5) / 0.001)
+    rising = 0.52 + 0.001 * np.arange(20)
+    assert cycles_to_limit(rising, 0.5, 1.1) == pytest.approx((1.1 - rising[-1]) / 0.001)
+
+
+def test_cycles_to_limit_flat_outside_and_bad_input():
+    assert cycles_to_limit([0.8] * 10, 0.5, 1.1) == float("inf")
+    assert cycles_to_limit([0.6, 0.55, 0.49], 0.5, 1.1) == 0.0
+    with pytest.raises(WaveformError):
+        cycles_to_limit([0.8], 0.5, 1.1)
+    with pytest.raises(WaveformError):
+        cycles_to_limit([0.8, float("nan")], 0.5, 1.1)
+    with pytest.raises(ValueError):
+        cycles_to_limit([0.8, 0.7], 1.1, 0.5)

@@ -202,3 +202,25 @@ def stepped_edges(first, period, cycles, step_at, step):
     edges = first + period * np.arange(cycles)
     edges[step_at:] += step
     return edges
+
+
+def cycles_to_limit(levels, low, high):
+    """REF cycles until a node sampled once a cycle reaches low or high, on a straight line fitted to the samples.
+
+    Infinite when the line moves less than a nanovolt a cycle; zero when the last sample already lies outside
+    [low, high].
+    """
+    levels = np.asarray(levels, dtype=float)
+    if not low < high:
+        raise ValueError("the range is empty")
+    if len(levels) < 2 or not np.all(np.isfinite(levels)):
+        raise WaveformError("at least two finite samples are needed for a trend")
+    slope, intercept = np.polyfit(np.arange(len(levels)), levels, 1)
+    now = intercept + slope * (len(levels) - 1)
+    if now <= low or now >= high:
+        return 0.0
+    if abs(slope) < 1e-9:
+        return float("inf")
+    if slope < 0:
+        return float((now - low) / -slope)
+    return float((high - now) / slope)
