@@ -246,13 +246,10 @@ class Bench:
         return text, ended
 
 
-def measure_oscillator(bench, band, vi, step=None, name="osc", vp_offset=0.0):
-    """Frequency at CKV and the bias levels, with the loop open, VI forced and VP vp_offset above VPREF."""
-    step = step or MAX_STEP
-    vdd = bench.vdd
+def ring_sources(vdd, band, vi):
+    """Supply, bias with diode loads on its pump and DC-control outputs, VI and the band code of a ring run."""
     codes = code_sources({f"BAND{index}": bit for index, bit in zip(reversed(range(6)), bits(band, 6))}, vdd)
-    body = f"""
-vdd VDD 0 {vdd}
+    return f"""vdd VDD 0 {vdd}
 vpd s_pd 0 0
 rpd s_pd PD 1k
 xbias PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD 0 rcc_bias
@@ -260,8 +257,16 @@ xdcpp IB_CPP IB_CPP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xdcpi IB_CPI IB_CPI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xddc IB_DC IB_DC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvi VI 0 {vi}
+{codes}"""
+
+
+def measure_oscillator(bench, band, vi, step=None, name="osc", vp_offset=0.0):
+    """Frequency at CKV and the bias levels, with the loop open, VI forced and VP vp_offset above VPREF."""
+    step = step or MAX_STEP
+    vdd = bench.vdd
+    body = f"""
+{ring_sources(vdd, band, vi)}
 vvp VPX VPREF {vp_offset}
-{codes}
 xvco VI VPX VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
 vrun s_run 0 {vdd}
 rrun s_run DIV_RUN 1k
@@ -325,18 +330,9 @@ def settle_plates(bench, band, vi, plates):
     switches' junctions for about a microsecond after start, which speeds the ring up by a few tenths of a
     percent. Every whole-PLL run then starts with the plates at these levels."""
     vdd = bench.vdd
-    codes = code_sources({f"BAND{index}": bit for index, bit in zip(reversed(range(6)), bits(band, 6))}, vdd)
     probes = " ".join(f"v(xvco.{plate})" for plate in plates)
     body = f"""
-vdd VDD 0 {vdd}
-vpd s_pd 0 0
-rpd s_pd PD 1k
-xbias PD IB_CPP IB_CPI IB_DC VPREF VL VH VIPRE VCPPRE VDD 0 rcc_bias
-xdcpp IB_CPP IB_CPP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdcpi IB_CPI IB_CPI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddc IB_DC IB_DC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vvi VI 0 {vi}
-{codes}
+{ring_sources(vdd, band, vi)}
 xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
 cbuffer CKV 0 {BUFFER_INPUT_F + 13e-15:.3e}
 .options method=trap klu
