@@ -557,6 +557,19 @@ def op_failed(log):
     return "Transient op started" in log
 
 
+LOOP_SIGNALS = ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)", "v(cmp_lo)"]
+
+
+def finished_run(bench, name, log, stop, what, signals=LOOP_SIGNALS):
+    """The table of a closed-loop run that found its operating point and reached stop."""
+    if op_failed(log):
+        raise BenchError(f"no operating point for {what}")
+    table = bench.table(name, signals)
+    if table["time"][-1] < stop * 0.999:
+        raise BenchError(f"{what} ended at {table['time'][-1]:.3e} s, before {stop:.3e} s")
+    return table
+
+
 def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=None, vcp=None):
     """Whole PLL from the presets with the loop open: the ring's frequency, the first DIVCLK edge and the Vi used.
 
@@ -700,13 +713,8 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
                                               and cycles_clear(bench, name, levels) > needed),
                                 top=top)
     say(f"settling run took {time.time() - started:.0f} s and ran to {stop * 1e6:.3f} us")
-    if op_failed(log):
-        raise BenchError("no operating point for the settling run")
-    settle = bench.table("settle", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
-                                    "v(cmp_lo)"])
+    settle = finished_run(bench, "settle", log, stop, "the settling run")
     times = settle["time"]
-    if times[-1] < stop * 0.999:
-        raise BenchError(f"the settling run ended at {times[-1]:.3e} s, before {stop:.3e} s")
     ref_edges = crossings(times, settle["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
     div_edges = crossings(times, settle["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
     events = event_flags(ref_edges, times, [settle["v(cmp_hi)"], settle["v(cmp_lo)"]], vdd / 2, REF_PERIOD / 2)
@@ -746,13 +754,9 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     log = bench.run("lock", loop_body(vdd, band, vi_end, levels, edges[0], enable_at, stop, closed=True,
                                       output="lock", nodeset=nodeset, plates=plates, vcp=vcp_end, ref_edges=edges))
     say(f"transistor run took {time.time() - started:.0f} s")
-    if op_failed(log):
-        raise BenchError(f"no operating point for the transistor run at VI = {vi_end:.5f} V")
-    table = bench.table("lock", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
-                                 "v(cmp_lo)", "i(vdd)"])
+    table = finished_run(bench, "lock", log, stop, f"the transistor run at VI = {vi_end:.5f} V",
+                         LOOP_SIGNALS + ["i(vdd)"])
     times = table["time"]
-    if times[-1] < stop * 0.999:
-        raise BenchError(f"the transistor run ended at {times[-1]:.3e} s, before {stop:.3e} s")
     ref_edges = crossings(times, table["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
     div_edges = crossings(times, table["v(divclk)"], vdd / 2, hysteresis=0.1 * vdd)
     if len(ref_edges) != len(edges):
@@ -968,13 +972,8 @@ def main():
                                 loop_commands("loop", stop), checks, FINISH_COMMANDS + [wrdata_command("loop")],
                                 lambda name: settled_run(bench, name))
     say(f"closed loop took {time.time() - started:.0f} s and ran to {stop * 1e6:.3f} us")
-    if op_failed(log):
-        raise BenchError(f"no operating point for the closed loop at VI = {vi:.4f} V")
-    table = bench.table("loop", ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)", "v(cmp_hi)",
-                                 "v(cmp_lo)", "i(vdd)"])
+    table = finished_run(bench, "loop", log, stop, f"the closed loop at VI = {vi:.4f} V", LOOP_SIGNALS + ["i(vdd)"])
     times = table["time"]
-    if times[-1] < stop * 0.999:
-        raise BenchError(f"the run ended at {times[-1]:.3e} s, before {stop:.3e} s")
 
     # Edges, DC-control events and lock by the settle rule
     ref_edges, div_edges, events = loop_edges(table, vdd)

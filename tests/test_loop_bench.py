@@ -74,7 +74,7 @@ def clock(times, edges, vdd, width=10e-9):
     return level * vdd
 
 
-def loop_table(tmp_path, offsets, cycles=60, events_at=()):
+def loop_table(tmp_path, offsets, cycles=60, events_at=(), vcp=None):
     import numpy as np
     vdd = 1.8
     times = np.arange(0, 37e-9 + cycles * 20e-9 + 10.5e-9, 10e-12)
@@ -83,9 +83,11 @@ def loop_table(tmp_path, offsets, cycles=60, events_at=()):
     flags = np.zeros_like(times)
     for index in events_at:
         flags[(times > ref[index] + 5e-9) & (times < ref[index] + 15e-9)] = vdd
-    write_table(tmp_path / "loop.txt", {"time": times, "v(ref)": clock(times, ref, vdd),
-                                        "v(divclk)": clock(times, div, vdd), "v(cmp_hi)": flags,
-                                        "v(cmp_lo)": np.zeros_like(times)})
+    columns = {"time": times, "v(ref)": clock(times, ref, vdd), "v(divclk)": clock(times, div, vdd),
+               "v(cmp_hi)": flags, "v(cmp_lo)": np.zeros_like(times)}
+    if vcp is not None:
+        columns["v(xpll.vcp)"] = vcp(times)
+    write_table(tmp_path / "loop.txt", columns)
     from loop import Bench
     return Bench(str(tmp_path), "header", "cells", vdd, "tt")
 
@@ -104,6 +106,34 @@ def test_settled_run_refuses_drift_and_events(tmp_path):
     assert not settled_run(bench, "loop")
     bench = loop_table(tmp_path, lambda index: -30e-12 + 0 * index, cycles=30)
     assert not settled_run(bench, "loop")
+
+
+def test_finished_run_refuses_a_lost_operating_point_and_a_short_run(tmp_path):
+    from loop import BenchError, finished_run
+    bench = loop_table(tmp_path, lambda index: 0 * index, cycles=10)
+    end = 37e-9 + 10 * 20e-9 + 10e-9
+    table = finished_run(bench, "loop", "Note: Dynamic gmin stepping completed\n", end, "the test run",
+                         ["v(ref)", "v(divclk)"])
+    assert table["time"][-1] == pytest.approx(end, abs=1e-9)
+    with pytest.raises(BenchError, match="operating point"):
+        finished_run(bench, "loop", "Note: Transient op started\n", end, "the test run", ["v(ref)"])
+    with pytest.raises(BenchError, match="ended at"):
+        finished_run(bench, "loop", "", end + 20e-9, "the test run", ["v(ref)"])
+
+
+def test_cycles_clear_follows_vcp_to_the_limit_it_moves_to(tmp_path):
+    from loop import cycles_clear
+    levels = {"vl": 0.5, "vh": 1.1}
+    # 1 mV a REF cycle down, 0.56 V at the last edge: 60 cycles to VL
+    falling = loop_table(tmp_path, lambda index: 0 * index, cycles=60,
+                         vcp=lambda t: 0.62 - 1e-3 * (t - 37e-9) / 20e-9)
+    assert cycles_clear(falling, "loop", levels) == pytest.approx(60, abs=1.5)
+    rising = loop_table(tmp_path, lambda index: 0 * index, cycles=60,
+                        vcp=lambda t: 0.96 + 2e-3 * (t - 37e-9) / 20e-9)
+    assert cycles_clear(rising, "loop", levels) == pytest.approx(10, abs=0.2)
+    slower = loop_table(tmp_path, lambda index: 0 * index, cycles=60,
+                        vcp=lambda t: 0.90 + 1e-3 * (t - 37e-9) / 20e-9)
+    assert cycles_clear(slower, "loop", levels) == pytest.approx(140, abs=1.5)
 
 
 def test_settled_run_needs_its_waveforms(tmp_path):
