@@ -944,14 +944,17 @@ def main():
                                          and minutes > WHOLE_MINUTES)
     print(f"two_run = {int(two_run)}")
     if two_run:
-        # The behavioural ring is fitted at this preset and the transistor run starts from the settled Vi, so the
-        # PFD's small pull on the ring needs no preset of its own here.
-        print(f"preset_error_pct = {(quiet / TARGET_HZ - 1) * 100:.3f}")
+        # Fit the behavioural ring with the PFD running, where its pull on the ring is the closed loop's. The
+        # transistor run starts from the settled Vi, so no corrected preset is needed.
+        running, _, vi = open_loop(bench, band, vi, levels, "phase1", nodeset, divclk_at=divclk_at, plates=plates)
+        say(f"open loop, PFD on, at VI = {vi:.4f} V: {running / 1e6:.2f} MHz")
+        print(f"pfd_shift_pct = {(running / quiet - 1) * 100:.3f}")
+        print(f"preset_error_pct = {(running / TARGET_HZ - 1) * 100:.3f}")
         if args.presets_only:
             return
         say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
             "serves" if args.form == "auto" else "two-run form asked for")
-        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, quiet, density, model_folder)
+        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, running, density, model_folder)
         return
     vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates, quiet, divclk_at)
     print(f"vi_loop_preset_v = {vi:.4f}")
