@@ -105,8 +105,9 @@ let supply = op1.supply
 let vhigh = op1.vhigh
 let vlow = op1.vlow
 let bad = 0
-let steps_down = vector(16)*0
-let steps_up = vector(16)*0
+let steps_down = vector(16)*0 + 1e9
+let steps_up = vector(16)*0 + 1e9
+let worst = vector(16)*0 + 1e9
 let qrc_down = vector(16)*0
 let qrc_up = vector(16)*0
 let qcomp_down = vector(16)*0
@@ -120,6 +121,10 @@ let vstart = 0
 let code = 0
 let level = 0
 let dvcp = 0
+let low = 0
+let high = 15
+let middle = 0
+let runs = 0
 
 * Measure the drawn capacitance at 1 MHz
 echo "filter: drawn capacitance"
@@ -164,8 +169,29 @@ if up_a < 14n | dn_a < 14n
 end
 alter @ven[pwl] = [ 0 0 15n 0 15.1n $&supply ]
 
-* Run one down event and one up event at every trim code
-while code < 16
+* Search the trim codes for the smallest worst step
+* The worst step is the larger of two nearly linear steps of opposite slope, so it falls and then
+* rises with the code. A bisection on its slope runs six or seven of the 16 codes, one a pass, and
+* its first pair (7 and 8) holds the reset code. A tie moves towards code 8, as the post script
+* picks. Codes not run keep 1e9 as their steps.
+while low < high
+  let middle = floor((low + high)/2)
+
+  * Halve the range once both codes of the pair have run
+  if worst[middle] < 1e8 & worst[middle + 1] < 1e8
+    if worst[middle + 1] < worst[middle] | (worst[middle + 1] = worst[middle] & middle < 8)
+      let low = middle + 1
+    else
+      let high = middle
+    end
+    continue
+  end
+
+  * Run one down event and one up event at the next code of the pair
+  let code = middle
+  if worst[middle] < 1e8
+    let code = middle + 1
+  end
   destroy all
   let level = supply*floor(code/8)
   alter vt3 dc = $&level
@@ -177,10 +203,6 @@ while code < 16
   alter vt0 dc = $&level
   set tag = "$&code"
   echo "filter: TRIM = $tag"
-
-  * Mark the results missing until this code's measures land
-  let steps_down[code] = 1e9
-  let steps_up[code] = 1e9
 
   * Push VCP over VH for a down event
   alter @vup[pwl] = [ 0 0 $&up_a 0 $&up_b $&supply $&end_a $&supply $&end_b 0 ]
@@ -235,25 +257,32 @@ while code < 16
     echo "filter: up event at TRIM = $tag moved VCP by $&dvcp V"
     let bad = 1
   end
-  let code = code + 1
+  let worst[code] = abs(steps_down[code])
+  if abs(steps_up[code]) > worst[code]
+    let worst[code] = abs(steps_up[code])
+  end
+  let runs = runs + 1
 end
+echo "filter: the search ends at TRIM $&low after $&runs codes"
 
 * Write the events and capacitances for the post script, only when every run measured
-if ceff_up <= 0 | ceff_dn <= 0 | cdrawn <= 0 | vecmax(abs(steps_down)) > 1e8 | vecmax(abs(steps_up)) > 1e8
+if ceff_up <= 0 | ceff_dn <= 0 | cdrawn <= 0 | worst[8] > 1e8
   let bad = 1
 end
 if bad = 0
   echo "code,step_down_mv,step_up_mv,qrc_down_fc,qrc_up_fc,qcomp_down_fc,qcomp_up_fc" > filter_events.csv
   let code = 0
   while code < 16
-    let a = steps_down[code]
-    let b = steps_up[code]
-    let c = qrc_down[code]
-    let d = qrc_up[code]
-    let e = qcomp_down[code]
-    let f = qcomp_up[code]
-    echo "$&code,$&a,$&b,$&c,$&d,$&e,$&f" >> filter_events.csv
-    echo "filter: TRIM $&code, VI step $&a mV down and $&b mV up, Irc $&c and $&d fC, Icomp $&e and $&f fC"
+    if worst[code] < 1e8
+      let a = steps_down[code]
+      let b = steps_up[code]
+      let c = qrc_down[code]
+      let d = qrc_up[code]
+      let e = qcomp_down[code]
+      let f = qcomp_up[code]
+      echo "$&code,$&a,$&b,$&c,$&d,$&e,$&f" >> filter_events.csv
+      echo "filter: TRIM $&code, VI step $&a mV down and $&b mV up, Irc $&c and $&d fC, Icomp $&e and $&f fC"
+    end
     let code = code + 1
   end
   let a = ceff_up*1e12

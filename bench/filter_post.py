@@ -43,10 +43,17 @@ def read_rows(path, columns):
 
 def read_events(path):
     rows = read_rows(path, EVENT_COLUMNS)
-    codes = sorted(int(row["code"]) for row in rows)
-    if codes != list(range(CODES)):
-        raise ResultError(f"{path}: codes {codes} are not 0 to {CODES - 1} once each")
-    return {int(row["code"]): row for row in rows}
+    events = {}
+    for row in rows:
+        code = row["code"]
+        if code != int(code) or not 0 <= code < CODES:
+            raise ResultError(f"{path}: code {code:g} is not a whole number from 0 to {CODES - 1}")
+        if int(code) in events:
+            raise ResultError(f"{path}: code {int(code)} appears twice")
+        events[int(code)] = row
+    if RESET_CODE not in events:
+        raise ResultError(f"{path}: the reset code {RESET_CODE} was not run")
+    return events
 
 
 def read_caps(path):
@@ -65,7 +72,15 @@ def worst_step(row):
 
 def trim_search(events):
     """Pick the code with the smallest worst step; a tie goes to the code nearer the reset code."""
-    return min(events, key=lambda code: (worst_step(events[code]), abs(code - RESET_CODE), code))
+    best = min(events, key=lambda code: (worst_step(events[code]), abs(code - RESET_CODE), code))
+
+    # Require both neighbours, because the deck's search runs only part of the codes
+    for neighbour in (best - 1, best + 1):
+        if not 0 <= neighbour < CODES:
+            continue
+        if neighbour not in events:
+            raise ResultError(f"code {neighbour}, next to the best code {best}, was not run, so the search did not finish")
+    return best
 
 
 def figures(events, caps):
@@ -77,6 +92,7 @@ def figures(events, caps):
         "trim_code": best,
         "cap_ratio": ceff / caps["cdrawn_pf"],
         "ceff_pf": ceff,
+        "codes_run": len(events),
     }
 
 
@@ -89,10 +105,11 @@ def main(argv):
     try:
         events = read_events(os.path.join(folder, "filter_events.csv"))
         caps = read_caps(os.path.join(folder, "filter_cap.csv"))
+        results = figures(events, caps)
     except ResultError as error:
         print(f"filter_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(events, caps).items():
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -107,7 +107,7 @@ Every row comes from bench/pfd_flags.py. The deck's earlier measurement in the n
 
 ## Filter sign-off bench
 
-bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp. For each of the 16 TRIM codes the bench then runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure. bench/filter_post.py reads the results that the deck writes into its run folder and prints the figures below.
+bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp. For each TRIM code that its trim search visits, the bench then runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure. bench/filter_post.py reads the results that the deck writes into its run folder and prints the figures below.
 
 | Figure | Meaning |
 |---|---|
@@ -116,10 +116,17 @@ bench/filter.sp measures the step that each DC-control event leaves on Vi, with 
 | trim_code | that code, for the logic bench's trim result |
 | cap_ratio | charge from the integral pump over the move of Vi it causes, divided by the capacitance of bare copies of C1, C2 and Cb at the same corner, the smaller of the up and down pulses |
 | ceff_pf | the effective capacitance in that ratio |
+| codes_run | number of TRIM codes that the trim search ran |
 
-You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`. One run takes about 2 minutes at tt and 2.6 minutes at slow on one core. The 0.2 ns step moves the steps by less than 0.03 mV against 0.1 ns.
+The trim search runs six or seven of the 16 codes. The down step rises and the up step falls with the code at nearly the same rate (+0.197 and -0.200 mV a code at tt without mismatch, from -1.42 and +0.97 mV at code 0, in the 16-code sweep that the bench ran before the search, `signoff sim` at tt, schematic), so the worst step falls to one minimum and rises after it. The deck therefore bisects codes 0 to 15 on the sign of the difference between the worst steps of two adjacent codes and runs each code at most once. Its first pair, codes 7 and 8, holds the reset code that step_untrimmed_mv and cap_ratio need. The search ends after seven codes when the minimum lies at code 0, 1, 14 or 15 and after six otherwise. A tie within a pair moves the search towards code 8.
 
-The sign-off runs below come from `signoff sim signoff/raisecapclock.toml filter --corner CORNER --samples 10`, schematic, with the DC control's full-swing latches. The sample columns give the worst of ten mismatch samples, and the nominal columns come from the run without mismatch.
+filter_events.csv then holds only the codes that were run. bench/filter_post.py picks the code with the smallest worst step among them, a tie going to the code nearer 8 and then to the lower code. It fails unless code 8 and both neighbours of the picked code are present, because a missing neighbour means that the search did not finish.
+
+The search was checked against the 16-code sweep with `signoff sim signoff/raisecapclock.toml filter --corner tt --samples 10` on both revisions of the bench (schematic). In the nominal run and all ten mismatch samples it picked the same code, every row of filter_events.csv that it wrote was identical to the sweep's, and every sweep's worst step fell to a single minimum and then rose. The nominal runs at slow and fast agreed in the same way. Every run at tt, slow and fast ran six codes.
+
+You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`. One run takes about 1 minute on one core (645 s of CPU for the 11 runs at tt with `--samples 10`, 575 s at slow and 605 s at fast), against 1509 s for the same 11 runs at tt with the 16-code sweep. The 0.2 ns step moves the steps by less than 0.03 mV against 0.1 ns.
+
+The sign-off runs below come from `signoff sim signoff/raisecapclock.toml filter --corner CORNER --samples 10`, schematic, with the DC control's full-swing latches. The bench with the trim search reproduces every figure in the table. The sample columns give the worst of ten mismatch samples, and the nominal columns come from the run without mismatch.
 
 | Corner | step_mv, worst sample | step_untrimmed_mv, worst sample | trim_code, samples | step_mv, nominal | step_untrimmed_mv, nominal | cap_ratio, nominal |
 |---|---|---|---|---|---|---|
