@@ -323,30 +323,33 @@ def bank_plates(path):
     return plates
 
 
-def settle_plates(bench, band, vi, plates):
+def settle_plates(bench, band, vi, plates, start=None, name="plates"):
     """Run the ring until the bank's floating plates settle, and return their levels and the ring's drift.
 
     The plates of the capacitors that are switched off float, and the ring's swing pumps them through the off
-    switches' junctions for about a microsecond after start, which speeds the ring up by a few tenths of a
-    percent. Every whole-PLL run then starts with the plates at these levels."""
+    switches' junctions for a microsecond and more after start, which speeds the ring up by a few tenths of a
+    percent. Every whole-PLL run then starts with the plates at these levels. start holds the plates' levels
+    from an earlier run, to go on from."""
     vdd = bench.vdd
     probes = " ".join(f"v(xvco.{plate})" for plate in plates)
+    ic = ".ic " + " ".join(f"v(xvco.{plate})={start[plate]:.5f}" for plate in plates) if start else ""
     body = f"""
 {ring_sources(vdd, band, vi)}
 xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
 cbuffer CKV 0 {BUFFER_INPUT_F + 13e-15:.3e}
+{ic}
 .options method=trap klu
 .control
 save v(ckv) {probes}
 tran {MAX_STEP:.3e} {PLATE_STOP:.3e} 0 {MAX_STEP:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata plates.txt v(ckv) {probes}
+wrdata {name}.txt v(ckv) {probes}
 .endc
 """
-    bench.run("plates", body)
+    bench.run(name, body)
     names = [f"v(xvco.{plate})" for plate in plates]
-    table = bench.table("plates", ["v(ckv)"] + names)
+    table = bench.table(name, ["v(ckv)"] + names)
     time = table["time"]
     edges = crossings(time, table["v(ckv)"], vdd / 2, hysteresis=0.1 * vdd)
 
@@ -737,6 +740,13 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     ranges = {"vcp": extremes(settle["v(xpll.vcp)"][times > ref_start]),
               "vp": extremes(settle["v(xpll.vp)"][times > ref_start])}
     dc_events = int(numpy.sum(events))
+
+    # Plates settled again at the settled Vi, from where the first plate run left them
+    # At slow the plates still speed the ring up by about 0.01% each 100 ns after the first run, and the
+    # transistor loop would follow that drift through its ten cycles in lock.
+    plates, drift = settle_plates(bench, band, round(vi_end, 5), list(plates), start=plates, name="plates_settled")
+    say(f"the ring sped up {drift * 100:.3f}% more while the plates settled at VI = {vi_end:.5f} V")
+    print(f"ring_drift_settled_pct = {drift * 100:.3f}")
 
     # Ring timed in the open loop at the settled state
     frequency, divclk_first, vi_end = open_loop(bench, band, round(vi_end, 5), levels, "handoff", nodeset,
