@@ -32,6 +32,9 @@ PHASE_STOP = 75e-9
 OPEN_REF_START = 5e-9
 PLATE_STOP = 1.5e-6
 PLATE_WINDOW = 100e-9
+# The two-run form settles the plates again where the ring still moved by more than this over the first run's
+# last 100 ns (about 0.010% at slow and under 0.003% at fast)
+PLATE_TAIL = 5e-5
 PFD_CYCLES = 3
 CYCLES = 140
 FIRST_CHECK = 100
@@ -360,10 +363,11 @@ wrdata {name}.txt v(ckv) {probes}
         return (len(inside) - 1) / (inside[-1] - inside[0])
 
     early = frequency(OSC_SETTLE, OSC_SETTLE + PLATE_WINDOW)
+    before = frequency(time[-1] - 2 * PLATE_WINDOW, time[-1] - PLATE_WINDOW)
     late = frequency(time[-1] - PLATE_WINDOW, time[-1])
     levels = {plate: window_mean(time, table[name], time[-1] - PLATE_WINDOW, time[-1])
               for plate, name in zip(plates, names)}
-    return levels, late / early - 1
+    return levels, late / early - 1, late / before - 1
 
 
 def find_operating_point(bench):
@@ -685,7 +689,7 @@ def quiet_level(times, values, before):
     return float(numpy.interp(before - 1e-9, times, values))
 
 
-def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder):
+def two_run_form(bench, band, vi, levels, nodeset, plates, tail, divclk_start, preset_hz, density, model_folder):
     """The settling run on the behavioural ring, then the transistor run in lock and through a REF step."""
     vdd = bench.vdd
 
@@ -741,12 +745,16 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
               "vp": extremes(settle["v(xpll.vp)"][times > ref_start])}
     dc_events = int(numpy.sum(events))
 
-    # Plates settled again at the settled Vi, from where the first plate run left them
+    # Plates settled again at the settled Vi, from where the first plate run left them, where they still moved
     # At slow the plates still speed the ring up by about 0.01% each 100 ns after the first run, and the
     # transistor loop would follow that drift through its ten cycles in lock.
-    plates, drift = settle_plates(bench, band, round(vi_end, 5), list(plates), start=plates, name="plates_settled")
-    say(f"the ring sped up {drift * 100:.3f}% more while the plates settled at VI = {vi_end:.5f} V")
-    print(f"ring_drift_settled_pct = {drift * 100:.3f}")
+    if abs(tail) > PLATE_TAIL:
+        plates, drift, tail = settle_plates(bench, band, round(vi_end, 5), list(plates), start=plates,
+                                            name="plates_settled")
+        say(f"the ring sped up {drift * 100:.3f}% more while the plates settled at VI = {vi_end:.5f} V, "
+            f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
+        print(f"ring_drift_settled_pct = {drift * 100:.3f}")
+        print(f"ring_tail_settled_pct = {tail * 100:.4f}")
 
     # Ring timed in the open loop at the settled state
     frequency, divclk_first, vi_end = open_loop(bench, band, round(vi_end, 5), levels, "handoff", nodeset,
@@ -935,9 +943,12 @@ def main():
     # Phase of DIVCLK from the presets, then the closed loop
     # Behavioural stand-ins have no plain operating point of their own (the oscillator integrates its phase).
     nodeset = "" if swapped else operating_point(bench, band, levels)
-    plates, drift = settle_plates(bench, band, vi, bank_plates(netlist or os.path.join(ROOT, "ip", "rcc_vco.spice")))
-    say(f"the ring sped up {drift * 100:.3f}% while {len(plates)} bank plates settled")
+    plates, drift, tail = settle_plates(bench, band, vi,
+                                        bank_plates(netlist or os.path.join(ROOT, "ip", "rcc_vco.spice")))
+    say(f"the ring sped up {drift * 100:.3f}% while {len(plates)} bank plates settled, "
+        f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
     print(f"ring_drift_pct = {drift * 100:.3f}")
+    print(f"ring_tail_pct = {tail * 100:.4f}")
     print(f"step_error_pct = {(coarse / fine - 1) * 100:.3f}")
 
     # The open loop with REF running: DIVCLK's phase, and the density of time points that predicts the whole loop
@@ -964,7 +975,7 @@ def main():
             return
         say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
             "serves" if args.form == "auto" else "two-run form asked for")
-        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, running, density, model_folder)
+        two_run_form(bench, band, vi, levels, nodeset, plates, tail, divclk_at, running, density, model_folder)
         return
     vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates, quiet, divclk_at)
     print(f"vi_loop_preset_v = {vi:.4f}")
