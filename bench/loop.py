@@ -701,6 +701,11 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, tail, divclk_start, p
     print(f"twin_kp_mhz_per_v = {kp / 1e6:.1f}")
     top = twin_top(bench.folder, vdd, preset_hz, vi, ki, kp)
 
+    # Start the settling run where the fitted ring runs at the target, as the whole loop starts from its preset
+    vi_fit, vi = vi, round(vi + (TARGET_HZ - preset_hz) / ki, 5)
+    say(f"settling run from VI = {vi:.5f} V, {(vi - vi_fit) * 1e3:+.2f} mV from the fit point")
+    print(f"vi_loop_preset_v = {vi:.4f}")
+
     # Settling run from the same phase step as the whole loop, stopped at its first settled check
     ref_start = TWIN_FIRST_DIVCLK - LEAD
     stop = ref_start + TWIN_CYCLES * REF_PERIOD + 2e-9
