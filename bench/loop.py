@@ -32,8 +32,10 @@ PHASE_STOP = 75e-9
 OPEN_REF_START = 5e-9
 PLATE_STOP = 1.5e-6
 PLATE_WINDOW = 100e-9
-# The two-run form settles the plates again where the ring still moved by more than this over the first run's
-# last 100 ns (about 0.010% at slow and under 0.003% at fast)
+# The two-run form settles the plates again where the Vi of lock lies more than PLATE_VI_SHIFT from the first plate
+# run's, or where the ring still moved by more than PLATE_TAIL over that run's last 100 ns (about 0.010% at slow
+# and under 0.003% at fast)
+PLATE_VI_SHIFT = 0.01
 PLATE_TAIL = 5e-5
 PFD_CYCLES = 3
 CYCLES = 140
@@ -689,7 +691,7 @@ def quiet_level(times, values, before):
     return float(numpy.interp(before - 1e-9, times, values))
 
 
-def two_run_form(bench, band, vi, levels, nodeset, plates, tail, divclk_start, preset_hz, density, model_folder):
+def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder):
     """The settling run on the behavioural ring, then the transistor run in lock and through a REF step."""
     vdd = bench.vdd
 
@@ -749,17 +751,6 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, tail, divclk_start, p
     ranges = {"vcp": extremes(settle["v(xpll.vcp)"][times > ref_start]),
               "vp": extremes(settle["v(xpll.vp)"][times > ref_start])}
     dc_events = int(numpy.sum(events))
-
-    # Plates settled again at the settled Vi, from where the first plate run left them, where they still moved
-    # At slow the plates still speed the ring up by about 0.01% each 100 ns after the first run, and the
-    # transistor loop would follow that drift through its ten cycles in lock.
-    if abs(tail) > PLATE_TAIL:
-        plates, drift, tail = settle_plates(bench, band, round(vi_end, 5), list(plates), start=plates,
-                                            name="plates_settled")
-        say(f"the ring sped up {drift * 100:.3f}% more while the plates settled at VI = {vi_end:.5f} V, "
-            f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
-        print(f"ring_drift_settled_pct = {drift * 100:.3f}")
-        print(f"ring_tail_settled_pct = {tail * 100:.4f}")
 
     # Ring timed in the open loop at the settled state
     frequency, divclk_first, vi_end = open_loop(bench, band, round(vi_end, 5), levels, "handoff", nodeset,
@@ -970,17 +961,33 @@ def main():
                                          and minutes > WHOLE_MINUTES)
     print(f"two_run = {int(two_run)}")
     if two_run:
+        # Settle the plates again near the Vi of lock, from where the first plate run left them
+        # The plates' levels follow Vi: at slow, plates settled 30 mV above the Vi of lock left the ring there
+        # 0.22% slower than plates settled at it, and the ring still moved 0.01% each 100 ns at the end of the
+        # first run. The behavioural ring, the open-loop timing and the transistor run all take these plates.
+        shifted = round(vi + (TARGET_HZ - quiet) / ki, 4)
+        resettled = abs(shifted - vi) > PLATE_VI_SHIFT or abs(tail) > PLATE_TAIL
+        if resettled:
+            plates, drift, tail = settle_plates(bench, band, shifted, list(plates), start=plates,
+                                                name="plates_settled")
+            say(f"plates settled again at VI = {shifted:.4f} V: the ring sped up {drift * 100:.3f}%, "
+                f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
+            print(f"ring_drift_settled_pct = {drift * 100:.3f}")
+            print(f"ring_tail_settled_pct = {tail * 100:.4f}")
+            vi = shifted
+
         # Fit the behavioural ring with the PFD running, where its pull on the ring is the closed loop's. The
         # transistor run starts from the settled Vi, so no corrected preset is needed.
         running, _, vi = open_loop(bench, band, vi, levels, "phase1", nodeset, divclk_at=divclk_at, plates=plates)
         say(f"open loop, PFD on, at VI = {vi:.4f} V: {running / 1e6:.2f} MHz")
-        print(f"pfd_shift_pct = {(running / quiet - 1) * 100:.3f}")
+        if not resettled:
+            print(f"pfd_shift_pct = {(running / quiet - 1) * 100:.3f}")
         print(f"preset_error_pct = {(running / TARGET_HZ - 1) * 100:.3f}")
         if args.presets_only:
             return
         say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
             "serves" if args.form == "auto" else "two-run form asked for")
-        two_run_form(bench, band, vi, levels, nodeset, plates, tail, divclk_at, running, density, model_folder)
+        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, running, density, model_folder)
         return
     vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates, quiet, divclk_at)
     print(f"vi_loop_preset_v = {vi:.4f}")
