@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-8
      - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
      - medium
-     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form serves at any corner but tt where the whole loop would take over 30 minutes.
+     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form serves at any corner but tt where the whole loop would take over 30 minutes (slow and fast). At slow its ten transistor cycles drift 16.7 ps, so lock there is pending.
      - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (25.5 minutes at tt alone in the first loop), both in doc/bringup.md. The loop bench prints loop_minutes_predicted from the density of time points of its first open-loop run at a fixed 24 ms a point, and takes the two-run form where it passes 30 minutes.
    * - DR-9
      - The band is chosen once, at start-up. If the ring's fixed current follows a constant-gm bias (2.2 times over -40 to 125 °C), a band chosen cold leaves Vi outside its window when the chip warms, while every corner run passes because each searches afresh at one temperature.

@@ -32,13 +32,13 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 | Cold start to lock, slowest N | at most 30 µs | 20.7 | 22.7 | 20.5 µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | stays locked | held | held | held | model, model bench rerun at 125 °C |
 | Assertions fired | none | 0 | 0 | 0 | model, model bench |
-| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.44 µs (whole loop) | not run on this revision | locked, settled in 1.20 µs (two-run form) | schematic, loop bench |
-| Static phase error, untrimmed, settled runs only | within ±200 ps | -18.4 ps | – ps | -16.4 ps | schematic, loop bench |
-| Model against transistors on the same phase step | within 20% | 4.8 | – | 4.6% | schematic and model, loop bench |
-| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.32 | – | 3.83 mW | schematic, loop bench |
+| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.44 µs (whole loop) | not locked (two-run form: the ten transistor cycles drifted 16.7 ps) | locked, settled in 0.98 µs (two-run form) | schematic, loop bench |
+| Static phase error, untrimmed, settled runs only | within ±200 ps | -18.4 ps | – ps | -14.3 ps | schematic, loop bench |
+| Model against transistors on the same phase step | within 20% | 4.8 | 4.2 | 8.9% | schematic and model, loop bench |
+| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.32 | 2.86 | 3.82 mW | schematic, loop bench |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | one run | one run | model with rcc_ctrl, logic bench (no corners; its cases use every committed set) |
 
-The osc, hold, model, loop and logic figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner on this revision's blocks, and the filter figures from the same command with `--samples 10`. The hold bench at fast ran on the oscillator one revision earlier, before a start-up device that is off in steady state was added. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. It takes its presets from open-loop runs of the whole PLL with the PFD running and the pumps at code 0, after the band bank's floating plates have settled, and it carries a ring frequency error from its step cap (40 ps at tt, 25 ps elsewhere) against a 10 ps step (step_error_pct). At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes, so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with parameters from the model bench's block runs at that corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md holds every figure of the loop runs and their cost. The tt column comes from `signoff sim` on this revision at a 40 ps cap. The fast column comes from `bench/loop.py --corner fast --form two-run` run directly one revision of the bench earlier, with a 40 ps cap and a settling run of a fixed 160 cycles, because the run of this revision did not finish before the figures were written. At slow the run of this revision had not finished when these figures were written. The run before it, at a 25 ps cap with a settling run of a fixed 160 cycles, did not settle (11.3 ps between the last two windows), which is why the settling run now stops at its first settled check, up to 300 cycles. The whole loop of the bench before the two-run form locked at slow at -73.6 ps, with 3.5% agreement and 2.88 mW (40 ps cap, 140 cycles).
+The osc, hold, model and logic figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner on this revision's blocks, and the filter figures from the same command with `--samples 10`. The hold bench at fast ran on the oscillator one revision earlier, before a start-up device that is off in steady state was added. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md describes the runs and holds every figure of them and their cost. Every loop figure comes from the sign-off rehearsal of this revision's bench and blocks (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`). At slow the two-run form's ten transistor cycles drifted 16.7 ps, so slow has no lock and no static phase error on this revision (doc/failures.md), and its agreement and power come from the same transistor run.
 
 The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan is in doc/design_review.rst.
 

@@ -51,44 +51,52 @@ The first open-loop run predicts the whole loop's time points from its density o
 
 The model's run of the same step (bench/loop_step.sv) uses the committed parameter set of the corner (model/params), which is the set that ships. The model bench compares that set with its own block runs at every corner and prints the largest change.
 
-The tt column is `signoff sim signoff/raisecapclock.toml loop --corner tt` on this revision. The fast column is `bench/loop.py --corner fast --form two-run` run directly one revision of the bench earlier, with a 40 ps cap and a settling run of a fixed 160 cycles. At slow the run of this revision had not finished when these figures were written. The run before it, at a 25 ps cap with a settling run of a fixed 160 cycles, did not settle (11.3 ps between the last two windows), which is why the settling run now stops at its first settled check, up to 300 cycles. The whole loop of the bench before the two-run form locked at slow at -73.6 ps, with 3.5% agreement and 2.88 mW (40 ps cap, 140 cycles). Every figure is schematic simulation, and agreement_pct compares it with the model. The runs shared the machine with other work, so their CPU times include its load.
+Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), with the three corners side by side beside the other benches on eight cores, so the CPU times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Form of the run | whole loop | – | two-run |
+| Form of the run | whole loop | two-run | two-run |
 | Band | 13 | 5 | 24 |
-| Vi preset from the tuning runs (V) | 0.9262 | 0.8737 | 0.8946 |
-| Ring speed-up while the plates settle (%) | 0.349 | 0.687 | 0.150 |
-| Vi preset after the open-loop runs (V) | 0.9078 | – | 0.8831 |
-| Ring at the step cap against 10 ps (%) | -0.336 | – | -0.355 |
-| Whole closed loop, predicted (minutes) | – | – | – |
-| Ring fit of the settling run, Ki and Kp (MHz/V) | – | – | 307.8, 107.6 |
-| Settling run settled, its phase error (ps) | – | – | 1, 7.7 |
-| Settling time to within 50 ps (ns) | 1440 | – | 1200 |
-| Whole loop stopped at its first settled check (µs) | 2.448 | – | – |
-| Transistor ring at the settled state against 800 MHz (%) | – | – | -0.0119 |
-| Ten cycles in lock: mean offset less the settling run's (ps) | – | – | -24.1 |
-| Ten cycles in lock: drift between their halves (ps) | – | – | 1.67 |
-| Correction of the REF step of the right sign | – | – | 1 |
-| Locked by the settle rule | 1 | – | 1 |
-| Static phase error (ps) | -18.4 | – | -16.4 |
+| Vi preset from the tuning runs (V) | 0.9262 | 0.8737 | 0.8884 |
+| Ring speed-up while the plates settle (%) | 0.349 | 0.687 | 0.151 |
+| Ring speed-up over the plate run's last 100 ns (%) | 0.0056 | 0.0138 | 0.0012 |
+| Ring's shift with the PFD running (%) | -0.015 | – | -0.022 |
+| Vi preset of the closed loop (V) | 0.9078 | 0.8378 | 0.8800 |
+| Ring at the step cap against 10 ps (%) | -0.336 | -0.096 | -0.152 |
+| Whole closed loop, predicted (minutes) | 32 | 46 | 48 |
+| Ring fit of the settling run, Ki and Kp (MHz/V) | – | 279.4, 95.3 | 310.0, 109.1 |
+| Settling run settled, its phase error (ps) | – | 1, -24.9 | 1, 6.3 |
+| Settling time to within 50 ps (ns) | 1440 | 2240 | 980 |
+| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 3755 | 3755 |
+| Ring speed-up while the plates settled again at the settled Vi (%) | – | 0.047 | – |
+| Run stopped at its first settled check, whole loop or settling run (µs) | 2.448 | 4.045 | 2.045 |
+| Transistor ring at the settled state against 800 MHz (%) | – | 0.0034 | -0.0092 |
+| Ten cycles in lock: mean offset less the settling run's (ps) | – | -29.9 | -20.6 |
+| Ten cycles in lock: drift between their halves (ps) | – | -16.69 | -5.85 |
+| Correction of the REF step of the right sign | – | 1 | 1 |
+| Locked by the settle rule | 1 | 0 | 1 |
+| Static phase error (ps) | -18.4 | – | -14.3 |
 | Change of the mean offset between the last two windows (ps) | 6.67 | – | – |
-| Vi at the end against its preset (mV) | -1.00 | – | -0.30 |
-| DC-control events | 3 | – | 5 |
-| Vcp headroom to compliance (mV) | 76.2 | – | 10.9 |
-| Vp headroom to compliance (mV) | 108.4 | – | 55.9 |
-| Model against transistors, same step (%) | 4.8 | – | 4.6 |
-| Supply power (mW) | 3.321 | – | 3.826 |
-| Time points of the settling run | – | – | 23427 |
-| Time points of the transistor closed loop | 75869 | – | 76900 |
-| Cost a point of the transistor closed loop (ms) | 24.454 | – | 36.598 |
-| CPU time of the whole bench (s) | 2323 | – | 4201 |
+| Vi at the end against its preset (mV) | -1.00 | 0.11 | -0.17 |
+| DC-control events | 3 | 2 | 5 |
+| Vcp headroom to compliance (mV) | 76.2 | 84.9 | 7.1 |
+| Vp headroom to compliance (mV) | 108.4 | 151.5 | 56.3 |
+| Model against transistors, same step (%) | 4.8 | 4.2 | 8.9 |
+| Supply power (mW) | 3.321 | 2.858 | 3.821 |
+| Time points of the settling run | – | 26576 | 14707 |
+| Time points of the transistor closed loop | 75869 | 77670 | 83757 |
+| Cost a point of the transistor closed loop (ms) | 28.567 | 22.284 | 25.372 |
+| CPU time of the whole bench (s) | 2838 | 3613 | 3442 |
 
-At tt the whole loop met the settle rule at its fifth check, 120 cycles after REF started (2.448 µs), where the 140-cycle run of the bench before would have gone on for another 20 cycles. At fast the settling run on the behavioural ring settled at 7.7 ps, and the transistor ring at the settled Vi and Vcp ran 0.012% slow of 800 MHz. Started in lock, the transistor run held its ten cycles 24 ps from the settling run's phase error with 1.7 ps of drift between their halves, which is the gap between the behavioural and the transistor ring and dividers, and it corrected the 2.5 ns step with the right sign. Vcp came within 10.9 mV of the integral pump's compliance at fast during the settling run's acquisition.
+At tt the whole loop met the settle rule at its fifth check, 120 cycles after REF started (2.448 µs). At fast the settling run on the behavioural ring settled at 6.3 ps, and the transistor ring at the settled Vi and Vcp ran 0.009% slow of 800 MHz. Started in lock, the transistor run held its ten cycles 20.6 ps from the settling run's phase error with 5.9 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. Vcp came within 7.1 mV of the integral pump's compliance at fast during the settling run's acquisition. At slow the plates were settled again at 0.843 V, the settling run settled at -24.9 ps, and the transistor ring at the settled state ran 0.0034% from 800 MHz, yet the ten transistor cycles walked from -35.9 to -66.7 ps, a drift of 16.7 ps against 10 ps, so slow has no lock on this revision. The transistor loop settles there about 50 ps more negative than the behavioural ring's loop, and the whole loop, tried at slow, settled at 150 cycles but needed ngspice's transient operating point (doc/failures.md).
 
 ![Lock transient at tt](plots/lock_tt.png)
 
 The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
+
+### Cost of the sign-off run
+
+The sign-off rehearsal of this revision (`.ci/run` on a clean clone, eight cores) took 91 minutes: 82 for the specification's benches and 7 for the two faults. signoff runs the benches in the order of the specification's rows, eight at a time. The oscillator benches took 7 minutes and the 33 filter runs 1.2 minutes each (the trim search now runs six or seven of the 16 codes). The six model runs started at 7 minutes and took 17 each beside each other and the loops, about twice their time alone, so the loop at fast could start only at 24 minutes, when the first of them ended, and it ended the specification at 82 minutes. The loop at tt took 56 minutes and at slow 69.
 
 ### Time step of the loop
 
