@@ -93,8 +93,9 @@ TWIN_FIRST_DIVCLK = 37e-9
 TWIN_INSTANCES = ("xvco", "xdiv2", "xcount")
 LOCK_CYCLES = 10
 CORRECTION_SPAN = 10
-# At 125 C leakage walks Vcp towards a DC-control limit in lock, so the settling run also stops only where Vcp's
-# trend over its last cycles keeps it clear of VL and VH for half as long again as the transistor run lasts.
+# Vcp can walk towards a DC-control limit in lock (0.8 mV a cycle at slow in an earlier settling run), so the
+# settling run also stops only where Vcp's trend over its last cycles keeps it clear of VL and VH for half as long
+# again as the transistor run lasts.
 TREND_CYCLES = 20
 EVENT_MARGIN = 1.5
 KI_STEP = 0.02
