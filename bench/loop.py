@@ -33,8 +33,8 @@ OPEN_REF_START = 5e-9
 PLATE_STOP = 1.5e-6
 PLATE_WINDOW = 100e-9
 # The two-run form settles the plates again where the Vi of lock lies more than PLATE_VI_SHIFT from the first plate
-# run's, or where the ring still moved by more than PLATE_TAIL over that run's last 100 ns (about 0.010% at slow
-# and under 0.003% at fast)
+# run's, or where the ring still moved by more than PLATE_TAIL over that run's last 100 ns (0.014% at slow and
+# 0.001% at fast in the sign-off rehearsal)
 PLATE_VI_SHIFT = 0.01
 PLATE_TAIL = 5e-5
 PFD_CYCLES = 3
@@ -964,7 +964,7 @@ def main():
     if two_run:
         # Settle the plates again near the Vi of lock, from where the first plate run left them
         # The plates' levels follow Vi: at slow, plates settled 30 mV above the Vi of lock left the ring there
-        # 0.22% slower than plates settled at it, and the ring still moved 0.01% each 100 ns at the end of the
+        # 0.22% slower than plates settled at it, and the ring still moved 0.014% in the last 100 ns of the
         # first run. The behavioural ring, the open-loop timing and the transistor run all take these plates.
         shifted = round(vi + (TARGET_HZ - quiet) / ki, 4)
         resettled = abs(shifted - vi) > PLATE_VI_SHIFT or abs(tail) > PLATE_TAIL

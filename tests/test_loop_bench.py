@@ -136,6 +136,47 @@ def test_cycles_clear_follows_vcp_to_the_limit_it_moves_to(tmp_path):
     assert cycles_clear(slower, "loop", levels) == pytest.approx(140, abs=1.5)
 
 
+def plate_bench(tmp_path, frequency, stop=1.5e-6):
+    """A bench whose plate run writes a ring of the given frequency(t) and one plate at 0.5 V."""
+    import numpy as np
+    from loop import Bench
+    bench = Bench(str(tmp_path), "header", "cells", 1.8, "tt")
+    times = np.arange(0, stop, 20e-12)
+    phase = np.cumsum(frequency(times)) * 20e-12
+
+    def run(name, body):
+        bench.bodies.append(body)
+        write_table(tmp_path / f"{name}.txt", {"time": times, "v(ckv)": 0.9 * (1 + np.sin(2 * np.pi * phase)),
+                                               "v(xvco.p1)": np.full_like(times, 0.5)})
+        return ""
+    bench.run = run
+    bench.bodies = []
+    return bench
+
+
+def test_settle_plates_reads_the_drift_and_its_tail(tmp_path):
+    from loop import settle_plates
+    # 800 MHz rising linearly by 8 MHz over 1.5 us: 1% over the run, 0.067% between the last two 100 ns windows
+    bench = plate_bench(tmp_path, lambda t: 800e6 + 8e6 * t / 1.5e-6)
+    levels, drift, tail = settle_plates(bench, 5, 0.9, ["p1"])
+    assert levels == {"p1": pytest.approx(0.5)}
+    early, late, before = 800e6 + 8e6 * 0.065 / 1.5, 800e6 + 8e6 * 1.45 / 1.5, 800e6 + 8e6 * 1.35 / 1.5
+    assert drift == pytest.approx(late / early - 1, rel=0.02)
+    assert tail == pytest.approx(late / before - 1, rel=0.05)
+    # A ring that slows gives negative figures
+    bench = plate_bench(tmp_path, lambda t: 800e6 - 8e6 * t / 1.5e-6)
+    _, drift, tail = settle_plates(bench, 5, 0.9, ["p1"], start={"p1": 0.4}, name="plates_settled")
+    assert drift < 0 and tail < 0
+    assert ".ic v(xvco.p1)=0.40000" in bench.bodies[-1]
+
+
+def test_settle_plates_fails_without_ring_edges(tmp_path):
+    from loop import BenchError, settle_plates
+    bench = plate_bench(tmp_path, lambda t: 800e6 * (t < 0.5e-6))
+    with pytest.raises(BenchError):
+        settle_plates(bench, 5, 0.9, ["p1"])
+
+
 def test_settled_run_needs_its_waveforms(tmp_path):
     from loop import Bench, settled_run
     from rcc.waveform import WaveformError

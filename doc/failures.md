@@ -159,6 +159,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The settling run at slow did not settle in a fixed 160 cycles** (`signoff sim` at slow, 25 ps cap): the mean offset still moved 11.3 ps between the last two windows, because at 125 °C the offset creeps about 0.7 ps a cycle after the 2.5 ns step. Fix: the settling run halts every five cycles from cycle 100 up to 300 and stops at its first settled check; on this revision it stopped at 140 cycles with 6.6 ps.
 - **The ten transistor cycles at fast drifted 8.76 ps between their halves,** close to the 10 ps limit, in a rehearsal where the settling run had stopped at a check with 9.4 ps of drift. Fix: the settling run now stops only where its drift is under 5 ps, half the rule's limit. This fix was not run on the loop before the stop.
+- **The model bench timed out in CI at slow and at tt, 125 °C** (15 minutes, the submission before this revision). Each loop bench also started the model's block runs in the background, two more ngspice processes at each corner, so the eight cores carried about 20 processes while the model runs ran, and in the rehearsal before that they had taken 13 to 14 minutes against 8 alone. Fix: the loop bench runs its model step on the committed parameter set of the corner and starts no block runs, the filter bench's trim search runs 6 or 7 codes instead of 16, and the oscillator, model and hold benches get 25 minutes. In the rehearsal of this revision the model runs took 17 minutes each beside the loops.
 - **The ten transistor cycles at slow drifted 19.3 ps between their halves** in the sign-off run of the revision before the model's committed set was used (`signoff sim signoff/raisecapclock.toml loop --corner slow`, schematic, 25 ps cap), so the loop bench printed locked = 0 and no phase error at slow. The settling run had settled at -25.4 ps with Vcp at 0.537 V, and the transistor ring at the settled state ran 0.0073% fast of 800 MHz in the open loop. Started there, the offset walked from -32.6 to -67.4 ps over the ten cycles, slowing as it went, while Vp fell 1.3 mV as the loop pulled the ring back. The band bank's floating plates were suspected first, because the first plate run, 1.5 µs at the band search's Vi of 0.874 V, still sped the ring up by about 0.09 MHz each 100 ns at its end, and the loop ran 30 mV lower. The plates are now settled again at the estimated Vi of lock before the behavioural ring is fitted (a first attempt that settled them after the settling run left the ring 0.22% fast of 800 MHz, 801.8 MHz, because the plates' levels follow Vi and the ring had been fitted on plates settled 30 mV higher). With that, the sign-off rehearsal of the next revision (`.ci/run` on a clean clone) started the transistor run with the ring 0.0034% from 800 MHz, and the ten cycles still walked from -35.9 to -66.7 ps, a drift of 16.7 ps. So the plates are not the cause: the transistor loop at slow settles about 50 ps more negative than the behavioural ring's loop (-24.9 ps), close to the -73.6 ps at which the whole transistor loop of an earlier revision locked, and the ten cycles show the walk towards it. The behavioural ring misses whatever moves that equilibrium, most likely the ring's ripple coupling into Vi and Vp through the gates of the V-to-I input devices, which is rectified in weak inversion at 125 °C. Not fixed. The whole transistor loop was tried at slow instead (`signoff sim signoff/raisecapclock.toml loop --corner slow` with slow among the whole-loop corners and up to 200 cycles): it met the settle rule at its check at 150 cycles (3.048 µs, -9.4 ps between the last two windows) after 3052 s, but its operating point had needed ngspice's transient op, because gmin and source stepping failed, and the bench refuses such a run. That is the fragile operating point of rcc_div2 in the entry below, which the hold device on branch outbuf2 mends. The rows lock_corners and static_phase_error stand on the pending list for slow.
 - **The balanced output buffer stalled the loop bench at slow.** A revision of rcc_outbuf that brings the /1 duty to 50.1 to 51.8% in the block decks (branch outbuf-duty) was merged, and in a clean-clone rehearsal of `.ci/run` the loop bench's plain operating point of the whole PLL at slow was still running after 30 minutes, where it takes about a minute with the committed buffer. The buffer was not the cause. With CKV low at the operating point, the nodes q and run_n of rcc_div2 have no DC path, so leakage moves CK2 and RUN_CK through mid-rail as gmin stepping lowers gmin, and the counter flips state near 1e-9 S. The committed buffer passes only when one gmin step jumps past that point, and copies of the slow op deck with the supply written 1.7100 V or raised by 0.3 to 0.9 mV failed in three of four (ngspice with `set ngdebug`, on copies of the loop bench's op.sp). Fix, on branch outbuf2 and not merged yet: a minimum PMOS in rcc_div2 holds q high while RUN_CK is low, so CK2 stays low and the counter rests in its start state. With it and the balanced buffer the operating point converges in 8 to 20 s at slow, tt and fast over five supplies each, and the loop bench's presets complete at slow (`bench/loop.py --corner slow --presets-only`). The closed loop has not been run on it, so the committed blocks keep the earlier buffer and divider, and the pending row outbuf_duty stands.
 
