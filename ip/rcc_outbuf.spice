@@ -6,6 +6,12 @@
 XPI clk CKV VDD VDD sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42 $ keeps the oscillator load near 2.5 fF
 XNI clk CKV VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ half the pull-up
 
+* buffer the full-rate path apart from the divider clock
+* This stage also inverts the /1 path, which puts the heavily loaded input stage on the
+* opposite edge to the later stages, so their skews drift apart less over temperature.
+XPB full_n clk VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the pass gates and the ring path
+XNB full_n clk VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-up
+
 * halve the clock
 XP12 p2 q2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-up, recharges the latch node in half a cycle
 XP22 a2 clk p2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock load kept small
@@ -28,6 +34,18 @@ XP44 q4 b4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=
 XN44 q4 q2 o4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked pull-down
 XN54 o4 b4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the clocked pull-down
 
+* even out the divided clocks
+* A TSPC output rises one gate later than it falls, so each divided clock passes a skewed
+* inverter that delays its falling edge by about as much, then a buffer for the pass gate.
+XPH1 half_n q2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the falling edge
+XNH1 half_n q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong, passes the late rising edge quickly
+XPH2 half half_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pass gate and the ring path
+XNH2 half half_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pull-up
+XPQ1 quarter_n q4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as for the half-rate clock
+XNQ1 quarter_n q4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as for the half-rate clock
+XPQ2 quarter quarter_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as for the half-rate clock
+XNQ2 quarter quarter_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as for the half-rate clock
+
 * invert the selects
 XPS0 outsel0_n OUTSEL0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input, minimum
 XNS0 outsel0_n OUTSEL0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input, minimum
@@ -37,18 +55,20 @@ XPSR sel_n SEL_REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XNSR sel_n SEL_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 MHz control, minimum
 
 * select the divide ratio
-XNT1 clk outsel0_n full_half VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate on the full-rate path
-XPT1 clk OUTSEL0 full_half VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate on the full-rate path
-XNT2 q2 OUTSEL0 full_half VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the full-rate one
-XPT2 q2 outsel0_n full_half VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the full-rate one
+XNT1 full_n outsel0_n full_half VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate on the full-rate path
+XPT1 full_n OUTSEL0 full_half VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS, so the rising edge passes as fast as the falling one
+XNT2 half OUTSEL0 full_half VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the full-rate one
+XPT2 half outsel0_n full_half VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, matches the full-rate one
 XNT3 full_half outsel1_n divided VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate on the full-rate path
-XPT3 full_half OUTSEL1 divided VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate on the full-rate path
-XNT4 q4 OUTSEL1 divided VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the full-rate one
-XPT4 q4 outsel1_n divided VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the full-rate one
+XPT3 full_half OUTSEL1 divided VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS, so the rising edge passes as fast as the falling one
+XNT4 quarter OUTSEL1 divided VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, matches the full-rate one
+XPT4 quarter outsel1_n divided VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, matches the full-rate one
 
 * buffer the ring path, with a late copy for the falling-edge flop
-XPK1 rck_n divided VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage after the pass gates
-XNK1 rck_n divided VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pull-up
+* The first stage's ratio centres the /1 high time between the slow and fast corners,
+* so resize it last after any change in the path.
+XPK1 rck_n divided VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ quick rise, centres the /1 high time between corners
+XNK1 rck_n divided VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ slow fall offsets the pass gates' quick rise
 XPK2 rck rck_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives a flop clock and the gate
 XNK2 rck rck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pull-up
 XPK3 rck_late_n rck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one flop clock
@@ -149,7 +169,7 @@ XPY1 gy fck VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 XPY2 gy en_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ REF half of the gate, 50 MHz
 XNY1 gy fck ny VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series
 XNY2 ny en_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series
-XPM1 selected gx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
+XPM1 selected gx VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rise matched to the series pull-down into the wider output gate
 XPM2 selected gy VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output gate
 XNM1 selected gx nm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
 XNM2 nm gy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
@@ -169,7 +189,7 @@ XNA3 REF_SELD sel_n na2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 XNA4 na2 en_ring VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series
 
 * gate and drive the pad
-XPO gated selected VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ parallel pull-up, drives the output stage
+XPO gated selected VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rise matched to the 6/6 series pull-down into the output stage
 XPE gated OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ parallel pull-up
 XNO gated selected ng VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, drives the output stage
 XNE ng OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series
@@ -178,8 +198,11 @@ XND CLKOUT gated VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 
 * add wire loads
 cw_clk clk VSS 1f
+cw_full_n full_n VSS 1f
 cw_q2 q2 VSS 1f
 cw_q4 q4 VSS 1f
+cw_half half VSS 1f
+cw_quarter quarter VSS 1f
 cw_selected selected VSS 1f
 cw_rck rck VSS 1f
 cw_fck fck VSS 1f

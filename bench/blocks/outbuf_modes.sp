@@ -65,7 +65,7 @@ foreach mode full half quarter code11 ref off
   alterparam en = $&me
   reset
   tran $&ts $&tstop 0 $&tmax
-  linearize v(clkout) v(src) v(vdd_buf) i(vclk) i(vbuf)
+  linearize v(clkout) v(src) v(vdd_buf) v(ref_seld) v(ref) i(vclk) i(vbuf)
   let vs = mean(v(vdd_buf))
   let inwin = (time ge tstart)*(time lt tstart + cycles*per)
   let win = mean(inwin)
@@ -95,6 +95,10 @@ foreach mode full half quarter code11 ref off
     echo "outbuf_cin_ff = $&cin_ff"
     let duty_pct = duty*100
     echo "outbuf_duty_full_pct = $&duty_pct"
+
+    * time the shortest high and low at /1
+    wrdata modes.txt v(clkout) v(ref_seld) v(ref) v(vdd_buf)
+    shell python3 ../../../../bench/pulses.py modes.txt --prefix outbuf_full --start $&tstart
   end
   set passed = $&good
   set edge_worst = $&rise_ps

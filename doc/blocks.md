@@ -60,6 +60,28 @@ The required window for N = 8 is ±1.25 ns, so the earliest edge misses it by 14
 
 While DIV_RUN is low, DIVCLK is held high. Lowering DIV_RUN can leave one short pulse on DIVCLK within a ring period, so you must lower LOOP_EN no later than DIV_RUN and ignore DIVCLK while DIV_RUN is low.
 
+### CLKOUT duty cycle and edges
+
+At /1, CLKOUT follows CKV in phase. Its duty cycle is held by sizing, not by feedback. Every stage of the /1 path is sized for equal rise and fall delay, each divided clock passes a skewed inverter that cancels the TSPC's late rising edge, and the first inverter after the multiplexer (rck_n) sets the centre. If you change any stage of the path, resize that inverter last and rerun outbuf_modes.sp at tt, slow and fast and outbuf_escape.sp at ss, 1.71 V and -40 °C, where the cold PMOS pulls the /1 duty lowest. Note that nothing in the buffer corrects the duty cycle of CKV itself, so at /1 it reaches CLKOUT unchanged.
+
+The table gives the schematic figures of outbuf_modes.sp, with CKV at 800 MHz from a 50% source. The high and low times are the shortest of 32 cycles (bench/pulses.py), and each duty cycle is the mean over the same window.
+
+| Corner | /1 high, ps | /1 low, ps | /1 duty | /2 duty | /4 duty | Slowest 20 to 80% edge, ps | Supply at /1, µW | CKV input, fF |
+|---|---|---|---|---|---|---|---|---|
+| tt | 631.1 | 613.3 | 50.6% | 50.8% | 50.6% | 73 | 1069 | 2.48 |
+| slow | 624.3 | 617.3 | 50.1% | 52.1% | 51.1% | 86 | 985 | 2.50 |
+| fast | 647.6 | 598.6 | 51.8% | 50.3% | 50.3% | 60 | 1160 | 2.49 |
+
+At the crossings (outbuf_escape.sp, schematic) the /1 high and low times are 598.5 and 645.4 ps (48.1%) at ss, 1.71 V and -40 °C, and 631.1 and 612.6 ps (50.7%) at ff, 1.71 V and 125 °C. The other two crossings give the slow and fast figures, because the buffer contains no kit resistor or capacitor. Every divide passes at 1.1 GHz at tt, slow and fast (outbuf_speed.sp).
+
+Driven by the ring itself, with the divider and the wire as further load, the high time of CLKOUT stays within 15 ps of that of CKV (outbuf_ring.sp, schematic, VI = 0.9 V). The band in each row is the one nearest 800 MHz at that corner, and the frequency is taken from the shortest high and low of CKV.
+
+| Corner | Band | Frequency, MHz | CKV high, ps | CKV low, ps | CLKOUT high, ps | CLKOUT low, ps |
+|---|---|---|---|---|---|---|
+| tt | 12 | about 818 | 613.0 | 609.2 | 612.1 | 605.9 |
+| slow | 4 | about 846 | 589.9 | 591.9 | 584.3 | 591.8 |
+| fast | 24 | about 808 | 626.2 | 611.1 | 641.2 | 592.6 |
+
 ### Moving CLKOUT between the ring and REF
 
 You raise SEL_REF to ask for REF and lower it to go back to the ring. REF_SELD rises once CLKOUT runs from REF and falls once it runs from the ring.
@@ -68,10 +90,10 @@ You raise SEL_REF to ask for REF and lower it to go back to the ring. REF_SELD r
 |---|---|---|
 | to REF, ring running | 30.4 to 30.7 ns | edge 2 |
 | to REF, ring stopped (escape) | 50.4 to 50.7 ns | edge 3 |
-| back to the ring, 800 MHz at /1 | 31.5 to 31.9 ns | edge 2 |
-| back to the ring, 400 MHz at /4 | 42.0 to 42.4 ns | edge 3 |
+| back to the ring, 800 MHz at /1 | 32.2 to 32.5 ns | edge 2 |
+| back to the ring, 400 MHz at /4 | 42.0 to 42.5 ns | edge 3 |
 
-The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). In both directions, and after the escape with the ring stopped high or low, the shortest high and low times at CLKOUT are those of the steady clock before the change, so the select adds no short pulse. The /1 path itself is not 50% duty (lowest low time 486 ps at 800 MHz at slow). Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
+The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). In both directions, and after the escape with the ring stopped high or low, the shortest high and low times at CLKOUT are within 4 ps of those of the steady clock before the change, so the select adds no short pulse. At 800 MHz at tt the shorter pulse is the high time of the cycle in which SEL_REF rises, which points to the ring-enable flop, whose load on the ring clock changes with its state. Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
 
 ## Lock flags
 

@@ -28,7 +28,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The first DIVCLK edge misses ±1.25 ns at N = 8 by the window's centring error.** The retiming flop samples DIV_RUN on rising edges of CKV, so the first edge can fall anywhere in a window exactly one ring period wide, and at N = 8 that window only fits inside ±1.25 ns when its centre sits on REF with no error at all. The delay from the REF edge to the sample (0.5 ns taken for the logic, the input delay, the flop and the dividers) moves by about 0.2 ns over the corners, and N = 10 to 16 need the latest edge under 1.25 ns at the slow corner, so the window is centred slightly early. At tt the window runs from -1432 to +1063 ps at N = 8 (div_start.sp, schematic). Not fixed. Starting the dividers on either edge of CKV, with a clock polarity chosen while they are held, would halve the window and leave ±0.6 ns for centring, for about 30 more MOSFETs.
 - **An RC delay on DIV_RUN grew too much at the slow corner.** A 12.1 kΩ res_high_po into a 22 fF MIM added 0.35 ns at slow against about 0.23 ns at tt, because both the resistor and the capacitor corner are high there, and the latest edge at N = 16 reached 1.30 ns. Fix: two inverters with long channels, whose delay follows the other gates in the path.
 - **A TSPC retiming flop does not regenerate.** A sample taken in its aperture can stay between the rails for one ring period. In the bisection of div_start.sp the first edge still landed at one end of the window or the other, never between, but no metastability figure is claimed.
-- **The /1 ring path at CLKOUT is not 50% duty.** At 800 MHz the high time is about 705 ps and the low time about 538 ps at tt from a 50% CKV, with or without a change of select (outbuf_select.sp, schematic), which is less than the ring's half period. The select adds no shorter pulse than this. Not fixed, and the inverter ratios in the path are the next thing to trim.
+- **The /1 ring path at CLKOUT was not 50% duty.** From a 50% CKV at 800 MHz the shortest high and low times were 706 and 538 ps at tt, 756 and 486 ps at slow and 681 and 565 ps at fast (outbuf_modes.sp, schematic). The ring was not the cause, and neither was its output converter. Driving the buffer at the band nearest 800 MHz, with the divider as further load, its CKV was high for 613 and low for 609 ps at tt, 590 and 592 ps at slow, and 626 and 611 ps at fast, while CLKOUT was high for 698, 729 and 675 ps (outbuf_ring.sp, schematic). The cause was the buffer's own rise and fall. The 3 µm pull-up of the OUT_EN gate charged the 34 µm output stage in 149 ps against a 66 ps fall at slow, which alone added 83 ps to the high time, and the equal-width pass gates passed rising edges faster than falling ones (internal nodes probed with the stimulus of outbuf_modes.sp, schematic). Fix: the gate's pull-up widened to 8 µm and the multiplexer's ring-half pull-up to 3 µm, pass-gate PMOS twice the NMOS on the full-rate path, a separate inverter from the divider clock into the multiplexer, and the first stage after the multiplexer (1.68/0.64 µm) sized last to centre the result. The /1 high and low times are now 631 and 613 ps at tt, 624 and 617 ps at slow and 648 and 599 ps at fast (outbuf_modes.sp, schematic).
+- **Balancing the shared path moved /2 to 46%.** The /2 and /4 clocks had come out near 50% only because the old path's long high time cancelled the TSPC's own skew, whose output rises one gate later than it falls (q2 high for 1165 of 2500 ps at slow, probed with the stimulus of outbuf_modes.sp, schematic). With the path balanced, /2 fell to 46.0% at slow (outbuf_modes.sp, schematic). Fix: each divided clock passes an inverter with a weak pull-up, which delays its falling edge by about that gate, then a balanced buffer for the pass gate. The skewed inverter first drove the pass gate directly through a 0.42 µm pull-down, which overcorrected /2 to 54.0% at slow (outbuf_modes.sp), so it now drives only the buffer.
+- **The first balance put /1 at 42% at ss, 1.71 V and -40 °C.** The heavily loaded input inverter and the pass gates all sat on the same edge of the /1 path, and their skew grows as the PMOS weakens in the cold slow corner. The first balance gave 51.2% at slow, but 524 ps high and 721 ps low at that crossing (outbuf_escape.sp, schematic). Fix: the separate inverter into the multiplexer, which moves the input stage to the opposite edge, and wider pass-gate PMOS. That crossing now gives 599 ps high and 645 ps low (48.1%).
 - **The escape deck first cut a ring pulse itself.** The bench stopped its clock source at a time that fell inside the wrong phase, which put a 109 ps low pulse on CLKOUT that came from the source, not the select. Fix: the source stops in the middle of its high or low phase.
 - **ngspice took the file name after a loop variable as part of the variable** (select_$case.txt read the variable case.txt), and the tran progress line has no newline, which glued the first printed figure to it. Fix: fixed table names and an empty first line from bench/pulses.py.
 
