@@ -48,6 +48,9 @@ XN3 n2 CKV VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XP4 q b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives q, the latch input and the buffer
 XN4 q CKV n4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked pull-down, balanced against XP4
 XN5 n4 b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XN4
+* Hold q high while RUN_CK is low, even with CKV stopped. Left to leakage, CK2 crossed mid-rail
+* during gmin stepping of the whole PLL's operating point, where the counter has no single state.
+XPQH q RUN_CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while running
 
 * buffer the output
 XP6 CK2 q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the counter clock input and its wire

@@ -37,7 +37,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
 | rcc_dcctl | Comparators on VCP at VL and VH, latched at each rising edge of REF. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 15 µA moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. CMP_HI and CMP_LO are the latched comparator outputs. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
-| rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low with the ring running, and the first rising edge of CKV after RUN_CK rises raises CK2. |
+| rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low, also with the ring stopped, and the first rising edge of CKV after RUN_CK rises raises CK2. |
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
 | rcc_outbuf | CLKOUT is CKV divided by 1, 2 or 4 (OUTSEL = 00, 01, 10) or REF, gated by OUT_EN, into 200 fF. SEL_REF asks for REF. Each source has an enable that is retimed by two flops on its own clock and changes only while that clock is low, and neither enable rises before the other has fallen. REF_SELD rises once REF is enabled and falls once the ring is enabled. If the ring enable is still high one REF period after SEL_REF rises, an escape clears it. |
 | rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |
@@ -52,11 +52,11 @@ You raise DIV_RUN on the same REF edge as LOOP_EN. The dividers sample it on the
 
 | Corner | N = 8 earliest, ps | N = 8 latest, ps | N = 16 earliest, ps | N = 16 latest, ps |
 |---|---|---|---|---|
-| tt | -1432 | +1063 | -179 | +1068 |
-| slow | -1264 | +1231 | -13 | +1235 |
-| fast | -1549 | +946 | -299 | +949 |
+| tt | -1431 | +1064 | -178 | +1070 |
+| slow | -1262 | +1233 | -10 | +1237 |
+| fast | -1548 | +947 | -297 | +950 |
 
-The required window for N = 8 is ±1.25 ns, so the earliest edge misses it by 14 ps at slow, 182 ps at tt and 299 ps at fast (div_start.sp). The next period was exactly N ring periods in every run.
+The required window for N = 8 is ±1.25 ns, so the earliest edge misses it by 12 ps at slow, 181 ps at tt and 298 ps at fast (div_start.sp). The next period was exactly N ring periods in every run.
 
 While DIV_RUN is low, DIVCLK is held high. Lowering DIV_RUN can leave one short pulse on DIVCLK within a ring period, so you must lower LOOP_EN no later than DIV_RUN and ignore DIVCLK while DIV_RUN is low.
 
@@ -72,7 +72,7 @@ The table gives the schematic figures of outbuf_modes.sp, with CKV at 800 MHz fr
 | slow | 624.3 | 617.3 | 50.1% | 52.1% | 51.1% | 86 | 985 | 2.50 |
 | fast | 647.6 | 598.6 | 51.8% | 50.3% | 50.3% | 60 | 1160 | 2.49 |
 
-At the crossings (outbuf_escape.sp, schematic) the /1 high and low times are 598.5 and 645.4 ps (48.1%) at ss, 1.71 V and -40 °C, and 631.1 and 612.6 ps (50.7%) at ff, 1.71 V and 125 °C. The other two crossings give the slow and fast figures, because the buffer contains no kit resistor or capacitor. Every divide passes at 1.1 GHz at tt, slow and fast (outbuf_speed.sp).
+At the crossings (outbuf_escape.sp, schematic) the /1 high and low times are 598.5 and 645.4 ps (48.1%) at ss, 1.71 V and -40 °C, and 631.1 and 612.6 ps (50.7%) at ff, 1.71 V and 125 °C. The other two crossings give the slow and fast figures, because the buffer contains no kit resistor or capacitor. Every divide passes at 1.1 GHz at tt, slow and fast (outbuf_speed.sp). Against the unbalanced path, the load on CKV is 0.2%, 0.9% and 0.1% higher at tt, slow and fast (2.47, 2.48 and 2.49 fF before), and the supply at /1 about 100 µW higher (965, 886 and 1050 µW before), both from outbuf_modes.sp.
 
 Driven by the ring itself, with the divider and the wire as further load, the high time of CLKOUT stays within 15 ps of that of CKV (outbuf_ring.sp, schematic, VI = 0.9 V). The band in each row is the one nearest 800 MHz at that corner, and the frequency is taken from the shortest high and low of CKV.
 

@@ -168,14 +168,14 @@ The first DIVCLK edge must land within ±1.25 ns of its REF edge (the search res
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| start_n8_early_ps | at least -1250 | -1234.4 | -1472.3 | -1264.3 | -1548.7 | misses at three crossings, by up to 298.7 |
-| start_n8_late_ps | at most 1250 | 1260.7 | 1022.8 | 1230.8 | 946.4 | misses at ss/high by 10.7 |
-| start_n16_early_ps | at least -1250 | 19.2 | -216.6 | -13.0 | -298.5 | holds |
-| start_n16_late_ps | at most 1250 | 1266.8 | 1031.0 | 1234.6 | 949.0 | misses at ss/high by 16.8 |
-| start_early_ps, start_late_ps | ±1250 | -1234.4, 1266.8 | -1472.3, 1031.0 | -1264.3, 1234.6 | -1548.7, 949.0 | misses at every crossing |
+| start_n8_early_ps | at least -1250 | -1232.4 | -1465.9 | -1261.7 | -1547.7 | misses at three crossings, by up to 297.7 |
+| start_n8_late_ps | at most 1250 | 1262.7 | 1029.3 | 1233.4 | 947.5 | misses at ss/high by 12.7 |
+| start_n16_early_ps | at least -1250 | 21.1 | -215.0 | -10.4 | -297.4 | holds |
+| start_n16_late_ps | at most 1250 | 1268.7 | 1032.5 | 1237.2 | 950.1 | misses at ss/high by 18.7 |
+| start_early_ps, start_late_ps | ±1250 | -1232.4, 1268.7 | -1465.9, 1032.5 | -1261.7, 1237.2 | -1547.7, 950.1 | misses at every crossing |
 | start_wrong_periods | 0 | 0 | 0 | 0 | 0 | holds |
 
-At N = 8 the window is one 400 MHz period (2.5 ns) wide, so it misses ±1.25 ns wherever its centre is off REF at all, as at the corners (signoff/pending, counter_start_window). The late miss at N = 16 is new at ss/high.
+At N = 8 the window is one 400 MHz period (2.5 ns) wide, so it misses ±1.25 ns wherever its centre is off REF at all, as at the corners (signoff/pending, counter_start_window). The late miss at N = 16 is new at ss/high. These figures include the hold device on q in rcc_div2, which made every edge 1 to 3 ps later (6 ps at N = 8 at ff/low, one step of the deck's bisection). The ss/low column comes from the deck's slow run, which differs from that crossing only in the resistor and capacitor corner, and the dividers contain neither.
 
 ## Output select with a stopped ring (outbuf_escape)
 
@@ -183,9 +183,9 @@ After the escape, with the ring stopped high or low, CLKOUT must carry no pulse 
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| escape_high_high_min_ps, escape_low_high_min_ps | at least the steady high time | 649.0, 649.0 | 720.1, 720.1 | 755.7, 755.7 | 680.7, 680.7 | holds |
-| escape_high_low_min_ps, escape_low_low_min_ps | at least the steady low time | 595.7, 595.7 | 523.1, 523.1 | 485.9, 485.9 | 565.1, 565.1 | holds |
-| steady high and low time | none | 649.0, 595.7 | 720.1, 523.1 | 755.7, 485.9 | 680.7, 565.1 | |
+| escape_high_high_min_ps, escape_low_high_min_ps | at least the steady high time | 598.5, 598.5 | 631.1, 631.1 | 624.4, 624.4 | 647.8, 647.8 | holds |
+| escape_high_low_min_ps, escape_low_low_min_ps | at least the steady low time | 645.4, 645.4 | 612.6, 612.6 | 617.3, 617.3 | 598.3, 598.3 | holds within 0.1 ps |
+| steady high and low time | none | 598.5, 645.4 | 631.1, 612.7 | 624.4, 617.4 | 647.8, 598.4 | |
 | escape_high_ref_seld_rise_ns, escape_low_ref_seld_rise_ns | under 60 | 50.70, 50.70 | 50.43, 50.43 | 50.63, 50.63 | 50.40, 50.40 | holds |
 
-The steady low time of 485.9 ps at ss/low is that of the /1 path's duty cycle, the same as at the slow corner (signoff/pending, outbuf_duty).
+These figures are those of the balanced /1 path. The ss/low and ff/high columns come from the deck's slow and fast runs, which differ from those crossings only in the resistor and capacitor corner, and the buffer contains neither. The low times that fall 0.1 ps short of the steady ones are within the 1 ps output step of the deck.

@@ -25,7 +25,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Dividers and output select (rcc_div2, rcc_count, rcc_outbuf)
 
-- **The first DIVCLK edge misses ±1.25 ns at N = 8 by the window's centring error.** The retiming flop samples DIV_RUN on rising edges of CKV, so the first edge can fall anywhere in a window exactly one ring period wide, and at N = 8 that window only fits inside ±1.25 ns when its centre sits on REF with no error at all. The delay from the REF edge to the sample (0.5 ns taken for the logic, the input delay, the flop and the dividers) moves by about 0.2 ns over the corners, and N = 10 to 16 need the latest edge under 1.25 ns at the slow corner, so the window is centred slightly early. At tt the window runs from -1432 to +1063 ps at N = 8 (div_start.sp, schematic). Not fixed. Starting the dividers on either edge of CKV, with a clock polarity chosen while they are held, would halve the window and leave ±0.6 ns for centring, for about 30 more MOSFETs.
+- **The first DIVCLK edge misses ±1.25 ns at N = 8 by the window's centring error.** The retiming flop samples DIV_RUN on rising edges of CKV, so the first edge can fall anywhere in a window exactly one ring period wide, and at N = 8 that window only fits inside ±1.25 ns when its centre sits on REF with no error at all. The delay from the REF edge to the sample (0.5 ns taken for the logic, the input delay, the flop and the dividers) moves by about 0.2 ns over the corners, and N = 10 to 16 need the latest edge under 1.25 ns at the slow corner, so the window is centred slightly early. At tt the window runs from -1431 to +1064 ps at N = 8 (div_start.sp, schematic). Not fixed. Starting the dividers on either edge of CKV, with a clock polarity chosen while they are held, would halve the window and leave ±0.6 ns for centring, for about 30 more MOSFETs.
 - **An RC delay on DIV_RUN grew too much at the slow corner.** A 12.1 kΩ res_high_po into a 22 fF MIM added 0.35 ns at slow against about 0.23 ns at tt, because both the resistor and the capacitor corner are high there, and the latest edge at N = 16 reached 1.30 ns. Fix: two inverters with long channels, whose delay follows the other gates in the path.
 - **A TSPC retiming flop does not regenerate.** A sample taken in its aperture can stay between the rails for one ring period. In the bisection of div_start.sp the first edge still landed at one end of the window or the other, never between, but no metastability figure is claimed.
 - **The /1 ring path at CLKOUT was not 50% duty.** From a 50% CKV at 800 MHz the shortest high and low times were 706 and 538 ps at tt, 756 and 486 ps at slow and 681 and 565 ps at fast (outbuf_modes.sp, schematic). The ring was not the cause, and neither was its output converter. Driving the buffer at the band nearest 800 MHz, with the divider as further load, its CKV was high for 613 and low for 609 ps at tt, 590 and 592 ps at slow, and 626 and 611 ps at fast, while CLKOUT was high for 698, 729 and 675 ps (outbuf_ring.sp, schematic). The cause was the buffer's own rise and fall. The 3 µm pull-up of the OUT_EN gate charged the 34 µm output stage in 149 ps against a 66 ps fall at slow, which alone added 83 ps to the high time, and the equal-width pass gates passed rising edges faster than falling ones (internal nodes probed with the stimulus of outbuf_modes.sp, schematic). Fix: the gate's pull-up widened to 8 µm and the multiplexer's ring-half pull-up to 3 µm, pass-gate PMOS twice the NMOS on the full-rate path, a separate inverter from the divider clock into the multiplexer, and the first stage after the multiplexer (1.68/0.64 µm) sized last to centre the result. The /1 high and low times are now 631 and 613 ps at tt, 624 and 617 ps at slow and 648 and 599 ps at fast (outbuf_modes.sp, schematic).
@@ -161,7 +161,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The settling run at slow did not settle in a fixed 160 cycles** (`signoff sim` at slow, 25 ps cap): the mean offset still moved 11.3 ps between the last two windows, because at 125 °C the offset creeps about 0.7 ps a cycle after the 2.5 ns step. Fix: the settling run halts every five cycles from cycle 100 up to 300 and stops at its first settled check; on this revision it stopped at 140 cycles with 6.6 ps.
 - **The ten transistor cycles at fast drifted 8.76 ps between their halves,** close to the 10 ps limit, in a rehearsal where the settling run had stopped at a check with 9.4 ps of drift. Fix: the settling run now stops only where its drift is under 5 ps, half the rule's limit. This fix was not run on the loop before the stop.
-- **The balanced output buffer stalled the loop bench at slow.** A revision of rcc_outbuf that brings the /1 duty to 50.1 to 51.8% in the block decks (branch outbuf-duty) was merged, and in a clean-clone rehearsal of `.ci/run` the loop bench's plain operating point of the whole PLL at slow was still running after 30 minutes, where it takes about a minute with the committed buffer. The cause was not isolated. Not fixed: the revision was taken back out, and the pending row outbuf_duty stands.
+- **The balanced output buffer stalled the loop bench at slow.** With the /1 path of rcc_outbuf balanced, the plain operating point of the whole PLL at slow (op.sp of bench/loop.py, schematic) failed dynamic gmin, true gmin and source stepping within 24 s, and ngspice fell back to a 10 µs transient operating point in which the ring runs free. In a rehearsal of `.ci/run` it was still running after 30 minutes. The buffer was not the cause. Dynamic gmin stepping stopped at 9.640e-10 S with either buffer, and the old buffer failed too in three of four copies of op.sp with the supply written as 1.7100 V or raised by 0.3 to 0.9 mV. It had passed only because one step jumped across that point. CKV is low in the operating point, so run_n and q, the outputs of the two TSPC stages in rcc_div2, have no DC path and leakage sets RUN_CK and CK2. Near 1e-9 S of gmin they cross mid-rail and the counter flips between states (a walk of a shunt on every node down from 1 GΩ, each step started from the last). Fix: a PMOS holds q high while RUN_CK is low, so CK2 stays low and the counter rests in its start state. Its drain on q makes the first DIVCLK edge 1 to 3 ps later (div_start.sp). Dynamic gmin stepping still stops near 8.5e-10 S, where run_n crosses, but true gmin stepping now finishes. Copies of op.sp at five supplies up to 0.9 mV above nominal took 8 to 17 s at slow with either buffer, and 6 to 17 s at tt and 16 to 20 s at fast with the balanced one, where both buffers had needed 12 to 18 s of true gmin stepping before. The loop bench's presets at slow (`bench/loop.py --corner slow --presets-only`) then took 9.4 minutes, 11 s of it the operating point. A bleeder on run_n made dynamic gmin stepping pass too, but it lifted a running run_n in every low phase of CKV and moved the first DIVCLK edge at N = 16 by 7 ps at slow (div_start.sp), so it was not kept.
 
 ## Block decks at the crossings (make crossings)
 
@@ -172,5 +172,5 @@ Figures in this section come from the runs of `make crossings` on the schematic 
 - **Pump up and down currents differ by more than 2% at three crossings** (pump_dc.sp, ideal 10 µA bias). At ss, 1.71 V, -40 °C the up current sits 5.1% (proportional) and 3.3% (integral) under the down current across the whole window, so the cause is the ratio of the references rather than headroom. Both references are width-trimmed copies of their legs (XMPR at 5.488 µm against 5 µm legs, XMNR at 2.162 µm against 2 µm), and that ratio holds only near the tt point where it was trimmed, which the earlier entries on the pump's mismatch already point to. At the hot crossings the proportional up current at code 15 falls 2.6 to 4.1% between 0.9 and 1.25 V, where the PMOS legs and cascode run short of headroom at 1.71 V, and the integral pump at code 15 is 3.0 to 4.6% off at 0.45 V. The slow corner already misses at code 15 in the same deck (5.07% proportional over 0.55 to 1.25 V, 2.26% integral). Not fixed. An equal-finger reference on both sides is the next step.
 - **pump_dc.sp reads the proportional worst over 0.45 to 1.30 V** instead of 0.55 to 1.25 V, because `if $pump = prop` compares strings, which never match in an ngspice `if` (see the divider entries above). Its mismatch_worst_pct_prop figures therefore come from Vp = 1.30 V where they peak: 3.15% at slow is 2.39% over the proportional window, and 8.28% at ss, 1.71 V, 125 °C is 5.23% (copies of the deck that scan 0.55 to 1.25 V). Not fixed in the deck. A numeric code for the pump would mend it.
 - **vco_start.sp fails at ss, 1.71 V, -40 °C with resistors and capacitors high** ("no duty cycle at band 63"), so the deck prints no figures there. The ring starts 59.5 ns after the ramp, but its Vgs-over-R reference is not yet up. The start-up device XMS3 (0.42/1 µm) and the mirror charge the 0.9 pF on rg (XMCR) slowly with cold ss devices at 1.71 V, and until st falls the ring runs on VI alone. In a 1.5 µs copy of the band 63 run, rs rose from 0.45 to 0.74 V between 50 and 200 ns after the ramp, the ring ran at 43 to 56 MHz over that time, and it settled within 1% of 169 MHz only 470 ns after the ramp. The deck reads the duty 70 to 100 ns after the ramp and finds one CKV edge. The cold start is not at risk, because the bias alone takes 2 µs, but the deck's own check fails. Not fixed. A wider XMS3 would start the reference sooner.
-- **The latest first DIVCLK edge at N = 16 reaches +1266.8 ps at ss, 1.71 V, -40 °C**, 16.8 ps past +1.25 ns (+1260.7 ps at N = 8), while the early side at N = 8 misses at the other three crossings as it does at the corners (div_start.sp). The delay from REF to the sample of DIV_RUN, through the long-channel inverters and the retiming flop in rcc_div2, is longest with cold ss devices at 1.71 V. It moves the window about 30 ps later than at the slow corner, for which the window was centred. Not fixed. Starting the dividers on either edge of CKV, as the entry above proposes, would leave room for it.
+- **The latest first DIVCLK edge at N = 16 reaches +1268.7 ps at ss, 1.71 V, -40 °C**, 18.7 ps past +1.25 ns (+1262.7 ps at N = 8), while the early side at N = 8 misses at the other three crossings as it does at the corners (div_start.sp). The delay from REF to the sample of DIV_RUN, through the long-channel inverters and the retiming flop in rcc_div2, is longest with cold ss devices at 1.71 V. It moves the window about 30 ps later than at the slow corner, for which the window was centred. Not fixed. Starting the dividers on either edge of CKV, as the entry above proposes, would leave room for it.
 - **One flag read did not hold within the period at ff, 1.71 V, 125 °C** (unlatched_reads = 1 in pfd_flags.sp). This is the far-flag drift at that crossing in the lock-flag entries above, and the logic takes both flags through two REF flops for it. Not fixed.
