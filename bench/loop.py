@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from rcc.lock import (agreement, correction_right, cycles_to_limit, event_flags, extremes, headroom,  # noqa: E402
                       judge_handoff, judge_lock, pair_offsets, settling_time, stepped_edges)
-from rcc.waveform import WaveformError, crossings, read_table, window_mean  # noqa: E402
+from rcc.waveform import WaveformError, crossings, edge_shape, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
           "rcc_vco", "rcc_div2", "rcc_count", "rcc_outbuf"]
@@ -62,7 +62,7 @@ OP_NUDGE = 3e-4
 
 # The tuning runs load the ring with the output buffer's input capacitance (outbuf_modes deck at tt)
 # in place of the buffer, which would add a sixth to their cost.
-BUFFER_INPUT_F = 2.4e-15
+BUFFER_INPUT_F = 2.478e-15
 
 # Pump compliance, OUT range with the current within 10% of its mid value (pump block decks, schematic)
 COMPLIANCE = {
@@ -88,8 +88,9 @@ TWIN_CYCLES = 300
 # The settling run stops at half the settle rule's drift, so that the transistor run starts from a quieter state
 TWIN_STOP_DRIFT = 5e-12
 TWIN_MAX_STEP = 200e-12
-TWIN_SHARPNESS = 100
 TWIN_FIRST_DIVCLK = 37e-9
+# DIVCLK's edges in the open-loop runs count from here, after the dividers' start
+DIVCLK_FROM = 30e-9
 TWIN_INSTANCES = ("xvco", "xdiv2", "xcount")
 LOCK_CYCLES = 10
 CORRECTION_SPAN = 10
@@ -610,7 +611,7 @@ def open_loop(bench, band, vi, levels, name, nodeset, divclk_at=None, plates=Non
     ring = crossings(table["time"], table["v(xpll.ckv)"], bench.vdd / 2, hysteresis=hysteresis)
     ring = ring[ring > measure_from]
     edges = crossings(table["time"], table["v(divclk)"], bench.vdd / 2, hysteresis=hysteresis)
-    edges = edges[edges > 30e-9]
+    edges = edges[edges > DIVCLK_FROM]
     if len(ring) < 5 or len(edges) < 2:
         raise BenchError(f"the open loop gave {len(ring)} ring and {len(edges)} DIVCLK edges")
     return (len(ring) - 1) / (ring[-1] - ring[0]), edges[0], trial
@@ -643,8 +644,21 @@ def ring_gains(bench, band, vi):
     return ki, kp
 
 
-def twin_top(folder, vdd, f0, vi0, ki, kp):
-    """rcc_pll with the ring and dividers replaced by the fitted behavioural ring, written into the run folder."""
+def rise_time(offsets, levels, vdd):
+    """10 to 90% time of a rising edge's shape."""
+    return float(numpy.interp(0.9 * vdd, levels, offsets) - numpy.interp(0.1 * vdd, levels, offsets))
+
+
+def edge_table(offsets, levels, period):
+    """pwl() pairs of an edge's shape, flat out to a quarter period either side of its crossing."""
+    pairs = [(-period / 4, levels[0])] + list(zip(offsets, levels)) + [(period / 4, levels[-1])]
+    return ", ".join(f"{offset:.4e},{level:.5f}" for offset, level in pairs)
+
+
+def twin_top(folder, f0, vi0, ki, kp, rise, fall):
+    """rcc_pll with the ring and dividers replaced by the fitted behavioural ring, written into the run folder.
+
+    rise and fall are DIVCLK's edge shapes, (offsets, levels), taken from the transistor dividers at the corner."""
     source = os.path.join(ROOT, "ip", "rcc_pll.spice")
     lines, removed, dropping = [], [], False
     for line in open(source).read().splitlines():
@@ -663,14 +677,17 @@ def twin_top(folder, vdd, f0, vi0, ki, kp):
     scale = 1e-9 / (2 * NHALF)
     lines += ["",
               "* Ring and dividers of the two-run form: the phase in REF cycles is integrated on cphase, DIVCLK",
-              "* rises as it passes each whole cycle, and CKV stays low",
+              "* rises as it passes each whole cycle and falls half a cycle later, each edge with the shape that the",
+              "* transistor dividers give it at the corner (the PFD's delay follows the edge's slope), and CKV stays low",
               ".subckt rcc_ring_twin VI VP VPREF CKV CK2 RUN_CK DIVCLK VSS",
               "rckv CKV VSS 1k",
               "rck2 CK2 VSS 1k",
               "rrunck RUN_CK VSS 1k",
               f"bcycles VSS phase I = ({f0:.7e} + {ki:.6e}*(v(VI)-{vi0:.5f}) + {kp:.6e}*(v(VP)-v(VPREF)))*{scale:.6e}",
               "cphase phase VSS 1e-9",
-              f"bdivclk DIVCLK VSS V = {vdd / 2:.4f}*(1 + tanh({TWIN_SHARPNESS}*sin(2*pi*v(phase))))",
+              "bdivclk DIVCLK VSS V = (v(phase) - floor(v(phase) + 0.25) < 0.25)",
+              f"+ ? pwl((v(phase) - floor(v(phase) + 0.25))*{REF_PERIOD:.4e}, {edge_table(*rise, REF_PERIOD)})",
+              f"+ : pwl((v(phase) - floor(v(phase) + 0.25) - 0.5)*{REF_PERIOD:.4e}, {edge_table(*fall, REF_PERIOD)})",
               ".ends", ""]
     path = os.path.join(folder, "rcc_pll_twin.spice")
     with open(path, "w") as handle:
@@ -702,7 +719,17 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
         f"Kp {kp / 1e6:.1f} MHz/V (ring runs at the loop's step)")
     print(f"twin_ki_mhz_per_v = {ki / 1e6:.1f}")
     print(f"twin_kp_mhz_per_v = {kp / 1e6:.1f}")
-    top = twin_top(bench.folder, vdd, preset_hz, vi, ki, kp)
+    # DIVCLK's edges as the transistor dividers drive the PFD in the open loop with the PFD on. An ideal edge
+    # reaches the PFD's reset flops about 33 ps earlier than the dividers' 160 ps rise at slow, which moves the
+    # loop's balance point by as much.
+    opened = bench.table("phase1", ["v(divclk)"])
+    try:
+        rise = edge_shape(opened["time"], opened["v(divclk)"], 0.0, vdd, rising=True, start=DIVCLK_FROM)
+        fall = edge_shape(opened["time"], opened["v(divclk)"], 0.0, vdd, rising=False, start=DIVCLK_FROM)
+    except WaveformError as error:
+        raise BenchError(f"DIVCLK's edges in the open loop: {error}") from None
+    print(f"divclk_rise_ps = {rise_time(*rise, vdd) * 1e12:.1f}")
+    top = twin_top(bench.folder, preset_hz, vi, ki, kp, rise, fall)
 
     # Start the settling run where the fitted ring runs at the target, as the whole loop starts from its preset
     vi_fit, vi = vi, round(vi + (TARGET_HZ - preset_hz) / ki, 5)

@@ -255,3 +255,27 @@ def test_settled_run_with_a_tighter_drift(tmp_path):
     bench = loop_table(tmp_path, lambda index: -30e-12 + 0.35e-12 * index)
     assert settled_run(bench, "loop")
     assert not settled_run(bench, "loop", 5e-12)
+
+
+def test_rise_time_of_a_linear_edge():
+    import numpy
+    from loop import rise_time
+    offsets = numpy.linspace(-100e-12, 100e-12, 41)
+    levels = numpy.clip(0.9 + offsets * 1.8 / 200e-12, 0, 1.8)
+    # 10 to 90% of a 200 ps ramp is 160 ps, the falling-edge or half-swing mistakes give 80 or 200 ps
+    assert rise_time(offsets, levels, 1.8) == pytest.approx(160e-12, rel=1e-3)
+
+
+def test_twin_divclk_follows_the_fitted_edges(tmp_path):
+    import numpy
+    from loop import twin_top
+    offsets = numpy.array([-1e-10, 0.0, 1e-10])
+    path = twin_top(str(tmp_path), 8e8, 0.9, 3e8, 1e8, (offsets, numpy.array([0.0, 0.855, 1.71])),
+                    (offsets, numpy.array([1.71, 0.855, 0.0])))
+    text = open(path).read()
+    assert "xtwin VI VP VPREF CKV CK2 RUN_CK DIVCLK VSS rcc_ring_twin" in text
+    assert "xvco" not in text and "xcount" not in text
+    rise, fall = [line for line in text.splitlines() if "pwl(" in line]
+    # The rising table flattens at the low rail a quarter REF period before the crossing, the falling one at the high
+    assert "-5.0000e-09,0.00000, -1.0000e-10,0.00000, 0.0000e+00,0.85500" in rise
+    assert "-5.0000e-09,1.71000, -1.0000e-10,1.71000" in fall and "- 0.5)" in fall

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rcc.waveform import WaveformError, crossings, read_table, window_mean
+from rcc.waveform import WaveformError, crossings, edge_shape, read_table, window_mean
 
 
 def write(tmp_path, text):
@@ -94,3 +94,36 @@ def test_window_mean():
 def test_window_mean_outside_run():
     with pytest.raises(WaveformError, match="not inside"):
         window_mean([0, 1e-9], [1, 1], 0, 2e-9)
+
+
+def ramp_train(rise, fall, period=20e-9, edges=4, high=1.8, dt=1e-12):
+    """Linear rising edges of 0-100% time rise, centred on k*period, and falling ones of fall at k*period + period/2."""
+    time = np.arange(0, edges * period, dt)
+    phase = np.mod(time + period / 4, period) - period / 4
+    up = np.clip(0.5 + phase / rise, 0, 1)
+    down = np.clip(0.5 - (phase - period / 2) / fall, 0, 1)
+    return time, high * np.where(phase < period / 4, up, down)
+
+
+def test_edge_shape_of_a_ramp():
+    time, value = ramp_train(200e-12, 100e-12)
+    offsets, levels = edge_shape(time, value, 0.0, 1.8, start=5e-9)
+    assert np.interp(0.0, offsets, levels) == pytest.approx(0.9, abs=0.01)
+    # 10 to 90% of a 200 ps linear ramp takes 160 ps; a factor of 2 or the falling edge's 80 ps would miss
+    rise = np.interp(1.62, levels, offsets) - np.interp(0.18, levels, offsets)
+    assert rise == pytest.approx(160e-12, rel=0.03)
+    offsets, levels = edge_shape(time, value, 0.0, 1.8, rising=False, start=5e-9)
+    fall = np.interp(-0.18, -levels, offsets) - np.interp(-1.62, -levels, offsets)
+    assert fall == pytest.approx(80e-12, rel=0.03)
+    assert levels[0] == pytest.approx(1.8) and levels[-1] == pytest.approx(0.0)
+
+
+def test_edge_shape_needs_the_whole_edge_and_two_edges():
+    time, value = ramp_train(800e-12, 100e-12)
+    with pytest.raises(WaveformError, match="rail to rail"):
+        edge_shape(time, value, 0.0, 1.8)
+    time, value = ramp_train(200e-12, 100e-12, edges=1)
+    with pytest.raises(WaveformError, match="not at least two"):
+        edge_shape(time, value, 0.0, 1.8)
+    with pytest.raises(WaveformError, match="no swing"):
+        edge_shape(time, value, 1.8, 1.8)

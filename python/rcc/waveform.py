@@ -81,3 +81,30 @@ def window_mean(time, value, start, stop):
     if not math.isfinite(mean):
         raise WaveformError("window mean is not finite")
     return float(mean)
+
+
+def edge_shape(time, value, low, high, rising=True, start=0.0, before=300e-12, after=300e-12, step=5e-12):
+    """The mean shape of a signal's edges from low to high rail (or back), about their mid-rail crossings.
+
+    Returns (offsets, levels): offsets in seconds from the crossing on a grid of step, and the signal's mean level
+    there over every edge after start. The levels are made monotonic, and the window must hold the whole edge: its
+    ends lie within 5% of the swing of the rails, or WaveformError is raised.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    swing = high - low
+    if not swing > 0:
+        raise WaveformError(f"the rails {low:g} and {high:g} V give no swing")
+    edges = crossings(time, value, (low + high) / 2, rising=rising, hysteresis=0.1 * swing)
+    edges = edges[(edges - before >= max(start, time[0])) & (edges + after <= time[-1])]
+    if len(edges) < 2:
+        raise WaveformError(f"{len(edges)} whole {'rising' if rising else 'falling'} edges after {start:g} s, "
+                            "not at least two")
+    offsets = np.arange(-before, after + step / 2, step)
+    levels = np.mean([np.interp(edge + offsets, time, value) for edge in edges], axis=0)
+    levels = np.maximum.accumulate(levels) if rising else np.minimum.accumulate(levels)
+    first, last = (low, high) if rising else (high, low)
+    if abs(levels[0] - first) > 0.05 * swing or abs(levels[-1] - last) > 0.05 * swing:
+        raise WaveformError(f"the edge runs from {levels[0]:.3f} to {levels[-1]:.3f} V in the window, "
+                            f"not from rail to rail ({first:g} to {last:g} V)")
+    return offsets, levels
