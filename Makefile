@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 
-.PHONY: all check osc loop table bringup cost blocks crossings plots model-params model-example clean
+.PHONY: all check osc loop table bringup cost blocks crossings plots model-params model-example plate-presets clean
 
 # main job: oscillator and loop at tt, then the results table
 all: osc loop table
@@ -64,6 +64,16 @@ model-params:
 
 model-example:
 	python3 $(MODEL_DIR)/run_example.py --model-dir $(MODEL_DIR) --corner $(CORNER) --hold-us $(HOLD_US)
+
+# loop bench's plate levels at each corner, from runs that settle them from the operating point
+PRESET_CORNERS := tt slow fast
+
+plate-presets: $(VENV)/ok
+	@for corner in $(PRESET_CORNERS); do \
+	  $(PYTHON) bench/loop.py --corner $$corner --presets-only --no-presets --folder build/presets/$$corner \
+	    > build/presets-$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) bench/plate_presets.py $(foreach corner,$(PRESET_CORNERS),build/presets/$(corner))
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)

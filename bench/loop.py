@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop transistor bench of raisecapclock."""
 import argparse
+import json
 import os
 import resource
 import shutil
@@ -37,6 +38,11 @@ PLATE_WINDOW = 100e-9
 # 0.001% at fast in the sign-off rehearsal)
 PLATE_VI_SHIFT = 0.01
 PLATE_TAIL = 5e-5
+# The plates start from the committed levels of an earlier run of this bench at the corner where these exist for the
+# band chosen, and a short run checks that the ring no longer moves. A run that still moves goes on for PLATE_STOP.
+PLATE_PRESETS = os.path.join(ROOT, "bench", "presets")
+PLATE_CHECK_STOP = 400e-9
+PLATE_PRESET_DRIFT = 2e-4
 PFD_CYCLES = 3
 CYCLES = 140
 FIRST_CHECK = 100
@@ -330,7 +336,7 @@ def bank_plates(path):
     return plates
 
 
-def settle_plates(bench, band, vi, plates, start=None, name="plates"):
+def settle_plates(bench, band, vi, plates, start=None, name="plates", stop=PLATE_STOP):
     """Run the ring until the bank's floating plates settle, and return their levels and the ring's drift.
 
     The plates of the capacitors that are switched off float, and the ring's swing pumps them through the off
@@ -348,7 +354,7 @@ cbuffer CKV 0 {BUFFER_INPUT_F + 13e-15:.3e}
 .options method=trap klu
 .control
 save v(ckv) {probes}
-tran {MAX_STEP:.3e} {PLATE_STOP:.3e} 0 {MAX_STEP:.3e}
+tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ckv) {probes}
@@ -372,6 +378,32 @@ wrdata {name}.txt v(ckv) {probes}
     levels = {plate: window_mean(time, table[name], time[-1] - PLATE_WINDOW, time[-1])
               for plate, name in zip(plates, names)}
     return levels, late / early - 1, late / before - 1
+
+
+def plate_preset(folder, corner, band, plates):
+    """The committed plate levels for the corner, or None where none exist or they were taken in another band or
+    bank. A preset that can't be read stops the bench."""
+    path = os.path.join(folder, f"plates_{corner}.json")
+    if not os.path.exists(path):
+        return None
+    try:
+        preset = json.load(open(path))
+        levels = {str(plate): float(level) for plate, level in preset["levels"].items()}
+        preset_band, vi = int(preset["band"]), float(preset["vi"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"{path} can't be read: {error}") from None
+    if preset_band != band or sorted(levels) != sorted(plates):
+        say(f"the plate preset of {corner} is for band {preset_band} and {len(levels)} plates, not band {band} "
+            f"and {len(plates)}: the plates settle from the operating point")
+        return None
+    return {"vi": vi, "levels": levels}
+
+
+def write_plates(folder, corner, band, vi, levels):
+    """The plates' levels as this run left them, in the form of a committed preset."""
+    with open(os.path.join(folder, "plates.json"), "w") as handle:
+        json.dump({"corner": corner, "band": band, "vi": round(vi, 5),
+                   "levels": {plate: round(level, 5) for plate, level in sorted(levels.items())}}, handle, indent=1)
 
 
 def find_operating_point(bench):
@@ -906,6 +938,9 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--presets-only", action="store_true", help="stop after the presets, for diagnosis")
+    parser.add_argument("--presets", default=PLATE_PRESETS, help="folder of the plates' committed levels")
+    parser.add_argument("--no-presets", dest="presets", action="store_const", const=None,
+                        help="settle the plates from the operating point")
     parser.add_argument("--no-agreement", dest="agreement", action="store_false",
                         help="leave out the model's phase step")
     parser.add_argument("--form", choices=("auto", "whole", "two-run"), default="auto",
@@ -967,13 +1002,29 @@ def main():
     # Phase of DIVCLK from the presets, then the closed loop
     # Behavioural stand-ins have no plain operating point of their own (the oscillator integrates its phase).
     nodeset = "" if swapped else operating_point(bench, band, levels)
-    plates, drift, tail = settle_plates(bench, band, vi,
-                                        bank_plates(netlist or os.path.join(ROOT, "ip", "rcc_vco.spice")))
-    say(f"the ring sped up {drift * 100:.3f}% while {len(plates)} bank plates settled, "
-        f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
-    print(f"ring_drift_pct = {drift * 100:.3f}")
-    print(f"ring_tail_pct = {tail * 100:.4f}")
     print(f"step_error_pct = {(coarse / fine - 1) * 100:.3f}")
+
+    # Bank plates, from their preset where one holds, else from the operating point
+    nodes = bank_plates(netlist or os.path.join(ROOT, "ip", "rcc_vco.spice"))
+    preset = plate_preset(args.presets, args.corner, band, nodes) if args.presets else None
+    print(f"plates_from_preset = {int(preset is not None)}")
+    if preset:
+        vi = preset["vi"]
+        plates, drift, tail = settle_plates(bench, band, vi, nodes, start=preset["levels"], stop=PLATE_CHECK_STOP)
+        say(f"from their preset at VI = {vi:.4f} V the ring moved {drift * 100:.4f}% over "
+            f"{PLATE_CHECK_STOP * 1e9:.0f} ns, {tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
+        print(f"preset_drift_pct = {drift * 100:.4f}")
+        if abs(drift) > PLATE_PRESET_DRIFT or abs(tail) > PLATE_TAIL:
+            say("the preset plates still move: they settle for the whole plate run")
+            plates, drift, tail = settle_plates(bench, band, vi, nodes, start=plates, name="plates_more")
+    else:
+        plates, drift, tail = settle_plates(bench, band, vi, nodes)
+        say(f"the ring sped up {drift * 100:.3f}% while {len(plates)} bank plates settled, "
+            f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
+        print(f"ring_drift_pct = {drift * 100:.3f}")
+    print(f"ring_tail_pct = {tail * 100:.4f}")
+    plates_vi = vi
+    write_plates(folder, args.corner, band, plates_vi, plates)
 
     # The open loop with REF running: DIVCLK's phase, and the density of time points that predicts the whole loop
     quiet, divclk_at, vi = open_loop(bench, band, vi, levels, "phase0", nodeset, plates=plates)
@@ -994,7 +1045,7 @@ def main():
         # 0.22% slower than plates settled at it, and the ring still moved 0.014% in the last 100 ns of the
         # first run. The behavioural ring, the open-loop timing and the transistor run all take these plates.
         shifted = round(vi + (TARGET_HZ - quiet) / ki, 4)
-        resettled = abs(shifted - vi) > PLATE_VI_SHIFT or abs(tail) > PLATE_TAIL
+        resettled = abs(shifted - plates_vi) > PLATE_VI_SHIFT or abs(tail) > PLATE_TAIL
         if resettled:
             plates, drift, tail = settle_plates(bench, band, shifted, list(plates), start=plates,
                                                 name="plates_settled")
@@ -1002,7 +1053,8 @@ def main():
                 f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")
             print(f"ring_drift_settled_pct = {drift * 100:.3f}")
             print(f"ring_tail_settled_pct = {tail * 100:.4f}")
-            vi = shifted
+            vi = plates_vi = shifted
+            write_plates(folder, args.corner, band, plates_vi, plates)
 
         # Fit the behavioural ring with the PFD running, where its pull on the ring is the closed loop's. The
         # transistor run starts from the settled Vi, so no corrected preset is needed.

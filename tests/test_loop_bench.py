@@ -279,3 +279,29 @@ def test_twin_divclk_follows_the_fitted_edges(tmp_path):
     # The rising table flattens at the low rail a quarter REF period before the crossing, the falling one at the high
     assert "-5.0000e-09,0.00000, -1.0000e-10,0.00000, 0.0000e+00,0.85500" in rise
     assert "-5.0000e-09,1.71000, -1.0000e-10,1.71000" in fall and "- 0.5)" in fall
+
+
+def test_plate_preset_round_trip_and_mismatch(tmp_path):
+    from loop import plate_preset, write_plates
+    levels = {"d0_ring1p": 0.4713, "w4_ring1p": 0.529}
+    write_plates(str(tmp_path), "slow", 4, 0.84302, levels)
+    (tmp_path / "plates.json").rename(tmp_path / "plates_slow.json")
+    preset = plate_preset(str(tmp_path), "slow", 4, ["w4_ring1p", "d0_ring1p"])
+    assert preset == {"vi": pytest.approx(0.84302), "levels": levels}
+    # Another band, another bank or another corner take no preset
+    assert plate_preset(str(tmp_path), "slow", 5, list(levels)) is None
+    assert plate_preset(str(tmp_path), "slow", 4, ["d0_ring1p"]) is None
+    assert plate_preset(str(tmp_path), "fast", 4, list(levels)) is None
+
+
+def test_plate_preset_garbled_fails(tmp_path):
+    from loop import BenchError, plate_preset
+    (tmp_path / "plates_tt.json").write_text('{"band": 13, "vi": 0.9, "levels": {"d0_ring1p": "high"}}')
+    with pytest.raises(BenchError, match="can't be read"):
+        plate_preset(str(tmp_path), "tt", 13, ["d0_ring1p"])
+    (tmp_path / "plates_tt.json").write_text('{"band": 13, "levels": {}}')
+    with pytest.raises(BenchError, match="can't be read"):
+        plate_preset(str(tmp_path), "tt", 13, [])
+    (tmp_path / "plates_tt.json").write_text('{"band": 13, "vi": 0.9, "levels": {"d0_ring1p": 0.4')
+    with pytest.raises(BenchError, match="can't be read"):
+        plate_preset(str(tmp_path), "tt", 13, ["d0_ring1p"])
