@@ -95,6 +95,18 @@ You raise SEL_REF to ask for REF and lower it to go back to the ring. REF_SELD r
 
 The ranges cover tt, slow and fast, and the escape also covers the four crossings (outbuf_select.sp, outbuf_escape.sp). In both directions, and after the escape with the ring stopped high or low, the shortest high and low times at CLKOUT are within 4 ps of those of the steady clock before the change, so the select adds no short pulse. At 800 MHz at tt the shorter pulse is the high time of the cycle in which SEL_REF rises, which points to the ring-enable flop, whose load on the ring clock changes with its state. Change OUTSEL only while REF_SELD is high. OUTSEL may change up to the REF edge that lowers SEL_REF, because the ring enable cannot rise until the REF enable has fallen half a REF period later and the multiplexer settles in under 1 ns. Assert PD only once REF_SELD is high.
 
+## PFD input edges
+
+The PFD's input inverters switch later on a slower edge, so a slow DIVCLK edge shifts the loop's balance point against REF. The dividers' DIVCLK rises in about 160 ps from 10 to 90% at slow and 125 ps at fast in the loop bench's open-loop runs, against 82 ps for REF. The table gives the delay from DIVCLK at mid-rail to DN at mid-rail for two linear ramps (bench/run_block.sh bench/blocks/pfd_edge.sp, schematic).
+
+| Corner | 82 ps ramp, ps | 160 ps ramp, ps | Shift, ps |
+|---|---|---|---|
+| tt | 208.4 | 230.1 | 21.7 |
+| slow | 269.2 | 292.1 | 22.9 |
+| fast | 144.8 | 162.0 | 17.2 |
+
+The behavioural dividers of the loop bench's two-run form therefore give DIVCLK the transistor dividers' own edge shape.
+
 ## Lock flags
 
 LD_NEAR and LD_FAR report how wide the PFD pulses were. The wider of UP and DN drives two integrators, each a res_high_po into a MOS capacitor, and a TSPC flop takes each integrator on the falling edge of REF. The integrators hold their value from the end of the pulse until that edge and are cleared while REF is low. You therefore get the result for the pulses around one rising edge of REF during the whole following period, and your logic samples it on the next rising edge with about half a period of setup and hold. Note that every pulse lasts at least the reset pulse on both outputs, so LD_NEAR can be high only while the phase offset is below about 0.7 ns.
