@@ -43,6 +43,9 @@ POINTS_PER_PERIOD = 100
 RING_SETTLE = 12e-9
 RING_CYCLES = 10
 
+# A run lasts the read cycles and one more at the longest period the point may have, with 10% to spare.
+RING_SPARE = 1.1
+
 # Outbuf input (outbuf_modes deck at tt) and the wire on CKV, in place of the buffer itself
 BUFFER_INPUT_F = 2.4e-15
 CKV_WIRE_F = 4e-15
@@ -179,6 +182,7 @@ class Bench:
         self.ports = ports
         self.cpu = 0.0
         self.lock = threading.Lock()
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
@@ -225,11 +229,14 @@ class Bench:
         say(f"{name} done in {time.time() - started:.0f} s")
         return text
 
+    def submit(self, name, body):
+        """Queue one deck on the bench's two workers."""
+        return self.pool.submit(self.run, name, body)
+
     def run_all(self, decks):
-        """Run (name, body) decks two at a time and return their logs in order."""
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = [pool.submit(self.run, name, body) for name, body in decks]
-            return [future.result() for future in futures]
+        """Run (name, body) decks on the two workers and return their logs in order."""
+        futures = [self.submit(name, body) for name, body in decks]
+        return [future.result() for future in futures]
 
     def table(self, name, signals):
         return read_table(os.path.join(self.folder, name), signals)
@@ -306,8 +313,8 @@ wrdata levels.txt v(vpref) v(vl) v(vh) v(vipre) v(vcppre)
 
 # Ring
 
-def ring_deck(bench, levels, points, tag):
-    """Deck that runs the ring at each (band, vi, vp, period guess) and writes CKV per point."""
+def ring_deck(bench, levels, points, tag, points_per_period, cycles):
+    """Deck that runs the ring at each (band, vi, vp, period, longest period) and writes CKV per point."""
     vdd = bench.vdd
     lines = [f"vdd VDD 0 {vdd}", bias_lines(bench), "vvi VI 0 0.9", f"vvp VP 0 {levels['vpref']:.4f}"]
     for index in range(6):
@@ -323,13 +330,13 @@ def ring_deck(bench, levels, points, tag):
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
-    for index, (band, vi, vp, period) in enumerate(points):
+    for index, (band, vi, vp, period, longest) in enumerate(points):
         for bit_index, bit in zip(reversed(range(6)), bits(band, 6)):
             lines.append(f"alter vb{bit_index} dc = {vdd * bit:.4f}")
         lines.append(f"alter vvi dc = {vi:.4f}")
         lines.append(f"alter vvp dc = {vp:.4f}")
-        step = period / POINTS_PER_PERIOD
-        stop = RING_SETTLE + (RING_CYCLES + 3) * period * 1.3
+        step = period / points_per_period
+        stop = RING_SETTLE + (cycles + 1) * longest * RING_SPARE
         lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
         lines.append(f"wrdata ring_{tag}_{index}.txt v(ckv)")
         lines.append("destroy all")
@@ -337,28 +344,51 @@ def ring_deck(bench, levels, points, tag):
     return "\n".join(lines)
 
 
-def ring_frequency(bench, name, period_guess):
+def ring_frequency(bench, name, period_guess, cycles=RING_CYCLES):
     table = bench.table(name, ["v(ckv)"])
     edges = crossings(table["time"], table["v(ckv)"], bench.vdd / 2, hysteresis=0.1 * bench.vdd)
     edges = edges[edges > RING_SETTLE]
-    if len(edges) < RING_CYCLES + 1:
+    if len(edges) < cycles + 1:
         raise BenchError(f"{name}: {len(edges)} ring edges after {RING_SETTLE * 1e9:.0f} ns, period guess "
                          f"{period_guess * 1e12:.0f} ps")
-    edges = edges[:RING_CYCLES + 1]
-    return RING_CYCLES / (edges[-1] - edges[0])
+    edges = edges[:cycles + 1]
+    return cycles / (edges[-1] - edges[0])
 
 
-def run_ring(bench, levels, points, tag):
+def run_ring(bench, levels, points, tag, points_per_period=POINTS_PER_PERIOD, cycles=RING_CYCLES):
     """Frequencies of the ring at the points, split over two decks."""
     halves = [points[0::2], points[1::2]]
-    decks = [(f"ring_{tag}{half}", ring_deck(bench, levels, part, f"{tag}{half}"))
+    decks = [(f"ring_{tag}{half}", ring_deck(bench, levels, part, f"{tag}{half}", points_per_period, cycles))
              for half, part in enumerate(halves) if part]
     bench.run_all(decks)
     results = []
     for index in range(len(points)):
         half, position = index % 2, index // 2
-        results.append(ring_frequency(bench, f"ring_{tag}{half}_{position}.txt", points[index][3]))
+        results.append(ring_frequency(bench, f"ring_{tag}{half}_{position}.txt", points[index][3], cycles))
     return results
+
+
+def ring_gains(f_search, readings, target):
+    """Vi in lock, Ki, Kp and curvature of a band from f_search at Vi = 0.9 V and its gain points.
+
+    readings holds the frequencies at VI_POINTS[0] and VI_POINTS[1], then at Vp less and more VP_STEP."""
+    if not (len(readings) == 4 and all(math.isfinite(value) and value > 0 for value in [f_search] + readings)):
+        raise BenchError(f"the gain points read {readings} against {f_search} Hz at 0.9 V")
+    low, high, vp_low, vp_high = readings
+    fit = np.polyfit([VI_POINTS[0], SEARCH_VI, VI_POINTS[1]], [low, f_search, high], 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
+             if abs(root.imag) < 1e-9 and 0.3 < root.real < 1.5]
+    if not roots:
+        raise BenchError(f"no VI between 0.3 and 1.5 V gives {target / 1e6:.0f} MHz")
+    vi_lock = min(roots, key=lambda root: abs(root - SEARCH_VI))
+    return {
+        "f_search_hz": f_search,
+        "vi_lock_v": vi_lock,
+        "ki_hz_per_v": float(np.polyval(np.polyder(fit), vi_lock)),
+        "kp_hz_per_v": (vp_high - vp_low) / (2 * VP_STEP),
+        "curvature_per_v2": float(fit[0] / f_search),
+        "f_vi_hz": [low, f_search, high],
+    }
 
 
 def guess_period(table, band):
@@ -379,17 +409,20 @@ def measure_ring(bench, levels, step_check=False):
 
     # Bank at the search level
     say("ring: band grid at VI = 0.9 V")
-    # Guess the ends long, then read each again at its own step where the guess was far off
-    first = [(band, SEARCH_VI, vpref, 1 / 240e6) for band in (0, 63)]
+    # Guess the ends long, then read each again at its own step where the guess was far off. Band 0 must pass
+    # 800 MHz, so its first read need not last longer than a 400 MHz ring needs. Band 63 runs at 177 MHz at
+    # slow, so its read allows for 40% more than the guessed period.
+    first = [(0, SEARCH_VI, vpref, 1 / 240e6, 1 / 400e6), (63, SEARCH_VI, vpref, 1 / 240e6, 1.4 / 240e6)]
     table = dict(zip((0, 63), run_ring(bench, levels, first, "ends")))
-    again = [(band, SEARCH_VI, vpref, 1 / table[band]) for band in (0, 63) if table[band] > 240e6 * 1.25]
+    again = [(band, SEARCH_VI, vpref, 1 / table[band], 1 / table[band]) for band in (0, 63)
+             if table[band] > 240e6 * 1.25]
     if again:
         table.update(zip([point[0] for point in again], run_ring(bench, levels, again, "ends_again")))
     if not table[63] < 400e6 < 800e6 < table[0]:
         raise BenchError(f"the bank spans {table[63] / 1e6:.0f} to {table[0] / 1e6:.0f} MHz at VI = 0.9 V, "
                          f"not 400 to 800 MHz")
     grid = [band for band in GRID_BANDS if band not in table]
-    points = [(band, SEARCH_VI, vpref, guess_period(table, band)) for band in grid]
+    points = [(band, SEARCH_VI, vpref, guess_period(table, band), guess_period(table, band)) for band in grid]
     table.update(zip(grid, run_ring(bench, levels, points, "grid")))
 
     # Bands nearest each target, with both neighbours
@@ -403,7 +436,8 @@ def measure_ring(bench, levels, step_check=False):
         wanted -= set(table)
         if not wanted:
             break
-        points = [(band, SEARCH_VI, vpref, guess_period(table, band)) for band in sorted(wanted)]
+        points = [(band, SEARCH_VI, vpref, guess_period(table, band), guess_period(table, band))
+                  for band in sorted(wanted)]
         table.update(zip(sorted(wanted), run_ring(bench, levels, points, f"near{attempt}")))
     else:
         raise BenchError("the bands nearest the targets kept moving after three rounds")
@@ -417,47 +451,32 @@ def measure_ring(bench, levels, step_check=False):
     for n in N_VALUES:
         band = chosen[n]
         period = 1 / table[band]
-        points += [(band, vi, vpref, period * (1.3 if vi < SEARCH_VI else 1.0)) for vi in VI_POINTS]
-        points += [(band, SEARCH_VI, vpref + sign * VP_STEP, period * 1.1) for sign in (-1, 1)]
+        for vi in VI_POINTS:
+            guess = period * (1.3 if vi < SEARCH_VI else 1.0)
+            points.append((band, vi, vpref, guess, guess))
+        points += [(band, SEARCH_VI, vpref + sign * VP_STEP, period * 1.1, period * 1.1) for sign in (-1, 1)]
     values = run_ring(bench, levels, points, "gain")
     curves = {}
     for index, n in enumerate(N_VALUES):
         band = chosen[n]
-        low, high, vp_low, vp_high = values[4 * index:4 * index + 4]
-        vis = [VI_POINTS[0], SEARCH_VI, VI_POINTS[1]]
-        fit = np.polyfit(vis, [low, table[band], high], 2)
-        target = n / REF_PERIOD
-        roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
-                 if abs(root.imag) < 1e-9 and 0.3 < root.real < 1.5]
-        if not roots:
-            raise BenchError(f"no VI between 0.3 and 1.5 V gives {target / 1e6:.0f} MHz in band {band}")
-        vi_lock = min(roots, key=lambda root: abs(root - SEARCH_VI))
-        curves[n] = {
-            "band": band,
-            "f_search_hz": table[band],
-            "vi_lock_v": vi_lock,
-            "ki_hz_per_v": float(np.polyval(np.polyder(fit), vi_lock)),
-            "kp_hz_per_v": (vp_high - vp_low) / (2 * VP_STEP),
-            "curvature_per_v2": float(fit[0] / table[band]),
-            "f_vi_hz": [low, table[band], high],
-        }
+        try:
+            curves[n] = ring_gains(table[band], values[4 * index:4 * index + 4], n / REF_PERIOD)
+        except BenchError as error:
+            raise BenchError(f"band {band}: {error}") from error
+        curves[n]["band"] = band
         say(f"ring: N = {n}, Ki {curves[n]['ki_hz_per_v'] / 1e6:.0f} MHz/V, "
-            f"Kp {curves[n]['kp_hz_per_v'] / 1e6:.0f} MHz/V, VI {vi_lock:.3f} V in lock")
+            f"Kp {curves[n]['kp_hz_per_v'] / 1e6:.0f} MHz/V, VI {curves[n]['vi_lock_v']:.3f} V in lock")
 
     # Time-step check at the top target
     step = None
     if step_check:
         band = chosen[max(N_VALUES)]
         period = 1 / table[band]
-        global POINTS_PER_PERIOD
-        saved = POINTS_PER_PERIOD
-        try:
-            POINTS_PER_PERIOD = saved * 2
-            fine = run_ring(bench, levels, [(band, SEARCH_VI, vpref, period)], "stepfine")[0]
-        finally:
-            POINTS_PER_PERIOD = saved
+        fine = run_ring(bench, levels, [(band, SEARCH_VI, vpref, period, period)], "stepfine",
+                        2 * POINTS_PER_PERIOD)[0]
         step = (table[band] / fine - 1) * 100
-        say(f"ring: band {band} at {saved} points a period is {step:+.3f}% against {saved * 2}")
+        say(f"ring: band {band} at {POINTS_PER_PERIOD} points a period is {step:+.3f}% against "
+            f"{2 * POINTS_PER_PERIOD}")
     return table, chosen, curves, step
 
 
@@ -816,17 +835,17 @@ echo "leak_vcp_high = $&leak_vcp"
 
 # PFD: reset pulse and charge in lock, then the lock flags' thresholds
 
-LOCK_CYCLES = 6
+# The flags follow each cycle's own pulses and change after REF falls, so each offset is held for one cycle,
+# and the offsets follow the lock cycles in the same deck.
+LOCK_CYCLES = 5
 FLAG_OFFSETS = [0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 3.5e-9, 4.0e-9, 4.5e-9]
-FLAG_HOLD = 2
-FLAG_WARM = 2
 REF_START = 25e-9
 
 
 def pfd_body(bench, offsets, step, output):
     """PFD and both pumps, with DIVCLK edges at the given offsets after REF, one a cycle."""
     vdd = bench.vdd
-    flags = bench.has_port("rcc_pfd", "LD_NEAR") and bench.has_port("rcc_pfd", "LD_FAR")
+    flags = has_flags(bench)
     edge = 50e-12
     points = [(0.0, vdd)]
     for cycle, offset in enumerate(offsets):
@@ -874,16 +893,41 @@ wrdata {output}.txt v(ref) v(divclk) v(up) v(dn) i(vmp) i(vmi) v({monitors[0].lo
     return body
 
 
-def measure_pfd(bench):
+def has_flags(bench):
+    return bench.has_port("rcc_pfd", "LD_NEAR") and bench.has_port("rcc_pfd", "LD_FAR")
+
+
+def pfd_offsets(bench):
+    return [0.0] * LOCK_CYCLES + (FLAG_OFFSETS if has_flags(bench) else [])
+
+
+def flag_read_time(index):
+    """Time at which the flags are read for FLAG_OFFSETS[index], three quarters into its cycle."""
+    return REF_START + (LOCK_CYCLES + index + 1) * REF_PERIOD - REF_PERIOD / 4
+
+
+def flag_thresholds(readings, reset):
+    """LD_NEAR and LD_FAR thresholds as pulse widths from (offset, near, far) readings."""
+    near_on = [offset for offset, near, _ in readings if near]
+    near_off = [offset for offset, near, _ in readings if not near]
+    far_on = [offset for offset, _, far in readings if far]
+    far_off = [offset for offset, _, far in readings if not far]
+    if not (near_on and near_off and far_on and far_off) or max(near_on) > min(near_off) \
+            or max(far_off) > min(far_on):
+        raise BenchError(f"the lock flags do not switch once over the offsets: {readings}")
+    return (max(near_on) + min(near_off)) / 2 + reset, (max(far_off) + min(far_on)) / 2 + reset
+
+
+def start_pfd(bench):
+    """Start the PFD deck, the longest block run, beside the others."""
+    return bench.submit("pfd", pfd_body(bench, pfd_offsets(bench), 10e-12, "pfd"))
+
+
+def measure_pfd(bench, run):
     vdd = bench.vdd
-    flags = bench.has_port("rcc_pfd", "LD_NEAR") and bench.has_port("rcc_pfd", "LD_FAR")
+    flags = has_flags(bench)
     monitors = ["LD_NEAR", "LD_FAR"] if flags else ["UP_MON", "DN_MON"]
-    # Run the lock cycles and the stepped offsets as two decks side by side
-    decks = [("pfd", pfd_body(bench, [0.0] * LOCK_CYCLES, 10e-12, "pfd"))]
-    if flags:
-        offsets = [0.0] * FLAG_WARM + [value for value in FLAG_OFFSETS for _ in range(FLAG_HOLD)]
-        decks.append(("pfd_flags", pfd_body(bench, offsets, 10e-12, "pfd_flags")))
-    bench.run_all(decks)
+    run.result()
     names = ["v(ref)", "v(divclk)", "v(up)", "v(dn)", "i(vmp)", "i(vmi)", f"v({monitors[0].lower()})",
              f"v({monitors[1].lower()})"]
     table = bench.table("pfd.txt", names)
@@ -897,7 +941,7 @@ def measure_pfd(bench):
     dn_fall = crossings(times, table["v(dn)"], half, rising=False, hysteresis=hysteresis)
 
     # Reset pulse and net charge in the last lock cycle
-    cycle_start = REF_START + (LOCK_CYCLES - 2) * REF_PERIOD - 2e-9
+    cycle_start = REF_START + (LOCK_CYCLES - 1) * REF_PERIOD - 2e-9
     cycle_stop = cycle_start + REF_PERIOD
 
     def first_after(edges, start):
@@ -914,26 +958,16 @@ def measure_pfd(bench):
     charge = {name: float(np.trapezoid(table[f"i({name})"][window], times[window])) for name in ("vmp", "vmi")}
     result = {"reset_s": float(reset), "q_prop_c": charge["vmp"], "q_int_c": charge["vmi"]}
 
-    # Flags read at the end of each offset's hold
+    # Flags read after REF falls in each offset's cycle
     if flags:
-        table = bench.table("pfd_flags.txt", names)
-        times = table["time"]
         readings = []
         for index, offset in enumerate(FLAG_OFFSETS):
-            at = REF_START + (FLAG_WARM + (index + 1) * FLAG_HOLD) * REF_PERIOD - REF_PERIOD / 4
+            at = flag_read_time(index)
             near = float(np.interp(at, times, table["v(ld_near)"])) > half
             far = float(np.interp(at, times, table["v(ld_far)"])) > half
             readings.append((offset, near, far))
         result["flags"] = readings
-        near_on = [offset for offset, near, _ in readings if near]
-        near_off = [offset for offset, near, _ in readings if not near]
-        far_on = [offset for offset, _, far in readings if far]
-        far_off = [offset for offset, _, far in readings if not far]
-        if not (near_on and near_off and far_on and far_off) or max(near_on) > min(near_off) \
-                or max(far_off) > min(far_on):
-            raise BenchError(f"the lock flags do not switch once over the offsets: {readings}")
-        result["ld_near_s"] = (max(near_on) + min(near_off)) / 2 + reset
-        result["ld_far_s"] = (max(far_off) + min(far_on)) / 2 + reset
+        result["ld_near_s"], result["ld_far_s"] = flag_thresholds(readings, reset)
     return result
 
 
@@ -1155,7 +1189,8 @@ def main():
         run_model(args, bench, values)
         return
 
-    # Block runs
+    # Block runs, with the PFD deck started first
+    pfd_run = start_pfd(bench)
     levels = measure_levels(bench)
     levels.update(vdd=vdd, temp=temp)
     say(f"levels: VPREF {levels['vpref']:.4f} V, VL {levels['vl']:.4f} V, VH {levels['vh']:.4f} V, "
@@ -1165,7 +1200,7 @@ def main():
     currents, charge = measure_dcctl(bench, levels)
     dc = dc_figures(currents, charge, capacitance)
     leakage = measure_leakage(bench, levels)
-    pfd = measure_pfd(bench)
+    pfd = measure_pfd(bench, pfd_run)
     dividers = measure_dividers(bench)
     ring = measure_ring(bench, levels, step_check=args.step_check)
     table, chosen, curves, step = ring

@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
@@ -115,3 +116,98 @@ def test_recovered_stepping_hides_its_error_only():
     failed = taken_over.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
     assert "error" in model.recovered(failed).lower()
     assert "error" in model.recovered("Error: singular matrix\n").lower()
+
+
+def gain_readings(f_mid, ki, kp, curvature):
+    """Gain points of a band with f = f_mid (1 + c dv^2) + ki dv + kp (vp - 0.9)."""
+    def f(vi, vp):
+        dv = vi - model.SEARCH_VI
+        return f_mid * (1 + curvature * dv ** 2) + ki * dv + kp * (vp - 0.9)
+    low, high = model.VI_POINTS
+    return [f(low, 0.9), f(high, 0.9), f(0.9, 0.9 - model.VP_STEP), f(0.9, 0.9 + model.VP_STEP)]
+
+
+def test_ring_gains_of_a_known_curve():
+    result = model.ring_gains(794e6, gain_readings(794e6, 290e6, 100e6, -0.02), 800e6)
+    vi_lock = result["vi_lock_v"]
+    assert 794e6 * (1 - 0.02 * (vi_lock - 0.9) ** 2) + 290e6 * (vi_lock - 0.9) == pytest.approx(800e6, rel=1e-9)
+    assert vi_lock == pytest.approx(0.9 + 6 / 290, rel=1e-3)
+    assert result["ki_hz_per_v"] == pytest.approx(290e6 + 2 * -0.02 * 794e6 * (vi_lock - 0.9), rel=1e-9)
+    assert result["kp_hz_per_v"] == pytest.approx(100e6, rel=1e-9)
+    assert result["curvature_per_v2"] == pytest.approx(-0.02, rel=1e-6)
+
+
+def test_ring_gains_follow_the_sign_of_each_input():
+    result = model.ring_gains(794e6, gain_readings(794e6, -290e6, -100e6, 0.0), 780e6)
+    assert result["ki_hz_per_v"] == pytest.approx(-290e6, rel=1e-9)
+    assert result["kp_hz_per_v"] == pytest.approx(-100e6, rel=1e-9)
+    assert result["vi_lock_v"] == pytest.approx(0.9 + 14 / 290, rel=1e-9)
+
+
+@pytest.mark.parametrize("readings", [[794e6] * 4, [700e6, 900e6, 790e6], [700e6, math.nan, 790e6, 800e6],
+                                      [0.0, 900e6, 790e6, 800e6]])
+def test_ring_gains_without_lock_or_with_garbled_points_fail(readings):
+    with pytest.raises(BenchError):
+        model.ring_gains(794e6, readings, 800e6)
+
+
+def write_ring(path, frequency, stop, step=10e-12):
+    times = np.arange(0, stop, step)
+    with open(path, "w") as handle:
+        handle.write("time v(ckv)\n")
+        for time, value in zip(times, 0.9 + 0.9 * np.sin(2 * math.pi * frequency * times)):
+            handle.write(f"{time:.6e} {value:.6f}\n")
+
+
+def test_ring_frequency_reads_its_cycles_and_fails_short(tmp_path):
+    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {})
+    write_ring(tmp_path / "ring.txt", 800e6, model.RING_SETTLE + 7e-9)
+    assert model.ring_frequency(bench, "ring.txt", 1.25e-9, 5) == pytest.approx(800e6, rel=1e-4)
+    with pytest.raises(BenchError):
+        model.ring_frequency(bench, "ring.txt", 1.25e-9, model.RING_CYCLES)
+
+
+def test_ring_deck_lasts_for_its_longest_period(tmp_path):
+    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt",
+                        {"rcc_bias": [], "rcc_vco": [], "rcc_div2": ["CKV", "DIV_RUN", "CK2", "VDD", "VSS"]})
+    deck = model.ring_deck(bench, {"vpref": 0.9}, [(0, 0.9, 0.9, 1 / 240e6, 1 / 400e6)], "ends", 100, 10)
+    step, stop = [float(word) for word in next(line for line in deck.splitlines()
+                                                if line.startswith("tran")).split()[1:3]]
+    assert step == pytest.approx(1 / 240e6 / 100, rel=1e-3)
+    assert stop == pytest.approx(model.RING_SETTLE + 11 / 400e6 * model.RING_SPARE, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flag_thresholds_in_both_orders(order):
+    readings = [(0.6e-9, True, False), (0.8e-9, False, False), (3.5e-9, False, False), (4.0e-9, False, True)]
+    near, far = model.flag_thresholds(readings[::order], 0.33e-9)
+    assert near == pytest.approx(1.03e-9)
+    assert far == pytest.approx(4.08e-9)
+
+
+@pytest.mark.parametrize("readings", [
+    [(0.6e-9, True, False), (0.8e-9, True, False), (4.0e-9, True, True)],
+    [(0.6e-9, False, False), (0.8e-9, True, False), (3.5e-9, False, False), (4.0e-9, False, True)],
+    [(0.6e-9, True, True), (0.8e-9, False, False), (4.0e-9, False, True)]])
+def test_flags_that_never_or_twice_switch_fail(readings):
+    with pytest.raises(BenchError):
+        model.flag_thresholds(readings, 0.33e-9)
+
+
+def test_flags_are_read_after_ref_falls_in_each_offset_cycle(tmp_path):
+    ports = {"rcc_pfd": ["REF", "DIVCLK", "LOOP_EN", "UP", "UPB", "DN", "DNB", "LD_NEAR", "LD_FAR", "VDD", "VSS"],
+             "rcc_cp_prop": [], "rcc_cp_int": []}
+    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", ports)
+    offsets = model.pfd_offsets(bench)
+    assert offsets == [0.0] * model.LOCK_CYCLES + model.FLAG_OFFSETS
+    body = model.pfd_body(bench, offsets, 10e-12, "pfd")
+    pwl = [float(word) for word in body.split("vfbs s_fb 0 PWL(")[1].split(")")[0].split()]
+    falls = [time for time, before, after in zip(pwl[2::2], pwl[1::2], pwl[3::2]) if before > after]
+    stop = float(next(line for line in body.splitlines() if line.startswith("tran")).split()[2])
+    for index, offset in enumerate(model.FLAG_OFFSETS):
+        cycle = model.LOCK_CYCLES + index
+        ref_rise = model.REF_START + cycle * model.REF_PERIOD
+        at = model.flag_read_time(index)
+        assert any(abs(fall - ref_rise - offset) < 1e-10 for fall in falls)
+        assert ref_rise + model.REF_PERIOD / 2 < at < ref_rise + model.REF_PERIOD
+    assert model.flag_read_time(len(model.FLAG_OFFSETS) - 1) < stop

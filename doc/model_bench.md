@@ -1,6 +1,6 @@
 # Model bench
 
-bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner and again at 125 °C for the hold row. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side.
+bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner and again at 125 °C for the hold row. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD deck is the longest block run, so it is started first and the other block runs share the second process.
 
 ## Running it
 
@@ -36,13 +36,17 @@ Each block is run with its real neighbours or with the loads the top level gives
 | Block | Run | Figures |
 |---|---|---|
 | rcc_bias | 3 µs transient from PD falling | VPREF, VL, VH, VIPRE, VCPPRE, start-up time to 1% of VPREF |
-| rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
+| rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns, each ending 11 periods after 12 ns with 10% to spare | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
 | rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance as the range within 10% of the 0.9 V current |
 | rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
 | rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
 | rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
-| rcc_pfd with both pumps | six cycles with DIVCLK at REF, and a second deck with the DIVCLK offset stepped every two cycles (0.6 to 1.2 ns and 3.5 to 4.5 ns) | reset pulse, net pump charge a cycle in lock, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
+| rcc_pfd with both pumps | five cycles with DIVCLK at REF, then the DIVCLK offset stepped every cycle (0.2 to 1.2 ns and 3.5 to 4.5 ns) | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
 | rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
+
+Every ring run starts from its operating point and is read from 12 ns, because the ring's bias drifts for about 100 ns after start. The run is given the read cycles and one more at the longest period the point can have (the guessed period, 1.3 times it at Vi = 0.7 V and 1.1 times it at the Vp levels), with 10% to spare. Band 0 must run above 800 MHz, so its first read at the coarse guess lasts only as long as a 400 MHz ring needs. Band 63 can run well below the 240 MHz guess (177 MHz at slow), so its first read allows 40% more than the guessed period. A run that gives too few edges stops the bench.
+
+The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow the five lock cycles in the same deck, because the lock figures are read before the first offset.
 
 The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
 
@@ -109,3 +113,20 @@ Every N from 8 to 16 lies inside the bandwidth and margin rows with the reset co
 
 With the PFD of the PFD branch (lock flags added, at d026b75 with later edits) and the other branches' blocks in place of this tree's (`--cell-file`), the bench measured LD_NEAR at 1.03 ns and LD_FAR at 4.08 ns at tt, the first DIVCLK edge 16.31 ring periods after DIV_RUN at N = 16, a bandwidth of 1.911 to 2.130 MHz, a margin of 68.63°, lock in 20.69 µs, the 1 ms hold and no alarm, with no stand-in. That run took 907 s of CPU, most of it in the new PFD's flag deck, which has since been shortened.
 
+
+## Run time
+
+Almost all of the bench's time goes into transient time points of the ring and PFD decks, and every figure rests on the same time points as before, so the shortened runs give the same figures. You can count the points as the rows of the ring_*.txt and pfd*.txt tables in the run folder. The runs below were made with `signoff sim signoff/raisecapclock.toml model --corner C --out FOLDER` on the schematics of this tree, which runs the corner and its 125 °C run side by side (four ngspice processes) on a shared machine. CPU time per point rose with the machine's load, which was higher during the later runs.
+
+| Run | Ring and PFD time points | CPU time (s) | Wall time (s) |
+|---|---|---|---|
+| tt, 27 °C, before | 99201, 58668 | 730 | 450 |
+| tt, 27 °C | 78962, 31358 | 624 | 383 |
+| tt, 125 °C, before | 98944, 58668 | 686 | 412 |
+| tt, 125 °C | 78762, 31358 | 604 | 370 |
+| slow, 125 °C | 79476, 31358 | 431 | 269 |
+| slow, second run at 125 °C | 79476, 31358 | 450 | 273 |
+
+At tt, 27 °C and 125 °C, every printed figure and every key of measured.json was the same before and after. At slow, the PFD figures (reset pulse, lock charge, LD_NEAR at 1.106 ns and LD_FAR at 4.656 ns) are those of the committed set.
+
+The gain points stay at 100 points a period over 10 cycles. The ring's drift after start depends on Vi and Vp, and the step's error depends on the period, so neither cancels between the points of a band. Read over 5 cycles, the gain waveforms of the tt run before the change gave Kp at N = 12 0.8% lower. Run again at 50 points a period (bands 41 and 13 at tt, schematic), with a point of their own at Vi = 0.9 V to scale them onto the band's frequency, they moved Ki at N = 8 by −0.8% and Kp by +0.9%. At 70 points a period they moved by less than 0.4%, but the extra point then costs what the coarser step saves. A voltage source in place of rcc_bias on VPREF moved band 13 by 0.015% at tt and saved no time.
