@@ -126,7 +126,9 @@ Almost all of the bench's time goes into transient time points of the ring and P
 | tt, 125 °C | 78762, 31358 | 604 | 370 |
 | slow, 125 °C | 79476, 31358 | 431 | 269 |
 | slow, second run at 125 °C | 79476, 31358 | 450 | 273 |
+| fast, −40 °C | 81855, 31358 | 632 | 385 |
+| fast, 125 °C | 81483, 31358 | 570 | 356 |
 
-At tt, 27 °C and 125 °C, every printed figure and every key of measured.json was the same before and after. At slow, the PFD figures (reset pulse, lock charge, LD_NEAR at 1.106 ns and LD_FAR at 4.656 ns) are those of the committed set.
+At tt, 27 °C and 125 °C, every printed figure and every key of measured.json was the same before and after. At slow and at fast, −40 °C, every block figure outside the ring, the PFD's included (LD_NEAR at 1.106 and 0.766 ns, LD_FAR at 4.656 and 2.616 ns), is that of the committed set. Those sets came from an earlier revision of the blocks, and their ring figures differ from these runs by as much as the tt run before the change differs from the committed tt set.
 
 The gain points stay at 100 points a period over 10 cycles. The ring's drift after start depends on Vi and Vp, and the step's error depends on the period, so neither cancels between the points of a band. Read over 5 cycles, the gain waveforms of the tt run before the change gave Kp at N = 12 0.8% lower. Run again at 50 points a period (bands 41 and 13 at tt, schematic), with a point of their own at Vi = 0.9 V to scale them onto the band's frequency, they moved Ki at N = 8 by −0.8% and Kp by +0.9%. At 70 points a period they moved by less than 0.4%, but the extra point then costs what the coarser step saves. A voltage source in place of rcc_bias on VPREF moved band 13 by 0.015% at tt and saved no time.
