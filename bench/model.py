@@ -47,7 +47,7 @@ RING_CYCLES = 10
 RING_SPARE = 1.1
 
 # Outbuf input (outbuf_modes deck at tt) and the wire on CKV, in place of the buffer itself
-BUFFER_INPUT_F = 2.4e-15
+BUFFER_INPUT_F = 2.478e-15
 CKV_WIRE_F = 4e-15
 
 # ngspice drops res_xhigh_po's temperature coefficient, so the bench applies the kit's own to R.
