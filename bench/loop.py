@@ -309,7 +309,7 @@ wrdata {name}.txt v(ckv) v(vpref) v(vl) v(vh)
 
 
 def bank_plates(path):
-    """Bottom plates of the band bank: the second node of every MIM capacitor in rcc_vco."""
+    """Bottom plates of the band bank, the second node of every MIM capacitor in rcc_vco, each with its ring node."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -320,7 +320,7 @@ def bank_plates(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    plates, inside = [], False
+    plates, inside = {}, False
     for line in lines:
         words = line.split()
         if not words:
@@ -330,7 +330,7 @@ def bank_plates(path):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and len(words) > 3 and words[0][0] in "xX" and "cap_mim" in words[3]:
-            plates.append(words[2].lower())
+            plates[words[2].lower()] = words[1].lower()
     if not plates:
         raise BenchError(f"no bank capacitor of rcc_vco in {path}")
     return plates
@@ -341,10 +341,15 @@ def settle_plates(bench, band, vi, plates, start=None, name="plates", stop=PLATE
 
     The plates of the capacitors that are switched off float, and the ring's swing pumps them through the off
     switches' junctions for a microsecond and more after start, which speeds the ring up by a few tenths of a
-    percent. Every whole-PLL run then starts with the plates at these levels. start holds the plates' levels
-    from an earlier run, to go on from."""
+    percent. Every whole-PLL run then starts with the plates at these levels. plates maps each plate to its ring
+    node, and start holds the plates' levels from an earlier run, to go on from.
+
+    A level is the one to set at the operating point, where the ring stands still: the ring node's level there plus
+    the capacitor's mean voltage at the end of the run. The plate's own mean would leave it about 0.15 V high once
+    the ring swings, because the node's mean in oscillation lies above its operating point."""
     vdd = bench.vdd
-    probes = " ".join(f"v(xvco.{plate})" for plate in plates)
+    nodes = sorted(set(plates.values()))
+    probes = " ".join(f"v(xvco.{node})" for node in list(plates) + nodes)
     ic = ".ic " + " ".join(f"v(xvco.{plate})={start[plate]:.5f}" for plate in plates) if start else ""
     body = f"""
 {ring_sources(vdd, band, vi)}
@@ -361,8 +366,7 @@ wrdata {name}.txt v(ckv) {probes}
 .endc
 """
     bench.run(name, body)
-    names = [f"v(xvco.{plate})" for plate in plates]
-    table = bench.table(name, ["v(ckv)"] + names)
+    table = bench.table(name, ["v(ckv)"] + [f"v(xvco.{node})" for node in list(plates) + nodes])
     time = table["time"]
     edges = crossings(time, table["v(ckv)"], vdd / 2, hysteresis=0.1 * vdd)
 
@@ -375,8 +379,10 @@ wrdata {name}.txt v(ckv) {probes}
     early = frequency(OSC_SETTLE, OSC_SETTLE + PLATE_WINDOW)
     before = frequency(time[-1] - 2 * PLATE_WINDOW, time[-1] - PLATE_WINDOW)
     late = frequency(time[-1] - PLATE_WINDOW, time[-1])
-    levels = {plate: window_mean(time, table[name], time[-1] - PLATE_WINDOW, time[-1])
-              for plate, name in zip(plates, names)}
+    levels = {}
+    for plate, node in plates.items():
+        across = table[f"v(xvco.{plate})"] - table[f"v(xvco.{node})"]
+        levels[plate] = table[f"v(xvco.{node})"][0] + window_mean(time, across, time[-1] - PLATE_WINDOW, time[-1])
     return levels, late / early - 1, late / before - 1
 
 
@@ -1047,7 +1053,7 @@ def main():
         shifted = round(vi + (TARGET_HZ - quiet) / ki, 4)
         resettled = abs(shifted - plates_vi) > PLATE_VI_SHIFT or abs(tail) > PLATE_TAIL
         if resettled:
-            plates, drift, tail = settle_plates(bench, band, shifted, list(plates), start=plates,
+            plates, drift, tail = settle_plates(bench, band, shifted, nodes, start=plates,
                                                 name="plates_settled")
             say(f"plates settled again at VI = {shifted:.4f} V: the ring sped up {drift * 100:.3f}%, "
                 f"{tail * 100:.4f}% in the last {PLATE_WINDOW * 1e9:.0f} ns")

@@ -43,7 +43,7 @@ def test_op_failed_reads_the_fallback_note():
 def test_bank_plates_of_the_oscillator_only():
     from loop import bank_plates
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "bank_vco.spice")
-    assert bank_plates(path) == ["f0_ring1p", "w5_ring1n"]
+    assert bank_plates(path) == {"f0_ring1p": "ring1p", "w5_ring1n": "ring1n"}
 
 
 def test_bank_plates_missing_or_empty(tmp_path):
@@ -137,7 +137,8 @@ def test_cycles_clear_follows_vcp_to_the_limit_it_moves_to(tmp_path):
 
 
 def plate_bench(tmp_path, frequency, stop=1.5e-6):
-    """A bench whose plate run writes a ring of the given frequency(t) and one plate at 0.5 V."""
+    """A bench whose plate run writes a ring of the given frequency(t), its node n1 at 0.7 V at the operating point
+    and swinging about 0.85 V after 1 ns, and the plate p1 0.3 V under n1."""
     import numpy as np
     from loop import Bench
     bench = Bench(str(tmp_path), "header", "cells", 1.8, "tt")
@@ -146,8 +147,9 @@ def plate_bench(tmp_path, frequency, stop=1.5e-6):
 
     def run(name, body):
         bench.bodies.append(body)
+        node = np.where(times < 1e-9, 0.7, 0.85 + 0.8 * np.sin(2 * np.pi * phase))
         write_table(tmp_path / f"{name}.txt", {"time": times, "v(ckv)": 0.9 * (1 + np.sin(2 * np.pi * phase)),
-                                               "v(xvco.p1)": np.full_like(times, 0.5)})
+                                               "v(xvco.p1)": node - 0.3, "v(xvco.n1)": node})
         return ""
     bench.run = run
     bench.bodies = []
@@ -158,14 +160,16 @@ def test_settle_plates_reads_the_drift_and_its_tail(tmp_path):
     from loop import settle_plates
     # 800 MHz rising linearly by 8 MHz over 1.5 us: 1% over the run, 0.067% between the last two 100 ns windows
     bench = plate_bench(tmp_path, lambda t: 800e6 + 8e6 * t / 1.5e-6)
-    levels, drift, tail = settle_plates(bench, 5, 0.9, ["p1"])
-    assert levels == {"p1": pytest.approx(0.5)}
+    levels, drift, tail = settle_plates(bench, 5, 0.9, {"p1": "n1"})
+    # The level to set where the ring stands still: 0.7 V less the 0.3 V across the capacitor, not the mean 0.55 V
+    assert levels == {"p1": pytest.approx(0.4, abs=1e-3)}
+    assert "v(xvco.p1)" in bench.bodies[-1] and "v(xvco.n1)" in bench.bodies[-1]
     early, late, before = 800e6 + 8e6 * 0.065 / 1.5, 800e6 + 8e6 * 1.45 / 1.5, 800e6 + 8e6 * 1.35 / 1.5
     assert drift == pytest.approx(late / early - 1, rel=0.02)
     assert tail == pytest.approx(late / before - 1, rel=0.05)
     # A ring that slows gives negative figures
     bench = plate_bench(tmp_path, lambda t: 800e6 - 8e6 * t / 1.5e-6)
-    _, drift, tail = settle_plates(bench, 5, 0.9, ["p1"], start={"p1": 0.4}, name="plates_settled")
+    _, drift, tail = settle_plates(bench, 5, 0.9, {"p1": "n1"}, start={"p1": 0.4}, name="plates_settled")
     assert drift < 0 and tail < 0
     assert ".ic v(xvco.p1)=0.40000" in bench.bodies[-1]
 
@@ -174,7 +178,7 @@ def test_settle_plates_fails_without_ring_edges(tmp_path):
     from loop import BenchError, settle_plates
     bench = plate_bench(tmp_path, lambda t: 800e6 * (t < 0.5e-6))
     with pytest.raises(BenchError):
-        settle_plates(bench, 5, 0.9, ["p1"])
+        settle_plates(bench, 5, 0.9, {"p1": "n1"})
 
 
 def test_settled_run_needs_its_waveforms(tmp_path):
