@@ -32,8 +32,8 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     for run in args.runs:
         entry = preset(run)
-        entry = {"generated": "by bench/plate_presets.py from the plates.json of a loop bench run "
-                              "(make plate-presets); do not edit", **entry}
+        entry = {"generated": "by bench/plate_presets.py from the plates.json of a loop bench run that settled "
+                              "the plates from the operating point (make plate-presets); do not edit", **entry}
         path = os.path.join(args.out, f"plates_{entry['corner']}.json")
         with open(path, "w") as handle:
             json.dump(entry, handle, indent=1)
