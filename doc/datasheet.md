@@ -58,6 +58,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.63 | 23.51 | 23.78 | | schematic, filter bench |
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
+| CLKOUT duty cycle at /1 | 800 MHz from a 50% CKV, mean of 32 cycles | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
 | Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.13 | 2.12 to 2.49 | 1.67 to 1.80 | MHz | model bench (block runs and loop gain) |
 | Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 68.1 | 65.7 | ° | model bench (block runs and loop gain) |
 | Cold start to lock, slowest | every N, start window and largest residual | 20.7 | 22.7 | 20.5 | µs | model with rcc_ctrl, model bench |
@@ -72,7 +73,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Model against transistors | same 2.5 ns step, 80 cycles | 4.8 | 4.2 | 8.9 | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.321 | 2.858 | 3.821 | mW | schematic, loop bench |
 
-The osc, hold, filter and model figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and agree with the sign-off rehearsal of this revision, and the PFD figures come from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits. The loop rows come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone): the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). At slow the ten transistor cycles drifted 16.7 ps between their halves, so slow shows no lock and no static phase error, and its other loop figures come from the same transistor run (doc/failures.md).
+The osc, hold, filter and model figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and agree with the sign-off rehearsal of this revision, and the PFD and CLKOUT figures come from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits. The loop rows come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone): the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). At slow the ten transistor cycles drifted 16.7 ps between their halves, so slow shows no lock and no static phase error, and its other loop figures come from the same transistor run (doc/failures.md).
 
 ## Plots
 
