@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -17,6 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from rcc.lock import (agreement, correction_right, cycles_to_limit, event_flags, extremes, headroom,  # noqa: E402
                       judge_handoff, judge_lock, pair_offsets, settling_time, stepped_edges)
+from rcc.loopgain import effective_capacitance  # noqa: E402
 from rcc.waveform import WaveformError, crossings, edge_shape, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -693,10 +695,33 @@ def edge_table(offsets, levels, period):
     return ", ".join(f"{offset:.4e},{level:.5f}" for offset, level in pairs)
 
 
-def twin_top(folder, f0, vi0, ki, kp, rise, fall):
+def committed_filter(corner):
+    """C1, Cb and C2 in farads from the corner's committed model set."""
+    path = os.path.join(MODEL_SETS, f"rcc_params_{corner}.svh")
+    values = {}
+    try:
+        for line in open(path):
+            match = re.match(r"\s*localparam real PARAM_(C1|CB|C2)_F\s*=\s*([-+0-9.eE]+);", line)
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    if sorted(values) != ["c1", "c2", "cb"] or min(values.values()) <= 0:
+        raise BenchError(f"{path} lacks a positive C1, Cb or C2")
+    return values["c1"], values["cb"], values["c2"]
+
+
+def creep_current(c1, cb, c2, creep, frequency, ki):
+    """Current into Vcp that holds the behavioural loop where the transistor loop balances a ring whose frequency
+    creeps by the fraction creep a second: the integral pump's net current that moves Vi at the creep's rate."""
+    return effective_capacitance(c1, cb, c2) * creep * frequency / ki
+
+
+def twin_top(folder, f0, vi0, ki, kp, rise, fall, creep_a=0.0):
     """rcc_pll with the ring and dividers replaced by the fitted behavioural ring, written into the run folder.
 
-    rise and fall are DIVCLK's edge shapes, (offsets, levels), taken from the transistor dividers at the corner."""
+    rise and fall are DIVCLK's edge shapes, (offsets, levels), taken from the transistor dividers at the corner, and
+    creep_a is the current that stands in for the plates' creep of the transistor ring."""
     source = os.path.join(ROOT, "ip", "rcc_pll.spice")
     lines, removed, dropping = [], [], False
     for line in open(source).read().splitlines():
@@ -708,6 +733,7 @@ def twin_top(folder, f0, vi0, ki, kp, rise, fall):
             removed.append(words[0].lower())
             if words[0].lower() == "xvco":
                 lines.append("xtwin VI VP VPREF CKV CK2 RUN_CK DIVCLK VSS rcc_ring_twin")
+                lines.append(f"icreep VSS VCP DC {creep_a:.4e}")
             continue
         lines.append(line)
     if sorted(removed) != sorted(TWIN_INSTANCES):
@@ -747,7 +773,7 @@ def quiet_level(times, values, before):
     return float(numpy.interp(before - 1e-9, times, values))
 
 
-def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder):
+def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder, creep):
     """The settling run on the behavioural ring, then the transistor run in lock and through a REF step."""
     vdd = bench.vdd
 
@@ -767,7 +793,12 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     except WaveformError as error:
         raise BenchError(f"DIVCLK's edges in the open loop: {error}") from None
     print(f"divclk_rise_ps = {rise_time(*rise, vdd) * 1e12:.1f}")
-    top = twin_top(bench.folder, preset_hz, vi, ki, kp, rise, fall)
+    # The plates still creep at the rate of the plate run's end, and with the filter's large effective capacitance
+    # a creep of 0.004% each 100 ns moves the transistor loop's balance point by about 35 ps at slow. The
+    # behavioural ring does not creep, so a current into Vcp takes the place of the pump current that follows it.
+    creep_a = creep_current(*committed_filter(bench.corner), creep, preset_hz, ki)
+    print(f"twin_creep_na = {creep_a * 1e9:.3f}")
+    top = twin_top(bench.folder, preset_hz, vi, ki, kp, rise, fall, creep_a)
 
     # Start the settling run where the fitted ring runs at the target, as the whole loop starts from its preset
     vi_fit, vi = vi, round(vi + (TARGET_HZ - preset_hz) / ki, 5)
@@ -1073,7 +1104,8 @@ def main():
             return
         say(f"the whole loop would take about {minutes:.0f} minutes ({predicted:.0f} time points): the two-run form "
             "serves" if args.form == "auto" else "two-run form asked for")
-        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, running, density, model_folder)
+        two_run_form(bench, band, vi, levels, nodeset, plates, divclk_at, running, density, model_folder,
+                     tail / PLATE_WINDOW)
         return
     vi, preset_hz, divclk_start, shift = preset_in_loop(bench, band, vi, ki, levels, nodeset, plates, quiet, divclk_at)
     print(f"vi_loop_preset_v = {vi:.4f}")
