@@ -50,8 +50,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-8
      - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
      - medium
-     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form serves at any corner but tt where the whole loop would take over 30 minutes (slow and fast). The behavioural DIVCLK of the settling run takes the transistor dividers' own edge shape, because the PFD's delay follows the edge's slope and an ideal edge had left the ten transistor cycles at slow drifting 16.7 ps. The bank's plates start from committed levels where these hold for the band.
-     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (25.5 minutes at tt alone in the first loop), both in doc/bringup.md. The loop bench prints loop_minutes_predicted from the density of time points of its first open-loop run at a fixed 24 ms a point, and takes the two-run form where it passes 30 minutes. The edge's effect is bench/blocks/pfd_edge.sp, and the loop bench prints divclk_rise_ps, lock_drift_ps and plates_from_preset.
+     - The cost per point is measured on the ring and dividers before the loop bench, Vi is preset from the tuning curve, and the two-run form serves at any corner but tt where the whole loop would take over 30 minutes (slow and fast). The behavioural DIVCLK of the settling run takes the transistor dividers' own edge shape, because the PFD's delay follows the edge's slope and an ideal edge had left the ten transistor cycles at slow drifting 16.7 ps. A current into Vcp stands in for the plates' slow creep, which the behavioural ring does not have. The bank's plates start from committed levels where these hold for the band.
+     - bench/cost.py (5.5 ms a point, 61 points a ring cycle at a 25 ps step) and the loop bench's loop_cpu_s (25.5 minutes at tt alone in the first loop), both in doc/bringup.md. The loop bench prints loop_minutes_predicted from the density of time points of its first open-loop run at a fixed 24 ms a point, and takes the two-run form where it passes 30 minutes. The edge's effect is bench/blocks/pfd_edge.sp, and the loop bench prints divclk_rise_ps, twin_creep_na, lock_drift_ps and plates_from_preset (4.0 ps of drift at slow and 0.25 ps at fast in the sign-off rehearsal).
    * - DR-9
      - The band is chosen once, at start-up. If the ring's fixed current follows a constant-gm bias (2.2 times over -40 to 125 °C), a band chosen cold leaves Vi outside its window when the chip warms, while every corner run passes because each searches afresh at one temperature.
      - high

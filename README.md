@@ -27,18 +27,18 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 | Vi step per DC-control event after trim, worst of 10 mismatch samples | at most 2 mV | 0.471 | 0.441 | 0.542 mV | schematic, filter bench |
 | The same step before trim | printed | 0.965 | 0.890 | 1.198 mV | schematic, filter bench |
 | Capacitance ratio | at least 20 | 23.63 | 23.51 | 23.78 | schematic, filter bench |
-| Closed-loop bandwidth over N = 8 to 16 | 1.0 to 3.0 MHz | 1.91 to 2.13 | 2.12 to 2.49 | 1.67 to 1.80 MHz | model, model bench |
+| Closed-loop bandwidth over N = 8 to 16 | 1.0 to 3.0 MHz | 1.91 to 2.12 | 2.14 to 2.49 | 1.67 to 1.80 MHz | model, model bench |
 | Phase margin, least | at least 50° | 68.6 | 68.1 | 65.7° | model, model bench |
 | Cold start to lock, slowest N | at most 30 µs | 20.7 | 22.7 | 20.5 µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | stays locked | held | held | held | model, model bench rerun at 125 °C |
 | Assertions fired | none | 0 | 0 | 0 | model, model bench |
-| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.44 µs (whole loop) | not locked (two-run form: the ten transistor cycles drifted 16.7 ps) | locked, settled in 0.98 µs (two-run form) | schematic, loop bench |
-| Static phase error, untrimmed, settled runs only | within ±200 ps | -18.4 ps | – ps | -14.3 ps | schematic, loop bench |
-| Model against transistors on the same phase step | within 20% | 4.8 | 4.2 | 8.9% | schematic and model, loop bench |
-| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.32 | 2.86 | 3.82 mW | schematic, loop bench |
+| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.36 µs (whole loop) | locked, settled in 1.42 µs (two-run form) | locked, settled in 1.00 µs (two-run form) | schematic, loop bench |
+| Static phase error, untrimmed, settled runs only | within ±200 ps | -46.1 ps | -102.5 ps | -39.1 ps | schematic, loop bench |
+| Model against transistors on the same phase step | within 20% | 4.5 | 4.3 | 4.9% | schematic and model, loop bench |
+| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.42 | 2.96 | 3.93 mW | schematic, loop bench |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | one run | one run | model with rcc_ctrl, logic bench (no corners; its cases use every committed set) |
 
-The osc, hold, model and logic figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner on this revision's blocks, and the filter figures from the same command with `--samples 10`. The hold bench at fast ran on the oscillator one revision earlier, before a start-up device that is off in steady state was added. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md describes the runs and holds every figure of them and their cost. Every loop figure comes from the sign-off rehearsal of this revision's bench and blocks (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`). At slow the two-run form's ten transistor cycles drifted 16.7 ps, so slow has no lock and no static phase error on this revision (doc/failures.md), and its agreement and power come from the same transistor run.
+Every figure in the table comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the filter figures with their 10 mismatch samples. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md describes the runs and holds every figure of them and their cost. The behavioural DIVCLK takes the transistor dividers' own edge shape, and a current into Vcp stands in for the bank plates' slow creep, which moves the transistor loop's balance point. The static phase errors include part of that creep.
 
 The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan is in doc/design_review.rst.
 

@@ -45,7 +45,7 @@ At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in
 
 The first open-loop run predicts the whole loop's time points from its density over its last 40 ns, and its time at a fixed 24 ms a point, the cost of a point of the whole PLL at tt. The choice therefore follows the circuit and the corner, never the machine's load. At slow and fast the prediction passes 30 minutes, so the bench takes the specification's two-run form. The floating plates' levels follow Vi, so where the Vi of lock, estimated from the first open-loop run, lies more than 10 mV from the first plate run's, or where that run still moved the ring by more than 0.005% over its last 100 ns, the plates are settled again for 1.5 µs at the estimated Vi, from the first run's levels (at slow, plates settled 30 mV higher left the ring 0.22% slower than plates settled at the Vi of lock). Every later run takes these plates.
 
-1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 138 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
+1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. A current into Vcp stands in for the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with (ring_tail_pct over 100 ns), and the transistor loop follows that drift with a net integral pump current of Ceff times the rate times the frequency, over Ki, which moves its balance point by tens of picoseconds. The bench prints that current as twin_creep_na, with Ceff from C1, Cb and C2 of the corner's committed model set. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 138 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
 2. An open-loop run of the transistor PLL at the settled Vi and Vcp times the ring and finds its first DIVCLK edge.
 3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 80 more cycles. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 80 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
 
@@ -57,38 +57,42 @@ Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a 
 |---|---|---|---|
 | Form of the run | whole loop | two-run | two-run |
 | Band | 13 | 5 | 24 |
-| Vi preset from the tuning runs (V) | 0.9262 | 0.8737 | 0.8884 |
-| Ring speed-up while the plates settle (%) | 0.349 | 0.687 | 0.151 |
-| Ring speed-up over the plate run's last 100 ns (%) | 0.0056 | 0.0138 | 0.0012 |
-| Ring's shift with the PFD running (%) | -0.015 | – | -0.022 |
-| Vi preset of the closed loop (V) | 0.9078 | 0.8378 | 0.8800 |
-| Ring at the step cap against 10 ps (%) | -0.336 | -0.096 | -0.152 |
-| Whole closed loop, predicted (minutes) | 32 | 46 | 48 |
-| Ring fit of the settling run, Ki and Kp (MHz/V) | – | 279.4, 95.3 | 310.0, 109.1 |
-| Settling run settled, its phase error (ps) | – | 1, -24.9 | 1, 6.3 |
-| Settling time to within 50 ps (ns) | 1440 | 2240 | 980 |
-| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 3755 | 3755 |
-| Ring speed-up while the plates settled again at the settled Vi (%) | – | 0.047 | – |
-| Run stopped at its first settled check, whole loop or settling run (µs) | 2.448 | 4.045 | 2.045 |
-| Transistor ring at the settled state against 800 MHz (%) | – | 0.0034 | -0.0092 |
-| Ten cycles in lock: mean offset less the settling run's (ps) | – | -29.9 | -20.6 |
-| Ten cycles in lock: drift between their halves (ps) | – | -16.69 | -5.85 |
+| Vi preset from the tuning runs (V) | 0.9261 | 0.8736 | 0.8886 |
+| Plates from their committed preset | 1 | 1 | 1 |
+| Ring's move over the 400 ns check from the preset (%) | 0.0132 | 0.0133 | 0.0067 |
+| Ring speed-up while the plates settle from the operating point (%) | – | – | – |
+| Ring speed-up over the plate run's last 100 ns (%) | -0.0024 | 0.0048 | 0.0023 |
+| Ring's shift with the PFD running (%) | -0.007 | -0.014 | -0.012 |
+| Vi preset of the closed loop (V) | 0.9123 | 0.8449 | 0.8835 |
+| Ring at the step cap against 10 ps (%) | -0.333 | -0.106 | -0.151 |
+| Whole closed loop, predicted (minutes) | 33 | 47 | 48 |
+| Ring fit of the settling run, Ki and Kp (MHz/V) | – | 279.4, 94.7 | 315.5, 108.1 |
+| DIVCLK's 10 to 90% rise in the open loop, taken by the behavioural DIVCLK (ps) | – | 159.8 | 124.8 |
+| Current into Vcp for the plates' creep (nA) | – | 79.071 | 24.231 |
+| Settling run settled, its phase error (ps) | – | 1, -93.6 | 1, -28.8 |
+| Settling time to within 50 ps (ns) | 1360 | 1420 | 1000 |
+| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 160 | 16013 |
+| Ring speed-up while the plates settled again at the settled Vi (%) | – | – | – |
+| Run stopped at its first settled check, whole loop or settling run (µs) | 2.248 | 3.445 | 2.245 |
+| Transistor ring at the settled state against 800 MHz (%) | – | 0.0409 | -0.0031 |
+| Ten cycles in lock: mean offset less the settling run's (ps) | – | -9.0 | -10.3 |
+| Ten cycles in lock: drift between their halves (ps) | – | 4.04 | -0.25 |
 | Correction of the REF step of the right sign | – | 1 | 1 |
-| Locked by the settle rule | 1 | 0 | 1 |
-| Static phase error (ps) | -18.4 | – | -14.3 |
-| Change of the mean offset between the last two windows (ps) | 6.67 | – | – |
-| Vi at the end against its preset (mV) | -1.00 | 0.11 | -0.17 |
+| Locked by the settle rule | 1 | 1 | 1 |
+| Static phase error (ps) | -46.1 | -102.5 | -39.1 |
+| Change of the mean offset between the last two windows (ps) | 7.64 | – | – |
+| Vi at the end against its preset (mV) | -1.49 | 1.14 | 0.04 |
 | DC-control events | 3 | 2 | 5 |
-| Vcp headroom to compliance (mV) | 76.2 | 84.9 | 7.1 |
-| Vp headroom to compliance (mV) | 108.4 | 151.5 | 56.3 |
-| Model against transistors, same step (%) | 4.8 | 4.2 | 8.9 |
-| Supply power (mW) | 3.321 | 2.858 | 3.821 |
-| Time points of the settling run | – | 26576 | 14707 |
-| Time points of the transistor closed loop | 75869 | 77670 | 83757 |
-| Cost a point of the transistor closed loop (ms) | 28.567 | 22.284 | 25.372 |
-| CPU time of the whole bench (s) | 2838 | 3613 | 3442 |
+| Vcp headroom to compliance (mV) | 75.9 | 92.3 | 7.4 |
+| Vp headroom to compliance (mV) | 109.7 | 154.1 | 57.0 |
+| Model against transistors, same step (%) | 4.5 | 4.3 | 4.9 |
+| Supply power (mW) | 3.425 | 2.962 | 3.931 |
+| Time points of the settling run | – | 21866 | 16150 |
+| Time points of the transistor closed loop | 73603 | 78498 | 84889 |
+| Cost a point of the transistor closed loop (ms) | 30.643 | 23.711 | 27.635 |
+| CPU time of the whole bench (s) | 2714 | 2936 | 3602 |
 
-At tt the whole loop met the settle rule at its fifth check, 120 cycles after REF started (2.448 µs). At fast the settling run on the behavioural ring settled at 6.3 ps, and the transistor ring at the settled Vi and Vcp ran 0.009% slow of 800 MHz. Started in lock, the transistor run held its ten cycles 20.6 ps from the settling run's phase error with 5.9 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. Vcp came within 7.1 mV of the integral pump's compliance at fast during the settling run's acquisition. At slow the plates were settled again at 0.843 V, the settling run settled at -24.9 ps, and the transistor ring at the settled state ran 0.0034% from 800 MHz, yet the ten transistor cycles walked from -35.9 to -66.7 ps, a drift of 16.7 ps against 10 ps, so slow has no lock on this revision. The transistor loop settles there about 50 ps more negative than the behavioural ring's loop, and the whole loop, tried at slow, settled at 150 cycles but needed ngspice's transient operating point (doc/failures.md).
+At tt the whole loop met the settle rule at its third check, about 110 cycles after REF started (2.248 µs). At slow the settling run on the behavioural ring settled at -93.6 ps, with 79 nA into Vcp for the plates' creep, and the transistor ring at the settled Vi and Vcp ran 0.041% fast of 800 MHz in the open loop, where Vp sits at VPREF rather than at its level in lock. Started in lock, the transistor run held its ten cycles 9.0 ps from the settling run's phase error with 4.0 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. At fast the settling run settled at -28.8 ps and the ten transistor cycles held 10.3 ps below it with 0.25 ps of drift. Vcp came within 7.4 mV of the integral pump's compliance at fast during the settling run's acquisition. Every corner started its plates from the committed presets, whose 400 ns check moved the ring by at most 0.013%.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
@@ -96,7 +100,7 @@ The plot is drawn by bench/plots.py from the first loop's run alone at tt and ha
 
 ### Cost of the sign-off run
 
-The sign-off rehearsal of this revision (`.ci/run` on a clean clone, eight cores) took 91 minutes: 82 for the specification's benches and 7 for the two faults. signoff runs the benches in the order of the specification's rows, eight at a time. The oscillator benches took 7 minutes and the 33 filter runs 1.2 minutes each (the trim search now runs six or seven of the 16 codes). The six model runs started at 7 minutes and took 17 each beside each other and the loops, about twice their time alone, so the loop at fast could start only at 24 minutes, when the first of them ended, and it ended the specification at 82 minutes. The loop at tt took 56 minutes and at slow 69.
+The sign-off rehearsal of this revision (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff runs the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops (17 in the rehearsal before, whose model bench ran longer ring runs and two PFD decks), so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes and at slow 53, and the loop at fast 61, of which its transistor run took 2387 s for 84,889 points. That run, ten cycles in lock and 80 after the step, all transistors at a 25 ps cap, is now the long pole, so the run stays well over the 30 minutes that the specification aims at. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
 
 ### Time step of the loop
 

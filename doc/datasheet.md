@@ -59,21 +59,21 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
 | CLKOUT duty cycle at /1 | 800 MHz from a 50% CKV, mean of 32 cycles | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
-| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.13 | 2.12 to 2.49 | 1.67 to 1.80 | MHz | model bench (block runs and loop gain) |
+| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.12 | 2.14 to 2.49 | 1.67 to 1.80 | MHz | model bench (block runs and loop gain) |
 | Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 68.1 | 65.7 | ° | model bench (block runs and loop gain) |
 | Cold start to lock, slowest | every N, start window and largest residual | 20.7 | 22.7 | 20.5 | µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
-| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.44 µs (whole loop) | not locked (two-run form: the ten transistor cycles drifted 16.7 ps) | locked, settled in 0.98 µs (two-run form) | | schematic, loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -18.4 | – | -14.3 | ps | schematic, loop bench |
-| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 6.67 | -16.69 | -5.85 | ps | schematic, loop bench |
-| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.0 | 0.11 | -0.17 | mV | schematic, loop bench |
+| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.36 µs (whole loop) | locked, settled in 1.42 µs (two-run form) | locked, settled in 1.00 µs (two-run form) | | schematic, loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -46.1 | -102.5 | -39.1 | ps | schematic, loop bench |
+| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 7.64 | 4.04 | -0.25 | ps | schematic, loop bench |
+| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.49 | 1.14 | 0.04 | mV | schematic, loop bench |
 | DC-control events during settling | | 3 | 2 | 5 |  | schematic, loop bench |
-| Vcp, least and greatest | | 0.543 to 1.224 | 0.535 to 1.155 | 0.561 to 1.293 | V | schematic, loop bench |
-| Vp, least and greatest | | 0.859 to 1.142 | 0.815 to 1.099 | 0.887 to 1.194 | V | schematic, loop bench |
-| Model against transistors | same 2.5 ns step, 80 cycles | 4.8 | 4.2 | 8.9 | % | schematic, loop bench |
-| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.321 | 2.858 | 3.821 | mW | schematic, loop bench |
+| Vcp, least and greatest | | 0.541 to 1.224 | 0.542 to 1.155 | 0.551 to 1.293 | V | schematic, loop bench |
+| Vp, least and greatest | | 0.859 to 1.140 | 0.817 to 1.096 | 0.888 to 1.193 | V | schematic, loop bench |
+| Model against transistors | same 2.5 ns step, 80 cycles | 4.5 | 4.3 | 4.9 | % | schematic, loop bench |
+| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.425 | 2.962 | 3.931 | mW | schematic, loop bench |
 
-The osc, hold, filter and model figures come from `signoff sim signoff/raisecapclock.toml BENCH --corner C` at each corner (the filter bench with `--samples 10`), and agree with the sign-off rehearsal of this revision, and the PFD and CLKOUT figures come from `bench/run_block.sh DECK C`. The hold bench at fast ran one revision of rcc_vco earlier, before a start-up device that is off in steady state was added; the osc bench figures of that revision matched the final ones to four digits. The loop rows come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone): the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). At slow the ten transistor cycles drifted 16.7 ps between their halves, so slow shows no lock and no static phase error, and its other loop figures come from the same transistor run (doc/failures.md).
+The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), and the PFD and CLKOUT figures from `bench/run_block.sh DECK C`. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
 
 ## Plots
 
