@@ -783,9 +783,9 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
         f"Kp {kp / 1e6:.1f} MHz/V (ring runs at the loop's step)")
     print(f"twin_ki_mhz_per_v = {ki / 1e6:.1f}")
     print(f"twin_kp_mhz_per_v = {kp / 1e6:.1f}")
-    # DIVCLK's edges as the transistor dividers drive the PFD in the open loop with the PFD on. An ideal edge
-    # reaches the PFD's reset flops about 33 ps earlier than the dividers' 160 ps rise at slow, which moves the
-    # loop's balance point by as much.
+    # DIVCLK's edges as the transistor dividers drive the PFD in the open loop with the PFD on. The PFD switches
+    # later on a slower edge (23 ps later on a 160 ps ramp than on an 82 ps one at slow, bench/blocks/pfd_edge.sp),
+    # which moves the loop's balance point by as much.
     opened = bench.table("phase1", ["v(divclk)"])
     try:
         rise = edge_shape(opened["time"], opened["v(divclk)"], 0.0, vdd, rising=True, start=DIVCLK_FROM)
