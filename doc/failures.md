@@ -165,6 +165,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The ten transistor cycles at slow drifted 19.3 ps between their halves** in the sign-off run of the revision before the model's committed set was used (`signoff sim signoff/raisecapclock.toml loop --corner slow`, schematic, 25 ps cap), so the loop bench printed locked = 0 and no phase error at slow. The settling run had settled at -25.4 ps with Vcp at 0.537 V, and the transistor ring at the settled state ran 0.0073% fast of 800 MHz in the open loop. Started there, the offset walked from -32.6 to -67.4 ps over the ten cycles, slowing as it went, while Vp fell 1.3 mV as the loop pulled the ring back. The band bank's floating plates were suspected first, because the first plate run, 1.5 µs at the band search's Vi of 0.874 V, still sped the ring up by about 0.09 MHz each 100 ns at its end, and the loop ran 30 mV lower. The plates are now settled again at the estimated Vi of lock before the behavioural ring is fitted (a first attempt that settled them after the settling run left the ring 0.22% fast of 800 MHz, 801.8 MHz, because the plates' levels follow Vi and the ring had been fitted on plates settled 30 mV higher). With that, the sign-off rehearsal of the next revision (`.ci/run` on a clean clone) started the transistor run with the ring 0.0034% from 800 MHz, and the ten cycles still walked from -35.9 to -66.7 ps, a drift of 16.7 ps. So the plates are not the cause: the transistor loop at slow settles about 50 ps more negative than the behavioural ring's loop (-24.9 ps), close to the -73.6 ps at which the whole transistor loop of an earlier revision locked, and the ten cycles show the walk towards it. The cause was the behavioural DIVCLK. Its tanh edge rose in 82 ps from 10 to 90%, where the transistor dividers' edge rises in 160 ps at slow, and the PFD's input inverters switch later on a slower edge (22.9 ps for a 160 ps ramp against an 82 ps one at slow in bench/blocks/pfd_edge.sp, 32.5 ps in a copy of that deck fed with the dividers' own edge). Fix: the behavioural DIVCLK takes the mean edge shape of the transistor dividers from the open-loop run with the PFD running, as a pwl() table. With it, and the plates still set to their own mean (an earlier step of this revision), `signoff sim signoff/raisecapclock.toml loop --corner slow` (schematic, two-run form) settled the behavioural loop at -62.1 ps, and the ten transistor cycles held lock at -79.3 ps with -5.66 ps of drift between their halves. The whole transistor loop at slow, run the same way with up to 200 cycles (not kept in sign-off, because it takes about an hour), converged its operating point by true gmin stepping with the hold device in rcc_div2 below and met the settle rule at 3.048 µs, at -31.7 ps with -9.55 ps of drift. Once the plates were set against their ring nodes (entry below), the ten cycles drifted -9.50 ps (`signoff sim` at slow, -82.2 ps against the behavioural loop's -61.5 ps), because the plates' creep moves the transistor loop's balance point and the behavioural ring has no plates. The behavioural loop now takes a current into Vcp in place of that creep (Ceff times the creep rate of the plate run's end times the frequency, over Ki, 79 nA at slow), and in the sign-off rehearsal of this revision it settled at -93.6 ps and the ten transistor cycles held lock at -102.5 ps with 4.04 ps of drift.
 - **The balanced output buffer stalled the loop bench at slow.** With the /1 path of rcc_outbuf balanced, the plain operating point of the whole PLL at slow (op.sp of bench/loop.py, schematic) failed dynamic gmin, true gmin and source stepping within 24 s, and ngspice fell back to a 10 µs transient operating point in which the ring runs free. In a rehearsal of `.ci/run` it was still running after 30 minutes. The buffer was not the cause. Dynamic gmin stepping stopped at 9.640e-10 S with either buffer, and the old buffer failed too in three of four copies of op.sp with the supply written as 1.7100 V or raised by 0.3 to 0.9 mV. It had passed only because one step jumped across that point. CKV is low in the operating point, so run_n and q, the outputs of the two TSPC stages in rcc_div2, have no DC path and leakage sets RUN_CK and CK2. Near 1e-9 S of gmin they cross mid-rail and the counter flips between states (a walk of a shunt on every node down from 1 GΩ, each step started from the last). Fix: a PMOS holds q high while RUN_CK is low, so CK2 stays low and the counter rests in its start state. Its drain on q makes the first DIVCLK edge 1 to 3 ps later (div_start.sp). Dynamic gmin stepping still stops near 8.5e-10 S, where run_n crosses, but true gmin stepping now finishes. Copies of op.sp at five supplies up to 0.9 mV above nominal took 8 to 17 s at slow with either buffer, and 6 to 17 s at tt and 16 to 20 s at fast with the balanced one, where both buffers had needed 12 to 18 s of true gmin stepping before. The loop bench's presets at slow (`bench/loop.py --corner slow --presets-only`) then took 9.4 minutes, 11 s of it the operating point. A bleeder on run_n made dynamic gmin stepping pass too, but it lifted a running run_n in every low phase of CKV and moved the first DIVCLK edge at N = 16 by 7 ps at slow (div_start.sp), so it was not kept.
 - **The bank plates started about 0.15 V high in every run of the whole PLL.** The loop bench set each plate by .ic to its mean over the plate run's last 100 ns. At the operating point the ring stands still and its nodes sit below their mean in oscillation, so once the ring swung, each off plate rose with its node and settled about 0.15 V above the level it had held (a 400 ns check run from those levels at tt, schematic). The ring then ran about 0.16% fast at the start of each run and slowed as the plates leaked back, and the loop's balance point followed that drift. Fix: each plate is set to its ring node's level at the operating point plus the capacitor's mean voltage at the end of the plate run. From plates set that way, a 400 ns run at tt moved the ring 0.013% and the plates by at most 8 mV. Note that the plates still creep after 1.5 µs (0.011% of the ring's frequency over the last 100 ns at tt), and with the large effective capacitance of the filter a steady drift of that rate moves the loop's balance point by about 85 ps (Ceff Tref df/dt / (Ki Ii), with Ceff = 48 pF, Ii = 33 µA and Ki = 288 MHz/V), so the static phase errors of the loop bench include part of that creep, which a settled chip would not show.
+- **The behavioural DIVCLK edge is coarser in the settling run than its fit.** The fitted edge rises in 160 ps from 10 to 90% at slow, but the settling run steps up to 200 ps and took about ten points across each edge, and read from those points the edge rose in 179 to 211 ps (settle.txt of the loop bench at slow in the sign-off rehearsal, schematic). The PFD therefore sees an edge somewhat slower than the dividers'. The ten transistor cycles still drifted only 4.0 ps at slow, so the step cap was left as it is; a cap of about 20 ps over the edges would follow the fit, at the cost of more points in the settling run. Not fixed.
 
 ## Block decks at the crossings (make crossings)
 
