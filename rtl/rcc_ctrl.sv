@@ -33,6 +33,7 @@ module rcc_ctrl (
 );
 
   localparam logic [3:0] SEARCH_STATE = 4'd3;
+  localparam logic [1:0] NO_OWNER = 2'd0, SEARCH_OWNER = 2'd1, LOCK_OWNER = 2'd2;
 
   logic       enable, bypass, power_down, relock, band_override, trim_override;
   logic [4:0] n_value;
@@ -46,7 +47,7 @@ module rcc_ctrl (
   logic       busy;
   logic       ref_selected;
   logic       near_flag, far_flag;
-  logic       search_start, search_done, search_fail;
+  logic       search_start, search_active, search_done, search_fail;
   logic [7:0] search_error;
   logic       trim_start, trim_hold, trim_running, trim_timeout;
   logic [3:0] trim_code;
@@ -55,6 +56,7 @@ module rcc_ctrl (
   logic       search_count_start, lock_count_start, count_done;
   logic [7:0] search_window, lock_window;
   logic [9:0] count;
+  logic [1:0] count_owner;
   logic [2:0] n_index;
 
   rcc_regs registers (
@@ -84,7 +86,7 @@ module rcc_ctrl (
   rcc_search search (
     .REF, .rst_n, .start(search_start), .cancel(state_code != SEARCH_STATE),
     .override_enable(band_override), .override_band(band_value),
-    .band(BAND), .done(search_done), .fail(search_fail), .error(search_error),
+    .band(BAND), .active(search_active), .done(search_done), .fail(search_fail), .error(search_error),
     .count_start(search_count_start), .count_window(search_window), .count_done, .count
   );
 
@@ -93,9 +95,11 @@ module rcc_ctrl (
     .count_start(lock_count_start), .count_window(lock_window), .count_done, .count
   );
 
-  // the search owns the counter while the loop is open, the lock detector while it is closed
+  // the search owns the counter while it runs, the lock detector while the loop is closed
+  assign count_owner = LOOP_EN ? LOCK_OWNER : search_active ? SEARCH_OWNER : NO_OWNER;
+
   rcc_divcount divclk_counter (
-    .REF, .rst_n, .DIVCLK,
+    .REF, .rst_n, .DIVCLK, .owner(count_owner),
     .start(LOOP_EN ? lock_count_start : search_count_start),
     .window(LOOP_EN ? lock_window : search_window),
     .done(count_done), .count

@@ -8,6 +8,7 @@ module rcc_search (
   input  logic              override_enable,
   input  logic [5:0]        override_band,
   output logic [5:0]        band,
+  output logic              active,
   output logic              done,
   output logic              fail,
   output logic signed [7:0] error,
@@ -44,6 +45,7 @@ module rcc_search (
   logic               walk_up;
   logic               can_walk;
 
+  assign active       = state != IDLE;
   assign count_error  = $signed({1'b0, count}) - (fine ? 11'sd128 : 11'sd32);
   assign distance     = count_error < 0 ? 11'(-count_error) : count_error;
   assign nearer       = distance < best_distance;
