@@ -45,6 +45,8 @@ module rcc_ctrl (
   logic [3:0] table_ipc, table_iic;
   logic [3:0] state_code;
   logic       busy;
+  logic       relock_taken;
+  logic       acquire_timeout;
   logic       ref_selected;
   logic       near_flag, far_flag;
   logic       search_start, search_active, search_done, search_fail;
@@ -61,8 +63,9 @@ module rcc_ctrl (
 
   rcc_regs registers (
     .REF, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .busy, .locked, .trim_running,
+    .busy, .relock_taken, .locked, .trim_running,
     .lost_set(lost), .band_fail_set, .trim_timeout_set(trim_timeout), .rate_alarm_set(rate_alarm),
+    .acquire_timeout_set(acquire_timeout),
     .band(BAND), .trim(TRIM), .events, .state(state_code), .search_error,
     .lookup_index({n_index, BAND[5:4]}),
     .enable, .bypass, .power_down, .relock, .band_override, .trim_override,
@@ -79,7 +82,8 @@ module rcc_ctrl (
   rcc_seq sequencer (
     .REF, .rst_n, .run(enable && !power_down), .bypass, .relock, .n_written, .out_divide_written,
     .n_value, .out_divide, .ref_selected, .search_done, .search_fail, .lock_claimed(locked), .trim_hold,
-    .state_code, .busy, .search_start, .trim_start, .band_fail_set,
+    .state_code, .busy, .relock_taken, .search_start, .trim_start, .band_fail_set,
+    .acquire_timeout_set(acquire_timeout),
     .NHALF, .OUTSEL, .LOOP_EN, .PRESET, .DIV_RUN, .DC_EN, .SEL_REF, .OUT_EN, .PD
   );
 

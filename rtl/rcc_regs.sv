@@ -8,12 +8,14 @@ module rcc_regs (
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   input  logic       busy,
+  input  logic       relock_taken,
   input  logic       locked,
   input  logic       trim_running,
   input  logic       lost_set,
   input  logic       band_fail_set,
   input  logic       trim_timeout_set,
   input  logic       rate_alarm_set,
+  input  logic       acquire_timeout_set,
   input  logic [5:0] band,
   input  logic [3:0] trim,
   input  logic [7:0] events,
@@ -52,33 +54,39 @@ module rcc_regs (
   localparam logic [3:0] EVENT_READ   = 4'hB;
   localparam logic [3:0] STATE_READ   = 4'hC;
   localparam logic [3:0] SEARCH_READ  = 4'hD;
+  localparam logic [3:0] ACQUISITION  = 4'hE;
 
   localparam int TABLE_SIZE = 20;
 
   logic [7:0] table_entry [TABLE_SIZE];
   logic [4:0] table_index;
   logic       index_valid;
-  logic       lost_lock, band_fail, trim_timeout, rate_alarm, write_error;
+  logic       lost_lock, band_fail, trim_timeout, rate_alarm, write_error, acquire_timeout;
   logic       refused;
+  logic       pending;
   logic       odd;
   logic [7:0] status;
   logic [7:0] lookup;
 
   // check each write against its field
-  assign odd = reg_wdata[0];
+  // A change of N or of the output divide is refused until the sequencer has taken the write or
+  // relock before it, because the sequencer reads only one request at a time.
+  assign odd     = reg_wdata[0];
+  assign pending = n_written || out_divide_written || relock;
 
   always_comb begin
     refused = 1'b0;
     case (reg_addr)
       CONTROL:     refused = 1'b0;
-      MULTIPLY:    refused = busy || odd || reg_wdata < 8 || reg_wdata > 16;
-      OUTPUT:      refused = busy || reg_wdata > 2;
+      MULTIPLY:    refused = busy || pending || odd || reg_wdata < 8 || reg_wdata > 16;
+      OUTPUT:      refused = busy || pending || reg_wdata > 2;
       BAND_SET:    refused = reg_wdata > 63;
       TRIM_SET:    refused = reg_wdata > 15;
       TABLE_INDEX: refused = reg_wdata >= TABLE_SIZE;
       TABLE_DATA:  refused = !index_valid;
       RATE_LIMIT:  refused = 1'b0;
       STATUS:      refused = 1'b0;
+      ACQUISITION: refused = 1'b0;
       default:     refused = 1'b1;
     endcase
   end
@@ -105,9 +113,9 @@ module rcc_regs (
       trim_timeout       <= 1'b0;
       rate_alarm         <= 1'b0;
       write_error        <= 1'b0;
+      acquire_timeout    <= 1'b0;
       for (int i = 0; i < TABLE_SIZE; i++) table_entry[i] <= 8'h88;
     end else begin
-      relock             <= 1'b0;
       n_written          <= 1'b0;
       out_divide_written <= 1'b0;
 
@@ -119,10 +127,15 @@ module rcc_regs (
         if (reg_wdata[4]) rate_alarm   <= 1'b0;
         if (reg_wdata[5]) write_error  <= 1'b0;
       end
-      if (lost_set)         lost_lock    <= 1'b1;
-      if (band_fail_set)    band_fail    <= 1'b1;
-      if (trim_timeout_set) trim_timeout <= 1'b1;
-      if (rate_alarm_set)   rate_alarm   <= 1'b1;
+      if (reg_we && reg_addr == ACQUISITION && reg_wdata[0]) acquire_timeout <= 1'b0;
+      if (lost_set)            lost_lock       <= 1'b1;
+      if (band_fail_set)       band_fail       <= 1'b1;
+      if (trim_timeout_set)    trim_timeout    <= 1'b1;
+      if (rate_alarm_set)      rate_alarm      <= 1'b1;
+      if (acquire_timeout_set) acquire_timeout <= 1'b1;
+
+      // hold a relock until the sequencer takes it
+      if (relock_taken) relock <= 1'b0;
 
       // a refused write changes nothing but write_error
       if (reg_we && refused) begin
@@ -134,7 +147,7 @@ module rcc_regs (
             enable        <= reg_wdata[0];
             bypass        <= reg_wdata[1];
             power_down    <= reg_wdata[2];
-            relock        <= reg_wdata[3];
+            relock        <= (relock && !relock_taken) || reg_wdata[3];
             band_override <= reg_wdata[4];
             trim_override <= reg_wdata[5];
           end
@@ -183,6 +196,7 @@ module rcc_regs (
       EVENT_READ:  reg_rdata = events;
       STATE_READ:  reg_rdata = {4'b0000, state};
       SEARCH_READ: reg_rdata = search_error;
+      ACQUISITION: reg_rdata = {7'b0000000, acquire_timeout};
       default:     reg_rdata = 8'h00;
     endcase
 

@@ -17,9 +17,11 @@ module rcc_seq (
   input  logic       trim_hold,
   output logic [3:0] state_code,
   output logic       busy,
+  output logic       relock_taken,
   output logic       search_start,
   output logic       trim_start,
   output logic       band_fail_set,
+  output logic       acquire_timeout_set,
   output logic [2:0] NHALF,
   output logic [1:0] OUTSEL,
   output logic       LOOP_EN,
@@ -31,25 +33,34 @@ module rcc_seq (
   output logic       PD
 );
 
-  localparam int BIAS_CYCLES = 100;
-  localparam int SWAP_CYCLES = 8;
+  localparam int BIAS_CYCLES    = 100;
+  localparam int SWAP_CYCLES    = 8;
+
+  // Give up on lock after 14 us, what is left of the 30 us cold start after the bias wait and a
+  // search of 13.5 us. Normal acquisition claims lock within 120 cycles at every corner.
+  localparam int ACQUIRE_CYCLES = 700;
 
   typedef enum logic [3:0] {
     HANDOFF = 4'd0, OFF = 4'd1, BIAS = 4'd2, SEARCH = 4'd3, CLOSE = 4'd4, ACQUIRE = 4'd5,
-    UNGATE = 4'd6, RUN = 4'd7, OPEN = 4'd8, SWAP = 4'd9, FAIL = 4'd10
+    UNGATE = 4'd6, RUN = 4'd7, OPEN = 4'd8, SWAP = 4'd9, FAIL = 4'd10, TIMEOUT = 4'd11
   } state_t;
 
   typedef enum logic [1:0] {TO_OFF, TO_RELOCK, TO_SWAP} target_t;
 
   state_t     state, next;
   target_t    target, next_target;
-  logic [6:0] wait_cycles;
+  logic [9:0] wait_cycles;
+  logic       resting;
   logic       wait_done;
   logic       out_enable;
 
-  assign state_code = state;
-  assign busy       = !(state == OFF || state == RUN || state == FAIL || (state == HANDOFF && target == TO_OFF));
-  assign wait_done  = wait_cycles == 7'(BIAS_CYCLES - 1);
+  assign state_code   = state;
+  assign resting      = state == RUN || state == FAIL || state == TIMEOUT;
+  assign busy         = !(state == OFF || resting || (state == HANDOFF && target == TO_OFF));
+  assign wait_done    = wait_cycles == 10'(BIAS_CYCLES - 1);
+
+  // a relock request waits for a resting state, and power-down drops it
+  assign relock_taken = relock && (state == OFF || resting);
 
   // next state
   always_comb begin
@@ -72,8 +83,10 @@ module rcc_seq (
           if (search_done && search_fail) next = FAIL;
           else if (search_done)           next = CLOSE;
         CLOSE:   next = ACQUIRE;
-        ACQUIRE: if (lock_claimed) next = UNGATE;
-        UNGATE:  if (wait_cycles == 7'd1) next = RUN;
+        ACQUIRE:
+          if (lock_claimed)                                next = UNGATE;
+          else if (wait_cycles == 10'(ACQUIRE_CYCLES - 1)) next = TIMEOUT;
+        UNGATE:  if (wait_cycles == 10'd1) next = RUN;
         RUN:
           if (n_written || relock) begin
             next        = HANDOFF;
@@ -83,8 +96,9 @@ module rcc_seq (
             next_target = TO_SWAP;
           end
         OPEN:    next = BIAS;
-        SWAP:    if (wait_cycles == 7'(SWAP_CYCLES - 1)) next = RUN;
-        FAIL:    if (n_written || relock) next = OPEN;
+        SWAP:    if (wait_cycles == 10'(SWAP_CYCLES - 1)) next = RUN;
+        FAIL, TIMEOUT:
+          if (n_written || relock) next = OPEN;
         default: next = HANDOFF;
       endcase
     end
@@ -92,28 +106,30 @@ module rcc_seq (
 
   always_ff @(posedge REF or negedge rst_n)
     if (!rst_n) begin
-      state         <= HANDOFF;
-      target        <= TO_OFF;
-      wait_cycles   <= '0;
-      search_start  <= 1'b0;
-      trim_start    <= 1'b0;
-      band_fail_set <= 1'b0;
-      NHALF         <= 3'd0;
-      OUTSEL        <= 2'd0;
-      LOOP_EN       <= 1'b0;
-      PRESET        <= 1'b1;
-      DIV_RUN       <= 1'b0;
-      DC_EN         <= 1'b0;
-      SEL_REF       <= 1'b1;
-      out_enable    <= 1'b0;
-      PD            <= 1'b0;
+      state               <= HANDOFF;
+      target              <= TO_OFF;
+      wait_cycles         <= '0;
+      search_start        <= 1'b0;
+      trim_start          <= 1'b0;
+      band_fail_set       <= 1'b0;
+      acquire_timeout_set <= 1'b0;
+      NHALF               <= 3'd0;
+      OUTSEL              <= 2'd0;
+      LOOP_EN             <= 1'b0;
+      PRESET              <= 1'b1;
+      DIV_RUN             <= 1'b0;
+      DC_EN               <= 1'b0;
+      SEL_REF             <= 1'b1;
+      out_enable          <= 1'b0;
+      PD                  <= 1'b0;
     end else begin
-      state         <= next;
-      target        <= next_target;
-      wait_cycles   <= next == state ? wait_cycles + 7'd1 : '0;
-      search_start  <= state == BIAS && next == SEARCH;
-      trim_start    <= state == UNGATE && next == RUN;
-      band_fail_set <= state == SEARCH && next == FAIL;
+      state               <= next;
+      target              <= next_target;
+      wait_cycles         <= next == state ? wait_cycles + 10'd1 : '0;
+      search_start        <= state == BIAS && next == SEARCH;
+      trim_start          <= state == UNGATE && next == RUN;
+      band_fail_set       <= state == SEARCH && next == FAIL;
+      acquire_timeout_set <= state == ACQUIRE && next == TIMEOUT;
 
       // recentring only once REF runs and the loop is closed
       DC_EN <= LOOP_EN && !trim_hold;
@@ -170,7 +186,7 @@ module rcc_seq (
 
         SWAP: OUTSEL <= out_divide;
 
-        FAIL: begin
+        FAIL, TIMEOUT: begin
           LOOP_EN    <= 1'b0;
           PRESET     <= 1'b1;
           DIV_RUN    <= 1'b0;
