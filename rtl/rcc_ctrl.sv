@@ -48,7 +48,7 @@ module rcc_ctrl (
   logic       relock_taken;
   logic       acquire_timeout;
   logic       ref_selected;
-  logic       near_flag, far_flag;
+  logic       near_flag, far_flag, high_flag, low_flag;
   logic       search_start, search_active, search_done, search_fail;
   logic [7:0] search_error;
   logic       trim_start, trim_hold, trim_running, trim_timeout;
@@ -78,6 +78,11 @@ module rcc_ctrl (
   // The PFD's flags change after REF falls and can sit between levels at a threshold
   rcc_sync near_sync (.clock(REF), .rst_n, .data_in(LD_NEAR), .data_out(near_flag));
   rcc_sync far_sync (.clock(REF), .rst_n, .data_in(LD_FAR), .data_out(far_flag));
+
+  // The comparators latch just after the REF rise that samples them, and the trim parks Vcp at a
+  // trip point on purpose
+  rcc_sync high_sync (.clock(REF), .rst_n, .data_in(CMP_HI), .data_out(high_flag));
+  rcc_sync low_sync (.clock(REF), .rst_n, .data_in(CMP_LO), .data_out(low_flag));
 
   rcc_seq sequencer (
     .REF, .rst_n, .run(enable && !power_down), .bypass, .relock, .n_written, .out_divide_written,
@@ -110,13 +115,15 @@ module rcc_ctrl (
   );
 
   rcc_trim ratio_trim (
-    .REF, .rst_n, .start(trim_start && !trim_override), .cancel(!LOOP_EN), .locked, .CMP_HI, .CMP_LO,
+    .REF, .rst_n, .start(trim_start && !trim_override), .cancel(!LOOP_EN || trim_override), .locked,
+    .CMP_HI(high_flag), .CMP_LO(low_flag),
     .code(trim_code), .hold(trim_hold), .force_up(DC_FUP), .force_down(DC_FDN), .fine(DC_FINE),
     .running(trim_running), .timeout(trim_timeout)
   );
 
   rcc_dcmon event_monitor (
-    .REF, .rst_n, .DC_EN, .CMP_HI, .CMP_LO, .locked, .limit(rate_limit), .events, .alarm(rate_alarm)
+    .REF, .rst_n, .DC_EN, .CMP_HI(high_flag), .CMP_LO(low_flag), .locked, .limit(rate_limit), .events,
+    .alarm(rate_alarm)
   );
 
   // pump codes by N and band group

@@ -18,8 +18,14 @@ module rcc_dcmon (
   logic [7:0] running_count;
   logic       window_locked;
   logic       event_seen;
+  logic [1:0] enable_delay;
 
-  assign event_seen = DC_EN && (CMP_HI || CMP_LO);
+  // CMP_HI and CMP_LO arrive through two flops, so DC_EN is delayed to match
+  assign event_seen = enable_delay[1] && (CMP_HI || CMP_LO);
+
+  always_ff @(posedge REF or negedge rst_n)
+    if (!rst_n) enable_delay <= '0;
+    else        enable_delay <= {enable_delay[0], DC_EN};
 
   // count events over each window, judged only where the whole window was locked
   always_ff @(posedge REF or negedge rst_n)
