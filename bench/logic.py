@@ -16,9 +16,10 @@ RESET_TESTBENCH = "tb/logic/tb_reset.sv"
 # cases by committed parameter set
 CASES = {
     "tt": ["cold_8", "cold_10", "cold_12", "cold_14", "cold_16", "edge_8", "edge_16", "no_band", "relock",
-           "output_divide", "bypass_pd", "writes", "slip", "trim_timeout"],
-    "slow": ["edge_8", "edge_16", "trim_hot"],
-    "fast": ["edge_8", "edge_16", "trim_cold"],
+           "relock_16_8", "relock_10_14", "power_cycle", "output_divide", "back_to_back", "bypass_pd", "writes",
+           "slip", "acquire_timeout", "trim_override", "trim_timeout"],
+    "slow": ["edge_8", "edge_16", "relock_16_8", "relock_10_14", "trim_hot"],
+    "fast": ["edge_8", "edge_16", "relock_16_8", "relock_10_14", "trim_cold"],
 }
 SHOWN = ("CASE", "PASS", "FAIL", "INFO", "END", "rcc_pll_model: ALARM")
 

@@ -7,12 +7,17 @@ module tb_logic;
   localparam real TOLERANCE     = 0.01;
 
   // register addresses and bits
-  localparam logic [3:0] CONTROL = 4'h0, MULTIPLY = 4'h1, OUTPUT = 4'h2, TABLE_INDEX = 4'h5,
+  localparam logic [3:0] CONTROL = 4'h0, MULTIPLY = 4'h1, OUTPUT = 4'h2, TRIM_SET = 4'h4, TABLE_INDEX = 4'h5,
                          TABLE_DATA = 4'h6, STATUS = 4'h8, BAND_READ = 4'h9, TRIM_READ = 4'hA,
-                         STATE_READ = 4'hC;
-  localparam logic [7:0] ENABLE = 8'h01, BYPASS = 8'h02, POWER_DOWN = 8'h04, RELOCK = 8'h08;
+                         STATE_READ = 4'hC, ACQUISITION = 4'hE;
+  localparam logic [7:0] ENABLE = 8'h01, BYPASS = 8'h02, POWER_DOWN = 8'h04, RELOCK = 8'h08,
+                         TRIM_OVERRIDE = 8'h20;
   localparam int LOCKED_BIT = 0, LOST_BIT = 1, BAND_FAIL_BIT = 2, TRIM_TIMEOUT_BIT = 3,
                  WRITE_ERROR_BIT = 5, TRIM_RUNNING_BIT = 6;
+  localparam int RUN_STATE = 7, ACQUIRE_STATE = 5, TIMEOUT_STATE = 11;
+
+  // DC_FINE timing that the DC-control step deck copies
+  localparam int FINE_LEAD_CYCLES = 1, FINE_STEP_CYCLES = 4;
 
   logic       REF = 1'b0;
   logic       rst_n = 1'b0;
@@ -68,6 +73,20 @@ module tb_logic;
     reg_addr  = address;
     reg_wdata = data;
     reg_we    = 1'b1;
+    @(negedge REF);
+    reg_we    = 1'b0;
+  endtask
+
+  // two writes on consecutive REF edges
+  task automatic write_pair(input logic [3:0] first_address, input logic [7:0] first_data,
+                            input logic [3:0] second_address, input logic [7:0] second_data);
+    @(negedge REF);
+    reg_addr  = first_address;
+    reg_wdata = first_data;
+    reg_we    = 1'b1;
+    @(negedge REF);
+    reg_addr  = second_address;
+    reg_wdata = second_data;
     @(negedge REF);
     reg_we    = 1'b0;
   endtask
@@ -133,6 +152,97 @@ module tb_logic;
   // PD must rise only while REF is selected
   integer early_power_downs = 0;
   always @(posedge PD) if (rst_n && !REF_SELD) early_power_downs++;
+
+  // DC_FINE against the forced events, sampled just after each REF rise
+  // DC_FINE must never change on an edge that starts or ends a forced event; a walk's first fine
+  // step must come FINE_LEAD_CYCLES after DC_FINE rises and the next ones every FINE_STEP_CYCLES.
+  integer  ref_cycle = 0;
+  integer  forced_events = 0, fine_steps = 0, fine_walks = 0, empty_walks = 0, fine_violations = 0;
+  integer  lead_min = 1 << 30, lead_max = -1, spacing_min = 1 << 30, spacing_max = -1;
+  integer  tail_min = 1 << 30, tail_max = -1;
+  integer  fine_rise_cycle = 0, last_step_cycle = -1;
+  bit      fine_before = 1'b0, forced_before = 1'b0;
+
+  always @(posedge REF) begin : fine_monitor
+    bit forced_now;
+    #1;
+    ref_cycle++;
+    if (rst_n !== 1'b1) begin
+      fine_before   = 1'b0;
+      forced_before = 1'b0;
+    end else begin
+      if ($isunknown(DC_FINE) || $isunknown(DC_FUP) || $isunknown(DC_FDN)) begin
+        fine_violations++;
+        $display("INFO %s: DC_FINE %b DC_FUP %b DC_FDN %b at %0.3f us", case_name, DC_FINE, DC_FUP, DC_FDN, $realtime * 1.0e-6);
+      end
+      forced_now = DC_FUP === 1'b1 || DC_FDN === 1'b1;
+      if (DC_FINE !== fine_before) begin
+        if (forced_now || forced_before) begin
+          fine_violations++;
+          $display("INFO %s: DC_FINE changed at %0.3f us with a forced event beside it", case_name, $realtime * 1.0e-6);
+        end
+        if (DC_FINE === 1'b1) begin
+          fine_walks++;
+          fine_rise_cycle = ref_cycle;
+          last_step_cycle = -1;
+        end else if (last_step_cycle < 0) begin
+          empty_walks++;
+        end else begin
+          if (ref_cycle - last_step_cycle < tail_min) tail_min = ref_cycle - last_step_cycle;
+          if (ref_cycle - last_step_cycle > tail_max) tail_max = ref_cycle - last_step_cycle;
+        end
+      end
+      if (forced_now && !forced_before) begin
+        forced_events++;
+        if (DC_FINE === 1'b1) begin
+          fine_steps++;
+          if (last_step_cycle < 0) begin
+            if (ref_cycle - fine_rise_cycle < lead_min) lead_min = ref_cycle - fine_rise_cycle;
+            if (ref_cycle - fine_rise_cycle > lead_max) lead_max = ref_cycle - fine_rise_cycle;
+          end else begin
+            if (ref_cycle - last_step_cycle < spacing_min) spacing_min = ref_cycle - last_step_cycle;
+            if (ref_cycle - last_step_cycle > spacing_max) spacing_max = ref_cycle - last_step_cycle;
+          end
+          last_step_cycle = ref_cycle;
+        end
+      end
+      fine_before   = DC_FINE === 1'b1;
+      forced_before = forced_now;
+    end
+  end
+
+  task automatic check_fine_contract(input bit required);
+    string spacing;
+    if (!required && forced_events == 0) return;
+    if (fine_steps > 0)
+      $display("INFO %s: %0d forced events, %0d fine steps in %0d walks (%0d without a step), lead %0d to %0d cycles, spacing %0d to %0d, DC_FINE falls %0d to %0d cycles after the last step",
+               case_name, forced_events, fine_steps, fine_walks, empty_walks, lead_min, lead_max,
+               spacing_max < 0 ? 0 : spacing_min, spacing_max, tail_max < 0 ? 0 : tail_min, tail_max);
+    check($sformatf("%s_fine_edges", case_name), fine_steps > 0 && fine_violations == 0,
+          $sformatf("%0d changes of DC_FINE beside a forced event or unknown, %0d fine steps", fine_violations, fine_steps));
+    check($sformatf("%s_fine_lead", case_name), lead_min == FINE_LEAD_CYCLES && lead_max == FINE_LEAD_CYCLES,
+          $sformatf("first fine step %0d to %0d cycles after DC_FINE rises, against %0d", lead_min, lead_max,
+                    FINE_LEAD_CYCLES));
+    if (spacing_max < 0) spacing = "no walk with two fine steps";
+    else spacing = $sformatf("fine steps %0d to %0d cycles apart, against %0d", spacing_min, spacing_max, FINE_STEP_CYCLES);
+    check($sformatf("%s_fine_spacing", case_name), spacing_min == FINE_STEP_CYCLES && spacing_max == FINE_STEP_CYCLES,
+          spacing);
+  endtask
+
+  // the acquisition time-out must never fire in a normal start
+  integer  timeouts_seen = 0, acquire_cycles = 0, acquire_longest = 0;
+  always @(posedge REF) if (rst_n === 1'b1) begin
+    if (ctrl.sequencer.state == ACQUIRE_STATE) acquire_cycles++;
+    else begin
+      if (acquire_cycles > acquire_longest) acquire_longest = acquire_cycles;
+      acquire_cycles = 0;
+    end
+  end
+  bit      timed_out = 1'b0;
+  always @(posedge REF) begin
+    if (rst_n === 1'b1 && ctrl.sequencer.state == TIMEOUT_STATE && !timed_out) timeouts_seen++;
+    timed_out = ctrl.sequencer.state == TIMEOUT_STATE;
+  end
 
   task automatic wait_locked(input real limit_us, output bit claimed, output real time_us);
     realtime start = $realtime;
@@ -402,6 +512,269 @@ module tb_logic;
     check("trim_timeout_code", code == 8'd8, $sformatf("TRIM %0d", code));
   endtask
 
+  // wait for the lock detector to open a window, at most 200 REF cycles
+  task automatic window_start();
+    int waited = 0;
+    @(posedge REF);
+    while (ctrl.lock_count_start !== 1'b1 && waited < 200) begin
+      @(posedge REF);
+      waited++;
+    end
+  endtask
+
+  // REF cycles from one lock detector window to the next
+  task automatic window_period(output int cycles);
+    int first;
+    window_start();
+    first = ref_cycle;
+    window_start();
+    cycles = ref_cycle - first;
+  endtask
+
+  task automatic at_window_offset(input int offset);
+    window_start();
+    repeat (offset) @(posedge REF);
+  endtask
+
+  // running at N with the band of a cold start and CLKOUT at the target
+  task automatic check_relocked(input string name, input int n, input int band);
+    bit   ok;
+    real  frequency;
+    logic [7:0] status;
+    realtime start = $realtime;
+    while (ctrl.sequencer.state == RUN_STATE && $realtime - start < 2.0e6) @(posedge REF);
+    wait_running(60.0, ok);
+    read_register(STATUS, status);
+    check($sformatf("%s_band", name), ok && BAND == band && !status[BAND_FAIL_BIT] && NHALF == 3'(n / 2),
+          $sformatf("running %b, NHALF %0d, BAND %0d against %0d, status %02h", ok, NHALF, BAND, band, status));
+    if (!ok) return;
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check($sformatf("%s_clkout", name), frequency > n * 50.0e6 * 0.998 && frequency < n * 50.0e6 * 1.002,
+          $sformatf("CLKOUT %0.3f MHz", frequency * 1.0e-6));
+  endtask
+
+  // relock between two N at write timings spread over a lock detector window
+  task automatic run_relock_pair(input int first_n, input int second_n);
+    bit   ok;
+    int   period, first_band, second_band, offset;
+    logic [7:0] status;
+    cold_start(second_n, 2'd0, ok);
+    if (!ok) return;
+    second_band = BAND;
+    cold_start(first_n, 2'd0, ok);
+    if (!ok) return;
+    first_band = BAND;
+    window_period(period);
+    $display("INFO %s: cold start bands %0d at N = %0d and %0d at N = %0d, window every %0d REF cycles",
+             case_name, first_band, first_n, second_band, second_n, period);
+    for (int timing = 0; timing < 8; timing++) begin
+      offset = timing * period / 8;
+      write_register(STATUS, 8'h04);
+      at_window_offset(offset);
+      write_register(MULTIPLY, 8'(second_n));
+      check_relocked($sformatf("%s_to_%0d_at_%0d", case_name, second_n, offset), second_n, second_band);
+      write_register(STATUS, 8'h04);
+      at_window_offset(offset);
+      write_register(MULTIPLY, 8'(first_n));
+      check_relocked($sformatf("%s_to_%0d_at_%0d", case_name, first_n, offset), first_n, first_band);
+    end
+    read_register(STATUS, status);
+    check($sformatf("%s_accepted", case_name), !status[WRITE_ERROR_BIT], $sformatf("status %02h", status));
+  endtask
+
+  // power down and up again within 1 us at N = 8
+  task automatic run_power_cycle();
+    bit   ok;
+    int   period, band, offset, gap;
+    logic [7:0] status;
+    cold_start(8, 2'd0, ok);
+    if (!ok) return;
+    band = BAND;
+    window_period(period);
+    for (int timing = 0; timing < 8; timing++) begin
+      offset = timing * period / 8;
+      gap    = 1 + 6 * timing;
+      write_register(STATUS, 8'h04);
+      at_window_offset(offset);
+      write_register(CONTROL, ENABLE | POWER_DOWN);
+      repeat (gap - 1) @(posedge REF);
+      write_register(CONTROL, ENABLE);
+      check_relocked($sformatf("power_cycle_at_%0d_for_%0d", offset, gap), 8, band);
+    end
+    read_register(STATUS, status);
+    check("power_cycle_accepted", !status[WRITE_ERROR_BIT], $sformatf("status %02h", status));
+  endtask
+
+  // a second write on the next REF edge is refused, and the first is applied
+  task automatic run_back_to_back();
+    bit   ok;
+    real  frequency;
+    logic [7:0] status, n, divide;
+    cold_start(16, 2'd0, ok);
+    if (!ok) return;
+
+    // N, then the output divide
+    clear_errors();
+    write_pair(MULTIPLY, 8'd12, OUTPUT, 8'd2);
+    read_register(STATUS, status);
+    read_register(MULTIPLY, n);
+    read_register(OUTPUT, divide);
+    check("back_to_back_n_first_read", status[WRITE_ERROR_BIT] && n == 8'd12 && divide == 8'd0,
+          $sformatf("write_error %b, N %0d, divide code %0d", status[WRITE_ERROR_BIT], n, divide));
+    wait_running(60.0, ok);
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check("back_to_back_n_first_clkout", ok && NHALF == 3'd6 && OUTSEL == 2'd0 && frequency > 599.0e6 && frequency < 601.0e6,
+          $sformatf("NHALF %0d OUTSEL %0d, CLKOUT %0.3f MHz", NHALF, OUTSEL, frequency * 1.0e-6));
+
+    // the output divide, then N
+    clear_errors();
+    write_pair(OUTPUT, 8'd2, MULTIPLY, 8'd8);
+    read_register(STATUS, status);
+    read_register(MULTIPLY, n);
+    read_register(OUTPUT, divide);
+    check("back_to_back_divide_first_read", status[WRITE_ERROR_BIT] && n == 8'd12 && divide == 8'd2,
+          $sformatf("write_error %b, N %0d, divide code %0d", status[WRITE_ERROR_BIT], n, divide));
+    wait_running(10.0, ok);
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check("back_to_back_divide_first_clkout", ok && NHALF == 3'd6 && OUTSEL == 2'd2 && frequency > 149.7e6 && frequency < 150.3e6,
+          $sformatf("NHALF %0d OUTSEL %0d, CLKOUT %0.3f MHz", NHALF, OUTSEL, frequency * 1.0e-6));
+
+    // relock, then N
+    clear_errors();
+    write_pair(CONTROL, ENABLE | RELOCK, MULTIPLY, 8'd8);
+    read_register(STATUS, status);
+    read_register(MULTIPLY, n);
+    check("back_to_back_relock_first_read", status[WRITE_ERROR_BIT] && n == 8'd12,
+          $sformatf("write_error %b, N %0d", status[WRITE_ERROR_BIT], n));
+    wait_ns(1000.0);
+    wait_running(60.0, ok);
+    check("back_to_back_relock_first_run", ok && NHALF == 3'd6, $sformatf("running %b, NHALF %0d", ok, NHALF));
+
+    // a later write is taken again
+    clear_errors();
+    write_register(MULTIPLY, 8'd8);
+    wait_ns(1000.0);
+    wait_running(60.0, ok);
+    read_register(STATUS, status);
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check("back_to_back_later_write", ok && !status[WRITE_ERROR_BIT] && NHALF == 3'd4 && frequency > 99.8e6 && frequency < 100.2e6,
+          $sformatf("write_error %b, NHALF %0d, CLKOUT %0.3f MHz", status[WRITE_ERROR_BIT], NHALF, frequency * 1.0e-6));
+  endtask
+
+  // pump table entries of N = 16
+  task automatic set_pumps_16(input logic [7:0] codes);
+    for (int index = 16; index < 20; index++) begin
+      write_register(TABLE_INDEX, 8'(index));
+      write_register(TABLE_DATA, codes);
+    end
+  endtask
+
+  task automatic wait_timeout(input string name, input real limit_us);
+    realtime start = $realtime;
+    logic [7:0] flag, state, status;
+    while (ctrl.sequencer.state != TIMEOUT_STATE && $realtime - start < limit_us * 1.0e6) @(posedge REF);
+    wait_ns(200.0);
+    read_register(ACQUISITION, flag);
+    read_register(STATE_READ, state);
+    read_register(STATUS, status);
+    check($sformatf("%s_flag", name), flag == 8'h01 && state == TIMEOUT_STATE && !status[LOCKED_BIT],
+          $sformatf("acquisition register %02h, state %0d, status %02h after %0.2f us", flag, state, status,
+                    ($realtime - start) * 1.0e-6));
+    check($sformatf("%s_open", name), !LOOP_EN && PRESET && !DIV_RUN && SEL_REF && !OUT_EN,
+          $sformatf("LOOP_EN %b PRESET %b DIV_RUN %b SEL_REF %b OUT_EN %b", LOOP_EN, PRESET, DIV_RUN, SEL_REF, OUT_EN));
+  endtask
+
+  // a loop that never claims lock times out, then recovers on relock and on a write of N
+  task automatic run_acquire_timeout();
+    bit   ok;
+    real  frequency;
+    logic [7:0] flag;
+    reset_logic();
+    set_pumps_16(8'h00);
+    write_register(CONTROL, ENABLE);
+    wait_timeout("acquire_timeout_cold", 40.0);
+    check("acquire_timeout_never_locked", !ever_locked, $sformatf("locked seen %b", ever_locked));
+
+    // relock with the pumps back
+    set_pumps_16(8'h88);
+    write_register(CONTROL, ENABLE | RELOCK);
+    wait_running(60.0, ok);
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check("acquire_timeout_relock", ok && frequency > 799.0e6 && frequency < 801.0e6,
+          $sformatf("running %b, CLKOUT %0.3f MHz", ok, frequency * 1.0e-6));
+    write_register(ACQUISITION, 8'h01);
+    read_register(ACQUISITION, flag);
+    check("acquire_timeout_clear", flag == 8'h00, $sformatf("acquisition register %02h", flag));
+
+    // time out again, then leave by a write of N
+    write_register(CONTROL, ENABLE | RELOCK);
+    set_pumps_16(8'h00);
+    wait_timeout("acquire_timeout_again", 40.0);
+    write_register(MULTIPLY, 8'd12);
+    wait_running(60.0, ok);
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check("acquire_timeout_new_n", ok && frequency > 599.0e6 && frequency < 601.0e6,
+          $sformatf("running %b, CLKOUT %0.3f MHz", ok, frequency * 1.0e-6));
+  endtask
+
+  // the trim override stops a running trim, and its walked code is never used
+  task automatic run_trim_override();
+    bit   ok;
+    int   events_before;
+    realtime start;
+    logic [7:0] status, code;
+    cold_start(16, 2'd0, ok);
+    if (!ok) return;
+    write_register(TRIM_SET, 8'd11);
+
+    // wait until the trim has moved its code
+    start = $realtime;
+    while (!(ctrl.ratio_trim.running && ctrl.ratio_trim.code != 4'd8) && $realtime - start < 1.0e9) @(posedge REF);
+    check("trim_override_walked", ctrl.ratio_trim.running && ctrl.ratio_trim.code != 4'd8,
+          $sformatf("trim code %0d after %0.1f us", ctrl.ratio_trim.code, ($realtime - start) * 1.0e-6));
+    write_register(CONTROL, ENABLE | TRIM_OVERRIDE);
+    repeat (3) @(posedge REF);
+    events_before = forced_events;
+    read_register(STATUS, status);
+    read_register(TRIM_READ, code);
+    check("trim_override_stops", !status[TRIM_RUNNING_BIT] && code == 8'd11 && !DC_FINE,
+          $sformatf("status %02h, TRIM %0d, DC_FINE %b", status, code, DC_FINE));
+    wait_ns(200000.0);
+    check("trim_override_quiet", forced_events == events_before,
+          $sformatf("%0d forced events in 200 us under the override", forced_events - events_before));
+
+    // the code from before the trim comes back, and the trim stays stopped
+    write_register(CONTROL, ENABLE);
+    repeat (3) @(posedge REF);
+    events_before = forced_events;
+    wait_ns(200000.0);
+    read_register(STATUS, status);
+    read_register(TRIM_READ, code);
+    check("trim_override_released", code == 8'd8 && forced_events == events_before && status[LOCKED_BIT],
+          $sformatf("TRIM %0d, %0d forced events in 200 us, status %02h", code, forced_events - events_before, status));
+
+    // a relock runs the trim again
+    write_register(CONTROL, ENABLE | RELOCK);
+    wait_ns(1000.0);
+    wait_running(60.0, ok);
+    start = $realtime;
+    status = 8'h40;
+    while (status[TRIM_RUNNING_BIT] && $realtime - start < 1.2e9) begin
+      wait_ns(1000.0);
+      read_register(STATUS, status);
+    end
+    read_register(TRIM_READ, code);
+    check("trim_override_retrim", ok && !status[TRIM_RUNNING_BIT] && code >= dut.PARAM_TRIM_BEST - 1 &&
+          code <= dut.PARAM_TRIM_BEST + 1,
+          $sformatf("TRIM %0d, best %0d, status %02h", code, dut.PARAM_TRIM_BEST, status));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "cold_16";
     $display("CASE %s", case_name);
@@ -421,7 +794,19 @@ module tb_logic;
     else if (case_name == "trim_cold") run_trim(0.0);
     else if (case_name == "trim_hot") run_trim(-1.0);
     else if (case_name == "trim_timeout") run_trim_timeout();
+    else if (case_name == "relock_16_8") run_relock_pair(16, 8);
+    else if (case_name == "relock_10_14") run_relock_pair(10, 14);
+    else if (case_name == "power_cycle") run_power_cycle();
+    else if (case_name == "back_to_back") run_back_to_back();
+    else if (case_name == "acquire_timeout") run_acquire_timeout();
+    else if (case_name == "trim_override") run_trim_override();
     else check("case_known", 1'b0, case_name);
+
+    // every case with forced events keeps the DC_FINE timing, and no normal start times out
+    check_fine_contract(case_name.substr(0, 3) == "trim");
+    if (case_name != "acquire_timeout")
+      check($sformatf("%s_no_timeout", case_name), timeouts_seen == 0,
+            $sformatf("%0d acquisition time-outs, longest acquisition %0d REF cycles", timeouts_seen, acquire_longest));
     $display("ALARMS %0d", dut.alarms);
     $display("END %s failures %0d", case_name, failures);
     $finish;
