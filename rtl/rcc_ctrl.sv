@@ -33,6 +33,7 @@ module rcc_ctrl (
 );
 
   localparam logic [3:0] SEARCH_STATE = 4'd3;
+  localparam logic [1:0] NO_OWNER = 2'd0, SEARCH_OWNER = 2'd1, LOCK_OWNER = 2'd2;
 
   logic       enable, bypass, power_down, relock, band_override, trim_override;
   logic [4:0] n_value;
@@ -44,9 +45,11 @@ module rcc_ctrl (
   logic [3:0] table_ipc, table_iic;
   logic [3:0] state_code;
   logic       busy;
+  logic       relock_taken;
+  logic       acquire_timeout;
   logic       ref_selected;
-  logic       near_flag, far_flag;
-  logic       search_start, search_done, search_fail;
+  logic       near_flag, far_flag, high_flag, low_flag;
+  logic       search_start, search_active, search_done, search_fail;
   logic [7:0] search_error;
   logic       trim_start, trim_hold, trim_running, trim_timeout;
   logic [3:0] trim_code;
@@ -55,12 +58,14 @@ module rcc_ctrl (
   logic       search_count_start, lock_count_start, count_done;
   logic [7:0] search_window, lock_window;
   logic [9:0] count;
+  logic [1:0] count_owner;
   logic [2:0] n_index;
 
   rcc_regs registers (
     .REF, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .busy, .locked, .trim_running,
+    .busy, .relock_taken, .locked, .trim_running,
     .lost_set(lost), .band_fail_set, .trim_timeout_set(trim_timeout), .rate_alarm_set(rate_alarm),
+    .acquire_timeout_set(acquire_timeout),
     .band(BAND), .trim(TRIM), .events, .state(state_code), .search_error,
     .lookup_index({n_index, BAND[5:4]}),
     .enable, .bypass, .power_down, .relock, .band_override, .trim_override,
@@ -74,17 +79,23 @@ module rcc_ctrl (
   rcc_sync near_sync (.clock(REF), .rst_n, .data_in(LD_NEAR), .data_out(near_flag));
   rcc_sync far_sync (.clock(REF), .rst_n, .data_in(LD_FAR), .data_out(far_flag));
 
+  // The comparators latch just after the REF rise that samples them, and the trim parks Vcp at a
+  // trip point on purpose
+  rcc_sync high_sync (.clock(REF), .rst_n, .data_in(CMP_HI), .data_out(high_flag));
+  rcc_sync low_sync (.clock(REF), .rst_n, .data_in(CMP_LO), .data_out(low_flag));
+
   rcc_seq sequencer (
     .REF, .rst_n, .run(enable && !power_down), .bypass, .relock, .n_written, .out_divide_written,
     .n_value, .out_divide, .ref_selected, .search_done, .search_fail, .lock_claimed(locked), .trim_hold,
-    .state_code, .busy, .search_start, .trim_start, .band_fail_set,
+    .state_code, .busy, .relock_taken, .search_start, .trim_start, .band_fail_set,
+    .acquire_timeout_set(acquire_timeout),
     .NHALF, .OUTSEL, .LOOP_EN, .PRESET, .DIV_RUN, .DC_EN, .SEL_REF, .OUT_EN, .PD
   );
 
   rcc_search search (
     .REF, .rst_n, .start(search_start), .cancel(state_code != SEARCH_STATE),
     .override_enable(band_override), .override_band(band_value),
-    .band(BAND), .done(search_done), .fail(search_fail), .error(search_error),
+    .band(BAND), .active(search_active), .done(search_done), .fail(search_fail), .error(search_error),
     .count_start(search_count_start), .count_window(search_window), .count_done, .count
   );
 
@@ -93,22 +104,26 @@ module rcc_ctrl (
     .count_start(lock_count_start), .count_window(lock_window), .count_done, .count
   );
 
-  // the search owns the counter while the loop is open, the lock detector while it is closed
+  // the search owns the counter while it runs, the lock detector while the loop is closed
+  assign count_owner = LOOP_EN ? LOCK_OWNER : search_active ? SEARCH_OWNER : NO_OWNER;
+
   rcc_divcount divclk_counter (
-    .REF, .rst_n, .DIVCLK,
+    .REF, .rst_n, .DIVCLK, .owner(count_owner),
     .start(LOOP_EN ? lock_count_start : search_count_start),
     .window(LOOP_EN ? lock_window : search_window),
     .done(count_done), .count
   );
 
   rcc_trim ratio_trim (
-    .REF, .rst_n, .start(trim_start && !trim_override), .cancel(!LOOP_EN), .locked, .CMP_HI, .CMP_LO,
+    .REF, .rst_n, .start(trim_start && !trim_override), .cancel(!LOOP_EN || trim_override), .locked,
+    .CMP_HI(high_flag), .CMP_LO(low_flag),
     .code(trim_code), .hold(trim_hold), .force_up(DC_FUP), .force_down(DC_FDN), .fine(DC_FINE),
     .running(trim_running), .timeout(trim_timeout)
   );
 
   rcc_dcmon event_monitor (
-    .REF, .rst_n, .DC_EN, .CMP_HI, .CMP_LO, .locked, .limit(rate_limit), .events, .alarm(rate_alarm)
+    .REF, .rst_n, .DC_EN, .CMP_HI(high_flag), .CMP_LO(low_flag), .locked, .limit(rate_limit), .events,
+    .alarm(rate_alarm)
   );
 
   // pump codes by N and band group
