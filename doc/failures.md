@@ -112,6 +112,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A write of N just after reset was refused.** The sequencer counted the wait for REF_SELD that follows reset as a relock, so a write of N before the select had settled set write_error. Fix: the wait that leads to power-down is no longer a relock, and a write of N during it is stored and applied in power-down.
 - **The ratio trim read part of its own walk.** The first fine walk to a trip point moved Vcp by up to 0.46 V, and its Vi error (ε times its charge) was still being corrected by the loop during the settle of the coarse pair, so the count depended on how far that walk had gone. Fix: after the first walk the trim waits one settle time and walks to the trip point again before the coarse event.
 
+- **Relock to a new N read a stale count.** After a write of N, the lock detector's count window was dropped without stopping the shared DIVCLK counter, which drained for up to 255 cycles, longer than the 100-cycle bias wait, and the search took that count as its own, so relock from N = 16 to 8 ended on band 36 instead of 41 with band_fail at 7 of 8 write timings (model with the committed tt set, logic bench). Fix: the counter has an owner (none, search or lock detector), is cleared for three REF cycles whenever its owner changes, and holds a start that arrives during the clear, so each owner takes only a window it started.
+- **Writes on consecutive REF edges were accepted and never applied.** busy rose one edge after a write's pulse and the hand-off state ignored a second pulse. Fix: a write of N or of the output divide is refused with write_error while an earlier one or a relock has not been taken, and relock is a held request.
+- **Acquisition had no exit.** With a pump table entry of 0 the part sat in ACQUIRE with CLKOUT gated and no status. Fix: a time-out of 700 REF cycles (14 µs, what remains of 30 µs after the bias wait and the search) opens the loop, enters state 11 and sets acquire_timeout. The longest normal acquisition in the logic bench took 114 cycles.
+- **The trim override did not stop a running trim,** which went on forcing events and walked its own code to 0, applied once the override was cleared. Fix: the override cancels the trim, and a cancelled trim restores the code it started from.
+- **The comparator outputs reached the trim and the event monitor unsynchronised,** while the latch changes them just after the REF edge that samples them. Fix: two REF flops on CMP_HI and CMP_LO, fine steps four cycles apart for the read-back latency, and DC_EN delayed to match in the event monitor.
+- **DC_FINE was pulsed with each fine forced event,** so the coarse legs reconnected before the event switch opened and dumped charge into Vcp and Vi (-2.43 mV on Vi at tt for a fine up step). Fix: DC_FINE rises one cycle before a walk's first fine step, holds through the walk and changes only on edges with no forced event. The logic bench checks this timing on every case that forces events.
+
 ## Model bench (bench/model.py)
 
 - **Pump sweeps took gmin stepping at every point and sometimes settled on a wrong solution** (the integral pump's up current read 0.06 µA at 0.32 V with a raised iteration limit). The replica loop that holds the dummy node has more than one DC solution near the rails. Fix: a 10 µs output ramp in a transient stands in for the DC sweep, and its capacitive current is under 0.02% of the pump current.
