@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -18,7 +17,6 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from rcc.lock import (agreement, correction_right, cycles_to_limit, event_flags, extremes, headroom,  # noqa: E402
                       judge_handoff, judge_lock, pair_offsets, settling_time, stepped_edges)
-from rcc.loopgain import effective_capacitance  # noqa: E402
 from rcc.waveform import WaveformError, crossings, edge_shape, read_table, window_mean  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -72,13 +70,14 @@ OP_NUDGE = 3e-4
 # in place of the buffer, which would add a sixth to their cost.
 BUFFER_INPUT_F = 2.478e-15
 
-# Pump compliance, OUT range with the current within 10% of its mid value (pump block decks, schematic)
+# Pump compliance, the OUT range where the up and down currents differ by at most 2% (pump block decks, schematic)
 COMPLIANCE = {
     "vcp": (0.45, 1.30),
     "vp": (0.55, 1.25),
 }
 
 AGREEMENT_CYCLES = 80
+STEP_CYCLES = 40
 
 # The whole closed loop runs at tt, where lock_typical judges it, and wherever the open-loop run predicts no more
 # than 30 minutes for it. The prediction is its density of time points times the run's length, at a fixed cost of
@@ -695,33 +694,12 @@ def edge_table(offsets, levels, period):
     return ", ".join(f"{offset:.4e},{level:.5f}" for offset, level in pairs)
 
 
-def committed_filter(corner):
-    """C1, Cb and C2 in farads from the corner's committed model set."""
-    path = os.path.join(MODEL_SETS, f"rcc_params_{corner}.svh")
-    values = {}
-    try:
-        for line in open(path):
-            match = re.match(r"\s*localparam real PARAM_(C1|CB|C2)_F\s*=\s*([-+0-9.eE]+);", line)
-            if match:
-                values[match.group(1).lower()] = float(match.group(2))
-    except (OSError, ValueError) as error:
-        raise BenchError(f"can't read {path}: {error}") from None
-    if sorted(values) != ["c1", "c2", "cb"] or min(values.values()) <= 0:
-        raise BenchError(f"{path} lacks a positive C1, Cb or C2")
-    return values["c1"], values["cb"], values["c2"]
-
-
-def creep_current(c1, cb, c2, creep, frequency, ki):
-    """Current into Vcp that holds the behavioural loop where the transistor loop balances a ring whose frequency
-    creeps by the fraction creep a second: the integral pump's net current that moves Vi at the creep's rate."""
-    return effective_capacitance(c1, cb, c2) * creep * frequency / ki
-
-
-def twin_top(folder, f0, vi0, ki, kp, rise, fall, creep_a=0.0):
+def twin_top(folder, f0, vi0, ki, kp, rise, fall, drift=0.0):
     """rcc_pll with the ring and dividers replaced by the fitted behavioural ring, written into the run folder.
 
     rise and fall are DIVCLK's edge shapes, (offsets, levels), taken from the transistor dividers at the corner, and
-    creep_a is the current that stands in for the plates' creep of the transistor ring."""
+    drift is the transistor ring's own speed-up as the plates creep, a fraction of f0 a second, which the
+    behavioural ring copies from the start of the run."""
     source = os.path.join(ROOT, "ip", "rcc_pll.spice")
     lines, removed, dropping = [], [], False
     for line in open(source).read().splitlines():
@@ -733,7 +711,6 @@ def twin_top(folder, f0, vi0, ki, kp, rise, fall, creep_a=0.0):
             removed.append(words[0].lower())
             if words[0].lower() == "xvco":
                 lines.append("xtwin VI VP VPREF CKV CK2 RUN_CK DIVCLK VSS rcc_ring_twin")
-                lines.append(f"icreep VSS VCP DC {creep_a:.4e}")
             continue
         lines.append(line)
     if sorted(removed) != sorted(TWIN_INSTANCES):
@@ -747,7 +724,8 @@ def twin_top(folder, f0, vi0, ki, kp, rise, fall, creep_a=0.0):
               "rckv CKV VSS 1k",
               "rck2 CK2 VSS 1k",
               "rrunck RUN_CK VSS 1k",
-              f"bcycles VSS phase I = ({f0:.7e} + {ki:.6e}*(v(VI)-{vi0:.5f}) + {kp:.6e}*(v(VP)-v(VPREF)))*{scale:.6e}",
+              f"bcycles VSS phase I = ({f0:.7e} + {ki:.6e}*(v(VI)-{vi0:.5f}) + {kp:.6e}*(v(VP)-v(VPREF))"
+              f" + {f0 * drift:.6e}*time)*{scale:.6e}",
               "cphase phase VSS 1e-9",
               "bdivclk DIVCLK VSS V = (v(phase) - floor(v(phase) + 0.25) < 0.25)",
               f"+ ? pwl((v(phase) - floor(v(phase) + 0.25))*{REF_PERIOD:.4e}, {edge_table(*rise, REF_PERIOD)})",
@@ -773,7 +751,7 @@ def quiet_level(times, values, before):
     return float(numpy.interp(before - 1e-9, times, values))
 
 
-def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder, creep):
+def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_hz, density, model_folder, drift):
     """The settling run on the behavioural ring, then the transistor run in lock and through a REF step."""
     vdd = bench.vdd
 
@@ -793,12 +771,11 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     except WaveformError as error:
         raise BenchError(f"DIVCLK's edges in the open loop: {error}") from None
     print(f"divclk_rise_ps = {rise_time(*rise, vdd) * 1e12:.1f}")
-    # The plates still creep at the rate of the plate run's end, and with the filter's large effective capacitance
-    # a creep of 0.004% each 100 ns moves the transistor loop's balance point by about 35 ps at slow. The
-    # behavioural ring does not creep, so a current into Vcp takes the place of the pump current that follows it.
-    creep_a = creep_current(*committed_filter(bench.corner), creep, preset_hz, ki)
-    print(f"twin_creep_na = {creep_a * 1e9:.3f}")
-    top = twin_top(bench.folder, preset_hz, vi, ki, kp, rise, fall, creep_a)
+    # The transistor ring still speeds up at the rate of the plate run's end, and the loop follows it with a net
+    # integral pump current that moves its balance point by tens of picoseconds. The behavioural ring copies
+    # that drift, so the settling run balances where the transistor run will.
+    print(f"twin_drift_pct_per_us = {drift * 1e-6 * 100:.4f}")
+    top = twin_top(bench.folder, preset_hz, vi, ki, kp, rise, fall, drift)
 
     # Start the settling run where the fitted ring runs at the target, as the whole loop starts from its preset
     vi_fit, vi = vi, round(vi + (TARGET_HZ - preset_hz) / ki, 5)
@@ -809,7 +786,7 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
     ref_start = TWIN_FIRST_DIVCLK - LEAD
     stop = ref_start + TWIN_CYCLES * REF_PERIOD + 2e-9
     phase0 = -TWIN_FIRST_DIVCLK * preset_hz / (2 * NHALF)
-    needed = EVENT_MARGIN * (LOCK_CYCLES + AGREEMENT_CYCLES + 2)
+    needed = EVENT_MARGIN * (LOCK_CYCLES + STEP_CYCLES + 2)
     twin_nodeset = drop_nodes(nodeset, [f"xpll.{name}." for name in TWIN_INSTANCES])
     checks = [ref_start + cycles * REF_PERIOD + REF_PERIOD / 2 + 0.5e-9
               for cycles in range(FIRST_CHECK, TWIN_CYCLES, CHECK_EVERY)] + [stop]
@@ -849,15 +826,18 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
               "vp": extremes(settle["v(xpll.vp)"][times > ref_start])}
     dc_events = int(numpy.sum(events))
 
-    # Ring timed in the open loop at the settled state
-    frequency, divclk_first, vi_end = open_loop(bench, band, round(vi_end, 5), levels, "handoff", nodeset,
-                                                divclk_at=divclk_start, plates=plates, vcp=vcp_end)
+    # Ring timed in the open loop at the settled state. Its plates are those of the plate run's end, where the
+    # behavioural ring started, so Vi takes back the drift that the behavioural ring ran up since.
+    vi_drift = preset_hz * drift * stop / ki
+    print(f"vi_drift_mv = {vi_drift * 1e3:.2f}")
+    frequency, divclk_first, vi_end = open_loop(bench, band, round(vi_end + vi_drift, 5), levels, "handoff",
+                                                nodeset, divclk_at=divclk_start, plates=plates, vcp=vcp_end)
     say(f"open loop at the settled state (VI = {vi_end:.5f} V, VCP = {vcp_end:.4f} V): {frequency / 1e6:.3f} MHz")
     print(f"handoff_error_pct = {(frequency / TARGET_HZ - 1) * 100:.4f}")
 
     # Transistor run: ten cycles in lock, then REF LEAD earlier
     edges = stepped_edges(divclk_first - settled.phase_error_ps * 1e-12 - REF_MIDPOINT, REF_PERIOD,
-                          LOCK_CYCLES + AGREEMENT_CYCLES + 2, LOCK_CYCLES, -LEAD)
+                          LOCK_CYCLES + STEP_CYCLES + 2, LOCK_CYCLES, -LEAD)
     stop = edges[-1] + REF_PERIOD / 2 + 1e-9
     print(f"lock_points_predicted = {density * stop:.0f}")
     enable_at = min(edges[0], divclk_first) - 1e-9
@@ -897,10 +877,10 @@ def two_run_form(bench, band, vi, levels, nodeset, plates, divclk_start, preset_
         vcp_step = quiet_level(times, table["v(xpll.vcp)"], step_edge)
         vp_step = quiet_level(times, table["v(xpll.vp)"], step_edge)
         modelled = model_step(model_folder, bench.corner, band, vcp_step, vp_step, measured[0] * 1e-12,
-                              AGREEMENT_CYCLES + 2)
+                              STEP_CYCLES + 2)
         print(f"model_phase_start_ps = {modelled[0]:.0f}")
         step = measured[0] - handoff.phase_error_ps if handoff.count_ok else measured[0]
-        print(f"agreement_pct = {agreement(measured, modelled, step, AGREEMENT_CYCLES):.1f}")
+        print(f"agreement_pct = {agreement(measured, modelled, step, STEP_CYCLES):.1f}")
 
     # Power over the cycles in lock
     power = -window_mean(times, table["i(vdd)"] * vdd, step_edge - LOCK_CYCLES * REF_PERIOD + 2e-9, step_edge - 1e-9)

@@ -311,34 +311,17 @@ def test_plate_preset_garbled_fails(tmp_path):
         plate_preset(str(tmp_path), "tt", 13, ["d0_ring1p"])
 
 
-def test_creep_current_of_a_known_filter():
-    from loop import creep_current
-    # Ceff = C1 C2 / Cb + C1 + C2 = 46.05 pF; a creep of 0.01% each 100 ns at 800 MHz with Ki = 288 MHz/V needs
-    # 46.05 pF x 1000 /s x 800 MHz / 288 MHz/V = 127.9 nA, and a ring that slows needs the opposite
-    current = creep_current(1e-12, 22.7e-15, 1e-12, 1e-4 / 100e-9, 800e6, 288e6)
-    assert current == pytest.approx(127.9e-9, rel=1e-3)
-    assert creep_current(1e-12, 22.7e-15, 1e-12, -1e-4 / 100e-9, 800e6, 288e6) == pytest.approx(-127.9e-9, rel=1e-3)
-
-
-def test_committed_filter_reads_the_set(tmp_path, monkeypatch):
-    import loop
-    from loop import BenchError, committed_filter
-    (tmp_path / "rcc_params_slow.svh").write_text(
-        "localparam real PARAM_C1_F = 1.2e-12;\nlocalparam real PARAM_CB_F = 2.6e-14;\n"
-        "localparam real PARAM_C2_F = 1.1e-12;\nlocalparam real PARAM_CP_F = 4e-13;\n")
-    monkeypatch.setattr(loop, "MODEL_SETS", str(tmp_path))
-    assert committed_filter("slow") == (1.2e-12, 2.6e-14, 1.1e-12)
-    (tmp_path / "rcc_params_fast.svh").write_text("localparam real PARAM_C1_F = 1.2e-12;\n")
-    with pytest.raises(BenchError):
-        committed_filter("fast")
-    with pytest.raises(BenchError):
-        committed_filter("tt")
-
-
-def test_twin_carries_the_creep_current(tmp_path):
+def test_twin_copies_the_ring_drift(tmp_path):
     import numpy
     from loop import twin_top
     offsets = numpy.array([-1e-10, 0.0, 1e-10])
+    # 0.005% each 100 ns is 500 a second, so 800 MHz gains 4e11 Hz a second, and nothing stands on Vcp
     path = twin_top(str(tmp_path), 8e8, 0.9, 3e8, 1e8, (offsets, numpy.array([0.0, 0.855, 1.71])),
-                    (offsets, numpy.array([1.71, 0.855, 0.0])), 5.5e-8)
-    assert "icreep VSS VCP DC 5.5000e-08" in open(path).read()
+                    (offsets, numpy.array([1.71, 0.855, 0.0])), 5e-5 / 100e-9)
+    text = open(path).read()
+    assert "+ 4.000000e+11*time)" in text
+    assert "VCP" not in text.split(".subckt rcc_ring_twin")[1]
+    assert not any(line.lower().startswith("icreep") for line in text.splitlines())
+    slower = twin_top(str(tmp_path), 8e8, 0.9, 3e8, 1e8, (offsets, numpy.array([0.0, 0.855, 1.71])),
+                      (offsets, numpy.array([1.71, 0.855, 0.0])), -5e-5 / 100e-9)
+    assert "+ -4.000000e+11*time)" in open(slower).read()
