@@ -5,7 +5,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
-from loop import bits, parse_rusage, pll_codes  # noqa: E402
+from rcc.loop_deck import bits, pll_codes  # noqa: E402
+from rcc.loop_sim import parse_rusage  # noqa: E402
 
 
 def test_bits_most_significant_first():
@@ -34,20 +35,21 @@ def test_parse_rusage_missing():
 
 
 def test_op_failed_reads_the_fallback_note():
-    from loop import op_failed
+    from rcc.loop_sim import op_failed
     assert op_failed("Warning: source stepping failed\nNote: Transient op started\n")
     assert not op_failed("Note: Dynamic gmin stepping completed\n")
     assert not op_failed("")
 
 
 def test_bank_plates_of_the_oscillator_only():
-    from loop import bank_plates
+    from rcc.plates import bank_plates
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "bank_vco.spice")
     assert bank_plates(path) == {"f0_ring1p": "ring1p", "w5_ring1n": "ring1n"}
 
 
 def test_bank_plates_missing_or_empty(tmp_path):
-    from loop import BenchError, bank_plates
+    from rcc.loop_sim import BenchError
+    from rcc.plates import bank_plates
     with pytest.raises(BenchError):
         bank_plates(str(tmp_path / "none.spice"))
     empty = tmp_path / "empty.spice"
@@ -88,18 +90,18 @@ def loop_table(tmp_path, offsets, cycles=60, events_at=(), vcp=None):
     if vcp is not None:
         columns["v(xpll.vcp)"] = vcp(times)
     write_table(tmp_path / "loop.txt", columns)
-    from loop import Bench
+    from rcc.loop_sim import Bench
     return Bench(str(tmp_path), "header", "cells", vdd, "tt")
 
 
 def test_settled_run_on_a_quiet_lock(tmp_path):
-    from loop import settled_run
+    from rcc.loop_checks import settled_run
     bench = loop_table(tmp_path, lambda index: -30e-12 + 0 * index)
     assert settled_run(bench, "loop")
 
 
 def test_settled_run_refuses_drift_and_events(tmp_path):
-    from loop import settled_run
+    from rcc.loop_checks import settled_run
     bench = loop_table(tmp_path, lambda index: -30e-12 + 1e-12 * index)
     assert not settled_run(bench, "loop")
     bench = loop_table(tmp_path, lambda index: -30e-12 + 0 * index, events_at=(50,))
@@ -109,7 +111,8 @@ def test_settled_run_refuses_drift_and_events(tmp_path):
 
 
 def test_finished_run_refuses_a_lost_operating_point_and_a_short_run(tmp_path):
-    from loop import BenchError, finished_run
+    from rcc.loop_sim import BenchError
+    from rcc.loop_checks import finished_run
     bench = loop_table(tmp_path, lambda index: 0 * index, cycles=10)
     end = 37e-9 + 10 * 20e-9 + 10e-9
     table = finished_run(bench, "loop", "Note: Dynamic gmin stepping completed\n", end, "the test run",
@@ -122,7 +125,7 @@ def test_finished_run_refuses_a_lost_operating_point_and_a_short_run(tmp_path):
 
 
 def test_cycles_clear_follows_vcp_to_the_limit_it_moves_to(tmp_path):
-    from loop import cycles_clear
+    from rcc.loop_checks import cycles_clear
     levels = {"vl": 0.5, "vh": 1.1}
     # 1 mV a REF cycle down, 0.56 V at the last edge: 60 cycles to VL
     falling = loop_table(tmp_path, lambda index: 0 * index, cycles=60,
@@ -140,7 +143,7 @@ def plate_bench(tmp_path, frequency, stop=1.5e-6):
     """A bench whose plate run writes a ring of the given frequency(t), its node n1 at 0.7 V at the operating point
     and swinging about 0.85 V after 1 ns, and the plate p1 0.3 V under n1."""
     import numpy as np
-    from loop import Bench
+    from rcc.loop_sim import Bench
     bench = Bench(str(tmp_path), "header", "cells", 1.8, "tt")
     times = np.arange(0, stop, 20e-12)
     phase = np.cumsum(frequency(times)) * 20e-12
@@ -157,7 +160,7 @@ def plate_bench(tmp_path, frequency, stop=1.5e-6):
 
 
 def test_settle_plates_reads_the_drift_and_its_tail(tmp_path):
-    from loop import settle_plates
+    from rcc.plates import settle_plates
     # 800 MHz rising linearly by 8 MHz over 1.5 us: 1% over the run, 0.067% between the last two 100 ns windows
     bench = plate_bench(tmp_path, lambda t: 800e6 + 8e6 * t / 1.5e-6)
     levels, drift, tail = settle_plates(bench, 5, 0.9, {"p1": "n1"})
@@ -175,14 +178,16 @@ def test_settle_plates_reads_the_drift_and_its_tail(tmp_path):
 
 
 def test_settle_plates_fails_without_ring_edges(tmp_path):
-    from loop import BenchError, settle_plates
+    from rcc.loop_sim import BenchError
+    from rcc.plates import settle_plates
     bench = plate_bench(tmp_path, lambda t: 800e6 * (t < 0.5e-6))
     with pytest.raises(BenchError):
         settle_plates(bench, 5, 0.9, {"p1": "n1"})
 
 
 def test_settled_run_needs_its_waveforms(tmp_path):
-    from loop import Bench, settled_run
+    from rcc.loop_sim import Bench
+    from rcc.loop_checks import settled_run
     from rcc.waveform import WaveformError
     bench = Bench(str(tmp_path), "header", "cells", 1.8, "tt")
     with pytest.raises((WaveformError, OSError)):
@@ -197,7 +202,7 @@ c1 b 0 1p
 
 
 def rc_bench(tmp_path):
-    from loop import Bench
+    from rcc.loop_sim import Bench
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     bench = Bench(str(tmp_path), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8, "tt")
@@ -248,14 +253,14 @@ def test_run_writes_the_deck_and_returns_its_log(tmp_path):
 
 
 def test_run_fails_on_a_broken_deck(tmp_path):
-    from loop import BenchError
+    from rcc.loop_sim import BenchError
     bench = rc_bench(tmp_path)
     with pytest.raises(BenchError):
         bench.run("rc_broken", "x1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 0.1n 20n\n.endc\n")
 
 
 def test_settled_run_with_a_tighter_drift(tmp_path):
-    from loop import settled_run
+    from rcc.loop_checks import settled_run
     bench = loop_table(tmp_path, lambda index: -30e-12 + 0.35e-12 * index)
     assert settled_run(bench, "loop")
     assert not settled_run(bench, "loop", 5e-12)
@@ -263,7 +268,7 @@ def test_settled_run_with_a_tighter_drift(tmp_path):
 
 def test_rise_time_of_a_linear_edge():
     import numpy
-    from loop import rise_time
+    from loop_two_run import rise_time
     offsets = numpy.linspace(-100e-12, 100e-12, 41)
     levels = numpy.clip(0.9 + offsets * 1.8 / 200e-12, 0, 1.8)
     # 10 to 90% of a 200 ps ramp is 160 ps, the falling-edge or half-swing mistakes give 80 or 200 ps
@@ -272,7 +277,7 @@ def test_rise_time_of_a_linear_edge():
 
 def test_twin_divclk_follows_the_fitted_edges(tmp_path):
     import numpy
-    from loop import twin_top
+    from loop_two_run import twin_top
     offsets = numpy.array([-1e-10, 0.0, 1e-10])
     path = twin_top(str(tmp_path), 8e8, 0.9, 3e8, 1e8, (offsets, numpy.array([0.0, 0.855, 1.71])),
                     (offsets, numpy.array([1.71, 0.855, 0.0])))
@@ -286,7 +291,7 @@ def test_twin_divclk_follows_the_fitted_edges(tmp_path):
 
 
 def test_plate_preset_round_trip_and_mismatch(tmp_path):
-    from loop import plate_preset, write_plates
+    from rcc.plates import plate_preset, write_plates
     levels = {"d0_ring1p": 0.4713, "w4_ring1p": 0.529}
     write_plates(str(tmp_path), "slow", 4, 0.84302, levels)
     (tmp_path / "plates.json").rename(tmp_path / "plates_slow.json")
@@ -299,7 +304,8 @@ def test_plate_preset_round_trip_and_mismatch(tmp_path):
 
 
 def test_plate_preset_garbled_fails(tmp_path):
-    from loop import BenchError, plate_preset
+    from rcc.loop_sim import BenchError
+    from rcc.plates import plate_preset
     (tmp_path / "plates_tt.json").write_text('{"band": 13, "vi": 0.9, "levels": {"d0_ring1p": "high"}}')
     with pytest.raises(BenchError, match="can't be read"):
         plate_preset(str(tmp_path), "tt", 13, ["d0_ring1p"])
@@ -313,7 +319,7 @@ def test_plate_preset_garbled_fails(tmp_path):
 
 def test_twin_copies_the_ring_drift(tmp_path):
     import numpy
-    from loop import twin_top
+    from loop_two_run import twin_top
     offsets = numpy.array([-1e-10, 0.0, 1e-10])
     # 0.005% each 100 ns is 500 a second, so 800 MHz gains 4e11 Hz a second, and nothing stands on Vcp
     path = twin_top(str(tmp_path), 8e8, 0.9, 3e8, 1e8, (offsets, numpy.array([0.0, 0.855, 1.71])),
@@ -325,3 +331,30 @@ def test_twin_copies_the_ring_drift(tmp_path):
     slower = twin_top(str(tmp_path), 8e8, 0.9, 3e8, 1e8, (offsets, numpy.array([0.0, 0.855, 1.71])),
                       (offsets, numpy.array([1.71, 0.855, 0.0])), -5e-5 / 100e-9)
     assert "+ -4.000000e+11*time)" in open(slower).read()
+
+
+def test_drift_in_vi_of_a_known_ring():
+    from loop_two_run import drift_in_vi
+    # 800 MHz gaining 0.005% each 100 ns for 3 us is 1.2 MHz, 4.286 mV at 280 MHz/V, and a slowing ring the opposite
+    assert drift_in_vi(800e6, 500.0, 3e-6, 280e6) == pytest.approx(4.2857e-3, rel=1e-4)
+    assert drift_in_vi(800e6, -500.0, 3e-6, 280e6) == pytest.approx(-4.2857e-3, rel=1e-4)
+
+
+def test_plates_settle_again_only_off_their_vi_or_still_moving(tmp_path, monkeypatch):
+    import rcc.plates as plates
+    from rcc.loop_sim import Bench
+    runs = []
+
+    def settle(bench, band, vi, nodes, start=None, name="plates", stop=plates.PLATE_STOP):
+        runs.append((vi, name, start))
+        return {"p1": 0.45}, 2e-4, 1e-5
+    monkeypatch.setattr(plates, "settle_plates", settle)
+    bench = Bench(str(tmp_path), "header", "cells", 1.71, "slow")
+    kept = plates.plates_at_lock(bench, 5, 0.845, {"p1": "n1"}, {"p1": 0.4}, 0.848, 4e-5)
+    assert kept == ({"p1": 0.4}, 4e-5, False) and not runs
+    # 12 mV off the plates' Vi, then a tail over 0.005% either way, settle them again from where they were
+    for shifted, tail in ((0.836, 4e-5), (0.845, 6e-5), (0.845, -6e-5)):
+        again = plates.plates_at_lock(bench, 5, shifted, {"p1": "n1"}, {"p1": 0.4}, 0.848, tail)
+        assert again == ({"p1": 0.45}, 1e-5, True)
+        assert runs[-1] == (shifted, "plates_settled", {"p1": 0.4})
+    assert '"vi": 0.845' in (tmp_path / "plates.json").read_text()
