@@ -358,3 +358,24 @@ def test_plates_settle_again_only_off_their_vi_or_still_moving(tmp_path, monkeyp
         assert again == ({"p1": 0.45}, 1e-5, True)
         assert runs[-1] == (shifted, "plates_settled", {"p1": 0.4})
     assert '"vi": 0.845' in (tmp_path / "plates.json").read_text()
+
+
+def test_pump_nodes_against_their_two_percent_windows(capsys):
+    from rcc.loop_checks import report_pump_nodes
+    # Vcp 20 mV inside VL's side of 0.45 to 1.30 V, Vp 30 mV inside the top of 0.55 to 1.25 V
+    report_pump_nodes({"vcp": (0.47, 1.20), "vp": (0.70, 1.22)})
+    printed = capsys.readouterr().out
+    assert "vcp_headroom_mv = 20.0" in printed and "vp_headroom_mv = 30.0" in printed
+    report_pump_nodes({"vcp": (0.60, 1.33), "vp": (0.52, 1.00)})
+    printed = capsys.readouterr().out
+    assert "vcp_headroom_mv = -30.0" in printed and "vp_headroom_mv = -30.0" in printed
+
+
+def test_run_cost_needs_points_and_time():
+    from rcc.loop_checks import run_cost
+    from rcc.loop_sim import BenchError
+    assert run_cost("Transient timepoints = 500\nTransient analysis time = 12.5\n") == (500, 12.5)
+    with pytest.raises(BenchError):
+        run_cost("Transient timepoints = 500\n")
+    with pytest.raises(BenchError):
+        run_cost("")

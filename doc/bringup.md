@@ -39,17 +39,32 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench (bench/loop.py) runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% over its last 100 ns, the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
+The loop bench runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% over its last 100 ns, the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
 
 At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in its pipe mode, halts every five reference cycles from cycle 100 on, and the bench stops the run at the first halt at which the settle rule holds (python/rcc/lock.py, judge_lock), or after 140 cycles. A halt costs one write of the waveforms.
 
 The first open-loop run predicts the whole loop's time points from its density over its last 40 ns, and its time at a fixed 24 ms a point, the cost of a point of the whole PLL at tt. The choice therefore follows the circuit and the corner, never the machine's load. At slow and fast the prediction passes 30 minutes, so the bench takes the specification's two-run form. The floating plates' levels follow Vi, so where the Vi of lock, estimated from the first open-loop run, lies more than 10 mV from the first plate run's, or where that run still moved the ring by more than 0.005% over its last 100 ns, the plates are settled again for 1.5 µs at the estimated Vi, from the first run's levels (at slow, plates settled 30 mV higher left the ring 0.22% slower than plates settled at the Vi of lock). Every later run takes these plates.
 
-1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. A current into Vcp stands in for the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with (ring_tail_pct over 100 ns), and the transistor loop follows that drift with a net integral pump current of Ceff times the rate times the frequency, over Ki, which moves its balance point by tens of picoseconds. The bench prints that current as twin_creep_na, with Ceff from C1, Cb and C2 of the corner's committed model set. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 138 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
-2. An open-loop run of the transistor PLL at the settled Vi and Vcp times the ring and finds its first DIVCLK edge.
-3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 80 more cycles. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 80 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
+1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 (1 + r t) + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step, and r is the drift of the transistor ring over the plate run's last 100 ns (ring_tail_pct). The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. The drift term copies the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with, and the transistor loop follows that drift with a net integral pump current of Ceff r f0 / Ki, which the PFD supplies with a standing pulse and which moves its balance point by tens of picoseconds. With the same drift the settling run balances where the transistor run will, and no source is added to the filter. The bench prints r as twin_drift_pct_per_us. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 78 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
+2. An open-loop run of the transistor PLL at the settled Vcp times the ring and finds its first DIVCLK edge. Its plates are those of the plate run's end, where the behavioural ring's drift started, so Vi is the settled Vi plus the drift that the behavioural ring ran up since, f0 r t / Ki at the settling run's end (vi_drift_mv).
+3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 40 more cycles, two cycles more than the agreement reads. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 40 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
 
 The model's run of the same step (bench/loop_step.sv) uses the committed parameter set of the corner (model/params), which is the set that ships. The model bench compares that set with its own block runs at every corner and prints the largest change.
+
+The bench is split by job, and `signoff` calls bench/loop.py:
+
+| File | Contents |
+|---|---|
+| bench/loop.py | Command line, run folder and cells, band and Vi presets, plates, the first open-loop run and the choice of form |
+| bench/loop_whole.py | Whole transistor loop, judged by the settle rule, with the model's step from the same presets |
+| bench/loop_two_run.py | Behavioural ring, settling run, and the transistor run in lock and through the step |
+| python/rcc/loop_sim.py | ngspice runs in batch and pipe mode, step caps and CPU accounting |
+| python/rcc/loop_deck.py | Control codes, the PLL's deck with its presets, and the oscillator instances of the ring runs |
+| python/rcc/loop_ring.py | Ring runs: band search, Vi preset, step error and the ring's gains |
+| python/rcc/plates.py | Bank plates: their run, the committed presets and the second settling near the Vi of lock |
+| python/rcc/loop_open.py | Operating point and the open-loop runs of the whole PLL |
+| python/rcc/loop_checks.py | Settle checks, Vcp's trend, the pumps' compliance and the cost of a run |
+| python/rcc/loop_model.py | The same phase step in the SystemVerilog model |
 
 Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), with the three corners side by side beside the other benches on eight cores, so the CPU times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set.
 
