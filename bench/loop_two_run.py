@@ -1,4 +1,4 @@
-"""Two-run form of the loop bench: a settling run on a behavioural ring, then ten transistor cycles and a step."""
+"""Two-run form of the loop bench."""
 import os
 import time
 from dataclasses import dataclass

@@ -9,8 +9,8 @@ TARGET_HZ = 2 * NHALF / REF_PERIOD
 LEAD = 2.5e-9
 VCP_BELOW_VH = 0.04
 
-# The ring runs load the ring with the output buffer's input capacitance (outbuf_modes deck at tt)
-# in place of the buffer, which would add a sixth to their cost.
+# The ring runs load CKV with the output buffer's input capacitance (outbuf_modes deck at tt) in place of the
+# buffer, which would add a sixth to their cost.
 BUFFER_INPUT_F = 2.478e-15
 
 # Oscillator of the ring runs, with VP forced and with VP at VPREF

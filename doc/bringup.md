@@ -66,7 +66,7 @@ The bench is split by job, and `signoff` calls bench/loop.py:
 | python/rcc/loop_checks.py | Settle checks, Vcp's trend, the pumps' compliance and the cost of a run |
 | python/rcc/loop_model.py | The same phase step in the SystemVerilog model |
 
-Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), with the three corners side by side beside the other benches on eight cores, so the CPU times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set.
+Every column comes from `signoff sim signoff/raisecapclock.toml loop --corner C --out build/sim-loop-C` on this revision, the three corners started side by side on eight cores that other runs shared (a load of 6 to 14), so the CPU and wall times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set. The tt column matches the sign-off rehearsal of the revision before to the last digit, time points included, because the whole loop did not change.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -75,7 +75,6 @@ Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a 
 | Vi preset from the tuning runs (V) | 0.9261 | 0.8736 | 0.8886 |
 | Plates from their committed preset | 1 | 1 | 1 |
 | Ring's move over the 400 ns check from the preset (%) | 0.0132 | 0.0133 | 0.0067 |
-| Ring speed-up while the plates settle from the operating point (%) | – | – | – |
 | Ring speed-up over the plate run's last 100 ns (%) | -0.0024 | 0.0048 | 0.0023 |
 | Ring's shift with the PFD running (%) | -0.007 | -0.014 | -0.012 |
 | Vi preset of the closed loop (V) | 0.9123 | 0.8449 | 0.8835 |
@@ -83,39 +82,62 @@ Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a 
 | Whole closed loop, predicted (minutes) | 33 | 47 | 48 |
 | Ring fit of the settling run, Ki and Kp (MHz/V) | – | 279.4, 94.7 | 315.5, 108.1 |
 | DIVCLK's 10 to 90% rise in the open loop, taken by the behavioural DIVCLK (ps) | – | 159.8 | 124.8 |
-| Current into Vcp for the plates' creep (nA) | – | 79.071 | 24.231 |
-| Settling run settled, its phase error (ps) | – | 1, -93.6 | 1, -28.8 |
-| Settling time to within 50 ps (ns) | 1360 | 1420 | 1000 |
-| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 160 | 16013 |
-| Ring speed-up while the plates settled again at the settled Vi (%) | – | – | – |
-| Run stopped at its first settled check, whole loop or settling run (µs) | 2.248 | 3.445 | 2.245 |
-| Transistor ring at the settled state against 800 MHz (%) | – | 0.0409 | -0.0031 |
-| Ten cycles in lock: mean offset less the settling run's (ps) | – | -9.0 | -10.3 |
-| Ten cycles in lock: drift between their halves (ps) | – | 4.04 | -0.25 |
+| Drift of the behavioural ring, copied from the plate run (% a µs) | – | 0.0477 | 0.0233 |
+| Settling run settled, its phase error (ps) | – | 1, -85.7 | 1, -27.1 |
+| Settling time to within 50 ps (ns) | 1360 | 1620 | 1100 |
+| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 134 | 377 |
+| Run stopped at its first settled check, whole loop or settling run (µs) | 2.248 | 2.845 | 2.545 |
+| Vi at the end of that run against its preset (mV) | -1.49 | -2.55 | -1.51 |
+| Vi added at the handoff for the behavioural ring's drift (mV) | – | 3.89 | 1.51 |
+| Transistor ring at the settled state against 800 MHz (%) | – | 0.0487 | 0.0043 |
+| Ten cycles in lock: mean offset less the settling run's (ps) | – | -17.0 | -11.4 |
+| Ten cycles in lock: drift between their halves (ps) | – | -3.32 | -1.42 |
 | Correction of the REF step of the right sign | – | 1 | 1 |
 | Locked by the settle rule | 1 | 1 | 1 |
-| Static phase error (ps) | -46.1 | -102.5 | -39.1 |
+| Static phase error (ps) | -46.1 | -102.7 | -38.5 |
 | Change of the mean offset between the last two windows (ps) | 7.64 | – | – |
-| Vi at the end against its preset (mV) | -1.49 | 1.14 | 0.04 |
-| DC-control events | 3 | 2 | 5 |
-| Vcp headroom to compliance (mV) | 75.9 | 92.3 | 7.4 |
-| Vp headroom to compliance (mV) | 109.7 | 154.1 | 57.0 |
-| Model against transistors, same step (%) | 4.5 | 4.3 | 4.9 |
-| Supply power (mW) | 3.425 | 2.962 | 3.931 |
-| Time points of the settling run | – | 21866 | 16150 |
-| Time points of the transistor closed loop | 73603 | 78498 | 84889 |
-| Cost a point of the transistor closed loop (ms) | 30.643 | 23.711 | 27.635 |
-| CPU time of the whole bench (s) | 2714 | 2936 | 3602 |
+| DC-control events | 3 | 3 | 5 |
+| Vcp headroom to compliance (mV) | 75.9 | 67.4 | 7.1 |
+| Vp headroom to compliance (mV) | 109.7 | 154.3 | 57.1 |
+| Model against transistors, same step (%) | 4.5 | 4.1 | 4.9 |
+| Supply power (mW) | 3.425 | 2.966 | 3.931 |
 
-At tt the whole loop met the settle rule at its third check, about 110 cycles after REF started (2.248 µs). At slow the settling run on the behavioural ring settled at -93.6 ps, with 79 nA into Vcp for the plates' creep, and the transistor ring at the settled Vi and Vcp ran 0.041% fast of 800 MHz in the open loop, where Vp sits at VPREF rather than at its level in lock. Started in lock, the transistor run held its ten cycles 9.0 ps from the settling run's phase error with 4.0 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. At fast the settling run settled at -28.8 ps and the ten transistor cycles held 10.3 ps below it with 0.25 ps of drift. Vcp came within 7.4 mV of the integral pump's compliance at fast during the settling run's acquisition. Every corner started its plates from the committed presets, whose 400 ns check moved the ring by at most 0.013%.
+At tt the whole loop met the settle rule at its third check, about 110 cycles after REF started (2.248 µs). At slow the settling run on the behavioural ring, drifting as the transistor ring does, settled at -85.7 ps. With the 3.89 mV of Vi that takes back the behavioural ring's drift since its start, the transistor ring at the settled state ran 0.049% fast of 800 MHz in the open loop, where Vp sits at VPREF rather than at its level in lock. Started in lock, the transistor run held its ten cycles 17.0 ps below the settling run's phase error with 3.3 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. At fast the settling run settled at -27.1 ps and the ten transistor cycles held 11.4 ps below it with 1.4 ps of drift. Vcp came within 7.1 mV of the integral pump's compliance at fast during the settling run's acquisition. Every corner started its plates from the committed presets, whose 400 ns check moved the ring by at most 0.013%.
+
+The static phase errors at slow and fast are within 0.6 ps of those of the revision before, which held the behavioural loop with a current into Vcp (79 nA at slow, 24 nA at fast), because the ten cycles always came from the transistor ring. They still include the plates' creep. The transistor ring speeds up by 0.048% a microsecond at slow, and the loop follows with a net integral pump current of about 79 nA (Ceff r f0 / Ki with Ceff from the committed model set, calculated), which the PFD supplies with a standing pulse of about 48 ps at slow and 15 ps at fast (the current times the REF period over the integral pump's current, calculated). A chip whose plates have settled would not show that part.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
 The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
 
+### Cost of the loop bench
+
+The table gives each ngspice run of the bench in the order that it runs, from the same three runs. Time points and analysis time are ngspice's own figures, where the run prints them. The other runs are given by their wall time, which under that load is close to their CPU time.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| Band search and the 10 ps step check, osc and osc_fine (wall, s) | 166 | 189 | 310 |
+| Operating point, op (wall, s) | 29 | 15 | 11 |
+| Plate check from the preset, 400 ns, plates (wall, s) | 69 | 111 | 77 |
+| Open loop with the PFD off, phase0 (points, analysis s) | 2439, 67 | 3157, 59 | 3381, 105 |
+| Open loop with the PFD on, phase1 (points, analysis s) | 3000, 61 | 4128, 123 | 4313, 176 |
+| Open loop at the corrected preset, phase (points, analysis s) | 2993, 98 | – | – |
+| Ring gains, four runs gain_* (wall, s) | – | 96 | 124 |
+| Settling run, settle (points, analysis s) | – | 18202, 316 | 18294, 492 |
+| Open loop at the settled state, handoff (points, analysis s) | – | 4117, 122 | 4319, 154 |
+| Whole loop, loop, or transistor run, lock (points, analysis s) | 73603, 2390 | 44900, 1207 | 48446, 1440 |
+| Whole bench, CPU (s) | 2450 | 1973 | 2528 |
+| Whole bench, wall (minutes) | 48.5 | 40.5 | 49.9 |
+
+The transistor run of the two-run form now holds 52 REF cycles (ten in lock, 40 after the step and two more) against 92 before, and took 44,900 and 48,446 points at slow and fast against 78,498 and 84,889, so the bench's CPU time fell from 2936 to 1973 s at slow and from 3602 to 2528 s at fast.
+
+The ten cycles and the step are kept in one run. Run side by side from the handoff state, the step run would still need its own operating point and a few cycles in lock before the step, and it would save about eight cycles, under 4 minutes at fast. The state at the step would then be the handoff's rather than that of ten cycles in lock, which changes what agreement_pct and the correction compare. The saving would not shorten the sign-off either, because the tt bench is as long.
+
+The tt bench bounds the loop rows. Its whole loop takes 40 of its 48.5 minutes, and it must run about 110 cycles: 68 to come within 50 ps of lock from the 2.5 ns step, and the settle rule's 40-cycle window after that. The checks at cycles 100 and 105 saw 38.4 and 18.7 ps of drift, so it stopped at its first settled check at 110. Checking every cycle from 100 would save at most four cycles (about 1.5 minutes) and move the window that is judged, and a coarser step costs more Newton iterations at this size (see the next section). The runs before the loop take 8.5 minutes. Of those, the 10 ps step check, the operating point and the plate check do not depend on each other and could run side by side, which would save about 1.5 minutes. With the three loop runs started first, they end at about 50 minutes on a shared machine, so the whole sign-off can end inside 60 minutes on eight cores only if the other benches fit into the remaining five slots in that time.
+
 ### Cost of the sign-off run
 
-The sign-off rehearsal of this revision (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff runs the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops (17 in the rehearsal before, whose model bench ran longer ring runs and two PFD decks), so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes and at slow 53, and the loop at fast 61, of which its transistor run took 2387 s for 84,889 points. That run, ten cycles in lock and 80 after the step, all transistors at a 25 ps cap, is now the long pole, so the run stays well over the 30 minutes that the specification aims at. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
+The sign-off rehearsal of the revision before (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff ran the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops, so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes, at slow 53 and at fast 61, of which its transistor run, then 80 cycles after the step, took 2387 s for 84,889 points. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
 
 ### Time step of the loop
 
