@@ -106,6 +106,8 @@ At tt the whole loop met the settle rule at its third check, about 110 cycles af
 
 The static phase errors at slow and fast are within 0.6 ps of those of the revision before, which held the behavioural loop with a current into Vcp (79 nA at slow, 24 nA at fast), because the ten cycles always came from the transistor ring. They still include the plates' creep. The transistor ring speeds up by 0.048% a microsecond at slow, and the loop follows with a net integral pump current of about 79 nA (Ceff r f0 / Ki with Ceff from the committed model set, calculated), which the PFD supplies with a standing pulse of about 48 ps at slow and 15 ps at fast (the current times the REF period over the integral pump's current, calculated). A chip whose plates have settled would not show that part.
 
+The plates do not settle within a run that the bench can afford, so the behavioural ring copies their drift rather than waiting for it to end. A 3 µs ring run from the committed preset at slow (settle_plates of python/rcc/plates.py with the loop bench's models and cells at slow, run once and not committed) sped the ring up from 801.069 to 801.865 MHz. Over its first 400 ns the ring gained 0.0047% each 100 ns, as the bench's check found, and over its last 400 ns still 0.0019%, so the drift had fallen by only about 2.5 times in 2.8 µs. Note that a single 100 ns window reads the drift to about ±0.002%, because the gain of one window over the next ranged from 0.001 to 0.007% in that run.
+
 ![Lock transient at tt](plots/lock_tt.png)
 
 The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
