@@ -39,19 +39,34 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench (bench/loop.py) runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% over its last 100 ns, the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
+The loop bench runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% over its last 100 ns, the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
 
 At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in its pipe mode, halts every five reference cycles from cycle 100 on, and the bench stops the run at the first halt at which the settle rule holds (python/rcc/lock.py, judge_lock), or after 140 cycles. A halt costs one write of the waveforms.
 
 The first open-loop run predicts the whole loop's time points from its density over its last 40 ns, and its time at a fixed 24 ms a point, the cost of a point of the whole PLL at tt. The choice therefore follows the circuit and the corner, never the machine's load. At slow and fast the prediction passes 30 minutes, so the bench takes the specification's two-run form. The floating plates' levels follow Vi, so where the Vi of lock, estimated from the first open-loop run, lies more than 10 mV from the first plate run's, or where that run still moved the ring by more than 0.005% over its last 100 ns, the plates are settled again for 1.5 µs at the estimated Vi, from the first run's levels (at slow, plates settled 30 mV higher left the ring 0.22% slower than plates settled at the Vi of lock). Every later run takes these plates.
 
-1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, and Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step. The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. A current into Vcp stands in for the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with (ring_tail_pct over 100 ns), and the transistor loop follows that drift with a net integral pump current of Ceff times the rate times the frequency, over Ki, which moves its balance point by tens of picoseconds. The bench prints that current as twin_creep_na, with Ceff from C1, Cb and C2 of the corner's committed model set. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 138 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
-2. An open-loop run of the transistor PLL at the settled Vi and Vcp times the ring and finds its first DIVCLK edge.
-3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 80 more cycles. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 80 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
+1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 (1 + r t) + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step, and r is the drift of the transistor ring over the plate run's last 100 ns (ring_tail_pct). The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. The drift term copies the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with, and the transistor loop follows that drift with a net integral pump current of Ceff r f0 / Ki, which the PFD supplies with a standing pulse and which moves its balance point by tens of picoseconds. With the same drift the settling run balances where the transistor run will, and no source is added to the filter. The bench prints r as twin_drift_pct_per_us. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 78 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
+2. An open-loop run of the transistor PLL at the settled Vcp times the ring and finds its first DIVCLK edge. Its plates are those of the plate run's end, where the behavioural ring's drift started, so Vi is the settled Vi plus the drift that the behavioural ring ran up since, f0 r t / Ki at the settling run's end (vi_drift_mv).
+3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 40 more cycles, two cycles more than the agreement reads. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 40 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
 
 The model's run of the same step (bench/loop_step.sv) uses the committed parameter set of the corner (model/params), which is the set that ships. The model bench compares that set with its own block runs at every corner and prints the largest change.
 
-Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), with the three corners side by side beside the other benches on eight cores, so the CPU times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set.
+The bench is split by job, and `signoff` calls bench/loop.py:
+
+| File | Contents |
+|---|---|
+| bench/loop.py | Command line, run folder and cells, band and Vi presets, plates, the first open-loop run and the choice of form |
+| bench/loop_whole.py | Whole transistor loop, judged by the settle rule, with the model's step from the same presets |
+| bench/loop_two_run.py | Behavioural ring, settling run, and the transistor run in lock and through the step |
+| python/rcc/loop_sim.py | ngspice runs in batch and pipe mode, step caps and CPU accounting |
+| python/rcc/loop_deck.py | Control codes, the PLL's deck with its presets, and the oscillator instances of the ring runs |
+| python/rcc/loop_ring.py | Ring runs: band search, Vi preset, step error and the ring's gains |
+| python/rcc/plates.py | Bank plates: their run, the committed presets and the second settling near the Vi of lock |
+| python/rcc/loop_open.py | Operating point and the open-loop runs of the whole PLL |
+| python/rcc/loop_checks.py | Settle checks, Vcp's trend, the pumps' compliance and the cost of a run |
+| python/rcc/loop_model.py | The same phase step in the SystemVerilog model |
+
+Every column comes from `signoff sim signoff/raisecapclock.toml loop --corner C --out build/sim-loop-C` on this revision, the three corners started side by side on eight cores that other runs shared (a load of 6 to 14), so the CPU and wall times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set. The tt column matches the sign-off rehearsal of the revision before to the last digit, time points included, because the whole loop did not change.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -60,7 +75,6 @@ Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a 
 | Vi preset from the tuning runs (V) | 0.9261 | 0.8736 | 0.8886 |
 | Plates from their committed preset | 1 | 1 | 1 |
 | Ring's move over the 400 ns check from the preset (%) | 0.0132 | 0.0133 | 0.0067 |
-| Ring speed-up while the plates settle from the operating point (%) | – | – | – |
 | Ring speed-up over the plate run's last 100 ns (%) | -0.0024 | 0.0048 | 0.0023 |
 | Ring's shift with the PFD running (%) | -0.007 | -0.014 | -0.012 |
 | Vi preset of the closed loop (V) | 0.9123 | 0.8449 | 0.8835 |
@@ -68,39 +82,64 @@ Every column comes from the sign-off rehearsal of this revision (`.ci/run` on a 
 | Whole closed loop, predicted (minutes) | 33 | 47 | 48 |
 | Ring fit of the settling run, Ki and Kp (MHz/V) | – | 279.4, 94.7 | 315.5, 108.1 |
 | DIVCLK's 10 to 90% rise in the open loop, taken by the behavioural DIVCLK (ps) | – | 159.8 | 124.8 |
-| Current into Vcp for the plates' creep (nA) | – | 79.071 | 24.231 |
-| Settling run settled, its phase error (ps) | – | 1, -93.6 | 1, -28.8 |
-| Settling time to within 50 ps (ns) | 1360 | 1420 | 1000 |
-| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 160 | 16013 |
-| Ring speed-up while the plates settled again at the settled Vi (%) | – | – | – |
-| Run stopped at its first settled check, whole loop or settling run (µs) | 2.248 | 3.445 | 2.245 |
-| Transistor ring at the settled state against 800 MHz (%) | – | 0.0409 | -0.0031 |
-| Ten cycles in lock: mean offset less the settling run's (ps) | – | -9.0 | -10.3 |
-| Ten cycles in lock: drift between their halves (ps) | – | 4.04 | -0.25 |
+| Drift of the behavioural ring, copied from the plate run (% a µs) | – | 0.0477 | 0.0233 |
+| Settling run settled, its phase error (ps) | – | 1, -85.7 | 1, -27.1 |
+| Settling time to within 50 ps (ns) | 1360 | 1620 | 1100 |
+| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 134 | 377 |
+| Run stopped at its first settled check, whole loop or settling run (µs) | 2.248 | 2.845 | 2.545 |
+| Vi at the end of that run against its preset (mV) | -1.49 | -2.55 | -1.51 |
+| Vi added at the handoff for the behavioural ring's drift (mV) | – | 3.89 | 1.51 |
+| Transistor ring at the settled state against 800 MHz (%) | – | 0.0487 | 0.0043 |
+| Ten cycles in lock: mean offset less the settling run's (ps) | – | -17.0 | -11.4 |
+| Ten cycles in lock: drift between their halves (ps) | – | -3.32 | -1.42 |
 | Correction of the REF step of the right sign | – | 1 | 1 |
 | Locked by the settle rule | 1 | 1 | 1 |
-| Static phase error (ps) | -46.1 | -102.5 | -39.1 |
+| Static phase error (ps) | -46.1 | -102.7 | -38.5 |
 | Change of the mean offset between the last two windows (ps) | 7.64 | – | – |
-| Vi at the end against its preset (mV) | -1.49 | 1.14 | 0.04 |
-| DC-control events | 3 | 2 | 5 |
-| Vcp headroom to compliance (mV) | 75.9 | 92.3 | 7.4 |
-| Vp headroom to compliance (mV) | 109.7 | 154.1 | 57.0 |
-| Model against transistors, same step (%) | 4.5 | 4.3 | 4.9 |
-| Supply power (mW) | 3.425 | 2.962 | 3.931 |
-| Time points of the settling run | – | 21866 | 16150 |
-| Time points of the transistor closed loop | 73603 | 78498 | 84889 |
-| Cost a point of the transistor closed loop (ms) | 30.643 | 23.711 | 27.635 |
-| CPU time of the whole bench (s) | 2714 | 2936 | 3602 |
+| DC-control events | 3 | 3 | 5 |
+| Vcp headroom to compliance (mV) | 75.9 | 67.4 | 7.1 |
+| Vp headroom to compliance (mV) | 109.7 | 154.3 | 57.1 |
+| Model against transistors, same step (%) | 4.5 | 4.1 | 4.9 |
+| Supply power (mW) | 3.425 | 2.966 | 3.931 |
 
-At tt the whole loop met the settle rule at its third check, about 110 cycles after REF started (2.248 µs). At slow the settling run on the behavioural ring settled at -93.6 ps, with 79 nA into Vcp for the plates' creep, and the transistor ring at the settled Vi and Vcp ran 0.041% fast of 800 MHz in the open loop, where Vp sits at VPREF rather than at its level in lock. Started in lock, the transistor run held its ten cycles 9.0 ps from the settling run's phase error with 4.0 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. At fast the settling run settled at -28.8 ps and the ten transistor cycles held 10.3 ps below it with 0.25 ps of drift. Vcp came within 7.4 mV of the integral pump's compliance at fast during the settling run's acquisition. Every corner started its plates from the committed presets, whose 400 ns check moved the ring by at most 0.013%.
+At tt the whole loop met the settle rule at its third check, about 110 cycles after REF started (2.248 µs). At slow the settling run on the behavioural ring, drifting as the transistor ring does, settled at -85.7 ps. With the 3.89 mV of Vi that takes back the behavioural ring's drift since its start, the transistor ring at the settled state ran 0.049% fast of 800 MHz in the open loop, where Vp sits at VPREF rather than at its level in lock. Started in lock, the transistor run held its ten cycles 17.0 ps below the settling run's phase error with 3.3 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. At fast the settling run settled at -27.1 ps and the ten transistor cycles held 11.4 ps below it with 1.4 ps of drift. Vcp came within 7.1 mV of the integral pump's compliance at fast during the settling run's acquisition. Every corner started its plates from the committed presets, whose 400 ns check moved the ring by at most 0.013%.
+
+The static phase errors at slow and fast are within 0.6 ps of those of the revision before, which held the behavioural loop with a current into Vcp (79 nA at slow, 24 nA at fast), because the ten cycles always came from the transistor ring. They still include the plates' creep. The transistor ring speeds up by 0.048% a microsecond at slow, and the loop follows with a net integral pump current of about 79 nA (Ceff r f0 / Ki with Ceff from the committed model set, calculated), which the PFD supplies with a standing pulse of about 48 ps at slow and 15 ps at fast (the current times the REF period over the integral pump's current, calculated). A chip whose plates have settled would not show that part.
+
+The plates do not settle within a run that the bench can afford, so the behavioural ring copies their drift rather than waiting for it to end. A 3 µs ring run from the committed preset at slow (settle_plates of python/rcc/plates.py with the loop bench's models and cells at slow, run once and not committed) sped the ring up from 801.069 to 801.865 MHz. Over its first 400 ns the ring gained 0.0047% each 100 ns, as the bench's check found, and over its last 400 ns still 0.0019%, so the drift had fallen by only about 2.5 times in 2.8 µs. Note that a single 100 ns window reads the drift to about ±0.002%, because the gain of one window over the next ranged from 0.001 to 0.007% in that run.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
 The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
 
+### Cost of the loop bench
+
+The table gives each ngspice run of the bench in the order that it runs, from the same three runs. Time points and analysis time are ngspice's own figures, where the run prints them. The other runs are given by their wall time, which under that load is close to their CPU time.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| Band search and the 10 ps step check, osc and osc_fine (wall, s) | 166 | 189 | 310 |
+| Operating point, op (wall, s) | 29 | 15 | 11 |
+| Plate check from the preset, 400 ns, plates (wall, s) | 69 | 111 | 77 |
+| Open loop with the PFD off, phase0 (points, analysis s) | 2439, 67 | 3157, 59 | 3381, 105 |
+| Open loop with the PFD on, phase1 (points, analysis s) | 3000, 61 | 4128, 123 | 4313, 176 |
+| Open loop at the corrected preset, phase (points, analysis s) | 2993, 98 | – | – |
+| Ring gains, four runs gain_* (wall, s) | – | 96 | 124 |
+| Settling run, settle (points, analysis s) | – | 18202, 316 | 18294, 492 |
+| Open loop at the settled state, handoff (points, analysis s) | – | 4117, 122 | 4319, 154 |
+| Whole loop, loop, or transistor run, lock (points, analysis s) | 73603, 2390 | 44900, 1207 | 48446, 1440 |
+| Whole bench, CPU (s) | 2450 | 1973 | 2528 |
+| Whole bench, wall (minutes) | 48.5 | 40.5 | 49.9 |
+
+The transistor run of the two-run form now holds 52 REF cycles (ten in lock, 40 after the step and two more) against 92 before, and took 44,900 and 48,446 points at slow and fast against 78,498 and 84,889, so the bench's CPU time fell from 2936 to 1973 s at slow and from 3602 to 2528 s at fast.
+
+The ten cycles and the step are kept in one run. Run side by side from the handoff state, the step run would still need its own operating point and a few cycles in lock before the step, and it would save about eight cycles, under 4 minutes at fast. The state at the step would then be the handoff's rather than that of ten cycles in lock, which changes what agreement_pct and the correction compare. The saving would not shorten the sign-off either, because the tt bench is as long.
+
+The tt bench bounds the loop rows. Its whole loop takes 40 of its 48.5 minutes, and it must run about 110 cycles: 68 to come within 50 ps of lock from the 2.5 ns step, and the settle rule's 40-cycle window after that. The checks at cycles 100 and 105 saw 38.4 and 18.7 ps of drift, so it stopped at its first settled check at 110. Checking every cycle from 100 would save at most four cycles (about 1.5 minutes) and move the window that is judged, and a coarser step costs more Newton iterations at this size (see the next section). The runs before the loop take 8.5 minutes. Of those, the 10 ps step check, the operating point and the plate check do not depend on each other and could run side by side, which would save about 1.5 minutes. With the three loop runs started first, they end at about 50 minutes on a shared machine, so the whole sign-off can end inside 60 minutes on eight cores only if the other benches fit into the remaining five slots in that time.
+
 ### Cost of the sign-off run
 
-The sign-off rehearsal of this revision (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff runs the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops (17 in the rehearsal before, whose model bench ran longer ring runs and two PFD decks), so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes and at slow 53, and the loop at fast 61, of which its transistor run took 2387 s for 84,889 points. That run, ten cycles in lock and 80 after the step, all transistors at a 25 ps cap, is now the long pole, so the run stays well over the 30 minutes that the specification aims at. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
+The sign-off rehearsal of the revision before (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff ran the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops, so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes, at slow 53 and at fast 61, of which its transistor run, then 80 cycles after the step, took 2387 s for 84,889 points. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
 
 ### Time step of the loop
 
