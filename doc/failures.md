@@ -173,6 +173,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The balanced output buffer stalled the loop bench at slow.** With the /1 path of rcc_outbuf balanced, the plain operating point of the whole PLL at slow (op.sp of bench/loop.py, schematic) failed dynamic gmin, true gmin and source stepping within 24 s, and ngspice fell back to a 10 µs transient operating point in which the ring runs free. In a rehearsal of `.ci/run` it was still running after 30 minutes. The buffer was not the cause. Dynamic gmin stepping stopped at 9.640e-10 S with either buffer, and the old buffer failed too in three of four copies of op.sp with the supply written as 1.7100 V or raised by 0.3 to 0.9 mV. It had passed only because one step jumped across that point. CKV is low in the operating point, so run_n and q, the outputs of the two TSPC stages in rcc_div2, have no DC path and leakage sets RUN_CK and CK2. Near 1e-9 S of gmin they cross mid-rail and the counter flips between states (a walk of a shunt on every node down from 1 GΩ, each step started from the last). Fix: a PMOS holds q high while RUN_CK is low, so CK2 stays low and the counter rests in its start state. Its drain on q makes the first DIVCLK edge 1 to 3 ps later (div_start.sp). Dynamic gmin stepping still stops near 8.5e-10 S, where run_n crosses, but true gmin stepping now finishes. Copies of op.sp at five supplies up to 0.9 mV above nominal took 8 to 17 s at slow with either buffer, and 6 to 17 s at tt and 16 to 20 s at fast with the balanced one, where both buffers had needed 12 to 18 s of true gmin stepping before. The loop bench's presets at slow (`bench/loop.py --corner slow --presets-only`) then took 9.4 minutes, 11 s of it the operating point. A bleeder on run_n made dynamic gmin stepping pass too, but it lifted a running run_n in every low phase of CKV and moved the first DIVCLK edge at N = 16 by 7 ps at slow (div_start.sp), so it was not kept.
 - **The bank plates started about 0.15 V high in every run of the whole PLL.** The loop bench set each plate by .ic to its mean over the plate run's last 100 ns. At the operating point the ring stands still and its nodes sit below their mean in oscillation, so once the ring swung, each off plate rose with its node and settled about 0.15 V above the level it had held (a 400 ns check run from those levels at tt, schematic). The ring then ran about 0.16% fast at the start of each run and slowed as the plates leaked back, and the loop's balance point followed that drift. Fix: each plate is set to its ring node's level at the operating point plus the capacitor's mean voltage at the end of the plate run. From plates set that way, a 400 ns run at tt moved the ring 0.013% and the plates by at most 8 mV. Note that the plates still creep after 1.5 µs (0.011% of the ring's frequency over the last 100 ns at tt), and with the large effective capacitance of the filter a steady drift of that rate moves the loop's balance point by about 85 ps (Ceff Tref df/dt / (Ki Ii), with Ceff = 48 pF, Ii = 33 µA and Ki = 288 MHz/V), so the static phase errors of the loop bench include part of that creep, which a settled chip would not show.
 - **The behavioural DIVCLK edge is coarser in the settling run than its fit.** The fitted edge rises in 160 ps from 10 to 90% at slow, but the settling run steps up to 200 ps and took about ten points across each edge, and read from those points the edge rose in 179 to 211 ps (settle.txt of the loop bench at slow in the sign-off rehearsal, schematic). The PFD therefore sees an edge somewhat slower than the dividers'. The ten transistor cycles still drifted only 4.0 ps at slow, so the step cap was left as it is; a cap of about 20 ps over the edges would follow the fit, at the cost of more points in the settling run. Not fixed.
+- **The two-run form held its behavioural loop with an ideal current into Vcp** (79 nA at slow, 24 nA at fast) in place of the bank plates' creep, where only the oscillator and dividers may be behavioural. Fix: the behavioural ring copies the transistor ring's own drift, read over the last 100 ns of the plate run (f0(1 + r t)), and Vi is raised at the handoff by the drift that it built up. In `signoff sim` at slow and fast (schematic, two-run form, split bench) the ten transistor cycles held lock at -102.7 ps with -3.32 ps of drift and at -38.5 ps with -1.42 ps. The creep still sets about 48 ps of the slow figure (calculated), because the plates settle too slowly for an affordable run: a 3 µs ring-only run at slow cut the drift only from 0.0047% to 0.0019% a 100 ns window.
 
 ## Block decks at the crossings (make crossings)
 
