@@ -1,25 +1,21 @@
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
-
-import model  # noqa: E402
-from model import BenchError  # noqa: E402
+from rcc import model_dcctl, model_deck, model_loop, model_pfd, model_ring, model_runs
+from rcc.model_deck import BenchError
 
 
 def test_figures_read_trailing_text():
     log = "qrc_dn              =  -3.03815e-13 from=  4.5e-08 to=  9.5e-08\nleak_vi = 3.4E-16\n"
-    assert model.figures(log, ["qrc_dn", "leak_vi"], "deck") == {"qrc_dn": -3.03815e-13, "leak_vi": 3.4e-16}
+    assert model_deck.figures(log, ["qrc_dn", "leak_vi"], "deck") == {"qrc_dn": -3.03815e-13, "leak_vi": 3.4e-16}
 
 
 @pytest.mark.parametrize("log", ["other = 1\n", "qrc_dn = nan\n", "qrc_dn = \n"])
 def test_figures_missing_or_garbled_fail(log):
     with pytest.raises(BenchError):
-        model.figures(log, ["qrc_dn"], "deck")
+        model_deck.figures(log, ["qrc_dn"], "deck")
 
 
 def dc_inputs(error, step=0.03):
@@ -40,7 +36,7 @@ def dc_inputs(error, step=0.03):
 @pytest.mark.parametrize("error,best", [(0.05, 6), (-0.05, 10)])
 def test_dc_ratio_error_and_best_code_both_signs(error, best):
     currents, charge, capacitance = dc_inputs(error)
-    result = model.dc_figures(currents, charge, capacitance)
+    result = model_dcctl.dc_figures(currents, charge, capacitance)
     assert result["ratio_error"] == pytest.approx(error, abs=1e-9)
     assert result["codes"][8]["error_dn"] == pytest.approx(error, abs=1e-9)
     assert result["best_code"] == best
@@ -53,7 +49,7 @@ def test_dc_charge_of_wrong_sign_fails():
     currents, charge, capacitance = dc_inputs(0.0)
     charge["qcomp_up"] = -charge["qcomp_up"]
     with pytest.raises(BenchError):
-        model.dc_figures(currents, charge, capacitance)
+        model_dcctl.dc_figures(currents, charge, capacitance)
 
 
 def write_set(path, values):
@@ -68,14 +64,14 @@ def test_compare_sets_in_both_orders(tmp_path, order):
     measured = {"r_ohm": 36e3, "c1_f": 1.01e-12}
     path = tmp_path / "set.svh"
     write_set(path, {key: committed[key] for key in order})
-    key, difference = model.compare_sets({key: measured[key] for key in order}, str(path))
+    key, difference = model_loop.compare_sets({key: measured[key] for key in order}, str(path))
     assert key == "r_ohm"
     assert difference == pytest.approx(2 / 36, rel=1e-6)
 
 
 def test_compare_sets_without_file_fails(tmp_path):
     with pytest.raises(BenchError):
-        model.compare_sets({"r_ohm": 1.0}, str(tmp_path / "none.svh"))
+        model_loop.compare_sets({"r_ohm": 1.0}, str(tmp_path / "none.svh"))
 
 
 class Generator:
@@ -89,7 +85,7 @@ class Generator:
 def test_worst_residual_puts_target_between_bands():
     table = [800e6 * 1.04 ** (-band) for band in range(64)]
     table[12] = 803e6
-    scales = model.worst_residual_scales(Generator(table), {})
+    scales = model_runs.worst_residual_scales(Generator(table), {})
     scaled = [freq * scales[16] for freq in table]
     nearest = sorted(scaled, key=lambda freq: abs(math.log(freq / 800e6)))[:2]
     assert abs(math.log(nearest[0] / 800e6)) == pytest.approx(abs(math.log(nearest[1] / 800e6)), rel=1e-6)
@@ -99,11 +95,11 @@ def test_worst_residual_puts_target_between_bands():
 def test_subckt_ports_follow_continuations(tmp_path):
     path = tmp_path / "rcc_div2.spice"
     path.write_text(".subckt rcc_div2 CKV DIV_RUN\n+ CK2 RUN_CK VDD VSS\nm1 a b c d nfet\n.ends\n")
-    assert model.subckt_ports([str(path)]) == {"rcc_div2": ["CKV", "DIV_RUN", "CK2", "RUN_CK", "VDD", "VSS"]}
+    assert model_deck.subckt_ports([str(path)]) == {"rcc_div2": ["CKV", "DIV_RUN", "CK2", "RUN_CK", "VDD", "VSS"]}
 
 
 def test_unknown_port_stops_the_instance(tmp_path):
-    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {"rcc_div2": ["CKV", "SCAN", "VDD", "VSS"]})
+    bench = model_deck.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {"rcc_div2": ["CKV", "SCAN", "VDD", "VSS"]})
     with pytest.raises(BenchError):
         bench.instance("div2", "rcc_div2")
 
@@ -112,23 +108,23 @@ def test_recovered_stepping_hides_its_error_only():
     taken_over = ("Note: Starting dynamic gmin stepping\n\nError: 8.7e+219, 2 out of range for ^\n"
                   "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
                   "Note: True gmin stepping completed\n")
-    assert "error" not in model.recovered(taken_over).lower()
+    assert "error" not in model_deck.recovered(taken_over).lower()
     failed = taken_over.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
-    assert "error" in model.recovered(failed).lower()
-    assert "error" in model.recovered("Error: singular matrix\n").lower()
+    assert "error" in model_deck.recovered(failed).lower()
+    assert "error" in model_deck.recovered("Error: singular matrix\n").lower()
 
 
 def gain_readings(f_mid, ki, kp, curvature):
     """Gain points of a band with f = f_mid (1 + c dv^2) + ki dv + kp (vp - 0.9)."""
     def f(vi, vp):
-        dv = vi - model.SEARCH_VI
+        dv = vi - model_deck.SEARCH_VI
         return f_mid * (1 + curvature * dv ** 2) + ki * dv + kp * (vp - 0.9)
-    low, high = model.VI_POINTS
-    return [f(low, 0.9), f(high, 0.9), f(0.9, 0.9 - model.VP_STEP), f(0.9, 0.9 + model.VP_STEP)]
+    low, high = model_ring.VI_POINTS
+    return [f(low, 0.9), f(high, 0.9), f(0.9, 0.9 - model_ring.VP_STEP), f(0.9, 0.9 + model_ring.VP_STEP)]
 
 
 def test_ring_gains_of_a_known_curve():
-    result = model.ring_gains(794e6, gain_readings(794e6, 290e6, 100e6, -0.02), 800e6)
+    result = model_ring.ring_gains(794e6, gain_readings(794e6, 290e6, 100e6, -0.02), 800e6)
     vi_lock = result["vi_lock_v"]
     assert 794e6 * (1 - 0.02 * (vi_lock - 0.9) ** 2) + 290e6 * (vi_lock - 0.9) == pytest.approx(800e6, rel=1e-9)
     assert vi_lock == pytest.approx(0.9 + 6 / 290, rel=1e-3)
@@ -138,7 +134,7 @@ def test_ring_gains_of_a_known_curve():
 
 
 def test_ring_gains_follow_the_sign_of_each_input():
-    result = model.ring_gains(794e6, gain_readings(794e6, -290e6, -100e6, 0.0), 780e6)
+    result = model_ring.ring_gains(794e6, gain_readings(794e6, -290e6, -100e6, 0.0), 780e6)
     assert result["ki_hz_per_v"] == pytest.approx(-290e6, rel=1e-9)
     assert result["kp_hz_per_v"] == pytest.approx(-100e6, rel=1e-9)
     assert result["vi_lock_v"] == pytest.approx(0.9 + 14 / 290, rel=1e-9)
@@ -148,7 +144,7 @@ def test_ring_gains_follow_the_sign_of_each_input():
                                       [0.0, 900e6, 790e6, 800e6]])
 def test_ring_gains_without_lock_or_with_garbled_points_fail(readings):
     with pytest.raises(BenchError):
-        model.ring_gains(794e6, readings, 800e6)
+        model_ring.ring_gains(794e6, readings, 800e6)
 
 
 def write_ring(path, frequency, stop, step=10e-12):
@@ -160,27 +156,27 @@ def write_ring(path, frequency, stop, step=10e-12):
 
 
 def test_ring_frequency_reads_its_cycles_and_fails_short(tmp_path):
-    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {})
-    write_ring(tmp_path / "ring.txt", 800e6, model.RING_SETTLE + 7e-9)
-    assert model.ring_frequency(bench, "ring.txt", 1.25e-9, 5) == pytest.approx(800e6, rel=1e-4)
+    bench = model_deck.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {})
+    write_ring(tmp_path / "ring.txt", 800e6, model_ring.RING_SETTLE + 7e-9)
+    assert model_ring.ring_frequency(bench, "ring.txt", 1.25e-9, 5) == pytest.approx(800e6, rel=1e-4)
     with pytest.raises(BenchError):
-        model.ring_frequency(bench, "ring.txt", 1.25e-9, model.RING_CYCLES)
+        model_ring.ring_frequency(bench, "ring.txt", 1.25e-9, model_ring.RING_CYCLES)
 
 
 def test_ring_deck_lasts_for_its_longest_period(tmp_path):
-    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt",
+    bench = model_deck.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt",
                         {"rcc_bias": [], "rcc_vco": [], "rcc_div2": ["CKV", "DIV_RUN", "CK2", "VDD", "VSS"]})
-    deck = model.ring_deck(bench, {"vpref": 0.9}, [(0, 0.9, 0.9, 1 / 240e6, 1 / 400e6)], "ends", 100, 10)
+    deck = model_ring.ring_deck(bench, {"vpref": 0.9}, [(0, 0.9, 0.9, 1 / 240e6, 1 / 400e6)], "ends", 100, 10)
     step, stop = [float(word) for word in next(line for line in deck.splitlines()
                                                 if line.startswith("tran")).split()[1:3]]
     assert step == pytest.approx(1 / 240e6 / 100, rel=1e-3)
-    assert stop == pytest.approx(model.RING_SETTLE + 11 / 400e6 * model.RING_SPARE, rel=1e-3)
+    assert stop == pytest.approx(model_ring.RING_SETTLE + 11 / 400e6 * model_ring.RING_SPARE, rel=1e-3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_flag_thresholds_in_both_orders(order):
     readings = [(0.6e-9, True, False), (0.8e-9, False, False), (3.5e-9, False, False), (4.0e-9, False, True)]
-    near, far = model.flag_thresholds(readings[::order], 0.33e-9)
+    near, far = model_pfd.flag_thresholds(readings[::order], 0.33e-9)
     assert near == pytest.approx(1.03e-9)
     assert far == pytest.approx(4.08e-9)
 
@@ -191,23 +187,23 @@ def test_flag_thresholds_in_both_orders(order):
     [(0.6e-9, True, True), (0.8e-9, False, False), (4.0e-9, False, True)]])
 def test_flags_that_never_or_twice_switch_fail(readings):
     with pytest.raises(BenchError):
-        model.flag_thresholds(readings, 0.33e-9)
+        model_pfd.flag_thresholds(readings, 0.33e-9)
 
 
 def test_flags_are_read_after_ref_falls_in_each_offset_cycle(tmp_path):
     ports = {"rcc_pfd": ["REF", "DIVCLK", "LOOP_EN", "UP", "UPB", "DN", "DNB", "LD_NEAR", "LD_FAR", "VDD", "VSS"],
              "rcc_cp_prop": [], "rcc_cp_int": []}
-    bench = model.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", ports)
-    offsets = model.pfd_offsets(bench)
-    assert offsets == [0.0] * model.LOCK_CYCLES + model.FLAG_OFFSETS
-    body = model.pfd_body(bench, offsets, 10e-12, "pfd")
+    bench = model_deck.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", ports)
+    offsets = model_pfd.pfd_offsets(bench)
+    assert offsets == [0.0] * model_pfd.LOCK_CYCLES + model_pfd.FLAG_OFFSETS
+    body = model_pfd.pfd_body(bench, offsets, 10e-12, "pfd")
     pwl = [float(word) for word in body.split("vfbs s_fb 0 PWL(")[1].split(")")[0].split()]
     falls = [time for time, before, after in zip(pwl[2::2], pwl[1::2], pwl[3::2]) if before > after]
     stop = float(next(line for line in body.splitlines() if line.startswith("tran")).split()[2])
-    for index, offset in enumerate(model.FLAG_OFFSETS):
-        cycle = model.LOCK_CYCLES + index
-        ref_rise = model.REF_START + cycle * model.REF_PERIOD
-        at = model.flag_read_time(index)
+    for index, offset in enumerate(model_pfd.FLAG_OFFSETS):
+        cycle = model_pfd.LOCK_CYCLES + index
+        ref_rise = model_pfd.REF_START + cycle * model_deck.REF_PERIOD
+        at = model_pfd.flag_read_time(index)
         assert any(abs(fall - ref_rise - offset) < 1e-10 for fall in falls)
-        assert ref_rise + model.REF_PERIOD / 2 < at < ref_rise + model.REF_PERIOD
-    assert model.flag_read_time(len(model.FLAG_OFFSETS) - 1) < stop
+        assert ref_rise + model_deck.REF_PERIOD / 2 < at < ref_rise + model_deck.REF_PERIOD
+    assert model_pfd.flag_read_time(len(model_pfd.FLAG_OFFSETS) - 1) < stop
