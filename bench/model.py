@@ -160,6 +160,8 @@ def main():
     # Parameter set of the run
     values = model_values(levels, ring, pumps, capacitance, dc, leakage, pfd, dividers,
                           parse_stand_ins(args.stand_in))
+    for key in ("cp_vp_min_v", "cp_vp_max_v", "cp_vcp_min_v", "cp_vcp_max_v"):
+        print(f"{key[3:]} = {values[key]:.3f}")
     with open(os.path.join(folder, "measured.json"), "w") as handle:
         json.dump({args.corner: values}, handle, indent=1)
     if args.dictionary:

@@ -14,6 +14,10 @@ XHIGH_TC2 = 2.7e-6
 XHIGH_TNOM = 25.0
 
 
+# Pump compliance, where up and down part by this much
+MATCH_LIMIT = 0.02
+
+
 # Levels and bias start-up
 
 def measure_levels(bench):
@@ -60,12 +64,15 @@ def measure_pumps(bench, codes):
     lines = [f"vdd VDD 0 {vdd}", f"vhi HI 0 {vdd}", f"vout SWEEP 0 PWL(0 0.05 10u {vdd - 0.05:.3f})"]
     for bit_index in range(4):
         lines.append(f"vc{bit_index} C{bit_index} 0 0")
-    for cell, short in (("rcc_cp_prop", "p"), ("rcc_cp_int", "i")):
+
+    # Bias each pair of up and down pumps from its own bias block, as the macro biases one of each
+    for state in states:
+        lines.append(bias_lines(bench, ("IB_CPP", "IB_CPI"), f"_{state}"))
+    for cell, short, net in (("rcc_cp_prop", "p", "IB_CPP"), ("rcc_cp_int", "i", "IB_CPI")):
         for state, nets in states.items():
             tag = f"{short}{state}"
-            lines.append(f"ib{tag} VDD b{tag} 10u")
             lines.append(f"vm{tag} SWEEP o{tag} 0")
-            port_nets = dict(nets, IBIAS=f"b{tag}", OUT=f"o{tag}")
+            port_nets = dict(nets, IBIAS=f"{net}_{state}", OUT=f"o{tag}")
             lines.append(bench.instance(tag, cell, port_nets))
     lines.append(".options method=trap")
     lines.append(".control")
@@ -103,22 +110,45 @@ def measure_pumps(bench, codes):
             mid = float(np.interp(0.9, sweep, current))
             if mid <= 0:
                 raise BenchError(f"pump {name} at code {code} gives {mid * 1e6:.2f} uA at 0.9 V")
-            inside = np.abs(current / mid - 1) <= 0.1
-            centre = int(np.argmin(np.abs(sweep - 0.9)))
-            low = high = centre
-            while low > 0 and inside[low - 1]:
-                low -= 1
-            while high < len(sweep) - 1 and inside[high + 1]:
-                high += 1
-            entry[name] = {"a": mid, "low_v": float(sweep[low]), "high_v": float(sweep[high])}
-        for name in ("prop", "int"):
-            low = max(entry[f"{name}_up"]["low_v"], entry[f"{name}_dn"]["low_v"])
-            high = min(entry[f"{name}_up"]["high_v"], entry[f"{name}_dn"]["high_v"])
-            if low <= sweep[0] + 1e-6 or high >= sweep[-1] - 1e-6:
+            low, high = window_around(sweep, np.abs(current / mid - 1) <= 0.1)
+            entry[name] = {"a": mid, "low_v": low, "high_v": high}
+        for column, name in enumerate(("prop", "int")):
+            try:
+                low, high = matched_window(sweep, currents[:, 2 * column], currents[:, 2 * column + 1])
+            except BenchError as error:
+                raise BenchError(f"the {name} pump at code {code}: {error}") from error
+            entry[name] = {"low_v": max(low, entry[f"{name}_up"]["low_v"], entry[f"{name}_dn"]["low_v"]),
+                           "high_v": min(high, entry[f"{name}_up"]["high_v"], entry[f"{name}_dn"]["high_v"])}
+            if entry[name]["low_v"] <= sweep[0] + 1e-6 or entry[name]["high_v"] >= sweep[-1] - 1e-6:
                 raise BenchError(f"the {name} pump at code {code} holds its current to the end of the sweep, "
                                  f"so its compliance is not found")
         result[code] = entry
     return result
+
+
+def window_around(sweep, inside, centre_v=0.9):
+    """Ends of the run of points inside that holds the sweep point nearest centre_v."""
+    centre = int(np.argmin(np.abs(sweep - centre_v)))
+    if not inside[centre]:
+        raise BenchError(f"the sweep is outside its window at {sweep[centre]:.3f} V")
+    low = high = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < len(sweep) - 1 and inside[high + 1]:
+        high += 1
+    return float(sweep[low]), float(sweep[high])
+
+
+def matched_window(sweep, up, down, limit=MATCH_LIMIT):
+    """Output range around 0.9 V over which the up/down ratio stays within limit of its value at 0.9 V.
+
+    A standing mismatch at 0.9 V is the model's cp_*_mismatch, so the window measures only how far the
+    output can swing before the two currents part."""
+    if np.any(down <= 0) or np.any(up <= 0):
+        raise BenchError("a pump current is not positive over the sweep")
+    ratio = up / down
+    centre = float(np.interp(0.9, sweep, ratio))
+    return window_around(sweep, np.abs(ratio / centre - 1) <= limit)
 
 
 # Filter, by AC injection with its loads
@@ -128,7 +158,7 @@ def filter_ac_body(bench, levels, inject):
     frequency = 1e6
     return f"""
 vdd VDD 0 {vdd}
-{bias_lines(bench)}
+{bias_lines(bench, ("IB_CPP", "IB_CPI", "IB_DC"))}
 vpre PRESET 0 0
 vref REF 0 0
 vdcen DC_EN 0 0
@@ -221,7 +251,7 @@ def measure_leakage(bench, levels):
     vdd = bench.vdd
     body = f"""
 vdd VDD 0 {vdd}
-{bias_lines(bench)}
+{bias_lines(bench, ("IB_CPI", "IB_DC"))}
 vpre PRESET 0 0
 vref REF 0 0
 vdcen DC_EN 0 0

@@ -1,15 +1,16 @@
 """DC-control runs of the model bench: event currents, charge and ratio error."""
 import numpy as np
 
-from rcc.model_deck import SEARCH_VI, BenchError, bits, code_lines, figures
+from rcc.model_deck import SEARCH_VI, BenchError, bias_lines, bits, code_lines, figures
+
+
+# Event currents and charge
 
 def measure_dcctl(bench, levels):
     vdd = bench.vdd
     common = f"""
 vdd VDD 0 {vdd}
-vl VL 0 {levels['vl']:.4f}
-vh VH 0 {levels['vh']:.4f}
-ibias VDD IB_DC 10u
+{bias_lines(bench, ("IB_DC",))}
 vvcp VCP 0 {levels['vh']:.4f}
 vvi VI 0 {SEARCH_VI}
 vdcen s_en 0 0

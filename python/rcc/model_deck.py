@@ -225,12 +225,15 @@ def figures(log, names, deck):
     return values
 
 
-def bias_lines(bench, suffix=""):
-    """Bias block with its reference currents sunk by diodes, as in the blocks that take them."""
-    lines = [bench.instance("bias" + suffix, "rcc_bias", {"PD": "0"})]
+def bias_lines(bench, taken=(), suffix=""):
+    """Bias block as in the macro, its reference currents not taken by a block of the deck sunk by diodes.
+
+    With a suffix every net of the instance carries it, so a deck can hold more than one bias block."""
+    lines = [bench.instance("bias" + suffix, "rcc_bias", {"PD": "0"}, suffix)]
     for net in ("IB_CPP", "IB_CPI", "IB_DC"):
-        lines.append(f"xd{net.lower()} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 "
-                     f"pd=4.58 ps=4.58")
+        if net not in taken:
+            lines.append(f"xd{net.lower()}{suffix} {net}{suffix} {net}{suffix} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                         f"ad=0.58 as=0.58 pd=4.58 ps=4.58")
     return "\n".join(lines)
 
 
