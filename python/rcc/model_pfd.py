@@ -1,13 +1,17 @@
 """PFD runs of the model bench: reset pulse, lock charge and lock flags."""
 import numpy as np
 
-from rcc.model_deck import REF_PERIOD, BenchError
+from rcc.model_deck import REF_PERIOD, BenchError, bias_lines
 from rcc.waveform import crossings
 
 # The flags follow each cycle's own pulses and change after REF falls, so each offset is held for one cycle,
 # and the offsets follow the lock cycles in the same deck.
 LOCK_CYCLES = 5
-FLAG_OFFSETS = [0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 3.5e-9, 4.0e-9, 4.5e-9]
+
+# Each threshold must lie between two adjacent offsets no further apart than FLAG_RESOLUTION, never be
+# interpolated across a gap. LD_FAR lies between 2.6 and 4.7 ns of pulse over the corners, the reset pulse included.
+FLAG_RESOLUTION = 0.2e-9
+FLAG_OFFSETS = [round(FLAG_RESOLUTION * step, 13) for step in range(1, 26)]
 REF_START = 25e-9
 
 
@@ -41,8 +45,7 @@ cwu UP 0 2f
 cwub UPB 0 2f
 cwd DN 0 2f
 cwdb DNB 0 2f
-ibp VDD IB_CPP 10u
-ibi VDD IB_CPI 10u
+{bias_lines(bench, ("IB_CPP", "IB_CPI"))}
 vc3 C3 0 {vdd}
 vc2 C2 0 0
 vc1 C1 0 0
@@ -75,7 +78,7 @@ def flag_read_time(index):
     return REF_START + (LOCK_CYCLES + index + 1) * REF_PERIOD - REF_PERIOD / 4
 
 
-def flag_thresholds(readings, reset):
+def flag_thresholds(readings, reset, resolution=FLAG_RESOLUTION):
     """LD_NEAR and LD_FAR thresholds as pulse widths from (offset, near, far) readings."""
     near_on = [offset for offset, near, _ in readings if near]
     near_off = [offset for offset, near, _ in readings if not near]
@@ -84,6 +87,12 @@ def flag_thresholds(readings, reset):
     if not (near_on and near_off and far_on and far_off) or max(near_on) > min(near_off) \
             or max(far_off) > min(far_on):
         raise BenchError(f"the lock flags do not switch once over the offsets: {readings}")
+
+    # Refuse a bracket wider than the resolution
+    for name, below, above in (("LD_NEAR", max(near_on), min(near_off)), ("LD_FAR", max(far_off), min(far_on))):
+        if above - below > resolution * (1 + 1e-6):
+            raise BenchError(f"{name} switches between offsets {below * 1e9:.3f} and {above * 1e9:.3f} ns, "
+                             f"wider than the {resolution * 1e9:.3f} ns the threshold must be found within")
     return (max(near_on) + min(near_off)) / 2 + reset, (max(far_off) + min(far_on)) / 2 + reset
 
 
