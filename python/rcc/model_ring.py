@@ -20,13 +20,18 @@ RING_CYCLES = 10
 # A run lasts the read cycles and one more at the longest period the point may have, with 10% to spare.
 RING_SPARE = 1.1
 
+# A ring that starts late is waited for as long as the logic waits for the bias, 100 REF periods.
+LATE_WAITS = [250e-9, 500e-9, 1000e-9, 100 * REF_PERIOD]
+
 # Outbuf input (outbuf_modes deck at tt) and the wire on CKV, in place of the buffer itself
 BUFFER_INPUT_F = 2.478e-15
 CKV_WIRE_F = 4e-15
 
 
-def ring_deck(bench, levels, points, tag, points_per_period, cycles):
-    """Deck that runs the ring at each (band, vi, vp, period, longest period) and writes CKV per point."""
+def ring_deck(bench, levels, points, tag, points_per_period, cycles, wait=0.0):
+    """Deck that runs the ring at each (band, vi, vp, period, longest period) and writes CKV per point.
+
+    A wait lengthens every run by that much for a ring that starts late."""
     vdd = bench.vdd
     lines = [f"vdd VDD 0 {vdd}", bias_lines(bench), "vvi VI 0 0.9", f"vvp VP 0 {levels['vpref']:.4f}"]
     for index in range(6):
@@ -48,7 +53,7 @@ def ring_deck(bench, levels, points, tag, points_per_period, cycles):
         lines.append(f"alter vvi dc = {vi:.4f}")
         lines.append(f"alter vvp dc = {vp:.4f}")
         step = period / points_per_period
-        stop = RING_SETTLE + (cycles + 1) * longest * RING_SPARE
+        stop = RING_SETTLE + wait + (cycles + 1) * longest * RING_SPARE
         lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
         lines.append(f"wrdata ring_{tag}_{index}.txt v(ckv)")
         lines.append("destroy all")
@@ -56,27 +61,60 @@ def ring_deck(bench, levels, points, tag, points_per_period, cycles):
     return "\n".join(lines)
 
 
-def ring_frequency(bench, name, period_guess, cycles=RING_CYCLES):
+class LateRing(BenchError):
+    """A ring run that gave too few edges in its read window."""
+
+
+def ring_frequency(bench, name, period_guess, cycles=RING_CYCLES, late=False):
+    """Frequency over cycles from RING_SETTLE, or from RING_SETTLE after the first edge of a late ring."""
     table = bench.table(name, ["v(ckv)"])
     edges = crossings(table["time"], table["v(ckv)"], bench.vdd / 2, hysteresis=0.1 * bench.vdd)
-    edges = edges[edges > RING_SETTLE]
+    start = RING_SETTLE + (edges[0] if late and len(edges) else 0.0)
+    edges = edges[edges > start]
     if len(edges) < cycles + 1:
-        raise BenchError(f"{name}: {len(edges)} ring edges after {RING_SETTLE * 1e9:.0f} ns, period guess "
-                         f"{period_guess * 1e12:.0f} ps")
+        raise LateRing(f"{name}: {len(edges)} ring edges after {start * 1e9:.0f} ns, period guess "
+                       f"{period_guess * 1e12:.0f} ps")
     edges = edges[:cycles + 1]
     return cycles / (edges[-1] - edges[0])
 
 
 def run_ring(bench, levels, points, tag, points_per_period=POINTS_PER_PERIOD, cycles=RING_CYCLES):
-    """Frequencies of the ring at the points, split over two decks."""
+    """Frequencies of the ring at the points, split over two decks.
+
+    A point that gives too few edges runs again with a wait that doubles up to the logic's bias wait, and is
+    read from its first edge on, so the bench never gives up on a ring sooner than the logic would."""
     halves = [points[0::2], points[1::2]]
     decks = [(f"ring_{tag}{half}", ring_deck(bench, levels, part, f"{tag}{half}", points_per_period, cycles))
              for half, part in enumerate(halves) if part]
     bench.run_all(decks)
-    results = []
+    results, short = [], {}
     for index in range(len(points)):
         half, position = index % 2, index // 2
-        results.append(ring_frequency(bench, f"ring_{tag}{half}_{position}.txt", points[index][3], cycles))
+        try:
+            results.append(ring_frequency(bench, f"ring_{tag}{half}_{position}.txt", points[index][3], cycles))
+        except LateRing as error:
+            results.append(None)
+            short[index] = error
+
+    # Wait longer for rings that start late
+    for wait in LATE_WAITS:
+        if not short:
+            break
+        say(f"ring: {len(short)} points of {tag} gave too few edges, run again {wait * 1e9:.0f} ns longer")
+        indices = sorted(short)
+        late_tag = f"{tag}_late{wait * 1e9:.0f}ns"
+        bench.run_all([(f"ring_{late_tag}", ring_deck(bench, levels, [points[index] for index in indices],
+                                                      late_tag, points_per_period, cycles, wait))])
+        for position, index in enumerate(indices):
+            try:
+                results[index] = ring_frequency(bench, f"ring_{late_tag}_{position}.txt", points[index][3],
+                                                cycles, late=True)
+                del short[index]
+            except LateRing as error:
+                short[index] = error
+    if short:
+        raise BenchError(f"no ring within the logic's bias wait of {LATE_WAITS[-1] * 1e6:.1f} us: "
+                         + "; ".join(str(error) for error in short.values()))
     return results
 
 
