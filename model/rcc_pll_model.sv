@@ -7,7 +7,8 @@
 
 module rcc_pll_model #(
   parameter real LOCK_WINDOW_S = 4.0e-9,
-  parameter integer LOCK_CLAIM_CYCLES = 64
+  parameter integer LOCK_CLAIM_CYCLES = 64,
+  parameter real RING_START_S = 0.5e-6
 ) (
   input  logic       REF,
   output logic       CLKOUT,
@@ -45,6 +46,7 @@ module rcc_pll_model #(
   localparam real PHASE_TOLERANCE = 1.0e-5;
   localparam real TIME_TOLERANCE_S = 2.0e-15;
   localparam real NEVER_S = 1.0e3;
+  localparam real SAME_EDGE_S = 1.0e-9;
 
   // Public knobs
   real leak_vi = -1.0;
@@ -52,6 +54,8 @@ module rcc_pll_model #(
   real ring_scale = 1.0;
   bit  ring_stop = 1'b0;
   real start_fraction = 0.5;
+  real plate_offset_max = 0.0035;
+  integer plate_seed = 1;
 
   // Readable state
   real vi = PARAM_VIPRE_V;
@@ -59,7 +63,8 @@ module rcc_pll_model #(
   real vp = PARAM_VPREF_V;
   real freq_hz = 0.0;
   integer alarms = 0;
-  integer saturation_alarms = 0, band_alarms = 0, lock_alarms = 0;
+  integer saturation_alarms = 0, band_alarms = 0, lock_alarms = 0, fine_alarms = 0;
+  real plate_offset = 0.0;
   real phase_offset_s = 0.0;
   integer lock_cycles = 0;
   bit lock_claimed = 1'b0;
@@ -88,8 +93,8 @@ module rcc_pll_model #(
   localparam real COMP_RATIO = PARAM_CB_F / (PARAM_C1_F + PARAM_CB_F);
 
   // Control decode
-  bit powered, pd_on, bias_ready;
-  real t_bias_ready = 0.0;
+  bit powered, pd_on, bias_ready, ring_ready;
+  real t_bias_ready = 0.0, t_ring_ready = 0.0;
   bit loop_on, preset_on;
 
   // PFD
@@ -252,9 +257,10 @@ module rcc_pll_model #(
     powered = (VDD === 1'b1) && (VSS === 1'b0);
     pd_on = !powered || (PD !== 1'b0);
     bias_ready = !pd_on && $realtime * 1.0e-12 >= t_bias_ready - TIME_TOLERANCE_S;
+    ring_ready = !pd_on && $realtime * 1.0e-12 >= t_ring_ready - TIME_TOLERANCE_S;
     loop_on = bias_ready && (LOOP_EN === 1'b1);
     preset_on = (PRESET === 1'b1);
-    ring_on = bias_ready && !ring_stop && band_base_hz > 0.0 && ring_scale > 0.0;
+    ring_on = bias_ready && ring_ready && !ring_stop && band_base_hz > 0.0 && ring_scale > 0.0;
     band_hz = ring_on ? band_base_hz * ring_scale : 0.0;
   endtask
 
@@ -364,6 +370,7 @@ module rcc_pll_model #(
     t_next = t_substep;
     if (resetting && t_reset < t_next) t_next = t_reset;
     if (pd_on == 1'b0 && !bias_ready && t_bias_ready < t_next) t_next = t_bias_ready;
+    if (pd_on == 1'b0 && !ring_ready && t_ring_ready < t_next) t_next = t_ring_ready;
     if (div_running && ring_on) begin
       t_div = t_state + time_to_phase(div_next_rise);
       if (t_div < t_next) t_next = t_div;
@@ -588,11 +595,15 @@ module rcc_pll_model #(
     decode();
     if (pd_on) begin
       t_bias_ready = NEVER_S;
+      t_ring_ready = NEVER_S;
       pfd_hold();
       drop_lock();
       cmp_hi_q = 1'b0;
       cmp_lo_q = 1'b0;
-    end else if (t_bias_ready >= NEVER_S || t_bias_ready < 0.0) t_bias_ready = t_state + PARAM_BIAS_START_S;
+    end else if (t_bias_ready >= NEVER_S || t_bias_ready < 0.0) begin
+      t_bias_ready = t_state + PARAM_BIAS_START_S;
+      t_ring_ready = t_state + RING_START_S;
+    end
     finish_event();
     ring_serial++;
   end
@@ -611,15 +622,50 @@ module rcc_pll_model #(
     ring_serial++;
   end
 
+  // Draw the frozen offset of the bank plates that a band change opens while the ring runs
+  logic [5:0] band_last = 6'bx;
+  task draw_plates();
+    if (ring_on && !$isunknown(band_last) && !$isunknown(BAND) && BAND != band_last)
+      plate_offset = plate_offset_max * $dist_uniform(plate_seed, -1000000, 1000000) * 1.0e-6;
+    band_last = BAND;
+  endtask
+
   // A new band or modulus with the loop closed is checked again
   always @(BAND or NHALF or ring_scale) begin
     advance($realtime * 1.0e-12);
-    band_base_hz = $isunknown(BAND) ? 0.0 : param_band_hz(BAND);
+    draw_plates();
+    band_base_hz = $isunknown(BAND) ? 0.0 : param_band_hz(BAND) * (1.0 + plate_offset);
     decode();
     div_ratio = ratio_of(NHALF);
     if (loop_on && band_checked) check_band();
     finish_event();
     ring_serial++;
+  end
+
+  // DC_FINE on an edge that starts a forced event
+  // The coarse legs switch while the event switch closes and dump their charge into Vcp and Vi, so
+  // DC_FINE must change on an edge of its own.
+  real t_fine_change = -1.0, t_forced_rise = -1.0;
+
+  task check_fine_edge(input real t_other);
+    if (!pd_on && t_other >= 0.0 && $realtime - t_other < SAME_EDGE_S * PS) begin
+      fine_alarms++;
+      alarm("DC_FINE changed on the REF edge of a forced event");
+    end
+  endtask
+
+  always @(DC_FINE) begin
+    if ($realtime > 0) begin
+      t_fine_change = $realtime;
+      check_fine_edge(t_forced_rise);
+    end
+  end
+
+  always @(posedge DC_FUP or posedge DC_FDN) begin
+    if ($realtime > 0) begin
+      t_forced_rise = $realtime;
+      check_fine_edge(t_fine_change);
+    end
   end
 
   // Move the ring's phase at once, positive to advance its edges
@@ -638,11 +684,16 @@ module rcc_pll_model #(
     LD_FAR = 1'b0;
     DIVCLK = 1'b0;
     t_bias_ready = NEVER_S;
+    t_ring_ready = NEVER_S;
     #0;
     band_base_hz = $isunknown(BAND) ? 0.0 : param_band_hz(BAND);
+    band_last = BAND;
     decode_codes();
     decode();
-    if (!pd_on) t_bias_ready = PARAM_BIAS_START_S;
+    if (!pd_on) begin
+      t_bias_ready = PARAM_BIAS_START_S;
+      t_ring_ready = RING_START_S;
+    end
     finish_event();
   end
 

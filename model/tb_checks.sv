@@ -186,16 +186,33 @@ module tb_checks;
     check("forced down event", value > 0.95 * step && value < 1.05 * step,
           $sformatf("Vcp fell %0.1f mV, Irc T/(C1 + Cb) is %0.1f mV", value * 1.0e3, step * 1.0e3));
     wait_us(3.0);
+
+    // Fine step with DC_FINE raised a cycle ahead and dropped a cycle after
+    alarms_before = dut.fine_alarms;
+    DC_FINE = 1'b1;
+    wait_ref(1);
     vcp_before = dut.vcp;
+    DC_FUP = 1'b1;
+    wait_ref(1);
+    DC_FUP = 1'b0;
+    value = dut.vcp - vcp_before;
+    wait_ref(1);
+    DC_FINE = 1'b0;
+    step = step / dut.PARAM_DC_FINE_DIVISION;
+    check("fine up step", value > 0.9 * step && value < 1.1 * step && dut.fine_alarms == alarms_before,
+          $sformatf("Vcp rose %0.1f mV, %0.1f mV expected, %0d DC_FINE alarms", value * 1.0e3, step * 1.0e3,
+                    dut.fine_alarms - alarms_before));
+
+    // DC_FINE raised on the edge of the forced event
+    wait_ref(1);
     DC_FINE = 1'b1;
     DC_FUP = 1'b1;
     wait_ref(1);
     DC_FUP = 1'b0;
+    wait_ref(1);
     DC_FINE = 1'b0;
-    value = dut.vcp - vcp_before;
-    step = step / dut.PARAM_DC_FINE_DIVISION;
-    check("fine up step", value > 0.9 * step && value < 1.1 * step,
-          $sformatf("Vcp rose %0.1f mV, %0.1f mV expected", value * 1.0e3, step * 1.0e3));
+    check("DC_FINE with a forced event alarm", dut.fine_alarms == alarms_before + 1,
+          $sformatf("%0d DC_FINE alarms", dut.fine_alarms - alarms_before));
     DC_EN = 1'b1;
     wait_us(5.0);
 
@@ -208,6 +225,26 @@ module tb_checks;
     check("pump saturation alarm", dut.saturation_alarms > alarms_before, $sformatf("Vcp reached %0.3f V", dut.vcp_peak));
     DC_EN = 1'b1;
     wait_us(10.0);
+
+    // Vcp held at the 1.46 V peak of the trim pair that started at CMP_HI's trip, and just inside the window
+    for (int outside = 1; outside >= 0; outside--) begin
+      value = outside ? 1.46 : dut.PARAM_CP_VCP_MAX_V - 0.05;
+      DC_EN = 1'b0;
+      vcp_before = dut.vcp;
+      alarms_before = dut.saturation_alarms;
+      repeat (20) begin
+        @(posedge REF);
+        #100;
+        dut.vcp = value;
+      end
+      wait_ref(1);
+      dut.vcp = vcp_before;
+      DC_EN = 1'b1;
+      check(outside ? "Vcp at 1.46 V alarms" : "Vcp inside the window", (dut.saturation_alarms > alarms_before) == outside,
+            $sformatf("Vcp %0.3f V against %0.3f to %0.3f V, %0d alarms", value, dut.PARAM_CP_VCP_MIN_V,
+                      dut.PARAM_CP_VCP_MAX_V, dut.saturation_alarms - alarms_before));
+      wait_us(5.0);
+    end
 
     // Lock loss from a phase kick of half a REF period
     wait (dut.lock_claimed);
@@ -271,8 +308,16 @@ module tb_checks;
           $sformatf("%0.1f MHz, %0d DIVCLK edges", dut.freq_hz * 1.0e-6, rises));
     SEL_REF = 1'b0;
 
-    // Missed band when the ring runs at half speed
+    // Ring restarts once its own reference and the bias are up after PD falls
     PD = 1'b0;
+    mark = (dut.RING_START_S > dut.PARAM_BIAS_START_S ? dut.RING_START_S : dut.PARAM_BIAS_START_S) * 1.0e12;
+    #(mark - 10.0 * NS);
+    value = dut.freq_hz;
+    #(20.0 * NS);
+    check("ring start after power-down", value == 0.0 && dut.freq_hz > 0.0,
+          $sformatf("%0.1f MHz before and %0.1f MHz after %0.3f us", value * 1.0e-6, dut.freq_hz * 1.0e-6, mark / US));
+
+    // Missed band when the ring runs at half speed
     dut.ring_scale = 0.5;
     alarms_before = dut.band_alarms;
     start_loop(8, locked);
