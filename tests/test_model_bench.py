@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rcc import model_dcctl, model_deck, model_loop, model_pfd, model_ring, model_runs
+from rcc import model_blocks, model_dcctl, model_deck, model_loop, model_pfd, model_ring, model_runs
 from rcc.model_deck import BenchError
 
 
@@ -175,10 +175,24 @@ def test_ring_deck_lasts_for_its_longest_period(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_flag_thresholds_in_both_orders(order):
-    readings = [(0.6e-9, True, False), (0.8e-9, False, False), (3.5e-9, False, False), (4.0e-9, False, True)]
+    readings = [(0.6e-9, True, False), (0.8e-9, False, False), (3.8e-9, False, False), (4.0e-9, False, True)]
     near, far = model_pfd.flag_thresholds(readings[::order], 0.33e-9)
     assert near == pytest.approx(1.03e-9)
-    assert far == pytest.approx(4.08e-9)
+    assert far == pytest.approx(4.23e-9)
+
+
+@pytest.mark.parametrize("readings", [
+    [(0.6e-9, True, False), (0.8e-9, False, False), (1.2e-9, False, False), (3.5e-9, False, True)],
+    [(0.4e-9, True, False), (0.8e-9, False, False), (3.8e-9, False, False), (4.0e-9, False, True)]])
+def test_flag_bracket_wider_than_the_resolution_fails(readings):
+    with pytest.raises(BenchError, match="wider than"):
+        model_pfd.flag_thresholds(readings, 0.27e-9)
+
+
+def test_sweep_brackets_every_threshold_within_the_resolution():
+    offsets = model_pfd.FLAG_OFFSETS
+    assert max(b - a for a, b in zip(offsets, offsets[1:])) <= model_pfd.FLAG_RESOLUTION * (1 + 1e-6)
+    assert offsets[0] <= 0.2e-9 and offsets[-1] >= 4.7e-9
 
 
 @pytest.mark.parametrize("readings", [
@@ -192,7 +206,7 @@ def test_flags_that_never_or_twice_switch_fail(readings):
 
 def test_flags_are_read_after_ref_falls_in_each_offset_cycle(tmp_path):
     ports = {"rcc_pfd": ["REF", "DIVCLK", "LOOP_EN", "UP", "UPB", "DN", "DNB", "LD_NEAR", "LD_FAR", "VDD", "VSS"],
-             "rcc_cp_prop": [], "rcc_cp_int": []}
+             "rcc_cp_prop": [], "rcc_cp_int": [], "rcc_bias": []}
     bench = model_deck.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", ports)
     offsets = model_pfd.pfd_offsets(bench)
     assert offsets == [0.0] * model_pfd.LOCK_CYCLES + model_pfd.FLAG_OFFSETS
@@ -207,3 +221,61 @@ def test_flags_are_read_after_ref_falls_in_each_offset_cycle(tmp_path):
         assert any(abs(fall - ref_rise - offset) < 1e-10 for fall in falls)
         assert ref_rise + model_deck.REF_PERIOD / 2 < at < ref_rise + model_deck.REF_PERIOD
     assert model_pfd.flag_read_time(len(model_pfd.FLAG_OFFSETS) - 1) < stop
+
+
+def pump_sweep(knee_low, knee_high, mismatch=0.0):
+    """Up and down currents that hold 10 uA between the knees, the down pump leaving first at either end."""
+    sweep = np.linspace(0.05, 1.75, 341)
+    up = 10e-6 * (1 + mismatch) * np.ones_like(sweep)
+    down = 10e-6 * np.ones_like(sweep)
+    down = down * np.where(sweep < knee_low, 1 - 0.5 * (knee_low - sweep), 1.0)
+    down = down * np.where(sweep > knee_high, 1 - 0.5 * (sweep - knee_high), 1.0)
+    return sweep, up, down
+
+
+def test_matched_window_ends_where_up_and_down_part_by_2_percent():
+    sweep, up, down = pump_sweep(0.5, 1.3)
+    low, high = model_blocks.matched_window(sweep, up, down)
+    assert low == pytest.approx(0.5 - 0.02 / 0.5 / 1.02, abs=0.006)
+    assert high == pytest.approx(1.3 + 0.02 / 0.5 / 1.02, abs=0.006)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_matched_window_of_a_standing_mismatch_is_the_same(swap):
+    sweep, up, down = pump_sweep(0.5, 1.3, 0.03)
+    if swap:
+        up, down = down, up
+    low, high = model_blocks.matched_window(sweep, up, down)
+    assert 0.45 < low < 0.5 and 1.3 < high < 1.35
+
+
+def test_matched_window_of_a_dead_pump_fails():
+    sweep, up, down = pump_sweep(0.5, 1.3)
+    down[10] = 0.0
+    with pytest.raises(BenchError):
+        model_blocks.matched_window(sweep, up, down)
+
+
+def test_bias_lines_sink_only_the_currents_no_block_takes():
+    bench = model_deck.Bench("/tmp", "h", "c", 1.8, 27, "tt",
+                             {"rcc_bias": ["PD", "IB_CPP", "IB_CPI", "IB_DC", "VPREF", "VDD", "VSS"]})
+    lines = model_deck.bias_lines(bench, ("IB_CPP", "IB_DC"), "_up").splitlines()
+    assert lines[0] == "xbias_up 0 IB_CPP_up IB_CPI_up IB_DC_up VPREF_up VDD 0 rcc_bias"
+    assert [line.split()[1] for line in lines[1:]] == ["IB_CPI_up"]
+
+
+def test_a_late_ring_is_read_from_its_first_edge(tmp_path):
+    # The ring starts at 150 ns, runs at 700 MHz while its bias settles for 12 ns, then at 800 MHz.
+    bench = model_deck.Bench(str(tmp_path), "h", "c", 1.8, 27, "tt", {})
+    times = np.arange(0, 190e-9, 5e-12)
+    since = np.clip(times - 150e-9, 0, None)
+    phase = 700e6 * np.minimum(since, 12e-9) + 800e6 * np.clip(since - 12e-9, 0, None)
+    wave = np.where(times > 150e-9, 0.9 - 0.9 * np.cos(2 * math.pi * phase), 0.0)
+    with open(tmp_path / "late.txt", "w") as handle:
+        handle.write("time v(ckv)\n")
+        for time, value in zip(times, wave):
+            handle.write(f"{time:.6e} {value:.6f}\n")
+    assert model_ring.ring_frequency(bench, "late.txt", 1.25e-9, 10) < 760e6
+    assert model_ring.ring_frequency(bench, "late.txt", 1.25e-9, 10, late=True) == pytest.approx(800e6, rel=1e-3)
+    with pytest.raises(model_ring.LateRing):
+        model_ring.ring_frequency(bench, "late.txt", 1.25e-9, 30, late=True)

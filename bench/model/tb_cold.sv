@@ -46,7 +46,7 @@ module tb_cold;
   bit holding = 1'b0;
   always @(negedge locked) if (holding) losses++;
 
-  integer n = 16, hold_us = 0, limit_us = 60;
+  integer n = 16, hold_us = 0, limit_us = 60, plate_seed = 1;
   real start_fraction = 0.5, ring_scale = 1.0, t_enable, t_locked;
 
   initial begin
@@ -55,6 +55,8 @@ module tb_cold;
     if (!$value$plusargs("ring_scale=%f", ring_scale)) ring_scale = 1.0;
     if (!$value$plusargs("hold_us=%d", hold_us)) hold_us = 0;
     if (!$value$plusargs("limit_us=%d", limit_us)) limit_us = 60;
+    if (!$value$plusargs("plate_seed=%d", plate_seed)) plate_seed = 1;
+    dut.plate_seed = plate_seed;
     dut.start_fraction = start_fraction;
     dut.ring_scale = ring_scale;
     $display("tb_cold: corner %s, N = %0d, start fraction %0.2f, ring scale %0.5f", dut.PARAM_CORNER, n,
@@ -77,7 +79,8 @@ module tb_cold;
     if (locked !== 1'b1) begin
       $display("tb_cold: no lock within %0d us, band %0d, Vi %0.4f V, %0.3f MHz", limit_us, BAND, dut.vi,
                dut.freq_hz * 1.0e-6);
-      $display("result n=%0d locked=0 alarms=%0d", n, dut.alarms);
+      $display("result n=%0d locked=0 alarms=%0d saturation=%0d fine=%0d", n, dut.alarms, dut.saturation_alarms,
+               dut.fine_alarms);
       $finish;
     end
     t_locked = $realtime;
@@ -91,8 +94,9 @@ module tb_cold;
       $display("tb_cold: held %0d us, %0d lock losses, Vi %0.4f V, %0d DC-control events", hold_us, losses,
                dut.vi, dut.dc_events);
     end
-    $display("result n=%0d locked=1 lock_us=%0.4f hold_us=%0d losses=%0d alarms=%0d band=%0d", n,
-             (t_locked - t_enable) * 1.0e-6, hold_us, losses, dut.alarms, BAND);
+    $display("result n=%0d locked=1 lock_us=%0.4f hold_us=%0d losses=%0d alarms=%0d saturation=%0d fine=%0d band=%0d",
+             n, (t_locked - t_enable) * 1.0e-6, hold_us, losses, dut.alarms, dut.saturation_alarms, dut.fine_alarms,
+             BAND);
     $finish;
   end
 

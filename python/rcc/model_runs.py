@@ -15,6 +15,7 @@ START_FRACTIONS = [0.0, 0.5, 1.0]
 HOLD_N = 16
 HOLD_US = 1000
 RESULT_LINE = re.compile(r"^result (.*)$")
+RESULT_KEYS = ["n", "locked", "alarms", "saturation", "fine"]
 
 
 def load_generator(path):
@@ -63,6 +64,9 @@ def run_simulation(bench, binary, name, plusargs):
             fields[key] = float(value)
         except ValueError as error:
             raise BenchError(f"{name}: unreadable result {item!r}") from error
+    missing = [key for key in RESULT_KEYS if key not in fields]
+    if missing:
+        raise BenchError(f"{name}: the result line lacks {', '.join(missing)}")
     say(f"{name}: " + " ".join(results[0].split()[1:]))
     return fields
 
@@ -97,11 +101,13 @@ def run_model(args, bench, values):
     # Cold starts at the largest residual over the start window, and the hold
     scales = worst_residual_scales(generator, values)
     # Start the 1 ms hold first, because it is the longest run.
-    jobs = [("hold", [f"+n={HOLD_N}", f"+hold_us={HOLD_US}"])]
+    # Each run draws its plates' offsets from its own fixed seed.
+    jobs = [("hold", [f"+n={HOLD_N}", f"+hold_us={HOLD_US}", "+plate_seed=1"])]
     for n in N_VALUES:
         for fraction in START_FRACTIONS:
             jobs.append((f"cold_n{n}_f{fraction:.1f}", [f"+n={n}", f"+start_fraction={fraction}",
-                                                         f"+ring_scale={scales[n]:.6f}"]))
+                                                         f"+ring_scale={scales[n]:.6f}",
+                                                         f"+plate_seed={len(jobs) + 1}"]))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_simulation, bench, binary, name, plusargs) for name, plusargs in jobs]
         results = [future.result() for future in futures]
@@ -112,6 +118,11 @@ def run_model(args, bench, values):
     cold_jobs = jobs[1:]
     missed = [name for (name, _), fields in zip(cold_jobs, colds) if fields["locked"] != 1]
     print(f"alarms = {alarms}")
+    for kind in ("saturation", "fine"):
+        counts = {name: int(fields[kind]) for (name, _), fields in zip(jobs, results) if fields[kind]}
+        print(f"alarms_{kind} = {sum(counts.values())}")
+        if counts:
+            say(f"{kind} alarms in " + ", ".join(f"{name} ({count})" for name, count in counts.items()))
     print(f"hold_1ms = {int(hold['locked'] == 1 and hold['losses'] == 0)}")
     if missed:
         raise BenchError(f"no lock in {', '.join(missed)}, so no lock_us")
