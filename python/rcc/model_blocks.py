@@ -1,4 +1,4 @@
-"""Bias, pump, filter, leakage and divider runs of the model bench."""
+"""Model bench block runs"""
 import math
 import os
 import re

@@ -1,4 +1,4 @@
-"""DC-control runs of the model bench: event currents, charge and ratio error."""
+"""Model bench DC-control runs"""
 import numpy as np
 
 from rcc.model_deck import SEARCH_VI, BenchError, bias_lines, bits, code_lines, figures

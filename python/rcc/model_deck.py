@@ -1,4 +1,4 @@
-"""Block runs of the model bench: ngspice decks, netlists and shared settings."""
+"""Model bench decks and ngspice runs"""
 import math
 import os
 import re

@@ -1,4 +1,4 @@
-"""Loop numbers and the model's parameter dictionary from the block runs."""
+"""Model bench loop figures and parameter dictionary"""
 import os
 import re
 

@@ -1,4 +1,4 @@
-"""PFD runs of the model bench: reset pulse, lock charge and lock flags."""
+"""Model bench PFD runs"""
 import numpy as np
 
 from rcc.model_deck import REF_PERIOD, BenchError, bias_lines

@@ -1,4 +1,4 @@
-"""Ring runs of the model bench: band frequencies and gains."""
+"""Model bench ring runs"""
 import math
 
 import numpy as np

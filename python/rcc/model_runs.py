@@ -1,4 +1,4 @@
-"""Model runs of the model bench: cold starts and the hold, with the control logic."""
+"""Model bench runs of the model and logic"""
 import importlib.util
 import math
 import os

@@ -10,6 +10,8 @@ f = f_band(BAND) · ring_scale · (1 + a1·x + a2·x² + ap·(Vp − VPREF)), wi
 
 where f_band is the band's frequency at Vi = 0.9 V, a1 = ring_ki_hz_per_v / ring_gain_hz and ap = ring_kp_hz_per_v / ring_gain_hz. The gains are relative, so Ki and Kp scale with the band's frequency as they do in a current-starved ring. The shift carries the difference between the closed loop and the open-loop tuning curves (DR-20): the closed loop settles at a lower Vi than the curves predict.
 
+The band bank's off plates float, and each plate that a band change opens keeps the level it had when its switch opened. The model carries this as a frozen offset of f_band, drawn uniformly within ±plate_offset_max (0.35%) at every change of BAND while the ring runs, from the seed plate_seed. The offset holds until the next band change, so the band search counts it and the residual it leaves includes it. A band set while the ring is stopped, as at power-up, draws nothing.
+
 The PFD is a tristate detector. UP rises on REF and DN on DIVCLK while LOOP_EN is high, and both clear pfd_reset_s after the later of the two. An edge that arrives during the reset is lost. The pumps source IPC/8 · cp_prop_a into Vp and IIC/8 · cp_int_a into Vcp, with the up current raised and the down current lowered by half the mismatch. Beyond the compliance limits a pump's current falls linearly to zero at the rail, and the state is then stepped every nanosecond. At each PFD reset the pumps also deliver the part of their measured lock charge that the mismatch does not explain.
 
 The filter is C1 (Vcp to VSS), Cb (Vcp to Vi), C2 (Vi to VSS), R (Vp to VPREF) and Cp (Vp to VSS). With constant currents into Vcp and Vi, both ramp linearly through the capacitance matrix, and Vp relaxes exponentially towards VPREF + Ip·R with time constant R·Cp. The phase is the exact integral of f over that trajectory. The effective capacitance that Vi sees from Vcp is Ceff = C1·C2/Cb + C1 + C2.
@@ -38,12 +40,14 @@ A testbench may write the following variables hierarchically (for example `dut.l
 | Name | Default | Effect |
 |---|---|---|
 | leak_vi, leak_vcp | -1 | leakage out of Vi and Vcp in amperes, replacing the set's value when non-negative |
+| plate_offset_max | 0.0035 | largest frozen offset of the plates, relative to the band's frequency |
+| plate_seed | 1 | seed of the plates' offsets |
 | ring_scale | 1.0 | multiplies the ring's frequency |
 | ring_stop | 0 | stops the ring |
 | start_fraction | 0.5 | position of the first DIVCLK edge in its window, 0 to 1 |
 | kick_phase(seconds) | | moves the ring's phase at once, a positive value advances its edges |
 
-The readable variables are vi, vcp, vp, freq_hz, alarms, and also phase_offset_s (DIVCLK minus REF of the last pulse pair, positive when DIVCLK lags), lock_claimed, the extremes vp_low, vp_peak, vcp_low and vcp_peak while the loop is closed, dc_events, and the alarm counts saturation_alarms, band_alarms and lock_alarms. The module parameters LOCK_WINDOW_S (4 ns) and LOCK_CLAIM_CYCLES (64) set the lock-loss assertion.
+The readable variables are vi, vcp, vp, freq_hz, alarms, and also phase_offset_s (DIVCLK minus REF of the last pulse pair, positive when DIVCLK lags), lock_claimed, the extremes vp_low, vp_peak, vcp_low and vcp_peak while the loop is closed, dc_events, plate_offset, and the alarm counts saturation_alarms, band_alarms, lock_alarms and fine_alarms. The module parameters LOCK_WINDOW_S (4 ns) and LOCK_CLAIM_CYCLES (64) set the lock-loss assertion, and RING_START_S (0.5 µs) is the time the ring's own reference and starve bias take to start after PD falls.
 
 ## Assertions
 
@@ -51,15 +55,16 @@ Each assertion prints one line that starts with `rcc_pll_model: ALARM` and adds 
 
 | Assertion | Fires when |
 |---|---|
-| pump saturation | Vcp or Vp leaves the set's compliance while LOOP_EN is high and PRESET low, checked at every event. It fires again only after a whole REF period inside. |
+| pump saturation | Vcp or Vp leaves the set's compliance while LOOP_EN is high and PRESET low, checked at every event. The compliance is where the pumps' up and down currents part by 2% (DR-31). It fires again only after a whole REF period inside. |
 | missed band | at LOOP_EN rise, or at a change of BAND, NHALF or ring_scale with the loop closed, N/T_REF lies outside the band's frequencies at Vi = 0.5 and 1.3 V |
 | lock loss | after 64 REF periods in a row with LD_NEAR, a PFD pulse exceeds LOCK_WINDOW_S plus the reset pulse, so the REF-to-DIVCLK offset left ±4 ns |
+| DC_FINE with a forced event | DC_FINE changes within 1 ns of DC_FUP or DC_FDN rising, that is on the REF edge that starts a forced event. The coarse legs would switch while the event switch closes and dump their charge into Vcp and Vi (DR-29). |
 
 The lock claim is the model's own and follows the rule of the logic. It is dropped when LOOP_EN or DIV_RUN falls, on PRESET and on PD.
 
 ## Output select
 
-SEL_REF switches CLKOUT between the ring path and REF without a runt pulse. The path that is left is gated low at its second falling edge, and the new one is let through at its second falling edge, where REF_SELD changes. If the ring path shows no falling edge for four REF periods (a stopped ring), it is gated at once. OUT_EN takes effect while the selected clock is low. A change of OUTSEL while the ring is selected takes effect at once, and the pulse under way ends on the next edge of the new division that leaves it no shorter than the shorter half period of the two divisions. The transistor buffer switches OUTSEL statically and can leave a short pulse (DR-23), which the model does not draw. Instead an assertion fires on a change of OUTSEL while the ring drives CLKOUT with OUT_EN high, and counts it in select_hazards, so a change of divide must pass through SEL_REF. Power-down (PD) stops the ring, the pumps, the DC control and the comparators, and the ring restarts bias_start_s after PD falls.
+SEL_REF switches CLKOUT between the ring path and REF without a runt pulse. The path that is left is gated low at its second falling edge, and the new one is let through at its second falling edge, where REF_SELD changes. If the ring path shows no falling edge for four REF periods (a stopped ring), it is gated at once. OUT_EN takes effect while the selected clock is low. A change of OUTSEL while the ring is selected takes effect at once, and the pulse under way ends on the next edge of the new division that leaves it no shorter than the shorter half period of the two divisions. The transistor buffer switches OUTSEL statically and can leave a short pulse (DR-23), which the model does not draw. Instead an assertion fires on a change of OUTSEL while the ring drives CLKOUT with OUT_EN high, and counts it in select_hazards, so a change of divide must pass through SEL_REF. Power-down (PD) stops the ring, the dividers, the pumps, the DC control and the comparators, as it stops the transistors' ring reference and starve bias (DR-30). After PD falls the pumps and comparators start bias_start_s later and the ring the later of bias_start_s and RING_START_S. Only the leakage of Vi and Vcp goes on.
 
 ## Parameter sets
 
@@ -88,11 +93,11 @@ The committed sets come from model/params/blocks.json, the dictionaries that the
 | ring_curvature_per_v2 | 1/V² | a2, the relative Vi curvature | mean over the 64 bands of the tt tuning table |
 | ring_vi_shift_v | V | closed-loop Vi shift | doc/bringup.md, 11 mV at tt and 22 mV at slow |
 | pfd_reset_s | s | PFD reset pulse | pfd_reset deck |
-| ld_near_s, ld_far_s | s | lock flag thresholds | 1 and 4 ns, the design values |
+| ld_near_s, ld_far_s | s | lock flag thresholds, each between two adjacent offsets at most 0.2 ns apart | 1 and 4 ns, the design values |
 | cp_prop_a, cp_int_a | A | pump currents at code 8 at 0.9 V | pump_dc deck |
 | cp_prop_mismatch, cp_int_mismatch | 1 | (up − down)/mean | pump_dc deck |
 | cp_prop_lock_charge_c, cp_int_lock_charge_c | C | net charge a cycle with REF and DIVCLK aligned, into the node | pfd_reset deck |
-| cp_vp_min_v, cp_vp_max_v, cp_vcp_min_v, cp_vcp_max_v | V | compliance, current within 10% of its 0.9 V value | pump_dc deck |
+| cp_vp_min_v, cp_vp_max_v, cp_vcp_min_v, cp_vcp_max_v | V | compliance at the register table's codes: the up/down ratio within 2% of its value at 0.9 V and each current within 10% of its own | pump_dc deck, 10% only |
 | c1_f, cb_f, c2_f | F | filter capacitances | filter_cap deck |
 | r_ohm, cp_f | Ω, F | R with the kit's temperature coefficient applied, and Cp | filter_res deck |
 | dc_irc_a | A | Irc, mean of down and up | dcctl_current deck |
@@ -112,7 +117,7 @@ make model-example                          # tt, 1 ms hold
 make model-example CORNER=slow HOLD_US=100
 ```
 
-model/tb_checks.sv checks the model itself: lock at N = 16 and 8, the first DIVCLK edge at both ends of its window, the phase error moved by 1 nA on Vi, forced and fine events, each of the three alarms, the output divides, the select to REF and back without a short pulse, the escape from a stopped ring and power-down. tests/test_model_sim.py runs it at every corner with the example.
+model/tb_checks.sv checks the model itself: lock at N = 16 and 8, the first DIVCLK edge at both ends of its window, the phase error moved by 1 nA on Vi, forced events and a fine step with DC_FINE raised a cycle ahead, the alarm on DC_FINE raised with a forced event, pump saturation from forced events, Vcp held at 1.46 V (the peak of a trim pair started at CMP_HI's trip, DR-22), which must alarm, and held 50 mV inside the window, which must not, lock loss, missed band, the output divides, the select to REF and back without a short pulse, the escape from a stopped ring, power-down and the ring's start after it. tests/test_model_sim.py runs it at every corner with the example.
 
 ## Results
 

@@ -1,6 +1,21 @@
 # Model bench
 
-bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner and again at 125 °C for the hold row. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD deck is the longest block run, so it is started first and the other block runs share the second process.
+bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner, again at 125 °C for the hold row, and at the two crossings of process, supply and temperature. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD deck is the longest block run, so it is started first and the other block runs share the second process.
+
+The bench is split by job. bench/model.py is the command that sign-off calls, and it only reads the options, runs the steps in order and prints the figures.
+
+| File | Job |
+|---|---|
+| bench/model.py | options, the order of the runs, printed figures |
+| python/rcc/model_deck.py | ngspice runs, block instances by port name (the one port map of every block), bias and code sources, shared settings |
+| python/rcc/model_blocks.py | bias levels, pumps and their compliance, filter, leakage, dividers |
+| python/rcc/model_dcctl.py | DC-control currents, event charge and ratio error |
+| python/rcc/model_pfd.py | PFD reset pulse, lock charge and lock flags |
+| python/rcc/model_ring.py | band frequencies and ring gains |
+| python/rcc/model_loop.py | loop bandwidth and margin, the model's parameter dictionary, the comparison with the committed set |
+| python/rcc/model_runs.py | the model's cold starts and hold with the control logic (bench/model/tb_cold.sv) |
+
+A port of a block that the bench does not know stops the bench, so a new port is added once, to PORT_NETS in model_deck.py.
 
 ## Running it
 
@@ -31,22 +46,24 @@ You can also run it directly. It then writes its own kit header and takes the bl
 
 ## Block runs
 
-Each block is run with its real neighbours or with the loads the top level gives it. Codes reach the blocks through 1 kΩ, as from the logic.
+Each block is run with its real neighbours or with the loads the top level gives it. Codes reach the blocks through 1 kΩ, as from the logic. Every block that takes a reference current takes it from an rcc_bias instance as in ip/rcc_pll.spice, never from an ideal source, so the runs follow the bias block's spread over corners and crossings (DR-34). A reference current that no block of a run takes is sunk by a diode-connected NMOS. The pump run holds two bias blocks, one for the up pair and one for the down pair, because the macro biases one pump of each kind from one bias block. The DC-control runs take VL and VH from the bias block as well.
 
 | Block | Run | Figures |
 |---|---|---|
 | rcc_bias | 3 µs transient from PD falling | VPREF, VL, VH, VIPRE, VCPPRE, start-up time to 1% of VPREF |
 | rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns, each ending 11 periods after 12 ns with 10% to spare | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
-| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance as the range within 10% of the 0.9 V current |
+| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance at the table's codes |
 | rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
 | rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
 | rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
-| rcc_pfd with both pumps | five cycles with DIVCLK at REF, then the DIVCLK offset stepped every cycle (0.2 to 1.2 ns and 3.5 to 4.5 ns) | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
+| rcc_pfd with both pumps | five cycles with DIVCLK at REF, then the DIVCLK offset stepped every cycle from 0.2 to 5.0 ns in 0.2 ns steps | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
 | rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
 
-Every ring run starts from its operating point and is read from 12 ns, because the ring's bias drifts for about 100 ns after start. The run is given the read cycles and one more at the longest period the point can have (the guessed period, 1.3 times it at Vi = 0.7 V and 1.1 times it at the Vp levels), with 10% to spare. Band 0 must run above 800 MHz, so its first read at the coarse guess lasts only as long as a 400 MHz ring needs. Band 63 can run well below the 240 MHz guess (177 MHz at slow), so its first read allows 40% more than the guessed period. A run that gives too few edges stops the bench.
+Every ring run starts from its operating point and is read from 12 ns, because the ring's bias drifts for about 100 ns after start. A run that gives too few edges there is run again 250, 500 and 1000 ns longer and finally 2 µs longer, the logic's bias wait of 100 REF periods, and is read from 12 ns after its first edge. Only then does the bench stop, so it never gives up on a ring that the logic would still wait for. The run is given the read cycles and one more at the longest period the point can have (the guessed period, 1.3 times it at Vi = 0.7 V and 1.1 times it at the Vp levels), with 10% to spare. Band 0 must run above 800 MHz, so its first read at the coarse guess lasts only as long as a 400 MHz ring needs. Band 63 can run well below the 240 MHz guess (177 MHz at slow), so its first read allows 40% more than the guessed period. A run that gives too few edges stops the bench.
 
-The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow the five lock cycles in the same deck, because the lock figures are read before the first offset.
+The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow the five lock cycles in the same deck, because the lock figures are read before the first offset. A threshold is the midpoint of the two adjacent offsets between which its flag switches, and the bench stops if they lie more than 0.2 ns apart, so a threshold is never interpolated across a gap in the sweep (DR-32).
+
+The pumps' compliance is the output range around 0.9 V over which the ratio of the up and down currents stays within 2% of its value at 0.9 V, and each current within 10% of its own value there, at the codes of the register table (DR-31). Where a pump is matched at 0.9 V this is the range where up and down differ by 2%. A standing mismatch at 0.9 V is the model's cp_prop_mismatch and cp_int_mismatch and is not counted against the window, because it does not grow as the pump saturates. The bench prints the windows as vp_min_v, vp_max_v, vcp_min_v and vcp_max_v.
 
 The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
 
@@ -66,9 +83,9 @@ The measured dictionary is turned into rcc_params_CORNER.svh in the run folder b
 
 | Run | Conditions | Figure |
 |---|---|---|
-| cold start | every N, start_fraction 0, 0.5 and 1, ring_scale set so that the target lies midway between the chosen band and its farther neighbour | lock_us, the slowest, from the enable write to `locked` |
-| hold | N = 16, 1 ms after lock, leakage of the run's temperature | hold_1ms = 1 when no lock loss was seen |
-| every run | | alarms, the sum of the model's assertions |
+| cold start | every N, start_fraction 0, 0.5 and 1, ring_scale set so that the target lies midway between the chosen band and its farther neighbour, the plates' offsets from a seed of the run's own | lock_us, the slowest, from the enable write to `locked` |
+| hold | N = 16, 1 ms after lock with the trim running, leakage of the run's temperature, plate seed 1 | hold_1ms = 1 when no lock loss was seen |
+| every run | | alarms, the sum of the model's assertions, with alarms_saturation and alarms_fine for pump saturation and DC_FINE with a forced event |
 
 A block run, a model run or the generator that fails makes the bench exit non-zero.
 
