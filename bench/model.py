@@ -136,6 +136,12 @@ def main():
     print(f"cp_pf = {capacitance['cp_f'] * 1e12:.4f}")
     print(f"irc_ua = {dc['irc_a'] * 1e6:.3f}")
     print(f"dc_event_ns = {dc['event_s'] * 1e9:.2f}")
+
+    # Recentring step on Vcp against the comparators' window, which a step must stay inside
+    for event in ("dn", "up"):
+        step = dc["codes"][8][f"q_rc_{event}_c"] / (capacitance["c1_f"] + capacitance["cb_f"])
+        print(f"dc_step_{event}_v = {step:.4f}")
+    print(f"dc_window_v = {levels['vh'] - levels['vl']:.4f}")
     print(f"ratio_error_pct = {dc['ratio_error'] * 100:.2f}")
     print(f"trim_best = {dc['best_code']}")
     print(f"ratio_error_best_pct = {dc['codes'][dc['best_code']]['error'] * 100:.2f}")
