@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -279,3 +280,41 @@ def test_a_late_ring_is_read_from_its_first_edge(tmp_path):
     assert model_ring.ring_frequency(bench, "late.txt", 1.25e-9, 10, late=True) == pytest.approx(800e6, rel=1e-3)
     with pytest.raises(model_ring.LateRing):
         model_ring.ring_frequency(bench, "late.txt", 1.25e-9, 30, late=True)
+
+
+class LateBench(model_deck.Bench):
+    """Writes a ring that starts at start_s in place of each deck, and keeps the waits it was given."""
+
+    def __init__(self, folder, start_s):
+        super().__init__(folder, "h", "c", 1.8, 27, "tt", {"rcc_bias": [], "rcc_vco": [], "rcc_div2": []})
+        self.start_s = start_s
+        self.stops = []
+
+    def run_all(self, decks):
+        for name, body in decks:
+            tag = name[len("ring_"):]
+            stops = [float(line.split()[2]) for line in body.splitlines() if line.startswith("tran")]
+            self.stops.append(stops)
+            for index, stop in enumerate(stops):
+                times = np.arange(0, stop, 20e-12)
+                wave = np.where(times > self.start_s, 0.9 - 0.9 * np.cos(2 * math.pi * 800e6 * (times - self.start_s)),
+                                0.0)
+                with open(os.path.join(self.folder, f"ring_{tag}_{index}.txt"), "w") as handle:
+                    handle.write("time v(ckv)\n")
+                    handle.writelines(f"{time:.6e} {value:.6f}\n" for time, value in zip(times, wave))
+        return ["" for _ in decks]
+
+
+def test_a_ring_that_starts_late_is_run_again_longer(tmp_path):
+    bench = LateBench(str(tmp_path), 300e-9)
+    points = [(13, 0.9, 0.9, 1.25e-9, 1.25e-9)]
+    result = model_ring.run_ring(bench, {"vpref": 0.9}, points, "late", 20, 10)
+    assert result[0] == pytest.approx(800e6, rel=1e-3)
+    assert len(bench.stops) == 3 and bench.stops[2][0] > 500e-9
+
+
+def test_a_ring_that_never_starts_fails_after_the_logic_bias_wait(tmp_path):
+    bench = LateBench(str(tmp_path), 1.0)
+    with pytest.raises(BenchError, match="bias wait"):
+        model_ring.run_ring(bench, {"vpref": 0.9}, [(13, 0.9, 0.9, 1.25e-9, 1.25e-9)], "dead", 20, 10)
+    assert bench.stops[-1][0] > 2e-6
