@@ -108,9 +108,9 @@ def main():
     currents, charge = measure_dcctl(bench, levels)
     dc = dc_figures(currents, charge, capacitance)
     leakage = measure_leakage(bench, levels)
-    pfd = measure_pfd(bench, pfd_run)
     dividers = measure_dividers(bench)
     ring = measure_ring(bench, levels, step_check=args.step_check)
+    pfd = measure_pfd(bench, pfd_run)
     table, chosen, curves, step = ring
 
     # Block figures
