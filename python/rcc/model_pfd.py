@@ -7,6 +7,11 @@ from rcc.waveform import crossings
 # The flags follow each cycle's own pulses and change after REF falls, so each offset is held for one cycle,
 # and the offsets follow the lock cycles in the same deck.
 LOCK_CYCLES = 5
+LOCK_STEP = 10e-12
+
+# The flag sweep runs in its own deck at a coarser step, because its 30 cycles at the lock cycles' step cost
+# ten minutes with the bias block in the deck. The step is an eighth of the sweep's resolution.
+FLAG_STEP = 25e-12
 
 # Each threshold must lie between two adjacent offsets no further apart than FLAG_RESOLUTION, never be
 # interpolated across a gap. LD_FAR lies between 2.6 and 4.7 ns of pulse over the corners, the reset pulse included.
@@ -97,15 +102,19 @@ def flag_thresholds(readings, reset, resolution=FLAG_RESOLUTION):
 
 
 def start_pfd(bench):
-    """Start the PFD deck, the longest block run, beside the others."""
-    return bench.submit("pfd", pfd_body(bench, pfd_offsets(bench), 10e-12, "pfd"))
+    """Start the PFD's lock run and its flag sweep, the longest block runs, beside the others."""
+    runs = [bench.submit("pfd", pfd_body(bench, [0.0] * LOCK_CYCLES, LOCK_STEP, "pfd"))]
+    if has_flags(bench):
+        runs.append(bench.submit("pfd_flags", pfd_body(bench, pfd_offsets(bench), FLAG_STEP, "pfd_flags")))
+    return runs
 
 
-def measure_pfd(bench, run):
+def measure_pfd(bench, runs):
     vdd = bench.vdd
     flags = has_flags(bench)
     monitors = ["LD_NEAR", "LD_FAR"] if flags else ["UP_MON", "DN_MON"]
-    run.result()
+    for run in runs:
+        run.result()
     names = ["v(ref)", "v(divclk)", "v(up)", "v(dn)", "i(vmp)", "i(vmi)", f"v({monitors[0].lower()})",
              f"v({monitors[1].lower()})"]
     table = bench.table("pfd.txt", names)
@@ -138,6 +147,8 @@ def measure_pfd(bench, run):
 
     # Flags read after REF falls in each offset's cycle
     if flags:
+        table = bench.table("pfd_flags.txt", names)
+        times = table["time"]
         readings = []
         for index, offset in enumerate(FLAG_OFFSETS):
             at = flag_read_time(index)

@@ -1,6 +1,6 @@
 # Model bench
 
-bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner, again at 125 °C for the hold row, and at the two crossings of process, supply and temperature. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD deck is the longest block run, so it is started first and the other block runs share the second process.
+bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner, again at 125 °C for the hold row, and at the two crossings of process, supply and temperature. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD runs are the longest block runs, so they are started first and the other block runs share the second process.
 
 The bench is split by job. bench/model.py is the command that sign-off calls, and it only reads the options, runs the steps in order and prints the figures.
 
@@ -56,12 +56,12 @@ Each block is run with its real neighbours or with the loads the top level gives
 | rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
 | rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
 | rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
-| rcc_pfd with both pumps | five cycles with DIVCLK at REF, then the DIVCLK offset stepped every cycle from 0.2 to 5.0 ns in 0.2 ns steps | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
+| rcc_pfd with both pumps | five cycles with DIVCLK at REF at a 10 ps step, and in a second run at a 25 ps step the same five cycles followed by the DIVCLK offset stepped every cycle from 0.2 to 5.0 ns in 0.2 ns steps | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
 | rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
 
 Every ring run starts from its operating point and is read from 12 ns, because the ring's bias drifts for about 100 ns after start. A run that gives too few edges there is run again 250, 500 and 1000 ns longer and finally 2 µs longer, the logic's bias wait of 100 REF periods, and is read from 12 ns after its first edge. Only then does the bench stop, so it never gives up on a ring that the logic would still wait for. The run is given the read cycles and one more at the longest period the point can have (the guessed period, 1.3 times it at Vi = 0.7 V and 1.1 times it at the Vp levels), with 10% to spare. Band 0 must run above 800 MHz, so its first read at the coarse guess lasts only as long as a 400 MHz ring needs. Band 63 can run well below the 240 MHz guess (177 MHz at slow), so its first read allows 40% more than the guessed period. A run that gives too few edges stops the bench.
 
-The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow the five lock cycles in the same deck, because the lock figures are read before the first offset. A threshold is the midpoint of the two adjacent offsets between which its flag switches, and the bench stops if they lie more than 0.2 ns apart, so a threshold is never interpolated across a gap in the sweep (DR-32).
+The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow five lock cycles in their own deck, so the flags start from the PFD's steady state. A threshold is the midpoint of the two adjacent offsets between which its flag switches, and the bench stops if they lie more than 0.2 ns apart, so a threshold is never interpolated across a gap in the sweep (DR-32).
 
 The pumps' compliance is the output range around 0.9 V over which the ratio of the up and down currents stays within 2% of its value at 0.9 V, and each current within 10% of its own value there, at the codes of the register table (DR-31). Where a pump is matched at 0.9 V this is the range where up and down differ by 2%. A standing mismatch at 0.9 V is the model's cp_prop_mismatch and cp_int_mismatch and is not counted against the window, because it does not grow as the pump saturates. The bench prints the windows as vp_min_v, vp_max_v, vcp_min_v and vcp_max_v.
 
