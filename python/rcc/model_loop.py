@@ -31,8 +31,9 @@ def loop_figures(curves, pumps, capacitance):
 
 def model_values(levels, ring, pumps, capacitance, dc, leakage, pfd, dividers, stand_ins):
     table, chosen, curves, _ = ring
-    # The loop runs only at the register table's codes, so their windows are the model's.
-    table_codes = sorted({code for pair in PUMP_CODES.values() for code in pair})
+    # The window holds from the table's reset code up to full scale, the code with the least headroom. Codes
+    # below reset run a few microamperes, whose up/down ratio drifts at the bottom of the range.
+    window_codes = [code for code in pumps if code >= min(min(pair) for pair in PUMP_CODES.values())]
     top = curves[max(N_VALUES)]
     values = {
         "vdd_v": levels["vdd"], "temp_c": levels["temp"], "vpref_v": levels["vpref"], "vl_v": levels["vl"],
@@ -49,10 +50,10 @@ def model_values(levels, ring, pumps, capacitance, dc, leakage, pfd, dividers, s
         "cp_int_mismatch": 2 * (pumps[8]["int_up"]["a"] - pumps[8]["int_dn"]["a"]) /
         (pumps[8]["int_up"]["a"] + pumps[8]["int_dn"]["a"]),
         "cp_prop_lock_charge_c": pfd["q_prop_c"], "cp_int_lock_charge_c": pfd["q_int_c"],
-        "cp_vp_min_v": max(pumps[code]["prop"]["low_v"] for code in table_codes),
-        "cp_vp_max_v": min(pumps[code]["prop"]["high_v"] for code in table_codes),
-        "cp_vcp_min_v": max(pumps[code]["int"]["low_v"] for code in table_codes),
-        "cp_vcp_max_v": min(pumps[code]["int"]["high_v"] for code in table_codes),
+        "cp_vp_min_v": max(pumps[code]["prop"]["low_v"] for code in window_codes),
+        "cp_vp_max_v": min(pumps[code]["prop"]["high_v"] for code in window_codes),
+        "cp_vcp_min_v": max(pumps[code]["int"]["low_v"] for code in window_codes),
+        "cp_vcp_max_v": min(pumps[code]["int"]["high_v"] for code in window_codes),
         "c1_f": capacitance["c1_f"], "cb_f": capacitance["cb_f"], "c2_f": capacitance["c2_f"],
         "r_ohm": capacitance["r_ohm"], "cp_f": capacitance["cp_f"],
         "dc_irc_a": dc["irc_a"], "dc_ratio_error_down": dc["codes"][8]["error_dn"],

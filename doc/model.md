@@ -97,7 +97,7 @@ The committed sets come from model/params/blocks.json, the dictionaries that the
 | cp_prop_a, cp_int_a | A | pump currents at code 8 at 0.9 V | pump_dc deck |
 | cp_prop_mismatch, cp_int_mismatch | 1 | (up − down)/mean | pump_dc deck |
 | cp_prop_lock_charge_c, cp_int_lock_charge_c | C | net charge a cycle with REF and DIVCLK aligned, into the node | pfd_reset deck |
-| cp_vp_min_v, cp_vp_max_v, cp_vcp_min_v, cp_vcp_max_v | V | compliance at the register table's codes: the up/down ratio within 2% of its value at 0.9 V and each current within 10% of its own | pump_dc deck, 10% only |
+| cp_vp_min_v, cp_vp_max_v, cp_vcp_min_v, cp_vcp_max_v | V | compliance from code 8 to 15: the up/down ratio within 2% of its value at 0.9 V and each current within 10% of its own | pump_dc deck, 10% only |
 | c1_f, cb_f, c2_f | F | filter capacitances | filter_cap deck |
 | r_ohm, cp_f | Ω, F | R with the kit's temperature coefficient applied, and Cp | filter_res deck |
 | dc_irc_a | A | Irc, mean of down and up | dcctl_current deck |

@@ -52,7 +52,7 @@ Each block is run with its real neighbours or with the loads the top level gives
 |---|---|---|
 | rcc_bias | 3 µs transient from PD falling | VPREF, VL, VH, VIPRE, VCPPRE, start-up time to 1% of VPREF |
 | rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns, each ending 11 periods after 12 ns with 10% to spare | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
-| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance at the table's codes |
+| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance from the reset code to full scale |
 | rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
 | rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
 | rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
@@ -63,7 +63,7 @@ Every ring run starts from its operating point and is read from 12 ns, because t
 
 The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow five lock cycles in their own deck, so the flags start from the PFD's steady state. A threshold is the midpoint of the two adjacent offsets between which its flag switches, and the bench stops if they lie more than 0.2 ns apart, so a threshold is never interpolated across a gap in the sweep (DR-32).
 
-The pumps' compliance is the output range around 0.9 V over which the ratio of the up and down currents stays within 2% of its value at 0.9 V, and each current within 10% of its own value there, at the codes of the register table (DR-31). Where a pump is matched at 0.9 V this is the range where up and down differ by 2%. A standing mismatch at 0.9 V is the model's cp_prop_mismatch and cp_int_mismatch and is not counted against the window, because it does not grow as the pump saturates. The bench prints the windows as vp_min_v, vp_max_v, vcp_min_v and vcp_max_v.
+The pumps' compliance is the output range around 0.9 V over which the ratio of the up and down currents stays within 2% of its value at 0.9 V, and each current within 10% of its own value there, at every swept code from the register table's reset code (8) to full scale (DR-31). Full scale needs the most headroom and sets the top of the window. The codes below reset carry only a few microamperes, and their up/down ratio drifts at the bottom of the range (at tt the integral pump's code 1 parts by 2% at 0.61 V, above VL), so they are left out, because the loop never runs there unless the register table is written so. Where a pump is matched at 0.9 V this is the range where up and down differ by 2%. A standing mismatch at 0.9 V is the model's cp_prop_mismatch and cp_int_mismatch and is not counted against the window, because it does not grow as the pump saturates. The bench prints the windows as vp_min_v, vp_max_v, vcp_min_v and vcp_max_v.
 
 The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
 
