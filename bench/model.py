@@ -97,8 +97,8 @@ def main():
         run_model(args, bench, values)
         return
 
-    # Block runs, with the PFD runs started first
-    pfd_runs = start_pfd(bench)
+    # Block runs, with the flag sweep started first
+    flag_run = start_pfd(bench)
     levels = measure_levels(bench)
     levels.update(vdd=vdd, temp=temp)
     say(f"levels: VPREF {levels['vpref']:.4f} V, VL {levels['vl']:.4f} V, VH {levels['vh']:.4f} V, "
@@ -110,7 +110,7 @@ def main():
     leakage = measure_leakage(bench, levels)
     dividers = measure_dividers(bench)
     ring = measure_ring(bench, levels, step_check=args.step_check)
-    pfd = measure_pfd(bench, pfd_runs)
+    pfd = measure_pfd(bench, flag_run)
     table, chosen, curves, step = ring
 
     # Block figures

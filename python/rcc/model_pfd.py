@@ -102,19 +102,19 @@ def flag_thresholds(readings, reset, resolution=FLAG_RESOLUTION):
 
 
 def start_pfd(bench):
-    """Start the PFD's lock run and its flag sweep, the longest block runs, beside the others."""
-    runs = [bench.submit("pfd", pfd_body(bench, [0.0] * LOCK_CYCLES, LOCK_STEP, "pfd"))]
+    """Start the PFD's flag sweep, the longest block run, beside the others."""
     if has_flags(bench):
-        runs.append(bench.submit("pfd_flags", pfd_body(bench, pfd_offsets(bench), FLAG_STEP, "pfd_flags")))
-    return runs
+        return bench.submit("pfd_flags", pfd_body(bench, pfd_offsets(bench), FLAG_STEP, "pfd_flags"))
+    return None
 
 
-def measure_pfd(bench, runs):
+def measure_pfd(bench, flag_run):
     vdd = bench.vdd
     flags = has_flags(bench)
     monitors = ["LD_NEAR", "LD_FAR"] if flags else ["UP_MON", "DN_MON"]
-    for run in runs:
-        run.result()
+    bench.run("pfd", pfd_body(bench, [0.0] * LOCK_CYCLES, LOCK_STEP, "pfd"))
+    if flag_run is not None:
+        flag_run.result()
     names = ["v(ref)", "v(divclk)", "v(up)", "v(dn)", "i(vmp)", "i(vmi)", f"v({monitors[0].lower()})",
              f"v({monitors[1].lower()})"]
     table = bench.table("pfd.txt", names)
