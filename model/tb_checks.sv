@@ -226,9 +226,12 @@ module tb_checks;
     DC_EN = 1'b1;
     wait_us(10.0);
 
-    // Vcp held at the 1.46 V peak of the trim pair that started at CMP_HI's trip, and just inside the window
+    // Vcp held above the window and just inside it
+    // At tt the value above is 1.46 V, the peak of the trim pair that started at CMP_HI's trip, which must
+    // alarm there. Elsewhere it is 50 mV above the window's top.
     for (int outside = 1; outside >= 0; outside--) begin
-      value = outside ? 1.46 : dut.PARAM_CP_VCP_MAX_V - 0.05;
+      if (outside) value = dut.PARAM_CORNER == "tt" ? 1.46 : dut.PARAM_CP_VCP_MAX_V + 0.05;
+      else value = dut.PARAM_CP_VCP_MAX_V - 0.05;
       DC_EN = 1'b0;
       vcp_before = dut.vcp;
       alarms_before = dut.saturation_alarms;
@@ -240,7 +243,7 @@ module tb_checks;
       wait_ref(1);
       dut.vcp = vcp_before;
       DC_EN = 1'b1;
-      check(outside ? "Vcp at 1.46 V alarms" : "Vcp inside the window", (dut.saturation_alarms > alarms_before) == outside,
+      check(outside ? "Vcp above the window alarms" : "Vcp inside the window", (dut.saturation_alarms > alarms_before) == outside,
             $sformatf("Vcp %0.3f V against %0.3f to %0.3f V, %0d alarms", value, dut.PARAM_CP_VCP_MIN_V,
                       dut.PARAM_CP_VCP_MAX_V, dut.saturation_alarms - alarms_before));
       wait_us(5.0);

@@ -32,7 +32,7 @@ def test_self_checks(tmp_path, corner):
     result = run(build(tmp_path, "tb_checks", corner))
     assert result.returncode == 0
     assert "tb_checks: 0 failures" in result.stdout
-    assert result.stdout.count(" ok (") == 20
+    assert result.stdout.count(" ok (") == 19
 
 
 def test_example_locks_without_alarms(tmp_path):

@@ -117,7 +117,7 @@ make model-example                          # tt, 1 ms hold
 make model-example CORNER=slow HOLD_US=100
 ```
 
-model/tb_checks.sv checks the model itself: lock at N = 16 and 8, the first DIVCLK edge at both ends of its window, the phase error moved by 1 nA on Vi, forced events and a fine step with DC_FINE raised a cycle ahead, the alarm on DC_FINE raised with a forced event, pump saturation from forced events, Vcp held at 1.46 V (the peak of a trim pair started at CMP_HI's trip, DR-22), which must alarm, and held 50 mV inside the window, which must not, lock loss, missed band, the output divides, the select to REF and back without a short pulse, the escape from a stopped ring, power-down and the ring's start after it. tests/test_model_sim.py runs it at every corner with the example.
+model/tb_checks.sv checks the model itself: lock at N = 16 and 8, the first DIVCLK edge at both ends of its window, the phase error moved by 1 nA on Vi, forced events and a fine step with DC_FINE raised a cycle ahead, the alarm on DC_FINE raised with a forced event, pump saturation from forced events, Vcp held above the window, which must alarm (at tt at 1.46 V, the peak of a trim pair started at CMP_HI's trip, DR-22, elsewhere 50 mV above the top), and held 50 mV inside the window, which must not, lock loss, missed band, the output divides, the select to REF and back without a short pulse, the escape from a stopped ring, power-down and the ring's start after it. tests/test_model_sim.py runs it at every corner with the example.
 
 ## Results
 
