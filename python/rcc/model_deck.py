@@ -25,6 +25,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavio
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s|$)")
 
 # Nets of every block port, old and new names alike; a port not listed here stops the bench.
+# The ring's power-down is tied low wherever the ring has one.
 PORT_NETS = {
     "rcc_bias": {"PD": "PD", "IB_CPP": "IB_CPP", "IB_CPI": "IB_CPI", "IB_DC": "IB_DC", "VPREF": "VPREF",
                  "VL": "VL", "VH": "VH", "VIPRE": "VIPRE", "VCPPRE": "VCPPRE"},
@@ -41,8 +42,8 @@ PORT_NETS = {
                   "DC_FUP": "DC_FUP", "DC_FDN": "DC_FDN", "DC_FINE": "DC_FINE", "TRIM3": "T3", "TRIM2": "T2",
                   "TRIM1": "T1", "TRIM0": "T0", "IBIAS": "IB_DC", "IB_DC": "IB_DC", "CMP_HI": "CMP_HI",
                   "CMP_LO": "CMP_LO"},
-    "rcc_vco": {"VI": "VI", "VP": "VP", "VPREF": "VPREF", "BAND5": "B5", "BAND4": "B4", "BAND3": "B3",
-                "BAND2": "B2", "BAND1": "B1", "BAND0": "B0", "CKV": "CKV"},
+    "rcc_vco": {"VI": "VI", "VP": "VP", "VPREF": "VPREF", "PD": "0", "BAND5": "B5", "BAND4": "B4",
+                "BAND3": "B3", "BAND2": "B2", "BAND1": "B1", "BAND0": "B0", "CKV": "CKV"},
     "rcc_div2": {"CKV": "CKV", "CKIN": "CKV", "CK2": "CK2", "CKOUT": "CK2", "DIV_RUN": "DIV_RUN",
                  "RUN_CK": "RUN_CK"},
     "rcc_count": {"CK2": "CK2", "CKIN": "CK2", "RUN_CK": "RUN_CK", "NHALF2": "N2", "NHALF1": "N1",

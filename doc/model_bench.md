@@ -97,41 +97,46 @@ model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are 
 python3 python/rcc/model_params.py model/params/blocks.json --out model/params
 ```
 
-blocks.json holds the dictionaries that `signoff sim signoff/raisecapclock.toml model --corner C` wrote (measured.json in each run folder) at tt, slow and fast, each at the corner's own temperature, on the blocks of this revision with the PFD's lock flags. One key does not come from the model bench. The bench reads the ring in short runs, before the floating plates of the band bank have settled, so it sets ring_vi_shift_v to 0. The committed sets carry instead the shift that the loop bench measured while the plates settled (ring_drift_pct of 0.351, 0.688 and 0.146% at tt, slow and fast, divided by Ki at N = 16), which is 9.5, 20.0 and 3.8 mV.
+blocks.json holds the dictionaries that `signoff sim signoff/raisecapclock.toml model --corner C` wrote (measured.json in each run folder) at tt, slow and fast, each at the corner's own temperature and supply, on the blocks of this revision with every block biased by rcc_bias (the runs of the results table below). One key does not come from the model bench. The bench reads the ring in short runs, before the floating plates of the band bank have settled, so it sets ring_vi_shift_v to 0. The committed sets carry instead the shift that the loop bench measured while the plates settled (ring_drift_pct of 0.351, 0.688 and 0.146% at tt, slow and fast, divided by Ki at N = 16), which is 9.5, 20.0 and 3.8 mV.
+
+Against the sets before the bias block was in every run, the pumps' windows moved most (their lower ends by 34 to 39%, their upper ends by 6 to 13%), then the ring's curvature (28% at tt, 14% at slow, and at fast from −0.0018 to +0.0012 /V², a small term either way), LD_FAR at fast by 22% (2.616 to 3.366 ns), the proportional pump's mismatch at slow from −1.57 to −2.14%, the integral pump's lock charge at fast by 11% and both lock charges at slow by 5 to 8%, the pump currents and Irc at slow by about 4%, and every other key by under 2% (the mismatches at tt are under 0.04% either way).
 
 ## Results
 
-Direct runs of bench/model.py on the first-cut schematics of this tree, with the model of the model branch at 9ba20fb and the logic of the logic branch at 12e13ad, `--step-check` (except tt at 125 °C), and ld_near_s = 1 ns and ld_far_s = 4 ns as stand-ins. Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model. The machine ran other simulations beside them, so the times are upper bounds.
+Runs of `signoff sim signoff/raisecapclock.toml model --corner C --at temp=T --at vdd=V -j 2` on the schematics of this revision, every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl. The tt run at 125 °C was made before the pumps' windows were taken from the reset code up (they then came from code 8 alone) and with the flag sweep at a 10 ps step, which changes only the pump windows and the saturation alarm (LD_FAR at tt read 4.030 ns at both steps).
 
-| Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
-|---|---|---|---|---|---|
-| Closed-loop bandwidth, least (MHz) | 2.001 | 1.433 | 1.619 | 1.989 | 1.230 |
-| Closed-loop bandwidth, greatest (MHz) | 2.250 | 1.511 | 1.884 | 2.168 | 1.259 |
-| Phase margin, least (°) | 68.41 | 65.75 | 69.11 | 67.63 | 58.30 |
-| Cold start to lock, slowest (µs) | 20.67 | 20.73 | 23.21 | 20.03 | 22.83 |
-| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 |
-| Alarms | 0 | 0 | 0 | 0 | 0 |
-| Ki at N = 16 (MHz/V) | 313.9 | 284.4 | 291.1 | 323.7 | 255.8 |
-| Kp at N = 16 (MHz/V) | 105.9 | 95.5 | 97.8 | 109.8 | 87.1 |
-| Ip and Ii at code 8 (µA) | 37.05, 33.30 | 37.18, 33.34 | 36.82, 33.34 | 37.16, 33.21 | 37.30, 33.35 |
-| Largest up/down mismatch, prop and int (%) | 1.07, 1.48 | 2.87, 2.26 | 2.64, 1.41 | 0.70, 2.81 | 4.72, 3.94 |
-| C1, Cb, C2 (pF, fF, pF) | 1.023, 22.71, 1.025 | 1.037, 22.71, 1.047 | 1.213, 26.77, 1.224 | 0.863, 19.09, 0.866 | 0.879, 19.09, 0.886 |
-| Ceff (pF) | 48.21 | 49.90 | 57.90 | 40.86 | 42.57 |
-| R with the kit's coefficient (kΩ), Cp (pF) | 34.35, 0.363 | 26.93, 0.362 | 30.96, 0.407 | 34.38, 0.321 | 22.95, 0.321 |
-| Ratio error at TRIM = 8, best code and its error (%) | 4.97, 6, −1.48 | 6.51, 6, −0.02 | 5.73, 6, −0.73 | 5.50, 6, −1.00 | 7.65, 6, 1.04 |
-| Leakage out of Vi and Vcp (pA) | 0.0003, 0.0011 | 1.161, 4.593 | 1.161, 4.593 | −0.0002, −0.0005 | 1.161, 4.592 |
-| PFD reset pulse (ps) | 339.0 | 318.3 | 402.2 | 273.3 | 253.8 |
-| CKV to DIVCLK at 800 MHz (ps) | 391.9 | 394.2 | 496.1 | 320.1 | 327.3 |
-| Ring at 100 against 200 points a period (%) | −0.024 | not run | 0.000 | −0.035 | −0.012 |
-| CPU time of the bench (s) | 674 | 665 | 386 | 554 | 602 |
-| Wall time of the bench (min:s) | 7:17 | 6:45 | 4:12 | 6:04 | 6:24 |
+| Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | hot crossing | cold crossing |
+|---|---|---|---|---|---|---|
+| Closed-loop bandwidth, least (MHz) | 1.908 | 2.781 | 2.239 | 1.680 | 2.693 | COLD_BW_MIN |
+| Closed-loop bandwidth, greatest (MHz) | 2.122 | 2.942 | 2.611 | 1.808 | 2.763 | COLD_BW_MAX |
+| Phase margin, least (°) | 68.58 | 67.12 | 67.66 | 65.72 | 66.43 | COLD_PM |
+| Cold start to lock, slowest (µs) | 23.65 | 23.23 | 22.71 | 23.45 | 23.13 | COLD_LOCK |
+| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 | COLD_HOLD |
+| Alarms: all, pump saturation, DC_FINE | 533, 0, 533 | 232, 0, 232 | 381, 0, 381 | 302, 0, 302 | 235, 63, 172 | COLD_ALARMS |
+| Ip and Ii at code 8 (µA) | 37.09, 33.34 | 49.02, 44.50 | 38.23, 34.77 | 37.40, 33.43 | 62.23, 59.37 | COLD_IP |
+| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.392 to 1.361, 0.333 to 1.421 (code 8) | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | COLD_WIN |
+| Recentring step, down and up, against VH − VL (V) | 0.291, 0.284, 0.599 | | 0.255, 0.251, 0.569 | 0.349, 0.339, 0.629 | 0.629, 0.620, 0.569 | COLD_STEP |
+| LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.106, 4.706 | 0.766, 3.366 | 0.800, 4.200 | COLD_LD |
 
-Every N from 8 to 16 lies inside the bandwidth and margin rows with the reset codes of the pump table (IPC = IIC = 8), so no other codes are proposed.
+The hot crossing is ff with resistors and capacitors low at 1.71 V and 125 °C, and the cold crossing ss with them high at 1.71 V and −40 °C. Every DC_FINE alarm comes from the 1 ms hold, in which the ratio trim runs: the committed rcc_ctrl changes DC_FINE on the REF edge of each fine forced event (DR-29), and no cold start fires one. The cold starts end at lock, before the trim starts.
 
-With the PFD of the PFD branch (lock flags added, at d026b75 with later edits) and the other branches' blocks in place of this tree's (`--cell-file`), the bench measured LD_NEAR at 1.03 ns and LD_FAR at 4.08 ns at tt, the first DIVCLK edge 16.31 ring periods after DIV_RUN at N = 16, a bandwidth of 1.911 to 2.130 MHz, a margin of 68.63°, lock in 20.69 µs, the 1 ms hold and no alarm, with no stand-in. That run took 907 s of CPU, most of it in the new PFD's flag deck, which has since been shortened.
+At the hot crossing the bias block's current nearly doubles the pump and DC-control currents. The loop stays inside its rows, with a bandwidth of 2.69 to 2.76 MHz against 3.0 MHz. The recentring step does not. A down event moves Vcp by 0.629 V, more than the 0.569 V between VH and VL, so Vcp lands below VL and the next cycle forces an up event. Together with windows only 48 mV above VH and 59 mV below VL, that gives the 63 saturation alarms, 17 of them in the cold starts. An Irc that follows C1 and the window rather than the constant-gm current would mend it, for example Irc drawn from VH − VL across a resistor so that Irc·T/C1 moves only with the product of R and C1.
 
+LD_FAR at fast is now bracketed between 3.2 and 3.4 ns of offset (3.366 ns with the reset pulse), against the 2.616 ns that the committed set carried from a sweep with a gap from 1.2 to 3.5 ns (DR-32), and 3.34 ns from the flag deck.
 
 ## Run time
+
+With a bias block in the pump, DC-control and PFD runs, the PFD's 30 cycles in one deck at a 10 ps step took 541 to 594 s on a loaded machine, so the flag sweep runs in its own deck at a 25 ps step (94 to 150 s) while the lock cycles keep the 10 ps step. The runs of the results table then took the following, alone on a machine shared with other simulations.
+
+| Run | CPU time (s) | Wall time (s) |
+|---|---|---|
+| tt, 27 °C | 791 | 437 |
+| slow, 125 °C | 647 | 363 |
+| fast, −40 °C | 756 | 422 |
+| hot crossing | 619 | 358 |
+| cold crossing | COLD_CPU | COLD_WALL |
+
+The figures below come from earlier revisions, before the bias block was in every run.
 
 Almost all of the bench's time goes into transient time points of the ring and PFD decks, and every figure rests on the same time points as before, so the shortened runs give the same figures. You can count the points as the rows of the ring_*.txt and pfd*.txt tables in the run folder. The runs below were made with `signoff sim signoff/raisecapclock.toml model --corner C --out FOLDER` on the schematics of this tree, which runs the corner and its 125 °C run side by side (four ngspice processes) on a shared machine. CPU time per point rose with the machine's load, which was higher during the later runs.
 
