@@ -100,7 +100,7 @@ def run_ring(bench, levels, points, tag, points_per_period=POINTS_PER_PERIOD, cy
     for wait in LATE_WAITS:
         if not short:
             break
-        say(f"ring: {len(short)} points of {tag} gave too few edges, run again {wait * 1e9:.0f} ns longer")
+        say(f"ring: {len(short)} of the {tag} points gave too few edges, run again {wait * 1e9:.0f} ns longer")
         indices = sorted(short)
         late_tag = f"{tag}_late{wait * 1e9:.0f}ns"
         bench.run_all([(f"ring_{late_tag}", ring_deck(bench, levels, [points[index] for index in indices],
