@@ -107,20 +107,22 @@ Runs of `signoff sim signoff/raisecapclock.toml model --corner C --at temp=T --a
 
 | Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | hot crossing | cold crossing |
 |---|---|---|---|---|---|---|
-| Closed-loop bandwidth, least (MHz) | 1.908 | 2.781 | 2.239 | 1.680 | 2.693 | COLD_BW_MIN |
-| Closed-loop bandwidth, greatest (MHz) | 2.122 | 2.942 | 2.611 | 1.808 | 2.763 | COLD_BW_MAX |
-| Phase margin, least (°) | 68.58 | 67.12 | 67.66 | 65.72 | 66.43 | COLD_PM |
-| Cold start to lock, slowest (µs) | 23.65 | 23.23 | 22.71 | 23.45 | 23.13 | COLD_LOCK |
-| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 | COLD_HOLD |
-| Alarms: all, pump saturation, DC_FINE | 533, 0, 533 | 232, 0, 232 | 381, 0, 381 | 302, 0, 302 | 235, 63, 172 | COLD_ALARMS |
-| Ip and Ii at code 8 (µA) | 37.09, 33.34 | 49.02, 44.50 | 38.23, 34.77 | 37.40, 33.43 | 62.23, 59.37 | COLD_IP |
-| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.392 to 1.361, 0.333 to 1.421 (code 8) | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | COLD_WIN |
-| Recentring step, down and up, against VH − VL (V) | 0.291, 0.284, 0.599 | | 0.255, 0.251, 0.569 | 0.349, 0.339, 0.629 | 0.629, 0.620, 0.569 | COLD_STEP |
-| LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.106, 4.706 | 0.766, 3.366 | 0.800, 4.200 | COLD_LD |
+| Closed-loop bandwidth, least (MHz) | 1.908 | 2.781 | 2.239 | 1.680 | 2.693 | 1.212 |
+| Closed-loop bandwidth, greatest (MHz) | 2.122 | 2.942 | 2.611 | 1.808 | 2.763 | 1.407 |
+| Phase margin, least (°) | 68.58 | 67.12 | 67.66 | 65.72 | 66.43 | 70.00 |
+| Cold start to lock, slowest (µs) | 23.65 | 23.23 | 22.71 | 23.45 | 23.13 | 23.23 |
+| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 | 1 |
+| Alarms: all, pump saturation, DC_FINE | 533, 0, 533 | 232, 0, 232 | 381, 0, 381 | 302, 0, 302 | 235, 63, 172 | 6396, 0, 6396 |
+| Ip and Ii at code 8 (µA) | 37.09, 33.34 | 49.02, 44.50 | 38.23, 34.77 | 37.40, 33.43 | 62.23, 59.37 | 23.14, 20.85 |
+| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.392 to 1.361, 0.333 to 1.421 (code 8) | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | 0.245 to 1.372, 0.245 to 1.413 |
+| Recentring step, down and up, against VH − VL (V) | 0.291, 0.284, 0.599 | | 0.255, 0.251, 0.569 | 0.349, 0.339, 0.629 | 0.629, 0.620, 0.569 | 0.155, 0.148, 0.569 |
+| LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.106, 4.706 | 0.766, 3.366 | 0.800, 4.200 | 1.114, 3.914 |
 
 The hot crossing is ff with resistors and capacitors low at 1.71 V and 125 °C, and the cold crossing ss with them high at 1.71 V and −40 °C. Every DC_FINE alarm comes from the 1 ms hold, in which the ratio trim runs: the committed rcc_ctrl changes DC_FINE on the REF edge of each fine forced event (DR-29), and no cold start fires one. The cold starts end at lock, before the trim starts.
 
 At the hot crossing the bias block's current nearly doubles the pump and DC-control currents. The loop stays inside its rows, with a bandwidth of 2.69 to 2.76 MHz against 3.0 MHz. The recentring step does not. A down event moves Vcp by 0.629 V, more than the 0.569 V between VH and VL, so Vcp lands below VL and the next cycle forces an up event. Together with windows only 48 mV above VH and 59 mV below VL, that gives the 63 saturation alarms, 17 of them in the cold starts. An Irc that follows C1 and the window rather than the constant-gm current would mend it, for example Irc drawn from VH − VL across a resistor so that Irc·T/C1 moves only with the product of R and C1.
+
+At the cold crossing the bias block gives about 0.62 of its corner current, and the loop keeps a bandwidth of 1.21 to 1.41 MHz against 1.0 MHz and a margin of 70°. Band 63 there starts 28 ns after the run's start and runs at 172 MHz, so its first read gave too few edges and it was read again in a run 250 ns longer. The trim there kept walking for the whole millisecond of the hold, about 650 DC_FINE alarms every 100 µs and 6396 in all, where at tt its walks ended about 250 µs after lock.
 
 LD_FAR at fast is now bracketed between 3.2 and 3.4 ns of offset (3.366 ns with the reset pulse), against the 2.616 ns that the committed set carried from a sweep with a gap from 1.2 to 3.5 ns (DR-32), and 3.34 ns from the flag deck.
 
@@ -134,7 +136,7 @@ With a bias block in the pump, DC-control and PFD runs, the PFD's 30 cycles in o
 | slow, 125 °C | 647 | 363 |
 | fast, −40 °C | 756 | 422 |
 | hot crossing | 619 | 358 |
-| cold crossing | COLD_CPU | COLD_WALL |
+| cold crossing | 668 | 394 |
 
 The figures below come from earlier revisions, before the bias block was in every run.
 
