@@ -1,6 +1,21 @@
 # Model bench
 
-bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner and again at 125 °C for the hold row. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD deck is the longest block run, so it is started first and the other block runs share the second process.
+bench/model.py measures every analog block at one corner and temperature, computes the loop bandwidth and phase margin from those figures, writes the model's parameter set for that run, and closes the control logic around the real-number model in Icarus. Sign-off runs it once a corner, again at 125 °C for the hold row, and at the two crossings of process, supply and temperature. It reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and runs two ngspice or vvp processes side by side. The PFD runs are the longest block runs, so they are started first and the other block runs share the second process.
+
+The bench is split by job. bench/model.py is the command that sign-off calls, and it only reads the options, runs the steps in order and prints the figures.
+
+| File | Job |
+|---|---|
+| bench/model.py | options, the order of the runs, printed figures |
+| python/rcc/model_deck.py | ngspice runs, block instances by port name (the one port map of every block), bias and code sources, shared settings |
+| python/rcc/model_blocks.py | bias levels, pumps and their compliance, filter, leakage, dividers |
+| python/rcc/model_dcctl.py | DC-control currents, event charge and ratio error |
+| python/rcc/model_pfd.py | PFD reset pulse, lock charge and lock flags |
+| python/rcc/model_ring.py | band frequencies and ring gains |
+| python/rcc/model_loop.py | loop bandwidth and margin, the model's parameter dictionary, the comparison with the committed set |
+| python/rcc/model_runs.py | the model's cold starts and hold with the control logic (bench/model/tb_cold.sv) |
+
+A port of a block that the bench does not know stops the bench, so a new port is added once, to PORT_NETS in model_deck.py.
 
 ## Running it
 
@@ -31,22 +46,24 @@ You can also run it directly. It then writes its own kit header and takes the bl
 
 ## Block runs
 
-Each block is run with its real neighbours or with the loads the top level gives it. Codes reach the blocks through 1 kΩ, as from the logic.
+Each block is run with its real neighbours or with the loads the top level gives it. Codes reach the blocks through 1 kΩ, as from the logic. Every block that takes a reference current takes it from an rcc_bias instance as in ip/rcc_pll.spice, never from an ideal source, so the runs follow the bias block's spread over corners and crossings (DR-34). A reference current that no block of a run takes is sunk by a diode-connected NMOS. The pump run holds two bias blocks, one for the up pair and one for the down pair, because the macro biases one pump of each kind from one bias block. The DC-control runs take VL and VH from the bias block as well.
 
 | Block | Run | Figures |
 |---|---|---|
 | rcc_bias | 3 µs transient from PD falling | VPREF, VL, VH, VIPRE, VCPPRE, start-up time to 1% of VPREF |
 | rcc_vco | transients at Vi and Vp levels, 100 points a period, read over 10 cycles from 12 ns, each ending 11 periods after 12 ns with 10% to spare | band frequencies at Vi = 0.9 V, the band nearest each target, Ki, Kp and the curvature at that band, Vi in lock |
-| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance as the range within 10% of the 0.9 V current |
+| rcc_cp_prop, rcc_cp_int | 10 µs output ramp from 0.05 V to VDD − 0.05 V at codes 1, 2, 4, 8, 15 and the table's | current at 0.9 V, up and down mismatch, compliance from the reset code to full scale |
 | rcc_filter | 1 MHz AC injection at Vcp, Vi and Vp with the pumps, the DC control and the oscillator input attached | C1, Cb, C2 from the 2 × 2 admittance, R and Cp from the admittance at Vp |
 | rcc_dcctl | operating points at every TRIM code, forced one-period events at TRIM = 8 | Irc and Icomp by code, charge per event, ratio error by code and the best code, fine division |
 | rcc_filter, rcc_dcctl, rcc_cp_int, rcc_vco | operating points with gmin at 1e-16 S | leakage out of Vi and Vcp at the run's temperature |
-| rcc_pfd with both pumps | five cycles with DIVCLK at REF, then the DIVCLK offset stepped every cycle (0.2 to 1.2 ns and 3.5 to 4.5 ns) | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
+| rcc_pfd with both pumps | five cycles with DIVCLK at REF at a 10 ps step, and in a second run at a 25 ps step the same five cycles followed by the DIVCLK offset stepped every cycle from 0.2 to 5.0 ns in 0.2 ns steps | reset pulse and net pump charge in the fifth cycle, LD_NEAR and LD_FAR thresholds as pulse widths (where the PFD has the flags) |
 | rcc_div2, rcc_count | 800 MHz and 400 MHz clocks through 1 kΩ | CKV-to-DIVCLK delay, first edge after DIV_RUN (where the divider has it) |
 
-Every ring run starts from its operating point and is read from 12 ns, because the ring's bias drifts for about 100 ns after start. The run is given the read cycles and one more at the longest period the point can have (the guessed period, 1.3 times it at Vi = 0.7 V and 1.1 times it at the Vp levels), with 10% to spare. Band 0 must run above 800 MHz, so its first read at the coarse guess lasts only as long as a 400 MHz ring needs. Band 63 can run well below the 240 MHz guess (177 MHz at slow), so its first read allows 40% more than the guessed period. A run that gives too few edges stops the bench.
+Every ring run starts from its operating point and is read from 12 ns, because the ring's bias drifts for about 100 ns after start. A run that gives too few edges there is run again 250, 500 and 1000 ns longer and finally 2 µs longer, the logic's bias wait of 100 REF periods, and is read from 12 ns after its first edge. Only then does the bench stop, so it never gives up on a ring that the logic would still wait for. The run is given the read cycles and one more at the longest period the point can have (the guessed period, 1.3 times it at Vi = 0.7 V and 1.1 times it at the Vp levels), with 10% to spare. Band 0 must run above 800 MHz, so its first read at the coarse guess lasts only as long as a 400 MHz ring needs. Band 63 can run well below the 240 MHz guess (177 MHz at slow), so its first read allows 40% more than the guessed period. A run that gives too few edges stops the bench.
 
-The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow the five lock cycles in the same deck, because the lock figures are read before the first offset.
+The lock flags change after REF falls and follow the pulses of that cycle, so each offset is held for one cycle and read 15 ns after its REF edge. The offsets follow five lock cycles in their own deck, so the flags start from the PFD's steady state. A threshold is the midpoint of the two adjacent offsets between which its flag switches, and the bench stops if they lie more than 0.2 ns apart, so a threshold is never interpolated across a gap in the sweep (DR-32).
+
+The pumps' compliance is the output range around 0.9 V over which the ratio of the up and down currents stays within 2% of its value at 0.9 V, and each current within 10% of its own value there, at every swept code from the register table's reset code (8) to full scale (DR-31). Full scale needs the most headroom and sets the top of the window. The codes below reset carry only a few microamperes, and their up/down ratio drifts at the bottom of the range (at tt the integral pump's code 1 parts by 2% at 0.61 V, above VL), so they are left out, because the loop never runs there unless the register table is written so. Where a pump is matched at 0.9 V this is the range where up and down differ by 2%. A standing mismatch at 0.9 V is the model's cp_prop_mismatch and cp_int_mismatch and is not counted against the window, because it does not grow as the pump saturates. The bench prints the windows as vp_min_v, vp_max_v, vcp_min_v and vcp_max_v.
 
 The search's trial bands are placed on a grid of nine bands measured at Vi = 0.9 V, with the bands nearest each target and both their neighbours measured as well. The generator interpolates the rest geometrically.
 
@@ -66,9 +83,9 @@ The measured dictionary is turned into rcc_params_CORNER.svh in the run folder b
 
 | Run | Conditions | Figure |
 |---|---|---|
-| cold start | every N, start_fraction 0, 0.5 and 1, ring_scale set so that the target lies midway between the chosen band and its farther neighbour | lock_us, the slowest, from the enable write to `locked` |
-| hold | N = 16, 1 ms after lock, leakage of the run's temperature | hold_1ms = 1 when no lock loss was seen |
-| every run | | alarms, the sum of the model's assertions |
+| cold start | every N, start_fraction 0, 0.5 and 1, ring_scale set so that the target lies midway between the chosen band and its farther neighbour, the plates' offsets from a seed of the run's own | lock_us, the slowest, from the enable write to `locked` |
+| hold | N = 16, 1 ms after lock with the trim running, leakage of the run's temperature, plate seed 1 | hold_1ms = 1 when no lock loss was seen |
+| every run | | alarms, the sum of the model's assertions, with alarms_saturation and alarms_fine for pump saturation and DC_FINE with a forced event |
 
 A block run, a model run or the generator that fails makes the bench exit non-zero.
 
@@ -80,41 +97,48 @@ model/params/rcc_params_tt.svh, rcc_params_slow.svh and rcc_params_fast.svh are 
 python3 python/rcc/model_params.py model/params/blocks.json --out model/params
 ```
 
-blocks.json holds the dictionaries that `signoff sim signoff/raisecapclock.toml model --corner C` wrote (measured.json in each run folder) at tt, slow and fast, each at the corner's own temperature, on the blocks of this revision with the PFD's lock flags. One key does not come from the model bench. The bench reads the ring in short runs, before the floating plates of the band bank have settled, so it sets ring_vi_shift_v to 0. The committed sets carry instead the shift that the loop bench measured while the plates settled (ring_drift_pct of 0.351, 0.688 and 0.146% at tt, slow and fast, divided by Ki at N = 16), which is 9.5, 20.0 and 3.8 mV.
+blocks.json holds the dictionaries that `signoff sim signoff/raisecapclock.toml model --corner C` wrote (measured.json in each run folder) at tt, slow and fast, each at the corner's own temperature and supply, on the blocks of this revision with every block biased by rcc_bias (the runs of the results table below). One key does not come from the model bench. The bench reads the ring in short runs, before the floating plates of the band bank have settled, so it sets ring_vi_shift_v to 0. The committed sets carry instead the shift that the loop bench measured while the plates settled (ring_drift_pct of 0.351, 0.688 and 0.146% at tt, slow and fast, divided by Ki at N = 16), which is 9.5, 20.0 and 3.8 mV.
+
+Against the sets before the bias block was in every run, the pumps' windows moved most (their lower ends by 34 to 39%, their upper ends by 6 to 13%), then the ring's curvature (28% at tt, 14% at slow, and at fast from −0.0018 to +0.0012 /V², a small term either way), LD_FAR at fast by 22% (2.616 to 3.366 ns), the proportional pump's mismatch at slow from −1.57 to −2.14%, the integral pump's lock charge at fast by 11% and both lock charges at slow by 5 to 8%, the pump currents and Irc at slow by about 4%, and every other key by under 2% (the mismatches at tt are under 0.04% either way).
 
 ## Results
 
-Direct runs of bench/model.py on the first-cut schematics of this tree, with the model of the model branch at 9ba20fb and the logic of the logic branch at 12e13ad, `--step-check` (except tt at 125 °C), and ld_near_s = 1 ns and ld_far_s = 4 ns as stand-ins. Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model. The machine ran other simulations beside them, so the times are upper bounds.
+Runs of `signoff sim signoff/raisecapclock.toml model --corner C --at temp=T --at vdd=V -j 2` on the schematics of this revision, every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl. The tt run at 125 °C was made before the pumps' windows were taken from the reset code up (they then came from code 8 alone) and with the flag sweep at a 10 ps step, which changes only the pump windows and the saturation alarm (LD_FAR at tt read 4.030 ns at both steps).
 
-| Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
-|---|---|---|---|---|---|
-| Closed-loop bandwidth, least (MHz) | 2.001 | 1.433 | 1.619 | 1.989 | 1.230 |
-| Closed-loop bandwidth, greatest (MHz) | 2.250 | 1.511 | 1.884 | 2.168 | 1.259 |
-| Phase margin, least (°) | 68.41 | 65.75 | 69.11 | 67.63 | 58.30 |
-| Cold start to lock, slowest (µs) | 20.67 | 20.73 | 23.21 | 20.03 | 22.83 |
-| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 |
-| Alarms | 0 | 0 | 0 | 0 | 0 |
-| Ki at N = 16 (MHz/V) | 313.9 | 284.4 | 291.1 | 323.7 | 255.8 |
-| Kp at N = 16 (MHz/V) | 105.9 | 95.5 | 97.8 | 109.8 | 87.1 |
-| Ip and Ii at code 8 (µA) | 37.05, 33.30 | 37.18, 33.34 | 36.82, 33.34 | 37.16, 33.21 | 37.30, 33.35 |
-| Largest up/down mismatch, prop and int (%) | 1.07, 1.48 | 2.87, 2.26 | 2.64, 1.41 | 0.70, 2.81 | 4.72, 3.94 |
-| C1, Cb, C2 (pF, fF, pF) | 1.023, 22.71, 1.025 | 1.037, 22.71, 1.047 | 1.213, 26.77, 1.224 | 0.863, 19.09, 0.866 | 0.879, 19.09, 0.886 |
-| Ceff (pF) | 48.21 | 49.90 | 57.90 | 40.86 | 42.57 |
-| R with the kit's coefficient (kΩ), Cp (pF) | 34.35, 0.363 | 26.93, 0.362 | 30.96, 0.407 | 34.38, 0.321 | 22.95, 0.321 |
-| Ratio error at TRIM = 8, best code and its error (%) | 4.97, 6, −1.48 | 6.51, 6, −0.02 | 5.73, 6, −0.73 | 5.50, 6, −1.00 | 7.65, 6, 1.04 |
-| Leakage out of Vi and Vcp (pA) | 0.0003, 0.0011 | 1.161, 4.593 | 1.161, 4.593 | −0.0002, −0.0005 | 1.161, 4.592 |
-| PFD reset pulse (ps) | 339.0 | 318.3 | 402.2 | 273.3 | 253.8 |
-| CKV to DIVCLK at 800 MHz (ps) | 391.9 | 394.2 | 496.1 | 320.1 | 327.3 |
-| Ring at 100 against 200 points a period (%) | −0.024 | not run | 0.000 | −0.035 | −0.012 |
-| CPU time of the bench (s) | 674 | 665 | 386 | 554 | 602 |
-| Wall time of the bench (min:s) | 7:17 | 6:45 | 4:12 | 6:04 | 6:24 |
+| Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | hot crossing | cold crossing |
+|---|---|---|---|---|---|---|
+| Closed-loop bandwidth, least (MHz) | 1.908 | 2.781 | 2.239 | 1.680 | 2.693 | 1.212 |
+| Closed-loop bandwidth, greatest (MHz) | 2.122 | 2.942 | 2.611 | 1.808 | 2.763 | 1.407 |
+| Phase margin, least (°) | 68.58 | 67.12 | 67.66 | 65.72 | 66.43 | 70.00 |
+| Cold start to lock, slowest (µs) | 23.65 | 23.23 | 22.71 | 23.45 | 23.13 | 23.23 |
+| Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 | 1 |
+| Alarms: all, pump saturation, DC_FINE | 533, 0, 533 | 232, 0, 232 | 381, 0, 381 | 302, 0, 302 | 235, 63, 172 | 6396, 0, 6396 |
+| Ip and Ii at code 8 (µA) | 37.09, 33.34 | 49.02, 44.50 | 38.23, 34.77 | 37.40, 33.43 | 62.23, 59.37 | 23.14, 20.85 |
+| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.392 to 1.361, 0.333 to 1.421 (code 8) | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | 0.245 to 1.372, 0.245 to 1.413 |
+| Recentring step, down and up, against VH − VL (V) | 0.291, 0.284, 0.599 | | 0.255, 0.251, 0.569 | 0.349, 0.339, 0.629 | 0.629, 0.620, 0.569 | 0.155, 0.148, 0.569 |
+| LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.106, 4.706 | 0.766, 3.366 | 0.800, 4.200 | 1.114, 3.914 |
 
-Every N from 8 to 16 lies inside the bandwidth and margin rows with the reset codes of the pump table (IPC = IIC = 8), so no other codes are proposed.
+The hot crossing is ff with resistors and capacitors low at 1.71 V and 125 °C, and the cold crossing ss with them high at 1.71 V and −40 °C. Every DC_FINE alarm comes from the 1 ms hold, in which the ratio trim runs: the committed rcc_ctrl changes DC_FINE on the REF edge of each fine forced event (DR-29), and no cold start fires one. The cold starts end at lock, before the trim starts.
 
-With the PFD of the PFD branch (lock flags added, at d026b75 with later edits) and the other branches' blocks in place of this tree's (`--cell-file`), the bench measured LD_NEAR at 1.03 ns and LD_FAR at 4.08 ns at tt, the first DIVCLK edge 16.31 ring periods after DIV_RUN at N = 16, a bandwidth of 1.911 to 2.130 MHz, a margin of 68.63°, lock in 20.69 µs, the 1 ms hold and no alarm, with no stand-in. That run took 907 s of CPU, most of it in the new PFD's flag deck, which has since been shortened.
+At the hot crossing the bias block's current nearly doubles the pump and DC-control currents. The loop stays inside its rows, with a bandwidth of 2.69 to 2.76 MHz against 3.0 MHz. The recentring step does not. A down event moves Vcp by 0.629 V, more than the 0.569 V between VH and VL, so Vcp lands below VL and the next cycle forces an up event. Together with windows only 48 mV above VH and 59 mV below VL, that gives the 63 saturation alarms, 17 of them in the cold starts. An Irc that follows C1 and the window rather than the constant-gm current would mend it, for example Irc drawn from VH − VL across a resistor so that Irc·T/C1 moves only with the product of R and C1.
 
+At the cold crossing the bias block gives about 0.62 of its corner current, and the loop keeps a bandwidth of 1.21 to 1.41 MHz against 1.0 MHz and a margin of 70°. Band 63 there starts 28 ns after the run's start and runs at 172 MHz, so its first read gave too few edges and it was read again in a run 250 ns longer. The trim there kept walking for the whole millisecond of the hold, about 650 DC_FINE alarms every 100 µs and 6396 in all, where at tt its walks ended about 250 µs after lock.
+
+LD_FAR at fast is now bracketed between 3.2 and 3.4 ns of offset (3.366 ns with the reset pulse), against the 2.616 ns that the committed set carried from a sweep with a gap from 1.2 to 3.5 ns (DR-32), and 3.34 ns from the flag deck.
 
 ## Run time
+
+With a bias block in the pump, DC-control and PFD runs, the PFD's 30 cycles in one deck at a 10 ps step took 541 to 594 s on a loaded machine, so the flag sweep runs in its own deck at a 25 ps step (94 to 150 s) while the lock cycles keep the 10 ps step. The runs of the results table then took the following, alone on a machine shared with other simulations.
+
+| Run | CPU time (s) | Wall time (s) |
+|---|---|---|
+| tt, 27 °C | 791 | 437 |
+| slow, 125 °C | 647 | 363 |
+| fast, −40 °C | 756 | 422 |
+| hot crossing | 619 | 358 |
+| cold crossing | 668 | 394 |
+
+The figures below come from earlier revisions, before the bias block was in every run.
 
 Almost all of the bench's time goes into transient time points of the ring and PFD decks, and every figure rests on the same time points as before, so the shortened runs give the same figures. You can count the points as the rows of the ring_*.txt and pfd*.txt tables in the run folder. The runs below were made with `signoff sim signoff/raisecapclock.toml model --corner C --out FOLDER` on the schematics of this tree, which runs the corner and its 125 °C run side by side (four ngspice processes) on a shared machine. CPU time per point rose with the machine's load, which was higher during the later runs.
 
