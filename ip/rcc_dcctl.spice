@@ -21,30 +21,69 @@ XML2 low_out VL low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 XML3 low_mirror low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short for a fast mirror recovery
 XML4 low_out low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror
 
-* Invert REF
+* Buffer REF
 XMCK1 ref_b REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small load on the 1 kOhm input
 XMCK2 ref_b REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small load on the 1 kOhm input
+XMCK3 ref_d ref_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the high latch's tail and precharge
+XMCK4 ref_d ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the high latch's tail and precharge
 
 * Latch the comparators
-* Each latch samples while REF is low and drives its output while REF is high. The output floats while
-* REF is low and so holds the decision for the whole period. Both outputs are undefined until the first
-* REF edge, so DC_EN must stay low until REF runs.
+* Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides on the
+* rising edge of REF, so an overdrive of a few microvolts still reaches a rail within the high phase.
+* The latch compares the preamplifier's output with its own diode node, which sits at the same level
+* when VCP is at the threshold. An SR latch holds each decision until the next rising edge. Both
+* outputs are undefined until the first REF edge, so DC_EN must stay low until REF runs.
 
-* Latch the high comparator
-XFH1 high_out ref_b high_sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet passes the event level at full swing
-XFH6 high_out REF high_sample VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet passes the idle level at full swing, so XFH2 turns off
-XFH2 high_pull high_sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data next to the supply
-XFH3 CMP_HI ref_b high_pull VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
-XFH4 high_push high_sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side puts the threshold near 0.7 V
-XFH5 CMP_HI REF high_push VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
+* Decide the high comparator
+XHT high_tail_latch ref_d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail
+XHA high_x high_mirror high_tail_latch VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, the inputs sit near 0.9 V at 1.71 V
+XHB high_y high_out high_tail_latch VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XHA
+XHN1 high_set high_reset high_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerative pair
+XHN2 high_reset high_set high_y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerative pair
+XHP1 high_set high_reset VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerative pair
+XHP2 high_reset high_set VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ regenerative pair
+XHR1 high_set ref_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge
+XHR2 high_reset ref_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge
+XHR3 high_x ref_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, so no decision leaves a memory
+XHR4 high_y ref_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, so no decision leaves a memory
 
-* Latch the low comparator
-XFL1 low_out ref_b low_sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet passes the event level at full swing
-XFL6 low_out REF low_sample VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet passes the idle level at full swing, so XFL2 turns off
-XFL2 low_pull low_sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side puts the threshold under the comparator balance point
-XFL3 CMP_LO ref_b low_pull VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
-XFL4 low_push low_sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong side, because the low comparator output stops at its tail
-XFL5 CMP_LO REF low_push VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock next to the output
+* Hold the high decision
+* Both NAND gates are equal, so the regenerative pair sees equal loads, and an inverter drives the output.
+XHS1 high_q high_set VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NAND
+XHS2 high_q high_qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NAND
+XHS3 high_q high_set high_q_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XHS4 high_q_stack high_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XHS5 high_qb high_reset VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NAND
+XHS6 high_qb high_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NAND
+XHS7 high_qb high_reset high_qb_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XHS8 high_qb_stack high_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XHO1 CMP_HI high_qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the gate and the logic
+XHO2 CMP_HI high_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the gate and the logic
+
+* Decide the low comparator
+XLT low_tail_latch ref_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail
+XLA low_x low_out low_tail_latch VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, the inputs sit near 0.6 V
+XLB low_y low_mirror low_tail_latch VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XLA
+XLP1 low_set low_reset low_x VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ regenerative pair
+XLP2 low_reset low_set low_y VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ regenerative pair
+XLN1 low_set low_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ regenerative pair
+XLN2 low_reset low_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ regenerative pair
+XLR1 low_set ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge
+XLR2 low_reset ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge
+XLR3 low_x ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, so no decision leaves a memory
+XLR4 low_y ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, so no decision leaves a memory
+
+* Hold the low decision
+XLS1 low_q_stack low_reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wide for the stack
+XLS2 low_q low_qb low_q_stack VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wide for the stack
+XLS3 low_q low_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XLS4 low_q low_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XLS5 low_qb_stack low_set VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wide for the stack
+XLS6 low_qb low_q low_qb_stack VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wide for the stack
+XLS7 low_qb low_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XLS8 low_qb low_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XLO1 CMP_LO low_qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the gate and the logic
+XLO2 CMP_LO low_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the gate and the logic
 
 * Gate the events
 * The long keeper makes each gate bistable, so a latch output left near mid-supply still switches Irc and
@@ -136,5 +175,10 @@ cw_vi_copy vi_copy VSS 2f
 cw_high_out high_out VSS 1f
 cw_low_out low_out VSS 1f
 cw_ref_b ref_b VSS 2f
+cw_ref_d ref_d VSS 2f
+cw_high_set high_set VSS 0.5f
+cw_high_reset high_reset VSS 0.5f
+cw_low_set low_set VSS 0.5f
+cw_low_reset low_reset VSS 0.5f
 
 .ends rcc_dcctl
