@@ -1,7 +1,7 @@
 * Scaled filter sign-off bench
 
 * supply and power-down
-vdd vdd 0 {vdd}
+vsup vdd 0 {vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
@@ -18,9 +18,12 @@ ven ensrc 0 pwl(0 0 15n 0 15.1n {vdd})
 ren ensrc en 1k
 
 * Park the forced events and the fine step
-rfdn 0 fdn 1k
-rfup 0 fup 1k
-rfine 0 fine 1k
+vfdn fdnsrc 0 pwl(0 0 1u 0)
+vfup fupsrc 0 pwl(0 0 1u 0)
+vfine finesrc 0 pwl(0 0 1u 0)
+rfdn fdnsrc fdn 1k
+rfup fupsrc fup 1k
+rfine finesrc fine 1k
 
 * Set the trim code, reset value 8
 vt3 t3src 0 {vdd}
@@ -33,11 +36,16 @@ rt1 t1src t1 1k
 rt0 t0src t0 1k
 
 * Drive the integral pump in place of the PFD
-* The control section rewrites these waveforms for each run.
-vup upsrc 0 pwl(0 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0)
-vupb upbsrc 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 26n 0 26.1n {vdd})
-vdn dnsrc 0 pwl(0 0 36n 0 36.1n {vdd} 41n {vdd} 41.1n 0)
-vdnb dnbsrc 0 pwl(0 {vdd} 36n {vdd} 36.1n 0 41n 0 41.1n {vdd})
+* The control section rewrites these waveforms for each run. The pulse sources in series add a pulse
+* pair each REF cycle for a slow approach, as the PFD gives in lock, and are idle otherwise.
+vup upsrc upmid pwl(0 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0)
+vupb upbsrc upbmid pwl(0 {vdd} 21n {vdd} 21.1n 0 26n 0 26.1n {vdd})
+vdn dnsrc dnmid pwl(0 0 36n 0 36.1n {vdd} 41n {vdd} 41.1n 0)
+vdnb dnbsrc dnbmid pwl(0 {vdd} 36n {vdd} 36.1n 0 41n 0 41.1n {vdd})
+vupc upmid 0 pulse(0 0 1u 100p 100p 1n 20n)
+vupbc upbmid 0 pulse(0 0 1u 100p 100p 1n 20n)
+vdnc dnmid 0 pulse(0 0 1u 100p 100p 1n 20n)
+vdnbc dnbmid 0 pulse(0 0 1u 100p 100p 1n 20n)
 rup upsrc up 1k
 rupb upbsrc upb 1k
 rdn dnsrc dn 1k
@@ -104,10 +112,13 @@ setplot const
 let supply = op1.supply
 let vhigh = op1.vhigh
 let vlow = op1.vlow
+let half = supply/2
 let bad = 0
-let steps_down = vector(16)*0 + 1e9
-let steps_up = vector(16)*0 + 1e9
-let worst = vector(16)*0 + 1e9
+let ran = vector(16)*0
+let steps_down = vector(16)*0
+let steps_up = vector(16)*0
+let vcp_down = vector(16)*0
+let vcp_up = vector(16)*0
 let qrc_down = vector(16)*0
 let qrc_up = vector(16)*0
 let qcomp_down = vector(16)*0
@@ -118,38 +129,122 @@ let cdrawn = 0
 let slope_up = 0
 let slope_dn = 0
 let vstart = 0
-let code = 0
+let gain = 0
+let fine_up = 0
+let fine_dn = 0
+let fine_up_first = 0
+let fine_dn_first = 0
+let vi_fine_up = 0
+let vi_fine_dn = 0
+let code = 8
 let level = 0
 let dvcp = 0
-let low = 0
-let high = 15
-let middle = 0
-let runs = 0
+let steps = 0
+let phase = 0
+let count_high = 0
+let count_low = 0
+let total = 0
+let shift = 0
+let next = 0
+let slow_supply = vector(8)*0
+let slow_direction = vector(8)*0
+let slow_target = vector(8)*0
+let slow_rate = vector(8)*0
+let slow_cycles = vector(8)*0
+let slow_step = vector(8)*0
+let slow_vcp = vector(8)*0
+let before = 0
+let measured = 0
+let index = 0
+let s_up = 0
+let s_dn = 0
+let s_start = 0
+let s_vh = 0
+let s_vl = 0
+let vs = 0
+let negative = 0
+let rate = 0
+let pair = 0
+let start = 0
+let width = 0
+let up_width = 0
+let dn_width = 0
+let pa = 0
+let pb = 0
+let up_pw = 0
+let dn_pw = 0
+let tstop = 0
+let threshold = 0
+let a = 0
+let b = 0
+let c = 0
+let d = 0
 
 * Measure the drawn capacitance at 1 MHz
 echo "filter: drawn capacitance"
 ac lin 1 1meg 1meg
 let const.cdrawn = mag(i(vdrawn))/(2*pi*1e6)
 
-* Calibrate the pump slope on VCP with the DC control off
+* Calibrate the pump slope on VCP and the charge gain from VI to VCP, DC control off
 echo "filter: pump calibration, DC_EN low"
 alter @ven[pwl] = [ 0 0 100n 0 ]
 tran 0.2n 50n
 meas tran cal_v0 avg v(vcp) from=17n to=20n > /dev/null
 meas tran cal_v1 avg v(vcp) from=30n to=33n > /dev/null
 meas tran cal_v2 avg v(vcp) from=45n to=48n > /dev/null
+meas tran cal_i0 avg v(vi) from=17n to=20n > /dev/null
+meas tran cal_i1 avg v(vi) from=30n to=33n > /dev/null
 let const.slope_up = (cal_v1 - cal_v0)/5
 let const.slope_dn = (cal_v1 - cal_v2)/5
 let const.vstart = cal_v0
+let const.gain = (cal_v1 - cal_v0)/(cal_i1 - cal_i0)
 setplot const
-if slope_up < 0.01 | slope_dn < 0.01
+if slope_up < 0.01 | slope_dn < 0.01 | gain < 20 | gain > 80
   echo "filter: pump calibration failed"
   let bad = 1
 end
+echo "filter: VCP moves $&gain times VI under the pump"
+
+* Measure the fine steps at TRIM = 8 as the logic drives a walk
+* DC_FINE rises a cycle before the first fine event and falls a cycle after the last, and each walk
+* steps every second cycle. The second step of each walk is the one the count uses.
+echo "filter: fine steps, DC_EN low"
+alter @vfine[pwl] = [ 0 0 30.45n 0 30.55n $&supply 210.45n $&supply 210.55n 0 ]
+alter @vfup[pwl] = [ 0 0 50.45n 0 50.55n $&supply 70.45n $&supply 70.55n 0 90.45n 0 90.55n $&supply 110.45n $&supply 110.55n 0 ]
+alter @vfdn[pwl] = [ 0 0 130.45n 0 130.55n $&supply 150.45n $&supply 150.55n 0 170.45n 0 170.55n $&supply 190.45n $&supply 190.55n 0 ]
+alter @vup[pwl] = [ 0 0 300n 0 ]
+alter @vupb[pwl] = [ 0 $&supply 300n $&supply ]
+alter @vdn[pwl] = [ 0 0 300n 0 ]
+alter @vdnb[pwl] = [ 0 $&supply 300n $&supply ]
+tran 0.2n 230n
+meas tran fine_c0 avg v(vcp) from=42n to=48n > /dev/null
+meas tran fine_c1 avg v(vcp) from=82n to=88n > /dev/null
+meas tran fine_c2 avg v(vcp) from=122n to=128n > /dev/null
+meas tran fine_c3 avg v(vcp) from=162n to=168n > /dev/null
+meas tran fine_c4 avg v(vcp) from=202n to=208n > /dev/null
+meas tran fine_i1 avg v(vi) from=82n to=88n > /dev/null
+meas tran fine_i2 avg v(vi) from=122n to=128n > /dev/null
+meas tran fine_i3 avg v(vi) from=162n to=168n > /dev/null
+meas tran fine_i4 avg v(vi) from=202n to=208n > /dev/null
+let const.fine_up_first = (fine_c1 - fine_c0)*1000
+let const.fine_up = (fine_c2 - fine_c1)*1000
+let const.fine_dn_first = (fine_c3 - fine_c2)*1000
+let const.fine_dn = (fine_c3 - fine_c4)*1000
+let const.vi_fine_up = (fine_i2 - fine_i1)*1000
+let const.vi_fine_dn = (fine_i4 - fine_i3)*1000
+setplot const
+echo "filter: fine steps on VCP $&fine_up mV up and $&fine_dn mV down, first steps $&fine_up_first and $&fine_dn_first mV"
+if fine_up < 5 | fine_dn < 5 | fine_up > 60 | fine_dn > 60
+  echo "filter: a fine step is out of range"
+  let bad = 1
+end
+alter @vfine[pwl] = [ 0 0 1u 0 ]
+alter @vfup[pwl] = [ 0 0 1u 0 ]
+alter @vfdn[pwl] = [ 0 0 1u 0 ]
+alter @ven[pwl] = [ 0 0 15n 0 15.1n $&supply ]
 
 * Time each pump pulse so VCP ends 60 mV past its threshold 3.3 ns after the REF edge at 30 ns
-* Ending just after an edge keeps the crossing far from both sampling edges. A comparator whose
-* mismatch leaves it undecided at 50 ns fires at 70 ns, so each run waits for both edges.
+* Ending just after an edge keeps the crossing far from both sampling edges.
 let width_up = (vhigh + 0.06 - vstart)/slope_up
 let width_dn = (vstart - vlow + 0.06)/slope_dn
 let up_a = (33.3 - width_up)*1n
@@ -167,123 +262,318 @@ if up_a < 14n | dn_a < 14n
   echo "filter: a pump pulse would start too soon after the preset is released"
   let bad = 1
 end
-alter @ven[pwl] = [ 0 0 15n 0 15.1n $&supply ]
 
-* Search the trim codes for the smallest worst step
-* The worst step is the larger of two nearly linear steps of opposite slope, so it falls and then
-* rises with the code. A bisection on its slope runs six or seven of the 16 codes, one a pass, and
-* its first pair (7 and 8) holds the reset code. A tie moves towards code 8, as the post script
-* picks. Codes not run keep 1e9 as their steps.
-while low < high
-  let middle = floor((low + high)/2)
+* Follow the ratio trim of rcc_trim
+* Walks are not simulated. Each visited code runs one down and one up event, and the counts that the
+* logic's walks would give are computed from them: the first event of a pair is taken as settled by
+* the loop (its VI step returned to VI by gain times its charge on VCP), the second as not yet, and
+* each count is the distance back to the trip point in measured fine steps, its mean over the walk's
+* start offset. Four couples sum their counts, the code moves by the rounded quarter of the sum, and
+* the search stops at a shift of zero or after six steps, as in rcc_trim.
+while phase < 2
+  if ran[code] = 0
+    destroy all
+    let level = supply*floor(code/8)
+    alter vt3 dc = $&level
+    let level = supply*(floor(code/4) % 2)
+    alter vt2 dc = $&level
+    let level = supply*(floor(code/2) % 2)
+    alter vt1 dc = $&level
+    let level = supply*(code % 2)
+    alter vt0 dc = $&level
+    set tag = "$&code"
+    echo "filter: TRIM = $tag"
 
-  * Halve the range once both codes of the pair have run
-  if worst[middle] < 1e8 & worst[middle + 1] < 1e8
-    if worst[middle + 1] < worst[middle] | (worst[middle + 1] = worst[middle] & middle < 8)
-      let low = middle + 1
-    else
-      let high = middle
+    * Push VCP over VH for a down event
+    alter @vup[pwl] = [ 0 0 $&up_a 0 $&up_b $&supply $&end_a $&supply $&end_b 0 ]
+    alter @vupb[pwl] = [ 0 $&supply $&up_a $&supply $&up_b 0 $&end_a 0 $&end_b $&supply ]
+    alter @vdn[pwl] = [ 0 0 100n 0 ]
+    alter @vdnb[pwl] = [ 0 $&supply 100n $&supply ]
+    tran 0.2n 126n
+    meas tran d_vi0_$tag avg v(vi) from=42n to=48n > /dev/null
+    meas tran d_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
+    meas tran d_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
+    meas tran d_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
+    meas tran d_pre_$tag avg v(vi) from=$&const.up_pre to=$&const.up_q > /dev/null
+    meas tran d_q_$tag integ i(vmcp) from=$&const.up_q to=48n > /dev/null
+    meas tran d_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
+    meas tran d_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
+    let const.steps_down[const.code] = (d_vi1_{$tag} - d_vi0_{$tag})*1000
+    let const.vcp_down[const.code] = (d_vcp1_{$tag} - d_vcp0_{$tag})*1000
+    let const.qrc_down[const.code] = d_qrc_{$tag}*1e15
+    let const.qcomp_down[const.code] = 0 - d_qcomp_{$tag}*1e15
+    if const.code = 8
+      let const.ceff_up = d_q_{$tag}/(d_vi0_{$tag} - d_pre_{$tag})
     end
-    continue
+    setplot const
+    if vcp_down[code] > -200 | vcp_down[code] < -400
+      echo "filter: the down event at TRIM = $tag moved VCP too little or too far"
+      let bad = 1
+    end
+
+    * Pull VCP under VL for an up event
+    alter @vup[pwl] = [ 0 0 100n 0 ]
+    alter @vupb[pwl] = [ 0 $&supply 100n $&supply ]
+    alter @vdn[pwl] = [ 0 0 $&dn_a 0 $&dn_b $&supply $&end_a $&supply $&end_b 0 ]
+    alter @vdnb[pwl] = [ 0 $&supply $&dn_a $&supply $&dn_b 0 $&end_a 0 $&end_b $&supply ]
+    tran 0.2n 126n
+    meas tran u_vi0_$tag avg v(vi) from=42n to=48n > /dev/null
+    meas tran u_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
+    meas tran u_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
+    meas tran u_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
+    meas tran u_pre_$tag avg v(vi) from=$&const.dn_pre to=$&const.dn_q > /dev/null
+    meas tran u_q_$tag integ i(vmcp) from=$&const.dn_q to=48n > /dev/null
+    meas tran u_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
+    meas tran u_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
+    let const.steps_up[const.code] = (u_vi1_{$tag} - u_vi0_{$tag})*1000
+    let const.vcp_up[const.code] = (u_vcp1_{$tag} - u_vcp0_{$tag})*1000
+    let const.qrc_up[const.code] = 0 - u_qrc_{$tag}*1e15
+    let const.qcomp_up[const.code] = u_qcomp_{$tag}*1e15
+    if const.code = 8
+      let const.ceff_dn = u_q_{$tag}/(u_vi0_{$tag} - u_pre_{$tag})
+    end
+    setplot const
+    if vcp_up[code] < 200 | vcp_up[code] > 400
+      echo "filter: the up event at TRIM = $tag moved VCP too little or too far"
+      let bad = 1
+    end
+    let ran[code] = 1
   end
 
-  * Run one down event and one up event at the next code of the pair
-  let code = middle
-  if worst[middle] < 1e8
-    let code = middle + 1
-  end
-  destroy all
-  let level = supply*floor(code/8)
-  alter vt3 dc = $&level
-  let level = supply*(floor(code/4) % 2)
-  alter vt2 dc = $&level
-  let level = supply*(floor(code/2) % 2)
-  alter vt1 dc = $&level
-  let level = supply*(code % 2)
-  alter vt0 dc = $&level
-  set tag = "$&code"
-  echo "filter: TRIM = $tag"
+  * Stop once the chosen code has run
+  if phase = 1
+    let phase = 2
+  else
 
-  * Push VCP over VH for a down event
-  alter @vup[pwl] = [ 0 0 $&up_a 0 $&up_b $&supply $&end_a $&supply $&end_b 0 ]
-  alter @vupb[pwl] = [ 0 $&supply $&up_a $&supply $&up_b 0 $&end_a 0 $&end_b $&supply ]
-  alter @vdn[pwl] = [ 0 0 100n 0 ]
-  alter @vdnb[pwl] = [ 0 $&supply 100n $&supply ]
-  tran 0.2n 126n
-  meas tran d_vi0_$tag avg v(vi) from=42n to=48n > /dev/null
-  meas tran d_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
-  meas tran d_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
-  meas tran d_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
-  meas tran d_pre_$tag avg v(vi) from=$&const.up_pre to=$&const.up_q > /dev/null
-  meas tran d_q_$tag integ i(vmcp) from=$&const.up_q to=48n > /dev/null
-  meas tran d_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
-  meas tran d_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
-  let const.steps_down[const.code] = (d_vi1_{$tag} - d_vi0_{$tag})*1000
-  let const.qrc_down[const.code] = d_qrc_{$tag}*1e15
-  let const.qcomp_down[const.code] = 0 - d_qcomp_{$tag}*1e15
-  let const.dvcp = d_vcp1_{$tag} - d_vcp0_{$tag}
-  if const.code = 8
-    let const.ceff_up = d_q_{$tag}/(d_vi0_{$tag} - d_pre_{$tag})
+    * Count the walks and move the code
+    let count_high = 0 - ((vcp_down[code] - gain*steps_down[code]) + vcp_up[code])/fine_up
+    let count_low = ((vcp_up[code] - gain*steps_up[code]) + vcp_down[code])/fine_dn
+    let total = floor(4*(count_high + count_low) + 0.5)
+    let shift = floor((total + 2)/4)
+    if shift > 16
+      let shift = 16
+    end
+    if shift < -16
+      let shift = -16
+    end
+    let next = code - shift
+    if next < 0
+      let next = 0
+    end
+    if next > 15
+      let next = 15
+    end
+    echo "filter: TRIM $&code counts $&count_high and $&count_low, sum of four couples $&total, shift $&shift"
+    if shift = 0 | steps = 5
+      let phase = 1
+    else
+      let steps = steps + 1
+    end
+    let code = next
   end
-  setplot const
-  if dvcp > -0.2 | dvcp < -0.4
-    echo "filter: down event at TRIM = $tag moved VCP by $&dvcp V"
-    let bad = 1
-  end
-
-  * Pull VCP under VL for an up event
-  alter @vup[pwl] = [ 0 0 100n 0 ]
-  alter @vupb[pwl] = [ 0 $&supply 100n $&supply ]
-  alter @vdn[pwl] = [ 0 0 $&dn_a 0 $&dn_b $&supply $&end_a $&supply $&end_b 0 ]
-  alter @vdnb[pwl] = [ 0 $&supply $&dn_a $&supply $&dn_b 0 $&end_a 0 $&end_b $&supply ]
-  tran 0.2n 126n
-  meas tran u_vi0_$tag avg v(vi) from=42n to=48n > /dev/null
-  meas tran u_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
-  meas tran u_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
-  meas tran u_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
-  meas tran u_pre_$tag avg v(vi) from=$&const.dn_pre to=$&const.dn_q > /dev/null
-  meas tran u_q_$tag integ i(vmcp) from=$&const.dn_q to=48n > /dev/null
-  meas tran u_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
-  meas tran u_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
-  let const.steps_up[const.code] = (u_vi1_{$tag} - u_vi0_{$tag})*1000
-  let const.qrc_up[const.code] = 0 - u_qrc_{$tag}*1e15
-  let const.qcomp_up[const.code] = u_qcomp_{$tag}*1e15
-  let const.dvcp = u_vcp1_{$tag} - u_vcp0_{$tag}
-  if const.code = 8
-    let const.ceff_dn = u_q_{$tag}/(u_vi0_{$tag} - u_pre_{$tag})
-  end
-  setplot const
-  if dvcp < 0.2 | dvcp > 0.4
-    echo "filter: up event at TRIM = $tag moved VCP by $&dvcp V"
-    let bad = 1
-  end
-  let worst[code] = abs(steps_down[code])
-  if abs(steps_up[code]) > worst[code]
-    let worst[code] = abs(steps_up[code])
-  end
-  let runs = runs + 1
 end
-echo "filter: the search ends at TRIM $&low after $&runs codes"
+echo "filter: the trim ends at TRIM $&code after $&steps steps"
 
-* Write the events and capacitances for the post script, only when every run measured
-if ceff_up <= 0 | ceff_dn <= 0 | cdrawn <= 0 | worst[8] > 1e8
+* Approach VH and VL slowly at the chosen code, at both supply ends
+* A pulse pair each cycle, the up pulse wider for VH, moves VCP by the target rate. The first approach
+* at 1 mV a cycle starts 10 mV short of the threshold and finds the trip point within a millivolt,
+* and the approach at 0.1 mV a cycle starts 0.3 mV short of the last sample that did not trip. The VI
+* step subtracts the pulse pairs' own share, measured on the cycle before the event.
+let level = 0
+while index < 8
+  let const.slow_supply[index] = 1.71 + 0.18*floor(index/4)
+  let const.slow_direction[index] = 1 - 2*(floor(index/2) % 2)
+  let const.slow_target[index] = 1 - 0.9*(index % 2)
+  setplot const
+  let vs = slow_supply[index]
+  let negative = 0 - vs
+
+  * Calibrate the pump at this supply
+  if index % 4 = 0
+    destroy all
+    alter vsup dc = $&vs
+    alter @vref[pulse] = [ 0 $&vs 9.95n 100p 100p 9.9n 20n ]
+    alter @vpre[pwl] = [ 0 $&vs 10n $&vs 10.1n 0 ]
+    let level = vs*floor(code/8)
+    alter vt3 dc = $&level
+    let level = vs*(floor(code/4) % 2)
+    alter vt2 dc = $&level
+    let level = vs*(floor(code/2) % 2)
+    alter vt1 dc = $&level
+    let level = vs*(code % 2)
+    alter vt0 dc = $&level
+    echo "filter: slow approach at $&vs V, TRIM = $&code"
+    alter @ven[pwl] = [ 0 0 100n 0 ]
+    alter @vup[pwl] = [ 0 0 21n 0 21.1n $&vs 26n $&vs 26.1n 0 ]
+    alter @vupb[pwl] = [ 0 $&vs 21n $&vs 21.1n 0 26n 0 26.1n $&vs ]
+    alter @vdn[pwl] = [ 0 0 36n 0 36.1n $&vs 41n $&vs 41.1n 0 ]
+    alter @vdnb[pwl] = [ 0 $&vs 36n $&vs 36.1n 0 41n 0 41.1n $&vs ]
+    set tag = "$&index"
+    tran 0.2n 50n
+    meas tran s_v0_$tag avg v(vcp) from=17n to=20n > /dev/null
+    meas tran s_v1_$tag avg v(vcp) from=30n to=33n > /dev/null
+    meas tran s_v2_$tag avg v(vcp) from=45n to=48n > /dev/null
+    meas tran s_vh_$tag avg v(vh) from=45n to=48n > /dev/null
+    meas tran s_vl_$tag avg v(vl) from=45n to=48n > /dev/null
+    let const.s_up = (s_v1_{$tag} - s_v0_{$tag})/5
+    let const.s_dn = (s_v1_{$tag} - s_v2_{$tag})/5
+    let const.s_start = s_v0_{$tag}
+    let const.s_vh = s_vh_{$tag}
+    let const.s_vl = s_vl_{$tag}
+    setplot const
+    alter @ven[pwl] = [ 0 0 15n 0 15.1n $&vs ]
+    if s_up < 0.01 | s_dn < 0.01
+      echo "filter: pump calibration failed at $&vs V"
+      let bad = 1
+    end
+  end
+
+  * Place VCP short of the threshold with one pulse ending 3.3 ns after the REF edge at 30 ns
+  * The pulse pair's own mismatch near the threshold is taken from the first approach's measured rate.
+  let rate = slow_target[index]*1e-3
+  let pair = (s_up - s_dn)*0.3
+  if slow_direction[index] < 0
+    let start = s_vh - 0.01
+    let up_width = 0.2 + (rate - pair)/s_up
+    if index % 2 = 1
+      let start = before - 0.0003
+      let up_width = up_width + (0.001 - measured)/s_up
+    end
+    let width = (start - s_start)/s_up
+    let dn_width = 0.2
+  else
+    let start = s_vl + 0.01
+    let dn_width = 0.2 + (rate + pair)/s_dn
+    if index % 2 = 1
+      let start = before + 0.0003
+      let dn_width = dn_width + (0.001 - measured)/s_dn
+    end
+    let width = (s_start - start)/s_dn
+    let up_width = 0.2
+  end
+  let pa = (33.3 - width)*1n
+  let pb = pa + 0.1n
+  let up_pw = up_width*1n
+  let dn_pw = dn_width*1n
+  if pa < 14n | up_width < 0.1 | dn_width < 0.1
+    echo "filter: the slow approach cannot be placed"
+    let bad = 1
+  end
+  if slow_direction[index] < 0
+    alter @vup[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
+    alter @vupb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
+    alter @vdn[pwl] = [ 0 0 1u 0 ]
+    alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
+  else
+    alter @vup[pwl] = [ 0 0 1u 0 ]
+    alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
+    alter @vdn[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
+    alter @vdnb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
+  end
+  alter @vupc[pulse] = [ 0 $&vs 52n 100p 100p $&up_pw 20n ]
+  alter @vupbc[pulse] = [ 0 $&negative 52n 100p 100p $&up_pw 20n ]
+  alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p $&dn_pw 20n ]
+  alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p $&dn_pw 20n ]
+
+  * Run up to 24 cycles of approach at 1 mV and 18 at 0.1 mV, then four after the event
+  let tstop = 610n
+  if index % 2 = 1
+    let tstop = 490n
+  end
+  let threshold = vs/2
+  set tag = "$&index"
+  set output = cmplo
+  if slow_direction[index] < 0
+    set output = cmphi
+  end
+  tran 0.5n $&tstop
+  meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=45n
+  let edge = floor((s_t_{$tag} - 10n)/20n)*20n + 10n
+  let at1 = edge - 1n
+  let at2 = edge - 21n
+  let at3 = edge - 41n
+  let at4 = edge - 5n
+  let at5 = edge - 25n
+  let at6 = edge - 2n
+  let at7 = edge + 38n
+  let from1 = edge - 8n
+  let to1 = edge - 2n
+  let from2 = edge + 70n
+  let to2 = edge + 76n
+  meas tran s_c1_$tag find v(vcp) at=$&at1 > /dev/null
+  meas tran s_c2_$tag find v(vcp) at=$&at2 > /dev/null
+  meas tran s_c3_$tag find v(vcp) at=$&at3 > /dev/null
+  meas tran s_c4_$tag find v(vcp) at=$&at6 > /dev/null
+  meas tran s_c5_$tag find v(vcp) at=$&at7 > /dev/null
+  meas tran s_i4_$tag find v(vi) at=$&at4 > /dev/null
+  meas tran s_i5_$tag find v(vi) at=$&at5 > /dev/null
+  meas tran s_b_$tag avg v(vi) from=$&from1 to=$&to1 > /dev/null
+  meas tran s_a_$tag avg v(vi) from=$&from2 to=$&to2 > /dev/null
+  let creep = s_i4_{$tag} - s_i5_{$tag}
+  let creep_cp = s_c1_{$tag} - s_c2_{$tag}
+  let const.slow_cycles[const.index] = (edge - 50n)/20n
+  let const.slow_rate[const.index] = (s_c1_{$tag} - s_c3_{$tag})*500
+  let const.slow_step[const.index] = (s_a_{$tag} - s_b_{$tag} - 4*creep)*1000
+  let const.slow_vcp[const.index] = (s_c5_{$tag} - s_c4_{$tag} - 2*creep_cp)*1000
+  let const.before = s_c2_{$tag}
+  let const.measured = abs(s_c1_{$tag} - s_c3_{$tag})/2
+  setplot const
+  let a = slow_rate[index]
+  let b = slow_cycles[index]
+  let c = slow_step[index]
+  let d = slow_vcp[index]
+  echo "filter: slow approach $&index at $&vs V, $&a mV a cycle, event after $&b cycles, VI step $&c mV, VCP step $&d mV"
+  if slow_cycles[index] < 2
+    echo "filter: slow approach $&index tripped before it had approached"
+    let bad = 1
+  end
+  if abs(slow_vcp[index]) < 150 | abs(slow_vcp[index]) > 450
+    echo "filter: slow approach $&index moved VCP too little or too far"
+    let bad = 1
+  end
+  alter @vupc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+  alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+  alter @vdnc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+  alter @vdnbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+  let index = index + 1
+end
+
+* Write the events, steps and capacitances for the post script, only when every run measured
+if ceff_up <= 0 | ceff_dn <= 0 | cdrawn <= 0
   let bad = 1
 end
 if bad = 0
-  echo "code,step_down_mv,step_up_mv,qrc_down_fc,qrc_up_fc,qcomp_down_fc,qcomp_up_fc" > filter_events.csv
-  let code = 0
-  while code < 16
-    if worst[code] < 1e8
-      let a = steps_down[code]
-      let b = steps_up[code]
-      let c = qrc_down[code]
-      let d = qrc_up[code]
-      let e = qcomp_down[code]
-      let f = qcomp_up[code]
-      echo "$&code,$&a,$&b,$&c,$&d,$&e,$&f" >> filter_events.csv
-      echo "filter: TRIM $&code, VI step $&a mV down and $&b mV up, Irc $&c and $&d fC, Icomp $&e and $&f fC"
+  echo "code,step_down_mv,step_up_mv,vcp_down_mv,vcp_up_mv,qrc_down_fc,qrc_up_fc,qcomp_down_fc,qcomp_up_fc" > filter_events.csv
+  let index = 0
+  while index < 16
+    if ran[index] = 1
+      let a = steps_down[index]
+      let b = steps_up[index]
+      let c = vcp_down[index]
+      let d = vcp_up[index]
+      let e = qrc_down[index]
+      let f = qrc_up[index]
+      let g = qcomp_down[index]
+      let h = qcomp_up[index]
+      echo "$&index,$&a,$&b,$&c,$&d,$&e,$&f,$&g,$&h" >> filter_events.csv
+      echo "filter: TRIM $&index, VI step $&a mV down and $&b mV up, VCP $&c and $&d mV"
     end
-    let code = code + 1
+    let index = index + 1
+  end
+  echo "fine_up_mv,fine_down_mv,gain,fine_up_first_mv,fine_down_first_mv,vi_fine_up_mv,vi_fine_down_mv" > filter_fine.csv
+  echo "$&fine_up,$&fine_dn,$&gain,$&fine_up_first,$&fine_dn_first,$&vi_fine_up,$&vi_fine_dn" >> filter_fine.csv
+  echo "code,supply_v,direction,target_mv,rate_mv,cycles,step_mv,vcp_step_mv" > filter_slow.csv
+  let index = 0
+  while index < 8
+    let a = slow_supply[index]
+    let b = slow_direction[index]
+    let c = slow_target[index]
+    let d = slow_rate[index]
+    let e = slow_cycles[index]
+    let f = slow_step[index]
+    let g = slow_vcp[index]
+    echo "$&code,$&a,$&b,$&c,$&d,$&e,$&f,$&g" >> filter_slow.csv
+    let index = index + 1
   end
   let a = ceff_up*1e12
   let b = ceff_dn*1e12

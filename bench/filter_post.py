@@ -7,8 +7,16 @@ import sys
 
 CODES = 16
 RESET_CODE = 8
-EVENT_COLUMNS = ["code", "step_down_mv", "step_up_mv", "qrc_down_fc", "qrc_up_fc", "qcomp_down_fc", "qcomp_up_fc"]
+STEP_LIMIT = 6
+COUPLES = 4
+EVENT_COLUMNS = ["code", "step_down_mv", "step_up_mv", "vcp_down_mv", "vcp_up_mv",
+                 "qrc_down_fc", "qrc_up_fc", "qcomp_down_fc", "qcomp_up_fc"]
+FINE_COLUMNS = ["fine_up_mv", "fine_down_mv", "gain", "fine_up_first_mv", "fine_down_first_mv",
+                "vi_fine_up_mv", "vi_fine_down_mv"]
+SLOW_COLUMNS = ["code", "supply_v", "direction", "target_mv", "rate_mv", "cycles", "step_mv", "vcp_step_mv"]
 CAP_COLUMNS = ["ceff_up_pf", "ceff_down_pf", "cdrawn_pf"]
+SUPPLIES = (1.71, 1.89)
+TARGETS = (1.0, 0.1)
 
 
 class ResultError(Exception):
@@ -38,22 +46,57 @@ def read_rows(path, columns):
             if len(fields) != len(columns):
                 raise ResultError(f"{path}:{line}: {len(fields)} fields, expected {len(columns)}")
             rows.append({name: number(text, f"{path}:{line}") for name, text in zip(columns, fields)})
+    if not rows:
+        raise ResultError(f"{path}: no rows")
     return rows
 
 
+def whole_code(value, where):
+    if value != int(value) or not 0 <= value < CODES:
+        raise ResultError(f"{where}: code {value:g} is not a whole number from 0 to {CODES - 1}")
+    return int(value)
+
+
 def read_events(path):
-    rows = read_rows(path, EVENT_COLUMNS)
     events = {}
-    for row in rows:
-        code = row["code"]
-        if code != int(code) or not 0 <= code < CODES:
-            raise ResultError(f"{path}: code {code:g} is not a whole number from 0 to {CODES - 1}")
-        if int(code) in events:
-            raise ResultError(f"{path}: code {int(code)} appears twice")
-        events[int(code)] = row
+    for row in read_rows(path, EVENT_COLUMNS):
+        code = whole_code(row["code"], path)
+        if code in events:
+            raise ResultError(f"{path}: code {code} appears twice")
+        events[code] = row
     if RESET_CODE not in events:
         raise ResultError(f"{path}: the reset code {RESET_CODE} was not run")
     return events
+
+
+def read_fine(path):
+    rows = read_rows(path, FINE_COLUMNS)
+    if len(rows) != 1:
+        raise ResultError(f"{path}: {len(rows)} rows, expected one")
+    fine = rows[0]
+    if fine["fine_up_mv"] <= 0 or fine["fine_down_mv"] <= 0 or fine["gain"] <= 0:
+        raise ResultError(f"{path}: fine steps and gain must be positive: {fine}")
+    return fine
+
+
+def read_slow(path):
+    rows = read_rows(path, SLOW_COLUMNS)
+    cases = {}
+    for row in rows:
+        key = (row["supply_v"], row["direction"], row["target_mv"])
+        if key[0] not in SUPPLIES or key[1] not in (-1, 1) or key[2] not in TARGETS:
+            raise ResultError(f"{path}: unknown case {key}")
+        if key in cases:
+            raise ResultError(f"{path}: case {key} appears twice")
+        # A rate far from its target, or an event on the first cycles, is no slow approach
+        if not key[2] / 3 <= row["rate_mv"] <= key[2] * 3:
+            raise ResultError(f"{path}: case {key} approached at {row['rate_mv']:g} mV a cycle")
+        if row["cycles"] < 2:
+            raise ResultError(f"{path}: case {key} tripped after {row['cycles']:g} cycles")
+        cases[key] = row
+    if len(cases) != len(SUPPLIES) * 2 * len(TARGETS):
+        raise ResultError(f"{path}: {len(cases)} slow approaches, expected {len(SUPPLIES) * 2 * len(TARGETS)}")
+    return cases
 
 
 def read_caps(path):
@@ -70,29 +113,54 @@ def worst_step(row):
     return max(abs(row["step_down_mv"]), abs(row["step_up_mv"]))
 
 
-def trim_search(events):
-    """Pick the code with the smallest worst step; a tie goes to the code nearer the reset code."""
-    best = min(events, key=lambda code: (worst_step(events[code]), abs(code - RESET_CODE), code))
-
-    # Require both neighbours, because the deck's search runs only part of the codes
-    for neighbour in (best - 1, best + 1):
-        if not 0 <= neighbour < CODES:
-            continue
-        if neighbour not in events:
-            raise ResultError(f"code {neighbour}, next to the best code {best}, was not run, so the search did not finish")
-    return best
+def walk_counts(row, fine):
+    """Fine steps back to the trip point after each order of a coarse pair, the first event settled."""
+    gain = fine["gain"]
+    high = -((row["vcp_down_mv"] - gain * row["step_down_mv"]) + row["vcp_up_mv"]) / fine["fine_up_mv"]
+    low = ((row["vcp_up_mv"] - gain * row["step_up_mv"]) + row["vcp_down_mv"]) / fine["fine_down_mv"]
+    return high, low
 
 
-def figures(events, caps):
-    best = trim_search(events)
+def trim_search(events, fine):
+    """Follow rcc_trim from the reset code and return the chosen code and the codes visited."""
+    code = RESET_CODE
+    path = [code]
+    for step in range(STEP_LIMIT):
+        if code not in events:
+            raise ResultError(f"code {code}, which the trim visits, was not run, so the search did not finish")
+        high, low = walk_counts(events[code], fine)
+        total = math.floor(COUPLES * (high + low) + 0.5)
+        shift = max(-16, min(16, (total + 2) // 4))
+        following = max(0, min(CODES - 1, code - shift))
+        if shift == 0 or step == STEP_LIMIT - 1:
+            if following not in events:
+                raise ResultError(f"the chosen code {following} was not run, so the search did not finish")
+            if following != code:
+                path.append(following)
+            return following, path
+        code = following
+        path.append(code)
+
+
+def figures(events, fine, slow, caps):
+    best, path = trim_search(events, fine)
+    for key, row in slow.items():
+        if row["code"] != best:
+            raise ResultError(f"slow approach {key} ran at code {row['code']:g}, not the chosen code {best}")
+    step_pulse = worst_step(events[best])
+    step_slow = max(abs(row["step_mv"]) for row in slow.values())
     ceff = min(caps["ceff_up_pf"], caps["ceff_down_pf"])
     return {
         "step_untrimmed_mv": worst_step(events[RESET_CODE]),
-        "step_mv": worst_step(events[best]),
+        "step_mv": max(step_pulse, step_slow),
+        "step_pulse_mv": step_pulse,
+        "step_slow_mv": step_slow,
         "trim_code": best,
+        "trim_codes_visited": len(set(path)),
         "cap_ratio": ceff / caps["cdrawn_pf"],
         "ceff_pf": ceff,
-        "codes_run": len(events),
+        "fine_up_mv": fine["fine_up_mv"],
+        "fine_down_mv": fine["fine_down_mv"],
     }
 
 
@@ -104,8 +172,10 @@ def main(argv):
     print(f"filter_post: reading {folder}")
     try:
         events = read_events(os.path.join(folder, "filter_events.csv"))
+        fine = read_fine(os.path.join(folder, "filter_fine.csv"))
+        slow = read_slow(os.path.join(folder, "filter_slow.csv"))
         caps = read_caps(os.path.join(folder, "filter_cap.csv"))
-        results = figures(events, caps)
+        results = figures(events, fine, slow, caps)
     except ResultError as error:
         print(f"filter_post: {error}", file=sys.stderr)
         return 1

@@ -11,12 +11,15 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import filter_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "filter_post")
-FIGURES = ("step_untrimmed_mv", "step_mv", "trim_code", "cap_ratio", "ceff_pf", "codes_run")
+FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "trim_code", "trim_codes_visited",
+           "cap_ratio", "ceff_pf", "fine_up_mv", "fine_down_mv")
 
-# Each search case holds the codes that the deck's bisection runs, in its order
-SEARCHES = {
-    "search_low": {"step_untrimmed_mv": 0.75, "step_mv": 0.1, "trim_code": 5, "cap_ratio": 23.0, "codes_run": 6},
-    "search_high": {"step_untrimmed_mv": 0.65, "step_mv": 0.15, "trim_code": 11, "cap_ratio": 22.25, "codes_run": 6},
+# Each case holds the codes that the trim visits from the reset code, in its order
+ANSWERS = {
+    "trim_low": {"step_untrimmed_mv": 0.35, "step_mv": 0.12, "step_pulse_mv": 0.05, "step_slow_mv": 0.12,
+                 "trim_code": 5, "trim_codes_visited": 3, "cap_ratio": 23.0},
+    "trim_high": {"step_untrimmed_mv": 0.35, "step_mv": 0.15, "step_pulse_mv": 0.15, "step_slow_mv": 0.06,
+                  "trim_code": 10, "trim_codes_visited": 3, "cap_ratio": 22.25},
 }
 
 
@@ -34,6 +37,14 @@ def rewrite(path, change):
         csv.writer(handle).writerows(rows)
 
 
+def drop_rows(path, keep):
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    rows = [rows[0]] + [row for row in rows[1:] if keep(row)]
+    with open(path, "w", newline="") as handle:
+        csv.writer(handle).writerows(rows)
+
+
 def run(folder, capsys):
     code = filter_post.main(["filter_post.py", str(folder)])
     out = capsys.readouterr().out
@@ -43,14 +54,6 @@ def run(folder, capsys):
             name, value = line.split(" = ")
             figures[name] = float(value)
     return code, figures
-
-
-def drop_codes(path, codes):
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    rows = [rows[0]] + [row for row in rows[1:] if int(row[0]) not in codes]
-    with open(path, "w", newline="") as handle:
-        csv.writer(handle).writerows(rows)
 
 
 def check(figures, expected):
@@ -66,63 +69,75 @@ def failure(folder, capsys):
     return captured.err
 
 
-def test_known_answer(tmp_path, capsys):
-    code, figures = run(copy_case(tmp_path, "known"), capsys)
-    assert code == 0
-    assert figures["step_untrimmed_mv"] == pytest.approx(0.75)
-    assert figures["step_mv"] == pytest.approx(0.1)
-    assert figures["trim_code"] == 5
-    assert figures["cap_ratio"] == pytest.approx(23.0)
-    assert figures["codes_run"] == 16
-
-
-def test_worst_event_in_either_order(tmp_path, capsys):
-    folder = copy_case(tmp_path, "known")
-    rewrite(folder / "filter_events.csv", lambda row: [row[0], row[2], row[1]] + row[3:])
-    rewrite(folder / "filter_cap.csv", lambda row: [row[1], row[0], row[2]])
-    code, figures = run(folder, capsys)
-    assert code == 0
-    assert figures["step_untrimmed_mv"] == pytest.approx(0.75)
-    assert figures["step_mv"] == pytest.approx(0.1)
-    assert figures["trim_code"] == 5
-    assert figures["cap_ratio"] == pytest.approx(23.0)
-
-
-def test_steps_of_either_sign_print_as_magnitudes(tmp_path, capsys):
-    folder = copy_case(tmp_path, "known")
-    rewrite(folder / "filter_events.csv", lambda row: [row[0], str(-float(row[1])), str(-float(row[2]))] + row[3:])
-    code, figures = run(folder, capsys)
-    assert code == 0
-    assert figures["step_untrimmed_mv"] == pytest.approx(0.75)
-    assert figures["step_mv"] == pytest.approx(0.1)
-
-
-@pytest.mark.parametrize("name", sorted(SEARCHES))
-def test_search_answer(tmp_path, capsys, name):
-    code, figures = run(copy_case(tmp_path, name), capsys)
-    assert code == 0
-    check(figures, SEARCHES[name])
-
-
-@pytest.mark.parametrize("name", sorted(SEARCHES))
-def test_search_worst_event_in_either_order(tmp_path, capsys, name):
+@pytest.mark.parametrize("name", sorted(ANSWERS))
+def test_known_answer(tmp_path, capsys, name):
     folder = copy_case(tmp_path, name)
-    rewrite(folder / "filter_events.csv", lambda row: [row[0], row[2], row[1]] + row[3:])
-    rewrite(folder / "filter_cap.csv", lambda row: [row[1], row[0], row[2]])
+    if name == "trim_high":
+        rewrite(folder / "filter_cap.csv", lambda row: [row[0], "44.5", row[2]])
     code, figures = run(folder, capsys)
     assert code == 0
-    check(figures, SEARCHES[name])
+    check(figures, ANSWERS[name])
 
 
-@pytest.mark.parametrize("name, tied, trim", [("search_low", "6", 6), ("search_high", "10", 10)])
-def test_tie_goes_towards_reset_code(tmp_path, capsys, name, tied, trim):
+def test_trim_follows_the_counts_not_the_smallest_step(tmp_path, capsys):
+    # Code 4 has the smaller worst step, but the counts stop the trim at code 5
+    folder = copy_case(tmp_path, "trim_low")
+    with open(folder / "filter_events.csv", "a") as handle:
+        handle.write("4,0.01,-0.01,-293,293,281,281,6.2,6.2\n")
+    code, figures = run(folder, capsys)
+    assert code == 0
+    assert figures["trim_code"] == 5
+
+
+def test_gain_sets_the_counts(tmp_path, capsys):
+    # Half the gain halves the counts: 8 moves by one code to 7, which was not run
+    folder = copy_case(tmp_path, "trim_low")
+    rewrite(folder / "filter_fine.csv", lambda row: [row[0], row[1], "22.5"] + row[3:])
+    assert "code 7" in failure(folder, capsys)
+
+
+def test_unequal_fine_steps_enter_the_counts(tmp_path, capsys):
+    # A fine up step of half the size doubles the high count at code 8: shift 3 to code 5 directly
+    folder = copy_case(tmp_path, "trim_low")
+    rewrite(folder / "filter_fine.csv", lambda row: ["9"] + row[1:])
+    rewrite(folder / "filter_events.csv", lambda row: row[:4] + ["293"] + row[5:])
+    code, figures = run(folder, capsys)
+    assert code == 0
+    assert figures["trim_code"] == 5
+    assert figures["trim_codes_visited"] == 2
+
+
+@pytest.mark.parametrize("name", sorted(ANSWERS))
+def test_worst_pulse_event_in_either_column(tmp_path, capsys, name):
     folder = copy_case(tmp_path, name)
-    step = SEARCHES[name]["step_mv"]
-    rewrite(folder / "filter_events.csv", lambda row: [row[0], str(-step), str(step)] + row[3:] if row[0] == tied else row)
+    chosen = str(int(ANSWERS[name]["trim_code"]))
+    rewrite(folder / "filter_events.csv",
+            lambda row: [row[0], str(-float(row[2])), str(-float(row[1]))] + row[3:] if row[0] == chosen else row)
     code, figures = run(folder, capsys)
     assert code == 0
-    assert figures["trim_code"] == trim
-    assert figures["step_mv"] == pytest.approx(step)
+    assert figures["step_pulse_mv"] == pytest.approx(ANSWERS[name]["step_pulse_mv"])
+
+
+@pytest.mark.parametrize("worst_row", [0, 7])
+def test_worst_slow_event_in_any_row(tmp_path, capsys, worst_row):
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv",
+            lambda row: row[:6] + (["-0.9"] if next(rows) == worst_row else ["0.01"]) + row[7:])
+    code, figures = run(folder, capsys)
+    assert code == 0
+    assert figures["step_slow_mv"] == pytest.approx(0.9)
+    assert figures["step_mv"] == pytest.approx(0.9)
+
+
+def test_reset_code_steps_print_untrimmed(tmp_path, capsys):
+    # The same difference of the two steps keeps the counts and so the trim's path
+    folder = copy_case(tmp_path, "trim_low")
+    rewrite(folder / "filter_events.csv", lambda row: [row[0], "0.1", "-0.5"] + row[3:] if row[0] == "8" else row)
+    code, figures = run(folder, capsys)
+    assert code == 0
+    assert figures["step_untrimmed_mv"] == pytest.approx(0.5)
+    assert figures["trim_code"] == 5
 
 
 def test_garbled_number_fails(tmp_path, capsys):
@@ -131,48 +146,60 @@ def test_garbled_number_fails(tmp_path, capsys):
     assert not set(FIGURES) & set(figures)
 
 
-@pytest.mark.parametrize("name, missing", [("search_low", 4), ("search_low", 6), ("search_high", 10), ("search_high", 12)])
+@pytest.mark.parametrize("name, missing", [("trim_low", "6"), ("trim_low", "5"), ("trim_high", "9"), ("trim_high", "10")])
 def test_unfinished_search_fails(tmp_path, capsys, name, missing):
     folder = copy_case(tmp_path, name)
-    drop_codes(folder / "filter_events.csv", {missing})
+    drop_rows(folder / "filter_events.csv", lambda row: row[0] != missing)
     assert "did not finish" in failure(folder, capsys)
 
 
-@pytest.mark.parametrize("name", sorted(SEARCHES))
-def test_search_without_reset_code_fails(tmp_path, capsys, name):
-    folder = copy_case(tmp_path, name)
-    drop_codes(folder / "filter_events.csv", {8})
-    assert "reset code 8" in failure(folder, capsys)
+def test_slow_events_at_another_code_fail(tmp_path, capsys):
+    folder = copy_case(tmp_path, "trim_low")
+    rewrite(folder / "filter_slow.csv", lambda row: ["8"] + row[1:])
+    assert "chosen code" in failure(folder, capsys)
 
 
-@pytest.mark.parametrize("code_text", ["16", "-1", "2.5", "5"])
-def test_bad_code_fails(tmp_path, capsys, code_text):
-    folder = copy_case(tmp_path, "search_low")
-    rewrite(folder / "filter_events.csv", lambda row: [code_text] + row[1:] if row[0] == "3" else row)
+@pytest.mark.parametrize("rate, cycles", [("3.5", "8"), ("0.2", "8"), ("0.9", "1"), ("-0.9", "8")])
+def test_fast_or_early_approach_fails(tmp_path, capsys, rate, cycles):
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + [rate, cycles] + row[6:] if next(rows) == 2 else row)
     failure(folder, capsys)
 
 
-@pytest.mark.parametrize("damage", ["no_events", "no_caps", "header_only", "missing_reset_code", "doubled_code", "short_row", "zero_cap", "nan"])
+@pytest.mark.parametrize("code_text", ["16", "-1", "2.5", "6"])
+def test_bad_code_fails(tmp_path, capsys, code_text):
+    folder = copy_case(tmp_path, "trim_low")
+    rewrite(folder / "filter_events.csv", lambda row: [code_text] + row[1:] if row[0] == "5" else row)
+    failure(folder, capsys)
+
+
+@pytest.mark.parametrize("damage", ["no_events", "no_caps", "no_fine", "no_slow", "header_only", "missing_reset_code",
+                                    "short_row", "zero_cap", "nan", "slow_row_missing", "slow_row_doubled",
+                                    "negative_fine"])
 def test_incomplete_input_fails(tmp_path, capsys, damage):
-    folder = copy_case(tmp_path, "known")
+    folder = copy_case(tmp_path, "trim_low")
     events = folder / "filter_events.csv"
-    caps = folder / "filter_cap.csv"
-    if damage == "no_events":
-        events.unlink()
-    elif damage == "no_caps":
-        caps.unlink()
+    slow = folder / "filter_slow.csv"
+    if damage in ("no_events", "no_caps", "no_fine", "no_slow"):
+        (folder / f"filter_{damage[3:].replace('caps', 'cap')}.csv").unlink()
     elif damage == "header_only":
         events.write_text(events.read_text().splitlines(keepends=True)[0])
     elif damage == "missing_reset_code":
-        drop_codes(events, {8})
-    elif damage == "doubled_code":
-        rewrite(events, lambda row: ["3"] + row[1:] if row[0] == "4" else row)
+        drop_rows(events, lambda row: row[0] != "8")
     elif damage == "short_row":
         rewrite(events, lambda row: row[:3] if row[0] == "8" else row)
     elif damage == "zero_cap":
-        rewrite(caps, lambda row: [row[0], row[1], "0"])
+        rewrite(folder / "filter_cap.csv", lambda row: [row[0], row[1], "0"])
     elif damage == "nan":
         rewrite(events, lambda row: [row[0], "nan"] + row[2:] if row[0] == "8" else row)
+    elif damage == "slow_row_missing":
+        rows = iter(range(8))
+        drop_rows(slow, lambda row: next(rows) != 3)
+    elif damage == "slow_row_doubled":
+        rewrite(slow, lambda row: [row[0], "1.71"] + row[2:])
+    elif damage == "negative_fine":
+        rewrite(folder / "filter_fine.csv", lambda row: [row[0], "-18"] + row[2:])
     code, figures = run(folder, capsys)
     assert code != 0
     assert not set(FIGURES) & set(figures)
