@@ -1,12 +1,15 @@
 * DC control currents held steady
 * Set the supplies and levels
 vsup vdd 0 {vdd}
-vl vl 0 {0.306*vdd}
-vh vh 0 {0.639*vdd}
-ibias vdd ibias 10u
+vpd pd 0 0
+
+* Take the levels and reference current from rcc_bias, pumps' outputs loaded by their diodes
+xbias pd ibcpp ibcpi ibias vpref vl vh vipre vcppre vdd 0 rcc_bias
+xdcpp ibcpp ibcpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcpi ibcpi ibcpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Hold both filter nodes with sources that read the currents
-vcp vcp 0 {0.639*vdd}
+vcp vcp 0 {0.6389*vdd}
 vvi vi 0 0.9
 
 * Park the controls, REF low, reset trim code
@@ -31,6 +34,8 @@ let vlvalue = v(vl)
 let vhvalue = v(vh)
 set vlow = "$&vlvalue"
 set vhigh = "$&vhvalue"
+let ibdc_ua = @m.xdcctl.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "ibdc_ua = $&ibdc_ua"
 
 * Force a down event with VCP at VH
 echo "dcctl_current: down event, coarse and fine"

@@ -205,68 +205,8 @@ echo "vi_fine_worst_mv = $&vi_fine_worst_mv"
 echo "power_idle_uw = $&power_idle_uw"
 echo "power_event_uw = $&power_event_uw"
 
-* Sweep the trim code over the automatic events and keep the code with the smaller worst step
-set best = 8
-set bestworst = 1000
-set code = 0
-while $code < 16
-  let bits = $code
-  let bit3 = floor(bits/8)
-  let bit2 = floor((bits - 8*bit3)/4)
-  let bit1 = floor((bits - 8*bit3 - 4*bit2)/2)
-  let bit0 = bits - 8*bit3 - 4*bit2 - 2*bit1
-  let level3 = bit3*$sup
-  let level2 = bit2*$sup
-  let level1 = bit1*$sup
-  let level0 = bit0*$sup
-  alter vt3 dc = $&level3
-  alter vt2 dc = $&level2
-  alter vt1 dc = $&level1
-  alter vt0 dc = $&level0
-  tran 0.2n 460n
-  meas tran swd0 find v(vi) at=205n
-  meas tran swd1 find v(vi) at=250n
-  meas tran swu0 find v(vi) at=405n
-  meas tran swu1 find v(vi) at=450n
-  meas tran swdmax max v(vi) from=206n to=240n
-  meas tran swdmin min v(vi) from=206n to=240n
-  meas tran swumax max v(vi) from=406n to=440n
-  meas tran swumin min v(vi) from=406n to=440n
-  let stepdown = (swd1 - swd0)*1000
-  let stepup = (swu1 - swu0)*1000
-  let worst = max(abs(stepdown), abs(stepup))
-  let peak = max(max(abs(swdmax - swd0), abs(swdmin - swd0)), max(abs(swumax - swu0), abs(swumin - swu0)))*1000
-  echo "vi_down_mv_trim$code = $&stepdown"
-  echo "vi_up_mv_trim$code = $&stepup"
-  if worst < $bestworst
-    set bestworst = "$&worst"
-    set best = $code
-    set bestdown = "$&stepdown"
-    set bestup = "$&stepup"
-    set bestpeak = "$&peak"
-  end
-  let next = $code + 1
-  set code = "$&next"
-end
-echo "trim_best = $best"
-echo "vi_auto_down_best_mv = $bestdown"
-echo "vi_auto_up_best_mv = $bestup"
-echo "vi_peak_best_mv = $bestpeak"
-
-* Repeat the automatic events at the best code with VI near both ends of its window
-let bits = $best
-let bit3 = floor(bits/8)
-let bit2 = floor((bits - 8*bit3)/4)
-let bit1 = floor((bits - 8*bit3 - 4*bit2)/2)
-let bit0 = bits - 8*bit3 - 4*bit2 - 2*bit1
-let level3 = bit3*$sup
-let level2 = bit2*$sup
-let level1 = bit1*$sup
-let level0 = bit0*$sup
-alter vt3 dc = $&level3
-alter vt2 dc = $&level2
-alter vt1 dc = $&level1
-alter vt0 dc = $&level0
+* Repeat the automatic events at TRIM = 8 with VI near both ends of its window
+* The trimmed step is the filter bench's, which follows the logic's trim.
 echo "dcctl_step: VI preset to 0.55 V"
 alter vipre dc = 0.55
 tran 0.2n 460n
@@ -276,8 +216,8 @@ meas tran swu0 find v(vi) at=405n
 meas tran swu1 find v(vi) at=450n
 let stepdown = (swd1 - swd0)*1000
 let stepup = (swu1 - swu0)*1000
-echo "vi_auto_down_best_mv_vi_low = $&stepdown"
-echo "vi_auto_up_best_mv_vi_low = $&stepup"
+echo "vi_auto_down_mv_vi_low = $&stepdown"
+echo "vi_auto_up_mv_vi_low = $&stepup"
 echo "dcctl_step: VI preset to 1.25 V"
 alter vipre dc = 1.25
 tran 0.2n 460n
@@ -287,7 +227,7 @@ meas tran swu0 find v(vi) at=405n
 meas tran swu1 find v(vi) at=450n
 let stepdown = (swd1 - swd0)*1000
 let stepup = (swu1 - swu0)*1000
-echo "vi_auto_down_best_mv_vi_high = $&stepdown"
-echo "vi_auto_up_best_mv_vi_high = $&stepup"
+echo "vi_auto_down_mv_vi_high = $&stepdown"
+echo "vi_auto_up_mv_vi_high = $&stepup"
 .endc
 .end

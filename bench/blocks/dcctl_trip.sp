@@ -4,10 +4,15 @@ vsup vdd 0 {vdd}
 vpref vpref 0 {vdd/2}
 vipre vipre 0 {vdd/2}
 vcppre vcppre 0 {0.472*vdd}
-vl vl 0 {0.306*vdd}
-vh vh 0 {0.639*vdd}
-ibias vdd ibias 10u
-ibias2 vdd ibias2 10u
+vpd pd 0 0
+
+* Take the levels and reference currents from rcc_bias, one copy for each DC control
+xbias pd ibcpp ibcpi ibias vpref_bias vl vh vipre_bias vcppre_bias vdd 0 rcc_bias
+xbias2 pd ibcpp2 ibcpi2 ibias2 vpref_bias2 vl2 vh2 vipre_bias2 vcppre_bias2 vdd 0 rcc_bias
+xdcpp ibcpp ibcpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcpi ibcpi ibcpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcpp2 ibcpp2 ibcpp2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcpi2 ibcpi2 ibcpi2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Preset for 100 ns, then run with DC_EN high
 vpre presetsrc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
@@ -36,10 +41,11 @@ chi cmphi 0 10f
 clo cmplo 0 10f
 
 * Ramp a second copy slowly through VL and then VH, REF parked
-vcpstatic vcpstatic 0 pwl(0 {0.306*vdd-0.04} 100n {0.306*vdd-0.04} 700n {0.306*vdd+0.04} 1300n {0.306*vdd-0.04}
-+ 1350n {0.639*vdd-0.04} 1950n {0.639*vdd+0.04} 2550n {0.639*vdd-0.04})
+* The ladder's taps are 11/36 and 23/36 of VDD.
+vcpstatic vcpstatic 0 pwl(0 {0.3056*vdd-0.04} 100n {0.3056*vdd-0.04} 700n {0.3056*vdd+0.04} 1300n {0.3056*vdd-0.04}
++ 1350n {0.6389*vdd-0.04} 1950n {0.6389*vdd+0.04} 2550n {0.6389*vdd-0.04})
 vvistatic vistatic 0 0.9
-xstatic vcpstatic vistatic 0 vl vh 0 0 0 0 t3 t2 t1 t0 ibias2 hs ls vdd 0 rcc_dcctl
+xstatic vcpstatic vistatic 0 vl2 vh2 0 0 0 0 t3 t2 t1 t0 ibias2 hs ls vdd 0 rcc_dcctl
 
 .options method=trap
 .control
@@ -51,6 +57,8 @@ let halfvalue = supply/2
 set half = "$&halfvalue"
 let vlvalue = v(vl)
 let vhvalue = v(vh)
+let ibdc_ua = @m.xdcctl.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "ibdc_ua = $&ibdc_ua"
 set vlow = "$&vlvalue"
 set vhigh = "$&vhvalue"
 
@@ -91,6 +99,13 @@ meas tran t_first when v(cmphi)=$half rise=1
 meas tran t_gate when v(xdcctl.down)=$half rise=1
 let edge = floor((t_first - 10n)/20n)*20n + 10n
 let cmp_delay_ns = (t_first - edge)*1e9
+meas tran step_v0 find v(vcp) at=edge
+let edge_after = edge + 20n
+meas tran step_v1 find v(vcp) at=edge_after
+let vcp_event_step_mv = (step_v1 - step_v0 - 0.07)*1000
+let window_mv = ($vhigh - $vlow)*1000
+echo "vcp_event_step_mv = $&vcp_event_step_mv"
+echo "window_mv = $&window_mv"
 let switch_delay_ns = (t_gate - edge)*1e9
 let event_duty_up = hi_duty/$sup
 let event_duty_down = lo_duty/$sup
