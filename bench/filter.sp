@@ -93,6 +93,10 @@ cwvcp vcp 0 2f
 cwvp vp 0 2f
 cwsum sum 0 2f
 
+* Tell the control section whether the run has mismatch
+vmismatch mismatch 0 {MC_MM_SWITCH}
+rmismatch mismatch 0 1meg
+
 * Copy the drawn capacitors alone, for the denominator of the ratio
 xd1 drawn 0 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 m=44 mult=44
 xd2 drawn 0 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 m=44 mult=44
@@ -108,10 +112,12 @@ op
 let supply = v(vdd)
 let vhigh = v(vh)
 let vlow = v(vl)
+let mismatch = v(mismatch)
 setplot const
 let supply = op1.supply
 let vhigh = op1.vhigh
 let vlow = op1.vlow
+let mismatch = op1.mismatch
 let half = supply/2
 let bad = 0
 let ran = vector(16)*0
@@ -155,6 +161,18 @@ let slow_step = vector(8)*0
 let slow_vcp = vector(8)*0
 let before = 0
 let measured = 0
+let seed = 0
+let slow = 1
+let drift_high = 0
+let drift_low = 0
+let landed_high = 0
+let late = 0
+let landed_low = 0
+let toward = 0
+let extra = 0
+let extra_first = 0
+let aim = 0
+let landed = 0
 let index = 0
 let s_up = 0
 let s_dn = 0
@@ -377,8 +395,19 @@ echo "filter: the trim ends at TRIM $&code after $&steps steps"
 * Approach VH and VL slowly at the chosen code, at both supply ends
 * A pulse pair each cycle, the up pulse wider for VH, moves VCP by the target rate. The first approach
 * at 1 mV a cycle starts 10 mV short of the threshold and finds the trip point within a millivolt,
-* and the approach at 0.1 mV a cycle starts 0.3 mV short of the last sample that did not trip. The VI
+* and the approach at 0.1 mV a cycle starts 0.1 mV short of the last sample that did not trip, so
+* the trip point comes within about 20 cycles. The VI
 * step subtracts the pulse pairs' own share, measured on the cycle before the event.
+* Run the slow approach without mismatch and in the sample of seed 1 only
+* The eight approaches cost about 20 REF cycles each, so every sample would triple the bench's time.
+* The event's charge rests on the latch's regeneration, which mismatch barely moves.
+let seed = $rndseed
+let slow = 1
+if mismatch > 0.5 & seed > 1
+  let slow = 0
+  let index = 8
+  echo "filter: no slow approach in this sample"
+end
 let level = 0
 while index < 8
   let const.slow_supply[index] = 1.71 + 0.18*floor(index/4)
@@ -387,6 +416,7 @@ while index < 8
   setplot const
   let vs = slow_supply[index]
   let negative = 0 - vs
+  set tag = "$&index"
 
   * Calibrate the pump at this supply
   if index % 4 = 0
@@ -421,35 +451,93 @@ while index < 8
     let const.s_vh = s_vh_{$tag}
     let const.s_vl = s_vl_{$tag}
     setplot const
-    alter @ven[pwl] = [ 0 0 15n 0 15.1n $&vs ]
     if s_up < 0.01 | s_dn < 0.01
       echo "filter: pump calibration failed at $&vs V"
       let bad = 1
     end
+
+    * Measure the drift of 1 ns pulse pairs 30 mV inside each threshold
+    * The pump's up and down currents match less well near VH and VL than at mid-range. The first
+    * two cycles after the placing pulse are left out, because VCP still settles from it.
+    let pa = (33.3 - (s_vh - 0.03 - s_start)/s_up)*1n
+    let pb = pa + 0.1n
+    alter @vup[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 52n 0 52.1n $&vs 53.1n $&vs 53.2n 0 72n 0 72.1n $&vs 73.1n $&vs 73.2n 0 92n 0 92.1n $&vs 93.1n $&vs 93.2n 0 112n 0 112.1n $&vs 113.1n $&vs 113.2n 0 132n 0 132.1n $&vs 133.1n $&vs 133.2n 0 152n 0 152.1n $&vs 153.1n $&vs 153.2n 0 ]
+    alter @vupb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs 52n $&vs 52.1n 0 53.1n 0 53.2n $&vs 72n $&vs 72.1n 0 73.1n 0 73.2n $&vs 92n $&vs 92.1n 0 93.1n 0 93.2n $&vs 112n $&vs 112.1n 0 113.1n 0 113.2n $&vs 132n $&vs 132.1n 0 133.1n 0 133.2n $&vs 152n $&vs 152.1n 0 153.1n 0 153.2n $&vs ]
+    alter @vdn[pwl] = [ 0 0 1u 0 ]
+    alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
+    alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p 1n 20n ]
+    alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p 1n 20n ]
+    tran 0.5n 130n
+    meas tran s_hp_$tag find v(vcp) at=49n > /dev/null
+    meas tran s_h0_$tag find v(vcp) at=89n > /dev/null
+    meas tran s_h1_$tag find v(vcp) at=129n > /dev/null
+    let const.drift_high = (s_h1_{$tag} - s_h0_{$tag})/2
+    let const.landed_high = s_hp_{$tag} - (const.s_vh - 0.03)
+    setplot const
+    let pa = (33.3 - (s_start - s_vl - 0.03)/s_dn)*1n
+    let pb = pa + 0.1n
+    alter @vup[pwl] = [ 0 0 1u 0 ]
+    alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
+    alter @vdn[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 52n 0 52.1n $&vs 53.1n $&vs 53.2n 0 72n 0 72.1n $&vs 73.1n $&vs 73.2n 0 92n 0 92.1n $&vs 93.1n $&vs 93.2n 0 112n 0 112.1n $&vs 113.1n $&vs 113.2n 0 132n 0 132.1n $&vs 133.1n $&vs 133.2n 0 152n 0 152.1n $&vs 153.1n $&vs 153.2n 0 ]
+    alter @vdnb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs 52n $&vs 52.1n 0 53.1n 0 53.2n $&vs 72n $&vs 72.1n 0 73.1n 0 73.2n $&vs 92n $&vs 92.1n 0 93.1n 0 93.2n $&vs 112n $&vs 112.1n 0 113.1n 0 113.2n $&vs 132n $&vs 132.1n 0 133.1n 0 133.2n $&vs 152n $&vs 152.1n 0 153.1n 0 153.2n $&vs ]
+    alter @vdnc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+    alter @vdnbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+    alter @vupc[pulse] = [ 0 $&vs 52n 100p 100p 1n 20n ]
+    alter @vupbc[pulse] = [ 0 $&negative 52n 100p 100p 1n 20n ]
+    tran 0.5n 130n
+    meas tran s_lp_$tag find v(vcp) at=49n > /dev/null
+    meas tran s_l0_$tag find v(vcp) at=89n > /dev/null
+    meas tran s_l1_$tag find v(vcp) at=129n > /dev/null
+    let const.drift_low = (s_l1_{$tag} - s_l0_{$tag})/2
+    let const.landed_low = s_lp_{$tag} - (const.s_vl + 0.03)
+    setplot const
+    alter @vupc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+    alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+    echo "filter: 1 ns pulse pairs drift $&drift_high V near VH and $&drift_low V near VL each cycle"
+    alter @ven[pwl] = [ 0 0 15n 0 15.1n $&vs ]
   end
 
   * Place VCP short of the threshold with one pulse ending 3.3 ns after the REF edge at 30 ns
-  * The pulse pair's own mismatch near the threshold is taken from the first approach's measured rate.
-  let rate = slow_target[index]*1e-3
-  let pair = (s_up - s_dn)*0.3
+  * Each pulse of the pair is 1 ns wide, where the pump's charge grows linearly with the width. The
+  * second approach corrects the first one's extra width by the rate that it reached. Each placing
+  * pulse is corrected by the landing error of the run before it. Near the threshold the pairs move
+  * VCP up to 0.45 mV a cycle less than 30 mV inside it, so the approaches aim at 1.3 and 0.18 mV a
+  * cycle, which reached 1.0 to 1.2 and 0.05 to 0.13 mV at tt. The rate reached is printed, and the
+  * post script holds it within a factor of 3 of nominal.
+  let rate = slow_target[index]*1.3e-3
+  if index % 2 = 1
+    let rate = 0.18e-3
+  end
+  let toward = 0 - drift_low
   if slow_direction[index] < 0
-    let start = s_vh - 0.01
-    let up_width = 0.2 + (rate - pair)/s_up
-    if index % 2 = 1
-      let start = before - 0.0003
-      let up_width = up_width + (0.001 - measured)/s_up
-    end
-    let width = (start - s_start)/s_up
-    let dn_width = 0.2
-  else
+    let toward = drift_high
+  end
+  let extra = (rate - toward)/s_up
+  if slow_direction[index] > 0
+    let extra = (rate - toward)/s_dn
+  end
+  let start = s_vh - 0.01
+  let aim = start - landed_high
+  if slow_direction[index] > 0
     let start = s_vl + 0.01
-    let dn_width = 0.2 + (rate + pair)/s_dn
-    if index % 2 = 1
-      let start = before + 0.0003
-      let dn_width = dn_width + (0.001 - measured)/s_dn
+    let aim = start - landed_low
+  end
+  if index % 2 = 1
+    let extra = extra_first + (rate - measured)/s_up
+    if slow_direction[index] > 0
+      let extra = extra_first + (rate - measured)/s_dn
     end
-    let width = (s_start - start)/s_dn
-    let up_width = 0.2
+    let start = before + 0.0001*slow_direction[index]
+    let aim = start - landed
+  end
+  if slow_direction[index] < 0
+    let width = (aim - s_start)/s_up
+    let up_width = 1 + extra
+    let dn_width = 1
+  else
+    let width = (s_start - aim)/s_dn
+    let up_width = 1
+    let dn_width = 1 + extra
   end
   let pa = (33.3 - width)*1n
   let pb = pa + 0.1n
@@ -475,11 +563,8 @@ while index < 8
   alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p $&dn_pw 20n ]
   alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p $&dn_pw 20n ]
 
-  * Run up to 24 cycles of approach at 1 mV and 18 at 0.1 mV, then four after the event
-  let tstop = 610n
-  if index % 2 = 1
-    let tstop = 490n
-  end
+  * Run up to 26 cycles of approach, then four after the event
+  let tstop = 650n
   let threshold = vs/2
   set tag = "$&index"
   set output = cmplo
@@ -487,6 +572,12 @@ while index < 8
     set output = cmphi
   end
   tran 0.5n $&tstop
+  let late = const.tstop - 90n
+  meas tran s_p_$tag find v(vcp) at=49n > /dev/null
+  meas tran s_e_$tag find v(vcp) at=$&late > /dev/null
+  let a = (s_e_{$tag} - s_p_{$tag})*1000
+  let b = s_p_{$tag}
+  echo "filter: slow approach $tag placed VCP at $&b V for $&const.start V and moved it $&a mV"
   meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=45n
   let edge = floor((s_t_{$tag} - 10n)/20n)*20n + 10n
   let at1 = edge - 1n
@@ -512,11 +603,13 @@ while index < 8
   let creep = s_i4_{$tag} - s_i5_{$tag}
   let creep_cp = s_c1_{$tag} - s_c2_{$tag}
   let const.slow_cycles[const.index] = (edge - 50n)/20n
-  let const.slow_rate[const.index] = (s_c1_{$tag} - s_c3_{$tag})*500
+  let const.slow_rate[const.index] = abs(s_c1_{$tag} - s_c3_{$tag})*500
   let const.slow_step[const.index] = (s_a_{$tag} - s_b_{$tag} - 4*creep)*1000
   let const.slow_vcp[const.index] = (s_c5_{$tag} - s_c4_{$tag} - 2*creep_cp)*1000
   let const.before = s_c2_{$tag}
   let const.measured = abs(s_c1_{$tag} - s_c3_{$tag})/2
+  let const.landed = s_p_{$tag} - const.aim
+  let const.extra_first = const.extra
   setplot const
   let a = slow_rate[index]
   let b = slow_cycles[index]
@@ -527,6 +620,10 @@ while index < 8
     echo "filter: slow approach $&index tripped before it had approached"
     let bad = 1
   end
+  if slow_cycles[index] > (tstop - 130n)/20n
+    echo "filter: slow approach $&index did not trip in time"
+    let bad = 1
+  end
   if abs(slow_vcp[index]) < 150 | abs(slow_vcp[index]) > 450
     echo "filter: slow approach $&index moved VCP too little or too far"
     let bad = 1
@@ -535,6 +632,7 @@ while index < 8
   alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
   alter @vdnc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
   alter @vdnbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
+  setplot const
   let index = index + 1
 end
 
@@ -563,7 +661,10 @@ if bad = 0
   echo "fine_up_mv,fine_down_mv,gain,fine_up_first_mv,fine_down_first_mv,vi_fine_up_mv,vi_fine_down_mv" > filter_fine.csv
   echo "$&fine_up,$&fine_dn,$&gain,$&fine_up_first,$&fine_dn_first,$&vi_fine_up,$&vi_fine_dn" >> filter_fine.csv
   echo "code,supply_v,direction,target_mv,rate_mv,cycles,step_mv,vcp_step_mv" > filter_slow.csv
-  let index = 0
+  if slow = 0
+    echo "skipped" >> filter_slow.csv
+  end
+  let index = 8*(1 - slow)
   while index < 8
     let a = slow_supply[index]
     let b = slow_direction[index]

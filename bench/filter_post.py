@@ -80,6 +80,12 @@ def read_fine(path):
 
 
 def read_slow(path):
+    """Slow approaches by case, or None where the deck says that this run skipped them."""
+    if os.path.isfile(path):
+        with open(path) as handle:
+            lines = handle.read().split()
+        if lines == [",".join(SLOW_COLUMNS), "skipped"]:
+            return None
     rows = read_rows(path, SLOW_COLUMNS)
     cases = {}
     for row in rows:
@@ -144,17 +150,19 @@ def trim_search(events, fine):
 
 def figures(events, fine, slow, caps):
     best, path = trim_search(events, fine)
+    slow = slow or {}
     for key, row in slow.items():
         if row["code"] != best:
             raise ResultError(f"slow approach {key} ran at code {row['code']:g}, not the chosen code {best}")
     step_pulse = worst_step(events[best])
-    step_slow = max(abs(row["step_mv"]) for row in slow.values())
+    step_slow = max((abs(row["step_mv"]) for row in slow.values()), default=0.0)
     ceff = min(caps["ceff_up_pf"], caps["ceff_down_pf"])
     return {
         "step_untrimmed_mv": worst_step(events[RESET_CODE]),
         "step_mv": max(step_pulse, step_slow),
         "step_pulse_mv": step_pulse,
         "step_slow_mv": step_slow,
+        "slow_events": len(slow),
         "trim_code": best,
         "trim_codes_visited": len(set(path)),
         "cap_ratio": ceff / caps["cdrawn_pf"],

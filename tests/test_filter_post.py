@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import filter_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "filter_post")
-FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "trim_code", "trim_codes_visited",
+FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "trim_code", "trim_codes_visited",
            "cap_ratio", "ceff_pf", "fine_up_mv", "fine_down_mv")
 
 # Each case holds the codes that the trim visits from the reset code, in its order
@@ -77,6 +77,7 @@ def test_known_answer(tmp_path, capsys, name):
     code, figures = run(folder, capsys)
     assert code == 0
     check(figures, ANSWERS[name])
+    assert figures["slow_events"] == 8
 
 
 def test_trim_follows_the_counts_not_the_smallest_step(tmp_path, capsys):
@@ -138,6 +139,24 @@ def test_reset_code_steps_print_untrimmed(tmp_path, capsys):
     assert code == 0
     assert figures["step_untrimmed_mv"] == pytest.approx(0.5)
     assert figures["trim_code"] == 5
+
+
+def test_skipped_slow_approach_leaves_the_pulse_events(tmp_path, capsys):
+    folder = copy_case(tmp_path, "trim_low")
+    (folder / "filter_slow.csv").write_text(",".join(filter_post.SLOW_COLUMNS) + "\nskipped\n")
+    code, figures = run(folder, capsys)
+    assert code == 0
+    assert figures["slow_events"] == 0
+    assert figures["step_mv"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("text", ["skipped\n", "{header}\nskipped\n{row}\n", "{header}\nskip\n"])
+def test_garbled_skip_fails(tmp_path, capsys, text):
+    folder = copy_case(tmp_path, "trim_low")
+    path = folder / "filter_slow.csv"
+    row = path.read_text().splitlines()[1]
+    path.write_text(text.format(header=",".join(filter_post.SLOW_COLUMNS), row=row))
+    failure(folder, capsys)
 
 
 def test_garbled_number_fails(tmp_path, capsys):
