@@ -41,12 +41,12 @@ rt2 t2src t2 1k
 rt1 t1src t1 1k
 rt0 t0src t0 1k
 
-* Nudge VCP across VH and VL between REF edges with 2 ns pump pulses
-* The pump's bias falls to 6.2 uA at the cold crossings, where 2 ns still carry VCP 20 mV past.
-vup upsrc 0 pwl(0 0 190n 0 190.1n {vdd} 192.1n {vdd} 192.2n 0)
-vupb upbsrc 0 pwl(0 {vdd} 190n {vdd} 190.1n 0 192.1n 0 192.2n {vdd})
-vdn dnsrc 0 pwl(0 0 390n 0 390.1n {vdd} 392.1n {vdd} 392.2n 0)
-vdnb dnbsrc 0 pwl(0 {vdd} 390n {vdd} 390.1n 0 392.1n 0 392.2n {vdd})
+* Nudge VCP across VH and VL between REF edges with 3 ns pump pulses
+* The pump's bias falls to 6.2 uA at the cold crossings, where 3 ns still carry VCP past VH from its preset.
+vup upsrc 0 pwl(0 0 190n 0 190.1n {vdd} 193.1n {vdd} 193.2n 0)
+vupb upbsrc 0 pwl(0 {vdd} 190n {vdd} 190.1n 0 193.1n 0 193.2n {vdd})
+vdn dnsrc 0 pwl(0 0 390n 0 390.1n {vdd} 393.1n {vdd} 393.2n 0)
+vdnb dnbsrc 0 pwl(0 {vdd} 390n {vdd} 390.1n 0 393.1n 0 393.2n {vdd})
 rup upsrc up 1k
 rupb upbsrc upb 1k
 rdn dnsrc dn 1k

@@ -95,8 +95,9 @@ meas tran hi_duty avg v(cmphi) from=300n to=1100n
 meas tran vcp_max_down max v(vcp) from=1300n to=2500n
 meas tran vcp_min_down min v(vcp) from=1300n to=2500n
 meas tran lo_duty avg v(cmplo) from=1300n to=2500n
-meas tran t_first when v(cmphi)=$half rise=1
-meas tran t_gate when v(xdcctl.down)=$half rise=1
+* Look for the first event after DC_EN rises, because each SR latch starts in either state
+meas tran t_first when v(cmphi)=$half rise=1 from=120n
+meas tran t_gate when v(xdcctl.down)=$half rise=1 from=120n
 let edge = floor((t_first - 10n)/20n)*20n + 10n
 let cmp_delay_ns = (t_first - edge)*1e9
 meas tran step_v0 find v(vcp) at=edge
