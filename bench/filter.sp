@@ -166,6 +166,27 @@ let slow = 1
 let drift_high = 0
 let drift_low = 0
 let landed_high = 0
+let correction = 0
+let retreat = 0
+let attempt = 0
+let done = 0
+let number = 0
+let reached = 0
+let trip_at = 0
+let tripped = 0
+let cycles = 0
+let edge = 0
+let at1 = 0
+let at2 = 0
+let at3 = 0
+let at4 = 0
+let at5 = 0
+let at6 = 0
+let at7 = 0
+let from1 = 0
+let to1 = 0
+let from2 = 0
+let to2 = 0
 let late = 0
 let landed_low = 0
 let toward = 0
@@ -394,9 +415,10 @@ echo "filter: the trim ends at TRIM $&code after $&steps steps"
 
 * Approach VH and VL slowly at the chosen code, at both supply ends
 * A pulse pair each cycle, the up pulse wider for VH, moves VCP by the target rate. The first approach
-* at 1 mV a cycle starts 10 mV short of the threshold and finds the trip point within a millivolt,
-* and the approach at 0.1 mV a cycle starts 0.1 mV short of the last sample that did not trip, so
-* the trip point comes within about 20 cycles. The VI
+* at 1 mV a cycle starts 18 mV short of the threshold and finds the trip point within a millivolt,
+* and the approach at 0.1 mV a cycle starts 2 mV short of the last sample that did not trip. VCP
+* settles by a few millivolts in the two cycles after the placing pulse, so each placement is read
+* at 109 ns, and both approaches creep for eight cycles before DC_EN rises. The VI
 * step subtracts the pulse pairs' own share, measured on the cycle before the event.
 * Run the slow approach without mismatch and in the sample of seed 1 only
 * The eight approaches cost about 20 REF cycles each, so every sample would triple the bench's time.
@@ -472,7 +494,7 @@ while index < 8
     meas tran s_h0_$tag find v(vcp) at=89n > /dev/null
     meas tran s_h1_$tag find v(vcp) at=129n > /dev/null
     let const.drift_high = (s_h1_{$tag} - s_h0_{$tag})/2
-    let const.landed_high = s_hp_{$tag} - (const.s_vh - 0.03)
+    let const.landed_high = s_h0_{$tag} - (const.s_vh - 0.03)
     setplot const
     let pa = (33.3 - (s_start - s_vl - 0.03)/s_dn)*1n
     let pb = pa + 0.1n
@@ -489,12 +511,17 @@ while index < 8
     meas tran s_l0_$tag find v(vcp) at=89n > /dev/null
     meas tran s_l1_$tag find v(vcp) at=129n > /dev/null
     let const.drift_low = (s_l1_{$tag} - s_l0_{$tag})/2
-    let const.landed_low = s_lp_{$tag} - (const.s_vl + 0.03)
+    let const.landed_low = s_l0_{$tag} - (const.s_vl + 0.03)
     setplot const
     alter @vupc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
     alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
     echo "filter: 1 ns pulse pairs drift $&drift_high V near VH and $&drift_low V near VL each cycle"
-    alter @ven[pwl] = [ 0 0 15n 0 15.1n $&vs ]
+
+    * Hold DC_EN low for eight cycles after the placing pulse
+    * The preamplifiers recover from the placing pulse over several cycles, during which a latch may
+    * read the threshold as crossed. The event counts from DC_EN, and one in its first two cycles
+    * sends the approach further out.
+    alter @ven[pwl] = [ 0 0 210.45n 0 210.55n $&vs ]
   end
 
   * Place VCP short of the threshold with one pulse ending 3.3 ns after the REF edge at 30 ns
@@ -516,117 +543,172 @@ while index < 8
   if slow_direction[index] > 0
     let extra = (rate - toward)/s_dn
   end
-  let start = s_vh - 0.01
-  let aim = start - landed_high
+  let start = s_vh - 0.018
+  let correction = landed_high
+  let retreat = 0.01
   if slow_direction[index] > 0
-    let start = s_vl + 0.01
-    let aim = start - landed_low
+    let start = s_vl + 0.018
+    let correction = landed_low
   end
   if index % 2 = 1
     let extra = extra_first + (rate - measured)/s_up
     if slow_direction[index] > 0
       let extra = extra_first + (rate - measured)/s_dn
     end
-    let start = before + 0.0001*slow_direction[index]
-    let aim = start - landed
+    let start = before + 0.002*slow_direction[index]
+    let correction = landed
+    let retreat = 0.002
   end
-  if slow_direction[index] < 0
-    let width = (aim - s_start)/s_up
-    let up_width = 1 + extra
-    let dn_width = 1
-  else
-    let width = (s_start - aim)/s_dn
-    let up_width = 1
-    let dn_width = 1 + extra
-  end
-  let pa = (33.3 - width)*1n
-  let pb = pa + 0.1n
-  let up_pw = up_width*1n
-  let dn_pw = dn_width*1n
-  if pa < 14n | up_width < 0.1 | dn_width < 0.1
-    echo "filter: the slow approach cannot be placed"
-    let bad = 1
-  end
-  if slow_direction[index] < 0
-    alter @vup[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
-    alter @vupb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
-    alter @vdn[pwl] = [ 0 0 1u 0 ]
-    alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
-  else
-    alter @vup[pwl] = [ 0 0 1u 0 ]
-    alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
-    alter @vdn[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
-    alter @vdnb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
-  end
-  alter @vupc[pulse] = [ 0 $&vs 52n 100p 100p $&up_pw 20n ]
-  alter @vupbc[pulse] = [ 0 $&negative 52n 100p 100p $&up_pw 20n ]
-  alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p $&dn_pw 20n ]
-  alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p $&dn_pw 20n ]
 
-  * Run up to 26 cycles of approach, then four after the event
-  let tstop = 650n
-  let threshold = vs/2
-  set tag = "$&index"
-  set output = cmplo
-  if slow_direction[index] < 0
-    set output = cmphi
+  * Try up to three times: a run that never trips, or trips on its first cycles, is repeated with
+  * the width corrected by the rate it reached, and in the second case further out
+  let attempt = 0
+  let done = 0
+  while done = 0
+    let aim = start - correction
+    if slow_direction[index] < 0
+      let width = (aim - s_start)/s_up
+      let up_width = 1 + extra
+      let dn_width = 1
+    else
+      let width = (s_start - aim)/s_dn
+      let up_width = 1
+      let dn_width = 1 + extra
+    end
+    let pa = (33.3 - width)*1n
+    let pb = pa + 0.1n
+    let up_pw = up_width*1n
+    let dn_pw = dn_width*1n
+    if pa < 14n | up_width < 0.1 | dn_width < 0.1
+      echo "filter: the slow approach cannot be placed"
+      let bad = 1
+    end
+    if slow_direction[index] < 0
+      alter @vup[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
+      alter @vupb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
+      alter @vdn[pwl] = [ 0 0 1u 0 ]
+      alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
+    else
+      alter @vup[pwl] = [ 0 0 1u 0 ]
+      alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
+      alter @vdn[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
+      alter @vdnb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
+    end
+    alter @vupc[pulse] = [ 0 $&vs 52n 100p 100p $&up_pw 20n ]
+    alter @vupbc[pulse] = [ 0 $&negative 52n 100p 100p $&up_pw 20n ]
+    alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p $&dn_pw 20n ]
+    alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p $&dn_pw 20n ]
+
+    * Run up to 26 cycles of approach with DC_EN high, then four after the event
+    * An event after 730 ns counts as none, because its step would run past the end.
+    let tstop = 810n
+    let threshold = vs/2
+    let number = 10*index + attempt
+    set tag = "$&number"
+    set output = xdcctl.up
+    if slow_direction[index] < 0
+      set output = xdcctl.down
+    end
+    tran 0.5n $&tstop
+    set approach = $curplot
+    meas tran s_p_$tag find v(vcp) at=109n > /dev/null
+    meas tran s_r1_$tag find v(vcp) at=769n > /dev/null
+    meas tran s_r2_$tag find v(vcp) at=809n > /dev/null
+    meas tran s_m_$tag max v($output) from=211n to=730n > /dev/null
+    let const.correction = s_p_{$tag} + 3*const.rate*const.slow_direction[const.index] - const.aim
+    let const.reached = (0 - const.slow_direction[const.index])*(s_r2_{$tag} - s_r1_{$tag})/2
+    let const.tripped = s_m_{$tag} - const.threshold
+    let b = s_p_{$tag}
+    echo "filter: slow approach $tag placed VCP at $&b V for $&const.start V"
+    setplot const
+    let cycles = -1
+    if tripped < 0
+      echo "filter: slow approach $tag did not trip, reaching $&reached V a cycle at the end"
+      if slow_direction[index] < 0
+        let extra = extra + (rate - reached)/s_up
+      else
+        let extra = extra + (rate - reached)/s_dn
+      end
+    else
+      setplot $approach
+      meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=211n
+      let const.cycles = (floor((s_t_{$tag} - 10n)/20n)*20n + 10n - 210n)/20n
+      setplot const
+      if cycles < 0
+        echo "filter: slow approach $tag found no event edge"
+        let bad = 1
+        let done = 2
+      end
+      if cycles >= 0 & cycles < 2
+        setplot $approach
+        let trip_at = floor((s_t_{$tag} - 10n)/20n)*20n + 9n
+        meas tran s_q_$tag find v(vcp) at=$&trip_at > /dev/null
+        let const.reached = (0 - const.slow_direction[const.index])*(s_q_{$tag} - s_p_{$tag})/((trip_at - 109n)/20n)
+        setplot const
+        echo "filter: slow approach $tag tripped before it had approached, at $&reached V a cycle"
+        let start = start + retreat*slow_direction[index]
+        if slow_direction[index] < 0
+          let extra = extra + (rate - reached)/s_up
+        else
+          let extra = extra + (rate - reached)/s_dn
+        end
+      end
+      if cycles >= 2
+        let done = 1
+      end
+    end
+    let attempt = attempt + 1
+    if done = 0 & attempt = 3
+      echo "filter: slow approach $&index failed three times"
+      let bad = 1
+      let done = 2
+    end
   end
-  tran 0.5n $&tstop
-  let late = const.tstop - 90n
-  meas tran s_p_$tag find v(vcp) at=49n > /dev/null
-  meas tran s_e_$tag find v(vcp) at=$&late > /dev/null
-  let a = (s_e_{$tag} - s_p_{$tag})*1000
-  let b = s_p_{$tag}
-  echo "filter: slow approach $tag placed VCP at $&b V for $&const.start V and moved it $&a mV"
-  meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=45n
-  let edge = floor((s_t_{$tag} - 10n)/20n)*20n + 10n
-  let at1 = edge - 1n
-  let at2 = edge - 21n
-  let at3 = edge - 41n
-  let at4 = edge - 5n
-  let at5 = edge - 25n
-  let at6 = edge - 2n
-  let at7 = edge + 38n
-  let from1 = edge - 8n
-  let to1 = edge - 2n
-  let from2 = edge + 70n
-  let to2 = edge + 76n
-  meas tran s_c1_$tag find v(vcp) at=$&at1 > /dev/null
-  meas tran s_c2_$tag find v(vcp) at=$&at2 > /dev/null
-  meas tran s_c3_$tag find v(vcp) at=$&at3 > /dev/null
-  meas tran s_c4_$tag find v(vcp) at=$&at6 > /dev/null
-  meas tran s_c5_$tag find v(vcp) at=$&at7 > /dev/null
-  meas tran s_i4_$tag find v(vi) at=$&at4 > /dev/null
-  meas tran s_i5_$tag find v(vi) at=$&at5 > /dev/null
-  meas tran s_b_$tag avg v(vi) from=$&from1 to=$&to1 > /dev/null
-  meas tran s_a_$tag avg v(vi) from=$&from2 to=$&to2 > /dev/null
-  let creep = s_i4_{$tag} - s_i5_{$tag}
-  let creep_cp = s_c1_{$tag} - s_c2_{$tag}
-  let const.slow_cycles[const.index] = (edge - 50n)/20n
-  let const.slow_rate[const.index] = abs(s_c1_{$tag} - s_c3_{$tag})*500
-  let const.slow_step[const.index] = (s_a_{$tag} - s_b_{$tag} - 4*creep)*1000
-  let const.slow_vcp[const.index] = (s_c5_{$tag} - s_c4_{$tag} - 2*creep_cp)*1000
-  let const.before = s_c2_{$tag}
-  let const.measured = abs(s_c1_{$tag} - s_c3_{$tag})/2
-  let const.landed = s_p_{$tag} - const.aim
-  let const.extra_first = const.extra
-  setplot const
-  let a = slow_rate[index]
-  let b = slow_cycles[index]
-  let c = slow_step[index]
-  let d = slow_vcp[index]
-  echo "filter: slow approach $&index at $&vs V, $&a mV a cycle, event after $&b cycles, VI step $&c mV, VCP step $&d mV"
-  if slow_cycles[index] < 2
-    echo "filter: slow approach $&index tripped before it had approached"
-    let bad = 1
-  end
-  if slow_cycles[index] > (tstop - 130n)/20n
-    echo "filter: slow approach $&index did not trip in time"
-    let bad = 1
-  end
-  if abs(slow_vcp[index]) < 150 | abs(slow_vcp[index]) > 450
-    echo "filter: slow approach $&index moved VCP too little or too far"
-    let bad = 1
+
+  * Measure the event of the approach that tripped
+  if done = 1
+    let edge = 210n + cycles*20n
+    let at1 = edge - 1n
+    let at2 = edge - 21n
+    let at3 = edge - 41n
+    let at4 = edge - 5n
+    let at5 = edge - 25n
+    let at6 = edge - 2n
+    let at7 = edge + 38n
+    let from1 = edge - 8n
+    let to1 = edge - 2n
+    let from2 = edge + 70n
+    let to2 = edge + 76n
+    setplot $approach
+    meas tran s_c1_$tag find v(vcp) at=$&const.at1 > /dev/null
+    meas tran s_c2_$tag find v(vcp) at=$&const.at2 > /dev/null
+    meas tran s_c3_$tag find v(vcp) at=$&const.at3 > /dev/null
+    meas tran s_c4_$tag find v(vcp) at=$&const.at6 > /dev/null
+    meas tran s_c5_$tag find v(vcp) at=$&const.at7 > /dev/null
+    meas tran s_i4_$tag find v(vi) at=$&const.at4 > /dev/null
+    meas tran s_i5_$tag find v(vi) at=$&const.at5 > /dev/null
+    meas tran s_b_$tag avg v(vi) from=$&const.from1 to=$&const.to1 > /dev/null
+    meas tran s_a_$tag avg v(vi) from=$&const.from2 to=$&const.to2 > /dev/null
+    let creep = s_i4_{$tag} - s_i5_{$tag}
+    let creep_cp = s_c1_{$tag} - s_c2_{$tag}
+    let const.slow_cycles[const.index] = const.cycles
+    let const.slow_rate[const.index] = abs(s_c1_{$tag} - s_c3_{$tag})*500
+    let const.slow_step[const.index] = (s_a_{$tag} - s_b_{$tag} - 4*creep)*1000
+    let const.slow_vcp[const.index] = (s_c5_{$tag} - s_c4_{$tag} - 2*creep_cp)*1000
+    let const.before = s_c2_{$tag}
+    let const.measured = abs(s_c1_{$tag} - s_c3_{$tag})/2
+    let const.landed = const.correction
+    let const.extra_first = const.extra
+    setplot const
+    let a = slow_rate[index]
+    let b = slow_cycles[index]
+    let c = slow_step[index]
+    let d = slow_vcp[index]
+    echo "filter: slow approach $&index at $&vs V, $&a mV a cycle, event after $&b cycles, VI step $&c mV, VCP step $&d mV"
+    if abs(slow_vcp[index]) < 150 | abs(slow_vcp[index]) > 450
+      echo "filter: slow approach $&index moved VCP too little or too far"
+      let bad = 1
+    end
   end
   alter @vupc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
   alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]

@@ -10,7 +10,8 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | VL, VH | 0.55 V and 1.15 V (0.306 and 0.639 of VDD) | rcc_bias | DC-control comparator thresholds |
 | VIPRE | 0.9 V (VDD/2) | rcc_bias | preset level of Vi, mid-window |
 | VCPPRE | 0.85 V (0.472 of VDD) | rcc_bias | preset level of Vcp, between VL and VH |
-| IB_CPP, IB_CPI, IB_DC | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents, sunk by a diode-connected NMOS in the pump or DC-control block |
+| IB_CPP, IB_CPI | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents of the pumps, copies of the constant-gm current, sunk by a diode-connected NMOS in each pump |
+| IB_DC | 10 µA at tt, VL over a res_high_po resistor | rcc_bias | reference current of the DC control, sunk by its diode-connected NMOS |
 
 ## Ports
 
@@ -35,7 +36,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
-| rcc_dcctl | Comparators on VCP at VL and VH, latched at each rising edge of REF. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 15 µA moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. CMP_HI and CMP_LO are the latched comparator outputs. |
+| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period, so CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 1.5 × IB_DC moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
 | rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low, also with the ring stopped, and the first rising edge of CKV after RUN_CK rises raises CK2. |
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
@@ -141,24 +142,27 @@ Every row comes from bench/pfd_flags.py. The deck's earlier measurement in the n
 
 ## Filter sign-off bench
 
-bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp. For each TRIM code that its trim search visits, the bench then runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure. bench/filter_post.py reads the results that the deck writes into its run folder and prints the figures below.
+bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp and the ratio of the moves of Vcp and Vi under the pump (the gain, about 46). A second run measures the fine steps on Vcp at TRIM = 8, with DC_FINE raised one cycle before the first fine event and the events every second cycle, as the logic drives a walk. The second step in each direction is the one that the counts below use.
+
+The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure.
+
+At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock: at 1.71 and 1.89 V, towards VL and VH, first at about 1 mV a cycle from 10 mV short of the threshold and then at about 0.1 mV a cycle from just short of the last sample that did not trip. A 1 ns pulse pair drives the integral pump each cycle, the pulse towards the threshold slightly wider. The drift of equal pairs 30 mV inside each threshold is measured first, and the rate that each approach reached is printed. These eight approaches cost about 20 REF cycles each, so they run without mismatch and in the mismatch sample of seed 1 only.
+
+bench/filter_post.py reads the results that the deck writes into its run folder, repeats the trim's decisions from them and prints the figures below. It fails if a code that the trim visits is missing, if a slow approach ran at another code, or if its rate is more than a factor of 3 from nominal.
 
 | Figure | Meaning |
 |---|---|
 | step_untrimmed_mv | larger of the down and up step magnitudes at TRIM = 8 |
-| step_mv | the same at the code with the smallest worst step |
-| trim_code | that code, for the logic bench's trim result |
+| step_mv | largest step magnitude at the code that the trim chose, over the pulse events and the slow approaches |
+| step_pulse_mv, step_slow_mv | the same over the pulse events alone and over the slow approaches alone (0 where they were not run) |
+| slow_events | number of slow approaches, 8 or 0 |
+| trim_code | the code that the trim chose |
+| trim_codes_visited | number of codes that the trim ran |
 | cap_ratio | charge from the integral pump over the move of Vi it causes, divided by the capacitance of bare copies of C1, C2 and Cb at the same corner, the smaller of the up and down pulses |
 | ceff_pf | the effective capacitance in that ratio |
-| codes_run | number of TRIM codes that the trim search ran |
+| fine_up_mv, fine_down_mv | the fine steps on Vcp that the counts use |
 
-The trim search runs six or seven of the 16 codes. The down step rises and the up step falls with the code at nearly the same rate (+0.197 and -0.200 mV a code at tt without mismatch, from -1.42 and +0.97 mV at code 0, in the 16-code sweep that the bench ran before the search, `signoff sim` at tt, schematic), so the worst step falls to one minimum and rises after it. The deck therefore bisects codes 0 to 15 on the sign of the difference between the worst steps of two adjacent codes and runs each code at most once. Its first pair, codes 7 and 8, holds the reset code that step_untrimmed_mv and cap_ratio need. The search ends after seven codes when the minimum lies at code 0, 1, 14 or 15 and after six otherwise. A tie within a pair moves the search towards code 8.
-
-filter_events.csv then holds only the codes that were run. bench/filter_post.py picks the code with the smallest worst step among them, a tie going to the code nearer 8 and then to the lower code. It fails unless code 8 and both neighbours of the picked code are present, because a missing neighbour means that the search did not finish.
-
-The search was checked against the 16-code sweep with `signoff sim signoff/raisecapclock.toml filter --corner tt --samples 10` on both revisions of the bench (schematic). In the nominal run and all ten mismatch samples it picked the same code, every row of filter_events.csv that it wrote was identical to the sweep's, and every sweep's worst step fell to a single minimum and then rose. The nominal runs at slow and fast agreed in the same way. Every run at tt, slow and fast ran six codes.
-
-You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`. One run takes about 1 minute on one core (645 s of CPU for the 11 runs at tt with `--samples 10`, 575 s at slow and 605 s at fast), against 1509 s for the same 11 runs at tt with the 16-code sweep. The 0.2 ns step moves the steps by less than 0.03 mV against 0.1 ns.
+You can run it as a block deck too (`bench/run_block.sh bench/filter.sp tt`), then `python3 bench/filter_post.py build/blocks/filter/tt`.
 
 The sign-off runs below come from `signoff sim signoff/raisecapclock.toml filter --corner CORNER --samples 10`, schematic, with the DC control's full-swing latches. The bench with the trim search reproduces every figure in the table. The sample columns give the worst of ten mismatch samples, and the nominal columns come from the run without mismatch.
 

@@ -13,7 +13,7 @@ The sign-off corners pair each process corner with the supply, temperature and p
 
 `make crossings` runs the shortest deck of each block (CROSSING_DECKS in the Makefile) at each crossing of CROSSINGS through bench/run_block.sh, with the corner written as PROCESS/RESCAP and the supply and temperature given by `--vdd` and `--temp`. The output goes to build/crossings.log. A deck that fails prints `crossings: DECK failed at CROSSING`, and the target goes on with the next case. The whole target takes about 40 minutes of one core, most of it in pfd_flags and div_start.
 
-Every figure below comes from the runs that `make crossings` makes, on the schematic (transistors with estimated wire loads). A few rows come from a copy of a deck that prints more, and those rows say so. Note that the other decks feed their blocks from an ideal 10 µA reference current where they need one, so the spread of the bias currents at the crossings (bias_start) reaches none of their figures.
+Every figure below comes from the runs that `make crossings` makes, on the schematic (transistors with estimated wire loads). A few rows come from a copy of a deck that prints more, and those rows say so. The DC-control rows come from runs of dcctl_trip, dcctl_step and dcctl_current at each crossing with bench/run_block.sh, and those decks take their currents from rcc_bias. Note that the other decks feed their blocks from an ideal 10 µA reference current where they need one, so the spread of the bias currents at the crossings (bias_start) reaches none of their figures.
 
 ## Summary
 
@@ -24,7 +24,7 @@ Every figure below comes from the runs that `make crossings` makes, on the schem
 | pfd_flags | rcc_pfd | holds | misses (one unlatched read) | holds | holds |
 | pump_dc | rcc_cp_prop, rcc_cp_int | misses (match) | misses (match) | misses (match) | holds |
 | filter_res | rcc_filter | holds | holds | holds | holds |
-| dcctl_trip | rcc_dcctl, rcc_filter | holds | holds | holds | holds |
+| dcctl_trip | rcc_dcctl, rcc_filter, rcc_bias | holds | holds | holds | holds |
 | vco_start | rcc_vco | fails (no figures) | holds | holds | holds |
 | div_start | rcc_div2, rcc_count | misses (N = 8 and 16) | misses (N = 8) | misses (N = 8) | misses (N = 8) |
 | outbuf_escape | rcc_outbuf | holds | holds | holds | holds |
@@ -122,29 +122,49 @@ R, Cp and the ripple pole have no limits of their own and enter the loop budget 
 | fp_mhz | none | 10.93 | 17.03 | 17.27 | 10.77 | |
 | cp_ff | none | 390.3 | 301.6 | 302.0 | 389.8 | |
 
-## DC control (dcctl_trip)
+## DC control (dcctl_trip, dcctl_step, dcctl_current)
 
-The integral pump is ramped at 0.07 V a cycle, the acquisition bound, and the DC control must hold Vcp inside the pump's compliance at the same crossing (pump_dc, at least 0.40 to 1.38 V). The Vcp range row is VH plus vcp_peak_over_vh_mv and VL less vcp_peak_under_vl_mv, with VH and VL at 0.639 and 0.306 of VDD. An event duty under 1 shows that recentring keeps up with the ramp. The trip offsets and delays have no limit of their own.
+The DC-control decks take VL, VH and every reference current from rcc_bias, as the macro does. IB_DC is VL over a kit resistor, so it stays within 8.8 to 10.8 µA at the crossings, where the constant-gm currents of the pumps spread from 6.2 to 19.7 µA. The recentring step on Vcp must stay inside the window VH − VL (0.333 of VDD) with margin, so that an event never lands past the other threshold.
+
+In dcctl_trip the integral pump is ramped at 0.07 V a cycle, the acquisition bound, and the DC control must hold Vcp inside the pump's compliance at the same crossing (pump_dc, at least 0.40 to 1.38 V). The Vcp range row is VH plus vcp_peak_over_vh_mv and VL less vcp_peak_under_vl_mv, with VH and VL at 23/36 and 11/36 of VDD. An event duty under 1 shows that recentring keeps up with the ramp. The trip levels come from the preamplifiers alone on a slow ramp with REF parked, and have no limit of their own.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| trip_low_mv | none | 525.8 | 547.1 | 529.2 | 584.4 | |
-| offset_low_mv | none | 2.5 | 23.8 | 6.0 | 6.1 | |
-| spread_low_mv | none | 4.3 | 0.5 | 1.8 | 2.9 | |
-| trip_high_mv | none | 1088.4 | 1092.6 | 1091.9 | 1204.9 | |
-| offset_high_mv | none | -4.3 | -0.1 | -0.8 | -2.8 | |
-| spread_high_mv | none | 5.0 | 3.9 | 4.7 | 3.9 | |
-| vcp_peak_over_vh_mv | see Vcp range | 62.4 | 108.8 | 115.0 | 76.8 | |
-| vcp_peak_under_vl_mv | see Vcp range | 84.9 | 61.4 | 108.8 | 56.4 | |
-| Vcp range on the ramps (V) | inside the compliance | 0.438 to 1.155 | 0.462 to 1.201 | 0.415 to 1.208 | 0.522 to 1.284 | holds |
-| vcp_min_up_v | none | 0.946 | 0.872 | 0.878 | 1.048 | |
-| vcp_max_down_v | none | 0.633 | 0.715 | 0.694 | 0.709 | |
-| event_duty_up | under 1 | 0.229 | 0.229 | 0.230 | 0.237 | holds |
-| event_duty_down | under 1 | 0.238 | 0.238 | 0.246 | 0.235 | holds |
-| cmp_delay_ns | none | 0.445 | 0.266 | 0.444 | 0.252 | |
-| switch_delay_ns | none | 0.741 | 0.484 | 0.766 | 0.405 | |
+| ibdc_ua | none | 8.84 | 10.19 | 10.81 | 9.18 | |
+| trip_low_mv, offset_low_mv | none | 524.3, 2.4 | 545.9, 24.0 | 527.7, 5.9 | 583.0, 5.9 | |
+| trip_high_mv, offset_high_mv | none | 1087.1, -4.2 | 1091.1, -0.2 | 1090.1, -0.9 | 1203.8, -2.8 | |
+| vcp_peak_over_vh_mv | see Vcp range | 87.0 | 116.9 | 117.9 | 84.1 | |
+| vcp_peak_under_vl_mv | see Vcp range | 85.2 | 114.3 | 92.9 | 81.6 | |
+| Vcp range on the ramps (V) | inside the compliance | 0.437 to 1.180 | 0.408 to 1.209 | 0.430 to 1.210 | 0.496 to 1.292 | holds |
+| event_duty_up, event_duty_down | under 1 | 0.277, 0.281 | 0.239, 0.235 | 0.216, 0.219 | 0.263, 0.260 | holds |
+| vcp_event_step_mv (first down event, ramp removed) | inside the window | -218.1 | | | -233.1 | holds |
+| cmp_delay_ns, switch_delay_ns | none | 0.754, 1.007 | | | 0.480, 0.620 | |
 
-Note that Vcp reaches 0.415 V at ss/low, which is inside the pump's compliance but 35 mV under the window in which the pump's match is specified.
+The runs at ff/low and ss/low were made before the deck looked for the first event after DC_EN rises, so their delays and first step read an SR latch settling at power-up and are left out. Their recentring steps are in the next table. Note that Vcp reaches 0.408 V at ff/low, inside the pump's compliance but 42 mV under the window in which the pump's match is specified.
+
+dcctl_step runs automatic events (a 2 ns pump pulse carries Vcp past VH or VL), forced coarse events, and two fine walks as the logic drives them. DC_FINE rises one cycle before a walk's first fine event, the events come every second cycle, and DC_FINE falls on an edge with no event. Each fine step on Vi must stay under 0.5 mV. The rows at DC_FINE's own edges give the charge that those edges put on each node, positive into the node.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -210.9, 207.8 | -327.0, 338.7 | -345.5, 359.8 | FFHIGH_F | holds, at least 209 mV from the window |
+| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | SSHIGH_A | -341.9, 341.2 | -355.8, 364.7 | FFHIGH_A | holds |
+| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | SSHIGH_VA | 0.32, -0.72 | 0.28, -0.80 | FFHIGH_VA | |
+| vcp_fine_down_first_mv, vcp_fine_down_later_mv | none | -11.02, -12.64 | -16.25, -19.09 | -17.93, -20.79 | FFHIGH_FD | |
+| vcp_fine_up_first_mv, vcp_fine_up_later_mv | none | 8.22, 10.68 | 13.26, 16.47 | 14.34, 17.74 | FFHIGH_FU | |
+| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.212 | 0.241 | 0.285 | FFHIGH_W | holds |
+| vi_fine_rise_down_mv, vi_fine_fall_down_mv | none | 0.077, -0.010 | 0.163, -0.028 | 0.157, -0.024 | FFHIGH_E | |
+| q_vi_fine_rise_down_fc, q_vcp_fine_rise_down_fc | none | 0.095, -0.055 | 0.143, -0.086 | 0.138, -0.084 | FFHIGH_Q | |
+
+SSHIGH_NOTE
+
+dcctl_current holds Vcp and Vi with sources and reads the currents in DC.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| irc_down_ua, irc_up_ua | none | 13.20, 12.97 | 15.42, 15.45 | 16.24, 16.27 | 13.99, 13.77 | |
+| ratio_down, ratio_up | none (trimmed) | 45.22, 43.45 | 44.63, 43.26 | 44.61, 43.52 | 45.06, 42.69 | |
+| fine_division_irc_down, fine_division_irc_up | 16 | 15.81, 15.92 | 15.83, 14.85 | 15.82, 15.88 | 15.82, 15.94 | |
+| trim_code0_pct, trim_code15_pct | none | -24.59, 21.49 | -24.58, 21.47 | -24.49, 21.43 | -24.60, 21.46 | |
 
 ## Oscillator start (vco_start)
 
