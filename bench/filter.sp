@@ -614,7 +614,7 @@ while index < 8
     meas tran s_p_$tag find v(vcp) at=109n > /dev/null
     meas tran s_r1_$tag find v(vcp) at=769n > /dev/null
     meas tran s_r2_$tag find v(vcp) at=809n > /dev/null
-    meas tran s_m_$tag max v($output) from=211n to=730n > /dev/null
+    meas tran s_m_$tag max v($output) from=205n to=730n > /dev/null
     let const.correction = s_p_{$tag} + 3*const.rate*const.slow_direction[const.index] - const.aim
     let const.reached = (0 - const.slow_direction[const.index])*(s_r2_{$tag} - s_r1_{$tag})/2
     let const.tripped = s_m_{$tag} - const.threshold
@@ -631,7 +631,7 @@ while index < 8
       end
     else
       setplot $approach
-      meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=211n
+      meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=205n
       let const.cycles = (floor((s_t_{$tag} - 10n)/20n)*20n + 10n - 210n)/20n
       setplot const
       if cycles < 0
