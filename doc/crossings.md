@@ -137,25 +137,25 @@ In dcctl_trip the integral pump is ramped at 0.07 V a cycle, the acquisition bou
 | vcp_peak_under_vl_mv | see Vcp range | 85.2 | 114.3 | 92.9 | 81.6 | |
 | Vcp range on the ramps (V) | inside the compliance | 0.437 to 1.180 | 0.408 to 1.209 | 0.430 to 1.210 | 0.496 to 1.292 | holds |
 | event_duty_up, event_duty_down | under 1 | 0.277, 0.281 | 0.239, 0.235 | 0.216, 0.219 | 0.263, 0.260 | holds |
-| vcp_event_step_mv (first down event, ramp removed) | inside the window | -218.1 | | | -233.1 | holds |
-| cmp_delay_ns, switch_delay_ns | none | 0.754, 1.007 | | | 0.480, 0.620 | |
+| vcp_event_step_mv (first down event, ramp removed) | inside the window | -218.1 | -325.3 | | -233.1 | holds |
+| cmp_delay_ns, switch_delay_ns | none | 0.754, 1.007 | 0.677, 0.858 | | 0.480, 0.620 | |
 
-The runs at ff/low and ss/low were made before the deck looked for the first event after DC_EN rises, so their delays and first step read an SR latch settling at power-up and are left out. Their recentring steps are in the next table. Note that Vcp reaches 0.408 V at ff/low, inside the pump's compliance but 42 mV under the window in which the pump's match is specified.
+The delays and first step at ff/low come from a second run of the deck after it was changed to look for the first event after DC_EN rises. The run at ss/low was made before that change, so its delays read an SR latch settling at power-up and are left out, and its recentring steps are in the next table. Note that Vcp reaches 0.408 V at ff/low, inside the pump's compliance but 42 mV under the window in which the pump's match is specified.
 
 dcctl_step runs automatic events (a 2 ns pump pulse carries Vcp past VH or VL), forced coarse events, and two fine walks as the logic drives them. DC_FINE rises one cycle before a walk's first fine event, the events come every second cycle, and DC_FINE falls on an edge with no event. Each fine step on Vi must stay under 0.5 mV. The rows at DC_FINE's own edges give the charge that those edges put on each node, positive into the node.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -210.9, 207.8 | -327.0, 338.7 | -345.5, 359.8 | FFHIGH_F | holds, at least 209 mV from the window |
-| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | SSHIGH_A | -341.9, 341.2 | -355.8, 364.7 | FFHIGH_A | holds |
-| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | SSHIGH_VA | 0.32, -0.72 | 0.28, -0.80 | FFHIGH_VA | |
-| vcp_fine_down_first_mv, vcp_fine_down_later_mv | none | -11.02, -12.64 | -16.25, -19.09 | -17.93, -20.79 | FFHIGH_FD | |
-| vcp_fine_up_first_mv, vcp_fine_up_later_mv | none | 8.22, 10.68 | 13.26, 16.47 | 14.34, 17.74 | FFHIGH_FU | |
-| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.212 | 0.241 | 0.285 | FFHIGH_W | holds |
-| vi_fine_rise_down_mv, vi_fine_fall_down_mv | none | 0.077, -0.010 | 0.163, -0.028 | 0.157, -0.024 | FFHIGH_E | |
-| q_vi_fine_rise_down_fc, q_vcp_fine_rise_down_fc | none | 0.095, -0.055 | 0.143, -0.086 | 0.138, -0.084 | FFHIGH_Q | |
+| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -210.9, 207.8 | -327.0, 338.7 | -345.6, 359.8 | -216.5, 220.2 | holds |
+| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | no down event, 212.0 | -350.4, 341.7 | -373.5, 363.5 | -227.6, 221.1 | holds, at least 196 mV inside |
+| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | none, -0.56 | 0.26, -0.71 | 0.27, -0.83 | 0.09, -0.50 | |
+| vcp_fine_down_first_mv, vcp_fine_down_later_mv | none | -11.02, -12.64 | -16.25, -19.09 | -17.93, -20.79 | -10.82, -12.51 | |
+| vcp_fine_up_first_mv, vcp_fine_up_later_mv | none | 8.22, 10.68 | 13.26, 16.47 | 14.34, 17.74 | 8.15, 11.04 | |
+| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.211 | 0.241 | 0.285 | 0.149 | holds, 0.215 mV from the limit at ss/low |
+| vi_fine_rise_down_mv, vi_fine_fall_down_mv | none | 0.077, -0.010 | 0.163, -0.028 | 0.157, -0.024 | 0.080, -0.012 | |
+| q_vi_fine_rise_down_fc, q_vcp_fine_rise_down_fc | none | 0.095, -0.015 | 0.143, 0.047 | 0.138, -0.023 | 0.098, 0.013 | |
 
-SSHIGH_NOTE
+At ss/high the preset switch leaves Vcp near 1.00 V instead of VH less 20 mV, and the 3 ns nudge of the pump (6.2 µA of bias there) takes it only to 1.053 V, under the high comparator's trip point, so the deck runs no automatic down event at that crossing. The forced events and dcctl_trip, where the high comparator fires at a duty of 0.277, cover it. The first fine step of each walk is 13 to 27% smaller than the later ones on Vcp, and it moves Vi most (up to 0.285 mV at ss/low). The DC_FINE edges with no event put 0.08 to 0.16 fC into Vi when DC_FINE rises and less when it falls.
 
 dcctl_current holds Vcp and Vi with sources and reads the currents in DC.
 
