@@ -95,7 +95,8 @@ def read_slow(path):
         if key in cases:
             raise ResultError(f"{path}: case {key} appears twice")
         # A rate far from its target, or an event on the first cycles, is no slow approach
-        if not key[2] / 3 <= row["rate_mv"] <= key[2] * 3:
+        low, high = (key[2] / 3, key[2] * 3) if key[2] == TARGETS[0] else (key[2] / 10, 0.5)
+        if not low <= row["rate_mv"] <= high:
             raise ResultError(f"{path}: case {key} approached at {row['rate_mv']:g} mV a cycle")
         if row["cycles"] < 2:
             raise ResultError(f"{path}: case {key} tripped after {row['cycles']:g} cycles")

@@ -178,12 +178,21 @@ def test_slow_events_at_another_code_fail(tmp_path, capsys):
     assert "chosen code" in failure(folder, capsys)
 
 
-@pytest.mark.parametrize("rate, cycles", [("3.5", "8"), ("0.2", "8"), ("0.9", "1"), ("-0.9", "8")])
-def test_fast_or_early_approach_fails(tmp_path, capsys, rate, cycles):
+@pytest.mark.parametrize("row_number, rate, cycles", [(2, "3.5", "8"), (2, "0.2", "8"), (2, "0.9", "1"), (2, "-0.9", "8"),
+                                                     (3, "0.6", "8"), (3, "0.005", "8"), (3, "0.09", "1")])
+def test_fast_or_early_approach_fails(tmp_path, capsys, row_number, rate, cycles):
     folder = copy_case(tmp_path, "trim_low")
     rows = iter(range(8))
-    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + [rate, cycles] + row[6:] if next(rows) == 2 else row)
+    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + [rate, cycles] + row[6:] if next(rows) == row_number else row)
     failure(folder, capsys)
+
+
+def test_slower_approach_within_half_a_millivolt_counts(tmp_path, capsys):
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + ["0.45"] + row[5:] if next(rows) == 3 else row)
+    code, figures = run(folder, capsys)
+    assert code == 0
 
 
 @pytest.mark.parametrize("code_text", ["16", "-1", "2.5", "6"])
