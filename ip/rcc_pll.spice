@@ -16,7 +16,7 @@ xfilter VCP VI VP VPREF VIPRE VCPPRE PRESET VDD VSS rcc_filter
 xdcctl VCP VI REF VL VH DC_EN DC_FUP DC_FDN DC_FINE TRIM3 TRIM2 TRIM1 TRIM0 IB_DC CMP_HI CMP_LO VDD VSS rcc_dcctl
 
 * oscillator and feedback divider
-xvco VI VP VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS rcc_vco
+xvco VI VP VPREF PD BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS rcc_vco
 xdiv2 CKV DIV_RUN CK2 RUN_CK VDD VSS rcc_div2
 xcount CK2 RUN_CK NHALF2 NHALF1 NHALF0 DIVCLK VDD VSS rcc_count
 

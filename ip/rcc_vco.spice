@@ -1,6 +1,10 @@
 * Current-starved ring oscillator with band bank
 
-.subckt rcc_vco VI VP VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS
+.subckt rcc_vco VI VP VPREF PD BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD VSS
+
+* power-down inverter
+XMI1 pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, minimum size
+XMI2 pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
 
 * Vgs-over-R reference, independent of VDD
 XMR1 rg rs VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its Vgs across XRR sets the reference, long for output resistance
@@ -13,10 +17,21 @@ cw_rg rg VSS 3f
 XMCR VSS rg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.9 pF makes rg the slow node, without it the reference relaxes with a 100 ns period
 
 * start-up of the reference
-XMS1 st VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+XMS1 st PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
 XMS2 st rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds st low once the reference runs
 XMS3 rm st rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feeds the diode current into XRR from the zero state
 XMS4 kb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the starve cascode until the reference runs, so the ring starts on VI alone
+XMS5 stb st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMS6 stb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMS7 rg stb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the 0.9 pF on rg at once, which MR4 alone takes 200 ns to do when cold
+XMS8 st PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XCS st pdb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ kicks st up with pdb, on a supply ramp and on the fall of PD
+
+* power-down clamps, each off the signal path
+XMD1 rg PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage in use is negligible
+XMD2 rm pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as MD1
+XMD3 sum pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as MD1
+XMD4 vbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as MD1
 
 * fixed current, less a share that grows with VDD
 XMFX xfix rs VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 3.5 copies of MR1, 18 uA
@@ -61,6 +76,7 @@ XML1PA ring1p ring1n rtop1 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0
 XML1NA ring1p ring1n rbot1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch at 0.25 of the inverter
 XML1PB ring1n ring1p rtop1 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the other latch side
 XML1NB ring1n ring1p rbot1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the other latch side
+XMD5 rtop1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the stage high
 cw_rtop1 rtop1 VSS 3f
 cw_rbot1 rbot1 VSS 3f
 
@@ -75,6 +91,7 @@ XML2PA ring2p ring2n rtop2 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0
 XML2NA ring2p ring2n rbot2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch at 0.25 of the inverter
 XML2PB ring2n ring2p rtop2 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the other latch side
 XML2NB ring2n ring2p rbot2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the other latch side
+XMD6 rtop2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the stage high
 cw_rtop2 rtop2 VSS 3f
 cw_rbot2 rbot2 VSS 3f
 
@@ -89,14 +106,16 @@ XML3PA ring3p ring3n rtop3 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0
 XML3NA ring3p ring3n rbot3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch at 0.25 of the inverter
 XML3PB ring3n ring3p rtop3 VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the other latch side
 XML3NB ring3n ring3p rbot3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the other latch side
+XMD7 rtop3 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the stage high
 cw_rtop3 rtop3 VSS 3f
 cw_rbot3 rbot3 VSS 3f
 
 * convert to a rail-to-rail clock
 XMCPA cva ring3n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on both ring halves
 XMCNA cva ring3n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load on both ring halves
-XMCPB cvm cva VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MCPC into the shared node
+XMCPB cvm cva cvs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MCPC into the shared node
 XMCNB cvm cva VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches MCNC into the shared node
+XMCS cvs PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens in power-down, where both ring halves park high and MCPB would fight MCNC
 XMCPC cvm ring3p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on both ring halves
 XMCNC cvm ring3p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load on both ring halves
 XMCP3 CKV cvm VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 15 fF at 1.5 GHz

@@ -15,8 +15,9 @@ rb0 s_lo BAND0 1k
 rn2 s_lo NHALF2 1k
 rn1 s_lo NHALF1 1k
 rn0 s_lo NHALF0 1k
+rpd s_lo PD 1k
 
-xvco VI VPREF VPREF BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
+xvco VI VPREF VPREF PD BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CKV VDD 0 rcc_vco
 xdiv2 CKV CK2 VDD 0 rcc_div2
 xcount CK2 NHALF2 NHALF1 NHALF0 DIVCLK VDD 0 rcc_count
 cckv CKV 0 4f

@@ -21,8 +21,11 @@ rb2 drv2 band2 1k
 rb1 drv1 band1 1k
 rb0 drv0 band0 1k
 
+* power-down held low by the logic
+rpd pd 0 1k
+
 * ring loaded as in rcc_pll, with the counter's clock input taken as 5 fF
-xvco vi vp vpref band5 band4 band3 band2 band1 band0 ckv vdd 0 rcc_vco
+xvco vi vp vpref pd band5 band4 band3 band2 band1 band0 ckv vdd 0 rcc_vco
 xdiv2 ckv div_run ck2 run_ck vdd 0 rcc_div2
 rrun vdd div_run 1k
 cck2 ck2 0 5f

@@ -27,8 +27,11 @@ RB2 drv2 band2 1k
 RB1 drv1 band1 1k
 RB0 drv0 band0 1k
 
+* power-down held low by the logic
+RPD pd 0 1k
+
 * oscillator and its load
-XVCO vi vp vpref band5 band4 band3 band2 band1 band0 ckv vdd vss rcc_vco
+XVCO vi vp vpref pd band5 band4 band3 band2 band1 band0 ckv vdd vss rcc_vco
 CLOAD ckv 0 15f
 
 * Start the ring from an unbalanced state so it need not grow out of noise.
