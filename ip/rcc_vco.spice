@@ -18,13 +18,10 @@ XMCR VSS rg VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 
 * start-up of the reference
 XMS1 st PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
-XMS2 st rs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds st low once the reference runs
-XMS3 rm st rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feeds the diode current into XRR from the zero state
+XMS2 st rs VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds st low once the reference runs, wide so the start-up ends below the reference level when cold
+XMS3 rm st rs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the diode current into XRR from the zero state, and through MR4 into rg
 XMS4 kb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the starve cascode until the reference runs, so the ring starts on VI alone
-XMS5 stb st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
-XMS6 stb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
-XMS7 rg stb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the 0.9 pF on rg at once, which MR4 alone takes 200 ns to do when cold
-XMS8 st PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMS5 st PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XCS st pdb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ kicks st up with pdb, on a supply ramp and on the fall of PD
 
 * power-down clamps, each off the signal path
