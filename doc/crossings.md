@@ -160,7 +160,7 @@ The deck ramps the supply from zero in 100 ns at bands 0, 32 and 63, then holds 
 | duty_band32_pct | none | (49.6) | 49.1 | 49.8 | 48.4 | |
 | duty_band63_pct | two edges in the window | none | 46.0 | 46.9 | 44.6 | fails at ss/high |
 
-At ss/high the deck stopped with "no duty cycle at band 63" and printed no figures, and `make crossings` logged `vco_start failed`. The ring had started, but only one CKV edge fell in the window. The figures in parentheses come from a copy of that run with the print condition removed. A 1.5 µs copy of the band 63 run showed the ring at 43 to 56 MHz until about 200 ns after the ramp, while its own reference came up, and within 1% of its final 169 MHz only 470 ns after the ramp.
+At ss/high the deck stopped with "no duty cycle at band 63" and printed no figures, and `make crossings` logged `vco_start failed`. The ring had started, but only one CKV edge fell in the window. The figures in parentheses come from a copy of that run with the print condition removed. A 1.5 µs copy of the band 63 run showed the ring at 43 to 56 MHz until about 200 ns after the ramp, while its own reference came up, and within 1% of its final 169 MHz only 470 ns after the ramp. The reference's start-up pull-up has a gate of 8.4 µm², and the charge its channel takes as VDD passes its threshold drags st to about -0.5 V, so the start-up never fires on a ramp and the reference waits for its own mirror current. The revision with the power-down input kicks st up through a capacitor from the power-down inverter, which keeps st positive, but the same crossing still stops with "no duty cycle at band 63" (`bench/run_block.sh bench/blocks/vco_start.sp ss/high --vdd 1.71 --temp -40`, schematic), because the reference still reaches its level about 250 ns after the ramp.
 
 ## Divider start (div_start)
 

@@ -30,7 +30,7 @@ raisecapclock is an integer-N ring PLL for SKY130 that multiplies a 50 MHz refer
 | OUTSEL[1:0] | in | output divide /1, /2, /4 (00, 01, 10); change it only while REF is selected |
 | SEL_REF | in | asks for REF at CLKOUT through the glitch-free select |
 | OUT_EN | in | output gate |
-| PD | in | power-down of the bias; assert it only once REF_SELD is high |
+| PD | in | power-down of the bias and the oscillator, which stops the ring with CKV high; assert it only once REF_SELD is high |
 | CMP_HI, CMP_LO | out | REF-latched DC-control comparator outputs |
 | LD_NEAR, LD_FAR | out | lock flags: both PFD pulses under 1 ns, or either over 4 ns, in the previous REF cycle; they change after REF falls |
 | REF_SELD | out | high while CLKOUT runs from REF, low while it runs from the ring |
@@ -52,6 +52,9 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Proportional gain Kp | 800 MHz | 101.5 | 92.0 | 109.5 | MHz/V | schematic, osc bench |
 | Supply sensitivity | 800 MHz, Vi = 0.9 V | 17.4 | 46.0 | -24.7 | MHz/V | schematic, osc bench |
 | Oscillator power | 800 MHz | 1.74 | 1.42 | 2.14 | mW | schematic, osc bench |
+| Supply current in power-down, bias, filter and oscillator | PD high, operating point | 4.78 | not run | not run | nA | schematic, vco_pd deck |
+| CKV edges in power-down | 1 µs with PD high, CKV parked high | 0 | not run | not run | | schematic, vco_pd deck |
+| Restart after PD falls | band 13, preset held, first CKV cycle within 5% of the settled period (first edge) | 351.3 (170.6) | not run | not run | ns | schematic, vco_pd deck |
 | Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.776 to 1.044 | 0.745 to 1.077 | 0.754 to 1.063 | V | schematic, hold bench |
 | Vi step per DC-control event after trim | worst of 10 mismatch samples | 0.471 | 0.441 | 0.542 | mV | schematic, filter bench |
 | Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.965 | 0.890 | 1.198 | mV | schematic, filter bench |
@@ -73,7 +76,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Model against transistors | same 2.5 ns step, 80 cycles | 4.5 | 4.3 | 4.9 | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.425 | 2.962 | 3.931 | mW | schematic, loop bench |
 
-The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), and the PFD and CLKOUT figures from `bench/run_block.sh DECK C`. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
+The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
 
 ## Plots
 
