@@ -536,17 +536,31 @@ module tb_logic;
     repeat (offset) @(posedge REF);
   endtask
 
+  // residual of a band at the preset Vi of the search, without the plates' offset
+  function automatic real preset_residual(input int band, input int n);
+    real offset, gain;
+    offset = dut.PARAM_VIPRE_V + dut.PARAM_RING_VI_SHIFT_V - 0.9;
+    gain   = 1.0 + dut.PARAM_RING_KI_HZ_PER_V / dut.PARAM_RING_GAIN_HZ * offset +
+             dut.PARAM_RING_CURVATURE_PER_V2 * offset * offset;
+    return dut.param_band_hz(band) * dut.ring_scale * gain / (n * 50.0e6) - 1.0;
+  endfunction
+
   // running at N with the band of a cold start and CLKOUT at the target
+  // A target near the midpoint of two bands may end on either, because the plates' offset is drawn again at
+  // every band change, so the neighbour is accepted where it lies within the search's 2.8% residual.
   task automatic check_relocked(input string name, input int n, input int band);
-    bit   ok;
-    real  frequency;
+    bit   ok, band_ok;
+    real  frequency, residual;
     logic [7:0] status;
     realtime start = $realtime;
     while (ctrl.sequencer.state == RUN_STATE && $realtime - start < 2.0e6) @(posedge REF);
     wait_running(60.0, ok);
     read_register(STATUS, status);
-    check($sformatf("%s_band", name), ok && BAND == band && !status[BAND_FAIL_BIT] && NHALF == 3'(n / 2),
-          $sformatf("running %b, NHALF %0d, BAND %0d against %0d, status %02h", ok, NHALF, BAND, band, status));
+    residual = preset_residual(int'(BAND), n);
+    band_ok  = BAND == band || ((BAND == band + 1 || BAND + 1 == band) && residual < 0.028 && residual > -0.028);
+    check($sformatf("%s_band", name), ok && band_ok && !status[BAND_FAIL_BIT] && NHALF == 3'(n / 2),
+          $sformatf("running %b, NHALF %0d, BAND %0d against %0d (residual %0.2f%% at the preset), status %02h",
+                    ok, NHALF, BAND, band, 100.0 * residual, status));
     if (!ok) return;
     wait_ns(500.0);
     measure_frequency(1000.0, frequency);
