@@ -159,6 +159,7 @@ let slow_rate = vector(8)*0
 let slow_cycles = vector(8)*0
 let slow_step = vector(8)*0
 let slow_vcp = vector(8)*0
+let slow_missed = vector(8)*0
 let before = 0
 let measured = 0
 let slow = 1
@@ -421,7 +422,8 @@ echo "filter: the trim ends at TRIM $&code after $&steps steps"
 * step subtracts the pulse pairs' own share, measured on the cycle before the event.
 * Run the slow approach without mismatch only
 * The eight approaches cost about 30 REF cycles each, and the placing of the 0.1 mV approach is not
-* yet sure to succeed against a mismatch sample's pump mismatch near the thresholds.
+* yet sure to succeed against a mismatch sample's pump mismatch near the thresholds. An approach that
+* fails three times is written as missed, and the post script prints the count.
 let slow = 1
 if mismatch > 0.5
   let slow = 0
@@ -657,8 +659,8 @@ while index < 8
     end
     let attempt = attempt + 1
     if done = 0 & attempt = 3
-      echo "filter: slow approach $&index failed three times"
-      let bad = 1
+      echo "filter: slow approach $&index failed three times and is written as missed"
+      let slow_missed[index] = 1
       let done = 2
     end
   end
@@ -753,7 +755,11 @@ if bad = 0
     let e = slow_cycles[index]
     let f = slow_step[index]
     let g = slow_vcp[index]
-    echo "$&code,$&a,$&b,$&c,$&d,$&e,$&f,$&g" >> filter_slow.csv
+    if slow_missed[index] = 1
+      echo "$&code,$&a,$&b,$&c,missed,missed,missed,missed" >> filter_slow.csv
+    else
+      echo "$&code,$&a,$&b,$&c,$&d,$&e,$&f,$&g" >> filter_slow.csv
+    end
     let index = index + 1
   end
   let a = ceff_up*1e12

@@ -37,16 +37,20 @@ def read_rows(path, columns):
     if not os.path.isfile(path):
         raise ResultError(f"missing {path}")
     with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != columns:
-            raise ResultError(f"{path}: header {header} is not {columns}")
-        rows = []
-        for line, fields in enumerate(reader, start=2):
-            if len(fields) != len(columns):
-                raise ResultError(f"{path}:{line}: {len(fields)} fields, expected {len(columns)}")
-            rows.append({name: number(text, f"{path}:{line}") for name, text in zip(columns, fields)})
-    if not rows:
+        lines = list(csv.reader(handle))
+    return parse_rows(lines, path, columns)
+
+
+def parse_rows(lines, path, columns, allow_empty=False):
+    header = lines[0] if lines else None
+    if header != columns:
+        raise ResultError(f"{path}: header {header} is not {columns}")
+    rows = []
+    for line, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise ResultError(f"{path}:{line}: {len(fields)} fields, expected {len(columns)}")
+        rows.append({name: number(text, f"{path}:{line}") for name, text in zip(columns, fields)})
+    if not rows and not allow_empty:
         raise ResultError(f"{path}: no rows")
     return rows
 
@@ -86,8 +90,24 @@ def read_slow(path):
             lines = handle.read().split()
         if lines == [",".join(SLOW_COLUMNS), "skipped"]:
             return None
-    rows = read_rows(path, SLOW_COLUMNS)
-    cases = {}
+    if not os.path.isfile(path):
+        raise ResultError(f"missing {path}")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+
+    # An approach that the deck could not place three times is written as missed
+    missed = set()
+    kept = lines[:1]
+    for line in lines[1:]:
+        if len(line) == len(SLOW_COLUMNS) and line[4:] == ["missed"] * 4:
+            missed.add(tuple(number(text, f"{path}: missed case") for text in line[1:4]))
+        else:
+            kept.append(line)
+    rows = parse_rows(kept, path, SLOW_COLUMNS, allow_empty=bool(missed))
+    cases = {key: None for key in missed}
+    for key in missed:
+        if key[0] not in SUPPLIES or key[1] not in (-1, 1) or key[2] not in TARGETS:
+            raise ResultError(f"{path}: unknown missed case {key}")
     for row in rows:
         key = (row["supply_v"], row["direction"], row["target_mv"])
         if key[0] not in SUPPLIES or key[1] not in (-1, 1) or key[2] not in TARGETS:
@@ -152,6 +172,8 @@ def trim_search(events, fine):
 def figures(events, fine, slow, caps):
     best, path = trim_search(events, fine)
     slow = slow or {}
+    missed = sorted(key for key, row in slow.items() if row is None)
+    slow = {key: row for key, row in slow.items() if row is not None}
     for key, row in slow.items():
         if row["code"] != best:
             raise ResultError(f"slow approach {key} ran at code {row['code']:g}, not the chosen code {best}")
@@ -164,6 +186,7 @@ def figures(events, fine, slow, caps):
         "step_pulse_mv": step_pulse,
         "step_slow_mv": step_slow,
         "slow_events": len(slow),
+        "slow_missed": len(missed),
         "trim_code": best,
         "trim_codes_visited": len(set(path)),
         "cap_ratio": ceff / caps["cdrawn_pf"],

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import filter_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "filter_post")
-FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "trim_code", "trim_codes_visited",
+FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "slow_missed", "trim_code", "trim_codes_visited",
            "cap_ratio", "ceff_pf", "fine_up_mv", "fine_down_mv")
 
 # Each case holds the codes that the trim visits from the reset code, in its order
@@ -156,6 +156,25 @@ def test_garbled_skip_fails(tmp_path, capsys, text):
     path = folder / "filter_slow.csv"
     row = path.read_text().splitlines()[1]
     path.write_text(text.format(header=",".join(filter_post.SLOW_COLUMNS), row=row))
+    failure(folder, capsys)
+
+
+def test_missed_approach_is_counted(tmp_path, capsys):
+    # The missed row held the worst step, so the worst of the rest is 0.06
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + ["missed"] * 4 if next(rows) == 2 else row)
+    code, figures = run(folder, capsys)
+    assert code == 0
+    assert figures["slow_missed"] == 1
+    assert figures["slow_events"] == 7
+    assert figures["step_slow_mv"] == pytest.approx(0.06)
+
+
+def test_partly_missed_row_fails(tmp_path, capsys):
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + ["missed"] * 3 + row[7:] if next(rows) == 2 else row)
     failure(folder, capsys)
 
 

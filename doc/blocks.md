@@ -146,7 +146,7 @@ bench/filter.sp measures the step that each DC-control event leaves on Vi, with 
 
 The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. A run whose event moved Vcp by less than 0.2 V or more than 0.4 V prints no figure.
 
-At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock: at 1.71 and 1.89 V, towards VL and VH, first at about 1 mV a cycle from 18 mV short of the threshold and then at about 0.1 mV a cycle from 2 mV short of the last sample that did not trip. A 1 ns pulse pair drives the integral pump each cycle, the pulse towards the threshold slightly wider, and DC_EN rises eight cycles after the placing pulse, once Vcp and the preamplifiers have settled from it. The drift of equal pairs 30 mV inside each threshold sets the first approach's width, and the rate it reached sets the second's. An approach that misses is repeated up to twice with its width corrected. The eight approaches cost about 30 REF cycles each, and the second approach is not yet placed reliably against a mismatch sample's pump mismatch near the thresholds, so they run in the run without mismatch only. The rows of the specification are judged on the mismatch samples, so the slow approaches are printed there but gate nothing yet.
+At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock: at 1.71 and 1.89 V, towards VL and VH, first at about 1 mV a cycle from 18 mV short of the threshold and then at about 0.1 mV a cycle from 2 mV short of the last sample that did not trip. A 1 ns pulse pair drives the integral pump each cycle, the pulse towards the threshold slightly wider, and DC_EN rises eight cycles after the placing pulse, once Vcp and the preamplifiers have settled from it. The drift of equal pairs 30 mV inside each threshold sets the first approach's width, and the rate it reached sets the second's. An approach that misses is repeated up to twice with its width corrected, and one that misses three times is written as missed and counted in slow_missed. The eight approaches cost about 30 REF cycles each, and the second approach is not yet placed reliably against a mismatch sample's pump mismatch near the thresholds, so they run in the run without mismatch only. The rows of the specification are judged on the mismatch samples, so the slow approaches are printed there but gate nothing yet.
 
 bench/filter_post.py reads the results that the deck writes into its run folder, repeats the trim's decisions from them and prints the figures below. It fails if a code that the trim visits is missing, if a slow approach ran at another code, or if its rate is more than a factor of 3 from 1 mV a cycle, or outside 0.01 to 0.5 mV a cycle for the slower approach.
 
@@ -155,7 +155,7 @@ bench/filter_post.py reads the results that the deck writes into its run folder,
 | step_untrimmed_mv | larger of the down and up step magnitudes at TRIM = 8 |
 | step_mv | largest step magnitude at the code that the trim chose, over the pulse events and the slow approaches |
 | step_pulse_mv, step_slow_mv | the same over the pulse events alone and over the slow approaches alone (0 where they were not run) |
-| slow_events | number of slow approaches, 8 or 0 |
+| slow_events, slow_missed | number of slow approaches measured (8, or 0 in a mismatch sample) and of those that could not be placed |
 | trim_code | the code that the trim chose |
 | trim_codes_visited | number of codes that the trim ran |
 | cap_ratio | charge from the integral pump over the move of Vi it causes, divided by the capacitance of bare copies of C1, C2 and Cb at the same corner, the smaller of the up and down pulses |
