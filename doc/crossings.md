@@ -25,11 +25,12 @@ Every figure below comes from the runs that `make crossings` makes, on the schem
 | pump_dc | rcc_cp_prop, rcc_cp_int | misses (match) | misses (match) | misses (match) | holds |
 | filter_res | rcc_filter | holds | holds | holds | holds |
 | dcctl_trip | rcc_dcctl, rcc_filter | holds | holds | holds | holds |
-| vco_start | rcc_vco | fails (no figures) | holds | holds | holds |
+| vco_start | rcc_vco | holds | holds | holds | holds |
+| vco_pd | rcc_vco, rcc_bias, rcc_filter | holds | holds | holds | holds |
 | div_start | rcc_div2, rcc_count | misses (N = 8 and 16) | misses (N = 8) | misses (N = 8) | misses (N = 8) |
 | outbuf_escape | rcc_outbuf | holds | holds | holds | holds |
 
-Every deck simulated to its end at every crossing. vco_start failed on its own check at ss/high, where a measurement found no second CKV edge in its window. The causes of the misses are in doc/failures.md.
+Every deck simulated to its end at every crossing. The causes of the misses are in doc/failures.md.
 
 ## Bias (bias_start)
 
@@ -152,15 +153,31 @@ The deck ramps the supply from zero in 100 ns at bands 0, 32 and 63, then holds 
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| start_band0_ns | under 100 | (52.6) | 11.2 | 32.1 | 9.4 | holds |
-| start_band32_ns | under 100 | (29.0) | 12.6 | 36.2 | 10.5 | holds |
-| start_band63_ns | under 100 | (59.5) | 12.7 | 36.3 | 31.5 | holds |
-| cm_escape_ns | under 100 | (57.8) | 26.6 | 38.1 | 35.2 | holds |
-| duty_band0_pct | none | (48.4) | 44.5 | 45.7 | 45.8 | |
-| duty_band32_pct | none | (49.6) | 49.1 | 49.8 | 48.4 | |
-| duty_band63_pct | two edges in the window | none | 46.0 | 46.9 | 44.6 | fails at ss/high |
+| start_band0_ns | under 100 | 37.1 | 0.3 | 1.8 | 8.7 | holds |
+| start_band32_ns | under 100 | 12.7 | 3.0 | 3.3 | 12.8 | holds |
+| start_band63_ns | under 100 | 43.5 | 5.6 | 3.3 | 13.4 | holds |
+| cm_escape_ns | under 100 | 58.7 | 21.7 | 27.7 | 35.2 | holds |
+| duty_band0_pct | none | 50.5 | 49.9 | 50.6 | 47.6 | |
+| duty_band32_pct | none | 50.4 | 50.8 | 50.4 | 47.6 | |
+| duty_band63_pct | two edges in the window | 50.0 | 48.1 | 49.7 | 44.9 | holds |
 
-At ss/high the deck stopped with "no duty cycle at band 63" and printed no figures, and `make crossings` logged `vco_start failed`. The ring had started, but only one CKV edge fell in the window. The figures in parentheses come from a copy of that run with the print condition removed. A 1.5 µs copy of the band 63 run showed the ring at 43 to 56 MHz until about 200 ns after the ramp, while its own reference came up, and within 1% of its final 169 MHz only 470 ns after the ramp. The reference's start-up pull-up has a gate of 8.4 µm², and the charge its channel takes as VDD passes its threshold drags st to about -0.5 V, so the start-up never fires on a ramp and the reference waits for its own mirror current. The revision with the power-down input kicks st up through a capacitor from the power-down inverter, which keeps st positive, but the same crossing still stops with "no duty cycle at band 63" (`bench/run_block.sh bench/blocks/vco_start.sp ss/high --vdd 1.71 --temp -40`, schematic), because the reference still reaches its level about 250 ns after the ramp.
+The same deck at the corners (`bench/run_block.sh bench/blocks/vco_start.sp C`, schematic) gives first edges of 4.3, 6.7 and 8.8 ns at tt, 0.8, 7.2 and 7.8 ns at slow and 3.0, 4.6 and 5.5 ns at fast for bands 0, 32 and 63, and a common-mode escape of 31.7, 32.1 and 29.2 ns.
+
+The ring starts on VI alone while the start-up node st is high, and reaches its own frequency once the Vgs-over-R reference is up. That reference has two slow nodes, rs with about 1.6 pF of mirror gates and rg with the 0.9 pF of XMCR, and the start-up charges both. XMS3 feeds the diode current into XRR, which charges rs and, through the mirror, rg. A copy of XMS3 (XMS6) drives a PMOS mirror that puts four times its current into rg as well. Both copies fade out together as rs approaches the trip of XMS2, so the charge that reaches rg is bounded by the start-up current itself and needs no further switch. In a 400 ns run of the deck's band 63 case that saves its nodes (ss/high, -40 °C, schematic), rs reached its level 55 ns after the end of the ramp and overshot it by 50 mV. Without XMS6 the same run held rs near 0.6 V while the mirror charged rg with little more than the reference current, and rs reached its level only 150 ns after the end of the ramp, so the deck found a single CKV edge in its duty window at band 63.
+
+## Oscillator power-down (vco_pd)
+
+The deck holds PD high for 1 µs on rcc_bias, rcc_filter and rcc_vco at band 13 with the preset held, then releases it and runs 1.5 µs. It is not among the decks of `make crossings`, so it was run with `bench/run_block.sh bench/blocks/vco_pd.sp CROSSING --vdd V --temp T` (schematic). The restart time is the first CKV cycle within 5% of the settled period, and both restart times run from the fall of PD at the block pins.
+
+| Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
+|---|---|---|---|---|---|---|
+| pd_static_ua | none | 0.000296 | 2.561 | 0.0882 | 0.00340 | |
+| pd_ckv_edges | none in 1 µs | 0 | 0 | 0 | 0 | holds |
+| restart_first_edge_ns | none | 89.3 | 54.4 | 71.4 | 44.0 | |
+| restart_ns | none | 173.5 | 389.5 | 371.5 | 221.1 | |
+| settled_mhz | none | 617.0 | 974.1 | 900.0 | 688.2 | |
+
+CKV stayed parked at VDD in power-down at every crossing. At ff/low, 125 °C the 2.561 µA splits into 1.538 µA in rcc_bias, 0.930 µA in rcc_vco and 0.093 µA in rcc_filter (an operating-point copy of the deck with a supply for each block, schematic), against 4.83 nA for all three at tt, so it is leakage of the fast devices when hot. The restart waits for rcc_bias, whose VPREF rises to VDD in power-down and slews back, and for the VI preset, which follows the bias up.
 
 ## Divider start (div_start)
 
