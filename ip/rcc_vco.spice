@@ -25,6 +25,7 @@ XMS5 st PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMS6 sq st rs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of MS3, fades out with it as rs reaches the trip of MS2
 XMS7 sq sq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
 XMS8 rg sq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the start-up current into rg, which MS3's share alone takes 200 ns to charge when cold
+XMS9 sum st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls sum off VDD until the reference runs, because VI's current alone takes 30 ns to move the 0.5 pF of mirror gates there
 XCS st pdb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ kicks st up with pdb, on a supply ramp and on the fall of PD
 
 * power-down clamps, each off the signal path
