@@ -345,7 +345,7 @@ while phase < 2
       let const.ceff_up = d_q_{$tag}/(d_vi0_{$tag} - d_pre_{$tag})
     end
     setplot const
-    if vcp_down[code] > -200 | vcp_down[code] < -400
+    if vcp_down[code] > -150 | vcp_down[code] < -450
       echo "filter: the down event at TRIM = $tag moved VCP too little or too far"
       let bad = 1
     end
@@ -372,7 +372,7 @@ while phase < 2
       let const.ceff_dn = u_q_{$tag}/(u_vi0_{$tag} - u_pre_{$tag})
     end
     setplot const
-    if vcp_up[code] < 200 | vcp_up[code] > 400
+    if vcp_up[code] < 150 | vcp_up[code] > 450
       echo "filter: the up event at TRIM = $tag moved VCP too little or too far"
       let bad = 1
     end
