@@ -1,6 +1,7 @@
 """Floating bottom plates of the band bank."""
 import json
 import os
+import re
 
 from .loop_deck import BUFFER_INPUT_F, VCO_AT_VPREF, ring_sources
 from .loop_ring import OSC_SETTLE
@@ -19,9 +20,12 @@ PLATE_PRESET_DRIFT = 2e-4
 PLATE_VI_SHIFT = 0.01
 PLATE_TAIL = 5e-5
 
+# the six ring nodes; other MIM capacitors of the oscillator (its start-up kick) are not bank plates
+RING_NODE = re.compile(r"ring[1-3][pn]")
+
 
 def bank_plates(path):
-    """Bottom plates of the band bank, the second node of every MIM capacitor in rcc_vco, each with its ring node."""
+    """Bottom plates of the band bank, the second node of every MIM capacitor on a ring node of rcc_vco."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -41,7 +45,8 @@ def bank_plates(path):
             inside = len(words) > 1 and words[1].lower() == "rcc_vco"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and len(words) > 3 and words[0][0] in "xX" and "cap_mim" in words[3]:
+        elif inside and len(words) > 3 and words[0][0] in "xX" and "cap_mim" in words[3] \
+                and RING_NODE.fullmatch(words[1].lower()):
             plates[words[2].lower()] = words[1].lower()
     if not plates:
         raise BenchError(f"no bank capacitor of rcc_vco in {path}")
