@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each finding below came with a failing case, worked by hand or with a small numerical model. A second reading of the plan later added DR-9, DR-10, DR-12 and DR-13, and the DC-control block bench showed DR-11. DR-14 to DR-23 came from reading the first transistor loop's netlists and recorded runs and from a review of the revised plan for the logic, the model and the corners. The last column names the test or run that covers each finding, or the pending row that will.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each finding below came with a failing case, worked by hand or with a small numerical model. A second reading of the plan later added DR-9, DR-10, DR-12 and DR-13, and the DC-control block bench showed DR-11. DR-14 to DR-23 came from reading the first transistor loop's netlists and recorded runs and from a review of the revised plan for the logic, the model and the corners. DR-24 to DR-37 came from a review of the landed logic, model and corners, with cases run against the logic closed around the model and short block runs. The last column names the test or run that covers each finding, or the pending row that will.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,73 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - A change of output divide goes through SEL_REF like every mode change.
      - Logic bench case output_divide (shortest high and low times 625.0 ps at /4 to /1, model), with the model's assertion on a change of OUTSEL while the ring drives CLKOUT (output_divide_through_ref).
+   * - DR-24
+     - Locked at N = 16, a write of N = 8 dropped the lock detector's count window without stopping the shared DIVCLK counter, and the search took the drained count as its own, ending on band 36 instead of 41 with band_fail.
+     - high
+     - The counter has one owner at a time (search or lock detector), is cleared for three REF cycles whenever the owner changes, and each owner takes only the result of a window that it started.
+     - Logic bench cases relock_16_8 and relock_10_14 on every committed set (each direction at 8 write timings over the 40-cycle window) and power_cycle (N = 8, power-down and up 1 to 43 REF cycles later at 8 window offsets), model.
+   * - DR-25
+     - A write of N followed on the next REF edge by a write of the output divide, or the reverse, was accepted and never applied.
+     - high
+     - A write of N or of the output divide that arrives before the sequencer has taken the one before it (or a relock) is refused with write_error, and relock is a held request.
+     - Logic bench case back_to_back (both orders and relock then N, with read-back and CLKOUT), model.
+   * - DR-26
+     - A loop that never claims lock waited in ACQUIRE for ever, with CLKOUT gated, no status, relock ignored and N refused.
+     - high
+     - A time-out of 700 REF cycles in acquisition opens the loop, sets acquire_timeout and leaves the part where a relock or a write of N starts again.
+     - Logic bench case acquire_timeout (pump table entry of 0, recovery by relock and by a write of N), model. Every other case checks that the time-out never fired.
+   * - DR-27
+     - Setting the trim override while the trim ran did not stop it, and the code that it walked to was applied once the override was cleared.
+     - medium
+     - The override cancels a running trim, and a cancelled trim restores the code that it started from.
+     - Logic bench case trim_override, model.
+   * - DR-28
+     - CMP_HI and CMP_LO reached the trim and the event monitor unsynchronised, although the comparator latch changes them just after the REF edge that samples them.
+     - medium
+     - Two REF flops on each, fine steps four REF cycles apart for the read-back latency, and DC_EN delayed to match in the event monitor.
+     - Logic bench trim cases with the latency (model). The flow's timing of the synchronisers is still to be built (pending rows logic_setup_slack and logic_hold_slack).
+   * - DR-29
+     - DC_FINE changed on the same REF edge as each fine forced event, so the coarse legs dumped charge into Vcp and Vi (-2.43 mV on Vi at tt for a fine up step, -4.36 mV at fast).
+     - high
+     - DC_FINE rises one cycle before a walk's first fine step, holds through the walk and changes only on edges with no forced event.
+     - bench/blocks/dcctl_step.sp with DC_FINE driven as the logic drives a walk, at every corner and crossing (worst fine step on Vi 0.164, 0.139 and 0.250 mV at tt, slow and fast, and at most 0.285 mV at the crossings, schematic). The logic bench checks the DC_FINE timing on every case that forces events, and the model counts DC_FINE changing with a forced event as an alarm (row model_alarms).
+   * - DR-30
+     - PD reached only rcc_bias, so the ring ran on its own reference in power-down (655.6 MHz and 1.42 mW at tt with Vi at 0 V), which is also the state after reset.
+     - high
+     - PD stops the oscillator's reference, start-up and starve bias, parks the ring nodes and CKV high and opens the output converter's supply.
+     - bench/blocks/vco_pd.sp at every corner and crossing (power-down current, CKV edges in 1 µs and restart time in the datasheet, schematic), and the model's power-down with its restart delay (model/tb_checks.sv).
+   * - DR-31
+     - The model's saturation alarm fired only outside the 10%-droop points (Vcp 0.19 to 1.53 V at tt), so DR-22's excursion to 1.46 V raised no alarm.
+     - high
+     - The model bench takes the windows where the pumps' up and down currents part by 2% (over codes 8 to 15), at each corner, from pump runs biased by rcc_bias.
+     - model/tb_checks.sv (Vcp at 1.46 V at tt must alarm, 50 mV inside the window must not) and row model_alarms at every corner and crossing.
+   * - DR-32
+     - The LD_FAR threshold at fast was interpolated across a 1.2 to 3.5 ns gap in the flag sweep.
+     - medium
+     - The flag sweep runs from 0.2 to 5.0 ns in 0.2 ns steps, and the model bench fails on a bracket wider than 0.2 ns.
+     - tests/test_pfd_flags.py (a bracket too wide fails, one within the resolution passes), model bench at every corner.
+   * - DR-33
+     - The two-run form held its behavioural loop with an ideal current into Vcp (79 nA at slow) in place of the bank plates' creep.
+     - medium
+     - The behavioural ring copies the transistor ring's own drift, read from the plate run, and Vi is raised at the handoff by the drift it built up. No source is left on a filter node.
+     - Loop bench at slow and fast, rows static_phase_error and lock_corners. The creep still sets part of the static phase error (about 48 ps at slow, calculated), as doc/bringup.md says.
+   * - DR-34
+     - The model bench biased the pumps and the DC control from ideal 10 µA sources, and at the hot crossing a recentring down event would move Vcp by about 0.63 V against a 0.57 V window.
+     - high
+     - Every block run of the model bench takes its bias from rcc_bias. The DC control's current comes from VL across a kit resistor, so the recentring step no longer follows the constant-gm spread.
+     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. The DC-control decks at the four crossings (doc/crossings.md): the recentring step is at most 374 mV against a 569 mV window.
+   * - DR-35
+     - The bank's off plates float, so the ring carries a frozen offset of up to about ±0.35% after each band change.
+     - low
+     - The plates stay floating. The model draws the offset at each band change from a seeded generator, and the search's residual budget carries it.
+     - Model bench cold starts with the offset drawn, and logic bench relock cases, which accept the neighbouring band where the target lies within 2.8% of both.
+   * - DR-36
+     - The V-to-I's own reference node rings at about 95 ns after each kick of Vp and modulates the ring's period at the reference rate.
+     - medium
+     - To be covered by the pump bench, which measures the reference spur with the V-to-I as transistors.
+     - Not yet covered: the pump bench is not built (pending rows pump_bench and ref_spur).
+   * - DR-37
+     - In lock Vcp reaches VL or VH at well under a millivolt a cycle, and the comparators' sampled outputs sat between the rails for several cycles, so an event after a 50 mV supply step moved Vi by -6.1 mV.
+     - high
+     - Each comparator is followed by a REF-clocked regenerative latch and an SR hold, so it resolves within REF's high phase at sub-millivolt overdrive.
+     - Filter bench: in the nominal run at every corner, eight events reached at about 1 and 0.1 mV a cycle, at 1.71 and 1.89 V, towards VL and VH, and dc_step takes the worst. The mismatch samples run the pulsed events only, and at tt one 0.1 mV approach could not be placed (pending row filter_slow_approach).
