@@ -130,6 +130,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A ring run at 125 °C stopped on "out of range for ^" in the oscillator's res_xhigh_po.** The resistor's body expression overflows in some dynamic gmin steps, after which true gmin stepping finds the operating point. Fix: the bench ignores an error inside a dynamic gmin stepping that another stepping then completes, and fails on every other error.
 
 - **The model bench found no LD_NEAR threshold at fast** (`signoff sim ... model --corner fast`): its flag sweep started at 0.6 ns of offset, and with the 253 ps reset pulse that is already a 0.85 ns pulse against a near threshold of 0.87 ns at -40 °C, so every reading was off and the bench stopped. Fix: the sweep starts at 0.2 ns (thresholds then read, and every model row was met at fast).
+- **The model's saturation alarm hid DR-22's excursion.** It fired only outside the pumps' 10%-droop points (Vcp 0.19 to 1.53 V at tt), so Vcp at 1.46 V raised nothing. Fix: the model bench takes the windows where up and down part by 2% over codes 8 to 15, from pump runs biased by rcc_bias (Vcp 0.290 to 1.412 V at tt), and model/tb_checks.sv holds Vcp at 1.46 V and expects the alarm.
+- **The PFD deck took about 10 minutes once the bias block was in it.** Fix: the flag sweep runs in its own deck at a 25 ps step beside the lock cycles, from 0.2 to 5.0 ns in 0.2 ns steps, and a threshold bracketed wider than 0.2 ns fails the bench.
 
 ## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
 
@@ -174,6 +176,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The bank plates started about 0.15 V high in every run of the whole PLL.** The loop bench set each plate by .ic to its mean over the plate run's last 100 ns. At the operating point the ring stands still and its nodes sit below their mean in oscillation, so once the ring swung, each off plate rose with its node and settled about 0.15 V above the level it had held (a 400 ns check run from those levels at tt, schematic). The ring then ran about 0.16% fast at the start of each run and slowed as the plates leaked back, and the loop's balance point followed that drift. Fix: each plate is set to its ring node's level at the operating point plus the capacitor's mean voltage at the end of the plate run. From plates set that way, a 400 ns run at tt moved the ring 0.013% and the plates by at most 8 mV. Note that the plates still creep after 1.5 µs (0.011% of the ring's frequency over the last 100 ns at tt), and with the large effective capacitance of the filter a steady drift of that rate moves the loop's balance point by about 85 ps (Ceff Tref df/dt / (Ki Ii), with Ceff = 48 pF, Ii = 33 µA and Ki = 288 MHz/V), so the static phase errors of the loop bench include part of that creep, which a settled chip would not show.
 - **The behavioural DIVCLK edge is coarser in the settling run than its fit.** The fitted edge rises in 160 ps from 10 to 90% at slow, but the settling run steps up to 200 ps and took about ten points across each edge, and read from those points the edge rose in 179 to 211 ps (settle.txt of the loop bench at slow in the sign-off rehearsal, schematic). The PFD therefore sees an edge somewhat slower than the dividers'. The ten transistor cycles still drifted only 4.0 ps at slow, so the step cap was left as it is; a cap of about 20 ps over the edges would follow the fit, at the cost of more points in the settling run. Not fixed.
 - **The two-run form held its behavioural loop with an ideal current into Vcp** (79 nA at slow, 24 nA at fast) in place of the bank plates' creep, where only the oscillator and dividers may be behavioural. Fix: the behavioural ring copies the transistor ring's own drift, read over the last 100 ns of the plate run (f0(1 + r t)), and Vi is raised at the handoff by the drift that it built up. In `signoff sim` at slow and fast (schematic, two-run form, split bench) the ten transistor cycles held lock at -102.7 ps with -3.32 ps of drift and at -38.5 ps with -1.42 ps. The creep still sets about 48 ps of the slow figure (calculated), because the plates settle too slowly for an affordable run: a 3 µs ring-only run at slow cut the drift only from 0.0047% to 0.0019% a 100 ns window.
+
+## DC control, third cut (rcc_dcctl with latched comparators, IB_DC from VL)
+
+- **Events reached slowly moved Vi by three times the specification's 2 mV.** Neither comparator nor its sampling inverter regenerated, so at sub-millivolt overdrive the sampled outputs sat between the rails for several REF cycles, and the event's charge depended on how the threshold was reached (-6.1 mV on Vi after a 50 mV supply step in lock at tt). Fix: each preamplifier feeds a regenerative latch, precharged while REF is low and deciding on its rising edge, and an SR latch holds the decision for the period. A ramp of 0.2 mV a cycle at tt gives rail outputs every cycle.
+- **The first latch of the high comparator lost its gate drive at the cold crossing.** Its NMOS input pair had none at ss, 1.71 V, -40 °C, so in dcctl_trip.sp the comparator never fired and Vcp ran to 1.76 V. Fix: a PMOS input pair (Vcp within 0.437 to 1.180 V there).
+- **A recentring step that followed the constant-gm spread.** With IB_DC at 18.7 to 19.7 µA at the hot crossings and C1 low, a down event would have moved Vcp by about 0.63 V against a 0.57 V window (calculated), and the model bench with the bias block measured 0.629 V. Fix: IB_DC is VL over a res_high_po resistor, set by an amplifier and a cascoded mirror, 9.96 µA at tt and 8.84 to 10.81 µA at the crossings. The step is now 211 to 374 mV at the crossings (dcctl_trip.sp, schematic).
+- **The first IB_DC amplifier could not lift its output device's gate** with a low-threshold PMOS pair at ff/low, where the sense node sat at 0.415 V against VL of 0.522 V. Fix: a standard-threshold pair and a wide low-threshold NMOS output; the sense node follows VL within about 6 mV.
+- **The trip deck's delay read the latch's start-up.** The SR latch sits metastable at the operating point, so the first CMP_HI rise came 15 to 20 ns late. Fix: the delay is read from 120 ns.
+- **The filter bench voided every run at slow,** because its fixed 0.2 to 0.4 V check on the recentring step was narrower than the VL-over-R step's spread (0.19 V at slow). Fix: 0.15 to 0.45 V.
+- **Slow approaches placed too close tripped at once,** because Vcp settles by a few millivolts in the two cycles after the placing pulse. Fix: the placement is read at 109 ns and DC_EN rises eight cycles after it. The 0.1 mV a cycle approach is still hard to place, because the pump pair's charge is strongly non-linear in pulse width near the thresholds; at tt the approach towards VL at 1.89 V reached 0.35, -0.11 and 0.50 mV a cycle in three attempts and is printed as missed.
+- **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
 ## Block decks at the crossings (make crossings)
 
