@@ -153,17 +153,19 @@ The deck ramps the supply from zero in 100 ns at bands 0, 32 and 63, then holds 
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| start_band0_ns | under 100 | 37.1 | 0.3 | 1.8 | 8.7 | holds |
-| start_band32_ns | under 100 | 12.7 | 3.0 | 3.3 | 12.8 | holds |
-| start_band63_ns | under 100 | 43.5 | 5.6 | 3.3 | 13.4 | holds |
-| cm_escape_ns | under 100 | 58.7 | 21.7 | 27.7 | 35.2 | holds |
-| duty_band0_pct | none | 50.5 | 49.9 | 50.6 | 47.6 | |
-| duty_band32_pct | none | 50.4 | 50.8 | 50.4 | 47.6 | |
-| duty_band63_pct | two edges in the window | 50.0 | 48.1 | 49.7 | 44.9 | holds |
+| start_band0_ns | under 100 | 5.7 | 0.05 | 0.6 | 0.3 | holds |
+| start_band32_ns | under 100 | 6.4 | 1.2 | 1.6 | 0.9 | holds |
+| start_band63_ns | under 100 | 8.8 | 2.8 | 1.6 | 2.5 | holds |
+| cm_escape_ns | under 100 | 24.4 | 17.6 | 23.3 | 13.2 | holds |
+| duty_band0_pct | none | 51.1 | 50.5 | 50.7 | 47.7 | |
+| duty_band32_pct | none | 51.4 | 50.6 | 50.5 | 47.0 | |
+| duty_band63_pct | two edges in the window | 51.4 | 48.9 | 50.0 | 43.8 | holds |
 
-The same deck at the corners (`bench/run_block.sh bench/blocks/vco_start.sp C`, schematic) gives first edges of 4.3, 6.7 and 8.8 ns at tt, 0.8, 7.2 and 7.8 ns at slow and 3.0, 4.6 and 5.5 ns at fast for bands 0, 32 and 63, and a common-mode escape of 31.7, 32.1 and 29.2 ns.
+The same deck at the corners (`bench/run_block.sh bench/blocks/vco_start.sp C`, schematic) gives first edges of 0.4, 0.1 and 1.4 ns at tt, 0.5, 1.5 and 6.0 ns at slow and 0.6, 0.4 and 2.0 ns at fast for bands 0, 32 and 63, and a common-mode escape of 18.9, 21.9 and 15.2 ns.
 
 The ring starts on VI alone while the start-up node st is high, and reaches its own frequency once the Vgs-over-R reference is up. That reference has two slow nodes, rs with about 1.6 pF of mirror gates and rg with the 0.9 pF of XMCR, and the start-up charges both. XMS3 feeds the diode current into XRR, which charges rs and, through the mirror, rg. A copy of XMS3 (XMS6) drives a PMOS mirror that puts four times its current into rg as well. Both copies fade out together as rs approaches the trip of XMS2, so the charge that reaches rg is bounded by the start-up current itself and needs no further switch. In a 400 ns run of the deck's band 63 case that saves its nodes (ss/high, -40 °C, schematic), rs reached its level 55 ns after the end of the ramp and overshot it by 50 mV. Without XMS6 the same run held rs near 0.6 V while the mirror charged rg with little more than the reference current, and rs reached its level only 150 ns after the end of the ramp, so the deck found a single CKV edge in its duty window at band 63.
+
+While st is high, the long XMS9 also pulls down the summing node sum, which PD leaves at VDD and which carries about 0.5 pF of mirror gates. In a 700 ns run of rcc_vco alone at band 63 with VPREF, VI and VP held at VDD/2, so that only the oscillator restarts (schematic), the first CKV edge came 18.3 ns after PD fell at tt and 24.4 ns at ss/high, -40 °C, against 33.3 and 59.2 ns without XMS9.
 
 ## Oscillator power-down (vco_pd)
 
@@ -171,13 +173,13 @@ The deck holds PD high for 1 µs on rcc_bias, rcc_filter and rcc_vco at band 13 
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| pd_static_ua | none | 0.000296 | 2.561 | 0.0882 | 0.00340 | |
+| pd_static_ua | none | 0.000298 | 2.561 | 0.0882 | 0.00340 | |
 | pd_ckv_edges | none in 1 µs | 0 | 0 | 0 | 0 | holds |
-| restart_first_edge_ns | none | 89.3 | 54.4 | 71.4 | 44.0 | |
-| restart_ns | none | 173.5 | 389.5 | 371.5 | 221.1 | |
-| settled_mhz | none | 617.0 | 974.1 | 900.0 | 688.2 | |
+| restart_first_edge_ns | none | 37.1 | 34.3 | 51.8 | 16.8 | |
+| restart_ns | none | 445.1 | 59.8 | 382.6 | 485.6 | |
+| settled_mhz | none | 617.0 | 974.1 | 900.0 | 688.3 | |
 
-CKV stayed parked at VDD in power-down at every crossing. At ff/low, 125 °C the 2.561 µA splits into 1.538 µA in rcc_bias, 0.930 µA in rcc_vco and 0.093 µA in rcc_filter (an operating-point copy of the deck with a supply for each block, schematic), against 4.83 nA for all three at tt, so it is leakage of the fast devices when hot. The restart waits for rcc_bias, whose VPREF rises to VDD in power-down and slews back, and for the VI preset, which follows the bias up.
+CKV stayed parked at VDD in power-down at every crossing. At ff/low, 125 °C the 2.561 µA splits into 1.538 µA in rcc_bias, 0.930 µA in rcc_vco and 0.093 µA in rcc_filter (an operating-point copy of the deck with a supply for each block, schematic), against 4.83 nA for all three at tt, so it is leakage of the fast devices when hot. The restart waits for rcc_bias, whose VPREF rises to VDD in power-down and slews back, and for the VI preset, which follows the bias up. Note that restart_ns marks the first single cycle within 5%, which while the bias slews can be a cycle passing through the window, so it scatters from 60 to 486 ns. In a copy of the deck at ss/high, -40 °C that saves its nodes (schematic), every cycle stayed within 5% from 501 ns after PD fell, and VPREF came within 1% of its level after 1055 ns.
 
 ## Divider start (div_start)
 

@@ -54,7 +54,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Oscillator power | 800 MHz | 1.74 | 1.42 | 2.14 | mW | schematic, osc bench |
 | Supply current in power-down, bias, filter and oscillator | PD high, operating point | 4.83 | 88.2 | 3.40 | nA | schematic, vco_pd deck |
 | CKV edges in power-down | 1 µs with PD high, CKV parked high | 0 | 0 | 0 | | schematic, vco_pd deck |
-| Restart after PD falls | band 13, preset held, first CKV cycle within 5% of the settled period (first rising edge) | 421.8 (55.8) | 450.0 (65.0) | 327.0 (44.1) | ns | schematic, vco_pd deck |
+| Restart after PD falls | band 13, preset held, first CKV cycle within 5% of the settled period (first rising edge) | 344.0 (30.6) | 461.5 (41.1) | 154.7 (21.9) | ns | schematic, vco_pd deck |
 | Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.776 to 1.044 | 0.745 to 1.077 | 0.754 to 1.063 | V | schematic, hold bench |
 | Vi step per DC-control event after trim | worst of 10 mismatch samples | 0.471 | 0.441 | 0.542 | mV | schematic, filter bench |
 | Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.965 | 0.890 | 1.198 | mV | schematic, filter bench |
@@ -76,7 +76,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Model against transistors | same 2.5 ns step, 80 cycles | 4.5 | 4.3 | 4.9 | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.425 | 2.962 | 3.931 | mW | schematic, loop bench |
 
-The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), VPREF reached its level 620 ns after PD fell, while the oscillator's own reference (rs) was at its level after 50 ns and then rang by up to 13% with a period near 100 ns for about 400 ns. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
+The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
 
 ## Plots
 
