@@ -162,6 +162,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The reference relaxed with a period of about 100 ns** after start. rs carries the gates of every copy (about 1.5 pF), and the fast positive loop through the PMOS mirror overran it. Fix: a 0.9 pF MOS capacitor on rg, which settles the reference to 1% within 0.5 µs of the end of a 100 ns supply ramp at every corner.
 - **The ring no longer started within the start-up deck's 100 ns** (vco_start.sp at tt), because kb sits near VDD until the reference runs and holds the starve cascode off. Fix: the start-up device MS4 pulls kb low while st is high, so the ring starts on VI alone (9 to 42 ns after the ramp over the three corners).
 
+## Oscillator, power-down and start-up (rcc_vco)
+
+- **Power-down left the ring running.** PD reached only rcc_bias, and the oscillator's own Vgs-over-R reference kept the ring at 655.6 MHz and 1.42 mW with Vi at 0 V, also after reset. Fix: a PD input that holds rg low, rm and sum high, vbn and st low and each stage's rtop high, so all six ring nodes and CKV park high. With both ring halves high the output converter's two drivers fought, so one series PMOS in its supply opens in power-down. vco_pd.sp gives 4.83 nA for bias, filter and oscillator at tt with no CKV edge in 1 µs (schematic).
+- **The start-up never fired on a supply ramp.** The weak pull-up MS1 (0.42/20 µm) pulls st below ground as its channel forms during the ramp, so the reference waited about 200 ns for its own mirror current. Fix: a MIM capacitor from the power-down inverter kicks st up on a ramp and on the fall of PD.
+- **The reference came up 150 ns after the ramp at ss/high, 1.71 V, -40 °C.** XMS3 was cut off by body effect once rs reached about 0.6 V, and rg's 0.9 pF then charged at little more than the reference current. A precharge of rg to the rail, or a mirror of MR3's whole current into rg, made the reference relax at tt after a PD fall (a period of 150 to 165 ns), because rs carries about 1.6 pF against 131 kΩ and any overshoot cuts MR2 off and fires the start-up again. Fix: a copy of XMS3 (XMS6) drives a fourfold PMOS mirror into rg and fades out with XMS3, and XMS9 pulls sum down while st is high. At ss/high the first CKV edge now comes 5.7 to 8.8 ns after the ramp (vco_start.sp), and with the bias already up 24.4 ns after PD falls. The ring's frequency at band 13, Vi = 0.9 V, tt moved +0.0036%.
+- **The restart after power-down waits for the bias,** whose VPREF floats to VDD in power-down and slews back at about 1.5 V/µs, so every cycle is within 5% of the settled period only 515 ns after PD falls at tt (vco_pd.sp). Not changed: the logic's 100-cycle bias wait covers it.
+- **The macro draws 25.2 µA with PD high at tt** (vco_pd_macro.sp, schematic), 20.4 µA of it a crowbar in rcc_outbuf's divider stages with the clock stopped and 4.8 µA in rcc_dcctl's low comparator of the revision before the IB_DC change. Not fixed yet.
+
 ## Closed loop, second cut (bench/loop.py)
 
 - **The whole-transistor loop at fast did not finish in 90 minutes** on a shared machine (`signoff sim` beside the other corners), while tt and slow took 50 and 46 minutes of CPU. At -40 °C the faster edges raise the density of time points from about 27 to 33 a nanosecond, and with 160 more MOSFETs than the first loop (the lock flags, the divider run control and the output select) each point costs more. The bench then refused a closed loop over 90,000 predicted points. Fix: slow and fast now take the specification's two-run form (doc/bringup.md), and the whole loop runs at tt only.
@@ -196,6 +204,6 @@ Figures in this section come from the runs of `make crossings` on the schematic 
 - **Bias start of 537 ns at ss, 1.71 V, -40 °C** against the 0.5 µs planned for the block (502 ns at slow in the same deck). It stays inside the 2 µs that the cold-start budget gives the bias. Not fixed.
 - **Pump up and down currents differ by more than 2% at three crossings** (pump_dc.sp, ideal 10 µA bias). At ss, 1.71 V, -40 °C the up current sits 5.1% (proportional) and 3.3% (integral) under the down current across the whole window, so the cause is the ratio of the references rather than headroom. Both references are width-trimmed copies of their legs (XMPR at 5.488 µm against 5 µm legs, XMNR at 2.162 µm against 2 µm), and that ratio holds only near the tt point where it was trimmed, which the earlier entries on the pump's mismatch already point to. At the hot crossings the proportional up current at code 15 falls 2.6 to 4.1% between 0.9 and 1.25 V, where the PMOS legs and cascode run short of headroom at 1.71 V, and the integral pump at code 15 is 3.0 to 4.6% off at 0.45 V. The slow corner already misses at code 15 in the same deck (5.07% proportional over 0.55 to 1.25 V, 2.26% integral). Not fixed. An equal-finger reference on both sides is the next step.
 - **pump_dc.sp reads the proportional worst over 0.45 to 1.30 V** instead of 0.55 to 1.25 V, because `if $pump = prop` compares strings, which never match in an ngspice `if` (see the divider entries above). Its mismatch_worst_pct_prop figures therefore come from Vp = 1.30 V where they peak: 3.15% at slow is 2.39% over the proportional window, and 8.28% at ss, 1.71 V, 125 °C is 5.23% (copies of the deck that scan 0.55 to 1.25 V). Not fixed in the deck. A numeric code for the pump would mend it.
-- **vco_start.sp fails at ss, 1.71 V, -40 °C with resistors and capacitors high** ("no duty cycle at band 63"), so the deck prints no figures there. The ring starts 59.5 ns after the ramp, but its Vgs-over-R reference is not yet up. The start-up device XMS3 (0.42/1 µm) and the mirror charge the 0.9 pF on rg (XMCR) slowly with cold ss devices at 1.71 V, and until st falls the ring runs on VI alone. In a 1.5 µs copy of the band 63 run, rs rose from 0.45 to 0.74 V between 50 and 200 ns after the ramp, the ring ran at 43 to 56 MHz over that time, and it settled within 1% of 169 MHz only 470 ns after the ramp. The deck reads the duty 70 to 100 ns after the ramp and finds one CKV edge. The cold start is not at risk, because the bias alone takes 2 µs, but the deck's own check fails. Not fixed. A wider XMS3 would start the reference sooner.
+- **vco_start.sp fails at ss, 1.71 V, -40 °C with resistors and capacitors high** ("no duty cycle at band 63"), so the deck prints no figures there. The ring starts 59.5 ns after the ramp, but its Vgs-over-R reference is not yet up. The start-up device XMS3 (0.42/1 µm) and the mirror charge the 0.9 pF on rg (XMCR) slowly with cold ss devices at 1.71 V, and until st falls the ring runs on VI alone. In a 1.5 µs copy of the band 63 run, rs rose from 0.45 to 0.74 V between 50 and 200 ns after the ramp, the ring ran at 43 to 56 MHz over that time, and it settled within 1% of 169 MHz only 470 ns after the ramp. The deck reads the duty 70 to 100 ns after the ramp and finds one CKV edge. The cold start is not at risk, because the bias alone takes 2 µs, but the deck's own check fails. Fix, in the power-down revision below: a copy of the start-up current charges rg.
 - **The latest first DIVCLK edge at N = 16 reaches +1268.7 ps at ss, 1.71 V, -40 °C**, 18.7 ps past +1.25 ns (+1262.7 ps at N = 8), while the early side at N = 8 misses at the other three crossings as it does at the corners (div_start.sp). The delay from REF to the sample of DIV_RUN, through the long-channel inverters and the retiming flop in rcc_div2, is longest with cold ss devices at 1.71 V. It moves the window about 30 ps later than at the slow corner, for which the window was centred. Not fixed. Starting the dividers on either edge of CKV, as the entry above proposes, would leave room for it.
 - **One flag read did not hold within the period at ff, 1.71 V, 125 °C** (unlatched_reads = 1 in pfd_flags.sp). This is the far-flag drift at that crossing in the lock-flag entries above, and the logic takes both flags through two REF flops for it. Not fixed.
