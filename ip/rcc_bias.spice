@@ -41,25 +41,9 @@ XMCD po pcas xd VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.5
 * reference current outputs
 XMO1 x1 po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
 XMO2 x2 po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
+XMO3 x3 po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
 XMK1 IB_CPP pcas x1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide cascode keeps 1.2 V compliance at 1.71 V
 XMK2 IB_CPI pcas x2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide cascode keeps 1.2 V compliance at 1.71 V
-
-* DC-control reference
-* IB_DC is VL over a kit resistor instead of a copy of the constant-gm current, which reaches twice its
-* typical value when hot. The recentring step then follows the window (a fraction of VDD) and the
-* passives' corner, and stays inside the window at every crossing.
-XMDT dc_tail po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2.5 uA tail
-XMDA dc_diode VL dc_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard threshold lifts the tail above the gate of XMDN
-XMDB dc_gate dc_sense dc_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDA
-XMDC dc_diode dc_diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-XMDD dc_gate dc_diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-XCDC dc_gate VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF dominant pole
-XMDN dc_drain dc_gate dc_sense VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and low threshold, so its gate stays well under the tail
-XRDC dc_sense VSS VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 55 kOhm, 10 uA at tt
-XMDZ dc_gate PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
-XMDK dc_drain pcas dc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same cascode as the outputs
-XMDP dc_mid dc_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same unit as the outputs
-XMO3 x3 dc_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
 XMK3 IB_DC pcas x3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide cascode keeps 1.2 V compliance at 1.71 V
 
 * level ladder, taps at 11, 17, 18 and 23 of 36 units
@@ -120,8 +104,5 @@ cw_po po VSS 8f
 cw_pcas pcas VSS 8f
 cw_o1 o1 VSS 3f
 cw_vpref VPREF VSS 5f
-cw_dc_gate dc_gate VSS 2f
-cw_dc_sense dc_sense VSS 2f
-cw_dc_drain dc_drain VSS 3f
 
 .ends rcc_bias
