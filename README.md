@@ -40,7 +40,7 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 
 Every figure in the table comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the filter figures with their 10 mismatch samples. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md describes the runs and holds every figure of them and their cost. The behavioural DIVCLK takes the transistor dividers' own edge shape, and a current into Vcp stands in for the bank plates' slow creep, which moves the transistor loop's balance point. The static phase errors include part of that creep.
 
-The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan is in doc/design_review.rst.
+The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan and of the landed design is in doc/design_review.rst.
 
 ## Using the project
 
@@ -68,11 +68,11 @@ Both `make` and `make check` create the Python environment in .venv from require
 | rtl/ | rcc_ctrl and its submodules, one module a file |
 | model/ | rcc_pll_model, its parameter sets for tt, slow and fast, and two example testbenches |
 | bench/osc.sp, bench/filter.sp | Oscillator and filter sign-off decks |
-| bench/loop.py, bench/model.py, bench/logic.py | Closed-loop transistor bench, model bench and logic bench |
+| bench/loop.py, bench/model.py, bench/logic.py | Closed-loop transistor bench (with bench/loop_whole.py and bench/loop_two_run.py), model bench and logic bench |
 | bench/blocks/ | Block decks, run with bench/run_block.sh |
 | bench/behavioural/ | Behavioural stand-ins for bring-up, never part of the IP |
 | tb/logic/ | The logic's self-checking testbench and reset test |
-| python/rcc/ | Measurements of the benches: edges, lock, loop gain, filter steps, the model's parameter generator |
+| python/rcc/ | Measurements and runs of the benches: edges, lock, loop gain, the plates, the loop bench's runs (loop_*), the model bench's block runs and model runs (model_*), the model's parameter generator |
 | tests/ | Tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the specification's limits and the pending list |
 | doc/ | Datasheet, block contract, registers, model, model bench, bring-up record, design review and design failures |

@@ -10,8 +10,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | VL, VH | 0.55 V and 1.15 V (0.306 and 0.639 of VDD) | rcc_bias | DC-control comparator thresholds |
 | VIPRE | 0.9 V (VDD/2) | rcc_bias | preset level of Vi, mid-window |
 | VCPPRE | 0.85 V (0.472 of VDD) | rcc_bias | preset level of Vcp, between VL and VH |
-| IB_CPP, IB_CPI | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents of the pumps, copies of the constant-gm current, sunk by a diode-connected NMOS in each pump |
-| IB_DC | 10 µA at tt, VL over a res_high_po resistor | rcc_bias | reference current of the DC control, sunk by its diode-connected NMOS |
+| IB_CPP, IB_CPI, IB_DC | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents, copies of the constant-gm current, sunk by a diode-connected NMOS in the pump or DC-control block |
 
 ## Ports
 
@@ -144,7 +143,7 @@ Every row comes from bench/pfd_flags.py. The deck's earlier measurement in the n
 
 bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp and the ratio of the moves of Vcp and Vi under the pump (the gain, about 46). A second run measures the fine steps on Vcp at TRIM = 8, with DC_FINE raised one cycle before the first fine event and the events every second cycle, as the logic drives a walk. The second step in each direction is the one that the counts below use.
 
-The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. A run whose event moved Vcp by less than 0.15 V or more than 0.45 V prints no figure (the recentring step runs from 0.19 V at slow to 0.41 V at fast).
+The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. A run whose event moved Vcp by less than 0.15 V or more than 0.45 V prints no figure (the recentring step at the corners runs from about 0.25 V at slow to 0.35 V at fast in the model bench's DC-control runs).
 
 At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock: at 1.71 and 1.89 V, towards VL and VH, first at about 1 mV a cycle from 18 mV short of the threshold and then at about 0.1 mV a cycle from 2 mV short of the last sample that did not trip. A 1 ns pulse pair drives the integral pump each cycle, the pulse towards the threshold slightly wider, and DC_EN rises eight cycles after the placing pulse, once Vcp and the preamplifiers have settled from it. The drift of equal pairs 30 mV inside each threshold sets the first approach's width, and the rate it reached sets the second's. An approach that misses is repeated up to twice with its width corrected, and one that misses three times is written as missed and counted in slow_missed. The eight approaches cost about 30 REF cycles each, and the second approach is not yet placed reliably against a mismatch sample's pump mismatch near the thresholds, so they run in the run without mismatch only. The rows of the specification are judged on the mismatch samples, so the slow approaches are printed there but gate nothing yet.
 
