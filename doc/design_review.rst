@@ -180,8 +180,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-34
      - The model bench biased the pumps and the DC control from ideal 10 µA sources, and at the hot crossing a recentring down event would move Vcp by about 0.63 V against a 0.57 V window.
      - high
-     - Every block run of the model bench takes its bias from rcc_bias. The DC control's current comes from VL across a kit resistor, so the recentring step no longer follows the constant-gm spread.
-     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. The DC-control decks at the four crossings (doc/crossings.md): the recentring step is at most 374 mV against a 569 mV window.
+     - Every block run of the model bench takes its bias from rcc_bias. The recentring step is not yet held inside the window at the hot crossings: an IB_DC taken from VL across a kit resistor held it there, but shrank the step at slow until the slow loop found no settled state clear of VL, so IB_DC still follows the constant-gm current (doc/failures.md).
+     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. The DC-control decks at the four crossings (doc/crossings.md). The hot crossing's saturation alarms stand on the pending list (crossing_hot_alarms).
    * - DR-35
      - The bank's off plates float, so the ring carries a frozen offset of up to about ±0.35% after each band change.
      - low

@@ -185,14 +185,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The behavioural DIVCLK edge is coarser in the settling run than its fit.** The fitted edge rises in 160 ps from 10 to 90% at slow, but the settling run steps up to 200 ps and took about ten points across each edge, and read from those points the edge rose in 179 to 211 ps (settle.txt of the loop bench at slow in the sign-off rehearsal, schematic). The PFD therefore sees an edge somewhat slower than the dividers'. The ten transistor cycles still drifted only 4.0 ps at slow, so the step cap was left as it is; a cap of about 20 ps over the edges would follow the fit, at the cost of more points in the settling run. Not fixed.
 - **The two-run form held its behavioural loop with an ideal current into Vcp** (79 nA at slow, 24 nA at fast) in place of the bank plates' creep, where only the oscillator and dividers may be behavioural. Fix: the behavioural ring copies the transistor ring's own drift, read over the last 100 ns of the plate run (f0(1 + r t)), and Vi is raised at the handoff by the drift that it built up. In `signoff sim` at slow and fast (schematic, two-run form, split bench) the ten transistor cycles held lock at -102.7 ps with -3.32 ps of drift and at -38.5 ps with -1.42 ps. The creep still sets about 48 ps of the slow figure (calculated), because the plates settle too slowly for an affordable run: a 3 µs ring-only run at slow cut the drift only from 0.0047% to 0.0019% a 100 ns window.
 
-## DC control, third cut (rcc_dcctl with latched comparators, IB_DC from VL)
+## DC control, third cut (rcc_dcctl with latched comparators)
 
 - **Events reached slowly moved Vi by three times the specification's 2 mV.** Neither comparator nor its sampling inverter regenerated, so at sub-millivolt overdrive the sampled outputs sat between the rails for several REF cycles, and the event's charge depended on how the threshold was reached (-6.1 mV on Vi after a 50 mV supply step in lock at tt). Fix: each preamplifier feeds a regenerative latch, precharged while REF is low and deciding on its rising edge, and an SR latch holds the decision for the period. A ramp of 0.2 mV a cycle at tt gives rail outputs every cycle.
 - **The first latch of the high comparator lost its gate drive at the cold crossing.** Its NMOS input pair had none at ss, 1.71 V, -40 °C, so in dcctl_trip.sp the comparator never fired and Vcp ran to 1.76 V. Fix: a PMOS input pair (Vcp within 0.437 to 1.180 V there).
-- **A recentring step that followed the constant-gm spread.** With IB_DC at 18.7 to 19.7 µA at the hot crossings and C1 low, a down event would have moved Vcp by about 0.63 V against a 0.57 V window (calculated), and the model bench with the bias block measured 0.629 V. Fix: IB_DC is VL over a res_high_po resistor, set by an amplifier and a cascoded mirror, 9.96 µA at tt and 8.84 to 10.81 µA at the crossings. The step is now 211 to 374 mV at the crossings (dcctl_trip.sp, schematic).
-- **The first IB_DC amplifier could not lift its output device's gate** with a low-threshold PMOS pair at ff/low, where the sense node sat at 0.415 V against VL of 0.522 V. Fix: a standard-threshold pair and a wide low-threshold NMOS output; the sense node follows VL within about 6 mV.
+- **A recentring step that follows the constant-gm spread.** With IB_DC at 18.7 to 19.7 µA at the hot crossings and C1 low, a down event moves Vcp by about 0.63 V against the 0.569 V window (the model bench with the bias block measured 0.629 V at ff, passives low, 1.71 V, 125 °C), so a down event from VH lands below VL. First attempt: IB_DC as VL over a res_high_po resistor, set by an amplifier and a cascoded mirror (9.96 µA at tt, 8.84 to 10.81 µA at the crossings), which kept the step at 211 to 374 mV at the crossings (dcctl_trip.sp, schematic) and cut the hot crossing's model alarms from 63 to one. It also shrank the step at slow to 0.19 V, because R and C1 are both high there, and the slow loop then drifted to VL about every 95 cycles: its settling run found no state settled for 40 cycles and clear of VL for 78 more, and ended unlocked (`signoff sim` at slow, schematic). This revision therefore takes IB_DC from the constant-gm bias again, and the hot crossing stays on the pending list (crossing_hot_alarms). A reference that holds the step between the slow corner's 0.25 V and a hot crossing's window is still to be designed.
+- **The first amplifier of that IB_DC reference could not lift its output device's gate** with a low-threshold PMOS pair at ff/low, where the sense node sat at 0.415 V against VL of 0.522 V. Fix: a standard-threshold pair and a wide low-threshold NMOS output; the sense node follows VL within about 6 mV.
 - **The trip deck's delay read the latch's start-up.** The SR latch sits metastable at the operating point, so the first CMP_HI rise came 15 to 20 ns late. Fix: the delay is read from 120 ns.
-- **The filter bench voided every run at slow,** because its fixed 0.2 to 0.4 V check on the recentring step was narrower than the VL-over-R step's spread (0.19 V at slow). Fix: 0.15 to 0.45 V.
+- **The filter bench voided every run at slow,** because its fixed 0.2 to 0.4 V check on the recentring step was narrower than the spread of the VL-over-R reference's step (0.19 V at slow). Fix: 0.15 to 0.45 V.
 - **Slow approaches placed too close tripped at once,** because Vcp settles by a few millivolts in the two cycles after the placing pulse. Fix: the placement is read at 109 ns and DC_EN rises eight cycles after it. The 0.1 mV a cycle approach is still hard to place, because the pump pair's charge is strongly non-linear in pulse width near the thresholds; at tt the approach towards VL at 1.89 V reached 0.35, -0.11 and 0.50 mV a cycle in three attempts and is printed as missed.
 - **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
