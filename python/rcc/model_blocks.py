@@ -153,13 +153,9 @@ def matched_window(sweep, up, down, limit=MATCH_LIMIT):
 
 # Filter, by AC injection with its loads
 
-def filter_ac_body(bench, levels, inject):
-    vdd = bench.vdd
-    frequency = 1e6
-    return f"""
-vdd VDD 0 {vdd}
-{bias_lines(bench, ("IB_CPP", "IB_CPI", "IB_DC"))}
-vpre PRESET 0 0
+def idle_inputs(vdd):
+    """Preset, REF and DC control off, TRIM and pump codes at 8, both pumps idle and band 16."""
+    return f"""vpre PRESET 0 0
 vref REF 0 0
 vdcen DC_EN 0 0
 vfup DC_FUP 0 0
@@ -182,7 +178,16 @@ vb4 B4 0 {vdd}
 vb3 B3 0 0
 vb2 B2 0 0
 vb1 B1 0 0
-vb0 B0 0 0
+vb0 B0 0 0"""
+
+
+def filter_ac_body(bench, levels, inject):
+    vdd = bench.vdd
+    frequency = 1e6
+    return f"""
+vdd VDD 0 {vdd}
+{bias_lines(bench, ("IB_CPP", "IB_CPI", "IB_DC"))}
+{idle_inputs(vdd)}
 vhold_cp hold_cp 0 {levels['vcppre']:.4f}
 vhold_vi hold_vi 0 {SEARCH_VI}
 rhold_cp hold_cp VCP 1e13
@@ -252,30 +257,7 @@ def measure_leakage(bench, levels):
     body = f"""
 vdd VDD 0 {vdd}
 {bias_lines(bench, ("IB_CPI", "IB_DC"))}
-vpre PRESET 0 0
-vref REF 0 0
-vdcen DC_EN 0 0
-vfup DC_FUP 0 0
-vfdn DC_FDN 0 0
-vfine DC_FINE 0 0
-vt3 T3 0 {vdd}
-vt2 T2 0 0
-vt1 T1 0 0
-vt0 T0 0 0
-vc3 C3 0 {vdd}
-vc2 C2 0 0
-vc1 C1 0 0
-vc0 C0 0 0
-vup UP 0 0
-vupb UPB 0 {vdd}
-vdn DN 0 0
-vdnb DNB 0 {vdd}
-vb5 B5 0 0
-vb4 B4 0 {vdd}
-vb3 B3 0 0
-vb2 B2 0 0
-vb1 B1 0 0
-vb0 B0 0 0
+{idle_inputs(vdd)}
 vvcp VCP 0 {levels['vcppre']:.4f}
 vvi VI 0 {SEARCH_VI}
 vvp VP 0 {levels['vpref']:.4f}
