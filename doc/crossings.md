@@ -125,48 +125,40 @@ R, Cp and the ripple pole have no limits of their own and enter the loop budget 
 
 ## DC control (dcctl_trip, dcctl_step, dcctl_current)
 
-The DC-control decks take VL, VH and every reference current from rcc_bias, as the macro does. IB_DC is VL over a kit resistor, so it stays within 8.8 to 10.8 µA at the crossings, where the constant-gm currents of the pumps spread from 6.2 to 19.7 µA. The recentring step on Vcp must stay inside the window VH − VL (0.333 of VDD) with margin, so that an event never lands past the other threshold.
+The DC-control decks take VL, VH and every reference current from rcc_bias, as the macro does. IB_DC is a copy of the constant-gm current, so it follows the bias block's spread (6.3 µA at ss/high, 18.7 to 19.7 µA at the hot crossings), and the recentring step follows it. The step on Vcp must stay inside the window VH − VL (0.333 of VDD) with margin, so that an event never lands past the other threshold. At the two hot crossings it does not: the automatic down event moves Vcp by 634 and 670 mV against a 569 mV window, which the model bench shows as saturation alarms at the hot crossing (pending row crossing_hot_alarms). A reference for IB_DC taken from VL across a kit resistor held the step at 211 to 374 mV at every crossing, but shrank it at the slow corner until the slow loop no longer settled, so it is not in this revision (doc/failures.md). The figures below are from the decks of this revision, run with `bench/run_block.sh` at each crossing (schematic).
 
-In dcctl_trip the integral pump is ramped at 0.07 V a cycle, the acquisition bound, and the DC control must hold Vcp inside the pump's compliance at the same crossing (pump_dc, at least 0.40 to 1.38 V). The Vcp range row is VH plus vcp_peak_over_vh_mv and VL less vcp_peak_under_vl_mv, with VH and VL at 23/36 and 11/36 of VDD. An event duty under 1 shows that recentring keeps up with the ramp. The trip levels come from the preamplifiers alone on a slow ramp with REF parked, and have no limit of their own.
+In dcctl_trip the integral pump is ramped at 0.07 V a cycle, the acquisition bound, and the DC control must hold Vcp inside the pump's compliance at the same crossing (pump_dc, at least 0.40 to 1.38 V). An event duty under 1 shows that recentring keeps up with the ramp. The trip levels come from the preamplifiers alone on a slow ramp with REF parked.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| ibdc_ua | none | 8.84 | 10.19 | 10.81 | 9.18 | |
+| ibdc_ua | none | 6.27 | 18.71 | 19.66 | 6.16 | |
 | trip_low_mv, offset_low_mv | none | 524.3, 2.4 | 545.9, 24.0 | 527.7, 5.9 | 583.0, 5.9 | |
 | trip_high_mv, offset_high_mv | none | 1087.1, -4.2 | 1091.1, -0.2 | 1090.1, -0.9 | 1203.8, -2.8 | |
-| vcp_peak_over_vh_mv | see Vcp range | 87.0 | 116.9 | 117.9 | 84.1 | |
-| vcp_peak_under_vl_mv | see Vcp range | 85.2 | 114.3 | 92.9 | 81.6 | |
-| Vcp range on the ramps (V) | inside the compliance | 0.437 to 1.180 | 0.408 to 1.209 | 0.430 to 1.210 | 0.496 to 1.292 | holds |
-| event_duty_up, event_duty_down | under 1 | 0.277, 0.281 | 0.239, 0.235 | 0.216, 0.219 | 0.263, 0.260 | holds |
-| vcp_event_step_mv (first down event, ramp removed) | inside the window | -218.1 | -325.3 | | -233.1 | holds |
-| cmp_delay_ns, switch_delay_ns | none | 0.754, 1.007 | 0.677, 0.858 | | 0.480, 0.620 | |
+| Vcp range on the ramps (V) | inside the compliance | 0.447 to 1.165 | 0.407 to 1.204 | 0.461 to 1.211 | 0.496 to 1.293 | holds |
+| event_duty_up, event_duty_down | under 1 | 0.377, 0.390 | 0.125, 0.125 | 0.126, 0.125 | 0.390, 0.384 | holds |
+| vcp_event_step_mv (first down event, ramp removed) | inside the window (569 mV) | -158.0 | -597.0 | -617.3 | -160.1 | misses at both hot crossings |
+| cmp_delay_ns, switch_delay_ns | none | 0.754, 1.007 | 0.677, 0.858 | 0.922, 1.175 | 0.480, 0.620 | |
 
-The delays and first step at ff/low come from a second run of the deck after it was changed to look for the first event after DC_EN rises. The run at ss/low was made before that change, so its delays read an SR latch settling at power-up and are left out, and its recentring steps are in the next table. Note that Vcp reaches 0.408 V at ff/low, inside the pump's compliance but 42 mV under the window in which the pump's match is specified.
-
-dcctl_step runs automatic events (a 2 ns pump pulse carries Vcp past VH or VL), forced coarse events, and two fine walks as the logic drives them. DC_FINE rises one cycle before a walk's first fine event, the events come every second cycle, and DC_FINE falls on an edge with no event. Each fine step on Vi must stay under 0.5 mV. The rows at DC_FINE's own edges give the charge that those edges put on each node, positive into the node.
+dcctl_step runs automatic events (a pump pulse carries Vcp past VH or VL), forced coarse events, and two fine walks as the logic drives them: DC_FINE rises one cycle before a walk's first fine event and falls on an edge with no event. Each fine step on Vi must stay under 0.5 mV.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -210.9, 207.8 | -327.0, 338.7 | -345.6, 359.8 | -216.5, 220.2 | holds |
-| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | no down event, 212.0 | -350.4, 341.7 | -373.5, 363.5 | -227.6, 221.1 | holds, at least 196 mV inside |
-| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | none, -0.56 | 0.26, -0.71 | 0.27, -0.83 | 0.09, -0.50 | |
-| vcp_fine_down_first_mv, vcp_fine_down_later_mv | none | -11.02, -12.64 | -16.25, -19.09 | -17.93, -20.79 | -10.82, -12.51 | |
-| vcp_fine_up_first_mv, vcp_fine_up_later_mv | none | 8.22, 10.68 | 13.26, 16.47 | 14.34, 17.74 | 8.15, 11.04 | |
-| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.211 | 0.241 | 0.285 | 0.149 | holds, 0.215 mV from the limit at ss/low |
-| vi_fine_rise_down_mv, vi_fine_fall_down_mv | none | 0.077, -0.010 | 0.163, -0.028 | 0.157, -0.024 | 0.080, -0.012 | |
-| q_vi_fine_rise_down_fc, q_vcp_fine_rise_down_fc | none | 0.095, -0.015 | 0.143, 0.047 | 0.138, -0.023 | 0.098, 0.013 | |
+| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -150.3, 147.4 | -569.3, 621.7 | -582.7, 651.6 | -144.6, 147.5 | misses at both hot crossings |
+| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | -154.4, 151.1 | -633.8, 621.1 | -669.5, 655.8 | -153.6, 148.6 | misses at both hot crossings |
+| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | 0.05, -0.43 | 0.63, -1.32 | 0.60, -1.45 | 0.06, -0.36 | |
+| vcp_fine_down_later_mv, vcp_fine_up_later_mv | none | -8.51, 6.92 | -37.98, 34.82 | -40.46, 36.63 | -7.61, 6.48 | |
+| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.149 | 0.321 | 0.377 | 0.086 | holds, 0.123 mV from the limit at ss/low |
 
-At ss/high the preset switch leaves Vcp near 1.00 V instead of VH less 20 mV, and the 3 ns nudge of the pump (6.2 µA of bias there) takes it only to 1.053 V, under the high comparator's trip point, so the deck runs no automatic down event at that crossing. The forced events and dcctl_trip, where the high comparator fires at a duty of 0.277, cover it. The first fine step of each walk is 13 to 27% smaller than the later ones on Vcp, and it moves Vi most (up to 0.285 mV at ss/low). The DC_FINE edges with no event put 0.08 to 0.16 fC into Vi when DC_FINE rises and less when it falls.
+At the corners the same deck gives a worst fine step on Vi of 0.165 mV at tt, 0.196 mV at slow and 0.225 mV at fast, and automatic down events of 291, 259 and 347 mV on Vcp.
 
 dcctl_current holds Vcp and Vi with sources and reads the currents in DC.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| irc_down_ua, irc_up_ua | none | 13.20, 12.97 | 15.42, 15.45 | 16.24, 16.27 | 13.99, 13.77 | |
-| ratio_down, ratio_up | none (trimmed) | 45.22, 43.45 | 44.63, 43.26 | 44.61, 43.52 | 45.06, 42.69 | |
-| fine_division_irc_down, fine_division_irc_up | 16 | 15.81, 15.92 | 15.83, 14.85 | 15.82, 15.88 | 15.82, 15.94 | |
-| trim_code0_pct, trim_code15_pct | none | -24.59, 21.49 | -24.58, 21.47 | -24.49, 21.43 | -24.60, 21.46 | |
-
+| irc_down_ua, irc_up_ua | none | 9.39, 9.22 | 28.12, 28.11 | 29.36, 29.34 | 9.43, 9.28 | |
+| ratio_down, ratio_up | none (trimmed) | 45.23, 43.26 | 44.66, 43.51 | 44.63, 43.74 | 45.07, 42.43 | |
+| fine_division_irc_down, fine_division_irc_up | 16 | 15.81, 15.93 | 15.83, 15.33 | 15.81, 15.87 | 15.81, 15.95 | |
+| trim_code0_pct, trim_code15_pct | none | -24.57, 21.46 | -24.60, 21.49 | -24.54, 21.48 | -24.60, 21.45 | |
 ## Oscillator start (vco_start)
 
 The deck ramps the supply from zero in 100 ns at bands 0, 32 and 63, then holds the ring halves in phase at band 32. It prints its figures only when every check passes: a first CKV edge after the ramp, the ring halves in antiphase over the last 30 ns, two CKV edges between 70 and 100 ns after the ramp for the duty cycle, and the escape from common mode. Start times run from the end of the ramp.
