@@ -24,7 +24,7 @@ Every figure below comes from the runs that `make crossings` makes, on the schem
 | pfd_flags | rcc_pfd | holds | misses (one unlatched read) | holds | holds |
 | pump_dc | rcc_cp_prop, rcc_cp_int | misses (match) | misses (match) | misses (match) | holds |
 | filter_res | rcc_filter | holds | holds | holds | holds |
-| dcctl_trip | rcc_dcctl, rcc_filter, rcc_bias | holds | holds | holds | holds |
+| dcctl_trip | rcc_dcctl, rcc_filter, rcc_bias | holds | misses (recentring step) | misses (recentring step) | holds |
 | vco_start | rcc_vco | holds | holds | holds | holds |
 | vco_pd | rcc_vco, rcc_bias, rcc_filter | holds | holds | holds | holds |
 | div_start | rcc_div2, rcc_count | misses (N = 8 and 16) | misses (N = 8) | misses (N = 8) | misses (N = 8) |
