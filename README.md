@@ -38,7 +38,7 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 | Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.42 | 2.96 | 3.93 mW | schematic, loop bench |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | one run | one run | model with rcc_ctrl, logic bench (no corners; its cases use every committed set) |
 
-Every figure in the table comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the filter figures with their 10 mismatch samples. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset over 80 cycles as a percentage of the step. doc/bringup.md describes the runs and holds every figure of them and their cost. The behavioural DIVCLK takes the transistor dividers' own edge shape, and a current into Vcp stands in for the bank plates' slow creep, which moves the transistor loop's balance point. The static phase errors include part of that creep.
+Every figure in the table comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the filter figures with their 10 mismatch samples. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step followed for 40 cycles. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset as a percentage of the step, over 80 cycles at tt and 40 at slow and fast. doc/bringup.md describes the runs and holds every figure of them and their cost. The behavioural DIVCLK takes the transistor dividers' own edge shape, and the behavioural ring copies the transistor ring's own drift from the bank plates' slow creep, read from the ring-only plate run, which moves the transistor loop's balance point. No source is placed on a filter node. The static phase errors include part of that creep.
 
 The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan and of the landed design is in doc/design_review.rst.
 
