@@ -44,39 +44,41 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 
 | Parameter | Condition | Typical | Slow | Fast | Unit | Source and run |
 |---|---|---|---|---|---|---|
-| Frequency range covered by the bands | Vi 0.5 to 1.3 V | 210.6 to 1265.0 | 147.6 to 1069.0 | 311.3 to 1530.8 | MHz | schematic, osc bench |
-| Frequency range at the search level | Vi = 0.9 V | 245.4 to 1121.3 | 172.1 to 956.3 | 362.1 to 1349.7 | MHz | schematic, osc bench |
+| Frequency range covered by the bands | Vi 0.5 to 1.3 V | 210.6 to 1265.2 | 147.6 to 1069.3 | 311.3 to 1531.0 | MHz | schematic, osc bench |
+| Frequency range at the search level | Vi = 0.9 V | 245.4 to 1121.4 | 172.1 to 956.6 | 362.1 to 1349.8 | MHz | schematic, osc bench |
 | Band step, largest | Vi = 0.9 V | 3.11 | 3.78 | 2.83 | % | schematic, osc bench |
 | Band overlap, least | | 26.1 | 23.5 | 27.7 | % | schematic, osc bench |
-| Integral gain Ki | 800 MHz | 294 | 273 | 314 | MHz/V | schematic, osc bench |
-| Proportional gain Kp | 800 MHz | 101.5 | 92.0 | 109.5 | MHz/V | schematic, osc bench |
-| Supply sensitivity | 800 MHz, Vi = 0.9 V | 17.4 | 46.0 | -24.7 | MHz/V | schematic, osc bench |
+| Integral gain Ki | 800 MHz | 295 | 273 | 314 | MHz/V | schematic, osc bench |
+| Proportional gain Kp | 800 MHz | 101.4 | 92.0 | 109.5 | MHz/V | schematic, osc bench |
+| Supply sensitivity | 800 MHz, Vi = 0.9 V | 17.3 | 46.3 | -28.3 | MHz/V | schematic, osc bench |
 | Oscillator power | 800 MHz | 1.74 | 1.42 | 2.14 | mW | schematic, osc bench |
 | Supply current in power-down, bias, filter and oscillator | PD high, operating point | 4.83 | 88.2 | 3.40 | nA | schematic, vco_pd deck |
 | CKV edges in power-down | 1 µs with PD high, CKV parked high | 0 | 0 | 0 | | schematic, vco_pd deck |
 | Restart after PD falls | band 13, preset held, first CKV cycle within 5% of the settled period (first rising edge) | 344.0 (30.6) | 461.5 (41.1) | 154.7 (21.9) | ns | schematic, vco_pd deck |
-| Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.776 to 1.044 | 0.745 to 1.077 | 0.754 to 1.063 | V | schematic, hold bench |
-| Vi step per DC-control event after trim | worst of 10 mismatch samples | 0.471 | 0.441 | 0.542 | mV | schematic, filter bench |
-| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.965 | 0.890 | 1.198 | mV | schematic, filter bench |
+| Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.777 to 1.044 | 0.745 to 1.078 | 0.764 to 1.052 | V | schematic, hold bench |
+| Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples | 0.649 | 0.556 | 0.735 | mV | schematic, filter bench |
+| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 1.107 | 1.021 | 1.305 | mV | schematic, filter bench |
 | Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.63 | 23.51 | 23.78 | | schematic, filter bench |
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
 | CLKOUT duty cycle at /1 | 800 MHz from a 50% CKV, mean of 32 cycles | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
-| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.12 | 2.14 to 2.49 | 1.67 to 1.80 | MHz | model bench (block runs and loop gain) |
-| Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 68.1 | 65.7 | ° | model bench (block runs and loop gain) |
-| Cold start to lock, slowest | every N, start window and largest residual | 20.7 | 22.7 | 20.5 | µs | model with rcc_ctrl, model bench |
+| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.13 | 2.23 to 2.62 | 1.68 to 1.81 | MHz | model bench (block runs and loop gain) |
+| Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 67.7 | 65.7 | ° | model bench (block runs and loop gain) |
+| Cold start to lock, slowest | every N, start window and largest residual, the plates' offset drawn at each band change | 23.7 | 22.7 | 23.5 | µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
-| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.36 µs (whole loop) | locked, settled in 1.42 µs (two-run form) | locked, settled in 1.00 µs (two-run form) | | schematic, loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -46.1 | -102.5 | -39.1 | ps | schematic, loop bench |
-| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 7.64 | 4.04 | -0.25 | ps | schematic, loop bench |
-| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.49 | 1.14 | 0.04 | mV | schematic, loop bench |
-| DC-control events during settling | | 3 | 2 | 5 |  | schematic, loop bench |
-| Vcp, least and greatest | | 0.541 to 1.224 | 0.542 to 1.155 | 0.551 to 1.293 | V | schematic, loop bench |
-| Vp, least and greatest | | 0.859 to 1.140 | 0.817 to 1.096 | 0.888 to 1.193 | V | schematic, loop bench |
-| Model against transistors | same 2.5 ns step, 80 cycles | 4.5 | 4.3 | 4.9 | % | schematic, loop bench |
-| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.425 | 2.962 | 3.931 | mW | schematic, loop bench |
+| Model at the crossings | cold: ss, passives high, 1.71 V, -40 °C; hot: ff, passives low, 1.71 V, 125 °C | | cold: 1.21 to 1.41 MHz, 70.0°, 22.9 µs, no alarm | hot: 2.68 to 2.76 MHz, 66.5°, 23.1 µs, 105 saturation alarms | | model bench, every block biased by rcc_bias |
+| Macro supply current in power-down | PD high, REF running, tt | 35.7 | | | µA | schematic, vco_pd_macro deck |
+| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.38 µs (whole loop) | locked, settled in 1.30 µs (two-run form) | locked, settled in 1.28 µs (two-run form) | | schematic, loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -43.3 | -92.1 | -28.6 | ps | schematic, loop bench |
+| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 7.56 | 8.05 | -8.42 | ps | schematic, loop bench |
+| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.22 | -1.62 | -2.09 | mV | schematic, loop bench |
+| DC-control events during settling | | 3 | 3 | 3 |  | schematic, loop bench |
+| Vcp, least and greatest | | 0.541 to 1.230 | 0.515 to 1.163 | 0.559 to 1.289 | V | schematic, loop bench |
+| Vp, least and greatest | | 0.859 to 1.140 | 0.819 to 1.106 | 0.891 to 1.194 | V | schematic, loop bench |
+| Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.2 | 5.9 | 5.1 | % | schematic, loop bench |
+| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.430 | 2.973 | 3.939 | mW | schematic, loop bench |
 
-The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
+The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone of 287ded6, which runs `signoff run signoff/raisecapclock.toml`), and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. In power-down the whole macro draws 35.7 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gives 124.9 µA, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
 
 ## Plots
 

@@ -168,7 +168,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The start-up never fired on a supply ramp.** The weak pull-up MS1 (0.42/20 µm) pulls st below ground as its channel forms during the ramp, so the reference waited about 200 ns for its own mirror current. Fix: a MIM capacitor from the power-down inverter kicks st up on a ramp and on the fall of PD.
 - **The reference came up 150 ns after the ramp at ss/high, 1.71 V, -40 °C.** XMS3 was cut off by body effect once rs reached about 0.6 V, and rg's 0.9 pF then charged at little more than the reference current. A precharge of rg to the rail, or a mirror of MR3's whole current into rg, made the reference relax at tt after a PD fall (a period of 150 to 165 ns), because rs carries about 1.6 pF against 131 kΩ and any overshoot cuts MR2 off and fires the start-up again. Fix: a copy of XMS3 (XMS6) drives a fourfold PMOS mirror into rg and fades out with XMS3, and XMS9 pulls sum down while st is high. At ss/high the first CKV edge now comes 5.7 to 8.8 ns after the ramp (vco_start.sp), and with the bias already up 24.4 ns after PD falls. The ring's frequency at band 13, Vi = 0.9 V, tt moved +0.0036%.
 - **The restart after power-down waits for the bias,** whose VPREF floats to VDD in power-down and slews back at about 1.5 V/µs, so every cycle is within 5% of the settled period only 515 ns after PD falls at tt (vco_pd.sp). Not changed: the logic's 100-cycle bias wait covers it.
-- **The macro draws 25.2 µA with PD high at tt** (vco_pd_macro.sp, schematic), 20.4 µA of it a crowbar in rcc_outbuf's divider stages with the clock stopped and 4.8 µA in rcc_dcctl's low comparator of the revision before the IB_DC change. Not fixed yet.
+- **The macro draws 25.2 µA with PD high at tt** (vco_pd_macro.sp, schematic, before the DC control's latches), 20.4 µA of it a crowbar in rcc_outbuf's divider stages with the clock stopped and 4.8 µA in rcc_dcctl's low comparator. With the latched comparators the deck gives 35.7 µA with REF running and 124.9 µA at its operating point, where the latches rest between the rails. Not fixed yet: the divider stages need a defined level with the clock stopped, and the latches a power-down state.
 
 ## Closed loop, second cut (bench/loop.py)
 
