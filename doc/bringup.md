@@ -139,7 +139,24 @@ The tt bench bounds the loop rows. Its whole loop takes 40 of its 48.5 minutes, 
 
 ### Cost of the sign-off run
 
-The sign-off rehearsal of the revision before (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff ran the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops, so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes, at slow 53 and at fast 61, of which its transistor run, then 80 cycles after the step, took 2387 s for 84,889 points. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
+The sign-off rehearsal of the revision before the split loop bench (`.ci/run` on a clean clone, eight cores) took 87 minutes: 1 for the tests, 80 for the specification's benches and 5 for the two faults. signoff ran the benches in the order of the specification's rows, eight at a time. The oscillator benches took 8 minutes and the 33 filter runs 1 to 2 minutes each. The six model runs started at 8 minutes and took 11 each beside each other and the loops, so the loop at fast started at 19 minutes and ended the specification at 80. The loop at tt took 50 minutes, at slow 53 and at fast 61, of which its transistor run, then 80 cycles after the step, took 2387 s for 84,889 points. The plate presets replace 1.5 µs of plate runs a corner, and 3 µs at slow, by a 400 ns check.
+
+The sign-off rehearsal of this revision (`.ci/run` on a clean clone of 287ded6, eight cores, empty HOME) took 51.3 minutes (3078 s): 1 for the set-up and the tests, 43.7 for the specification's benches and 6.5 for the two faults, and it ended SIGNOFF OPEN with every failing row on the pending list. signoff started the three loop runs and five model runs at once, so the other benches ran beside the loops. The wall times of each bench's runs, read from the first and last files of its run folders, from the start of the specification's benches:
+
+| Bench and corner | Start (min) | End (min) | Wall time (min) |
+|---|---|---|---|
+| loop tt (whole loop) | 0.0 | 43.7 | 43.7 |
+| loop slow (two-run form) | 0.0 | 39.3 | 39.3 |
+| loop fast (two-run form) | 0.0 | 43.1 | 43.1 |
+| model tt, slow, fast and their reruns at 125 °C | 0.0 to 9.5 | 9.5 to 17.1 | 7.6 to 10.7 each |
+| osc tt, slow, fast | 9.8 | 16.4 to 17.2 | 6.6 to 7.4 each |
+| filter, 30 mismatch samples | 10.7 to 20.4 | 11.4 to 21.3 | 0.6 to 1.2 each |
+| filter tt, slow, fast, runs without mismatch with the slow approaches | 20.5 | 24.7 to 26.5 | 4.2 to 5.9 each |
+| logic | 21.0 | 22.6 | 1.6 |
+| hold tt, slow, fast | 21.3 to 24.7 | 31.0 to 34.0 | 9.3 to 11.3 each |
+| model at the cold and hot crossings | 25.6 and 26.5 | 33.0 and 32.8 | 7.5 and 6.3 |
+
+The loops bound the specification's benches. The transistor run of the two-run form now takes 40 cycles after the step, and the CPU time that the bench prints (loop_cpu_s) was 2228 s at tt, 1955 s at slow and 2199 s at fast, so the three loops now end within 4.4 minutes of each other.
 
 ### Time step of the loop
 
