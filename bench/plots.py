@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet, from the runs of `make` (tuning curves and the lock transient)."""
+"""Plots for the datasheet, from the runs of `make` or of a sign-off run (tuning curves and the lock transient)."""
+import argparse
 import csv
 import glob
 import os
@@ -25,8 +26,8 @@ def newest(pattern):
     return paths[-1]
 
 
-def tuning_curves():
-    path = newest("build/signoff/raisecapclock.sim.osc/spec/osc/tt/osc_curves.csv")
+def tuning_curves(spec_dir, label):
+    path = newest(os.path.join(spec_dir or "build/signoff/raisecapclock.sim.osc/spec", "osc/tt/osc_curves.csv"))
     curves = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
@@ -38,15 +39,15 @@ def tuning_curves():
     axes.axhspan(400, 800, color="tab:green", alpha=0.1)
     axes.set_xlabel("VI (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Tuning curves of the 64 bands, tt, schematic (osc bench)")
+    axes.set_title(f"Tuning curves of the 64 bands, tt, schematic\n(osc bench{label})", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "tuning_tt.png"), dpi=90)
     print("plots: wrote doc/plots/tuning_tt.png")
 
 
-def lock_transient():
-    path = newest("build/signoff/raisecapclock.sim.loop/spec/loop/tt/loop.txt")
+def lock_transient(spec_dir, label):
+    path = newest(os.path.join(spec_dir or "build/signoff/raisecapclock.sim.loop/spec", "loop/tt/loop.txt"))
     table = read_table(path, ["v(ref)", "v(divclk)", "v(xpll.vi)", "v(xpll.vcp)", "v(xpll.vp)"])
     time = table["time"]
     ref = crossings(time, table["v(ref)"], 0.9, hysteresis=0.18)
@@ -63,7 +64,7 @@ def lock_transient():
     axes[2].plot(time * 1e6, table["v(xpll.vi)"] * 1e3, linewidth=0.7)
     axes[2].set_ylabel("Vi (mV)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Lock at 800 MHz, tt, transistors (loop bench)")
+    axes[0].set_title(f"Lock at 800 MHz, tt, schematic\n(loop bench{label})", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -72,9 +73,14 @@ def lock_transient():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec-dir", help="the spec folder of a sign-off run, in place of the runs of make")
+    parser.add_argument("--run", default="", help="name of the run, for the titles")
+    options = parser.parse_args()
+    label = f", {options.run}" if options.run else ""
     os.makedirs(OUT, exist_ok=True)
-    tuning_curves()
-    lock_transient()
+    tuning_curves(options.spec_dir, label)
+    lock_transient(options.spec_dir, label)
 
 
 if __name__ == "__main__":

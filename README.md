@@ -57,7 +57,7 @@ You need ngspice 45, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, Python 3
 | `make model-params` | Writes the model's parameter sets from model/params/blocks.json |
 | `make bringup` | Closes the loop on behavioural blocks and swaps them for transistors one at a time (doc/bringup_runs.md) |
 | `make cost` | Times 200 ns of the oscillator and dividers (doc/bringup.md) |
-| `make plots` | Redraws the plots in doc/plots/ from the runs of `make` |
+| `make plots` | Redraws the plots in doc/plots/ from the runs of `make` (bench/plots.py `--spec-dir` takes a sign-off run's folder instead) |
 
 Both `make` and `make check` create the Python environment in .venv from requirements.txt first.
 

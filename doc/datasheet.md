@@ -82,7 +82,7 @@ The osc, hold, filter, model and loop figures come from the sign-off rehearsal o
 
 ## Plots
 
-The plots are drawn by bench/plots.py (`make plots`) from the runs of `make`. Both were drawn from the first loop's revision (schematic, tt) and have not been redrawn for this one: the ring's supply path and the loop's presets have changed since, so the tuning curves and the lock transient show the earlier circuit.
+The plots are drawn by bench/plots.py, from the runs of `make` (`make plots`) or, with `--spec-dir`, from the run folders of a sign-off run. Both were drawn from the sign-off rehearsal of 287ded6 (`bench/plots.py --spec-dir build/signoff/raisecapclock/spec --run "sign-off rehearsal of 287ded6"`), schematic, tt: the osc bench's tuning curves and the whole transistor loop's lock from a 2.5 ns phase error, with the DC-control event at about 1.3 µs.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
