@@ -196,4 +196,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - In lock Vcp reaches VL or VH at well under a millivolt a cycle, and the comparators' sampled outputs sat between the rails for several cycles, so an event after a 50 mV supply step moved Vi by -6.1 mV.
      - high
      - Each comparator is followed by a REF-clocked regenerative latch and an SR hold, so it resolves within REF's high phase at sub-millivolt overdrive.
-     - Filter bench: in the nominal run at every corner, eight events reached at about 1 and 0.1 mV a cycle, at 1.71 and 1.89 V, towards VL and VH, and dc_step takes the worst. The mismatch samples run the pulsed events only, and at tt one 0.1 mV approach could not be placed (pending row filter_slow_approach).
+     - Filter bench: in the run without mismatch at every corner, eight events reached at about 1 and 0.1 mV a cycle, at 1.71 and 1.89 V, towards VL and VH (worst step 0.269, 0.231 and 0.342 mV at tt, slow and fast in the sign-off rehearsal of 287ded6). The row dc_step is judged on the mismatch samples, which run the pulsed events only, so it does not yet take the slow approaches, and at fast one 0.1 mV approach could not be placed (pending row filter_slow_approach).
