@@ -132,6 +132,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The model bench found no LD_NEAR threshold at fast** (`signoff sim ... model --corner fast`): its flag sweep started at 0.6 ns of offset, and with the 253 ps reset pulse that is already a 0.85 ns pulse against a near threshold of 0.87 ns at -40 °C, so every reading was off and the bench stopped. Fix: the sweep starts at 0.2 ns (thresholds then read, and every model row was met at fast).
 - **The model's saturation alarm hid DR-22's excursion.** It fired only outside the pumps' 10%-droop points (Vcp 0.19 to 1.53 V at tt), so Vcp at 1.46 V raised nothing. Fix: the model bench takes the windows where up and down part by 2% over codes 8 to 15, from pump runs biased by rcc_bias (Vcp 0.290 to 1.412 V at tt), and model/tb_checks.sv holds Vcp at 1.46 V and expects the alarm.
 - **The PFD deck took about 10 minutes once the bias block was in it.** Fix: the flag sweep runs in its own deck at a 25 ps step beside the lock cycles, from 0.2 to 5.0 ns in 0.2 ns steps, and a threshold bracketed wider than 0.2 ns fails the bench.
+- **The loop is too fast at ff, passives low, 1.89 V, 125 °C.** With every block biased by rcc_bias, the model bench's rerun of the fast corner at 125 °C (for hold_1ms) gives 3.34 to 3.42 MHz of closed-loop bandwidth against 3.0 MHz (sign-off rehearsal of 287ded6), because the constant-gm current, and with it Ip, rises when hot while the loop resistor is low there. The hot crossing at 1.71 V gives 2.68 to 2.76 MHz. Not fixed: pump currents that track the loop resistor, so that Ip·R holds, would mend it together with the hot crossing's recentring step.
 
 ## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
 
