@@ -20,7 +20,7 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 | Lowest band at Vi = 0.5 V | at most 400 MHz | 210.6 | 147.6 | 311.3 MHz | schematic, osc bench |
 | Highest band at Vi = 1.3 V | at least 800 MHz | 1265.2 | 1069.3 | 1531.0 MHz | schematic, osc bench |
 | Least overlap of adjacent bands | at least 3% | 26.1 | 23.5 | 27.7% | schematic, osc bench |
-| Band span at Vi = 0.9 V | 400 to 800 MHz inside | 245 to 1121 | 172 to 956 | 362 to 1350 MHz | schematic, osc bench |
+| Band span at Vi = 0.9 V | 400 to 800 MHz inside | 245 to 1121 | 172 to 957 | 362 to 1350 MHz | schematic, osc bench |
 | Ki, Kp at 800 MHz | | 295, 101 | 273, 92 | 314, 110 MHz/V | schematic, osc bench |
 | Supply sensitivity at 800 MHz | | 17.3 | 46.3 | -28.3 MHz/V | schematic, osc bench |
 | Vi holding 400 or 800 MHz in a band chosen at either supply and temperature end, 2.8% residual | 0.5 to 1.3 V | 0.777 to 1.044 | 0.745 to 1.078 | 0.764 to 1.052 V | schematic, hold bench |
