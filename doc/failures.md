@@ -119,6 +119,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The comparator outputs reached the trim and the event monitor unsynchronised,** while the latch changes them just after the REF edge that samples them. Fix: two REF flops on CMP_HI and CMP_LO, fine steps four cycles apart for the read-back latency, and DC_EN delayed to match in the event monitor.
 - **DC_FINE was pulsed with each fine forced event,** so the coarse legs reconnected before the event switch opened and dumped charge into Vcp and Vi (-2.43 mV on Vi at tt for a fine up step). Fix: DC_FINE rises one cycle before a walk's first fine step, holds through the walk and changes only on edges with no forced event. The logic bench checks this timing on every case that forces events.
 
+- **The relock cases failed at slow once the model drew the plates' offset at each band change.** At slow the 400 MHz target lies between bands 30 and 31 (+1.1% and -1.0% at the search's preset), and the cold start and the relocks ended on different ones of the two, while the check accepted only the cold start's band. Fix: the check also accepts the neighbouring band where its residual at the preset is within the search's 2.8%. A wrong band of the kind DR-24 showed (36 instead of 41) still fails.
+
 ## Model bench (bench/model.py)
 
 - **Pump sweeps took gmin stepping at every point and sometimes settled on a wrong solution** (the integral pump's up current read 0.06 µA at 0.32 V with a raised iteration limit). The replica loop that holds the dummy node has more than one DC solution near the rails. Fix: a 10 µs output ramp in a transient stands in for the DC sweep, and its capacitive current is under 0.02% of the pump current.
@@ -170,6 +172,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The reference came up 150 ns after the ramp at ss/high, 1.71 V, -40 °C.** XMS3 was cut off by body effect once rs reached about 0.6 V, and rg's 0.9 pF then charged at little more than the reference current. A precharge of rg to the rail, or a mirror of MR3's whole current into rg, made the reference relax at tt after a PD fall (a period of 150 to 165 ns), because rs carries about 1.6 pF against 131 kΩ and any overshoot cuts MR2 off and fires the start-up again. Fix: a copy of XMS3 (XMS6) drives a fourfold PMOS mirror into rg and fades out with XMS3, and XMS9 pulls sum down while st is high. At ss/high the first CKV edge now comes 5.7 to 8.8 ns after the ramp (vco_start.sp), and with the bias already up 24.4 ns after PD falls. The ring's frequency at band 13, Vi = 0.9 V, tt moved +0.0036%.
 - **The restart after power-down waits for the bias,** whose VPREF floats to VDD in power-down and slews back at about 1.5 V/µs, so every cycle is within 5% of the settled period only 515 ns after PD falls at tt (vco_pd.sp). Not changed: the logic's 100-cycle bias wait covers it.
 - **The macro draws 25.2 µA with PD high at tt** (vco_pd_macro.sp, schematic, before the DC control's latches), 20.4 µA of it a crowbar in rcc_outbuf's divider stages with the clock stopped and 4.8 µA in rcc_dcctl's low comparator. With the latched comparators the deck gives 35.7 µA with REF running and 124.9 µA at its operating point, where the latches rest between the rails. Not fixed yet: the divider stages need a defined level with the clock stopped, and the latches a power-down state.
+- **The power-down switch in the output converter skews CKV's duty.** The series PMOS that opens in power-down (MCS, in MCPB's source) weakens one of the two pull-ups into the converter's shared node. In bench/blocks/outbuf_ring.sp at tt, band 12 (about 820 MHz), the shortest CKV high and low times went from 613.0 and 609.2 ps on the revision before power-down to 620.9 and 601.1 ps (50.8% duty), and CLKOUT's from 612.1 and 605.9 to 620.6 and 597.2 ps. A matching PMOS in MCPC's source made it worse (627.6 and 594.2 ps), and an NMOS under MCNC in its place skewed it the other way (606.4 and 615.5 ps, 49.6%). Neither is in this revision, because the ring would then differ from the one the sign-off rehearsal ran. Not fixed: a wider series device, or a power-down state that parks the two ring halves apart, should restore the balance.
 
 ## Closed loop, second cut (bench/loop.py)
 
@@ -184,6 +187,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The balanced output buffer stalled the loop bench at slow.** With the /1 path of rcc_outbuf balanced, the plain operating point of the whole PLL at slow (op.sp of bench/loop.py, schematic) failed dynamic gmin, true gmin and source stepping within 24 s, and ngspice fell back to a 10 µs transient operating point in which the ring runs free. In a rehearsal of `.ci/run` it was still running after 30 minutes. The buffer was not the cause. Dynamic gmin stepping stopped at 9.640e-10 S with either buffer, and the old buffer failed too in three of four copies of op.sp with the supply written as 1.7100 V or raised by 0.3 to 0.9 mV. It had passed only because one step jumped across that point. CKV is low in the operating point, so run_n and q, the outputs of the two TSPC stages in rcc_div2, have no DC path and leakage sets RUN_CK and CK2. Near 1e-9 S of gmin they cross mid-rail and the counter flips between states (a walk of a shunt on every node down from 1 GΩ, each step started from the last). Fix: a PMOS holds q high while RUN_CK is low, so CK2 stays low and the counter rests in its start state. Its drain on q makes the first DIVCLK edge 1 to 3 ps later (div_start.sp). Dynamic gmin stepping still stops near 8.5e-10 S, where run_n crosses, but true gmin stepping now finishes. Copies of op.sp at five supplies up to 0.9 mV above nominal took 8 to 17 s at slow with either buffer, and 6 to 17 s at tt and 16 to 20 s at fast with the balanced one, where both buffers had needed 12 to 18 s of true gmin stepping before. The loop bench's presets at slow (`bench/loop.py --corner slow --presets-only`) then took 9.4 minutes, 11 s of it the operating point. A bleeder on run_n made dynamic gmin stepping pass too, but it lifted a running run_n in every low phase of CKV and moved the first DIVCLK edge at N = 16 by 7 ps at slow (div_start.sp), so it was not kept.
 - **The bank plates started about 0.15 V high in every run of the whole PLL.** The loop bench set each plate by .ic to its mean over the plate run's last 100 ns. At the operating point the ring stands still and its nodes sit below their mean in oscillation, so once the ring swung, each off plate rose with its node and settled about 0.15 V above the level it had held (a 400 ns check run from those levels at tt, schematic). The ring then ran about 0.16% fast at the start of each run and slowed as the plates leaked back, and the loop's balance point followed that drift. Fix: each plate is set to its ring node's level at the operating point plus the capacitor's mean voltage at the end of the plate run. From plates set that way, a 400 ns run at tt moved the ring 0.013% and the plates by at most 8 mV. Note that the plates still creep after 1.5 µs (0.011% of the ring's frequency over the last 100 ns at tt), and with the large effective capacitance of the filter a steady drift of that rate moves the loop's balance point by about 85 ps (Ceff Tref df/dt / (Ki Ii), with Ceff = 48 pF, Ii = 33 µA and Ki = 288 MHz/V), so the static phase errors of the loop bench include part of that creep, which a settled chip would not show.
 - **The behavioural DIVCLK edge is coarser in the settling run than its fit.** The fitted edge rises in 160 ps from 10 to 90% at slow, but the settling run steps up to 200 ps and took about ten points across each edge, and read from those points the edge rose in 179 to 211 ps (settle.txt of the loop bench at slow in the sign-off rehearsal, schematic). The PFD therefore sees an edge somewhat slower than the dividers'. The ten transistor cycles still drifted only 4.0 ps at slow, so the step cap was left as it is; a cap of about 20 ps over the edges would follow the fit, at the cost of more points in the settling run. Not fixed.
+- **The plate presets stopped fitting once the oscillator gained its start-up capacitor.** The loop bench took every MIM capacitor in rcc_vco as a bank plate, so the new capacitor from the power-down inverter to st counted as a 51st plate, the committed presets (50 plates) were refused, and every corner settled its plates from the operating point for 1.5 µs or more. Fix: only capacitors on the six ring nodes are bank plates, and the parser's test case holds such a capacitor.
+- **The behavioural ring's drift is read from one 100 ns window,** which reads it only to about ±0.002%, comparable with the drift itself (0.029%/µs at slow in the sign-off rehearsal of 287ded6, 0.048%/µs in an earlier `signoff sim`). The ten transistor cycles at slow then drifted 8.05 ps, inside the settle rule's 10 ps but with little margin. Not fixed: a least-squares slope over the last 300 ns of the plate run would read it better.
 - **The two-run form held its behavioural loop with an ideal current into Vcp** (79 nA at slow, 24 nA at fast) in place of the bank plates' creep, where only the oscillator and dividers may be behavioural. Fix: the behavioural ring copies the transistor ring's own drift, read over the last 100 ns of the plate run (f0(1 + r t)), and Vi is raised at the handoff by the drift that it built up. In `signoff sim` at slow and fast (schematic, two-run form, split bench) the ten transistor cycles held lock at -102.7 ps with -3.32 ps of drift and at -38.5 ps with -1.42 ps. The creep still sets about 48 ps of the slow figure (calculated), because the plates settle too slowly for an affordable run: a 3 µs ring-only run at slow cut the drift only from 0.0047% to 0.0019% a 100 ns window.
 
 ## DC control, third cut (rcc_dcctl with latched comparators)
@@ -194,7 +199,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The first amplifier of that IB_DC reference could not lift its output device's gate** with a low-threshold PMOS pair at ff/low, where the sense node sat at 0.415 V against VL of 0.522 V. Fix: a standard-threshold pair and a wide low-threshold NMOS output; the sense node follows VL within about 6 mV.
 - **The trip deck's delay read the latch's start-up.** The SR latch sits metastable at the operating point, so the first CMP_HI rise came 15 to 20 ns late. Fix: the delay is read from 120 ns.
 - **The filter bench voided every run at slow,** because its fixed 0.2 to 0.4 V check on the recentring step was narrower than the spread of the VL-over-R reference's step (0.19 V at slow). Fix: 0.15 to 0.45 V.
-- **Slow approaches placed too close tripped at once,** because Vcp settles by a few millivolts in the two cycles after the placing pulse. Fix: the placement is read at 109 ns and DC_EN rises eight cycles after it. The 0.1 mV a cycle approach is still hard to place, because the pump pair's charge is strongly non-linear in pulse width near the thresholds; at tt the approach towards VL at 1.89 V reached 0.35, -0.11 and 0.50 mV a cycle in three attempts and is printed as missed.
+- **Slow approaches placed too close tripped at once,** because Vcp settles by a few millivolts in the two cycles after the placing pulse. Fix: the placement is read at 109 ns and DC_EN rises eight cycles after it. The 0.1 mV a cycle approach is still hard to place, because the pump pair's charge is strongly non-linear in pulse width near the thresholds; in a `signoff sim` run at tt before the branches were merged, the approach towards VL at 1.89 V reached 0.35, -0.11 and 0.50 mV a cycle in three attempts and was printed as missed, and in the sign-off rehearsal of 287ded6 every approach at tt was placed and one at fast was missed.
 - **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
 ## Block decks at the crossings (make crossings)
