@@ -620,41 +620,40 @@ module tb_logic;
     check("power_cycle_accepted", !status[WRITE_ERROR_BIT], $sformatf("status %02h", status));
   endtask
 
+  // two writes on consecutive REF edges: the second is refused, the first read back and applied at CLKOUT
+  // with N = 12 whatever the order
+  task automatic back_to_back_pair(input string name, input logic [3:0] first_address, input logic [7:0] first_data,
+                                   input logic [3:0] second_address, input logic [7:0] second_data,
+                                   input logic [7:0] divide_expected, input real wait_us,
+                                   input logic [1:0] outsel_expected, input real clkout_min, input real clkout_max);
+    bit   ok;
+    real  frequency;
+    logic [7:0] status, n, divide;
+    clear_errors();
+    write_pair(first_address, first_data, second_address, second_data);
+    read_register(STATUS, status);
+    read_register(MULTIPLY, n);
+    read_register(OUTPUT, divide);
+    check({name, "_read"}, status[WRITE_ERROR_BIT] && n == 8'd12 && divide == divide_expected,
+          $sformatf("write_error %b, N %0d, divide code %0d", status[WRITE_ERROR_BIT], n, divide));
+    wait_running(wait_us, ok);
+    wait_ns(500.0);
+    measure_frequency(1000.0, frequency);
+    check({name, "_clkout"}, ok && NHALF == 3'd6 && OUTSEL == outsel_expected &&
+          frequency > clkout_min && frequency < clkout_max,
+          $sformatf("NHALF %0d OUTSEL %0d, CLKOUT %0.3f MHz", NHALF, OUTSEL, frequency * 1.0e-6));
+  endtask
+
   // a second write on the next REF edge is refused, and the first is applied
   task automatic run_back_to_back();
     bit   ok;
     real  frequency;
-    logic [7:0] status, n, divide;
+    logic [7:0] status, n;
     cold_start(16, 2'd0, ok);
     if (!ok) return;
 
-    // N, then the output divide
-    clear_errors();
-    write_pair(MULTIPLY, 8'd12, OUTPUT, 8'd2);
-    read_register(STATUS, status);
-    read_register(MULTIPLY, n);
-    read_register(OUTPUT, divide);
-    check("back_to_back_n_first_read", status[WRITE_ERROR_BIT] && n == 8'd12 && divide == 8'd0,
-          $sformatf("write_error %b, N %0d, divide code %0d", status[WRITE_ERROR_BIT], n, divide));
-    wait_running(60.0, ok);
-    wait_ns(500.0);
-    measure_frequency(1000.0, frequency);
-    check("back_to_back_n_first_clkout", ok && NHALF == 3'd6 && OUTSEL == 2'd0 && frequency > 599.0e6 && frequency < 601.0e6,
-          $sformatf("NHALF %0d OUTSEL %0d, CLKOUT %0.3f MHz", NHALF, OUTSEL, frequency * 1.0e-6));
-
-    // the output divide, then N
-    clear_errors();
-    write_pair(OUTPUT, 8'd2, MULTIPLY, 8'd8);
-    read_register(STATUS, status);
-    read_register(MULTIPLY, n);
-    read_register(OUTPUT, divide);
-    check("back_to_back_divide_first_read", status[WRITE_ERROR_BIT] && n == 8'd12 && divide == 8'd2,
-          $sformatf("write_error %b, N %0d, divide code %0d", status[WRITE_ERROR_BIT], n, divide));
-    wait_running(10.0, ok);
-    wait_ns(500.0);
-    measure_frequency(1000.0, frequency);
-    check("back_to_back_divide_first_clkout", ok && NHALF == 3'd6 && OUTSEL == 2'd2 && frequency > 149.7e6 && frequency < 150.3e6,
-          $sformatf("NHALF %0d OUTSEL %0d, CLKOUT %0.3f MHz", NHALF, OUTSEL, frequency * 1.0e-6));
+    back_to_back_pair("back_to_back_n_first", MULTIPLY, 8'd12, OUTPUT, 8'd2, 8'd0, 60.0, 2'd0, 599.0e6, 601.0e6);
+    back_to_back_pair("back_to_back_divide_first", OUTPUT, 8'd2, MULTIPLY, 8'd8, 8'd2, 10.0, 2'd2, 149.7e6, 150.3e6);
 
     // relock, then N
     clear_errors();
