@@ -2,10 +2,10 @@
 
 .subckt rcc_dcctl VCP VI REF VL VH DC_EN DC_FUP DC_FDN DC_FINE TRIM3 TRIM2 TRIM1 TRIM0 IBIAS CMP_HI CMP_LO VDD VSS
 
-* Mirror the reference
+* Terminate the bias current
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ 32 units of 0.31 uA, long for output resistance
-XMLP bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 2.5 uA into the pfet reference
-XMPB bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ pfet units of 0.31 uA
+XMAB amp_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 1.25 uA into the amplifier's pfet bias
+XMAP amp_p amp_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ pfet units of 0.31 uA
 
 * Compare VCP with VH
 XRHT high_tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=125.97 $ 126 kOhm, 2.7 uA at a 0.34 V tail
@@ -24,6 +24,81 @@ XML4 low_out low_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 * Invert REF
 XMCK1 ref_b REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives both latches, still a small load on the 1 kOhm input
 XMCK2 ref_b REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives both latches, still a small load on the 1 kOhm input
+
+* Clock the two phases of the reference
+* bias_gone stops both phases in power-down, with the second one held high.
+XKB1 ref_stack ref_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XKB2 ref_buf bias_gone ref_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XKB3 ref_buf ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XKB4 ref_buf bias_gone VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XKB5 ref_gated_b ref_buf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+XKB6 ref_gated_b ref_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XKF1 first_stack ref_gated_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XKF2 first_raw second first_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XKF3 first_raw ref_gated_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XKF4 first_raw second VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XKF5 first_b first_raw VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+XKF6 first_b first_raw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XKF7 first first_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives one switch and the NOR
+XKF8 first first_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives one switch and the NOR
+XKS1 second_stack ref_buf VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XKS2 second_raw first second_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ wide for the series pair
+XKS3 second_raw ref_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XKS4 second_raw first VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+XKS5 second_b second_raw VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+XKS6 second_b second_raw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XKS7 second second_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives one switch and the NOR
+XKS8 second second_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives one switch and the NOR
+
+* Draw Cs VL from the sense node each period
+XCS sample VSS sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 m=8 mult=8 $ eight units of C1, so the step is a ratio of capacitors times VL
+XSS1 sense first sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, for little channel charge
+XSS2 sample second VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, for little channel charge
+XCF sense VSS sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 $ 0.18 pF holds the sense node while Cs takes its charge
+
+* Hold the sense node at VL
+XMAT amp_tail amp_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ 1.25 uA tail
+XMAA amp_diode VL amp_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard threshold lifts the tail above the follower's gate
+XMAS sense_gate sense amp_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMAA
+XMAC amp_diode amp_diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMAD sense_gate amp_diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XCC sense_gate VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF dominant pole
+XMSF bias_p sense_gate follower_source VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide follower recharges the sense node within the phase
+
+* Connect the follower while Cs is on the sense node
+* Without this switch the follower keeps lifting the sense node after Cs has left it, and a start from
+* the operating point's gate level then takes several periods of extra charge through XMPB.
+XFN1 follow_on first_b follow_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XFN2 follow_stack alive VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the stack
+XFN3 follow_on first_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND
+XFN4 follow_on alive VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND
+XFS follower_source follow_on sense VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against the follower's peak current
+
+* Mirror the reference
+XMPB bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16 $ pfet units of 0.33 uA at tt
+XMPN bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32 $ 32 units into the nfet reference
+XMRN bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ nfet units of 0.33 uA at tt
+
+* Hold the reference while REF is stopped
+* A pump cap charged while REF is low keeps alive high. Once REF stops, a bias unit drains alive and a
+* copy of IBIAS takes the place of Cs, so the operating point and a stopped REF hold about the tt current.
+XIP1 tick second_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XIP2 alive first_b tick VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XIC1 VSS tick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF pump cap
+XIC2 VSS alive VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 34 fF keeps the droop under 0.1 V a period
+XID alive IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XII1 idle alive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up puts the threshold near 0.5 V
+XII2 idle alive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+XIS1 idle_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15 $ 15 units, near Cs VL f at tt
+XIS2 sense idle idle_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* Release the follower in power-down
+* IBIAS stops in power-down and leaves the amplifier's output floating, so a weak pull-up turns a clamp on
+* and stops the phases.
+XBG1 bias_gone IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units, still 1.5 uA where IBIAS is least
+XBG2 bias_gone VSS pull_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two of the longest pfet, under 0.5 uA at ff, 1.89 V and -40 C
+XBG4 pull_stack VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two of the longest pfet, under 0.5 uA at ff, 1.89 V and -40 C
+XBG3 sense_gate bias_gone VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp
 
 * Latch the comparators
 * Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides on the
@@ -116,8 +191,8 @@ XGF1 fine_b DC_FINE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 XGF2 fine_b DC_FINE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static
 
 * Sink the recentring current
-XMRF sink_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ 3 units, the fine sixteenth
-XMRC sink_coarse IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45 mult=45 $ 45 units, 14.06 uA
+XMRF sink_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ 3 units, the fine sixteenth
+XMRC sink_coarse bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45 mult=45 $ 45 units, 14.06 uA
 XSRC sink_tail fine_b sink_coarse VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ coarse select
 XSRO VCP down sink_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide for a low drop, VCP down to 0.45 V
 XSRD VDD down_b sink_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the output side
@@ -130,11 +205,11 @@ XSPO VCP up_b source_tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XSPD VSS up source_tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the output side
 
 * Trim the compensating reference
-XMDB icomp_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24 $ base of 24 units
-XMD3 trim_leg3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ MSB, 8 units
-XMD2 trim_leg2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
-XMD1 trim_leg1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
-XMD0 trim_leg0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB, one unit
+XMDB icomp_p bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 mult=24 $ base of 24 units
+XMD3 trim_leg3 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ MSB, 8 units
+XMD2 trim_leg2 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+XMD1 trim_leg1 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+XMD0 trim_leg0 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB, one unit
 XSD3 icomp_p TRIM3 trim_leg3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XSD2 icomp_p TRIM2 trim_leg2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XSD1 icomp_p TRIM1 trim_leg1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -174,6 +249,11 @@ cw_vi_copy vi_copy VSS 2f
 cw_high_out high_out VSS 1f
 cw_low_out low_out VSS 1f
 cw_ref_b ref_b VSS 2f
+cw_sample sample VSS 1f
+cw_sense sense VSS 2f
+cw_sense_gate sense_gate VSS 1f
+cw_first first VSS 1f
+cw_second second VSS 1f
 cw_high_set high_set VSS 0.5f
 cw_high_reset high_reset VSS 0.5f
 cw_low_set low_set VSS 0.5f
