@@ -244,27 +244,32 @@ if slope_up < 0.01 | slope_dn < 0.01 | gain < 20 | gain > 80
 end
 echo "filter: VCP moves $&gain times VI under the pump"
 
+* Hold the preset for eight more REF periods in the fine and trim runs
+* The recentring current's reference is switched by REF and settles within about eight periods of
+* REF's first edge, so every event of these runs comes 160 ns later than the pump calibration's times.
+alter @vpre[pwl] = [ 0 $&supply 170n $&supply 170.1n 0 ]
+
 * Measure the fine steps at TRIM = 8 as the logic drives a walk
 * DC_FINE rises a cycle before the first fine event and falls a cycle after the last, and each walk
 * steps every second cycle. The second step of each walk is the one the count uses.
 echo "filter: fine steps, DC_EN low"
-alter @vfine[pwl] = [ 0 0 30.45n 0 30.55n $&supply 210.45n $&supply 210.55n 0 ]
-alter @vfup[pwl] = [ 0 0 50.45n 0 50.55n $&supply 70.45n $&supply 70.55n 0 90.45n 0 90.55n $&supply 110.45n $&supply 110.55n 0 ]
-alter @vfdn[pwl] = [ 0 0 130.45n 0 130.55n $&supply 150.45n $&supply 150.55n 0 170.45n 0 170.55n $&supply 190.45n $&supply 190.55n 0 ]
-alter @vup[pwl] = [ 0 0 300n 0 ]
-alter @vupb[pwl] = [ 0 $&supply 300n $&supply ]
-alter @vdn[pwl] = [ 0 0 300n 0 ]
-alter @vdnb[pwl] = [ 0 $&supply 300n $&supply ]
-tran 0.2n 230n
-meas tran fine_c0 avg v(vcp) from=42n to=48n > /dev/null
-meas tran fine_c1 avg v(vcp) from=82n to=88n > /dev/null
-meas tran fine_c2 avg v(vcp) from=122n to=128n > /dev/null
-meas tran fine_c3 avg v(vcp) from=162n to=168n > /dev/null
-meas tran fine_c4 avg v(vcp) from=202n to=208n > /dev/null
-meas tran fine_i1 avg v(vi) from=82n to=88n > /dev/null
-meas tran fine_i2 avg v(vi) from=122n to=128n > /dev/null
-meas tran fine_i3 avg v(vi) from=162n to=168n > /dev/null
-meas tran fine_i4 avg v(vi) from=202n to=208n > /dev/null
+alter @vfine[pwl] = [ 0 0 190.45n 0 190.55n $&supply 370.45n $&supply 370.55n 0 ]
+alter @vfup[pwl] = [ 0 0 210.45n 0 210.55n $&supply 230.45n $&supply 230.55n 0 250.45n 0 250.55n $&supply 270.45n $&supply 270.55n 0 ]
+alter @vfdn[pwl] = [ 0 0 290.45n 0 290.55n $&supply 310.45n $&supply 310.55n 0 330.45n 0 330.55n $&supply 350.45n $&supply 350.55n 0 ]
+alter @vup[pwl] = [ 0 0 500n 0 ]
+alter @vupb[pwl] = [ 0 $&supply 500n $&supply ]
+alter @vdn[pwl] = [ 0 0 500n 0 ]
+alter @vdnb[pwl] = [ 0 $&supply 500n $&supply ]
+tran 0.2n 390n
+meas tran fine_c0 avg v(vcp) from=202n to=208n > /dev/null
+meas tran fine_c1 avg v(vcp) from=242n to=248n > /dev/null
+meas tran fine_c2 avg v(vcp) from=282n to=288n > /dev/null
+meas tran fine_c3 avg v(vcp) from=322n to=328n > /dev/null
+meas tran fine_c4 avg v(vcp) from=362n to=368n > /dev/null
+meas tran fine_i1 avg v(vi) from=242n to=248n > /dev/null
+meas tran fine_i2 avg v(vi) from=282n to=288n > /dev/null
+meas tran fine_i3 avg v(vi) from=322n to=328n > /dev/null
+meas tran fine_i4 avg v(vi) from=362n to=368n > /dev/null
 let const.fine_up_first = (fine_c1 - fine_c0)*1000
 let const.fine_up = (fine_c2 - fine_c1)*1000
 let const.fine_dn_first = (fine_c3 - fine_c2)*1000
@@ -280,24 +285,24 @@ end
 alter @vfine[pwl] = [ 0 0 1u 0 ]
 alter @vfup[pwl] = [ 0 0 1u 0 ]
 alter @vfdn[pwl] = [ 0 0 1u 0 ]
-alter @ven[pwl] = [ 0 0 15n 0 15.1n $&supply ]
+alter @ven[pwl] = [ 0 0 175n 0 175.1n $&supply ]
 
-* Time each pump pulse so VCP ends 60 mV past its threshold 3.3 ns after the REF edge at 30 ns
+* Time each pump pulse so VCP ends 60 mV past its threshold 3.3 ns after the REF edge at 190 ns
 * Ending just after an edge keeps the crossing far from both sampling edges.
 let width_up = (vhigh + 0.06 - vstart)/slope_up
 let width_dn = (vstart - vlow + 0.06)/slope_dn
-let up_a = (33.3 - width_up)*1n
+let up_a = (193.3 - width_up)*1n
 let up_b = up_a + 0.1n
-let dn_a = (33.3 - width_dn)*1n
+let dn_a = (193.3 - width_dn)*1n
 let dn_b = dn_a + 0.1n
-let end_a = 33.3n
-let end_b = 33.4n
+let end_a = 193.3n
+let end_b = 193.4n
 let up_pre = up_a - 2n
 let up_q = up_a - 0.5n
 let dn_pre = dn_a - 2n
 let dn_q = dn_a - 0.5n
 echo "filter: pulses of $&width_up ns up and $&width_dn ns down"
-if up_a < 14n | dn_a < 14n
+if up_a < 174n | dn_a < 174n
   echo "filter: a pump pulse would start too soon after the preset is released"
   let bad = 1
 end
@@ -326,17 +331,17 @@ while phase < 2
     * Push VCP over VH for a down event
     alter @vup[pwl] = [ 0 0 $&up_a 0 $&up_b $&supply $&end_a $&supply $&end_b 0 ]
     alter @vupb[pwl] = [ 0 $&supply $&up_a $&supply $&up_b 0 $&end_a 0 $&end_b $&supply ]
-    alter @vdn[pwl] = [ 0 0 100n 0 ]
-    alter @vdnb[pwl] = [ 0 $&supply 100n $&supply ]
-    tran 0.2n 126n
-    meas tran d_vi0_$tag avg v(vi) from=42n to=48n > /dev/null
-    meas tran d_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
-    meas tran d_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
-    meas tran d_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
+    alter @vdn[pwl] = [ 0 0 300n 0 ]
+    alter @vdnb[pwl] = [ 0 $&supply 300n $&supply ]
+    tran 0.2n 286n
+    meas tran d_vi0_$tag avg v(vi) from=202n to=208n > /dev/null
+    meas tran d_vi1_$tag avg v(vi) from=280n to=286n > /dev/null
+    meas tran d_vcp0_$tag avg v(vcp) from=202n to=208n > /dev/null
+    meas tran d_vcp1_$tag avg v(vcp) from=280n to=286n > /dev/null
     meas tran d_pre_$tag avg v(vi) from=$&const.up_pre to=$&const.up_q > /dev/null
-    meas tran d_q_$tag integ i(vmcp) from=$&const.up_q to=48n > /dev/null
-    meas tran d_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
-    meas tran d_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
+    meas tran d_q_$tag integ i(vmcp) from=$&const.up_q to=208n > /dev/null
+    meas tran d_qrc_$tag integ i(vmrc) from=208n to=280n > /dev/null
+    meas tran d_qcomp_$tag integ i(vmcomp) from=208n to=280n > /dev/null
     let const.steps_down[const.code] = (d_vi1_{$tag} - d_vi0_{$tag})*1000
     let const.vcp_down[const.code] = (d_vcp1_{$tag} - d_vcp0_{$tag})*1000
     let const.qrc_down[const.code] = d_qrc_{$tag}*1e15
@@ -351,19 +356,19 @@ while phase < 2
     end
 
     * Pull VCP under VL for an up event
-    alter @vup[pwl] = [ 0 0 100n 0 ]
-    alter @vupb[pwl] = [ 0 $&supply 100n $&supply ]
+    alter @vup[pwl] = [ 0 0 300n 0 ]
+    alter @vupb[pwl] = [ 0 $&supply 300n $&supply ]
     alter @vdn[pwl] = [ 0 0 $&dn_a 0 $&dn_b $&supply $&end_a $&supply $&end_b 0 ]
     alter @vdnb[pwl] = [ 0 $&supply $&dn_a $&supply $&dn_b 0 $&end_a 0 $&end_b $&supply ]
-    tran 0.2n 126n
-    meas tran u_vi0_$tag avg v(vi) from=42n to=48n > /dev/null
-    meas tran u_vi1_$tag avg v(vi) from=120n to=126n > /dev/null
-    meas tran u_vcp0_$tag avg v(vcp) from=42n to=48n > /dev/null
-    meas tran u_vcp1_$tag avg v(vcp) from=120n to=126n > /dev/null
+    tran 0.2n 286n
+    meas tran u_vi0_$tag avg v(vi) from=202n to=208n > /dev/null
+    meas tran u_vi1_$tag avg v(vi) from=280n to=286n > /dev/null
+    meas tran u_vcp0_$tag avg v(vcp) from=202n to=208n > /dev/null
+    meas tran u_vcp1_$tag avg v(vcp) from=280n to=286n > /dev/null
     meas tran u_pre_$tag avg v(vi) from=$&const.dn_pre to=$&const.dn_q > /dev/null
-    meas tran u_q_$tag integ i(vmcp) from=$&const.dn_q to=48n > /dev/null
-    meas tran u_qrc_$tag integ i(vmrc) from=48n to=120n > /dev/null
-    meas tran u_qcomp_$tag integ i(vmcomp) from=48n to=120n > /dev/null
+    meas tran u_q_$tag integ i(vmcp) from=$&const.dn_q to=208n > /dev/null
+    meas tran u_qrc_$tag integ i(vmrc) from=208n to=280n > /dev/null
+    meas tran u_qcomp_$tag integ i(vmcomp) from=208n to=280n > /dev/null
     let const.steps_up[const.code] = (u_vi1_{$tag} - u_vi0_{$tag})*1000
     let const.vcp_up[const.code] = (u_vcp1_{$tag} - u_vcp0_{$tag})*1000
     let const.qrc_up[const.code] = 0 - u_qrc_{$tag}*1e15

@@ -19,18 +19,20 @@ def test_figures_missing_or_garbled_fail(log):
         model_deck.figures(log, ["qrc_dn"], "deck")
 
 
-def dc_inputs(error, step=0.03):
-    """Currents and charges of a DC control whose Icomp is off by error at TRIM = 8."""
+def dc_inputs(error, step=0.03, stopped=15e-6):
+    """Currents and charges of a DC control whose Icomp is off by error at TRIM = 8.
+
+    stopped is Irc at the operating points, where REF stands still, and 15 uA is the running current."""
     cb, c1 = 1.0, 44.0
-    charge = {"qrc_dn": -300e-15, "qcomp_dn": 300e-15 / 45 * (1 + error),
-              "qrc_up": 300e-15, "qcomp_up": -300e-15 / 45 * (1 + error)}
+    charge = {"irun_dn": -15e-6, "qrc_dn": -300e-15, "qcomp_dn": 300e-15 / 45 * (1 + error),
+              "irun_up": 15e-6, "qrc_up": 300e-15, "qcomp_up": -300e-15 / 45 * (1 + error)}
     currents = {}
     for event in ("dn", "up"):
         for code in range(16):
-            currents[f"irc_{event}_{code}"] = 15e-6
-            currents[f"icomp_{event}_{code}"] = 15e-6 / 45 * (1 + (code - 8) * step)
-        currents[f"irc_fine_{event}"] = 15e-6 / 16
-        currents[f"icomp_fine_{event}"] = 15e-6 / 45 / 16
+            currents[f"irc_{event}_{code}"] = stopped
+            currents[f"icomp_{event}_{code}"] = stopped / 45 * (1 + (code - 8) * step)
+        currents[f"irc_fine_{event}"] = stopped / 16
+        currents[f"icomp_fine_{event}"] = stopped / 45 / 16
     return currents, charge, {"c1_f": c1, "cb_f": cb}
 
 
@@ -44,6 +46,23 @@ def test_dc_ratio_error_and_best_code_both_signs(error, best):
     assert result["fine_division"] == pytest.approx(16)
     assert result["event_s"] == pytest.approx(20e-9)
     assert result["trim_step"] == pytest.approx(0.03, rel=1e-6)
+
+
+@pytest.mark.parametrize("stopped", [11e-6, 19e-6])
+def test_dc_current_comes_from_the_running_event(stopped):
+    currents, charge, capacitance = dc_inputs(0.05, stopped=stopped)
+    result = model_dcctl.dc_figures(currents, charge, capacitance)
+    assert result["irc_a"] == pytest.approx(15e-6)
+    assert result["event_s"] == pytest.approx(20e-9)
+    assert result["ratio_error"] == pytest.approx(0.05, abs=1e-9)
+    assert result["fine_division"] == pytest.approx(16)
+
+
+def test_dc_held_event_of_wrong_sign_fails():
+    currents, charge, capacitance = dc_inputs(0.0)
+    charge["irun_up"] = -charge["irun_up"]
+    with pytest.raises(BenchError):
+        model_dcctl.dc_figures(currents, charge, capacitance)
 
 
 def test_dc_charge_of_wrong_sign_fails():

@@ -12,8 +12,11 @@ xdcpi ibcpi ibcpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 vcp vcp 0 {0.6389*vdd}
 vvi vi 0 0.9
 
-* Park the controls, REF low, reset trim code
-vref ref 0 0
+* Drive REF at 50 MHz, because the recentring current's reference is switched by it
+vref refsrc 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+rref refsrc ref 1k
+
+* Park the controls, reset trim code
 ven en 0 0
 vfdn fdn 0 0
 vfup fup 0 0
@@ -25,6 +28,7 @@ vt0 t0 0 0
 
 xdcctl vcp vi ref vl vh en fup fdn fine t3 t2 t1 t0 ibias cmphi cmplo vdd 0 rcc_dcctl
 
+.options method=trap
 .control
 set num_threads=1
 op
@@ -37,44 +41,68 @@ set vhigh = "$&vhvalue"
 let ibdc_ua = @m.xdcctl.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "ibdc_ua = $&ibdc_ua"
 
-* Force a down event with VCP at VH
-echo "dcctl_current: down event, coarse and fine"
+* Each reading holds its event for 15 REF periods and averages the last five
+* The reference settles within about eight periods after REF starts, and a whole number of periods
+* takes out its ripple.
+
+* Force a down event with VCP at VH, REF still low at the operating point
+echo "dcctl_current: down event with REF stopped"
 alter vfdn dc = $sup
 alter vcp dc = $vhigh
 op
-let irc_down_ua = -i(vcp)*1e6
-let icomp_down_ua = i(vvi)*1e6
+let irc_stopped_ua = -i(vcp)*1e6
+echo "irc_stopped_ua = $&irc_stopped_ua"
+set irc_stopped = "$&irc_stopped_ua"
+
+* Force a down event with VCP at VH, REF running
+echo "dcctl_current: down event, coarse and fine"
+save all @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id]
+tran 0.2n 310n
+meas tran q_rc avg i(vcp) from=210n to=310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+meas tran q_ref avg @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id] from=210n to=310n
+let iref_ua = q_ref*1e6
+echo "iref_ua = $&iref_ua"
+let irc_down_ua = -q_rc*1e6
+let icomp_down_ua = q_comp*1e6
 let ratio_down = irc_down_ua/icomp_down_ua
+let irc_stopped_pct = ($irc_stopped/irc_down_ua - 1)*100
 echo "irc_down_ua = $&irc_down_ua"
 echo "icomp_down_ua = $&icomp_down_ua"
 echo "ratio_down = $&ratio_down"
+echo "irc_stopped_pct = $&irc_stopped_pct"
 set irc_coarse = "$&irc_down_ua"
 set icomp_coarse = "$&icomp_down_ua"
 
 * Measure the compensating current across the VI window
 alter vvi dc = 0.5
-op
-let icomp_low = i(vvi)*1e6
+tran 0.2n 310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let icomp_low = q_comp*1e6
 set icomp_at_low = "$&icomp_low"
 alter vvi dc = 1.3
-op
-let icomp_down_span_pct = (i(vvi)*1e6 - $icomp_at_low)/$icomp_coarse*100
+tran 0.2n 310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let icomp_down_span_pct = (q_comp*1e6 - $icomp_at_low)/$icomp_coarse*100
 echo "icomp_down_span_pct = $&icomp_down_span_pct"
 alter vvi dc = 0.9
 
 * Measure the recentring current after VCP moves by one event
 let lowered = $vhigh - 0.3
 alter vcp dc = $&lowered
-op
-let irc_down_span_pct = ($irc_coarse + i(vcp)*1e6)/$irc_coarse*100
+tran 0.2n 310n
+meas tran q_rc avg i(vcp) from=210n to=310n
+let irc_down_span_pct = ($irc_coarse + q_rc*1e6)/$irc_coarse*100
 echo "irc_down_span_pct = $&irc_down_span_pct"
 alter vcp dc = $vhigh
 
 * Divide by 16 in fine mode
 alter vfine dc = $sup
-op
-let fine_division_irc_down = $irc_coarse/(-i(vcp)*1e6)
-let fine_division_icomp_down = $icomp_coarse/(i(vvi)*1e6)
+tran 0.2n 310n
+meas tran q_rc avg i(vcp) from=210n to=310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let fine_division_irc_down = $irc_coarse/(-q_rc*1e6)
+let fine_division_icomp_down = $icomp_coarse/(q_comp*1e6)
 echo "fine_division_irc_down = $&fine_division_irc_down"
 echo "fine_division_icomp_down = $&fine_division_icomp_down"
 alter vfine dc = 0
@@ -84,9 +112,11 @@ alter vfdn dc = 0
 echo "dcctl_current: up event, coarse and fine"
 alter vfup dc = $sup
 alter vcp dc = $vlow
-op
-let irc_up_ua = i(vcp)*1e6
-let icomp_up_ua = -i(vvi)*1e6
+tran 0.2n 310n
+meas tran q_rc avg i(vcp) from=210n to=310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let irc_up_ua = q_rc*1e6
+let icomp_up_ua = -q_comp*1e6
 let ratio_up = irc_up_ua/icomp_up_ua
 echo "irc_up_ua = $&irc_up_ua"
 echo "icomp_up_ua = $&icomp_up_ua"
@@ -94,24 +124,29 @@ echo "ratio_up = $&ratio_up"
 set irc_coarse = "$&irc_up_ua"
 set icomp_coarse = "$&icomp_up_ua"
 alter vvi dc = 0.5
-op
-let icomp_low = -i(vvi)*1e6
+tran 0.2n 310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let icomp_low = -q_comp*1e6
 set icomp_at_low = "$&icomp_low"
 alter vvi dc = 1.3
-op
-let icomp_up_span_pct = (-i(vvi)*1e6 - $icomp_at_low)/$icomp_coarse*100
+tran 0.2n 310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let icomp_up_span_pct = (-q_comp*1e6 - $icomp_at_low)/$icomp_coarse*100
 echo "icomp_up_span_pct = $&icomp_up_span_pct"
 alter vvi dc = 0.9
 let raised = $vlow + 0.3
 alter vcp dc = $&raised
-op
-let irc_up_span_pct = ($irc_coarse - i(vcp)*1e6)/$irc_coarse*100
+tran 0.2n 310n
+meas tran q_rc avg i(vcp) from=210n to=310n
+let irc_up_span_pct = ($irc_coarse - q_rc*1e6)/$irc_coarse*100
 echo "irc_up_span_pct = $&irc_up_span_pct"
 alter vcp dc = $vlow
 alter vfine dc = $sup
-op
-let fine_division_irc_up = $irc_coarse/(i(vcp)*1e6)
-let fine_division_icomp_up = $icomp_coarse/(-i(vvi)*1e6)
+tran 0.2n 310n
+meas tran q_rc avg i(vcp) from=210n to=310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let fine_division_irc_up = $irc_coarse/(q_rc*1e6)
+let fine_division_icomp_up = $icomp_coarse/(-q_comp*1e6)
 echo "fine_division_irc_up = $&fine_division_irc_up"
 echo "fine_division_icomp_up = $&fine_division_icomp_up"
 alter vfine dc = 0
@@ -119,15 +154,17 @@ alter vfine dc = 0
 * Measure the trim range at the end codes, relative to TRIM = 8
 echo "dcctl_current: trim range"
 alter vt3 dc = 0
-op
-let trim_code0_pct = (-i(vvi)*1e6/$icomp_coarse - 1)*100
+tran 0.2n 310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let trim_code0_pct = (-q_comp*1e6/$icomp_coarse - 1)*100
 echo "trim_code0_pct = $&trim_code0_pct"
 alter vt3 dc = $sup
 alter vt2 dc = $sup
 alter vt1 dc = $sup
 alter vt0 dc = $sup
-op
-let trim_code15_pct = (-i(vvi)*1e6/$icomp_coarse - 1)*100
+tran 0.2n 310n
+meas tran q_comp avg i(vvi) from=210n to=310n
+let trim_code15_pct = (-q_comp*1e6/$icomp_coarse - 1)*100
 echo "trim_code15_pct = $&trim_code15_pct"
 .endc
 .end

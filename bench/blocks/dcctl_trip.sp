@@ -64,7 +64,13 @@ set vhigh = "$&vhvalue"
 
 * Run the pump against the recentring, up then down
 echo "dcctl_trip: thresholds on slow ramps, pump stuck up, then down"
+save all @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 2550n
+
+* Read the switched-capacitor reference before DC_EN rises
+meas tran iref avg @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id] from=90n to=110n
+let iref_ua = iref*1e6
+echo "iref_ua = $&iref_ua"
 
 * Average the crossings of the ramps up and down, so the comparator delay cancels
 * The comparator outputs are low while an event is due
@@ -107,6 +113,22 @@ let vcp_event_step_mv = (step_v1 - step_v0 - 0.07)*1000
 let window_mv = ($vhigh - $vlow)*1000
 echo "vcp_event_step_mv = $&vcp_event_step_mv"
 echo "window_mv = $&window_mv"
+
+* Take the first up event of the falling half the same way
+meas tran t_first_up when v(cmplo)=$half rise=1 from=1120n
+let edge_up = floor((t_first_up - 10n)/20n)*20n + 10n
+meas tran up_v0 find v(vcp) at=edge_up
+let edge_up_after = edge_up + 20n
+meas tran up_v1 find v(vcp) at=edge_up_after
+let vcp_event_step_up_mv = (up_v1 - up_v0 + 0.07)*1000
+echo "vcp_event_step_up_mv = $&vcp_event_step_up_mv"
+
+* Compare the larger step with the window
+let step_largest_mv = max(abs(vcp_event_step_mv), abs(vcp_event_step_up_mv))
+let step_window_pct = step_largest_mv/window_mv*100
+let step_margin_mv = window_mv - step_largest_mv
+echo "step_window_pct = $&step_window_pct"
+echo "step_margin_mv = $&step_margin_mv"
 let switch_delay_ns = (t_gate - edge)*1e9
 let event_duty_up = hi_duty/$sup
 let event_duty_down = lo_duty/$sup

@@ -51,9 +51,12 @@ cclo CMP_LO 0 10f
     lines.append(".endc")
     currents_deck = "\n".join(lines)
 
-    # Charge of one forced event at TRIM = 8, forced for one REF period half a ns after a REF edge
+    # Running current of an event held for five REF periods, then the charge of one forced event at TRIM = 8,
+    # forced for one REF period half a ns after a REF edge. The recentring current's reference is switched by
+    # REF and settles within about eight periods, so the operating points above give only ratios.
     ref = f"PULSE(0 {vdd} 9.95n 100p 100p 9.9n 20n)"
-    forced = f"PWL(0 0 50.45n 0 50.55n {vdd} 70.45n {vdd} 70.55n 0)"
+    forced = (f"PWL(0 0 170.45n 0 170.55n {vdd} 270.45n {vdd} 270.55n 0 "
+              f"330.45n 0 330.55n {vdd} 350.45n {vdd} 350.55n 0)")
     charge_decks = []
     for event, level, active, idle in (("dn", levels["vh"], "DC_FDN", "DC_FUP"), ("up", levels["vl"], "DC_FUP", "DC_FDN")):
         body = common.replace(f"vvcp VCP 0 {levels['vh']:.4f}", f"vvcp VCP 0 {level:.4f}") + f"""
@@ -66,9 +69,10 @@ ridle s_idle {idle} 1k
 {code_lines(["T3", "T2", "T1", "T0"], 8, vdd, "t")}
 .options method=trap
 .control
-tran 20p 100n 0 20p
-meas tran qrc_{event} integ i(vvcp) from=45n to=95n
-meas tran qcomp_{event} integ i(vvi) from=45n to=95n
+tran 20p 380n 0 20p
+meas tran irun_{event} avg i(vvcp) from=190n to=270n
+meas tran qrc_{event} integ i(vvcp) from=325n to=375n
+meas tran qcomp_{event} integ i(vvi) from=325n to=375n
 .endc
 """
         charge_decks.append((f"dcctl_charge_{event}", body))
@@ -76,8 +80,8 @@ meas tran qcomp_{event} integ i(vvi) from=45n to=95n
     names = [f"{kind}_{event}_{code}" for kind in ("irc", "icomp") for event in ("dn", "up") for code in range(16)]
     names += [f"{kind}_fine_{event}" for kind in ("irc", "icomp") for event in ("dn", "up")]
     currents = figures(logs[0], names, "dcctl_currents")
-    charge = figures(logs[1], ["qrc_dn", "qcomp_dn"], "dcctl_charge_dn")
-    charge.update(figures(logs[2], ["qrc_up", "qcomp_up"], "dcctl_charge_up"))
+    charge = figures(logs[1], ["irun_dn", "qrc_dn", "qcomp_dn"], "dcctl_charge_dn")
+    charge.update(figures(logs[2], ["irun_up", "qrc_up", "qcomp_up"], "dcctl_charge_up"))
     for event in ("dn", "up"):
         for kind in ("irc", "icomp"):
             if not currents[f"{kind}_{event}_8"] > 0:
@@ -109,13 +113,16 @@ def dc_figures(currents, charge, capacitance):
         result["codes"][code] = entry
     best = min(range(16), key=lambda code: abs(result["codes"][code]["error"]))
     result["best_code"] = best
-    result["irc_a"] = (currents["irc_dn_8"] + currents["irc_up_8"]) / 2
+    running = {"dn": -charge["irun_dn"], "up": charge["irun_up"]}
+    if not (running["dn"] > 0 and running["up"] > 0):
+        raise BenchError(f"a held event runs {running['dn']:.3e} A down and {running['up']:.3e} A up, not both positive")
+    result["irc_a"] = (running["dn"] + running["up"]) / 2
     result["ratio_error"] = result["codes"][8]["error"]
     steps = [result["codes"][code + 1]["error"] - result["codes"][code]["error"] for code in range(15)]
     result["trim_step"] = float(np.mean(steps)) / (1 + result["ratio_error"])
     fine = [currents[f"irc_{event}_8"] / currents[f"irc_fine_{event}"] for event in ("dn", "up")]
     fine += [currents[f"icomp_{event}_8"] / currents[f"icomp_fine_{event}"] for event in ("dn", "up")]
     result["fine_division"] = float(np.mean(fine))
-    result["event_s"] = q_rc["dn"] / currents["irc_dn_8"]
+    result["event_s"] = q_rc["dn"] / running["dn"]
     return result
 
