@@ -92,7 +92,7 @@ XII2 idle alive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XIS1 idle_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15 $ 15 units, near Cs VL f at tt
 XIS2 sense idle idle_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* Release the follower in power-down
+* Clamp the follower in power-down
 * IBIAS stops in power-down and leaves the amplifier's output floating, so a weak pull-up turns a clamp on
 * and stops the phases.
 XBG1 bias_gone IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units, still 1.5 uA where IBIAS is least

@@ -41,9 +41,10 @@ set vhigh = "$&vhvalue"
 let ibdc_ua = @m.xdcctl.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "ibdc_ua = $&ibdc_ua"
 
-* Each reading holds its event for 15 REF periods and averages the last five
-* The reference settles within about eight periods after REF starts, and a whole number of periods
-* takes out its ripple.
+* Each reading holds its event for 60 REF periods and averages the last five
+* The NMOS Icomp mirror settles with a time constant of about five periods after REF starts, and
+* takes a microsecond at the hot crossings, where the operating point's IBIAS copy is twice the running
+* current. A whole number of periods takes out the reference's ripple.
 
 * Force a down event with VCP at VH, REF still low at the operating point
 echo "dcctl_current: down event with REF stopped"
@@ -57,10 +58,10 @@ set irc_stopped = "$&irc_stopped_ua"
 * Force a down event with VCP at VH, REF running
 echo "dcctl_current: down event, coarse and fine"
 save all @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id]
-tran 0.2n 310n
-meas tran q_rc avg i(vcp) from=210n to=310n
-meas tran q_comp avg i(vvi) from=210n to=310n
-meas tran q_ref avg @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id] from=210n to=310n
+tran 0.2n 1210n
+meas tran q_rc avg i(vcp) from=1110n to=1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
+meas tran q_ref avg @m.xdcctl.xmrn.msky130_fd_pr__nfet_01v8[id] from=1110n to=1210n
 let iref_ua = q_ref*1e6
 echo "iref_ua = $&iref_ua"
 let irc_down_ua = -q_rc*1e6
@@ -76,13 +77,13 @@ set icomp_coarse = "$&icomp_down_ua"
 
 * Measure the compensating current across the VI window
 alter vvi dc = 0.5
-tran 0.2n 310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let icomp_low = q_comp*1e6
 set icomp_at_low = "$&icomp_low"
 alter vvi dc = 1.3
-tran 0.2n 310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let icomp_down_span_pct = (q_comp*1e6 - $icomp_at_low)/$icomp_coarse*100
 echo "icomp_down_span_pct = $&icomp_down_span_pct"
 alter vvi dc = 0.9
@@ -90,17 +91,17 @@ alter vvi dc = 0.9
 * Measure the recentring current after VCP moves by one event
 let lowered = $vhigh - 0.3
 alter vcp dc = $&lowered
-tran 0.2n 310n
-meas tran q_rc avg i(vcp) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_rc avg i(vcp) from=1110n to=1210n
 let irc_down_span_pct = ($irc_coarse + q_rc*1e6)/$irc_coarse*100
 echo "irc_down_span_pct = $&irc_down_span_pct"
 alter vcp dc = $vhigh
 
 * Divide by 16 in fine mode
 alter vfine dc = $sup
-tran 0.2n 310n
-meas tran q_rc avg i(vcp) from=210n to=310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_rc avg i(vcp) from=1110n to=1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let fine_division_irc_down = $irc_coarse/(-q_rc*1e6)
 let fine_division_icomp_down = $icomp_coarse/(q_comp*1e6)
 echo "fine_division_irc_down = $&fine_division_irc_down"
@@ -112,9 +113,9 @@ alter vfdn dc = 0
 echo "dcctl_current: up event, coarse and fine"
 alter vfup dc = $sup
 alter vcp dc = $vlow
-tran 0.2n 310n
-meas tran q_rc avg i(vcp) from=210n to=310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_rc avg i(vcp) from=1110n to=1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let irc_up_ua = q_rc*1e6
 let icomp_up_ua = -q_comp*1e6
 let ratio_up = irc_up_ua/icomp_up_ua
@@ -124,27 +125,27 @@ echo "ratio_up = $&ratio_up"
 set irc_coarse = "$&irc_up_ua"
 set icomp_coarse = "$&icomp_up_ua"
 alter vvi dc = 0.5
-tran 0.2n 310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let icomp_low = -q_comp*1e6
 set icomp_at_low = "$&icomp_low"
 alter vvi dc = 1.3
-tran 0.2n 310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let icomp_up_span_pct = (-q_comp*1e6 - $icomp_at_low)/$icomp_coarse*100
 echo "icomp_up_span_pct = $&icomp_up_span_pct"
 alter vvi dc = 0.9
 let raised = $vlow + 0.3
 alter vcp dc = $&raised
-tran 0.2n 310n
-meas tran q_rc avg i(vcp) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_rc avg i(vcp) from=1110n to=1210n
 let irc_up_span_pct = ($irc_coarse - q_rc*1e6)/$irc_coarse*100
 echo "irc_up_span_pct = $&irc_up_span_pct"
 alter vcp dc = $vlow
 alter vfine dc = $sup
-tran 0.2n 310n
-meas tran q_rc avg i(vcp) from=210n to=310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_rc avg i(vcp) from=1110n to=1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let fine_division_irc_up = $irc_coarse/(q_rc*1e6)
 let fine_division_icomp_up = $icomp_coarse/(-q_comp*1e6)
 echo "fine_division_irc_up = $&fine_division_irc_up"
@@ -154,16 +155,16 @@ alter vfine dc = 0
 * Measure the trim range at the end codes, relative to TRIM = 8
 echo "dcctl_current: trim range"
 alter vt3 dc = 0
-tran 0.2n 310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let trim_code0_pct = (-q_comp*1e6/$icomp_coarse - 1)*100
 echo "trim_code0_pct = $&trim_code0_pct"
 alter vt3 dc = $sup
 alter vt2 dc = $sup
 alter vt1 dc = $sup
 alter vt0 dc = $sup
-tran 0.2n 310n
-meas tran q_comp avg i(vvi) from=210n to=310n
+tran 0.2n 1210n
+meas tran q_comp avg i(vvi) from=1110n to=1210n
 let trim_code15_pct = (-q_comp*1e6/$icomp_coarse - 1)*100
 echo "trim_code15_pct = $&trim_code15_pct"
 .endc

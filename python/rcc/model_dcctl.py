@@ -53,10 +53,11 @@ cclo CMP_LO 0 10f
 
     # Running current of an event held for five REF periods, then the charge of one forced event at TRIM = 8,
     # forced for one REF period half a ns after a REF edge. The recentring current's reference is switched by
-    # REF and settles within about eight periods, so the operating points above give only ratios.
+    # REF, so the operating points above give only ratios, and the NMOS Icomp mirror takes about a
+    # microsecond to settle at the hot crossings, where the operating point's IBIAS copy is twice the current.
     ref = f"PULSE(0 {vdd} 9.95n 100p 100p 9.9n 20n)"
-    forced = (f"PWL(0 0 170.45n 0 170.55n {vdd} 270.45n {vdd} 270.55n 0 "
-              f"330.45n 0 330.55n {vdd} 350.45n {vdd} 350.55n 0)")
+    forced = (f"PWL(0 0 1010.45n 0 1010.55n {vdd} 1110.45n {vdd} 1110.55n 0 "
+              f"1170.45n 0 1170.55n {vdd} 1190.45n {vdd} 1190.55n 0)")
     charge_decks = []
     for event, level, active, idle in (("dn", levels["vh"], "DC_FDN", "DC_FUP"), ("up", levels["vl"], "DC_FUP", "DC_FDN")):
         body = common.replace(f"vvcp VCP 0 {levels['vh']:.4f}", f"vvcp VCP 0 {level:.4f}") + f"""
@@ -69,10 +70,10 @@ ridle s_idle {idle} 1k
 {code_lines(["T3", "T2", "T1", "T0"], 8, vdd, "t")}
 .options method=trap
 .control
-tran 20p 380n 0 20p
-meas tran irun_{event} avg i(vvcp) from=190n to=270n
-meas tran qrc_{event} integ i(vvcp) from=325n to=375n
-meas tran qcomp_{event} integ i(vvi) from=325n to=375n
+tran 20p 1220n 0 20p
+meas tran irun_{event} avg i(vvcp) from=1030n to=1110n
+meas tran qrc_{event} integ i(vvcp) from=1165n to=1215n
+meas tran qcomp_{event} integ i(vvi) from=1165n to=1215n
 .endc
 """
         charge_decks.append((f"dcctl_charge_{event}", body))
