@@ -35,7 +35,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
-| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period, so CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 1.5 × IB_DC moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. |
+| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period, so CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. Irc is (45/16) · Cs · VL · f_REF, where Cs is eight units of C1's MIM capacitor switched by REF between VL and VSS, so a coarse event moves VCP by about 0.535 × VL (15.9 µA at tt). It settles within about eight REF periods after REF starts, and the NMOS Icomp mirror of up events within about a microsecond. With REF stopped a copy of IBIAS holds it near its tt value, and in power-down it is zero. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
 | rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low, also with the ring stopped, and the first rising edge of CKV after RUN_CK rises raises CK2. |
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
@@ -143,7 +143,7 @@ Every row comes from bench/pfd_flags.py. The deck's earlier measurement in the n
 
 bench/filter.sp measures the step that each DC-control event leaves on Vi, with the real loads on both filter nodes: rcc_bias, the integral pump on Vcp, the idle proportional pump on Vp, rcc_dcctl, and the oscillator's input devices on Vi and Vp (the input transistors of rcc_vco and their summing diode, because the whole ring would force a 30 ps step on every run). A short calibration run first measures the integral pump's slope on Vcp and the ratio of the moves of Vcp and Vi under the pump (the gain, about 46). A second run measures the fine steps on Vcp at TRIM = 8, with DC_FINE raised one cycle before the first fine event and the events every second cycle, as the logic drives a walk. The second step in each direction is the one that the counts below use.
 
-The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. A run whose event moved Vcp by less than 0.15 V or more than 0.45 V prints no figure (the recentring step at the corners runs from about 0.25 V at slow to 0.35 V at fast in the model bench's DC-control runs).
+The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. The fine-step and trim runs hold the preset until 170 ns and fire their first event 200 ns after REF's first edge, because the recentring current's reference settles within about eight REF periods. A run whose event moved Vcp by less than 0.15 V or more than 0.45 V prints no figure (the recentring step at the corners is 0.28 V at slow to 0.30 V at fast in dcctl_trip.sp).
 
 At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock: at 1.71 and 1.89 V, towards VL and VH, first at about 1 mV a cycle from 18 mV short of the threshold and then at about 0.1 mV a cycle from 2 mV short of the last sample that did not trip. A 1 ns pulse pair drives the integral pump each cycle, the pulse towards the threshold slightly wider, and DC_EN rises eight cycles after the placing pulse, once Vcp and the preamplifiers have settled from it. The drift of equal pairs 30 mV inside each threshold sets the first approach's width, and the rate it reached sets the second's. An approach that misses is repeated up to twice with its width corrected, and one that misses three times is written as missed and counted in slow_missed. The eight approaches cost about 30 REF cycles each, and the second approach is not yet placed reliably against a mismatch sample's pump mismatch near the thresholds, so they run in the run without mismatch only. The rows of the specification are judged on the mismatch samples, so the slow approaches are printed there but gate nothing yet.
 

@@ -24,7 +24,7 @@ Every figure below comes from the runs that `make crossings` makes, on the schem
 | pfd_flags | rcc_pfd | holds | misses (one unlatched read) | holds | holds |
 | pump_dc | rcc_cp_prop, rcc_cp_int | misses (match) | misses (match) | misses (match) | holds |
 | filter_res | rcc_filter | holds | holds | holds | holds |
-| dcctl_trip | rcc_dcctl, rcc_filter, rcc_bias | holds | misses (recentring step) | misses (recentring step) | holds |
+| dcctl_trip | rcc_dcctl, rcc_filter, rcc_bias | holds | holds | holds | holds |
 | vco_start | rcc_vco | holds | holds | holds | holds |
 | vco_pd | rcc_vco, rcc_bias, rcc_filter | holds | holds | holds | holds |
 | div_start | rcc_div2, rcc_count | misses (N = 8 and 16) | misses (N = 8) | misses (N = 8) | misses (N = 8) |
@@ -125,40 +125,44 @@ R, Cp and the ripple pole have no limits of their own and enter the loop budget 
 
 ## DC control (dcctl_trip, dcctl_step, dcctl_current)
 
-The DC-control decks take VL, VH and every reference current from rcc_bias, as the macro does. IB_DC is a copy of the constant-gm current, so it follows the bias block's spread (6.3 µA at ss/high, 18.7 to 19.7 µA at the hot crossings), and the recentring step follows it. The step on Vcp must stay inside the window VH − VL (0.333 of VDD) with margin, so that an event never lands past the other threshold. At the two hot crossings it does not: the automatic down event moves Vcp by 634 and 670 mV against a 569 mV window, which the model bench shows as saturation alarms at the hot crossing (pending row crossing_hot_alarms). A reference for IB_DC taken from VL across a kit resistor held the step at 211 to 374 mV at every crossing, but shrank it at the slow corner until the slow loop no longer settled, so it is not in this revision (doc/failures.md). The figures below are from the decks of this revision, run with `bench/run_block.sh` at each crossing (schematic).
+The DC-control decks take VL, VH and IBIAS from rcc_bias, as the macro does. The recentring current's reference is a capacitor of eight C1 units switched at the REF rate between a node held at VL and VSS, so the step on Vcp is a capacitor ratio times VL and no longer follows the bias block's spread (6.2 to 6.3 µA at the cold crossings, 18.7 to 19.7 µA at the hot ones). The step must stay inside the window VH − VL (0.333 of VDD) with margin, so that an event never lands past the other threshold. It now takes 45.9 to 51.2% of the window at every crossing, where the constant-gm copy of the previous revision moved Vcp by 634 and 670 mV at the two hot crossings against a 569 mV window (doc/failures.md). The figures below are from the decks of this revision, run with `bench/run_block.sh` at each crossing (schematic).
 
 In dcctl_trip the integral pump is ramped at 0.07 V a cycle, the acquisition bound, and the DC control must hold Vcp inside the pump's compliance at the same crossing (pump_dc, at least 0.40 to 1.38 V). An event duty under 1 shows that recentring keeps up with the ramp. The trip levels come from the preamplifiers alone on a slow ramp with REF parked.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| ibdc_ua | none | 6.27 | 18.71 | 19.66 | 6.16 | |
-| trip_low_mv, offset_low_mv | none | 524.3, 2.4 | 545.9, 24.0 | 527.7, 5.9 | 583.0, 5.9 | |
-| trip_high_mv, offset_high_mv | none | 1087.1, -4.2 | 1091.1, -0.2 | 1090.1, -0.9 | 1203.8, -2.8 | |
-| Vcp range on the ramps (V) | inside the compliance | 0.447 to 1.165 | 0.407 to 1.204 | 0.461 to 1.211 | 0.496 to 1.293 | holds |
-| event_duty_up, event_duty_down | under 1 | 0.377, 0.390 | 0.125, 0.125 | 0.126, 0.125 | 0.390, 0.384 | holds |
-| vcp_event_step_mv (first down event, ramp removed) | inside the window (569 mV) | -158.0 | -597.0 | -617.3 | -160.1 | misses at both hot crossings |
-| cmp_delay_ns, switch_delay_ns | none | 0.754, 1.007 | 0.677, 0.858 | 0.922, 1.175 | 0.480, 0.620 | |
+| ibdc_ua | none | 6.27 | 18.71 | 19.66 | 6.16 |  |
+| iref_ua (NMOS reference of the recentring current) | none | 10.90 | 9.30 | 9.32 | 12.87 |  |
+| trip_low_mv, offset_low_mv | none | 524.3, 2.4 | 545.9, 24.0 | 527.7, 5.9 | 583.0, 5.9 |  |
+| trip_high_mv, offset_high_mv | none | 1087.1, -4.2 | 1091.1, -0.2 | 1090.1, -0.9 | 1203.8, -2.8 |  |
+| Vcp range on the ramps (V) | inside the compliance | 0.442 to 1.184 | 0.411 to 1.205 | 0.416 to 1.210 | 0.494 to 1.286 | holds |
+| event_duty_up, event_duty_down | under 1 | 0.227, 0.221 | 0.277, 0.285 | 0.278, 0.287 | 0.176, 0.184 | holds |
+| vcp_event_step_mv, vcp_event_step_up_mv (first events, ramp removed) | inside the window with margin | -269.0, 271.7 | -269.9, 263.5 | -261.0, 258.7 | -322.2, 319.3 | holds |
+| window_mv, step_window_pct | none | 569.4, 47.7 | 569.3, 47.4 | 569.2, 45.9 | 629.5, 51.2 |  |
+| cmp_delay_ns, switch_delay_ns | none | 0.730, 0.956 | 0.643, 0.816 | 0.920, 1.159 | 0.502, 0.631 |  |
 
 dcctl_step runs automatic events (a pump pulse carries Vcp past VH or VL), forced coarse events, and two fine walks as the logic drives them: DC_FINE rises one cycle before a walk's first fine event and falls on an edge with no event. Each fine step on Vi must stay under 0.5 mV.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -150.3, 147.4 | -569.3, 621.7 | -582.7, 651.6 | -144.6, 147.5 | misses at both hot crossings |
-| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | -154.4, 151.1 | -633.8, 621.1 | -669.5, 655.8 | -153.6, 148.6 | misses at both hot crossings |
-| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | 0.05, -0.43 | 0.63, -1.32 | 0.60, -1.45 | 0.06, -0.36 | |
-| vcp_fine_down_later_mv, vcp_fine_up_later_mv | none | -8.51, 6.92 | -37.98, 34.82 | -40.46, 36.63 | -7.61, 6.48 | |
-| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.149 | 0.321 | 0.377 | 0.086 | holds, 0.123 mV from the limit at ss/low |
+| vcp_forced_down_mv, vcp_forced_up_mv | inside the window (569 or 629 mV) | -263.4, 265.1 | -272.9, 277.4 | -269.1, 276.0 | -304.9, 310.8 | holds |
+| vcp_auto_down_mv, vcp_auto_up_mv | inside the window | -271.6, 268.2 | -294.9, 280.5 | -290.9, 280.1 | -319.8, 311.2 | holds |
+| vi_auto_down_mv, vi_auto_up_mv at TRIM = 8 | none here (the filter bench holds the trimmed step) | 0.03, -0.29 | 0.25, -1.57 | 0.26, -1.70 | 0.16, -0.40 |  |
+| vcp_fine_down_later_mv, vcp_fine_up_later_mv | none | -15.31, 16.05 | -12.85, 15.12 | -12.94, 14.88 | -17.48, 18.56 |  |
+| vi_fine_worst_mv (four fine steps) | under 0.5 | 0.113 | 0.213 | 0.135 | 0.190 | holds, 0.287 mV from the limit at worst |
 
-At the corners the same deck gives a worst fine step on Vi of 0.165 mV at tt, 0.196 mV at slow and 0.225 mV at fast, and automatic down events of 291, 259 and 347 mV on Vcp.
+At the corners the same deck gives a worst fine step on Vi of 0.146 mV at tt, 0.083 mV at slow and 0.169 mV at fast, and automatic down events of 306, 286 and 320 mV on Vcp. Its up events come 395 ns after REF's first edge, before the NMOS Icomp mirror has settled at the hot crossings (doc/failures.md), so vi_auto_up_mv there reads the unsettled ratio.
 
-dcctl_current holds Vcp and Vi with sources and reads the currents in DC.
+dcctl_current holds Vcp and Vi with sources, holds each event for 60 REF periods and reads each current as its mean over the last five. The operating point's IBIAS copy stands in for the reference while REF is stopped (irc_stopped_ua), which is why the NMOS Icomp mirror needs about a microsecond to settle at the hot crossings.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| irc_down_ua, irc_up_ua | none | 9.39, 9.22 | 28.12, 28.11 | 29.36, 29.34 | 9.43, 9.28 | |
-| ratio_down, ratio_up | none (trimmed) | 45.23, 43.26 | 44.66, 43.51 | 44.63, 43.74 | 45.07, 42.43 | |
-| fine_division_irc_down, fine_division_irc_up | 16 | 15.81, 15.93 | 15.83, 15.33 | 15.81, 15.87 | 15.81, 15.95 | |
-| trim_code0_pct, trim_code15_pct | none | -24.57, 21.46 | -24.60, 21.49 | -24.54, 21.48 | -24.60, 21.45 | |
+| irc_down_ua, irc_up_ua | none | 16.56, 16.50 | 12.86, 12.68 | 12.59, 12.47 | 19.66, 19.31 |  |
+| irc_stopped_ua (REF stopped) | none | 8.67 | 26.24 | 27.26 | 8.81 |  |
+| ratio_down, ratio_up | none (trimmed) | 45.21, 44.21 | 44.61, 42.36 | 44.58, 42.74 | 45.06, 42.77 |  |
+| fine_division_irc_down, fine_division_irc_up | 16 | 15.81, 15.88 | 15.83, 14.61 | 15.84, 15.87 | 15.79, 15.94 |  |
+| trim_code0_pct, trim_code15_pct | none | -24.65, 21.52 | -24.11, 21.28 | -23.92, 21.18 | -24.62, 21.47 |  |
+
 ## Oscillator start (vco_start)
 
 The deck ramps the supply from zero in 100 ns at bands 0, 32 and 63, then holds the ring halves in phase at band 32. It prints its figures only when every check passes: a first CKV edge after the ramp, the ring halves in antiphase over the last 30 ns, two CKV edges between 70 and 100 ns after the ramp for the duty cycle, and the escape from common mode. Start times run from the end of the ramp.

@@ -195,18 +195,40 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Events reached slowly moved Vi by three times the specification's 2 mV.** Neither comparator nor its sampling inverter regenerated, so at sub-millivolt overdrive the sampled outputs sat between the rails for several REF cycles, and the event's charge depended on how the threshold was reached (-6.1 mV on Vi after a 50 mV supply step in lock at tt). Fix: each preamplifier feeds a regenerative latch, precharged while REF is low and deciding on its rising edge, and an SR latch holds the decision for the period. A ramp of 0.2 mV a cycle at tt gives rail outputs every cycle.
 - **The first latch of the high comparator lost its gate drive at the cold crossing.** Its NMOS input pair had none at ss, 1.71 V, -40 °C, so in dcctl_trip.sp the comparator never fired and Vcp ran to 1.76 V. Fix: a PMOS input pair (Vcp within 0.437 to 1.180 V there).
-- **A recentring step that follows the constant-gm spread.** With IB_DC at 18.7 to 19.7 µA at the hot crossings and C1 low, a down event moves Vcp by about 0.63 V against the 0.569 V window (the model bench with the bias block measured 0.629 V at ff, passives low, 1.71 V, 125 °C), so a down event from VH lands below VL. First attempt: IB_DC as VL over a res_high_po resistor, set by an amplifier and a cascoded mirror (9.96 µA at tt, 8.84 to 10.81 µA at the crossings), which kept the step at 211 to 374 mV at the crossings (dcctl_trip.sp, schematic) and cut the hot crossing's model alarms from 63 to one. It also shrank the step at slow to 0.19 V, because R and C1 are both high there, and the slow loop then drifted to VL about every 95 cycles: its settling run found no state settled for 40 cycles and clear of VL for 78 more, and ended unlocked (`signoff sim` at slow, schematic). This revision therefore takes IB_DC from the constant-gm bias again, and the hot crossing stays on the pending list (crossing_hot_alarms). A reference that holds the step between the slow corner's 0.25 V and a hot crossing's window is still to be designed.
+- **A recentring step that follows the constant-gm spread.** With IB_DC at 18.7 to 19.7 µA at the hot crossings and C1 low, a down event moves Vcp by about 0.63 V against the 0.569 V window (the model bench with the bias block measured 0.629 V at ff, passives low, 1.71 V, 125 °C), so a down event from VH lands below VL. First attempt: IB_DC as VL over a res_high_po resistor, set by an amplifier and a cascoded mirror (9.96 µA at tt, 8.84 to 10.81 µA at the crossings), which kept the step at 211 to 374 mV at the crossings (dcctl_trip.sp, schematic) and cut the hot crossing's model alarms from 63 to one. It also shrank the step at slow to 0.19 V, because R and C1 are both high there, and the slow loop then drifted to VL about every 95 cycles: its settling run found no state settled for 40 cycles and clear of VL for 78 more, and ended unlocked (`signoff sim` at slow, schematic). That revision therefore took IB_DC from the constant-gm bias again, and the hot crossing stayed on the pending list (crossing_hot_alarms). The second attempt, a switched-capacitor reference inside rcc_dcctl, is described in the next section.
 - **The first amplifier of that IB_DC reference could not lift its output device's gate** with a low-threshold PMOS pair at ff/low, where the sense node sat at 0.415 V against VL of 0.522 V. Fix: a standard-threshold pair and a wide low-threshold NMOS output; the sense node follows VL within about 6 mV.
 - **The trip deck's delay read the latch's start-up.** The SR latch sits metastable at the operating point, so the first CMP_HI rise came 15 to 20 ns late. Fix: the delay is read from 120 ns.
 - **The filter bench voided every run at slow,** because its fixed 0.2 to 0.4 V check on the recentring step was narrower than the spread of the VL-over-R reference's step (0.19 V at slow). Fix: 0.15 to 0.45 V.
 - **Slow approaches placed too close tripped at once,** because Vcp settles by a few millivolts in the two cycles after the placing pulse. Fix: the placement is read at 109 ns and DC_EN rises eight cycles after it. The 0.1 mV a cycle approach is still hard to place, because the pump pair's charge is strongly non-linear in pulse width near the thresholds; in a `signoff sim` run at tt before the branches were merged, the approach towards VL at 1.89 V reached 0.35, -0.11 and 0.50 mV a cycle in three attempts and was printed as missed, and in the sign-off rehearsal of 287ded6 every approach at tt was placed and one at fast was missed.
 - **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
+## DC control, switched-capacitor reference (rcc_dcctl, 163 MOSFETs)
+
+- **Second attempt at the recentring step: a reference set by a capacitor ratio.** The recentring current no longer copies IB_DC. A capacitor Cs of eight units of C1's MIM unit is charged from a sense node in REF's high phase and emptied to VSS in its low phase, two non-overlapping phases apart. An amplifier holds the sense node at VL through a low-threshold NMOS follower, and the follower's drain current, Cs · VL · f_REF on average, is the PMOS reference of the up legs (XMPB, 16 units) and is copied into the NMOS reference of the down, compensating, fine and trim legs (XMPN into XMRN, 32 units each). Every leg count is unchanged, so each ratio stays: Irc/Icomp of down events is 44.83, 44.61 and 45.08 at tt, slow and fast (44.83, 44.60 and 45.06 with the constant-gm copy), the fine division 15.76 to 15.94, and the trim range -24.6 to +21.5% at every corner, as before (dcctl_current.sp, schematic). A coarse event lasts one REF period, so it moves Vcp by (45/16) · (Cs/C1) · VL, 22.5/44 of VL in the ideal. That is a capacitor ratio times VL, and VL follows VDD as the window does. The step comes out at 0.535 of VL at tt (the follower charges Cs slightly above VL, and the switch junctions add to Cs), and it is 45.9 to 51.2% of the window at the corners and the four crossings, so every event lands at least 300 mV clear of the other threshold (table below, first event of each direction in dcctl_trip.sp with the pump ramp removed, `bench/run_block.sh` on the schematic; the last column is the same deck on the constant-gm copy, from doc/crossings.md of the previous revision and a run of 5ccffaa at the corners). IBIAS still biases the amplifier, the VI follower, the idle path below and a power-down clamp, so the port list is unchanged. The new parts add 51 MOSFETs (two of them MOS capacitors) to the 112 of the constant-gm copy and about 25 MIM units (Cs of 8 units, 0.18 pF on the sense node and 0.2 pF on the amplifier's output), against 89 units in C1, C2 and Cb.
+
+| Corner or crossing | Down step (mV) | Up step (mV) | Window VH − VL (mV) | Larger step over window | IB_DC (µA) | Down step of the constant-gm copy (mV) |
+|---|---|---|---|---|---|---|
+| tt | -294.1 | 291.4 | 599.4 | 49.1% | 10.02 | -280.8 |
+| slow | -279.0 | 278.5 | 569.4 | 49.0% | 10.45 | -255.3 |
+| fast | -300.3 | 294.7 | 629.3 | 47.7% | 10.08 | -327.0 |
+| ss/high, 1.71 V, -40 °C | -269.0 | 271.7 | 569.4 | 47.7% | 6.27 | -158.0 |
+| ff/low, 1.71 V, 125 °C | -269.9 | 263.5 | 569.3 | 47.4% | 18.71 | -597.0 |
+| ss/low, 1.71 V, 125 °C | -261.0 | 258.7 | 569.2 | 45.9% | 19.66 | -617.3 |
+| ff/high, 1.89 V, -40 °C | -322.2 | 319.3 | 629.5 | 51.2% | 6.16 | -160.1 |
+
+- **The follower kept lifting the sense node after Cs had left it.** In the first version the follower conducted in both phases, so the sense node swung 143 mV peak to peak and rose about 45 mV above VL in the low phase. The operating point holds the follower's gate at its DC level, so after REF's first edge the sense node overshot, the first period took about 36% more charge than the settled ones through XMPB, and Irc overshot by 13% before it settled over about ten periods (Cs of four units then, a scratch deck that holds a forced down event from the operating point, tt, schematic). Fix: the follower connects to the sense node only in REF's high phase, or while REF is stopped. The sense node's mean then settles within two periods.
+- **The reference takes about eight REF periods to settle after REF starts.** At the operating point REF stands still and Cs draws nothing, so a copy of IBIAS (15 units) stands in on the sense node until a pump capacitor charged by the phases shows that REF runs. Each period's charge leaves a sawtooth of a few tens of millivolts on the PMOS reference, the first period starts it from the DC level, and the NMOS reference and the Icomp mirror follow with their own lag. Eight periods after REF's first edge, Irc is within 0.05% and Irc/Icomp of down events within 0.2% of their settled values at tt, slow and fast, with the idle copy at 15 units (a scratch deck that holds a forced down event from the operating point and averages each period, schematic). The idle copy sets Irc with REF stopped: 14.11 µA at tt, 11% under the running value, 14.65 µA at slow (-15%) and 14.30 µA at fast (+1%) (dcctl_current.sp, schematic). In the filter bench's trim runs the events came 40 ns after REF's first edge, so the trim chose its code on an unsettled ratio, and the nominal run at tt printed 0.749 mV for the slow approaches (events after 200 ns) against 0.303 mV for the pulse events (`signoff sim` at tt, samples 0, schematic). Fix: the filter bench holds its preset for 160 ns more in the fine-step and trim runs (the nominal run then trims to code 6, with 0.260 mV for the pulse events and 0.194 mV for the slow approaches), dcctl_current.sp reads every current as the mean of five REF periods (from 1.11 µs, for the entry below), dcctl_trip.sp prints the reference current before DC_EN rises at 110 ns, and the model bench reads Irc from an event held for five periods from 1.01 µs and the charge of one event at 1.17 µs, keeping its operating points for the ratios by code. dcctl_step.sp already waited (first event at 205 ns). The loop bench was not changed and not run: its DC_EN rises 10 ns after REF's first edge, so an event in its first few periods runs on a reference that may still be off by several percent, and the Vi step of such an event carries the lag of the Icomp mirror.
+- **The NMOS Icomp mirror of up events settles far more slowly than the reference.** Its diode (XMCM) carries about 0.33 µA into 32 long units of gate, a time constant of about five REF periods, which the constant-gm copy never showed because IBIAS stands still at the operating point. From the operating point's IBIAS copy, Icomp of a held up event is 2.0% under its settled value ten periods after REF's first edge at tt and 3.3% over it at fast, and at ff/low, 1.71 V, 125 °C, where the copy is twice the running current, it is 20% over after 20 periods and within 0.5% only after about 50 (the scratch deck above with an up event, tt, fast and ff/low, schematic). Settled, Irc/Icomp of up events is 42.87, 43.19 and 42.42 at tt, slow and fast, against 43.08, 43.50 and 42.75 for the constant-gm copy, and 42.44 at ff/low in the scratch deck (dcctl_current.sp, schematic). The first cut of the transient dcctl_current.sp averaged from 210 ns and read 43.51 at tt, 41.41 at fast and 30.8 to 52.8 at the crossings, so it now averages from 1.11 µs, and the model bench's held and single events now start after 1 µs. Not fixed in the filter bench, whose trim events at 190 ns see the up event's Icomp about 2% low at tt (about 0.1 mV on Vi), nor in dcctl_step.sp, whose up events at 405 ns carry part of it at the hot crossings. A lead of about 1 µs in those benches, or a faster NMOS Icomp mirror, would mend it.
+- **The filter bench's sample set moved with the netlist's device order.** Each mismatch sample draws its numbers device by device in netlist order, so the devices added ahead of the Icomp mirrors changed which draw each mirror takes. With the phases not yet gated by power-down, ten samples at tt gave 0.114 to 0.574 mV after trim and 0.289 to 0.880 mV at TRIM = 8; with this revision they give 0.100 to 0.836 mV after trim and 0.100 to 2.025 mV at TRIM = 8, where sample 1 carries 8.83 fC of Icomp on an up event against 7.02 fC without mismatch (both `signoff sim signoff/raisecapclock.toml filter --corner tt --samples 10`, schematic). The constant-gm copy gave 0.471 and 0.965 mV in the sign-off rehearsal of 287ded6. The run without mismatch gives 0.260 mV after trim (TRIM = 6), 0.549 mV at TRIM = 8, a capacitance ratio of 23.63 and one of eight slow approaches missed. The slow and fast corners were not run with this revision. The large up-event Icomp of sample 1 comes from the Icomp sink path, which this revision did not change but which now settles slowly (entry above), and is not explained yet.
+- **The leakage deck's supply current rose from 59 to 170 µA at tt.** Its operating point now leaves both SR latches at mid-rail (0.90 V on high_q and high_qb), where the constant-gm revision's operating point had found them at the rails (dcctl_leak.sp, schematic). This is the latches' metastable DC solution that REF's first edge resolves, as in the macro's power-down deck, and not a current of the reference. The leakage onto Vi is unchanged (0.014, 0.228 and 0.020 pA at 0.5 V at tt, slow and fast).
+- **Power-down left the amplifier's output floating.** IBIAS stops in power-down, so nothing drives the follower's gate while REF keeps switching Cs. Fix: a weak pull-up lifts a node (bias_gone) that IBIAS legs hold low while IBIAS flows, and that node clamps the follower's gate and stops both phases.
+- **The first power-down detector held the reference off at ff, 1.89 V, -40 °C.** One 0.42/20 µm PMOS pull-up carried 0.79 µA there against four IBIAS units at 6.2 µA of IBIAS, so bias_gone sat at 1.0 V with PD low (an operating point of rcc_bias and rcc_dcctl, schematic). Fix: eight units and two 0.42/20 µm PMOS in series (20 µm is the longest pfet_01v8 the kit models), 0.39 µA. bias_gone is now 5 to 12 mV with PD low at tt, fast and three crossings, and within 7 mV of VDD in power-down. The whole macro draws 35.88 µA in power-down with REF running at tt against 35.7 µA with the constant-gm copy, and 39.03 µA before the phases were stopped (vco_pd_macro.sp, schematic).
+
 ## Block decks at the crossings (make crossings)
 
 Figures in this section come from the runs of `make crossings` on the schematic (doc/crossings.md), unless an entry names a copy of a deck. The blocks are held as they are for the loop runs, so none of these is fixed yet.
 
-- **Reference currents of 6.2 to 19.6 µA at the crossings** against 10.0 to 10.4 µA at tt, slow and fast (bias_start.sp). The constant-gm core sets its current by XR1 (res_high_po) and the NMOS mobility, roughly as 1/(µ·R²), so the current rises with temperature and falls as the resistor corner rises. At the corners the two cancel, because slow pairs heat with high resistors and fast pairs cold with low ones, while the crossings pair them the other way. The pumps copy IB_CPP and IB_CPI, so Ip·R moves to 1.71 and 1.76 times its tt value at the two hot crossings, outside the ±35% that the loop budget gives Kp·Ip·R, and to 0.66 and 0.69 times at the cold ones. The recentring current is mirrored from IB_DC in the same way, so a DC-control event at the hot crossings should move Vcp by about 0.55 to 0.57 V, an estimate from IB with C1 at its tt value, against 0.57 V between VL and VH at 1.71 V. No deck or model run covers that yet. Not fixed. A pump reference made as a fixed voltage over a res_high_po that tracks R would hold Ip·R instead.
+- **Reference currents of 6.2 to 19.6 µA at the crossings** against 10.0 to 10.4 µA at tt, slow and fast (bias_start.sp). The constant-gm core sets its current by XR1 (res_high_po) and the NMOS mobility, roughly as 1/(µ·R²), so the current rises with temperature and falls as the resistor corner rises. At the corners the two cancel, because slow pairs heat with high resistors and fast pairs cold with low ones, while the crossings pair them the other way. The pumps copy IB_CPP and IB_CPI, so Ip·R moves to 1.71 and 1.76 times its tt value at the two hot crossings, outside the ±35% that the loop budget gives Kp·Ip·R, and to 0.66 and 0.69 times at the cold ones. The recentring current was mirrored from IB_DC in the same way, so a DC-control event at the hot crossings should move Vcp by about 0.55 to 0.57 V, an estimate from IB with C1 at its tt value, against 0.57 V between VL and VH at 1.71 V. The switched-capacitor reference above no longer follows IB_DC. The pumps are not fixed. A pump reference made as a fixed voltage over a res_high_po that tracks R would hold Ip·R instead.
 - **Bias start of 537 ns at ss, 1.71 V, -40 °C** against the 0.5 µs planned for the block (502 ns at slow in the same deck). It stays inside the 2 µs that the cold-start budget gives the bias. Not fixed.
 - **Pump up and down currents differ by more than 2% at three crossings** (pump_dc.sp, ideal 10 µA bias). At ss, 1.71 V, -40 °C the up current sits 5.1% (proportional) and 3.3% (integral) under the down current across the whole window, so the cause is the ratio of the references rather than headroom. Both references are width-trimmed copies of their legs (XMPR at 5.488 µm against 5 µm legs, XMNR at 2.162 µm against 2 µm), and that ratio holds only near the tt point where it was trimmed, which the earlier entries on the pump's mismatch already point to. At the hot crossings the proportional up current at code 15 falls 2.6 to 4.1% between 0.9 and 1.25 V, where the PMOS legs and cascode run short of headroom at 1.71 V, and the integral pump at code 15 is 3.0 to 4.6% off at 0.45 V. The slow corner already misses at code 15 in the same deck (5.07% proportional over 0.55 to 1.25 V, 2.26% integral). Not fixed. An equal-finger reference on both sides is the next step.
 - **pump_dc.sp reads the proportional worst over 0.45 to 1.30 V** instead of 0.55 to 1.25 V, because `if $pump = prop` compares strings, which never match in an ngspice `if` (see the divider entries above). Its mismatch_worst_pct_prop figures therefore come from Vp = 1.30 V where they peak: 3.15% at slow is 2.39% over the proportional window, and 8.28% at ss, 1.71 V, 125 °C is 5.23% (copies of the deck that scan 0.55 to 1.25 V). Not fixed in the deck. A numeric code for the pump would mend it.

@@ -100,7 +100,7 @@ The committed sets come from model/params/blocks.json, the dictionaries that the
 | cp_vp_min_v, cp_vp_max_v, cp_vcp_min_v, cp_vcp_max_v | V | compliance from code 8 to 15: the up/down ratio within 2% of its value at 0.9 V and each current within 10% of its own | pump_dc deck, 10% only |
 | c1_f, cb_f, c2_f | F | filter capacitances | filter_cap deck |
 | r_ohm, cp_f | Ω, F | R with the kit's temperature coefficient applied, and Cp | filter_res deck |
-| dc_irc_a | A | Irc, mean of down and up | dcctl_current deck |
+| dc_irc_a | A | Irc, mean of down and up | model bench's DC-control run, an event held for five REF periods once the reference has settled |
 | dc_ratio_error_down, dc_ratio_error_up | 1 | ε at TRIM = 8 | dcctl_step deck, Vi step of an automatic event over the step one TRIM code moves divided by dc_trim_step |
 | dc_trim_step | 1 | relative change of Icomp a code | dcctl_current deck, end codes |
 | dc_fine_division | 1 | division by DC_FINE | dcctl_current deck |
