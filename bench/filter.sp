@@ -36,16 +36,11 @@ rt1 t1src t1 1k
 rt0 t0src t0 1k
 
 * Drive the integral pump in place of the PFD
-* The control section rewrites these waveforms for each run. The pulse sources in series add a pulse
-* pair each REF cycle for a slow approach, as the PFD gives in lock, and are idle otherwise.
-vup upsrc upmid pwl(0 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0)
-vupb upbsrc upbmid pwl(0 {vdd} 21n {vdd} 21.1n 0 26n 0 26.1n {vdd})
-vdn dnsrc dnmid pwl(0 0 36n 0 36.1n {vdd} 41n {vdd} 41.1n 0)
-vdnb dnbsrc dnbmid pwl(0 {vdd} 36n {vdd} 36.1n 0 41n 0 41.1n {vdd})
-vupc upmid 0 pulse(0 0 1u 100p 100p 1n 20n)
-vupbc upbmid 0 pulse(0 0 1u 100p 100p 1n 20n)
-vdnc dnmid 0 pulse(0 0 1u 100p 100p 1n 20n)
-vdnbc dnbmid 0 pulse(0 0 1u 100p 100p 1n 20n)
+* The control section rewrites these waveforms for each run.
+vup upsrc 0 pwl(0 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0)
+vupb upbsrc 0 pwl(0 {vdd} 21n {vdd} 21.1n 0 26n 0 26.1n {vdd})
+vdn dnsrc 0 pwl(0 0 36n 0 36.1n {vdd} 41n {vdd} 41.1n 0)
+vdnb dnbsrc 0 pwl(0 {vdd} 36n {vdd} 36.1n 0 41n 0 41.1n {vdd})
 rup upsrc up 1k
 rupb upbsrc upb 1k
 rdn dnsrc dn 1k
@@ -93,9 +88,13 @@ cwvcp vcp 0 2f
 cwvp vp 0 2f
 cwsum sum 0 2f
 
-* Tell the control section whether the run has mismatch
-vmismatch mismatch 0 {MC_MM_SWITCH}
-rmismatch mismatch 0 1meg
+* Hold VCP at AIM, then let it drift
+* Both are off outside the slow approaches. The hold is a conductance that HOLD scales to zero, so it
+* leaves no charge on VCP when it lets go.
+vaim aim 0 0
+vhold hold 0 pwl(0 0 1u 0)
+bhold vcp 0 i = v(hold)*(v(vcp) - v(aim))*10m
+idrift 0 vcp pwl(0 0 1u 0)
 
 * Copy the drawn capacitors alone, for the denominator of the ratio
 xd1 drawn 0 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 m=44 mult=44
@@ -112,12 +111,10 @@ op
 let supply = v(vdd)
 let vhigh = v(vh)
 let vlow = v(vl)
-let mismatch = v(mismatch)
 setplot const
 let supply = op1.supply
 let vhigh = op1.vhigh
 let vlow = op1.vlow
-let mismatch = op1.mismatch
 let half = supply/2
 let bad = 0
 let ran = vector(16)*0
@@ -160,25 +157,33 @@ let slow_cycles = vector(8)*0
 let slow_step = vector(8)*0
 let slow_vcp = vector(8)*0
 let slow_missed = vector(8)*0
-let before = 0
-let measured = 0
-let slow = 1
-let drift_high = 0
-let drift_low = 0
-let landed_high = 0
-let correction = 0
+let cnode = 0
+let untripped = 0
+let cycles_min = 0
+let chain = 0
+let reached = 0
+let slot = 0
+let trip_offset = vector(2)*0
+let known = vector(2)*0
+let slow_run = 0
+let slow_case = 0
+let slow_stage = 0
 let retreat = 0
+let cycles_max = 0
+let current = 0
 let attempt = 0
 let done = 0
 let number = 0
-let reached = 0
-let trip_at = 0
 let tripped = 0
+let stopped_at = 0
+let resume_at = 0
+let event_at = 0
+let last_edge = 0
 let cycles = 0
 let edge = 0
+let at0 = 0
 let at1 = 0
 let at2 = 0
-let at3 = 0
 let at4 = 0
 let at5 = 0
 let at6 = 0
@@ -187,31 +192,14 @@ let from1 = 0
 let to1 = 0
 let from2 = 0
 let to2 = 0
-let late = 0
-let landed_low = 0
 let toward = 0
-let extra = 0
-let extra_first = 0
-let aim = 0
-let landed = 0
 let index = 0
-let s_up = 0
-let s_dn = 0
-let s_start = 0
 let s_vh = 0
 let s_vl = 0
+let s_level = 0
 let vs = 0
-let negative = 0
 let rate = 0
-let pair = 0
 let start = 0
-let width = 0
-let up_width = 0
-let dn_width = 0
-let pa = 0
-let pb = 0
-let up_pw = 0
-let dn_pw = 0
 let tstop = 0
 let threshold = 0
 let a = 0
@@ -233,16 +221,18 @@ meas tran cal_v1 avg v(vcp) from=30n to=33n > /dev/null
 meas tran cal_v2 avg v(vcp) from=45n to=48n > /dev/null
 meas tran cal_i0 avg v(vi) from=17n to=20n > /dev/null
 meas tran cal_i1 avg v(vi) from=30n to=33n > /dev/null
+meas tran cal_q integ i(vmcp) from=18.5n to=31.5n > /dev/null
 let const.slope_up = (cal_v1 - cal_v0)/5
 let const.slope_dn = (cal_v1 - cal_v2)/5
 let const.vstart = cal_v0
 let const.gain = (cal_v1 - cal_v0)/(cal_i1 - cal_i0)
+let const.cnode = cal_q/(cal_v1 - cal_v0)
 setplot const
-if slope_up < 0.01 | slope_dn < 0.01 | gain < 20 | gain > 80
+if slope_up < 0.01 | slope_dn < 0.01 | gain < 20 | gain > 80 | cnode < 0.5p | cnode > 2p
   echo "filter: pump calibration failed"
   let bad = 1
 end
-echo "filter: VCP moves $&gain times VI under the pump"
+echo "filter: VCP moves $&gain times VI under the pump, and VCP holds $&cnode F"
 
 * Measure the fine steps at TRIM = 8 as the logic drives a walk
 * DC_FINE rises a cycle before the first fine event and falls a cycle after the last, and each walk
@@ -414,34 +404,33 @@ end
 echo "filter: the trim ends at TRIM $&code after $&steps steps"
 
 * Approach VH and VL slowly at the chosen code, at both supply ends
-* A pulse pair each cycle, the up pulse wider for VH, moves VCP by the target rate. The first approach
-* at 1 mV a cycle starts 18 mV short of the threshold and finds the trip point within a millivolt,
-* and the approach at 0.1 mV a cycle starts 2 mV short of the last sample that did not trip. VCP
-* settles by a few millivolts in the two cycles after the placing pulse, so each placement is read
-* at 109 ns, and both approaches creep for eight cycles before DC_EN rises. The VI
-* step subtracts the pulse pairs' own share, measured on the cycle before the event.
-* Run the slow approach without mismatch only
-* The eight approaches cost about 30 REF cycles each, and the placing of the 0.1 mV approach is not
-* yet sure to succeed against a mismatch sample's pump mismatch near the thresholds. An approach that
-* fails three times is written as missed, and the post script prints the count.
-let slow = 1
-if mismatch > 0.5
-  let slow = 0
-  let index = 8
-  echo "filter: no slow approach in a mismatch sample"
-end
-let level = 0
-while index < 8
-  let const.slow_supply[index] = 1.71 + 0.18*floor(index/4)
-  let const.slow_direction[index] = 1 - 2*(floor(index/2) % 2)
-  let const.slow_target[index] = 1 - 0.9*(index % 2)
-  setplot const
-  let vs = slow_supply[index]
-  let negative = 0 - vs
-  set tag = "$&index"
+* In lock VCP reaches a threshold by a drift of well under a millivolt a cycle from leakage and pump
+* mismatch. A constant current into VCP stands for that drift here, with the pumps idle. The hold
+* places VCP at its start from the release of the preset to 40 ns, and the current takes over as the
+* hold lets go. At 1.71 V a first run at 5 mV a cycle finds each trip point, the approach at 1 mV a
+* cycle starts 4 mV short of its last sample that did not trip, and the approach at 0.1 mV a cycle
+* starts 0.5 mV short of that approach's own. At 1.89 V the approach at 1 mV a cycle starts from the
+* trip point that it found at 1.71 V, taken relative to VL or VH. A run stops at its event, or 80 ns
+* after it where the step is measured, so its cost follows the cycles that it took.
+let slow_run = 0
+while slow_run < 12
+  let slow_case = floor(slow_run/3)
+  let slow_stage = slow_run % 3
+  let index = 2*slow_case + slow_stage - 1
+  let vs = 1.71 + 0.18*floor(slow_case/2)
+  let toward = 2*(slow_case % 2) - 1
+  let slot = slow_case % 2
+  let rate = 5m
+  if slow_stage > 0
+    let const.slow_supply[index] = vs
+    let const.slow_direction[index] = 0 - toward
+    let const.slow_target[index] = 1 - 0.9*(slow_stage - 1)
+    setplot const
+    let rate = slow_target[index]*1m
+  end
 
-  * Calibrate the pump at this supply
-  if index % 4 = 0
+  * Set the supply and the code, then read the thresholds
+  if slow_run % 6 = 0
     destroy all
     alter vsup dc = $&vs
     alter @vref[pulse] = [ 0 $&vs 9.95n 100p 100p 9.9n 20n ]
@@ -454,223 +443,151 @@ while index < 8
     alter vt1 dc = $&level
     let level = vs*(code % 2)
     alter vt0 dc = $&level
-    echo "filter: slow approach at $&vs V, TRIM = $&code"
-    alter @ven[pwl] = [ 0 0 100n 0 ]
-    alter @vup[pwl] = [ 0 0 21n 0 21.1n $&vs 26n $&vs 26.1n 0 ]
-    alter @vupb[pwl] = [ 0 $&vs 21n $&vs 21.1n 0 26n 0 26.1n $&vs ]
-    alter @vdn[pwl] = [ 0 0 36n 0 36.1n $&vs 41n $&vs 41.1n 0 ]
-    alter @vdnb[pwl] = [ 0 $&vs 36n $&vs 36.1n 0 41n 0 41.1n $&vs ]
-    set tag = "$&index"
-    tran 0.2n 50n
-    meas tran s_v0_$tag avg v(vcp) from=17n to=20n > /dev/null
-    meas tran s_v1_$tag avg v(vcp) from=30n to=33n > /dev/null
-    meas tran s_v2_$tag avg v(vcp) from=45n to=48n > /dev/null
-    meas tran s_vh_$tag avg v(vh) from=45n to=48n > /dev/null
-    meas tran s_vl_$tag avg v(vl) from=45n to=48n > /dev/null
-    let const.s_up = (s_v1_{$tag} - s_v0_{$tag})/5
-    let const.s_dn = (s_v1_{$tag} - s_v2_{$tag})/5
-    let const.s_start = s_v0_{$tag}
-    let const.s_vh = s_vh_{$tag}
-    let const.s_vl = s_vl_{$tag}
-    setplot const
-    if s_up < 0.01 | s_dn < 0.01
-      echo "filter: pump calibration failed at $&vs V"
-      let bad = 1
-    end
-
-    * Measure the drift of 1 ns pulse pairs 30 mV inside each threshold
-    * The pump's up and down currents match less well near VH and VL than at mid-range. The first
-    * two cycles after the placing pulse are left out, because VCP still settles from it.
-    let pa = (33.3 - (s_vh - 0.03 - s_start)/s_up)*1n
-    let pb = pa + 0.1n
-    alter @vup[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 52n 0 52.1n $&vs 53.1n $&vs 53.2n 0 72n 0 72.1n $&vs 73.1n $&vs 73.2n 0 92n 0 92.1n $&vs 93.1n $&vs 93.2n 0 112n 0 112.1n $&vs 113.1n $&vs 113.2n 0 132n 0 132.1n $&vs 133.1n $&vs 133.2n 0 152n 0 152.1n $&vs 153.1n $&vs 153.2n 0 ]
-    alter @vupb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs 52n $&vs 52.1n 0 53.1n 0 53.2n $&vs 72n $&vs 72.1n 0 73.1n 0 73.2n $&vs 92n $&vs 92.1n 0 93.1n 0 93.2n $&vs 112n $&vs 112.1n 0 113.1n 0 113.2n $&vs 132n $&vs 132.1n 0 133.1n 0 133.2n $&vs 152n $&vs 152.1n 0 153.1n 0 153.2n $&vs ]
-    alter @vdn[pwl] = [ 0 0 1u 0 ]
-    alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
-    alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p 1n 20n ]
-    alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p 1n 20n ]
-    tran 0.5n 130n
-    meas tran s_hp_$tag find v(vcp) at=49n > /dev/null
-    meas tran s_h0_$tag find v(vcp) at=89n > /dev/null
-    meas tran s_h1_$tag find v(vcp) at=129n > /dev/null
-    let const.drift_high = (s_h1_{$tag} - s_h0_{$tag})/2
-    let const.landed_high = s_h0_{$tag} - (const.s_vh - 0.03)
-    setplot const
-    let pa = (33.3 - (s_start - s_vl - 0.03)/s_dn)*1n
-    let pb = pa + 0.1n
+    alter @ven[pwl] = [ 0 0 15n 0 15.1n $&vs ]
     alter @vup[pwl] = [ 0 0 1u 0 ]
     alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
-    alter @vdn[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 52n 0 52.1n $&vs 53.1n $&vs 53.2n 0 72n 0 72.1n $&vs 73.1n $&vs 73.2n 0 92n 0 92.1n $&vs 93.1n $&vs 93.2n 0 112n 0 112.1n $&vs 113.1n $&vs 113.2n 0 132n 0 132.1n $&vs 133.1n $&vs 133.2n 0 152n 0 152.1n $&vs 153.1n $&vs 153.2n 0 ]
-    alter @vdnb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs 52n $&vs 52.1n 0 53.1n 0 53.2n $&vs 72n $&vs 72.1n 0 73.1n 0 73.2n $&vs 92n $&vs 92.1n 0 93.1n 0 93.2n $&vs 112n $&vs 112.1n 0 113.1n 0 113.2n $&vs 132n $&vs 132.1n 0 133.1n 0 133.2n $&vs 152n $&vs 152.1n 0 153.1n 0 153.2n $&vs ]
-    alter @vdnc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-    alter @vdnbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-    alter @vupc[pulse] = [ 0 $&vs 52n 100p 100p 1n 20n ]
-    alter @vupbc[pulse] = [ 0 $&negative 52n 100p 100p 1n 20n ]
-    tran 0.5n 130n
-    meas tran s_lp_$tag find v(vcp) at=49n > /dev/null
-    meas tran s_l0_$tag find v(vcp) at=89n > /dev/null
-    meas tran s_l1_$tag find v(vcp) at=129n > /dev/null
-    let const.drift_low = (s_l1_{$tag} - s_l0_{$tag})/2
-    let const.landed_low = s_l0_{$tag} - (const.s_vl + 0.03)
+    alter @vdn[pwl] = [ 0 0 1u 0 ]
+    alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
+    op
+    let const.s_vh = v(vh)
+    let const.s_vl = v(vl)
     setplot const
-    alter @vupc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-    alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-    echo "filter: 1 ns pulse pairs drift $&drift_high V near VH and $&drift_low V near VL each cycle"
+    echo "filter: slow approaches at $&vs V, TRIM = $&code, VL $&s_vl V, VH $&s_vh V"
 
-    * Hold DC_EN low for eight cycles after the placing pulse
-    * The preamplifiers recover from the placing pulse over several cycles, during which a latch may
-    * read the threshold as crossed. The event counts from DC_EN, and one in its first two cycles
-    * sends the approach further out.
-    alter @ven[pwl] = [ 0 0 210.45n 0 210.55n $&vs ]
+    * Hold VCP only once the preset has let go, because the preset ties VCP to the level ladder
+    alter @vhold[pwl] = [ 0 0 10.1n 0 10.6n 1 40n 1 41n 0 ]
   end
 
-  * Place VCP short of the threshold with one pulse ending 3.3 ns after the REF edge at 30 ns
-  * Each pulse of the pair is 1 ns wide, where the pump's charge grows linearly with the width. The
-  * second approach corrects the first one's extra width by the rate that it reached. Each placing
-  * pulse is corrected by the landing error of the run before it. Near the threshold the pairs move
-  * VCP up to 0.45 mV a cycle less than 30 mV inside it, so the approaches aim at 1.3 and 0.18 mV a
-  * cycle, which reached 1.0 to 1.2 and 0.05 to 0.13 mV at tt. The rate reached is printed, and the
-  * post script holds it within a factor of 3 of nominal.
-  let rate = slow_target[index]*1.3e-3
-  if index % 2 = 1
-    let rate = 0.18e-3
+  * Start short of the threshold, then of the last sample that did not trip
+  let s_level = s_vl
+  set output = xdcctl.up
+  if toward > 0
+    let s_level = s_vh
+    set output = xdcctl.down
   end
-  let toward = 0 - drift_low
-  if slow_direction[index] < 0
-    let toward = drift_high
+  if slow_stage = 0
+    let start = s_level - toward*20m
+    let retreat = 20m
+    let cycles_max = 20
+    let cycles_min = 1
+    let chain = 0
   end
-  let extra = (rate - toward)/s_up
-  if slow_direction[index] > 0
-    let extra = (rate - toward)/s_dn
+  if slow_stage = 1
+    let start = untripped - toward*4m
+    let retreat = 5m
+    let cycles_max = 20
+    let cycles_min = 2
   end
-  let start = s_vh - 0.018
-  let correction = landed_high
-  let retreat = 0.01
-  if slow_direction[index] > 0
-    let start = s_vl + 0.018
-    let correction = landed_low
+  if slow_stage = 2
+    let start = untripped - toward*0.5m
+    let retreat = 0.5m
+    let cycles_max = 40
+    let cycles_min = 2
   end
-  if index % 2 = 1
-    let extra = extra_first + (rate - measured)/s_up
-    if slow_direction[index] > 0
-      let extra = extra_first + (rate - measured)/s_dn
-    end
-    let start = before + 0.002*slow_direction[index]
-    let correction = landed
-    let retreat = 0.002
-  end
+  let current = toward*cnode*rate/20n
+  let threshold = vs/2
+  let tstop = 140n + cycles_max*20n
 
-  * Try up to three times: a run that never trips, or trips on its first cycles, is repeated with
-  * the width corrected by the rate it reached, and in the second case further out
+  * Try up to three times
+  * A run that trips too soon starts again further out. One that trips too late or never starts again
+  * two cycles short of its last sample that did not trip.
   let attempt = 0
   let done = 0
+  if slow_stage = 0 & slow_case > 1 & known[slot] = 1
+    let untripped = s_level + trip_offset[slot]
+    let done = 3
+  end
+  if chain = 1
+    echo "filter: slow approach $&index has no trip point to start from and is written as missed"
+    let done = 2
+  end
   while done = 0
-    let aim = start - correction
-    if slow_direction[index] < 0
-      let width = (aim - s_start)/s_up
-      let up_width = 1 + extra
-      let dn_width = 1
-    else
-      let width = (s_start - aim)/s_dn
-      let up_width = 1
-      let dn_width = 1 + extra
-    end
-    let pa = (33.3 - width)*1n
-    let pb = pa + 0.1n
-    let up_pw = up_width*1n
-    let dn_pw = dn_width*1n
-    if pa < 14n | up_width < 0.1 | dn_width < 0.1
-      echo "filter: the slow approach cannot be placed"
-      let bad = 1
-    end
-    if slow_direction[index] < 0
-      alter @vup[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
-      alter @vupb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
-      alter @vdn[pwl] = [ 0 0 1u 0 ]
-      alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
-    else
-      alter @vup[pwl] = [ 0 0 1u 0 ]
-      alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
-      alter @vdn[pwl] = [ 0 0 $&pa 0 $&pb $&vs 33.3n $&vs 33.4n 0 ]
-      alter @vdnb[pwl] = [ 0 $&vs $&pa $&vs $&pb 0 33.3n 0 33.4n $&vs ]
-    end
-    alter @vupc[pulse] = [ 0 $&vs 52n 100p 100p $&up_pw 20n ]
-    alter @vupbc[pulse] = [ 0 $&negative 52n 100p 100p $&up_pw 20n ]
-    alter @vdnc[pulse] = [ 0 $&vs 52n 100p 100p $&dn_pw 20n ]
-    alter @vdnbc[pulse] = [ 0 $&negative 52n 100p 100p $&dn_pw 20n ]
-
-    * Run up to 26 cycles of approach with DC_EN high, then four after the event
-    * An event after 730 ns counts as none, because its step would run past the end.
-    let tstop = 810n
-    let threshold = vs/2
-    let number = 10*index + attempt
+    let number = 10*slow_run + attempt
     set tag = "$&number"
-    set output = xdcctl.up
-    if slow_direction[index] < 0
-      set output = xdcctl.down
-    end
+    alter vaim dc = $&start
+    alter @idrift[pwl] = [ 0 0 40n 0 41n $&current ]
+    stop when v($output) > $&threshold
     tran 0.5n $&tstop
     set approach = $curplot
-    meas tran s_p_$tag find v(vcp) at=109n > /dev/null
-    meas tran s_r1_$tag find v(vcp) at=769n > /dev/null
-    meas tran s_r2_$tag find v(vcp) at=809n > /dev/null
-    meas tran s_m_$tag max v($output) from=205n to=730n > /dev/null
-    let const.correction = s_p_{$tag} + 3*const.rate*const.slow_direction[const.index] - const.aim
-    let const.reached = (0 - const.slow_direction[const.index])*(s_r2_{$tag} - s_r1_{$tag})/2
-    let const.tripped = s_m_{$tag} - const.threshold
-    let b = s_p_{$tag}
-    echo "filter: slow approach $tag placed VCP at $&b V for $&const.start V"
+    let const.stopped_at = time[length(time) - 1]
     setplot const
-    let cycles = -1
-    if tripped < 0
-      echo "filter: slow approach $tag did not trip, reaching $&reached V a cycle at the end"
-      if slow_direction[index] < 0
-        let extra = extra + (rate - reached)/s_up
-      else
-        let extra = extra + (rate - reached)/s_dn
-      end
-    else
+
+    * Run on for four cycles after an event that came late enough
+    let edge = floor((stopped_at - 10n)/20n)*20n + 10n
+    if slow_stage > 0 & stopped_at < tstop - 1n & edge - 50n > cycles_min*20n - 1n
+      let resume_at = stopped_at + 80n
+      delete all
+      stop when time > $&resume_at
+      resume
+    end
+    delete all
+    setplot $approach
+    let const.tripped = vecmax(v($output)) - const.threshold
+    setplot const
+    let cycles = cycles_max + 1
+    let last_edge = 50n + (cycles_max + 4)*20n
+    if tripped > 0
       setplot $approach
-      meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=205n
-      let const.cycles = (floor((s_t_{$tag} - 10n)/20n)*20n + 10n - 210n)/20n
+      meas tran s_t_$tag when v($output)=$&const.threshold rise=1 from=15n > /dev/null
+      let const.event_at = s_t_{$tag}
       setplot const
-      if cycles < 0
-        echo "filter: slow approach $tag found no event edge"
-        let bad = 1
-        let done = 2
-      end
-      if cycles >= 0 & cycles < 2
-        setplot $approach
-        let trip_at = floor((s_t_{$tag} - 10n)/20n)*20n + 9n
-        meas tran s_q_$tag find v(vcp) at=$&trip_at > /dev/null
-        let const.reached = (0 - const.slow_direction[const.index])*(s_q_{$tag} - s_p_{$tag})/((trip_at - 109n)/20n)
-        setplot const
-        echo "filter: slow approach $tag tripped before it had approached, at $&reached V a cycle"
-        let start = start + retreat*slow_direction[index]
-        if slow_direction[index] < 0
-          let extra = extra + (rate - reached)/s_up
-        else
-          let extra = extra + (rate - reached)/s_dn
-        end
-      end
-      if cycles >= 2
-        let done = 1
-      end
+      let edge = floor((event_at - 10n)/20n)*20n + 10n
+      let cycles = floor((edge - 50n)/20n + 0.5)
+      let last_edge = edge - 20n
+    end
+    if cycles < cycles_min
+      echo "filter: slow run $tag tripped after $&cycles cycles, so it starts again further out"
+      let start = start - toward*retreat
+    end
+    if cycles > cycles_max
+      setplot $approach
+      meas tran s_e_$tag find v(vcp) at=$&const.last_edge > /dev/null
+      let const.start = s_e_{$tag} - const.toward*2*const.rate
+      setplot const
+      echo "filter: slow run $tag did not trip in time, so it starts again from $&start V"
+    end
+    if cycles >= cycles_min & cycles <= cycles_max
+      let done = 1
     end
     let attempt = attempt + 1
     if done = 0 & attempt = 3
-      echo "filter: slow approach $&index failed three times and is written as missed"
-      let slow_missed[index] = 1
+      echo "filter: slow run $&slow_run failed three times"
       let done = 2
     end
   end
+  if done = 2
+    let chain = 1
+    if slow_stage > 0
+      echo "filter: slow approach $&index is written as missed"
+      let slow_missed[index] = 1
+    end
+  end
 
-  * Measure the event of the approach that tripped
+  * Read the rate and the last sample that did not trip
+  * VCP is read 1 ns before each REF edge, where it is quiet.
   if done = 1
-    let edge = 210n + cycles*20n
+    let at0 = 49n
     let at1 = edge - 1n
     let at2 = edge - 21n
-    let at3 = edge - 41n
+    setplot $approach
+    meas tran s_c0_$tag find v(vcp) at=$&const.at0 > /dev/null
+    meas tran s_c1_$tag find v(vcp) at=$&const.at1 > /dev/null
+    meas tran s_c2_$tag find v(vcp) at=$&const.at2 > /dev/null
+    let const.untripped = s_c2_{$tag}
+    let const.reached = const.toward*(s_c1_{$tag} - s_c0_{$tag})/const.cycles*1000
+    setplot const
+    if slow_stage = 1 & slow_case < 2
+      let trip_offset[slot] = untripped - s_level
+      let known[slot] = 1
+    end
+    if slow_stage = 0
+      echo "filter: slow run $&slow_run at $&vs V, $&reached mV a cycle, last sample before the event $&untripped V"
+    end
+  end
+
+  * Measure the event
+  * The VI step subtracts the drift's own share, read over the cycle before the event.
+  if done = 1 & slow_stage > 0
     let at4 = edge - 5n
     let at5 = edge - 25n
     let at6 = edge - 2n
@@ -680,9 +597,6 @@ while index < 8
     let from2 = edge + 70n
     let to2 = edge + 76n
     setplot $approach
-    meas tran s_c1_$tag find v(vcp) at=$&const.at1 > /dev/null
-    meas tran s_c2_$tag find v(vcp) at=$&const.at2 > /dev/null
-    meas tran s_c3_$tag find v(vcp) at=$&const.at3 > /dev/null
     meas tran s_c4_$tag find v(vcp) at=$&const.at6 > /dev/null
     meas tran s_c5_$tag find v(vcp) at=$&const.at7 > /dev/null
     meas tran s_i4_$tag find v(vi) at=$&const.at4 > /dev/null
@@ -692,13 +606,9 @@ while index < 8
     let creep = s_i4_{$tag} - s_i5_{$tag}
     let creep_cp = s_c1_{$tag} - s_c2_{$tag}
     let const.slow_cycles[const.index] = const.cycles
-    let const.slow_rate[const.index] = abs(s_c1_{$tag} - s_c3_{$tag})*500
-    let const.slow_step[const.index] = (s_a_{$tag} - s_b_{$tag} - 4*creep)*1000
+    let const.slow_rate[const.index] = const.reached
+    let const.slow_step[const.index] = (s_a_{$tag} - s_b_{$tag} - 3.9*creep)*1000
     let const.slow_vcp[const.index] = (s_c5_{$tag} - s_c4_{$tag} - 2*creep_cp)*1000
-    let const.before = s_c2_{$tag}
-    let const.measured = abs(s_c1_{$tag} - s_c3_{$tag})/2
-    let const.landed = const.correction
-    let const.extra_first = const.extra
     setplot const
     let a = slow_rate[index]
     let b = slow_cycles[index]
@@ -710,13 +620,11 @@ while index < 8
       let bad = 1
     end
   end
-  alter @vupc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-  alter @vupbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-  alter @vdnc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
-  alter @vdnbc[pulse] = [ 0 0 1u 100p 100p 1n 20n ]
   setplot const
-  let index = index + 1
+  let slow_run = slow_run + 1
 end
+alter @idrift[pwl] = [ 0 0 1u 0 ]
+alter @vhold[pwl] = [ 0 0 1u 0 ]
 
 * Write the events, steps and capacitances for the post script, only when every run measured
 if ceff_up <= 0 | ceff_dn <= 0 | cdrawn <= 0
@@ -743,10 +651,7 @@ if bad = 0
   echo "fine_up_mv,fine_down_mv,gain,fine_up_first_mv,fine_down_first_mv,vi_fine_up_mv,vi_fine_down_mv" > filter_fine.csv
   echo "$&fine_up,$&fine_dn,$&gain,$&fine_up_first,$&fine_dn_first,$&vi_fine_up,$&vi_fine_dn" >> filter_fine.csv
   echo "code,supply_v,direction,target_mv,rate_mv,cycles,step_mv,vcp_step_mv" > filter_slow.csv
-  if slow = 0
-    echo "skipped" >> filter_slow.csv
-  end
-  let index = 8*(1 - slow)
+  let index = 0
   while index < 8
     let a = slow_supply[index]
     let b = slow_direction[index]

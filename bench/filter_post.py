@@ -84,12 +84,7 @@ def read_fine(path):
 
 
 def read_slow(path):
-    """Slow approaches by case, or None where the deck says that this run skipped them."""
-    if os.path.isfile(path):
-        with open(path) as handle:
-            lines = handle.read().split()
-        if lines == [",".join(SLOW_COLUMNS), "skipped"]:
-            return None
+    """Slow approaches by case, None for each case that the deck could not place."""
     if not os.path.isfile(path):
         raise ResultError(f"missing {path}")
     with open(path, newline="") as handle:
@@ -169,24 +164,53 @@ def trim_search(events, fine):
         path.append(code)
 
 
+class MissedApproach(ResultError):
+    pass
+
+
+def describe(key):
+    supply, direction, target = key
+    return f"{supply:g} V towards {'VL' if direction > 0 else 'VH'} at {target:g} mV a cycle"
+
+
+def worst_event(step_pulse, slow):
+    """Largest step magnitude over the pulse events and every slow approach."""
+    if not slow:
+        raise ResultError("no slow approach was run")
+    missed = [key for key, row in sorted(slow.items()) if row is None]
+    if missed:
+        raise MissedApproach(f"the slow approach at {describe(missed[0])} was missed, "
+                             f"with {len(missed)} missed in all, so step_mv is not printed")
+    steps = [number(step_pulse, "pulse step")] + [number(row["step_mv"], f"slow approach at {describe(key)}")
+                                                  for key, row in slow.items()]
+    return max(abs(step) for step in steps)
+
+
 def figures(events, fine, slow, caps):
+    """The figures by name; a name with the value None is not printed."""
     best, path = trim_search(events, fine)
-    slow = slow or {}
-    missed = sorted(key for key, row in slow.items() if row is None)
-    slow = {key: row for key, row in slow.items() if row is not None}
-    for key, row in slow.items():
+    placed = {key: row for key, row in slow.items() if row is not None}
+    for key, row in placed.items():
         if row["code"] != best:
             raise ResultError(f"slow approach {key} ran at code {row['code']:g}, not the chosen code {best}")
     step_pulse = worst_step(events[best])
-    step_slow = max((abs(row["step_mv"]) for row in slow.values()), default=0.0)
+    try:
+        step = worst_event(step_pulse, slow)
+        step_slow = max(abs(row["step_mv"]) for row in placed.values())
+    except MissedApproach as missed:
+        print(f"filter_post: {missed}", file=sys.stderr)
+        step = step_slow = None
+    ratios = [row["rate_mv"] / key[2] for key, row in placed.items()]
     ceff = min(caps["ceff_up_pf"], caps["ceff_down_pf"])
     return {
         "step_untrimmed_mv": worst_step(events[RESET_CODE]),
-        "step_mv": max(step_pulse, step_slow),
+        "step_mv": step,
         "step_pulse_mv": step_pulse,
         "step_slow_mv": step_slow,
-        "slow_events": len(slow),
-        "slow_missed": len(missed),
+        "slow_events": len(placed),
+        "slow_missed": len(slow) - len(placed),
+        "slow_rate_min_pct": 100 * min(ratios) if ratios else None,
+        "slow_rate_max_pct": 100 * max(ratios) if ratios else None,
         "trim_code": best,
         "trim_codes_visited": len(set(path)),
         "cap_ratio": ceff / caps["cdrawn_pf"],
@@ -212,7 +236,8 @@ def main(argv):
         print(f"filter_post: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

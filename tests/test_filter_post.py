@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import filter_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "filter_post")
-FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "slow_missed", "trim_code", "trim_codes_visited",
-           "cap_ratio", "ceff_pf", "fine_up_mv", "fine_down_mv")
+FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "slow_missed", "slow_rate_min_pct",
+           "slow_rate_max_pct", "trim_code", "trim_codes_visited", "cap_ratio", "ceff_pf", "fine_up_mv", "fine_down_mv")
 
 # Each case holds the codes that the trim visits from the reset code, in its order
 ANSWERS = {
@@ -78,6 +78,7 @@ def test_known_answer(tmp_path, capsys, name):
     assert code == 0
     check(figures, ANSWERS[name])
     assert figures["slow_events"] == 8
+    assert figures["slow_rate_min_pct"] == pytest.approx(90)
 
 
 def test_trim_follows_the_counts_not_the_smallest_step(tmp_path, capsys):
@@ -141,13 +142,10 @@ def test_reset_code_steps_print_untrimmed(tmp_path, capsys):
     assert figures["trim_code"] == 5
 
 
-def test_skipped_slow_approach_leaves_the_pulse_events(tmp_path, capsys):
+def test_skipped_slow_approach_fails(tmp_path, capsys):
     folder = copy_case(tmp_path, "trim_low")
     (folder / "filter_slow.csv").write_text(",".join(filter_post.SLOW_COLUMNS) + "\nskipped\n")
-    code, figures = run(folder, capsys)
-    assert code == 0
-    assert figures["slow_events"] == 0
-    assert figures["step_mv"] == pytest.approx(0.05)
+    failure(folder, capsys)
 
 
 @pytest.mark.parametrize("text", ["skipped\n", "{header}\nskipped\n{row}\n", "{header}\nskip\n"])
@@ -159,16 +157,46 @@ def test_garbled_skip_fails(tmp_path, capsys, text):
     failure(folder, capsys)
 
 
-def test_missed_approach_is_counted(tmp_path, capsys):
-    # The missed row held the worst step, so the worst of the rest is 0.06
+@pytest.mark.parametrize("missed_row", [2, 7])
+def test_missed_approach_withholds_the_step(tmp_path, capsys, missed_row):
+    # The row's figure must fail where an approach was missed, so step_mv is left out and the rest printed
     folder = copy_case(tmp_path, "trim_low")
     rows = iter(range(8))
-    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + ["missed"] * 4 if next(rows) == 2 else row)
-    code, figures = run(folder, capsys)
+    rewrite(folder / "filter_slow.csv", lambda row: row[:4] + ["missed"] * 4 if next(rows) == missed_row else row)
+    code = filter_post.main(["filter_post.py", str(folder)])
+    captured = capsys.readouterr()
+    names = [line.split(" = ")[0] for line in captured.out.splitlines() if " = " in line]
     assert code == 0
-    assert figures["slow_missed"] == 1
-    assert figures["slow_events"] == 7
-    assert figures["step_slow_mv"] == pytest.approx(0.06)
+    assert "step_mv" not in names and "step_slow_mv" not in names
+    assert {"step_pulse_mv", "slow_missed", "cap_ratio"} <= set(names)
+    assert "slow_missed = 1" in captured.out
+    assert "slow_events = 7" in captured.out
+    assert "missed" in captured.err
+
+
+@pytest.mark.parametrize("pulse, slow_steps, worst", [(0.3, [0.1, -0.2], 0.3), (0.1, [0.05, -0.3], 0.3),
+                                                      (-0.4, [0.2, 0.1], 0.4), (0.2, [0.1, 0.7], 0.7)])
+def test_worst_event_takes_either_kind(pulse, slow_steps, worst):
+    print(f"worst of {pulse} and {slow_steps}")
+    slow = {(1.71, 1, target): {"step_mv": step} for target, step in zip((1.0, 0.1), slow_steps)}
+    assert filter_post.worst_event(pulse, slow) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("pulse, slow", [(0.1, {}), (0.1, {(1.71, 1, 1.0): None}),
+                                         (0.1, {(1.71, 1, 1.0): {"step_mv": float("nan")}}),
+                                         (0.1, {(1.71, 1, 1.0): {"step_mv": "0.1S"}}), (None, {(1.71, 1, 1.0): {"step_mv": 0.1}}),
+                                         (float("inf"), {(1.71, 1, 1.0): {"step_mv": 0.1}})])
+def test_worst_event_refuses_missing_or_garbled(pulse, slow):
+    print(f"worst of {pulse} and {slow}")
+    with pytest.raises(filter_post.ResultError):
+        filter_post.worst_event(pulse, slow)
+
+
+def test_garbled_slow_step_fails(tmp_path, capsys):
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv", lambda row: row[:6] + ["0.1S"] + row[7:] if next(rows) == 4 else row)
+    failure(folder, capsys)
 
 
 def test_partly_missed_row_fails(tmp_path, capsys):
