@@ -88,12 +88,13 @@ cwvcp vcp 0 2f
 cwvp vp 0 2f
 cwsum sum 0 2f
 
-* Hold VCP at AIM, then let it drift
+* Hold VCP at AIM and VI at VIPRE, then let VCP drift
 * Both are off outside the slow approaches. The hold is a conductance that HOLD scales to zero, so it
-* leaves no charge on VCP when it lets go.
+* leaves no charge on either node when it lets go.
 vaim aim 0 0
 vhold hold 0 pwl(0 0 1u 0)
 bhold vcp 0 i = v(hold)*(v(vcp) - v(aim))*10m
+bholdi vi 0 i = v(hold)*(v(vi) - v(vipre))*10m
 idrift 0 vcp pwl(0 0 1u 0)
 
 * Copy the drawn capacitors alone, for the denominator of the ratio
@@ -405,9 +406,9 @@ echo "filter: the trim ends at TRIM $&code after $&steps steps"
 
 * Approach VH and VL slowly at the chosen code, at both supply ends
 * In lock VCP reaches a threshold by a drift of well under a millivolt a cycle from leakage and pump
-* mismatch. A constant current into VCP stands for that drift here, with the pumps idle. The hold
-* places VCP at its start from the release of the preset to 40 ns, and the current takes over as the
-* hold lets go. At 1.71 V a first run at 5 mV a cycle finds each trip point, the approach at 1 mV a
+* mismatch. A constant current into VCP stands for that drift here, with the pumps idle. In place of
+* the preset, the hold places VCP at its start and VI at VIPRE from the operating point to 40 ns, and
+* the current takes over as the hold lets go. At 1.71 V a first run at 5 mV a cycle finds each trip point, the approach at 1 mV a
 * cycle starts 4 mV short of its last sample that did not trip, and the approach at 0.1 mV a cycle
 * starts 0.5 mV short of that approach's own. At 1.89 V the approach at 1 mV a cycle starts from the
 * trip point that it found at 1.71 V, taken relative to VL or VH. A run stops at its event, or 80 ns
@@ -434,7 +435,6 @@ while slow_run < 12
     destroy all
     alter vsup dc = $&vs
     alter @vref[pulse] = [ 0 $&vs 9.95n 100p 100p 9.9n 20n ]
-    alter @vpre[pwl] = [ 0 $&vs 10n $&vs 10.1n 0 ]
     let level = vs*floor(code/8)
     alter vt3 dc = $&level
     let level = vs*(floor(code/4) % 2)
@@ -443,19 +443,27 @@ while slow_run < 12
     alter vt1 dc = $&level
     let level = vs*(code % 2)
     alter vt0 dc = $&level
-    alter @ven[pwl] = [ 0 0 15n 0 15.1n $&vs ]
     alter @vup[pwl] = [ 0 0 1u 0 ]
     alter @vupb[pwl] = [ 0 $&vs 1u $&vs ]
     alter @vdn[pwl] = [ 0 0 1u 0 ]
     alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
+
+    * Raise DC_EN after the third REF edge
+    * The first decision after the operating point leans towards a trip by about 1.5 mV, because the
+    * latch has not yet kicked the preamplifier's output, so an event from it would end the approach
+    * before it started.
+    alter @ven[pwl] = [ 0 0 55n 0 55.1n $&vs ]
+
+    * Keep the preset off, because it ties VCP to the level ladder, and any other level that the hold
+    * forced on VCP would move VL and VH
+    alter @vpre[pwl] = [ 0 0 1u 0 ]
+    alter @vhold[pwl] = [ 0 1 40n 1 41n 0 ]
+    alter vaim dc = $&half
     op
     let const.s_vh = v(vh)
     let const.s_vl = v(vl)
     setplot const
     echo "filter: slow approaches at $&vs V, TRIM = $&code, VL $&s_vl V, VH $&s_vh V"
-
-    * Hold VCP only once the preset has let go, because the preset ties VCP to the level ladder
-    alter @vhold[pwl] = [ 0 0 10.1n 0 10.6n 1 40n 1 41n 0 ]
   end
 
   * Start short of the threshold, then of the last sample that did not trip
@@ -480,7 +488,7 @@ while slow_run < 12
   end
   if slow_stage = 2
     let start = untripped - toward*0.5m
-    let retreat = 0.5m
+    let retreat = 0.8m
     let cycles_max = 40
     let cycles_min = 2
   end
@@ -623,8 +631,6 @@ while slow_run < 12
   setplot const
   let slow_run = slow_run + 1
 end
-alter @idrift[pwl] = [ 0 0 1u 0 ]
-alter @vhold[pwl] = [ 0 0 1u 0 ]
 
 * Write the events, steps and capacitances for the post script, only when every run measured
 if ceff_up <= 0 | ceff_dn <= 0 | cdrawn <= 0
