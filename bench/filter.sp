@@ -166,6 +166,8 @@ let reached = 0
 let slot = 0
 let trip_offset = vector(2)*0
 let known = vector(2)*0
+let lag = vector(2)*0
+let faster = 0
 let slow_run = 0
 let slow_case = 0
 let slow_stage = 0
@@ -405,14 +407,15 @@ end
 echo "filter: the trim ends at TRIM $&code after $&steps steps"
 
 * Approach VH and VL slowly at the chosen code, at both supply ends
-* In lock VCP reaches a threshold by a drift of well under a millivolt a cycle from leakage and pump
-* mismatch. A constant current into VCP stands for that drift here, with the pumps idle. In place of
-* the preset, the hold places VCP at its start and VI at VIPRE from the operating point to 40 ns, and
-* the current takes over as the hold lets go. At 1.71 V a first run at 5 mV a cycle finds each trip point, the approach at 1 mV a
-* cycle starts 4 mV short of its last sample that did not trip, and the approach at 0.1 mV a cycle
-* starts 0.5 mV short of that approach's own. At 1.89 V the approach at 1 mV a cycle starts from the
-* trip point that it found at 1.71 V, taken relative to VL or VH. A run stops at its event, or 80 ns
-* after it where the step is measured, so its cost follows the cycles that it took.
+* In lock VCP drifts to a threshold at well under a millivolt a cycle, from leakage and pump mismatch.
+* Here a constant current into VCP stands for that drift, with the pumps idle, and a hold in place of
+* the preset places VCP at its start and VI at VIPRE until 40 ns. The comparators trip tens of
+* millivolts from VL and VH, so at 1.71 V a run at 5 mV a cycle finds each trip point first, and each
+* approach starts a few millivolts short of the last sample that did not trip before it. Each run stops
+* at its event, or 80 ns after it where the steps are read.
+* The slower approach trips up to a few millivolts before the faster one, and more at slow, because the
+* latch's kickback leaves a memory on the preamplifier's output. So it retreats 1.5 mV after each early
+* trip, and at 1.89 V it starts short by the difference found at 1.71 V.
 let slow_run = 0
 while slow_run < 12
   let slow_case = floor(slow_run/3)
@@ -450,8 +453,7 @@ while slow_run < 12
 
     * Raise DC_EN after the third REF edge
     * The first decision after the operating point leans towards a trip by about 1.5 mV, because the
-    * latch has not yet kicked the preamplifier's output, so an event from it would end the approach
-    * before it started.
+    * latch has not yet kicked the preamplifier's output.
     alter @ven[pwl] = [ 0 0 55n 0 55.1n $&vs ]
 
     * Keep the preset off, because it ties VCP to the level ladder, and any other level that the hold
@@ -487,8 +489,8 @@ while slow_run < 12
     let cycles_min = 2
   end
   if slow_stage = 2
-    let start = untripped - toward*0.5m
-    let retreat = 0.8m
+    let start = untripped - toward*(0.5m + lag[slot])
+    let retreat = 1.5m
     let cycles_max = 40
     let cycles_min = 2
   end
@@ -496,7 +498,7 @@ while slow_run < 12
   let threshold = vs/2
   let tstop = 140n + cycles_max*20n
 
-  * Try up to three times
+  * Try up to four times
   * A run that trips too soon starts again further out. One that trips too late or never starts again
   * two cycles short of its last sample that did not trip.
   let attempt = 0
@@ -506,7 +508,7 @@ while slow_run < 12
     let done = 3
   end
   if chain = 1
-    echo "filter: slow approach $&index has no trip point to start from and is written as missed"
+    echo "filter: slow approach $&index has no trip point to start from"
     let done = 2
   end
   while done = 0
@@ -558,8 +560,8 @@ while slow_run < 12
       let done = 1
     end
     let attempt = attempt + 1
-    if done = 0 & attempt = 3
-      echo "filter: slow run $&slow_run failed three times"
+    if done = 0 & attempt = 4
+      echo "filter: slow run $&slow_run failed four times"
       let done = 2
     end
   end
@@ -584,9 +586,15 @@ while slow_run < 12
     let const.untripped = s_c2_{$tag}
     let const.reached = const.toward*(s_c1_{$tag} - s_c0_{$tag})/const.cycles*1000
     setplot const
+    if slow_stage = 1
+      let faster = untripped
+    end
     if slow_stage = 1 & slow_case < 2
       let trip_offset[slot] = untripped - s_level
       let known[slot] = 1
+    end
+    if slow_stage = 2 & slow_case < 2 & toward*(faster - untripped) > 0
+      let lag[slot] = toward*(faster - untripped)
     end
     if slow_stage = 0
       echo "filter: slow run $&slow_run at $&vs V, $&reached mV a cycle, last sample before the event $&untripped V"
@@ -624,8 +632,7 @@ while slow_run < 12
     let d = slow_vcp[index]
     echo "filter: slow approach $&index at $&vs V, $&a mV a cycle, event after $&b cycles, VI step $&c mV, VCP step $&d mV"
     if abs(slow_vcp[index]) < 150 | abs(slow_vcp[index]) > 450
-      echo "filter: slow approach $&index moved VCP too little or too far"
-      let bad = 1
+      echo "filter: slow approach $&index moved VCP by $&d mV, which is no whole event"
     end
   end
   setplot const

@@ -17,6 +17,7 @@ SLOW_COLUMNS = ["code", "supply_v", "direction", "target_mv", "rate_mv", "cycles
 CAP_COLUMNS = ["ceff_up_pf", "ceff_down_pf", "cdrawn_pf"]
 SUPPLIES = (1.71, 1.89)
 TARGETS = (1.0, 0.1)
+WHOLE_EVENT_MV = (150, 450)
 
 
 class ResultError(Exception):
@@ -164,7 +165,7 @@ def trim_search(events, fine):
         path.append(code)
 
 
-class MissedApproach(ResultError):
+class FailedApproach(ResultError):
     pass
 
 
@@ -173,14 +174,25 @@ def describe(key):
     return f"{supply:g} V towards {'VL' if direction > 0 else 'VH'} at {target:g} mV a cycle"
 
 
+def partial(row):
+    """Whether a slow approach's event moved Vcp by less or more than a whole recentring step."""
+    low, high = WHOLE_EVENT_MV
+    return not low <= abs(number(row["vcp_step_mv"], "Vcp step")) <= high
+
+
 def worst_event(step_pulse, slow):
     """Largest step magnitude over the pulse events and every slow approach."""
     if not slow:
         raise ResultError("no slow approach was run")
     missed = [key for key, row in sorted(slow.items()) if row is None]
     if missed:
-        raise MissedApproach(f"the slow approach at {describe(missed[0])} was missed, "
+        raise FailedApproach(f"the slow approach at {describe(missed[0])} was missed, "
                              f"with {len(missed)} missed in all, so step_mv is not printed")
+    broken = [(key, row) for key, row in sorted(slow.items()) if partial(row)]
+    if broken:
+        key, row = broken[0]
+        raise FailedApproach(f"the event of the slow approach at {describe(key)} moved Vcp by {row['vcp_step_mv']:g} mV, "
+                             f"no whole event, with {len(broken)} such in all, so step_mv is not printed")
     steps = [number(step_pulse, "pulse step")] + [number(row["step_mv"], f"slow approach at {describe(key)}")
                                                   for key, row in slow.items()]
     return max(abs(step) for step in steps)
@@ -197,8 +209,8 @@ def figures(events, fine, slow, caps):
     try:
         step = worst_event(step_pulse, slow)
         step_slow = max(abs(row["step_mv"]) for row in placed.values())
-    except MissedApproach as missed:
-        print(f"filter_post: {missed}", file=sys.stderr)
+    except FailedApproach as failed:
+        print(f"filter_post: {failed}", file=sys.stderr)
         step = step_slow = None
     ratios = [row["rate_mv"] / key[2] for key, row in placed.items()]
     ceff = min(caps["ceff_up_pf"], caps["ceff_down_pf"])
@@ -209,6 +221,7 @@ def figures(events, fine, slow, caps):
         "step_slow_mv": step_slow,
         "slow_events": len(placed),
         "slow_missed": len(slow) - len(placed),
+        "slow_partial": sum(partial(row) for row in placed.values()),
         "slow_rate_min_pct": 100 * min(ratios) if ratios else None,
         "slow_rate_max_pct": 100 * max(ratios) if ratios else None,
         "trim_code": best,

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import filter_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "filter_post")
-FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "slow_missed", "slow_rate_min_pct",
+FIGURES = ("step_untrimmed_mv", "step_mv", "step_pulse_mv", "step_slow_mv", "slow_events", "slow_missed", "slow_partial", "slow_rate_min_pct",
            "slow_rate_max_pct", "trim_code", "trim_codes_visited", "cap_ratio", "ceff_pf", "fine_up_mv", "fine_down_mv")
 
 # Each case holds the codes that the trim visits from the reset code, in its order
@@ -174,22 +174,40 @@ def test_missed_approach_withholds_the_step(tmp_path, capsys, missed_row):
     assert "missed" in captured.err
 
 
+def slow_rows(steps, vcp_steps=None):
+    vcp_steps = vcp_steps or [280] * len(steps)
+    return {(1.71, 1, target): {"step_mv": step, "vcp_step_mv": vcp}
+            for target, step, vcp in zip((1.0, 0.1), steps, vcp_steps)}
+
+
 @pytest.mark.parametrize("pulse, slow_steps, worst", [(0.3, [0.1, -0.2], 0.3), (0.1, [0.05, -0.3], 0.3),
                                                       (-0.4, [0.2, 0.1], 0.4), (0.2, [0.1, 0.7], 0.7)])
 def test_worst_event_takes_either_kind(pulse, slow_steps, worst):
     print(f"worst of {pulse} and {slow_steps}")
-    slow = {(1.71, 1, target): {"step_mv": step} for target, step in zip((1.0, 0.1), slow_steps)}
-    assert filter_post.worst_event(pulse, slow) == pytest.approx(worst)
+    assert filter_post.worst_event(pulse, slow_rows(slow_steps)) == pytest.approx(worst)
 
 
-@pytest.mark.parametrize("pulse, slow", [(0.1, {}), (0.1, {(1.71, 1, 1.0): None}),
-                                         (0.1, {(1.71, 1, 1.0): {"step_mv": float("nan")}}),
-                                         (0.1, {(1.71, 1, 1.0): {"step_mv": "0.1S"}}), (None, {(1.71, 1, 1.0): {"step_mv": 0.1}}),
-                                         (float("inf"), {(1.71, 1, 1.0): {"step_mv": 0.1}})])
+@pytest.mark.parametrize("pulse, slow", [(0.1, {}), (0.1, {(1.71, 1, 1.0): None}), (0.1, slow_rows([float("nan")])),
+                                         (0.1, slow_rows(["0.1S"])), (None, slow_rows([0.1])), (float("inf"), slow_rows([0.1])),
+                                         (0.1, slow_rows([0.1, 0.2], [280, 13])), (0.1, slow_rows([0.1], [-600])),
+                                         (0.1, slow_rows([0.1], ["nan"]))])
 def test_worst_event_refuses_missing_or_garbled(pulse, slow):
     print(f"worst of {pulse} and {slow}")
     with pytest.raises(filter_post.ResultError):
         filter_post.worst_event(pulse, slow)
+
+
+def test_partial_event_withholds_the_step(tmp_path, capsys):
+    # An event that moved Vcp by 13 mV is no recentring step, however small its step on Vi
+    folder = copy_case(tmp_path, "trim_low")
+    rows = iter(range(8))
+    rewrite(folder / "filter_slow.csv", lambda row: row[:7] + ["13.2"] if next(rows) == 5 else row)
+    code = filter_post.main(["filter_post.py", str(folder)])
+    captured = capsys.readouterr()
+    assert code == 0
+    assert "step_mv = " not in captured.out and "step_slow_mv" not in captured.out
+    assert "slow_partial = 1" in captured.out
+    assert "13.2 mV" in captured.err
 
 
 def test_garbled_slow_step_fails(tmp_path, capsys):
