@@ -413,9 +413,9 @@ echo "filter: the trim ends at TRIM $&code after $&steps steps"
 * millivolts from VL and VH, so at 1.71 V a run at 5 mV a cycle finds each trip point first, and each
 * approach starts a few millivolts short of the last sample that did not trip before it. Each run stops
 * at its event, or 80 ns after it where the steps are read.
-* The slower approach trips up to a few millivolts before the faster one, and more at slow, because the
-* latch's kickback leaves a memory on the preamplifier's output. So it retreats 1.5 mV after each early
-* trip, and at 1.89 V it starts short by the difference found at 1.71 V.
+* The slower approach trips up to a few millivolts before the faster one, most at slow, likely because
+* the preamplifier's output settles from each latch decision over more than a cycle. So it retreats
+* 1.5 mV after each early trip, and at 1.89 V it starts short by the difference found at 1.71 V.
 let slow_run = 0
 while slow_run < 12
   let slow_case = floor(slow_run/3)
@@ -452,8 +452,7 @@ while slow_run < 12
     alter @vdnb[pwl] = [ 0 $&vs 1u $&vs ]
 
     * Raise DC_EN after the third REF edge
-    * The first decision after the operating point leans towards a trip by about 1.5 mV, because the
-    * latch has not yet kicked the preamplifier's output.
+    * The first decisions after the operating point trip up to about 1.5 mV away from the later ones.
     alter @ven[pwl] = [ 0 0 55n 0 55.1n $&vs ]
 
     * Keep the preset off, because it ties VCP to the level ladder, and any other level that the hold

@@ -196,4 +196,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - In lock Vcp reaches VL or VH at well under a millivolt a cycle, and the comparators' sampled outputs sat between the rails for several cycles, so an event after a 50 mV supply step moved Vi by -6.1 mV.
      - high
      - Each comparator is followed by a REF-clocked regenerative latch and an SR hold, so it resolves within REF's high phase at sub-millivolt overdrive.
-     - Filter bench: in the run without mismatch at every corner, eight events reached at about 1 and 0.1 mV a cycle, at 1.71 and 1.89 V, towards VL and VH (worst step 0.269, 0.231 and 0.342 mV at tt, slow and fast in the sign-off rehearsal of 287ded6). The row dc_step is judged on the mismatch samples, which run the pulsed events only, so it does not yet take the slow approaches, and at fast one 0.1 mV approach could not be placed (pending row filter_slow_approach).
+     - Filter bench: in every run, ten mismatch samples and the run without mismatch at each corner, eight events reached at 1 and 0.1 mV a cycle by a drift current into Vcp, at 1.71 and 1.89 V, towards VL and VH, and the row dc_step takes the worst of these and the pulsed events. In `signoff sim` on 6349c28 (schematic) all 264 approaches were placed and dc_step was 0.667 mV at tt and 0.556 mV at slow. At fast the other nine samples gave at most 0.749 mV, and sample 1 gave two up events that stopped after about a nanosecond (Vcp moved 13.2 and 5.4 mV), because the SR latch took the set side while the regenerative latch was still undecided, so that run prints no dc_step and the row fails (doc/failures.md).

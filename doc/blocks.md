@@ -35,7 +35,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
-| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period, so CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold. While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 1.5 × IB_DC moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. |
+| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period, so CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold, except where the latch decides late (doc/failures.md). While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc = 1.5 × IB_DC moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
 | rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low, also with the ring stopped, and the first rising edge of CKV after RUN_CK rises raises CK2. |
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
@@ -145,16 +145,20 @@ bench/filter.sp measures the step that each DC-control event leaves on Vi, with 
 
 The bench then follows the ratio trim of rcc_trim from the reset code. At each code that the trim visits it runs a down event and an up event from the preset. The integral pump pushes Vcp 60 mV past VH (or VL), ending 3.3 ns after a REF edge, and the step is the change of Vi from before the event to two REF periods after it. The walks themselves are not simulated. The counts that they would give are computed from the two events: in each order of a pair the first event is taken as settled by the loop, which returns its Vi step to Vcp as gain × step, the second is not, and the count is the distance back to the trip point in measured fine steps (its mean over the start offset of the walk). As in rcc_trim, four couples sum their counts, the code moves by the rounded quarter of the sum, and the search stops at a shift of zero or after six steps. A run whose event moved Vcp by less than 0.15 V or more than 0.45 V prints no figure (the recentring step at the corners runs from about 0.25 V at slow to 0.35 V at fast in the model bench's DC-control runs).
 
-At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock: at 1.71 and 1.89 V, towards VL and VH, first at about 1 mV a cycle from 18 mV short of the threshold and then at about 0.1 mV a cycle from 2 mV short of the last sample that did not trip. A 1 ns pulse pair drives the integral pump each cycle, the pulse towards the threshold slightly wider, and DC_EN rises eight cycles after the placing pulse, once Vcp and the preamplifiers have settled from it. The drift of equal pairs 30 mV inside each threshold sets the first approach's width, and the rate it reached sets the second's. An approach that misses is repeated up to twice with its width corrected, and one that misses three times is written as missed and counted in slow_missed. The eight approaches cost about 30 REF cycles each, and the second approach is not yet placed reliably against a mismatch sample's pump mismatch near the thresholds, so they run in the run without mismatch only. The rows of the specification are judged on the mismatch samples, so the slow approaches are printed there but gate nothing yet.
+At the code that the trim chose, the bench then reaches each threshold slowly, as Vcp does in lock, at 1.71 and 1.89 V and towards VL and VH, in every run with or without mismatch. In lock the slow drift comes from leakage and pump mismatch, so the bench stands for it by a constant current into Vcp while the pumps stay idle. The current is C × rate / T_REF, where C is the capacitance on Vcp from the charge and the move of the pump calibration. C read 1.04, 1.22 and 0.87 pF at tt, slow and fast (`signoff sim signoff/raisecapclock.toml filter` on 6349c28, schematic), so 0.1 mV a cycle takes 4.4 to 6.1 nA. In place of the preset, a conductance holds Vcp at the approach's start and Vi at VIPRE from the operating point until 40 ns, and then lets go as the current starts. The preset stays off, because it ties Vcp to a tap of the level ladder, so any other level forced on Vcp would move VL and VH. DC_EN rises after the third REF edge, because the first decisions after the operating point trip up to about 1.5 mV away from the later ones (doc/failures.md).
 
-bench/filter_post.py reads the results that the deck writes into its run folder, repeats the trim's decisions from them and prints the figures below. It fails if a code that the trim visits is missing, if a slow approach ran at another code, or if its rate is more than a factor of 3 from 1 mV a cycle, or outside 0.01 to 0.5 mV a cycle for the slower approach.
+The comparators trip tens of millivolts away from VL and VH, and by different amounts in each sample, so the bench finds each trip point before it approaches it. At 1.71 V a first run at 5 mV a cycle starts 20 mV short of the threshold and stops at its event. The approach at 1 mV a cycle then starts 4 mV short of that run's last sample that did not trip, and the approach at 0.1 mV a cycle 0.5 mV short of its own. The slower approach often trips a little before the faster one, by up to a few millivolts at slow, likely because the preamplifier's output settles from each latch decision over more than a REF cycle. At 1.89 V the approach at 1 mV a cycle therefore starts 4 mV short of the trip point found at 1.71 V, taken relative to VL or VH, and the approach at 0.1 mV a cycle starts short by 0.5 mV plus the difference between the two approaches at 1.71 V. Each run stops at its event, or four REF cycles after it where the steps on Vi and Vcp are read, so it costs only the cycles that it took. A run that trips within two cycles starts again further out (by 1.5 mV for the slower approach), one that trips too late starts again two cycles short of its last sample that did not trip, and one that fails four times is written as missed. The rate reached is read on Vcp 1 ns before each REF edge, from the first edge after the release to the event, and the deck prints it with the cycles before the event and both steps. In the runs named above every approach was placed, at 96 to 100% of its target rate, and each run took 1.4 to 3.1 minutes with three runs side by side.
+
+bench/filter_post.py reads the results that the deck writes into its run folder, repeats the trim's decisions from them and prints the figures below. It fails if a code that the trim visits is missing, if a slow approach ran at another code, or if its rate is more than a factor of 3 from 1 mV a cycle, or outside 0.01 to 0.5 mV a cycle for the slower approach. Where an approach was missed, or its event moved Vcp by less than 150 mV or more than 450 mV (no whole recentring step, however small its step on Vi), it leaves out step_mv and step_slow_mv and prints the rest, so the row dc_step fails for that run.
 
 | Figure | Meaning |
 |---|---|
 | step_untrimmed_mv | larger of the down and up step magnitudes at TRIM = 8 |
-| step_mv | largest step magnitude at the code that the trim chose, over the pulse events and the slow approaches |
-| step_pulse_mv, step_slow_mv | the same over the pulse events alone and over the slow approaches alone (0 where they were not run) |
-| slow_events, slow_missed | number of slow approaches measured (8, or 0 in a mismatch sample) and of those that could not be placed |
+| step_mv | largest step magnitude at the code that the trim chose, over the pulse events and the slow approaches, not printed where an approach was missed |
+| step_pulse_mv, step_slow_mv | the same over the pulse events alone and over the slow approaches alone |
+| slow_events, slow_missed | number of slow approaches measured and of those that could not be placed (8 and 0 in a complete run) |
+| slow_partial | number of slow approaches whose event moved Vcp by no whole recentring step |
+| slow_rate_min_pct, slow_rate_max_pct | least and largest rate reached by a slow approach, in percent of its target |
 | trim_code | the code that the trim chose |
 | trim_codes_visited | number of codes that the trim ran |
 | cap_ratio | charge from the integral pump over the move of Vi it causes, divided by the capacitance of bare copies of C1, C2 and Cb at the same corner, the smaller of the up and down pulses |

@@ -200,6 +200,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The trip deck's delay read the latch's start-up.** The SR latch sits metastable at the operating point, so the first CMP_HI rise came 15 to 20 ns late. Fix: the delay is read from 120 ns.
 - **The filter bench voided every run at slow,** because its fixed 0.2 to 0.4 V check on the recentring step was narrower than the spread of the VL-over-R reference's step (0.19 V at slow). Fix: 0.15 to 0.45 V.
 - **Slow approaches placed too close tripped at once,** because Vcp settles by a few millivolts in the two cycles after the placing pulse. Fix: the placement is read at 109 ns and DC_EN rises eight cycles after it. The 0.1 mV a cycle approach is still hard to place, because the pump pair's charge is strongly non-linear in pulse width near the thresholds; in a `signoff sim` run at tt before the branches were merged, the approach towards VL at 1.89 V reached 0.35, -0.11 and 0.50 mV a cycle in three attempts and was printed as missed, and in the sign-off rehearsal of 287ded6 every approach at tt was placed and one at fast was missed.
+- **The pulse pairs could not place the 0.1 mV a cycle approach in a mismatch sample,** so the slow approaches ran only in the run without mismatch and the row dc_step did not take them. Fix: a constant current into Vcp stands for the drift of lock (C × rate / T_REF, about 5.2 nA for 0.1 mV a cycle), started as a hold on Vcp lets go, and each run finds its trip points first with a run at 5 mV a cycle. In `signoff sim signoff/raisecapclock.toml filter` at tt, slow and fast on 6349c28 (schematic, ten samples and the run without mismatch each), every one of the 264 approaches was placed, at 0.963 to 0.990 mV a cycle and 0.0965 to 0.1001 mV a cycle, with the event 2 to 27 cycles after the release.
+- **A hold on Vcp during the preset moved VL and VH.** The preset ties Vcp to VCPPRE, a tap of the level ladder, so a hold at another level drove current into the ladder. At 1.71 V the operating point read VL at 0.570 V instead of 0.523 V (a copy of the deck on tt sample 1, schematic), and the ladder then recovers only as the 3 pF on VIPRE recharges, about 100 ns (calculated). Fix: the preset stays off in the slow approaches, and the hold sets Vcp at the start and Vi at VIPRE from the operating point.
+- **The comparators' first decisions after the operating point differ from the later ones.** With Vcp held from the operating point, the high comparator of tt sample 6 at 1.71 V tripped on the first REF edge at 1.1090 V but from the third edge on only above 1.1100 V, and the low comparator of slow sample 1 did not trip on the first two edges at 0.4975 V but did from the third (copies of the deck with DC_EN low, schematic). Approaches that started between the two levels ended at once. Fix: DC_EN rises after the third REF edge.
+- **The slower approach trips before the faster one.** In slow sample 1 at 1.71 V the 0.1 mV a cycle approach tripped 2.6 mV before the last sample of the 1 mV a cycle approach that did not trip (a copy of the deck that prints each run's last sample, schematic), likely because the preamplifier's output settles from each latch decision over more than a REF cycle. Fix in the bench: the slower approach retreats 1.5 mV after each early trip and at 1.89 V starts short by the difference found at 1.71 V.
+- **A slowly reached event can stop after a nanosecond.** In fast sample 1 the up event of the approach at 1 mV a cycle at 1.71 V moved Vcp by 13.2 mV and that of the approach at 0.1 mV a cycle at 1.89 V by 5.4 mV, against 358 to 376 mV for the other events of the same run (`signoff sim` at fast on 6349c28, schematic). After the REF edge both outputs of the low comparator's regenerative latch rose together to about 0.8 V for about a nanosecond, the SR latch took the set side, CMP_LO and the up gate went high, and then the latch resolved the other way and reset the SR latch. The step on Vi stayed small (-0.07 and +0.04 mV), because Icomp is gated with Irc, but the recentring did not happen. Events that moved Vcp by only 0.82 to 0.9 of the pulse event's step at the same code occur at every corner too (tt sample 3, slow sample 7, fast sample 1), likely from the same late decision. The filter bench prints no step_mv for a run with such an event, so the row dc_step fails at fast. Not fixed: rcc_dcctl needs an SR latch that changes only once the regenerative latch's outputs are apart.
 - **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
 ## Block decks at the crossings (make crossings)
