@@ -55,6 +55,8 @@ cclo CMP_LO 0 10f
     # forced for one REF period half a ns after a REF edge. The recentring current's reference is switched by
     # REF, so the operating points above give only ratios, and the NMOS Icomp mirror takes about a
     # microsecond to settle at the hot crossings, where the operating point's IBIAS copy is twice the current.
+    # The step is capped at 100 ps rather than 20 ps, which costs a sixth of the time and moved the charges by
+    # under 0.2% and their ratio by 0.1% in a run at slow.
     ref = f"PULSE(0 {vdd} 9.95n 100p 100p 9.9n 20n)"
     forced = (f"PWL(0 0 1010.45n 0 1010.55n {vdd} 1110.45n {vdd} 1110.55n 0 "
               f"1170.45n 0 1170.55n {vdd} 1190.45n {vdd} 1190.55n 0)")
@@ -70,7 +72,7 @@ ridle s_idle {idle} 1k
 {code_lines(["T3", "T2", "T1", "T0"], 8, vdd, "t")}
 .options method=trap
 .control
-tran 20p 1220n 0 20p
+tran 20p 1220n 0 100p
 meas tran irun_{event} avg i(vvcp) from=1030n to=1110n
 meas tran qrc_{event} integ i(vvcp) from=1165n to=1215n
 meas tran qcomp_{event} integ i(vvi) from=1165n to=1215n
