@@ -37,7 +37,7 @@ cost: $(VENV)/ok
 	$(PYTHON) bench/cost.py tt
 
 # shortest deck of each block at the crossings of process, supply and temperature
-CROSSING_DECKS := bias_start pfd_reset pfd_flags pump_dc filter_res dcctl_trip vco_start vco_pd div_start outbuf_escape
+CROSSING_DECKS := bias_start pfd_reset pfd_flags pump_dc filter_res dcctl_trip dcctl_slow vco_start vco_pd div_start outbuf_escape
 CROSSINGS      := ss/high,1.71,-40 ff/low,1.71,125 ss/low,1.71,125 ff/high,1.89,-40
 
 crossings:

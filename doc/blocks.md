@@ -35,7 +35,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |
-| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period, so CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold, except where the latch decides late (doc/failures.md). While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. Irc is (45/16) · Cs · VL · f_REF, where Cs is eight units of C1's MIM capacitor switched by REF between VL and VSS, so a coarse event moves VCP by about 0.535 × VL (15.9 µA at tt). It settles within about eight REF periods after REF starts, and the NMOS Icomp mirror of up events within about a microsecond. With REF stopped a copy of IBIAS holds it near its tt value, and in power-down it is zero. |
+| rcc_dcctl | Comparators on VCP at VL and VH. Each preamplifier feeds a regenerative latch that is precharged while REF is low and decides at each rising edge of REF, and an SR latch holds the decision for the whole period. Each SR input is gated by the inverse of the other one, so the common rise of both latch outputs before they part leaves the last decision in place, and CMP_HI and CMP_LO are at a rail however slowly VCP reached its threshold, except where the latch decides late (doc/failures.md). While a latched output is high and DC_EN is high, or while DC_FDN or DC_FUP is high, a recentring current Irc moves VCP back toward mid-range for that reference period, and Icomp = Irc/45 × (1 + (TRIM − 8)/32) flows into VI in the sense that holds VI still. DC_FINE divides both by 16. It must not change on a REF edge that starts or ends a forced event, because the coarse legs would then share their charge with VCP and VI. Irc is (45/16) · Cs · VL · f_REF, where Cs is eight units of C1's MIM capacitor switched by REF between VL and VSS, so a coarse event moves VCP by about 0.535 × VL (15.9 µA at tt). It settles within about eight REF periods after REF starts, and the NMOS Icomp mirror of up events within about a microsecond. With REF stopped a copy of IBIAS holds it near its tt value, and in power-down it is zero. |
 | rcc_vco | Three-stage differential current-starved ring. The ring current is set by VI (gain near 300 MHz/V at 800 MHz), VP (near 100 MHz/V) and a fixed part referred to VPREF. BAND selects one of 64 bands of a switched MIM bank, steps at most 4%, BAND = 0 the fastest. CKV is the rail-to-rail output. |
 | rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low, also with the ring stopped, and the first rising edge of CKV after RUN_CK rises raises CK2. |
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
