@@ -108,7 +108,7 @@ while side < 2
     if pass = 1
       let rate = 0.1m
       let lead = 3m
-      let tstop = 1250n
+      let tstop = 1650n
       set label = $slower
     end
     let start = untripped - toward*lead
@@ -154,7 +154,14 @@ while side < 2
     let cycles = 0
     let reached_mv = 0
     let step_mv = 0
+    let late = 0
     if gate_rises > 0
+      let late = first_rise > (const.tstop - 45n)
+    end
+    if late
+      echo "dcctl_slow: $label came too late to read its step"
+    end
+    if gate_rises > 0 & late = 0
       let edge = floor((first_rise - 10n)/20n)*20n + 10n
       let before = edge - 1n
       let after = edge + 39n
@@ -168,7 +175,7 @@ while side < 2
 
     * Call an event partial when the gate rose more than once, or stayed on for no whole period
     let fault = 0
-    if gate_rises <> 1 | cmp_rises <> 1 | other_rises > 0 | abs(gate_ns - 20) > 1
+    if gate_rises <> 1 | cmp_rises <> 1 | other_rises > 0 | abs(gate_ns - 20) > 1 | late
       let fault = 1
     end
     if cycles < 2

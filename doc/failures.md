@@ -204,7 +204,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A hold on Vcp during the preset moved VL and VH.** The preset ties Vcp to VCPPRE, a tap of the level ladder, so a hold at another level drove current into the ladder. At 1.71 V the operating point read VL at 0.570 V instead of 0.523 V (a copy of the deck on tt sample 1, schematic), and the ladder then recovers only as the 3 pF on VIPRE recharges, about 100 ns (calculated). Fix: the preset stays off in the slow approaches, and the hold sets Vcp at the start and Vi at VIPRE from the operating point.
 - **The comparators' first decisions after the operating point differ from the later ones.** With Vcp held from the operating point, the high comparator of tt sample 6 at 1.71 V tripped on the first REF edge at 1.1090 V but from the third edge on only above 1.1100 V, and the low comparator of slow sample 1 did not trip on the first two edges at 0.4975 V but did from the third (copies of the deck with DC_EN low, schematic). Approaches that started between the two levels ended at once. Fix: DC_EN rises after the third REF edge.
 - **The slower approach trips before the faster one.** In slow sample 1 at 1.71 V the 0.1 mV a cycle approach tripped 2.6 mV before the last sample of the 1 mV a cycle approach that did not trip (a copy of the deck that prints each run's last sample, schematic), likely because the preamplifier's output settles from each latch decision over more than a REF cycle. Fix in the bench: the slower approach retreats 1.5 mV after each early trip and at 1.89 V starts short by the difference found at 1.71 V.
-- **A slowly reached event can stop after a nanosecond.** In fast sample 1 the up event of the approach at 1 mV a cycle at 1.71 V moved Vcp by 13.2 mV and that of the approach at 0.1 mV a cycle at 1.89 V by 5.4 mV, against 358 to 376 mV for the other events of the same run (`signoff sim` at fast on 6349c28, schematic). After the REF edge both outputs of the low comparator's regenerative latch rose together to about 0.8 V for about a nanosecond, the SR latch took the set side, CMP_LO and the up gate went high, and then the latch resolved the other way and reset the SR latch. The step on Vi stayed small (-0.07 and +0.04 mV), because Icomp is gated with Irc, but the recentring did not happen. Events that moved Vcp by only 0.82 to 0.9 of the pulse event's step at the same code occur at every corner too (tt sample 3, slow sample 7, fast sample 1), likely from the same late decision. The filter bench prints no step_mv for a run with such an event, so the row dc_step fails at fast. Not fixed: rcc_dcctl needs an SR latch that changes only once the regenerative latch's outputs are apart.
+- **A slowly reached event can stop after a nanosecond.** In fast sample 1 the up event of the approach at 1 mV a cycle at 1.71 V moved Vcp by 13.2 mV and that of the approach at 0.1 mV a cycle at 1.89 V by 5.4 mV, against 358 to 376 mV for the other events of the same run (`signoff sim` at fast on 6349c28, schematic). After the REF edge both outputs of the low comparator's regenerative latch rose together to about 0.8 V for about a nanosecond, the SR latch took the set side, CMP_LO and the up gate went high, and then the latch resolved the other way and reset the SR latch. The step on Vi stayed small (-0.07 and +0.04 mV), because Icomp is gated with Irc, but the recentring did not happen. Events that moved Vcp by only 0.82 to 0.9 of the pulse event's step at the same code occur at every corner too (tt sample 3, slow sample 7, fast sample 1), likely from the same late decision. The filter bench prints no step_mv for a run with such an event, so the row dc_step fails at fast. Fix: each SR latch input is gated by the inverse of the other one (set and not reset, reset and not set), so the common rise of both latch outputs holds the last decision. Each inverse comes from an inverter with a weak PMOS, whose threshold sits near the NMOS threshold, so it has fallen before the series NMOS of the other input conducts. bench/blocks/dcctl_slow.sp approaches VL and VH at 1 and 0.1 mV a cycle with a drift current into Vcp, without mismatch, and counts every rise of the event gate and of both comparators. With the gated SR latches every approach at slow and fast gave exactly one event, with one rise of the gate and of its comparator and none of the other comparator (table below, `bench/run_block.sh bench/blocks/dcctl_slow.sp CORNER`, schematic). The deck was not run at tt with this change. On the netlist before it, the same deck at tt also gave four whole events (296.0 to 303.1 mV), because the fault needs the offset of a mismatch sample. In `signoff sim signoff/raisecapclock.toml filter --corner fast` on this change (schematic), sample 1 placed all eight slow approaches and moved Vcp by 269.9 to 298.9 mV on the up events and -275.4 to -314.2 mV on the down events, and printed step_mv = 0.578. The late decisions are not fixed by this change. After a slow approach the gate still rises up to 0.9 ns later than it falls at the end of the event, so the event's charge is about 4% smaller at slow.
+
+| Corner | Approach | Rate (mV a cycle) | Cycles | Vcp step (mV) | Gate on (ns) |
+|---|---|---|---|---|---|
+| slow | to VL | 0.863 | 8 | 273.4 | 19.73 |
+| slow | to VL | 0.086 | 41 | 267.6 | 19.12 |
+| slow | to VH | 0.852 | 7 | -276.2 | 19.48 |
+| slow | to VH | 0.085 | 32 | -272.2 | 19.28 |
+| fast | to VL | 1.207 | 7 | 311.9 | 20.07 |
+| fast | to VL | 0.121 | 36 | 309.3 | 19.74 |
+| fast | to VH | 1.179 | 9 | -318.5 | 19.94 |
+| fast | to VH | 0.117 | 59 | -315.2 | 19.69 |
+
 - **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
 ## DC control, switched-capacitor reference (rcc_dcctl, 163 MOSFETs)
