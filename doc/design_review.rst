@@ -180,8 +180,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-34
      - The model bench biased the pumps and the DC control from ideal 10 µA sources, and at the hot crossing a recentring down event would move Vcp by about 0.63 V against a 0.57 V window.
      - high
-     - Every block run of the model bench takes its bias from rcc_bias. The recentring step is not yet held inside the window at the hot crossings: an IB_DC taken from VL across a kit resistor held it there, but shrank the step at slow until the slow loop found no settled state clear of VL, so IB_DC still follows the constant-gm current (doc/failures.md).
-     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. The DC-control decks at the four crossings (doc/crossings.md). The hot crossing's saturation alarms stand on the pending list (crossing_hot_alarms).
+     - Every block run of the model bench takes its bias from rcc_bias. The recentring current no longer follows the constant-gm current: a switched-capacitor reference in rcc_dcctl (eight units of C1's MIM capacitor switched by REF between VL and VSS) sets it, so the step is (45/16)·(Cs/C1)·VL, a fixed fraction of the window, since VL and the window both follow VDD. An IB_DC taken from VL across a kit resistor was tried first and shrank the step at slow too far (doc/failures.md).
+     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. dcctl_trip.sp at the corners and the four crossings gives a step of 46 to 51% of VH − VL (259 to 322 mV, schematic, doc/crossings.md), and the model bench at the hot crossing (`signoff sim` at fast on 65e2924, schematic) 0.288 V down against 0.569 V, where the constant-gm copy gave 0.629 V. One saturation alarm remains there (105 before), Vcp 3 mV past the integral pump's window during a cold start, because the pump currents still follow the constant-gm current (crossing_hot_alarms and crossing_bias_current on the pending list).
    * - DR-35
      - The bank's off plates float, so the ring carries a frozen offset of up to about ±0.35% after each band change.
      - low

@@ -10,7 +10,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | VL, VH | 0.55 V and 1.15 V (0.306 and 0.639 of VDD) | rcc_bias | DC-control comparator thresholds |
 | VIPRE | 0.9 V (VDD/2) | rcc_bias | preset level of Vi, mid-window |
 | VCPPRE | 0.85 V (0.472 of VDD) | rcc_bias | preset level of Vcp, between VL and VH |
-| IB_CPP, IB_CPI, IB_DC | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents, copies of the constant-gm current, sunk by a diode-connected NMOS in the pump or DC-control block |
+| IB_CPP, IB_CPI, IB_DC | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents, copies of the constant-gm current, sunk by a diode-connected NMOS in the pump or DC-control block. IB_DC biases the DC control's amplifiers and holds its recentring current while REF is stopped, and the switched-capacitor reference sets that current while REF runs |
 
 ## Ports
 

@@ -103,26 +103,24 @@ Against the sets before the bias block was in every run, the pumps' windows move
 
 ## Results
 
-Runs of `signoff sim signoff/raisecapclock.toml model --corner C --at temp=T --at vdd=V -j 2` on the schematics of this revision, every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl. The tt run at 125 °C was made before the pumps' windows were taken from the reset code up (they then came from code 8 alone) and with the flag sweep at a 10 ps step, which changes only the pump windows and the saturation alarm (LD_FAR at tt read 4.030 ns at both steps).
+Runs of `signoff sim signoff/raisecapclock.toml model --corner C -j 1` on the schematics of this revision (65e2924 at slow and fast, 7931c29 at tt, which differ only in the step cap of the DC-control charge runs), every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl.
 
 | Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | hot crossing | cold crossing |
 |---|---|---|---|---|---|---|
-| Closed-loop bandwidth, least (MHz) | 1.908 | 2.781 | 2.239 | 1.680 | 2.693 | 1.212 |
-| Closed-loop bandwidth, greatest (MHz) | 2.122 | 2.942 | 2.611 | 1.808 | 2.763 | 1.407 |
-| Phase margin, least (°) | 68.58 | 67.12 | 67.66 | 65.72 | 66.43 | 70.00 |
-| Cold start to lock, slowest (µs) | 23.65 | 23.23 | 22.71 | 23.45 | 23.13 | 23.23 |
+| Closed-loop bandwidth, least (MHz) | 1.911 | 2.802 | 2.225 | 1.679 | 2.682 | 1.212 |
+| Closed-loop bandwidth, greatest (MHz) | 2.129 | 2.944 | 2.617 | 1.808 | 2.760 | 1.407 |
+| Phase margin, least (°) | 68.60 | 67.12 | 67.66 | 65.72 | 66.47 | 69.99 |
+| Cold start to lock, slowest (µs) | 23.67 | 23.23 | 22.71 | 23.45 | 23.11 | 22.89 |
 | Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 | 1 |
-| Alarms: all, pump saturation, DC_FINE | 533, 0, 533 | 232, 0, 232 | 381, 0, 381 | 302, 0, 302 | 235, 63, 172 | 6396, 0, 6396 |
-| Ip and Ii at code 8 (µA) | 37.09, 33.34 | 49.02, 44.50 | 38.23, 34.77 | 37.40, 33.43 | 62.23, 59.37 | 23.14, 20.85 |
-| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.392 to 1.361, 0.333 to 1.421 (code 8) | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | 0.245 to 1.372, 0.245 to 1.413 |
-| Recentring step, down and up, against VH − VL (V) | 0.291, 0.284, 0.599 | | 0.255, 0.251, 0.569 | 0.349, 0.339, 0.629 | 0.629, 0.620, 0.569 | 0.155, 0.148, 0.569 |
+| Alarms: all, pump saturation, DC_FINE | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1, 1, 0 | 0, 0, 0 |
+| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.460 to 1.225, 0.392 to 1.302 | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | 0.245 to 1.372, 0.245 to 1.413 |
+| Recentring current (µA) | 15.76 | 15.83 | 17.18 | 13.99 | 12.77 | 16.52 |
+| Recentring step, down and up, against VH − VL (V) | 0.305, 0.297, 0.599 | 0.303, 0.294, 0.599 | 0.280, 0.274, 0.569 | 0.322, 0.311, 0.629 | 0.288, 0.279, 0.569 | 0.272, 0.267, 0.569 |
 | LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.106, 4.706 | 0.766, 3.366 | 0.800, 4.200 | 1.114, 3.914 |
 
-The hot crossing is ff with resistors and capacitors low at 1.71 V and 125 °C, and the cold crossing ss with them high at 1.71 V and −40 °C. Every DC_FINE alarm comes from the 1 ms hold, in which the ratio trim runs: the committed rcc_ctrl changes DC_FINE on the REF edge of each fine forced event (DR-29), and no cold start fires one. The cold starts end at lock, before the trim starts.
+The hot crossing is ff with resistors and capacitors low at 1.71 V and 125 °C, and the cold crossing ss with them high at 1.71 V and −40 °C. The recentring current comes from a switched-capacitor reference in rcc_dcctl, so it follows C1 and VL rather than the bias block: the down step stays between 47 and 52% of VH − VL in every run above, where the constant-gm copy gave 0.629 V (110%) at the hot crossing and 0.155 V (27%) at the cold one.
 
-At the hot crossing the bias block's current nearly doubles the pump and DC-control currents. The loop stays inside its rows, with a bandwidth of 2.69 to 2.76 MHz against 3.0 MHz. The recentring step does not. A down event moves Vcp by 0.629 V, more than the 0.569 V between VH and VL, so Vcp lands below VL and the next cycle forces an up event. Together with windows only 48 mV above VH and 59 mV below VL, that gives the 63 saturation alarms, 17 of them in the cold starts. An Irc that follows C1 and the window rather than the constant-gm current would mend it, for example Irc drawn from VH − VL across a resistor so that Irc·T/C1 moves only with the product of R and C1.
-
-At the cold crossing the bias block gives about 0.62 of its corner current, and the loop keeps a bandwidth of 1.21 to 1.41 MHz against 1.0 MHz and a margin of 70°. Band 63 there starts 28 ns after the run's start and runs at 172 MHz, so its first read gave too few edges and it was read again in a run 250 ns longer. The trim there kept walking for the whole millisecond of the hold, about 650 DC_FINE alarms every 100 µs and 6396 in all, where at tt its walks ended about 250 µs after lock.
+At the hot crossing the bias block's current nearly doubles the pump currents, and the pumps' windows end only 47 mV above VH and 59 mV below VL. The loop stays inside its rows, with a bandwidth of 2.68 to 2.76 MHz against 3.0 MHz, but one cold start at N = 8 took Vcp to 1.142 V, 3 mV past the integral pump's window, before the DC control brought it back. Pump currents that track the loop resistor would widen that margin (crossing_bias_current on the pending list). At the cold crossing the bias block gives about 0.62 of its corner current, and the loop keeps a bandwidth of 1.21 to 1.41 MHz against 1.0 MHz and a margin of 70°.
 
 LD_FAR at fast is now bracketed between 3.2 and 3.4 ns of offset (3.366 ns with the reset pulse), against the 2.616 ns that the committed set carried from a sweep with a gap from 1.2 to 3.5 ns (DR-32), and 3.34 ns from the flag deck.
 
