@@ -156,7 +156,7 @@ while side < 2
     let step_mv = 0
     let late = 0
     if gate_rises > 0
-      let late = first_rise > (const.tstop - 45n)
+      let late = first_rise gt (const.tstop - 45n)
     end
     if late
       echo "dcctl_slow: $label came too late to read its step"

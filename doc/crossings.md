@@ -25,6 +25,7 @@ Every figure below comes from the runs that `make crossings` makes, on the schem
 | pump_dc | rcc_cp_prop, rcc_cp_int | misses (match) | misses (match) | misses (match) | holds |
 | filter_res | rcc_filter | holds | holds | holds | holds |
 | dcctl_trip | rcc_dcctl, rcc_filter, rcc_bias | holds | holds | holds | holds |
+| dcctl_slow | rcc_dcctl, rcc_filter, rcc_bias | misses (gate 1.1 to 1.3 ns short) | holds | holds | holds |
 | vco_start | rcc_vco | holds | holds | holds | holds |
 | vco_pd | rcc_vco, rcc_bias, rcc_filter | holds | holds | holds | holds |
 | div_start | rcc_div2, rcc_count | misses (N = 8 and 16) | misses (N = 8) | misses (N = 8) | misses (N = 8) |
@@ -162,6 +163,20 @@ dcctl_current holds Vcp and Vi with sources, holds each event for 60 REF periods
 | ratio_down, ratio_up | none (trimmed) | 45.21, 44.21 | 44.61, 42.36 | 44.58, 42.74 | 45.06, 42.77 |  |
 | fine_division_irc_down, fine_division_irc_up | 16 | 15.81, 15.88 | 15.83, 14.61 | 15.84, 15.87 | 15.79, 15.94 |  |
 | trim_code0_pct, trim_code15_pct | none | -24.65, 21.52 | -24.11, 21.28 | -23.92, 21.18 | -24.62, 21.47 |  |
+
+## Slowly reached events (dcctl_slow)
+
+dcctl_slow finds each trip point at 5 mV a cycle with DC_EN low, then lets a drift current carry Vcp to VL and to VH at about 1 and 0.1 mV a cycle, and counts every rise of the event gate and of both comparators. An event is called partial when the gate or its comparator rose more than once, the other comparator rose, or the gate stayed on for more than 1 ns more or less than a REF period. The figures come from `bench/run_block.sh bench/blocks/dcctl_slow.sp` at each crossing, on the netlist with the gated SR inputs (schematic). In these runs the deck's check for an event too late to read was not evaluated, because ngspice took its comparison sign for a redirection (since fixed). Every event came at least 600 ns before the run's end, so the check would not have changed them.
+
+| Figure | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C |
+|---|---|---|---|---|
+| Vcp step, up at 1 and 0.1 mV a cycle (mV) | 253.1, 256.2 | 280.1, 277.2 | 277.7, 272.9 | 311.9, 310.0 |
+| Vcp step, down at 1 and 0.1 mV a cycle (mV) | -253.0, -256.4 | -289.3, -289.1 | -287.9, -277.7 | -316.9, -316.9 |
+| Gate on, shortest and longest (ns) | 18.70, 18.93 | 19.82, 19.95 | 19.34, 19.96 | 19.72, 19.93 |
+| Extra rises of the gate or either comparator | none | none | none | none |
+| partial_events | 4 | 0 | 0 | 0 |
+
+Every approach gave exactly one event, with one rise of the gate and of its comparator and none of the other. At ss/high and -40 °C the gate rises about 1.2 ns after the REF edge and falls sooner at the end of the event, so every event there is about 6% short of a whole period and the deck calls all four partial. The step on Vcp stays inside the window, and Icomp is gated with Irc, so the step on Vi does not grow. An event that always runs a whole period needs the gate to start on a REF edge after the decision (dcctl_late_decision on the pending list).
 
 ## Oscillator start (vco_start)
 
