@@ -217,6 +217,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | fast | to VH | 1.179 | 9 | -318.5 | 19.94 |
 | fast | to VH | 0.117 | 59 | -315.2 | 19.69 |
 
+- **The slow-approach deck's late check never ran.** `let late = first_rise > (...)` in dcctl_slow.sp printed "RHS invalid" at every corner, because ngspice's control language takes `>` in a `let` as a redirection, so run_block.sh reported the deck as failed. Fix: the comparison is written with `gt`. Rerun at tt (`bench/run_block.sh bench/blocks/dcctl_slow.sp tt`, schematic): no error, four whole events.
+- **At ss, 1.71 V, -40 °C every slowly reached event is about 6% short.** The gate rises about 1.2 ns after the REF edge and falls sooner at the event's end, so it is on for only 18.70 to 18.93 ns and Vcp moves 253 to 256 mV against 269 mV for a pulsed event (dcctl_slow.sp at that crossing, schematic). Not fixed: the step on Vi does not grow, because Icomp is gated with Irc, and the step on Vcp stays inside the window. A gate that starts on the REF edge after the decision would make every event a whole period (dcctl_late_decision on the pending list).
+
 - **The trim's decision cycles between two codes at slow.** In the filter bench's emulation of rcc_trim at slow, one fine step (7.6 mV up, 11.2 mV down on Vcp) is worth more than one TRIM code, so the search alternates between codes 5 and 6 and stops on its step limit. Up and down fine steps also differ by 20 to 35%, which enters the counts. Not fixed; the trimmed step at slow is 0.618 mV, inside 2 mV.
 
 ## DC control, switched-capacitor reference (rcc_dcctl, 163 MOSFETs)
