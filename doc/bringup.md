@@ -66,7 +66,7 @@ The bench is split by job, and `signoff` calls bench/loop.py:
 | python/rcc/loop_checks.py | Settle checks, Vcp's trend, the pumps' compliance and the cost of a run |
 | python/rcc/loop_model.py | The same phase step in the SystemVerilog model |
 
-Every column comes from `signoff sim signoff/raisecapclock.toml loop --corner C --out build/sim-loop-C` on this revision, the three corners started side by side on eight cores that other runs shared (a load of 6 to 14), so the CPU and wall times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set. The tt column matches the sign-off rehearsal of the revision before to the last digit, time points included, because the whole loop did not change.
+Every column comes from `signoff sim signoff/raisecapclock.toml loop --corner C --out build/sim-loop-C` on the revision before the switched-capacitor recentring reference in rcc_dcctl, the three corners started side by side on eight cores that other runs shared (a load of 6 to 14), so the CPU and wall times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set. The tt column matches the sign-off rehearsal of the revision before to the last digit, time points included, because the whole loop did not change.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
