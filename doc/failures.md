@@ -64,6 +64,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Vi preset 1.7% off target** (786 MHz instead of 800 MHz), from a straight line through the tuning points at 0.75, 0.9 and 1.05 V. Fix: a quadratic through three points, up to two secant steps, and a last correction from an open-loop run of the whole PLL.
 - **The band search stopped four bands short** on the behavioural oscillator, whose frequency is not linear in the period per code, and picked a band with Vi at 0.61 V. Fix: the search keeps the target bracketed between two measured bands and steps by the slope of the period between the two bands nearest the target, with bisection after five steps.
 - **The tuning run crashed with a segmentation fault under the sign-off command,** because the bench wrote its own include file under the name of the sign-off netlist in the same folder, which then included itself. Fix: the bench's file is named blocks.spice.
+- **The loop at fast missed the settle rule by 0.47 ps after the DC control's gated SR inputs went in.** In the sign-off rehearsal of a65d01f the two-run form's settling run settled (-2.3 ps, no slip), but the ten transistor cycles in lock drifted -10.47 ps between their halves against 10 ps, so the bench printed locked = 0 and no static phase error. The same bench on 65e2924, whose only circuit difference is the SR gating, drifted -5.87 ps and locked at -25.7 ps. One ten-cycle window reads the drift with a few picoseconds of noise from the plates' creep and the handoff (-21.6 ps here). Not fixed: lock_corners and static_phase_error stand on the pending list at fast until the drift is read over more cycles or the handoff is quieter.
 
 ## Oscillator (rcc_vco)
 
