@@ -158,6 +158,8 @@ The sign-off rehearsal of this revision (`.ci/run` on a clean clone of 287ded6, 
 
 The loops bound the specification's benches. The transistor run of the two-run form now takes 40 cycles after the step, and the CPU time that the bench prints (loop_cpu_s) was 2228 s at tt, 1955 s at slow and 2199 s at fast, so the three loops now end within 4.4 minutes of each other.
 
+The sign-off rehearsal of a65d01f (`.ci/run` on a clean clone, eight cores, empty HOME), with the switched-capacitor recentring reference, the gated SR inputs and the slow approaches in every filter run, took 68.7 minutes (4120 s): 59.8 for the specification's benches and 7.6 for the two faults, the rest for the set-up and the tests. It ended SIGNOFF FAIL, because the loop at fast missed the settle rule's drift (now on the pending list). The loops took longer than before (loop_cpu_s 3089 s at fast, against 2199 s), from the 72 added MOSFETs of rcc_dcctl and a higher cost a Newton iteration on the loaded machine, and the 33 filter runs took about 3 to 5 minutes each against 1, so the hold bench and the model's crossing runs started only after about 50 minutes. This is over the 60 minutes that CI must stay under, and the filter bench's slow approaches are the first cost to cut.
+
 ### Time step of the loop
 
 A 40 ps cap takes fewer points than a 25 ps cap but many more Newton iterations a point at fast, while at tt it is the cheaper cap over a whole run. Copies of the bench's decks, with only the cap and the stop time changed, ran on one ngspice thread each on a shared machine:

@@ -56,8 +56,8 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | CKV edges in power-down | 1 µs with PD high, CKV parked high | 0 | 0 | 0 | | schematic, vco_pd deck |
 | Restart after PD falls | band 13, preset held, first CKV cycle within 5% of the settled period (first rising edge) | 344.0 (30.6) | 461.5 (41.1) | 154.7 (21.9) | ns | schematic, vco_pd deck |
 | Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.777 to 1.044 | 0.745 to 1.078 | 0.764 to 1.052 | V | schematic, hold bench |
-| Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples | 0.649 | 0.556 | 0.735 | mV | schematic, filter bench |
-| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 1.107 | 1.021 | 1.305 | mV | schematic, filter bench |
+| Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples, pulsed and slowly reached events | 0.638 | 1.017 | 1.063 | mV | schematic, filter bench |
+| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.739 | 0.528 | 1.232 | mV | schematic, filter bench |
 | Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.63 | 23.51 | 23.78 | | schematic, filter bench |
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
@@ -78,7 +78,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.2 | 5.9 | 5.1 | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.430 | 2.973 | 3.939 | mW | schematic, loop bench |
 
-The osc, hold, filter, model and loop figures come from the sign-off rehearsal of this revision (`.ci/run` on a clean clone of 287ded6, which runs `signoff run signoff/raisecapclock.toml`), and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
+The DC-step rows come from the sign-off rehearsal of a65d01f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), where the loop at fast missed the settle rule's drift by 0.47 ps (pending, README). The osc, hold, other filter, model and loop figures come from the sign-off rehearsal of 287ded6, before the switched-capacitor recentring reference and the gated SR inputs of the DC control, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
 
 ## Plots
 
