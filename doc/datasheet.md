@@ -58,7 +58,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.777 to 1.044 | 0.745 to 1.078 | 0.764 to 1.052 | V | schematic, hold bench |
 | Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples, pulsed and slowly reached events | 0.638 | 1.017 | 1.063 | mV | schematic, filter bench |
 | Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.739 | 0.528 | 1.232 | mV | schematic, filter bench |
-| Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.63 | 23.51 | 23.78 | | schematic, filter bench |
+| Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.64 | 23.51 | 23.75 | | schematic, filter bench |
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
 | CLKOUT duty cycle at /1 | 800 MHz from a 50% CKV, mean of 32 cycles | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
@@ -66,19 +66,19 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 67.7 | 65.7 | ° | model bench (block runs and loop gain) |
 | Cold start to lock, slowest | every N, start window and largest residual, the plates' offset drawn at each band change | 23.7 | 22.7 | 23.5 | µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
-| Model at the crossings | cold: ss, passives high, 1.71 V, -40 °C; hot: ff, passives low, 1.71 V, 125 °C | | cold: 1.21 to 1.41 MHz, 70.0°, 22.9 µs, no alarm | hot: 2.68 to 2.76 MHz, 66.5°, 23.1 µs, 105 saturation alarms | | model bench, every block biased by rcc_bias |
-| Macro supply current in power-down | PD high, REF running, tt | 35.7 | | | µA | schematic, vco_pd_macro deck |
-| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.38 µs (whole loop) | locked, settled in 1.30 µs (two-run form) | locked, settled in 1.28 µs (two-run form) | | schematic, loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -43.3 | -92.1 | -28.6 | ps | schematic, loop bench |
-| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 7.56 | 8.05 | -8.42 | ps | schematic, loop bench |
-| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.22 | -1.62 | -2.09 | mV | schematic, loop bench |
+| Model at the crossings | cold: ss, passives high, 1.71 V, -40 °C; hot: ff, passives low, 1.71 V, 125 °C | | cold: 1.21 to 1.41 MHz, 70.0°, 22.9 µs, no alarm | hot: 2.68 to 2.76 MHz, 66.5°, 23.1 µs, 1 saturation alarm (pending) | | model bench, every block biased by rcc_bias |
+| Macro supply current in power-down | PD high, REF running, tt | 35.9 | | | µA | schematic, vco_pd_macro deck, before the gated SR inputs |
+| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.30 µs (whole loop) | locked, settled in 1.38 µs (two-run form) | settled in 1.34 µs, but the ten transistor cycles drifted 10.47 ps against 10 ps, so not judged locked (pending) | | schematic, loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -44.7 | -95.1 | none printed (pending) | ps | schematic, loop bench |
+| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 7.1 | -2.12 | -10.47 | ps | schematic, loop bench |
+| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.27 | -1.13 | -2.13 | mV | schematic, loop bench |
 | DC-control events during settling | | 3 | 3 | 3 |  | schematic, loop bench |
-| Vcp, least and greatest | | 0.541 to 1.230 | 0.515 to 1.163 | 0.559 to 1.289 | V | schematic, loop bench |
-| Vp, least and greatest | | 0.859 to 1.140 | 0.819 to 1.106 | 0.891 to 1.194 | V | schematic, loop bench |
-| Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.2 | 5.9 | 5.1 | % | schematic, loop bench |
-| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.430 | 2.973 | 3.939 | mW | schematic, loop bench |
+| Vcp, least and greatest | | 0.539 to 1.228 | 0.516 to 1.160 | 0.553 to 1.299 | V | schematic, loop bench |
+| Vp, least and greatest | | 0.861 to 1.140 | 0.818 to 1.099 | 0.894 to 1.194 | V | schematic, loop bench |
+| Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.6 | 5.6 | 5.1 | % | schematic, loop bench |
+| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.473 | 3.021 | 3.978 | mW | schematic, loop bench |
 
-The DC-step rows come from the sign-off rehearsal of a65d01f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), where the loop at fast missed the settle rule's drift by 0.47 ps (pending, README). The osc, hold, other filter, model and loop figures come from the sign-off rehearsal of 287ded6, before the switched-capacitor recentring reference and the gated SR inputs of the DC control, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
+The filter, model and loop figures come from the sign-off rehearsal of a65d01f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), where the loop at fast missed the settle rule's drift by 0.47 ps (pending, README). The osc and hold figures come from the sign-off rehearsal of 287ded6, and the osc bench gave the same figures in the rehearsal of a65d01f, because the oscillator did not change, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
 
 ## Plots
 
