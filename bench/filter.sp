@@ -103,7 +103,7 @@ xd2 drawn 0 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 m=44 mult=44
 xdb drawn 0 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
 vdrawn drawn 0 dc 0 ac 1
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 

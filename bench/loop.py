@@ -16,7 +16,7 @@ from rcc.loop_deck import LEAD, REF_PERIOD, Presets  # noqa: E402
 from rcc.loop_open import open_loop, operating_point  # noqa: E402
 from rcc.loop_ring import find_operating_point, step_error  # noqa: E402
 from rcc.loop_sim import Bench, BenchError, say  # noqa: E402
-from rcc.plates import bank_plates, first_plates  # noqa: E402
+from rcc.plates import bank_plates, first_plates, preset_band  # noqa: E402
 from rcc.waveform import WaveformError  # noqa: E402
 
 BLOCKS = ["rcc_bias", "rcc_pfd", "rcc_cp_prop", "rcc_cp_int", "rcc_filter", "rcc_dcctl",
@@ -99,8 +99,9 @@ def main():
     bench, netlist, swapped = make_bench(args)
 
     # Tuning curve and operating point
-    band, vi, ki, levels = find_operating_point(bench)
-    error = step_error(bench, band, vi)
+    hint = preset_band(args.presets, args.corner) if args.presets else None
+    band, vi, ki, levels, coarse = find_operating_point(bench, hint)
+    error = step_error(bench, band, vi, coarse)
     print(f"band = {band}")
     print(f"vi_preset_v = {vi:.4f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.1f}")

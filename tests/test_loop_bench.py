@@ -1,6 +1,8 @@
+import json
 import os
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
@@ -379,3 +381,68 @@ def test_run_cost_needs_points_and_time():
         run_cost("Transient timepoints = 500\n")
     with pytest.raises(BenchError):
         run_cost("")
+
+
+def test_band_hint_brackets_the_target_on_either_side():
+    from rcc.loop_deck import TARGET_HZ
+    from rcc.loop_ring import bracket_from_hint
+    tried = []
+
+    def frequency(code):
+        tried.append(code)
+        return TARGET_HZ * (1.3 - 0.02 * code)
+
+    # the target lies between bands 15 (806 MHz) and 16 (790 MHz)
+    assert bracket_from_hint(frequency, 15) == (15, 16) and tried == [15, 16]
+    tried.clear()
+    assert bracket_from_hint(frequency, 16) == (15, 16) and tried == [16, 15]
+
+
+def test_band_hint_that_misses_leaves_the_whole_search():
+    from rcc.loop_deck import TARGET_HZ
+    from rcc.loop_ring import bracket_from_hint
+
+    def frequency(code):
+        return TARGET_HZ * (1.3 - 0.02 * code)
+
+    assert bracket_from_hint(frequency, 10) is None
+    assert bracket_from_hint(frequency, 20) is None
+    assert bracket_from_hint(frequency, None) is None
+    assert bracket_from_hint(frequency, 64) is None
+
+
+def test_preset_band_read_missing_and_garbled(tmp_path):
+    from rcc.loop_sim import BenchError
+    from rcc.plates import preset_band
+    (tmp_path / "plates_tt.json").write_text(json.dumps({"band": 13, "vi": 0.9, "levels": {}}))
+    assert preset_band(str(tmp_path), "tt") == 13
+    assert preset_band(str(tmp_path), "slow") is None
+    (tmp_path / "plates_fast.json").write_text("{band: 24")
+    with pytest.raises(BenchError):
+        preset_band(str(tmp_path), "fast")
+
+
+def ramp_edges(f0, rate, stop, jitter=0.0, seed=1):
+    """Rising edges of a ring whose frequency is f0 (1 + rate t), each moved by up to jitter at random."""
+    times = numpy.linspace(0, stop, 200001)
+    phase = f0 * (times + rate * times ** 2 / 2)
+    edges = numpy.interp(numpy.arange(1, int(phase[-1])), phase, times)
+    return edges + numpy.random.default_rng(seed).uniform(-jitter, jitter, len(edges))
+
+
+def test_frequency_slope_of_a_known_ramp():
+    from rcc.plates import frequency_slope
+    # 0.01% a 100 ns, rising and falling
+    assert frequency_slope(ramp_edges(800e6, 1e3, 400e-9), 200e-9, 400e-9) == pytest.approx(1e3, rel=0.02)
+    assert frequency_slope(ramp_edges(800e6, -1e3, 400e-9), 200e-9, 400e-9) == pytest.approx(-1e3, rel=0.02)
+    # A steady ring reads zero, within 0.001% a 100 ns (a fifth of PLATE_TAIL) under 1 ps of edge jitter
+    assert abs(frequency_slope(ramp_edges(800e6, 0.0, 400e-9, jitter=1e-12), 200e-9, 400e-9)) < 100
+
+
+def test_frequency_slope_needs_edges():
+    from rcc.loop_sim import BenchError
+    from rcc.plates import frequency_slope
+    with pytest.raises(BenchError):
+        frequency_slope(ramp_edges(800e6, 0.0, 400e-9), 390e-9, 400e-9)
+    with pytest.raises(BenchError):
+        frequency_slope([], 0.0, 1e-6)

@@ -49,8 +49,27 @@ wrdata {name}.txt v(ckv) v(vpref) v(vl) v(vh)
     return frequency, levels
 
 
-def find_operating_point(bench):
-    """Band nearest the target at VI = 0.9 V, and the VI that gives the target in it."""
+def bracket_from_hint(frequency, hint):
+    """Two adjacent bands around the target, tried first at the band hint and one neighbour, or None.
+
+    A higher code runs slower. Where the hint and its neighbour on the side of the target do not bracket it, the
+    whole search follows from what was measured."""
+    if hint is None or not 0 <= hint <= 63:
+        return None
+    if frequency(hint) >= TARGET_HZ:
+        if hint < 63 and frequency(hint + 1) < TARGET_HZ:
+            return hint, hint + 1
+    elif hint > 0 and frequency(hint - 1) >= TARGET_HZ:
+        return hint - 1, hint
+    return None
+
+
+def find_operating_point(bench, hint=None):
+    """Band nearest the target at VI = 0.9 V, the VI that gives the target in it, Ki there, the bias levels, and
+    the ring's frequency at that VI at the bench's step cap.
+
+    hint is a band to try first (the committed plate preset's); the search from bands 0 and 63 runs where it and
+    its neighbour do not bracket the target."""
     cache = {}
 
     def frequency(code, vi=0.9):
@@ -60,10 +79,15 @@ def find_operating_point(bench):
         return cache[(code, vi)][0]
 
     # Bracket the target between two bands, stepping by the period's slope between the two bands nearest it
-    fastest, slowest = frequency(0), frequency(63)
-    if not slowest <= TARGET_HZ <= fastest:
-        raise BenchError(f"the target lies outside {slowest / 1e6:.0f} to {fastest / 1e6:.0f} MHz at VI = 0.9 V")
-    for step in range(BAND_STEPS):
+    bracket = bracket_from_hint(frequency, hint)
+    if bracket:
+        fast, slow = bracket
+        say(f"bands {fast} and {slow} around the hint bracket the target")
+    else:
+        fastest, slowest = frequency(0), frequency(63)
+        if not slowest <= TARGET_HZ <= fastest:
+            raise BenchError(f"the target lies outside {slowest / 1e6:.0f} to {fastest / 1e6:.0f} MHz at VI = 0.9 V")
+    for step in range(0 if bracket else BAND_STEPS):
         measured = {code: cache[(code, vi)][0] for code, vi in cache if vi == 0.9}
         fast = max(code for code, f in measured.items() if f >= TARGET_HZ)
         slow = min(code for code, f in measured.items() if f < TARGET_HZ)
@@ -77,7 +101,8 @@ def find_operating_point(bench):
             trial = (fast + slow) // 2
         frequency(min(slow - 1, max(fast + 1, trial)))
     else:
-        raise BenchError(f"the band search left bands {fast} to {slow} after {BAND_STEPS} steps")
+        if not bracket:
+            raise BenchError(f"the band search left bands {fast} to {slow} after {BAND_STEPS} steps")
     band = min((fast, slow), key=lambda code: abs(frequency(code) - TARGET_HZ))
 
     # Fit VI in the chosen band through three points, then refine it by secant steps
@@ -102,12 +127,12 @@ def find_operating_point(bench):
     f_check = frequency(band, vi_target)
     say(f"band {band}, VI = {vi_target:.4f} V gives {f_check / 1e6:.1f} MHz, Ki = {ki / 1e6:.0f} MHz/V")
     levels = cache[(band, 0.9)][1]
-    return band, vi_target, ki, levels
+    return band, vi_target, ki, levels, f_check
 
 
-def step_error(bench, band, vi):
-    """The ring at the bench's step cap and at FINE_STEP, for the error that the cap carries."""
-    coarse, _ = measure_oscillator(bench, band, vi)
+def step_error(bench, band, vi, coarse):
+    """The ring at FINE_STEP against coarse, its frequency at the bench's step cap, for the error that the cap
+    carries."""
     fine, _ = measure_oscillator(bench, band, vi, step=FINE_STEP, name="osc_fine")
     say(f"band {band} at VI = {vi:.4f} V: {coarse / 1e6:.2f} MHz at a {bench.max_step * 1e12:.0f} ps cap, "
         f"{fine / 1e6:.2f} MHz at {FINE_STEP * 1e12:.0f} ps")

@@ -3,6 +3,8 @@ import json
 import os
 import re
 
+import numpy
+
 from .loop_deck import BUFFER_INPUT_F, VCO_AT_VPREF, ring_sources
 from .loop_ring import OSC_SETTLE
 from .loop_sim import BenchError, say
@@ -10,6 +12,10 @@ from .waveform import crossings, window_mean
 
 PLATE_STOP = 1.5e-6
 PLATE_WINDOW = 100e-9
+# The ring's move over the plate run's last PLATE_WINDOW (its tail) is read from the trend of every edge over the
+# last TAIL_SPAN
+TAIL_SPAN = 200e-9
+TAIL_EDGES = 20
 # The plates start from the committed levels of an earlier run of this bench at the corner where these exist for the
 # band chosen, and a short run checks that the ring no longer moves. A run that still moves goes on for PLATE_STOP.
 PLATE_CHECK_STOP = 400e-9
@@ -94,13 +100,32 @@ wrdata {name}.txt v(ckv) {probes}
         return (len(inside) - 1) / (inside[-1] - inside[0])
 
     early = frequency(OSC_SETTLE, OSC_SETTLE + PLATE_WINDOW)
-    before = frequency(time[-1] - 2 * PLATE_WINDOW, time[-1] - PLATE_WINDOW)
     late = frequency(time[-1] - PLATE_WINDOW, time[-1])
+    tail = frequency_slope(edges, time[-1] - TAIL_SPAN, time[-1]) * PLATE_WINDOW
     levels = {}
     for plate, node in plates.items():
         across = table[f"v(xvco.{plate})"] - table[f"v(xvco.{node})"]
         levels[plate] = table[f"v(xvco.{node})"][0] + window_mean(time, across, time[-1] - PLATE_WINDOW, time[-1])
-    return levels, late / early - 1, late / before - 1
+    return levels, late / early - 1, tail
+
+
+def frequency_slope(edges, start, stop):
+    """The ring's relative change of frequency a second over [start, stop), from a least-squares fit of a
+    quadratic to its edge times against their count.
+
+    With t = a + b k + c k^2 the period at edge k is b + 2 c k, so the frequency moves by -2 c / p^2 of itself a
+    second, p taken at the middle edge. Every edge counts, where the difference of two windows' frequencies reads
+    only their end edges (about +-0.002% over 100 ns at the corners)."""
+    inside = numpy.asarray(edges, dtype=float)
+    inside = inside[(inside >= start) & (inside < stop)]
+    if len(inside) < TAIL_EDGES:
+        raise BenchError(f"the plate run gave {len(inside)} ring edges between {start:.2e} and {stop:.2e} s, "
+                         f"{TAIL_EDGES} needed for its trend")
+    count = numpy.arange(len(inside)) - (len(inside) - 1) / 2
+    c, b, _ = numpy.polyfit(count, inside, 2)
+    if b <= 0:
+        raise BenchError("the plate run's ring edges do not advance")
+    return float(-2 * c / b ** 2)
 
 
 def plate_preset(folder, corner, band, plates):
@@ -120,6 +145,18 @@ def plate_preset(folder, corner, band, plates):
             f"and {len(plates)}: the plates settle from the operating point")
         return None
     return {"vi": vi, "levels": levels}
+
+
+def preset_band(folder, corner):
+    """The band of the committed plate preset for the corner, the band search's first try, or None where there is
+    no preset. A preset that can't be read stops the bench."""
+    path = os.path.join(folder, f"plates_{corner}.json")
+    if not os.path.exists(path):
+        return None
+    try:
+        return int(json.load(open(path))["band"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path} can't be read: {error}") from None
 
 
 def write_plates(folder, corner, band, vi, levels):
