@@ -180,8 +180,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR-34
      - The model bench biased the pumps and the DC control from ideal 10 µA sources, and at the hot crossing a recentring down event would move Vcp by about 0.63 V against a 0.57 V window.
      - high
-     - Every block run of the model bench takes its bias from rcc_bias. The recentring current no longer follows the constant-gm current: a switched-capacitor reference in rcc_dcctl (eight units of C1's MIM capacitor switched by REF between VL and VSS) sets it, so the step is (45/16)·(Cs/C1)·VL, a fixed fraction of the window, since VL and the window both follow VDD. An IB_DC taken from VL across a kit resistor was tried first and shrank the step at slow too far (doc/failures.md).
-     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. dcctl_trip.sp at the corners and the four crossings gives a step of 46 to 51% of VH − VL (259 to 322 mV, schematic, doc/crossings.md), and the model bench at the hot crossing (`signoff sim` at fast on 65e2924, schematic) 0.288 V down against 0.569 V, where the constant-gm copy gave 0.629 V. One saturation alarm remains there (105 before), Vcp 3 mV past the integral pump's window during a cold start, because the pump currents still follow the constant-gm current (crossing_hot_alarms and crossing_bias_current on the pending list).
+     - Every block run of the model bench takes its bias from rcc_bias. The recentring current no longer follows the constant-gm current: a switched-capacitor reference in rcc_dcctl (eight units of C1's MIM capacitor switched by REF between VL and VSS) sets it, so the step is (45/16)·(Cs/C1)·VL, a fixed fraction of the window, since VL and the window both follow VDD. An IB_DC taken from VL across a kit resistor was tried first and shrank the step at slow too far (doc/failures.md). The pump currents no longer follow the constant-gm current either: IB_CPP and IB_CPI are VL over a res_high_po of the loop resistor's width, so Ip·R follows only VDD (0.91 to 1.06 times tt at the crossings).
+     - Model bench at every corner and in the project's rows at the two crossings (crossing_cold_* and crossing_hot_*), every block biased by rcc_bias. dcctl_trip.sp at the corners and the four crossings gives a step of 46 to 51% of VH − VL (259 to 322 mV, schematic, doc/crossings.md), and the model bench at the hot crossing (`signoff sim` at fast on 65e2924, schematic) 0.288 V down against 0.569 V, where the constant-gm copy gave 0.629 V. With the pump reference, `signoff sim signoff/raisecapclock.toml model` (every corner and its `at` points, schematic) meets every crossing row: 1.66 to 1.81 MHz, 69.6° and 22.8 µs at the cold crossing and 1.60 to 1.64 MHz, 66.5° and 23.3 µs at the hot one, with no alarm (one before, 105 before the switched-capacitor reference), and bias_start.sp with pump_dc.sp and filter_res.sp give Ip·R of 0.91 to 1.06 times tt at the four crossings (doc/crossings.md).
    * - DR-35
      - The bank's off plates float, so the ring carries a frozen offset of up to about ±0.35% after each band change.
      - low

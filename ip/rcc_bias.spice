@@ -38,9 +38,26 @@ XMN3 po nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMPD xd po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same unit as the outputs
 XMCD po pcas xd VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same cascode as the outputs
 
+* pump reference, VL over a resistor like the loop's
+* The pump currents follow 1/R of the loop resistor's kind and width, so Ip*R, and with it the loop's
+* crossover, holds over process and temperature and follows only VDD, where the constant-gm current
+* doubles when hot and falls to 0.6 of itself when cold.
+XMRT rt_tail po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2.5 uA tail
+XMRA rt_diode VL rt_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard threshold lifts the tail above the gate of XMRN
+XMRB rt_gate rt_sense rt_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMRA
+XMRC rt_diode rt_diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMRD rt_gate rt_diode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XCRT rt_gate VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF dominant pole
+XMRN rt_drain rt_gate rt_sense VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and low threshold, so its gate stays well under the tail
+XRRT rt_sense VSS VSS sky130_fd_pr__res_high_po w=1.41 l=237 $ loop resistor's width, 55 kOhm for 10 uA at tt
+XMRZ rt_gate PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
+XMD6 rt_drain pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch
+XMRK rt_drain pcas rt_mid VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same cascode as the outputs
+XMRP rt_mid rt_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same unit as the outputs
+
 * reference current outputs
-XMO1 x1 po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
-XMO2 x2 po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
+XMO1 x1 rt_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
+XMO2 x2 rt_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
 XMO3 x3 po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2 for 1% matching
 XMK1 IB_CPP pcas x1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide cascode keeps 1.2 V compliance at 1.71 V
 XMK2 IB_CPI pcas x2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide cascode keeps 1.2 V compliance at 1.71 V
@@ -104,5 +121,8 @@ cw_po po VSS 8f
 cw_pcas pcas VSS 8f
 cw_o1 o1 VSS 3f
 cw_vpref VPREF VSS 5f
+cw_rt_gate rt_gate VSS 2f
+cw_rt_sense rt_sense VSS 2f
+cw_rt_drain rt_drain VSS 3f
 
 .ends rcc_bias

@@ -125,7 +125,7 @@ module tb_checks;
     wait_ref(2);
   endtask
 
-  real mark, value, step, offset_before, first_edge, vcp_before, vi_before, window;
+  real mark, value, step, offset_before, first_edge, vcp_before, vi_before, window, expected;
   integer alarms_before, rises;
   bit locked;
 
@@ -161,7 +161,8 @@ module tb_checks;
     end
     dut.start_fraction = 0.5;
 
-    // Vi leakage of 1 nA moves the static phase error by about 45 nA of pump charge
+    // Vi leakage of 1 nA moves the static phase error by (C1 + Cb)/Cb of it in pump charge, about 45 nA, over the
+    // integral pump's current: 1 nA (C1 + Cb)/Cb T / Ii, 27 ps at tt
     // Each offset is the mean of 40 REF cycles, because DC-control events ripple the single readings
     start_loop(8, locked);
     wait_us(10.0);
@@ -170,7 +171,9 @@ module tb_checks;
     wait_us(15.0);
     mean_offset(40, value);
     value = (value - offset_before) * 1.0e12;
-    check("1 nA on Vi", value > 20.0 && value < 35.0, $sformatf("offset moved %0.1f ps, +27 ps expected", value));
+    expected = 1.0e-9 * (dut.PARAM_C1_F + dut.PARAM_CB_F) / dut.PARAM_CB_F * REF_PERIOD_S / dut.PARAM_CP_INT_A * 1.0e12;
+    check("1 nA on Vi", value > 0.75 * expected && value < 1.3 * expected,
+          $sformatf("offset moved %0.1f ps, +%0.1f ps expected", value, expected));
     dut.leak_vi = -1.0;
     wait_us(10.0);
 

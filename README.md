@@ -8,7 +8,7 @@ raisecapclock is an integer-N ring PLL on SKY130 that clocks a many-core acceler
           │    └► LD_NEAR, LD_FAR  DCCTL ◄─ Vcp  Cb─► Vi ─C2     VCO (V-to-I, ring, band bank) ─► OUTBUF ─► CLKOUT
           │     Irc into Vcp, Icomp into Vi ─┘                      │   /1 /2 /4, glitch-free REF select
           └──────── COUNT (/4 to /8, DIV_RUN) ◄── DIV2 (TSPC) ◄─────┘
- BIAS (constant-gm) feeds every block.  rcc_ctrl (SystemVerilog, on REF) sets the codes and reads the flags.
+ BIAS (constant-gm; the pumps' references VL over R) feeds every block.  rcc_ctrl (SystemVerilog, on REF) sets the codes and reads the flags.
 ```
 
 ## Results

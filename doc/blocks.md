@@ -10,7 +10,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | VL, VH | 0.55 V and 1.15 V (0.306 and 0.639 of VDD) | rcc_bias | DC-control comparator thresholds |
 | VIPRE | 0.9 V (VDD/2) | rcc_bias | preset level of Vi, mid-window |
 | VCPPRE | 0.85 V (0.472 of VDD) | rcc_bias | preset level of Vcp, between VL and VH |
-| IB_CPP, IB_CPI, IB_DC | 10 µA each, sourced by rcc_bias | rcc_bias | reference currents, copies of the constant-gm current, sunk by a diode-connected NMOS in the pump or DC-control block. IB_DC biases the DC control's amplifiers and holds its recentring current while REF is stopped, and the switched-capacitor reference sets that current while REF runs |
+| IB_CPP, IB_CPI, IB_DC | 10 µA each at tt, sourced by rcc_bias | rcc_bias | reference currents: IB_CPP and IB_CPI are VL over a res_high_po resistor of the loop resistor's width, so that Ip·R follows only VDD (7.9 µA at slow, 12.5 µA at fast), and IB_DC is a copy of the constant-gm current; each is sunk by a diode-connected NMOS in the pump or DC-control block. IB_DC biases the DC control's amplifiers and holds its recentring current while REF is stopped, and the switched-capacitor reference sets that current while REF runs |
 
 ## Ports
 
@@ -40,7 +40,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 | rcc_div2 | TSPC divide by 2 of CKV into CK2. DIV_RUN is sampled on each rising edge of CKV, and RUN_CK is the sample. While RUN_CK is low, CK2 is held low, also with the ring stopped, and the first rising edge of CKV after RUN_CK rises raises CK2. |
 | rcc_count | Divides CK2 by NHALF (4 to 7, and 8 for code 000). DIVCLK rises once each cycle of the division and feeds the PFD and the logic. While RUN_CK is low, the counter is held in the state of its DIVCLK edge and DIVCLK is high, so the first rising edge of DIVCLK comes N − 1 ring periods after the CKV edge that sampled DIV_RUN high. |
 | rcc_outbuf | CLKOUT is CKV divided by 1, 2 or 4 (OUTSEL = 00, 01, 10) or REF, gated by OUT_EN, into 200 fF. SEL_REF asks for REF. Each source has an enable that is retimed by two flops on its own clock and changes only while that clock is low, and neither enable rises before the other has fallen. REF_SELD rises once REF is enabled and falls once the ring is enabled. If the ring enable is still high one REF period after SEL_REF rises, an escape clears it. |
-| rcc_bias | Constant-gm core with start-up, reference currents and the levels above. PD high turns it off. |
+| rcc_bias | Constant-gm core with start-up, the pump reference (an amplifier that holds VL across a resistor of the loop resistor's kind and width), reference currents and the levels above. PD high turns it off. |
 
 ## Divider start and output select timing
 

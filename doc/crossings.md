@@ -35,17 +35,19 @@ Every deck simulated to its end at every crossing. The causes of the misses are 
 
 ## Bias (bias_start)
 
-The reference currents have no tolerance of their own. The pumps copy IB_CPP and IB_CPI, so they are judged through the loop budget, which allows Kp·Ip·R to spread ±35% from tt. The Ip·R row combines ib_on_ua, the mean of the up and down currents of the proportional pump at code 8 (pump_dc) and R (filter_res), each at the crossing and against the same deck run at tt with bench/run_block.sh (10.02 µA, 37.05 µA and 34.00 kΩ). Kp is left out, because the ring's gain was not measured at the crossings. Start times run from the beginning of the 200 ns supply ramp.
+The reference currents have no tolerance of their own. The pumps copy IB_CPP and IB_CPI, so they are judged through the loop budget, which allows Kp·Ip·R to spread ±35% from tt. IB_CPP and IB_CPI are VL over a res_high_po resistor of the loop resistor's width, so Ip·R follows only VDD; IB_DC is still a copy of the constant-gm current, whose spread the DC control's switched-capacitor reference takes out (DC control below). The Ip·R row combines ib_on_ua, the mean of the up and down currents of the proportional pump at code 8 (pump_dc, which feeds each pump copy 10 µA, scaled here by ib_on_ua) and R (filter_res), each at the crossing and against the same decks run at tt with bench/run_block.sh (9.93 µA, 37.04 µA and 34.00 kΩ). Kp is left out, because the ring's gain was not measured at the crossings. Start times run from the beginning of the 200 ns supply ramp. Every figure is schematic, from `bench/run_block.sh bench/blocks/DECK.sp CROSSING` on the revision with the pump reference.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|
-| ib_on_ua | 10 µA, no tolerance | 6.26 | 18.70 | 19.65 | 6.15 | 0.61 to 1.96 times tt |
-| Ip·R against tt | 0.65 to 1.35 | 0.66 | 1.71 | 1.76 | 0.69 | misses at both hot crossings, by 0.36 and 0.41, and holds by 0.01 and 0.04 when cold |
-| start_ib_ns | 2 µs of cold start (0.5 µs planned) | 536.7 | 431.8 | 453.0 | 475.5 | holds, 37 ns over the plan at ss/high |
-| start_vpref_ns | 2 µs of cold start | 792.6 | 557.6 | 550.2 | 797.7 | holds |
-| restart_ns | 2 µs of cold start | 388.3 | 260.7 | 266.4 | 185.4 | holds |
+| ib_on_ua | 10 µA, no tolerance | 8.58 | 10.42 | 10.51 | 9.39 | 0.86 to 1.06 times tt |
+| Ip·R against tt | 0.65 to 1.35 | 0.91 | 0.96 | 0.95 | 1.06 | holds; 0.94 at slow and 1.05 at fast |
+| start_ib_ns | 2 µs of cold start (0.5 µs planned) | 833.4 | 591.3 | 580.2 | 835.9 | holds the 2 µs, over the plan everywhere (872.5 at slow), because IB_CPP follows VL, which settles with the ladder's 3 pF filter (about 110 ns) |
+| start_vpref_ns | 2 µs of cold start | 792.4 | 557.4 | 550.0 | 797.6 | holds |
+| restart_ns | 2 µs of cold start | 703.8 | 464.5 | 459.9 | 714.6 | holds |
 | restart_shift_pct | same current after power-down | 0.0 | 0.0 | 0.0 | 0.0 | holds |
-| ib_pd_na | none | 0.52 | 14.33 | 1.85 | 0.79 | |
+| ib_pd_na | none | 0.76 | 14.33 | 1.83 | 0.79 | |
+
+Before the pump reference, IB_CPP was a copy of the constant-gm current, 6.26, 18.70, 19.65 and 6.15 µA at these crossings, and Ip·R reached 1.71 and 1.76 times tt at the hot crossings (doc/failures.md).
 
 ## Phase detector and pumps in lock (pfd_reset)
 

@@ -52,21 +52,21 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Proportional gain Kp | 800 MHz | 101.4 | 92.0 | 109.5 | MHz/V | schematic, osc bench |
 | Supply sensitivity | 800 MHz, Vi = 0.9 V | 17.3 | 46.3 | -28.3 | MHz/V | schematic, osc bench |
 | Oscillator power | 800 MHz | 1.74 | 1.42 | 2.14 | mW | schematic, osc bench |
-| Supply current in power-down, bias, filter and oscillator | PD high, operating point | 4.83 | 88.2 | 3.40 | nA | schematic, vco_pd deck |
+| Supply current in power-down, bias, filter and oscillator | PD high, operating point | 4.86 | 89.9 | 3.41 | nA | schematic, vco_pd deck, with the pump reference |
 | CKV edges in power-down | 1 µs with PD high, CKV parked high | 0 | 0 | 0 | | schematic, vco_pd deck |
 | Restart after PD falls | band 13, preset held, first CKV cycle within 5% of the settled period (first rising edge) | 344.0 (30.6) | 461.5 (41.1) | 154.7 (21.9) | ns | schematic, vco_pd deck |
 | Vi range holding a band | 400 and 800 MHz, band chosen at either supply and temperature end with the 2.8% residual | 0.777 to 1.044 | 0.745 to 1.078 | 0.764 to 1.052 | V | schematic, hold bench |
-| Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples, pulsed and slowly reached events | 0.638 | 1.017 | 1.063 | mV | schematic, filter bench |
-| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 0.739 | 0.528 | 1.232 | mV | schematic, filter bench |
-| Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.64 | 23.51 | 23.75 | | schematic, filter bench |
+| Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples, pulsed and slowly reached events | 0.952 | 1.096 | 1.154 | mV | schematic, filter bench |
+| Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 1.152 | 0.975 | 1.562 | mV | schematic, filter bench |
+| Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.64 | 23.51 | 23.78 | | schematic, filter bench |
 | PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
 | CLKOUT duty cycle at /1 | 800 MHz from a 50% CKV, mean of 32 cycles | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
-| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.91 to 2.13 | 2.23 to 2.62 | 1.68 to 1.81 | MHz | model bench (block runs and loop gain) |
-| Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 67.7 | 65.7 | ° | model bench (block runs and loop gain) |
-| Cold start to lock, slowest | every N, start window and largest residual, the plates' offset drawn at each band change | 23.7 | 22.7 | 23.5 | µs | model with rcc_ctrl, model bench |
+| Closed-loop bandwidth | N = 8 to 16, nearest band | 1.90 to 2.11 | 1.63 to 1.89 | 2.08 to 2.25 | MHz | model bench (block runs and loop gain) |
+| Phase margin, least | N = 8 to 16, Tref/2 delay | 68.6 | 69.7 | 66.7 | ° | model bench (block runs and loop gain) |
+| Cold start to lock, slowest | every N, start window and largest residual, the plates' offset drawn at each band change | 23.7 | 22.7 | 23.4 | µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
-| Model at the crossings | cold: ss, passives high, 1.71 V, -40 °C; hot: ff, passives low, 1.71 V, 125 °C | | cold: 1.21 to 1.41 MHz, 70.0°, 22.9 µs, no alarm | hot: 2.68 to 2.76 MHz, 66.5°, 23.1 µs, 1 saturation alarm (pending) | | model bench, every block biased by rcc_bias |
+| Model at the crossings | cold: ss, passives high, 1.71 V, -40 °C; hot: ff, passives low, 1.71 V, 125 °C | | cold: 1.66 to 1.81 MHz, 69.6°, 22.8 µs, no alarm | hot: 1.60 to 1.64 MHz, 66.5°, 23.3 µs, no alarm | | model bench, every block biased by rcc_bias |
 | Macro supply current in power-down | PD high, REF running, tt | 35.9 | | | µA | schematic, vco_pd_macro deck, before the gated SR inputs |
 | Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.30 µs (whole loop) | locked, settled in 1.38 µs (two-run form) | settled in 1.34 µs, but the ten transistor cycles drifted 10.47 ps against 10 ps, so not judged locked (pending) | | schematic, loop bench |
 | Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -44.7 | -95.1 | none printed (pending) | ps | schematic, loop bench |

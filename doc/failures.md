@@ -64,7 +64,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Vi preset 1.7% off target** (786 MHz instead of 800 MHz), from a straight line through the tuning points at 0.75, 0.9 and 1.05 V. Fix: a quadratic through three points, up to two secant steps, and a last correction from an open-loop run of the whole PLL.
 - **The band search stopped four bands short** on the behavioural oscillator, whose frequency is not linear in the period per code, and picked a band with Vi at 0.61 V. Fix: the search keeps the target bracketed between two measured bands and steps by the slope of the period between the two bands nearest the target, with bisection after five steps.
 - **The tuning run crashed with a segmentation fault under the sign-off command,** because the bench wrote its own include file under the name of the sign-off netlist in the same folder, which then included itself. Fix: the bench's file is named blocks.spice.
-- **The loop at fast missed the settle rule by 0.47 ps after the DC control's gated SR inputs went in.** In the sign-off rehearsal of a65d01f the two-run form's settling run settled (-2.3 ps, no slip), but the ten transistor cycles in lock drifted -10.47 ps between their halves against 10 ps, so the bench printed locked = 0 and no static phase error. The same bench on 65e2924, whose only circuit difference is the SR gating, drifted -5.87 ps and locked at -25.7 ps. One ten-cycle window reads the drift with a few picoseconds of noise from the plates' creep and the handoff (-21.6 ps here). Not fixed: lock_corners and static_phase_error stand on the pending list at fast until the drift is read over more cycles or the handoff is quieter.
+- **The loop at fast missed the settle rule by 0.47 ps after the DC control's gated SR inputs went in.** In the sign-off rehearsal of a65d01f the two-run form's settling run settled (-2.3 ps, no slip), but the ten transistor cycles in lock drifted -10.47 ps between their halves against 10 ps, so the bench printed locked = 0 and no static phase error. The same bench on 65e2924, whose only circuit difference is the SR gating, drifted -5.87 ps and locked at -25.7 ps. One ten-cycle window reads the drift with a few picoseconds of noise from the plates' creep and the handoff (-21.6 ps here). Seen again: the same bench with the plate presets regenerated (they moved by at most 0.8 mV at fast) drifted -2.44 ps and locked at -20.0 ps (`signoff sim signoff/raisecapclock.toml loop --corner fast`, schematic, the revision before the pump reference), and with the pump reference -1.54 ps at -31.0 ps, so the ten-cycle window reads the drift with several picoseconds of scatter that small changes of the start move. lock_corners and static_phase_error leave the pending list because the loop at fast locks on this revision; the scatter itself is not fixed.
 
 ## Oscillator (rcc_vco)
 
@@ -135,7 +135,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The model bench found no LD_NEAR threshold at fast** (`signoff sim ... model --corner fast`): its flag sweep started at 0.6 ns of offset, and with the 253 ps reset pulse that is already a 0.85 ns pulse against a near threshold of 0.87 ns at -40 °C, so every reading was off and the bench stopped. Fix: the sweep starts at 0.2 ns (thresholds then read, and every model row was met at fast).
 - **The model's saturation alarm hid DR-22's excursion.** It fired only outside the pumps' 10%-droop points (Vcp 0.19 to 1.53 V at tt), so Vcp at 1.46 V raised nothing. Fix: the model bench takes the windows where up and down part by 2% over codes 8 to 15, from pump runs biased by rcc_bias (Vcp 0.290 to 1.412 V at tt), and model/tb_checks.sv holds Vcp at 1.46 V and expects the alarm.
 - **The PFD deck took about 10 minutes once the bias block was in it.** Fix: the flag sweep runs in its own deck at a 25 ps step beside the lock cycles, from 0.2 to 5.0 ns in 0.2 ns steps, and a threshold bracketed wider than 0.2 ns fails the bench.
-- **The loop is too fast at ff, passives low, 1.89 V, 125 °C.** With every block biased by rcc_bias, the model bench's rerun of the fast corner at 125 °C (for hold_1ms) gives 3.34 to 3.42 MHz of closed-loop bandwidth against 3.0 MHz (sign-off rehearsal of 287ded6), because the constant-gm current, and with it Ip, rises when hot while the loop resistor is low there. The hot crossing at 1.71 V gives 2.68 to 2.76 MHz. Not fixed: pump currents that track the loop resistor, so that Ip·R holds, would mend it together with the hot crossing's recentring step.
+- **The loop is too fast at ff, passives low, 1.89 V, 125 °C.** With every block biased by rcc_bias, the model bench's rerun of the fast corner at 125 °C (for hold_1ms) gives 3.34 to 3.42 MHz of closed-loop bandwidth against 3.0 MHz (sign-off rehearsal of 287ded6), because the constant-gm current, and with it Ip, rises when hot while the loop resistor is low there. The hot crossing at 1.71 V gives 2.68 to 2.76 MHz. Fixed by the pump reference (section Bias, pump reference, below): the same rerun gives 1.95 to 1.99 MHz (`signoff sim signoff/raisecapclock.toml model`, schematic).
 
 ## Phase detector, lock flags (rcc_pfd, 81 MOSFETs)
 
@@ -249,10 +249,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 Figures in this section come from the runs of `make crossings` on the schematic (doc/crossings.md), unless an entry names a copy of a deck. The blocks are held as they are for the loop runs, so none of these is fixed yet.
 
-- **Reference currents of 6.2 to 19.6 µA at the crossings** against 10.0 to 10.4 µA at tt, slow and fast (bias_start.sp). The constant-gm core sets its current by XR1 (res_high_po) and the NMOS mobility, roughly as 1/(µ·R²), so the current rises with temperature and falls as the resistor corner rises. At the corners the two cancel, because slow pairs heat with high resistors and fast pairs cold with low ones, while the crossings pair them the other way. The pumps copy IB_CPP and IB_CPI, so Ip·R moves to 1.71 and 1.76 times its tt value at the two hot crossings, outside the ±35% that the loop budget gives Kp·Ip·R, and to 0.66 and 0.69 times at the cold ones. The recentring current was mirrored from IB_DC in the same way, so a DC-control event at the hot crossings should move Vcp by about 0.55 to 0.57 V, an estimate from IB with C1 at its tt value, against 0.57 V between VL and VH at 1.71 V. The switched-capacitor reference above no longer follows IB_DC. The pumps are not fixed. A pump reference made as a fixed voltage over a res_high_po that tracks R would hold Ip·R instead.
+- **Reference currents of 6.2 to 19.6 µA at the crossings** against 10.0 to 10.4 µA at tt, slow and fast (bias_start.sp). The constant-gm core sets its current by XR1 (res_high_po) and the NMOS mobility, roughly as 1/(µ·R²), so the current rises with temperature and falls as the resistor corner rises. At the corners the two cancel, because slow pairs heat with high resistors and fast pairs cold with low ones, while the crossings pair them the other way. The pumps copy IB_CPP and IB_CPI, so Ip·R moves to 1.71 and 1.76 times its tt value at the two hot crossings, outside the ±35% that the loop budget gives Kp·Ip·R, and to 0.66 and 0.69 times at the cold ones. The recentring current was mirrored from IB_DC in the same way, so a DC-control event at the hot crossings should move Vcp by about 0.55 to 0.57 V, an estimate from IB with C1 at its tt value, against 0.57 V between VL and VH at 1.71 V. The switched-capacitor reference above no longer follows IB_DC. Fixed for the pumps by the pump reference (section Bias, pump reference, below); IB_DC stays a copy of the constant-gm current.
 - **Bias start of 537 ns at ss, 1.71 V, -40 °C** against the 0.5 µs planned for the block (502 ns at slow in the same deck). It stays inside the 2 µs that the cold-start budget gives the bias. Not fixed.
 - **Pump up and down currents differ by more than 2% at three crossings** (pump_dc.sp, ideal 10 µA bias). At ss, 1.71 V, -40 °C the up current sits 5.1% (proportional) and 3.3% (integral) under the down current across the whole window, so the cause is the ratio of the references rather than headroom. Both references are width-trimmed copies of their legs (XMPR at 5.488 µm against 5 µm legs, XMNR at 2.162 µm against 2 µm), and that ratio holds only near the tt point where it was trimmed, which the earlier entries on the pump's mismatch already point to. At the hot crossings the proportional up current at code 15 falls 2.6 to 4.1% between 0.9 and 1.25 V, where the PMOS legs and cascode run short of headroom at 1.71 V, and the integral pump at code 15 is 3.0 to 4.6% off at 0.45 V. The slow corner already misses at code 15 in the same deck (5.07% proportional over 0.55 to 1.25 V, 2.26% integral). Not fixed. An equal-finger reference on both sides is the next step.
 - **pump_dc.sp reads the proportional worst over 0.45 to 1.30 V** instead of 0.55 to 1.25 V, because `if $pump = prop` compares strings, which never match in an ngspice `if` (see the divider entries above). Its mismatch_worst_pct_prop figures therefore come from Vp = 1.30 V where they peak: 3.15% at slow is 2.39% over the proportional window, and 8.28% at ss, 1.71 V, 125 °C is 5.23% (copies of the deck that scan 0.55 to 1.25 V). Not fixed in the deck. A numeric code for the pump would mend it.
 - **vco_start.sp fails at ss, 1.71 V, -40 °C with resistors and capacitors high** ("no duty cycle at band 63"), so the deck prints no figures there. The ring starts 59.5 ns after the ramp, but its Vgs-over-R reference is not yet up. The start-up device XMS3 (0.42/1 µm) and the mirror charge the 0.9 pF on rg (XMCR) slowly with cold ss devices at 1.71 V, and until st falls the ring runs on VI alone. In a 1.5 µs copy of the band 63 run, rs rose from 0.45 to 0.74 V between 50 and 200 ns after the ramp, the ring ran at 43 to 56 MHz over that time, and it settled within 1% of 169 MHz only 470 ns after the ramp. The deck reads the duty 70 to 100 ns after the ramp and finds one CKV edge. The cold start is not at risk, because the bias alone takes 2 µs, but the deck's own check fails. Fix, in the power-down revision below: a copy of the start-up current charges rg.
 - **The latest first DIVCLK edge at N = 16 reaches +1268.7 ps at ss, 1.71 V, -40 °C**, 18.7 ps past +1.25 ns (+1262.7 ps at N = 8), while the early side at N = 8 misses at the other three crossings as it does at the corners (div_start.sp). The delay from REF to the sample of DIV_RUN, through the long-channel inverters and the retiming flop in rcc_div2, is longest with cold ss devices at 1.71 V. It moves the window about 30 ps later than at the slow corner, for which the window was centred. Not fixed. Starting the dividers on either edge of CKV, as the entry above proposes, would leave room for it.
 - **One flag read did not hold within the period at ff, 1.71 V, 125 °C** (unlatched_reads = 1 in pfd_flags.sp). This is the far-flag drift at that crossing in the lock-flag entries above, and the logic takes both flags through two REF flops for it. Not fixed.
+
+## Bias, pump reference (rcc_bias)
+
+- **Pump currents that followed the constant-gm core.** The pumps copied IB_CPP and IB_CPI from the constant-gm current, which falls to 0.61 of its tt value at ss, passives high, -40 °C and rises to 1.96 times at the hot crossings, so Ip·R spread outside the loop budget's ±35% (1.71 and 1.76 times tt at the hot crossings), the model bench at the hot crossing (ff, passives low, 1.71 V, 125 °C) fired one pump saturation alarm, and the rerun of the fast corner at 125 °C gave 3.34 to 3.42 MHz of bandwidth against 3.0. Fix: IB_CPP and IB_CPI come from a reference in rcc_bias, an amplifier (standard-threshold PMOS pair on a 2.5 µA tail from the constant-gm mirror, 0.2 pF on its output) that holds VL across a res_high_po of the loop resistor's width (w = 1.41 µm, 55 kΩ) through a wide low-threshold NMOS, whose drain current a cascoded PMOS diode of the output unit mirrors to both outputs. This is the circuit of the first attempt at IB_DC (section DC control, third cut), which held 8.84 to 10.81 µA at the crossings; here the resistor has the loop resistor's width, so that the two move together. The resistor's ratio to R and the ladder tap VL, a fixed fraction of VDD, leave Ip·R following VDD alone: 0.91, 0.96, 0.95 and 1.06 times tt at the four crossings and 0.94 and 1.05 at slow and fast (bias_start.sp, pump_dc.sp and filter_res.sp, doc/crossings.md, schematic). With it the model bench (`signoff sim signoff/raisecapclock.toml model`, every corner and its `at` points, schematic) gives 1.60 to 2.25 MHz of bandwidth and 66.5° or more of margin everywhere, no alarm at either crossing, and 1.95 to 1.99 MHz at ff, passives low, 1.89 V, 125 °C. The pump currents now settle with VL, which the ladder's 3 pF filter on VIPRE slows to about 110 ns, so IB_CPP reaches 1% of its value 872 ns after the supply ramp starts at slow against 502 ns before; VPREF settles at 832 ns in both, and the logic waits 2 µs. The model self-check of 1 nA on Vi had its expected shift written as 27 ps, the tt figure; the check now computes it from each corner's set, 1 nA (C1 + Cb)/Cb T / Ii, because Ii at slow fell from 34.8 to 26.3 µA (35.8 ps measured against 35.3 expected).

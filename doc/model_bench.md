@@ -99,28 +99,30 @@ python3 python/rcc/model_params.py model/params/blocks.json --out model/params
 
 blocks.json holds the dictionaries that `signoff sim signoff/raisecapclock.toml model --corner C` wrote (measured.json in each run folder) at tt, slow and fast, each at the corner's own temperature and supply, on the blocks of this revision with every block biased by rcc_bias (the runs of the results table below). One key does not come from the model bench. The bench reads the ring in short runs, before the floating plates of the band bank have settled, so it sets ring_vi_shift_v to 0. The committed sets carry instead the shift that the loop bench measured while the plates settled (ring_drift_pct of 0.351, 0.688 and 0.146% at tt, slow and fast, divided by Ki at N = 16), which is 9.5, 20.0 and 3.8 mV.
 
+Against the sets before the pump reference in rcc_bias, the pump currents moved by -24% at slow (Ip 38.2 to 29.2 µA) and +24% at fast (37.4 to 46.3 µA) and by under 1% at tt, the pumps' lock charges and mismatches and their windows at slow and fast moved with them, and the other keys moved by under 1%, except the ring's curvature at tt (-0.0164 to -0.0126 /V²) and at fast (a small term either way), and the DC control's ratio errors (up to 0.04 at fast).
+
 Against the sets before the bias block was in every run, the pumps' windows moved most (their lower ends by 34 to 39%, their upper ends by 6 to 13%), then the ring's curvature (28% at tt, 14% at slow, and at fast from −0.0018 to +0.0012 /V², a small term either way), LD_FAR at fast by 22% (2.616 to 3.366 ns), the proportional pump's mismatch at slow from −1.57 to −2.14%, the integral pump's lock charge at fast by 11% and both lock charges at slow by 5 to 8%, the pump currents and Irc at slow by about 4%, and every other key by under 2% (the mismatches at tt are under 0.04% either way).
 
 ## Results
 
-Runs of `signoff sim signoff/raisecapclock.toml model --corner C -j 1` on the schematics of this revision (65e2924 at slow and fast, 7931c29 at tt, which differ only in the step cap of the DC-control charge runs), every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl.
+Runs of `signoff sim signoff/raisecapclock.toml model -j 8` on the schematics of the revision with the pump reference in rcc_bias (every corner and its `at` points, eight runs side by side on an otherwise idle machine), every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl.
 
 | Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | hot crossing | cold crossing |
 |---|---|---|---|---|---|---|
-| Closed-loop bandwidth, least (MHz) | 1.911 | 2.802 | 2.225 | 1.679 | 2.682 | 1.212 |
-| Closed-loop bandwidth, greatest (MHz) | 2.129 | 2.944 | 2.617 | 1.808 | 2.760 | 1.407 |
-| Phase margin, least (°) | 68.60 | 67.12 | 67.66 | 65.72 | 66.47 | 69.99 |
-| Cold start to lock, slowest (µs) | 23.67 | 23.23 | 22.71 | 23.45 | 23.11 | 22.89 |
+| Closed-loop bandwidth, least (MHz) | 1.895 | 1.873 | 1.626 | 2.076 | 1.600 | 1.660 |
+| Closed-loop bandwidth, greatest (MHz) | 2.105 | 1.947 | 1.890 | 2.251 | 1.640 | 1.805 |
+| Phase margin, least (°) | 68.61 | 68.96 | 69.71 | 66.65 | 66.45 | 69.58 |
+| Cold start to lock, slowest (µs) | 23.65 | 23.47 | 22.71 | 23.35 | 23.33 | 22.79 |
 | Held lock for 1 ms | 1 | 1 | 1 | 1 | 1 | 1 |
-| Alarms: all, pump saturation, DC_FINE | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1, 1, 0 | 0, 0, 0 |
-| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.460 to 1.225, 0.392 to 1.302 | 0.423 to 1.171, 0.366 to 1.244 | 0.276 to 1.502, 0.249 to 1.547 | 0.551 to 1.083, 0.463 to 1.139 | 0.245 to 1.372, 0.245 to 1.413 |
+| Alarms: all, pump saturation, DC_FINE | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Pump windows, Vp and Vcp (V) | 0.324 to 1.353, 0.290 to 1.412 | 0.409 to 1.310, 0.384 to 1.370 | 0.390 to 1.244, 0.374 to 1.300 | 0.294 to 1.458, 0.258 to 1.520 | 0.447 to 1.203, 0.431 to 1.260 | 0.262 to 1.308, 0.229 to 1.364 |
 | Recentring current (µA) | 15.76 | 15.83 | 17.18 | 13.99 | 12.77 | 16.52 |
 | Recentring step, down and up, against VH − VL (V) | 0.305, 0.297, 0.599 | 0.303, 0.294, 0.599 | 0.280, 0.274, 0.569 | 0.322, 0.311, 0.629 | 0.288, 0.279, 0.569 | 0.272, 0.267, 0.569 |
-| LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.106, 4.706 | 0.766, 3.366 | 0.800, 4.200 | 1.114, 3.914 |
+| LD_NEAR and LD_FAR thresholds (ns) | 1.030, 4.030 | 1.030, 4.630 | 1.107, 4.707 | 0.766, 3.366 | 0.800, 4.200 | 1.113, 3.913 |
 
 The hot crossing is ff with resistors and capacitors low at 1.71 V and 125 °C, and the cold crossing ss with them high at 1.71 V and −40 °C. The recentring current comes from a switched-capacitor reference in rcc_dcctl, so it follows C1 and VL rather than the bias block: the down step stays between 47 and 52% of VH − VL in every run above, where the constant-gm copy gave 0.629 V (110%) at the hot crossing and 0.155 V (27%) at the cold one.
 
-At the hot crossing the bias block's current nearly doubles the pump currents, and the pumps' windows end only 47 mV above VH and 59 mV below VL. The loop stays inside its rows, with a bandwidth of 2.68 to 2.76 MHz against 3.0 MHz, but one cold start at N = 8 took Vcp to 1.142 V, 3 mV past the integral pump's window, before the DC control brought it back. Pump currents that track the loop resistor would widen that margin (crossing_bias_current on the pending list). At the cold crossing the bias block gives about 0.62 of its corner current, and the loop keeps a bandwidth of 1.21 to 1.41 MHz against 1.0 MHz and a margin of 70°.
+The pump currents come from VL over a resistor of the loop resistor's kind and width, so Ip·R follows only VDD and the bandwidth stays between 1.60 and 2.25 MHz in every run above; the rerun of the fast corner at 125 °C (ff, passives low, 1.89 V, for hold_1ms) gives 1.95 to 1.99 MHz. Before it, the constant-gm copy nearly doubled the pump currents at the hot crossing (2.68 to 2.76 MHz, and 3.34 to 3.42 MHz at the fast corner at 125 °C), the pumps' windows ended only 47 mV above VH, and one cold start at N = 8 took Vcp 3 mV past the integral pump's window; at the cold crossing it gave about 0.62 of the corner current and 1.21 to 1.41 MHz. The hot crossing's windows now end 170 mV above VH and 137 mV below VL, and no run alarms.
 
 LD_FAR at fast is now bracketed between 3.2 and 3.4 ns of offset (3.366 ns with the reset pulse), against the 2.616 ns that the committed set carried from a sweep with a gap from 1.2 to 3.5 ns (DR-32), and 3.34 ns from the flag deck.
 
