@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Only the top band had margin for extraction, while wire loads can be wrong either way (extracted ring at 0.45 to 0.8 of bare).
      - medium
      - The schematic with wire loads must reach 1.07 GHz in its top band at the slow corner and 300 MHz in its bottom band at the fast corner.
-     - Oscillator bench rows extraction_margin_high (-0.09% at slow) and extraction_margin_low (-3.6% at fast), both pending, and speed_mhz (the fast-to-slow ratio, 1.81), with rows range_low, range_high and band_overlap met at every corner.
+     - Oscillator bench rows extraction_margin_high (-0.067% at slow) and extraction_margin_low (-3.6% at fast), both pending, and speed_mhz (the fast-to-slow ratio, 1.81), with rows range_low, range_high and band_overlap met at every corner.
    * - DR-8
      - Fifty time points a cycle was a floor. About a dozen switching instants a cycle need about 100, so 5 µs of loop costs 20 to 40 minutes a corner.
      - medium

@@ -24,22 +24,22 @@ Every analog figure below is schematic simulation (transistors with estimated wi
 | Ki, Kp at 800 MHz | | 295, 101 | 273, 92 | 314, 110 MHz/V | schematic, osc bench |
 | Supply sensitivity at 800 MHz | | 17.3 | 46.3 | -28.3 MHz/V | schematic, osc bench |
 | Vi holding 400 or 800 MHz in a band chosen at either supply and temperature end, 2.8% residual | 0.5 to 1.3 V | 0.777 to 1.044 | 0.745 to 1.078 | 0.764 to 1.052 V | schematic, hold bench |
-| Vi step per DC-control event at the code that the trim chooses, worst of 10 mismatch samples, pulsed and slowly reached events | at most 2 mV | 0.638 | 1.017 | 1.063 mV | schematic, filter bench |
-| The same step before trim | printed | 0.739 | 0.528 | 1.232 mV | schematic, filter bench |
-| Capacitance ratio | at least 20 | 23.64 | 23.51 | 23.75 | schematic, filter bench |
-| Closed-loop bandwidth over N = 8 to 16 | 1.0 to 3.0 MHz | 1.91 to 2.13 | 2.23 to 2.62 | 1.68 to 1.81 MHz | model, model bench |
-| Phase margin, least | at least 50° | 68.6 | 67.7 | 65.7° | model, model bench |
-| Cold start to lock, slowest N | at most 30 µs | 23.7 | 22.7 | 23.5 µs | model with rcc_ctrl, model bench |
+| Vi step per DC-control event at the code that the trim chooses, worst of 10 mismatch samples, pulsed and slowly reached events | at most 2 mV | 0.952 | 1.096 | 1.154 mV | schematic, filter bench |
+| The same step before trim | printed | 1.152 | 0.975 | 1.562 mV | schematic, filter bench |
+| Capacitance ratio | at least 20 | 23.64 | 23.51 | 23.78 | schematic, filter bench |
+| Closed-loop bandwidth over N = 8 to 16 | 1.0 to 3.0 MHz | 1.90 to 2.11 | 1.63 to 1.89 | 2.08 to 2.25 MHz | model, model bench |
+| Phase margin, least | at least 50° | 68.6 | 69.7 | 66.7° | model, model bench |
+| Cold start to lock, slowest N | at most 30 µs | 23.7 | 22.7 | 23.4 µs | model with rcc_ctrl, model bench |
 | 1 ms hold at 125 °C | stays locked | held | held | held | model, model bench rerun at 125 °C |
 | Assertions fired | none | 0 | 0 | 0 | model, model bench |
-| At the crossings: bandwidth, margin, cold start, assertions | own rows, as at the corners | | cold (ss, passives high, 1.71 V, -40 °C): 1.21 to 1.41 MHz, 70.0°, 22.9 µs, 0 | hot (ff, passives low, 1.71 V, 125 °C): 2.68 to 2.76 MHz, 66.5°, 23.1 µs, 1 saturation alarm (pending) | model, model bench with every block biased by rcc_bias |
-| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.30 µs (whole loop) | locked, settled in 1.38 µs (two-run form) | not judged locked: the ten transistor cycles drifted 10.47 ps against 10 ps (pending) | schematic, loop bench |
-| Static phase error, untrimmed, settled runs only | within ±200 ps | -44.7 ps | -95.1 ps | none printed (pending) | schematic, loop bench |
-| Model against transistors on the same phase step | within 20% | 4.6 | 5.6 | 5.1% | schematic and model, loop bench |
-| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.47 | 3.02 | 3.98 mW | schematic, loop bench |
+| At the crossings: bandwidth, margin, cold start, assertions | own rows, as at the corners | | cold (ss, passives high, 1.71 V, -40 °C): 1.66 to 1.81 MHz, 69.6°, 22.8 µs, 0 | hot (ff, passives low, 1.71 V, 125 °C): 1.60 to 1.64 MHz, 66.5°, 23.3 µs, 0 | model, model bench with every block biased by rcc_bias |
+| Lock from a 2.5 ns phase error, N = 16 | locked and settled | locked, settled in 1.38 µs (whole loop) | locked, settled in 1.32 µs (two-run form) | locked, settled in 1.06 µs (two-run form) | schematic, loop bench |
+| Static phase error, untrimmed, settled runs only | within ±200 ps | -45.3 ps | -126.5 ps | -31.0 ps | schematic, loop bench |
+| Model against transistors on the same phase step | within 20% | 4.7 | 5.1 | 6.1% | schematic and model, loop bench |
+| Supply power at 800 MHz, /1 into 200 fF | at most 12 mW | 3.49 | 2.98 | 4.07 mW | schematic, loop bench |
 | Logic bench failures, unknown outputs after reset | none | 0, 0 | one run | one run | model with rcc_ctrl, logic bench (no corners; its cases use every committed set) |
 
-Every figure in the table comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone of a65d01f, which runs `signoff run signoff/raisecapclock.toml`; later commits change only docs and signoff/pending), the filter figures with their 10 mismatch samples. The osc rows and the hold bench gave the same figures as the rehearsal of 287ded6, because the oscillator did not change. The trimmed DC step is taken at the code that the shipped trim's procedure chooses, not at the best code, so it is larger than in the revision before. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step followed for 40 cycles. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset as a percentage of the step, over 80 cycles at tt and 40 at slow and fast. doc/bringup.md describes the runs and holds every figure of them and their cost. The behavioural DIVCLK takes the transistor dividers' own edge shape, and the behavioural ring copies the transistor ring's own drift from the bank plates' slow creep, read from the ring-only plate run, which moves the transistor loop's balance point. No source is placed on a filter node. The static phase errors include part of that creep.
+Every figure in the table comes from the sign-off rehearsal of this revision (`.ci/run` on a clean clone of 14fbd3f, which runs `signoff run signoff/raisecapclock.toml`, and ended SIGNOFF OPEN with every failing row on the pending list; later commits change only docs, plots and signoff/pending), the filter figures with their 10 mismatch samples. The osc rows and the hold bench gave the same figures as the rehearsals of 287ded6 and a65d01f, because the oscillator did not change. The trimmed DC step is taken at the code that the shipped trim's procedure chooses, not at the best code, so it is larger than in the revision before. The loop bench starts from presets with REF 2.5 ns ahead of the first DIVCLK edge, judges lock by the settle rule (the mean offset of the last 20 cycles within 10 ps of the 20 before, with no DC-control event in those 40), and prints the static phase error only when that holds. At tt every block is transistors for the whole run, which stops at the first check after cycle 100 that meets the settle rule. At slow and fast the whole loop would take over 30 minutes (its time points predicted from an open-loop run, at 24 ms a point), so the bench takes the specification's two-run form: a settling run with the ring and dividers behavioural, fitted to the transistor ring's runs at that corner, then a transistor run started in lock from its state, ten cycles in lock and a 2.5 ns REF step followed for 40 cycles. There the static phase error comes from the ten transistor cycles. The same phase step is run in the model with the committed parameter set of the corner, and agreement_pct is the largest cycle-by-cycle difference of the REF-to-DIVCLK offset as a percentage of the step, over 80 cycles at tt and 40 at slow and fast. doc/bringup.md describes the runs and holds every figure of them and their cost. The behavioural DIVCLK takes the transistor dividers' own edge shape, and the behavioural ring copies the transistor ring's own drift from the bank plates' slow creep, read from the ring-only plate run, which moves the transistor loop's balance point. No source is placed on a filter node. The static phase errors include part of that creep.
 
 The whole specification is judged by `signoff run signoff/raisecapclock.toml`. Rows that are not met yet, and every part of the specification that is not built (the pump bench and reference spur, the jitter budget, the logic's OpenROAD flow and the layout), are listed with their reasons in signoff/pending. Design failures and their fixes are in doc/failures.md, the block decks at the four crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`, with the misses listed in signoff/pending), and the design review of the plan and of the landed design is in doc/design_review.rst.
 

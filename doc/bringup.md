@@ -39,13 +39,13 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% over its last 100 ns, the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
+The loop bench runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% a 100 ns on the trend of its last 200 ns (a least-squares quadratic through every edge time, python/rcc/plates.py), the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. The band search starts at the band of the corner's committed plate preset: where that band and its neighbour bracket 800 MHz at Vi = 0.9 V, no other band runs, and otherwise the search from bands 0 and 63 follows; the last ring run of the Vi search also serves as the step-cap run of step_error_pct. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
 
 At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in its pipe mode, halts every five reference cycles from cycle 100 on, and the bench stops the run at the first halt at which the settle rule holds (python/rcc/lock.py, judge_lock), or after 140 cycles. A halt costs one write of the waveforms.
 
 The first open-loop run predicts the whole loop's time points from its density over its last 40 ns, and its time at a fixed 24 ms a point, the cost of a point of the whole PLL at tt. The choice therefore follows the circuit and the corner, never the machine's load. At slow and fast the prediction passes 30 minutes, so the bench takes the specification's two-run form. The floating plates' levels follow Vi, so where the Vi of lock, estimated from the first open-loop run, lies more than 10 mV from the first plate run's, or where that run still moved the ring by more than 0.005% over its last 100 ns, the plates are settled again for 1.5 µs at the estimated Vi, from the first run's levels (at slow, plates settled 30 mV higher left the ring 0.22% slower than plates settled at the Vi of lock). Every later run takes these plates.
 
-1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 (1 + r t) + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step, and r is the drift of the transistor ring over the plate run's last 100 ns (ring_tail_pct). The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. The drift term copies the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with, and the transistor loop follows that drift with a net integral pump current of Ceff r f0 / Ki, which the PFD supplies with a standing pulse and which moves its balance point by tens of picoseconds. With the same drift the settling run balances where the transistor run will, and no source is added to the filter. The bench prints r as twin_drift_pct_per_us. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 78 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
+1. The settling run replaces the ring, the divider by 2 and the counter by a behavioural ring (rcc_pll_twin.spice, written into the run folder). Its frequency is f0 (1 + r t) + Ki (Vi - Vi0) + Kp (Vp - VPREF), where f0 is the ring's frequency in the open-loop run with the PFD running at the preset Vi0, Ki and Kp come from four runs of the transistor ring at ±20 mV of Vi and ±50 mV of Vp, all at the loop's step, and r is the drift of the transistor ring at the plate run's end, from the trend of its edges over the last 200 ns (ring_tail_pct). The phase is integrated on a capacitor, DIVCLK rises as it passes each whole reference cycle and falls half a cycle later, and CKV stays low, so nothing switches at the ring's rate and a 200 ps cap serves. Each DIVCLK edge has the mean shape of the transistor dividers' edges in the open-loop run with the PFD running (a pwl() table about the mid-rail crossing). The PFD's input inverters switch later on a slower edge, so an ideal edge moves the loop's balance point: at slow the dividers' edge rises in 160 ps from 10 to 90%, against 82 ps for the earlier tanh edge. In bench/blocks/pfd_edge.sp (schematic) a 160 ps ramp reaches DN 22.9 ps later than an 82 ps one at slow, 21.7 ps at tt and 17.2 ps at fast, and a copy of that deck fed with the dividers' own edge from a loop run at slow (not committed, as it holds waveform data) 32.5 ps later, because that edge flattens towards the rail. The drift term copies the plates' creep. The transistor ring keeps speeding up at the rate that the plate run ended with, and the transistor loop follows that drift with a net integral pump current of Ceff r f0 / Ki, which the PFD supplies with a standing pulse and which moves its balance point by tens of picoseconds. With the same drift the settling run balances where the transistor run will, and no source is added to the filter. The bench prints r as twin_drift_pct_per_us. Every other block is transistors. It starts at the Vi where the fitted ring runs at 800 MHz, with the same 2.5 ns step, halts every five cycles from cycle 100 up to 300, and stops at the first halt where the drift is under half the settle rule's limit (5 ps), so that the transistor run starts from a quieter state, and where Vcp's trend over the last 20 cycles keeps it clear of VL and VH for 78 cycles, one and a half times the transistor run. In an earlier settling run at slow Vcp walked towards VL by 0.8 mV a cycle, and without that condition a DC-control event could fall in the ten cycles in lock or in the step. It is then judged by the settle rule itself.
 2. An open-loop run of the transistor PLL at the settled Vcp times the ring and finds its first DIVCLK edge. Its plates are those of the plate run's end, where the behavioural ring's drift started, so Vi is the settled Vi plus the drift that the behavioural ring ran up since, f0 r t / Ki at the settling run's end (vi_drift_mv).
 3. The transistor run starts from that state with REF placed at the settling run's phase error. It runs ten reference cycles in lock and then moves REF 2.5 ns earlier for 40 more cycles, two cycles more than the agreement reads. The ten cycles must hold one DIVCLK edge in each REF period, drift by under 10 ps between their halves and see no DC-control event, and the step must be corrected with the right sign (ten cycles after it the offset lies closer to the lock level, on the same side). The static phase error is the mean offset of the ten cycles, agreement_pct compares the 40 cycles after the step with the model run from the state at the step, and the power is taken over the ten cycles.
 
@@ -66,51 +66,51 @@ The bench is split by job, and `signoff` calls bench/loop.py:
 | python/rcc/loop_checks.py | Settle checks, Vcp's trend, the pumps' compliance and the cost of a run |
 | python/rcc/loop_model.py | The same phase step in the SystemVerilog model |
 
-Every column comes from `signoff sim signoff/raisecapclock.toml loop --corner C --out build/sim-loop-C` on the revision before the switched-capacitor recentring reference in rcc_dcctl, the three corners started side by side on eight cores that other runs shared (a load of 6 to 14), so the CPU and wall times include that load. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set. The tt column matches the sign-off rehearsal of the revision before to the last digit, time points included, because the whole loop did not change.
+Every column comes from the loop bench's runs in the sign-off rehearsal of 14fbd3f (`.ci/run` on a clean clone, eight cores, empty HOME), the revision with the pump reference in rcc_bias; `signoff sim signoff/raisecapclock.toml loop --corner C` on the same revision gave the same figures to the last digit. Every figure is schematic simulation, and agreement_pct compares it with the model's committed set.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Form of the run | whole loop | two-run | two-run |
-| Band | 13 | 5 | 24 |
-| Vi preset from the tuning runs (V) | 0.9261 | 0.8736 | 0.8886 |
+| Band, from the preset's band and its neighbour | 13 | 5 | 24 |
+| Vi preset from the tuning runs (V) | 0.9263 | 0.8727 | 0.8881 |
 | Plates from their committed preset | 1 | 1 | 1 |
-| Ring's move over the 400 ns check from the preset (%) | 0.0132 | 0.0133 | 0.0067 |
-| Ring speed-up over the plate run's last 100 ns (%) | -0.0024 | 0.0048 | 0.0023 |
-| Ring's shift with the PFD running (%) | -0.007 | -0.014 | -0.012 |
-| Vi preset of the closed loop (V) | 0.9123 | 0.8449 | 0.8835 |
-| Ring at the step cap against 10 ps (%) | -0.333 | -0.106 | -0.151 |
-| Whole closed loop, predicted (minutes) | 33 | 47 | 48 |
-| Ring fit of the settling run, Ki and Kp (MHz/V) | – | 279.4, 94.7 | 315.5, 108.1 |
-| DIVCLK's 10 to 90% rise in the open loop, taken by the behavioural DIVCLK (ps) | – | 159.8 | 124.8 |
-| Drift of the behavioural ring, copied from the plate run (% a µs) | – | 0.0477 | 0.0233 |
-| Settling run settled, its phase error (ps) | – | 1, -85.7 | 1, -27.1 |
-| Settling time to within 50 ps (ns) | 1360 | 1620 | 1100 |
-| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 134 | 377 |
-| Run stopped at its first settled check, whole loop or settling run (µs) | 2.248 | 2.845 | 2.545 |
-| Vi at the end of that run against its preset (mV) | -1.49 | -2.55 | -1.51 |
-| Vi added at the handoff for the behavioural ring's drift (mV) | – | 3.89 | 1.51 |
-| Transistor ring at the settled state against 800 MHz (%) | – | 0.0487 | 0.0043 |
-| Ten cycles in lock: mean offset less the settling run's (ps) | – | -17.0 | -11.4 |
-| Ten cycles in lock: drift between their halves (ps) | – | -3.32 | -1.42 |
+| Ring's move over the 400 ns check from the preset (%) | 0.0088 | 0.0164 | 0.0100 |
+| Ring's trend a 100 ns at the plate run's end (%) | 0.0022 | 0.0040, after the full plate run (0.0051 at the check) | 0.0025 |
+| Ring's shift with the PFD running (%) | -0.013 | -0.012 | -0.022 |
+| Vi preset of the closed loop (V) | 0.9121 | 0.8424 | 0.8832 |
+| Ring at the step cap against 10 ps (%) | -0.333 | -0.108 | -0.134 |
+| Whole closed loop, predicted (minutes) | 33 | 47 | 49 |
+| Ring fit of the settling run, Ki and Kp (MHz/V) | – | 277.9, 95.1 | 313.2, 110.8 |
+| DIVCLK's 10 to 90% rise in the open loop, taken by the behavioural DIVCLK (ps) | – | 159.5 | 125.2 |
+| Drift of the behavioural ring, copied from the plate run (% a µs) | – | 0.0397 | 0.0249 |
+| Settling run settled, its phase error (ps) | – | 1, -118.2 | 1, -26.2 |
+| Settling time to within 50 ps (ns) | 1380 | 1320 | 1060 |
+| Vcp's clearance from VL or VH on its trend at the end of the settling run (cycles) | – | 87 | 186 |
+| Run stopped at its first settled check, whole loop or settling run (µs) | 2.447 | 2.745 | 2.445 |
+| Vi at the end of that run against its preset (mV) | -1.74 | -1.94 | -1.72 |
+| Vi added at the handoff for the behavioural ring's drift (mV) | – | 3.15 | 1.56 |
+| Transistor ring at the settled state against 800 MHz (%) | – | 0.0419 | -0.0147 |
+| Ten cycles in lock: mean offset less the settling run's (ps) | – | -8.3 | -4.9 |
+| Ten cycles in lock: drift between their halves (ps) | – | 4.44 | 1.54 |
 | Correction of the REF step of the right sign | – | 1 | 1 |
 | Locked by the settle rule | 1 | 1 | 1 |
-| Static phase error (ps) | -46.1 | -102.7 | -38.5 |
-| Change of the mean offset between the last two windows (ps) | 7.64 | – | – |
-| DC-control events | 3 | 3 | 5 |
-| Vcp headroom to compliance (mV) | 75.9 | 67.4 | 7.1 |
-| Vp headroom to compliance (mV) | 109.7 | 154.3 | 57.1 |
-| Model against transistors, same step (%) | 4.5 | 4.1 | 4.9 |
-| Supply power (mW) | 3.425 | 2.966 | 3.931 |
+| Static phase error (ps) | -45.3 | -126.5 | -31.0 |
+| Change of the mean offset between the last two windows (ps) | 8.60 | – | – |
+| DC-control events | 3 | 1 | 3 |
+| Vcp headroom to the bench's fixed compliance constants (mV) | 73.5 | 127.1 | -34.8 |
+| Vp headroom to the same (mV) | 110.8 | 199.9 | 4.2 |
+| Model against transistors, same step (%) | 4.7 | 5.1 | 6.1 |
+| Supply power (mW) | 3.493 | 2.982 | 4.065 |
 
-At tt the whole loop met the settle rule at its third check, about 110 cycles after REF started (2.248 µs). At slow the settling run on the behavioural ring, drifting as the transistor ring does, settled at -85.7 ps. With the 3.89 mV of Vi that takes back the behavioural ring's drift since its start, the transistor ring at the settled state ran 0.049% fast of 800 MHz in the open loop, where Vp sits at VPREF rather than at its level in lock. Started in lock, the transistor run held its ten cycles 17.0 ps below the settling run's phase error with 3.3 ps of drift between their halves, and it corrected the 2.5 ns step with the right sign. At fast the settling run settled at -27.1 ps and the ten transistor cycles held 11.4 ps below it with 1.4 ps of drift. Vcp came within 7.1 mV of the integral pump's compliance at fast during the settling run's acquisition. Every corner started its plates from the committed presets, whose 400 ns check moved the ring by at most 0.013%.
+At tt the whole loop met the settle rule at its fifth check (2.447 µs). At slow the settling run settled at -118.2 ps and the ten transistor cycles held 8.3 ps below it with 4.4 ps of drift; at fast -26.2 ps, 4.9 ps below and 1.5 ps of drift. Both corrected the 2.5 ns step with the right sign. The static phase error at slow grew from -102.7 to -126.5 ps against the revision before the pump reference, because the integral pump's current at slow fell by 24% (34.8 to 26.3 µA) and the loop's standing charges are the same. At fast Vcp reached 1.335 V in the settling run's acquisition, over the bench's fixed compliance constant of 1.30 V (a 2% window read at tt, python/rcc/loop_checks.py) but inside the fast corner's own 2% window of the integral pump, 0.258 to 1.520 V (model bench), because the pump currents at fast are now 24% above tt. Every corner started its plates from the committed presets (regenerated by `make plate-presets` on the revision before the pump reference); at slow the 400 ns check still read 0.0051% a 100 ns against 0.005%, so the plates ran on for 1.5 µs.
 
-The static phase errors at slow and fast are within 0.6 ps of those of the revision before, which held the behavioural loop with a current into Vcp (79 nA at slow, 24 nA at fast), because the ten cycles always came from the transistor ring. They still include the plates' creep. The transistor ring speeds up by 0.048% a microsecond at slow, and the loop follows with a net integral pump current of about 79 nA (Ceff r f0 / Ki with Ceff from the committed model set, calculated), which the PFD supplies with a standing pulse of about 48 ps at slow and 15 ps at fast (the current times the REF period over the integral pump's current, calculated). A chip whose plates have settled would not show that part.
+On the revision before the pump reference, the static phase errors at slow and fast were within 0.6 ps of those of the revision before it, which held the behavioural loop with a current into Vcp (79 nA at slow, 24 nA at fast), because the ten cycles always came from the transistor ring. They still include the plates' creep. The transistor ring speeds up by 0.048% a microsecond at slow, and the loop follows with a net integral pump current of about 79 nA (Ceff r f0 / Ki with Ceff from the committed model set, calculated), which the PFD supplies with a standing pulse of about 48 ps at slow and 15 ps at fast (the current times the REF period over the integral pump's current, calculated). A chip whose plates have settled would not show that part.
 
-The plates do not settle within a run that the bench can afford, so the behavioural ring copies their drift rather than waiting for it to end. A 3 µs ring run from the committed preset at slow (settle_plates of python/rcc/plates.py with the loop bench's models and cells at slow, run once and not committed) sped the ring up from 801.069 to 801.865 MHz. Over its first 400 ns the ring gained 0.0047% each 100 ns, as the bench's check found, and over its last 400 ns still 0.0019%, so the drift had fallen by only about 2.5 times in 2.8 µs. Note that a single 100 ns window reads the drift to about ±0.002%, because the gain of one window over the next ranged from 0.001 to 0.007% in that run.
+The plates do not settle within a run that the bench can afford, so the behavioural ring copies their drift rather than waiting for it to end. A 3 µs ring run from the committed preset at slow (settle_plates of python/rcc/plates.py with the loop bench's models and cells at slow, run once and not committed) sped the ring up from 801.069 to 801.865 MHz. Over its first 400 ns the ring gained 0.0047% each 100 ns, as the bench's check found, and over its last 400 ns still 0.0019%, so the drift had fallen by only about 2.5 times in 2.8 µs. Note that a single 100 ns window reads the drift to about ±0.002%, because the gain of one window over the next ranged from 0.001 to 0.007% in that run; the bench now reads the tail from a least-squares trend of every edge over the last 200 ns instead.
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The plot is drawn by bench/plots.py from the first loop's run alone at tt and has not been redrawn for this revision.
+The plot is drawn by bench/plots.py from the whole loop's run at tt in the sign-off rehearsal of 14fbd3f (`bench/plots.py --spec-dir`).
 
 ### Cost of the loop bench
 
@@ -159,6 +159,23 @@ The sign-off rehearsal of this revision (`.ci/run` on a clean clone of 287ded6, 
 The loops bound the specification's benches. The transistor run of the two-run form now takes 40 cycles after the step, and the CPU time that the bench prints (loop_cpu_s) was 2228 s at tt, 1955 s at slow and 2199 s at fast, so the three loops now end within 4.4 minutes of each other.
 
 The sign-off rehearsal of a65d01f (`.ci/run` on a clean clone, eight cores, empty HOME), with the switched-capacitor recentring reference, the gated SR inputs and the slow approaches in every filter run, took 68.7 minutes (4120 s): 59.8 for the specification's benches and 7.6 for the two faults, the rest for the set-up and the tests. It ended SIGNOFF FAIL, because the loop at fast missed the settle rule's drift (now on the pending list). The loops took longer than before (loop_cpu_s 3089 s at fast, against 2199 s), from the 72 added MOSFETs of rcc_dcctl and a higher cost a Newton iteration on the loaded machine, and the 33 filter runs took about 3 to 5 minutes each against 1, so the hold bench and the model's crossing runs started only after about 50 minutes. This is over the 60 minutes that CI must stay under, and the filter bench's slow approaches are the first cost to cut.
+
+The sign-off rehearsal of 14fbd3f (`.ci/run` on a clean clone, eight cores, empty HOME) took 25.2 minutes (1510 s): 0.8 for the set-up and the tests, 21.1 for the specification's benches (1265 s) and 3.4 for the two faults (201 s), and it ended SIGNOFF OPEN with every failing row on the pending list. Against the rehearsal of a65d01f (68.7 minutes) four things changed. Three are in the benches: the band search starts at the committed plate preset's band and its neighbour (two ring runs where the search from bands 0 and 63 took five or six) and its last ring run serves as the step-cap run; the plates' tail is read from a least-squares trend, so the 400 ns check from the preset passes at tt and its 1.5 µs plate run is gone there (it still runs at slow); and the filter deck solves with KLU, which cut the trim search of one mismatch sample from 59 to 40 s (tt sample 1 run by hand twice, the machine's other load not held equal). The fourth is the machine. The whole loop at tt cost 11.6 ms a time point in this rehearsal (80,351 points, 1115 s of CPU) against 31 ms in the rehearsal of a65d01f, for nearly the same circuit and points. Part of that is load: there the three loops started beside five model runs of two processes each, 13 processes on eight cores, and here eight copies of one filter run side by side each took as long as one alone (69 to 76 s), so this machine ran eight processes without slowing them. How much is the core itself was not measured. CI's own time follows the machine it lands on: the rehearsal of a65d01f took 68.7 minutes and CI on the same benches 81. The wall times of each bench's runs, from the first and last files of its run folders, from the start of the specification's benches:
+
+| Bench and corner | Start (min) | End (min) | Wall time (min) |
+|---|---|---|---|
+| loop tt (whole loop) | 0.0 | 20.8 | 20.8 |
+| loop slow (two-run form) | 0.0 | 18.8 | 18.8 |
+| loop fast (two-run form) | 0.0 | 19.2 | 19.2 |
+| model tt, slow, fast and their reruns at 125 °C | 0.0 to 5.2 | 5.2 to 9.0 | 3.7 to 5.9 each |
+| osc tt, slow, fast | 5.6 | 8.5 to 8.6 | 2.9 to 3.0 each |
+| filter, 30 mismatch samples | 5.9 to 14.7 | 7.5 to 16.0 | 1.0 to 1.6 each |
+| filter tt, slow, fast, runs without mismatch | 14.9 to 15.3 | 15.8 to 16.9 | 0.8 to 1.6 each |
+| logic | 15.5 | 16.1 | 0.6 |
+| hold tt, slow, fast | 15.8 to 16.0 | 20.1 to 21.1 | 4.3 to 5.2 each |
+| model at the cold and hot crossings | 16.1 and 16.9 | 20.1 and 20.4 | 4.0 and 3.5 |
+
+The loops still bound the specification's benches, and the hold bench and the model's crossing runs, which start last, end within 0.3 minutes of them. On a machine that runs the loops at that rehearsal's 31 ms a point the loops alone would take about 50 minutes, so the benches' cost stays the first thing to cut: the loop's two-run form at slow and fast runs its ten cycles and the step in one transistor run of 52 cycles, and the model bench's eight runs repeat its block runs at each point.
 
 ### Time step of the loop
 

@@ -68,21 +68,21 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | 1 ms hold at 125 °C | leakage fitted at 125 °C | held | held | held | | model, model bench at 125 °C |
 | Model at the crossings | cold: ss, passives high, 1.71 V, -40 °C; hot: ff, passives low, 1.71 V, 125 °C | | cold: 1.66 to 1.81 MHz, 69.6°, 22.8 µs, no alarm | hot: 1.60 to 1.64 MHz, 66.5°, 23.3 µs, no alarm | | model bench, every block biased by rcc_bias |
 | Macro supply current in power-down | PD high, REF running, tt | 35.9 | | | µA | schematic, vco_pd_macro deck, before the gated SR inputs |
-| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.30 µs (whole loop) | locked, settled in 1.38 µs (two-run form) | settled in 1.34 µs, but the ten transistor cycles drifted 10.47 ps against 10 ps, so not judged locked (pending) | | schematic, loop bench |
-| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -44.7 | -95.1 | none printed (pending) | ps | schematic, loop bench |
-| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 7.1 | -2.12 | -10.47 | ps | schematic, loop bench |
-| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.27 | -1.13 | -2.13 | mV | schematic, loop bench |
-| DC-control events during settling | | 3 | 3 | 3 |  | schematic, loop bench |
-| Vcp, least and greatest | | 0.539 to 1.228 | 0.516 to 1.160 | 0.553 to 1.299 | V | schematic, loop bench |
-| Vp, least and greatest | | 0.861 to 1.140 | 0.818 to 1.099 | 0.894 to 1.194 | V | schematic, loop bench |
-| Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.6 | 5.6 | 5.1 | % | schematic, loop bench |
-| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.473 | 3.021 | 3.978 | mW | schematic, loop bench |
+| Lock from a 2.5 ns phase error | N = 16, settle rule | locked, settled in 1.38 µs (whole loop) | locked, settled in 1.32 µs (two-run form) | locked, settled in 1.06 µs (two-run form) | | schematic, loop bench |
+| Static phase error, untrimmed | N = 16, DIVCLK lagging positive; ten transistor cycles in lock in the two-run form | -45.3 | -126.5 | -31.0 | ps | schematic, loop bench |
+| Change of the mean offset at lock | last two 20-cycle windows (whole loop), halves of the ten cycles in lock (two-run form) | 8.60 | 4.44 | 1.54 | ps | schematic, loop bench |
+| Vi at the end against its open-loop preset | end of the whole loop or of the settling run | -1.74 | -1.94 | -1.72 | mV | schematic, loop bench |
+| DC-control events during settling | | 3 | 1 | 3 |  | schematic, loop bench |
+| Vcp, least and greatest | | 0.540 to 1.227 | 0.656 to 1.173 | 0.559 to 1.335 | V | schematic, loop bench |
+| Vp, least and greatest | | 0.861 to 1.139 | 0.823 to 1.050 | 0.881 to 1.246 | V | schematic, loop bench |
+| Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.7 | 5.1 | 6.1 | % | schematic, loop bench |
+| Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.493 | 2.982 | 4.065 | mW | schematic, loop bench |
 
-The filter, model and loop figures come from the sign-off rehearsal of a65d01f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), where the loop at fast missed the settle rule's drift by 0.47 ps (pending, README). The osc and hold figures come from the sign-off rehearsal of 287ded6, and the osc bench gave the same figures in the rehearsal of a65d01f, because the oscillator did not change, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md).
+The filter, model and loop figures come from the sign-off rehearsal of 14fbd3f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the revision with the pump reference in rcc_bias. The osc and hold figures come from the sign-off rehearsal of 287ded6, and the osc and hold benches gave the same figures in the rehearsals of a65d01f and 14fbd3f, because the oscillator did not change, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md). At fast Vcp reached 1.335 V during the settling run's acquisition, 35 mV over the loop bench's fixed compliance constant of 1.30 V (vcp_headroom_mv = -34.8, and Vp 4.2 mV inside its 1.25 V), but inside the integral pump's own 2% window at fast, 0.258 to 1.520 V (model bench); the pump currents at fast are 24% above tt since they follow the loop resistor, against 2% before.
 
 ## Plots
 
-The plots are drawn by bench/plots.py, from the runs of `make` (`make plots`) or, with `--spec-dir`, from the run folders of a sign-off run. Both were drawn from the sign-off rehearsal of 287ded6 (`bench/plots.py --spec-dir build/signoff/raisecapclock/spec --run "sign-off rehearsal of 287ded6"`), schematic, tt: the osc bench's tuning curves and the whole transistor loop's lock from a 2.5 ns phase error, with the DC-control event at about 1.3 µs.
+The plots are drawn by bench/plots.py, from the runs of `make` (`make plots`) or, with `--spec-dir`, from the run folders of a sign-off run. Both were drawn from the sign-off rehearsal of 14fbd3f (`bench/plots.py --spec-dir build/signoff/raisecapclock/spec --run "sign-off rehearsal of 14fbd3f"`), schematic, tt: the osc bench's tuning curves and the whole transistor loop's lock from a 2.5 ns phase error, with the DC-control event at about 1.1 µs.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 

@@ -189,7 +189,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The bank plates started about 0.15 V high in every run of the whole PLL.** The loop bench set each plate by .ic to its mean over the plate run's last 100 ns. At the operating point the ring stands still and its nodes sit below their mean in oscillation, so once the ring swung, each off plate rose with its node and settled about 0.15 V above the level it had held (a 400 ns check run from those levels at tt, schematic). The ring then ran about 0.16% fast at the start of each run and slowed as the plates leaked back, and the loop's balance point followed that drift. Fix: each plate is set to its ring node's level at the operating point plus the capacitor's mean voltage at the end of the plate run. From plates set that way, a 400 ns run at tt moved the ring 0.013% and the plates by at most 8 mV. Note that the plates still creep after 1.5 µs (0.011% of the ring's frequency over the last 100 ns at tt), and with the large effective capacitance of the filter a steady drift of that rate moves the loop's balance point by about 85 ps (Ceff Tref df/dt / (Ki Ii), with Ceff = 48 pF, Ii = 33 µA and Ki = 288 MHz/V), so the static phase errors of the loop bench include part of that creep, which a settled chip would not show.
 - **The behavioural DIVCLK edge is coarser in the settling run than its fit.** The fitted edge rises in 160 ps from 10 to 90% at slow, but the settling run steps up to 200 ps and took about ten points across each edge, and read from those points the edge rose in 179 to 211 ps (settle.txt of the loop bench at slow in the sign-off rehearsal, schematic). The PFD therefore sees an edge somewhat slower than the dividers'. The ten transistor cycles still drifted only 4.0 ps at slow, so the step cap was left as it is; a cap of about 20 ps over the edges would follow the fit, at the cost of more points in the settling run. Not fixed.
 - **The plate presets stopped fitting once the oscillator gained its start-up capacitor.** The loop bench took every MIM capacitor in rcc_vco as a bank plate, so the new capacitor from the power-down inverter to st counted as a 51st plate, the committed presets (50 plates) were refused, and every corner settled its plates from the operating point for 1.5 µs or more. Fix: only capacitors on the six ring nodes are bank plates, and the parser's test case holds such a capacitor.
-- **The behavioural ring's drift is read from one 100 ns window,** which reads it only to about ±0.002%, comparable with the drift itself (0.029%/µs at slow in the sign-off rehearsal of 287ded6, 0.048%/µs in an earlier `signoff sim`). The ten transistor cycles at slow then drifted 8.05 ps, inside the settle rule's 10 ps but with little margin. Not fixed: a least-squares slope over the last 300 ns of the plate run would read it better.
+- **The behavioural ring's drift is read from one 100 ns window,** which reads it only to about ±0.002%, comparable with the drift itself (0.029%/µs at slow in the sign-off rehearsal of 287ded6, 0.048%/µs in an earlier `signoff sim`). The ten transistor cycles at slow then drifted 8.05 ps, inside the settle rule's 10 ps but with little margin. Fixed: the tail is the trend of a least-squares quadratic through every ring edge of the plate run's last 200 ns (python/rcc/plates.py, with a test on a known ramp). In `signoff sim signoff/raisecapclock.toml loop` at tt with the regenerated presets it read 0.0038% (0.0022% with the pump reference), where the sign-off rehearsal of a65d01f had read 0.0066% from two windows and run the plates on for 1.5 µs, so the 400 ns check from the preset now passes at tt; at slow it read 0.0051% and the plates still run on. The two readings were not taken on the same run, so this compares the bench's decision, not the two estimators.
 - **The two-run form held its behavioural loop with an ideal current into Vcp** (79 nA at slow, 24 nA at fast) in place of the bank plates' creep, where only the oscillator and dividers may be behavioural. Fix: the behavioural ring copies the transistor ring's own drift, read over the last 100 ns of the plate run (f0(1 + r t)), and Vi is raised at the handoff by the drift that it built up. In `signoff sim` at slow and fast (schematic, two-run form, split bench) the ten transistor cycles held lock at -102.7 ps with -3.32 ps of drift and at -38.5 ps with -1.42 ps. The creep still sets about 48 ps of the slow figure (calculated), because the plates settle too slowly for an affordable run: a 3 µs ring-only run at slow cut the drift only from 0.0047% to 0.0019% a 100 ns window.
 
 ## DC control, third cut (rcc_dcctl with latched comparators)
