@@ -39,7 +39,7 @@ The transistor PFD moved the static phase error by about 75 ps and the proportio
 
 ## Sign-off loop run
 
-The loop bench runs every block as transistors (685 MOSFETs) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% a 100 ns on the trend of its last 200 ns (a least-squares quadratic through every edge time, python/rcc/plates.py), the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. The band search starts at the band of the corner's committed plate preset: where that band and its neighbour bracket 800 MHz at Vi = 0.9 V, no other band runs, and otherwise the search from bands 0 and 63 follows; the last ring run of the Vi search also serves as the step-cap run of step_error_pct. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
+The loop bench runs every block as transistors (818 MOSFETs on 14fbd3f, 47 of them in rcc_bias) at N = 16 and 800 MHz, from presets with REF 2.5 ns ahead of the first DIVCLK edge. Before the closed loop it runs the bias, ring and dividers for 1.5 µs at the chosen band and Vi, until the floating bottom plates of the band bank have settled, and it starts every later run of the whole PLL with each plate set, at the operating point, to its ring node's level there plus the capacitor's mean voltage over the plate run's last 100 ns (the plate's own mean would leave it about 0.15 V high once the ring swings). Where bench/presets holds the plates' levels for the corner and the chosen band (plates_CORNER.json, written by `make plate-presets` from the plates.json of an earlier run), the plate run starts from them at their Vi and lasts 400 ns. If the ring then still moves by more than 0.02% over the run, or by more than 0.005% a 100 ns on the trend of its last 200 ns (a least-squares quadratic through every edge time, python/rcc/plates.py), the plates run on for the full 1.5 µs. The bench prints plates_from_preset, and ring_drift_pct only for plates settled from the operating point. The committed presets were written by bench/plate_presets.py from the run folders of `signoff sim signoff/raisecapclock.toml loop --corner C` at each corner with no preset in place. `make plate-presets` runs the same bench directly with `--presets-only --no-presets` and was not itself run on this revision. The band search starts at the band of the corner's committed plate preset: where that band and its neighbour bracket 800 MHz at Vi = 0.9 V, no other band runs, and otherwise the search from bands 0 and 63 follows; the last ring run of the Vi search also serves as the step-cap run of step_error_pct. Its first open-loop run takes the ring's frequency with REF running and the loop open, and gives the first DIVCLK edge and the density of time points. A second open-loop run takes the ring's frequency with the PFD running and both pumps at code 0, so that its time points fall as in the closed loop, and for the whole loop a third one checks the Vi preset corrected from it. Every step is capped at 40 ps at tt and at 25 ps at slow and fast, and the bench prints the ring's frequency error at that cap against a 10 ps step (step_error_pct).
 
 At tt the whole loop runs, because lock_typical is judged on it. ngspice runs in its pipe mode, halts every five reference cycles from cycle 100 on, and the bench stops the run at the first halt at which the settle rule holds (python/rcc/lock.py, judge_lock), or after 140 cycles. A halt costs one write of the waveforms.
 
