@@ -41,7 +41,7 @@ XMCD po pcas xd VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.5
 * pump reference, VL over a resistor like the loop's
 * The pump currents follow 1/R of the loop resistor's kind and width, so Ip*R, and with it the loop's
 * crossover, holds over process and temperature and follows only VDD, where the constant-gm current
-* doubles when hot and falls to 0.6 of itself when cold.
+* nearly doubles at the hot crossings and falls to 0.6 of itself at the cold ones.
 XMRT rt_tail po VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2.5 uA tail
 XMRA rt_diode VL rt_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard threshold lifts the tail above the gate of XMRN
 XMRB rt_gate rt_sense rt_tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMRA

@@ -162,7 +162,7 @@ module tb_checks;
     dut.start_fraction = 0.5;
 
     // Vi leakage of 1 nA moves the static phase error by (C1 + Cb)/Cb of it in pump charge, about 45 nA, over the
-    // integral pump's current: 1 nA (C1 + Cb)/Cb T / Ii, 27 ps at tt
+    // integral pump's current: 1 nA (C1 + Cb)/Cb T / Ii, about 28 ps at tt
     // Each offset is the mean of 40 REF cycles, because DC-control events ripple the single readings
     start_loop(8, locked);
     wait_us(10.0);
