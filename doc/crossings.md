@@ -35,7 +35,7 @@ Every deck simulated to its end at every crossing. The causes of the misses are 
 
 ## Bias (bias_start)
 
-The reference currents have no tolerance of their own. The pumps copy IB_CPP and IB_CPI, so they are judged through the loop budget, which allows Kp·Ip·R to spread ±35% from tt. IB_CPP and IB_CPI are VL over a res_high_po resistor of the loop resistor's width, so Ip·R follows only VDD; IB_DC is still a copy of the constant-gm current, whose spread the DC control's switched-capacitor reference takes out (DC control below). The Ip·R row combines ib_on_ua, the mean of the up and down currents of the proportional pump at code 8 (pump_dc, which feeds each pump copy 10 µA, scaled here by ib_on_ua) and R (filter_res), each at the crossing and against the same decks run at tt with bench/run_block.sh (9.93 µA, 37.04 µA and 34.00 kΩ). Kp is left out, because the ring's gain was not measured at the crossings. Start times run from the beginning of the 200 ns supply ramp. Every figure is schematic, from `bench/run_block.sh bench/blocks/DECK.sp CROSSING` on the revision with the pump reference.
+The reference currents have no tolerance of their own. The pumps copy IB_CPP and IB_CPI, so they are judged through the loop budget, which allows Kp·Ip·R to spread ±35% from tt. IB_CPP and IB_CPI are VL over a res_high_po resistor of the loop resistor's width, so Ip·R follows only VDD; IB_DC is still a copy of the constant-gm current, whose spread the DC control's switched-capacitor reference takes out (DC control below). The Ip·R row combines ib_on_ua, the mean of the up and down currents of the proportional pump at code 8 (pump_dc, which feeds each pump copy 10 µA, scaled here by ib_on_ua) and R (filter_res), each at the crossing and against the same decks run at tt with bench/run_block.sh (9.93 µA, 37.04 µA and 34.00 kΩ). Kp is left out, because the ring's gain was not measured at the crossings. Start times run from the beginning of the 200 ns supply ramp. Every figure is schematic, from `bench/run_block.sh bench/blocks/DECK.sp CROSSING` on the netlists of 14fbd3f, the revision with the pump reference.
 
 | Figure | Limit | ss/high, -40 °C | ff/low, 125 °C | ss/low, 125 °C | ff/high, -40 °C | Result |
 |---|---|---|---|---|---|---|

@@ -260,3 +260,5 @@ Figures in this section come from the runs of `make crossings` on the schematic 
 ## Bias, pump reference (rcc_bias)
 
 - **Pump currents that followed the constant-gm core.** The pumps copied IB_CPP and IB_CPI from the constant-gm current, which falls to 0.61 of its tt value at ss, passives high, -40 °C and rises to 1.96 times at the hot crossings, so Ip·R spread outside the loop budget's ±35% (1.71 and 1.76 times tt at the hot crossings), the model bench at the hot crossing (ff, passives low, 1.71 V, 125 °C) fired one pump saturation alarm, and the rerun of the fast corner at 125 °C gave 3.34 to 3.42 MHz of bandwidth against 3.0. Fix: IB_CPP and IB_CPI come from a reference in rcc_bias, an amplifier (standard-threshold PMOS pair on a 2.5 µA tail from the constant-gm mirror, 0.2 pF on its output) that holds VL across a res_high_po of the loop resistor's width (w = 1.41 µm, 55 kΩ) through a wide low-threshold NMOS, whose drain current a cascoded PMOS diode of the output unit mirrors to both outputs. This is the circuit of the first attempt at IB_DC (section DC control, third cut), which held 8.84 to 10.81 µA at the crossings; here the resistor has the loop resistor's width, so that the two move together. The resistor's ratio to R and the ladder tap VL, a fixed fraction of VDD, leave Ip·R following VDD alone: 0.91, 0.96, 0.95 and 1.06 times tt at the four crossings and 0.94 and 1.05 at slow and fast (bias_start.sp, pump_dc.sp and filter_res.sp, doc/crossings.md, schematic). With it the model bench (`signoff sim signoff/raisecapclock.toml model`, every corner and its `at` points, schematic) gives 1.60 to 2.25 MHz of bandwidth and 66.5° or more of margin everywhere, no alarm at either crossing, and 1.95 to 1.99 MHz at ff, passives low, 1.89 V, 125 °C. The pump currents now settle with VL, which the ladder's 3 pF filter on VIPRE slows to about 110 ns, so IB_CPP reaches 1% of its value 872 ns after the supply ramp starts at slow against 502 ns before; VPREF settles at 832 ns in both, and the logic waits 2 µs. The model self-check of 1 nA on Vi had its expected shift written as 27 ps, the tt figure; the check now computes it from each corner's set, 1 nA (C1 + Cb)/Cb T / Ii, because Ii at slow fell from 34.8 to 26.3 µA (35.8 ps measured against 35.3 expected).
+- **VL carries the DC control's kicks, and the pump currents now follow VL.** rcc_dcctl's preamplifiers and its VL follower take VL at their gates, and their switching kicks VL at each REF edge: 28.1, 21.0 and 36.5 mV peak to peak at tt, slow and fast, settling within a few nanoseconds of each edge, with VL back at its level at the rising edge where the comparators decide (bench/blocks/bias_ripple.sp, schematic, 14fbd3f; the kicks come from rcc_dcctl and were there before the pump reference). Through the pump reference's 0.2 pF pole they move IB_CPP by 13.7, 8.4 and 22.3 nA peak to peak, 0.14, 0.11 and 0.18% of its mean. Not fixed: the pumps conduct only for the reset pulse in lock, so this modulation is small next to the pumps' mismatch, but it is a path from REF into the pump currents that the pump bench's reference spur must include, beside DR-36.
+

@@ -105,7 +105,7 @@ Against the sets before the bias block was in every run, the pumps' windows move
 
 ## Results
 
-Runs of `signoff sim signoff/raisecapclock.toml model -j 8` on the schematics of the revision with the pump reference in rcc_bias (every corner and its `at` points, eight runs side by side on an otherwise idle machine), every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl.
+Runs of `signoff sim signoff/raisecapclock.toml model -j 8` on the schematics of 14fbd3f, the revision with the pump reference in rcc_bias (the sign-off rehearsal of 14fbd3f gave the same figures) (every corner and its `at` points, eight runs side by side on an otherwise idle machine), every block biased by rcc_bias, with the logic committed in rtl/ (model, model bench). Loop figures come from the block runs through loopgain.py, and lock, hold and alarms from the model with rcc_ctrl.
 
 | Figure | tt, 27 °C | tt, 125 °C | slow, 125 °C | fast, −40 °C | hot crossing | cold crossing |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ LD_FAR at fast is now bracketed between 3.2 and 3.4 ns of offset (3.366 ns with 
 
 ## Run time
 
-With a bias block in the pump, DC-control and PFD runs, the PFD's 30 cycles in one deck at a 10 ps step took 541 to 594 s on a loaded machine, so the flag sweep runs in its own deck at a 25 ps step (94 to 150 s) while the lock cycles keep the 10 ps step. The runs of the results table then took the following, alone on a machine shared with other simulations.
+With a bias block in the pump, DC-control and PFD runs, the PFD's 30 cycles in one deck at a 10 ps step took 541 to 594 s on a loaded machine, so the flag sweep runs in its own deck at a 25 ps step (94 to 150 s) while the lock cycles keep the 10 ps step. The runs of the results table of the revision before the pump reference (65e2924 and 7931c29, `-j 1`) then took the following, alone on a machine shared with other simulations. The runs of this revision's table ran eight side by side and printed bench_cpu_s of 350 to 398 s at slow, fast and the crossings; their wall time is in doc/bringup.md (sign-off rehearsal of 14fbd3f, 3.5 to 5.9 minutes each).
 
 | Run | CPU time (s) | Wall time (s) |
 |---|---|---|
