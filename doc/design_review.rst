@@ -197,3 +197,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - high
      - Each comparator is followed by a REF-clocked regenerative latch and an SR hold, so it resolves within REF's high phase at sub-millivolt overdrive. Each SR input is gated by the inverse of the other one, so the common rise of both latch outputs before they part holds the last decision and never starts an event.
      - Filter bench: in every run, ten mismatch samples and the run without mismatch at each corner, eight events reached at 1 and 0.1 mV a cycle by a drift current into Vcp, at 1.71 and 1.89 V, towards VL and VH, and the row dc_step takes the worst of these and the pulsed events. In `signoff sim` of the filter bench on 78ea74a (schematic) every approach was placed, no event was partial, and dc_step was 0.638, 1.017 and 1.063 mV at tt, slow and fast. Before the gated SR inputs, fast sample 1 gave two up events that stopped after about a nanosecond (doc/failures.md). bench/blocks/dcctl_slow.sp counts every rise of the gate and both comparators on slow approaches at the corners and crossings (doc/crossings.md). The gate still starts up to 1.3 ns late on a slowly reached event, so its charge is a few percent short (dcctl_late_decision on the pending list).
+   * - DR-38
+     - DN's skewed drivers make it fall after UP, so a DN pulse outlasts the datasheet's reset pulse.
+     - low
+     - The block table and datasheet say so.
+     - Not covered: the pfd_reset deck does not read DN's fall.

@@ -31,7 +31,7 @@ Every block is one SPICE subcircuit in ip/, named as the file. The top level, ip
 
 | Block | Function |
 |---|---|
-| rcc_pfd | UP rises on REF, DN on DIVCLK, both clear through a reset delay of 250 to 400 ps once both are high. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. LD_NEAR and LD_FAR are the REF-latched lock flags described below. |
+| rcc_pfd | UP rises on REF, DN on DIVCLK, both clear once both are high. UP falls 250 to 400 ps after that, and DN falls later because its drivers are skewed, so a DN pulse lasts longer than the reset pulse in the datasheet. UPB and DNB are the complements for the pump switches. LOOP_EN low holds both flops in reset. LD_NEAR and LD_FAR are the REF-latched lock flags described below. |
 | rcc_cp_prop | Current-steering pump into Vp. The current is IPC × 37/8 µA (37 µA at IPC = 8), sourced while UP and sunk while DN. The off branch goes to a dummy node held at OUT by a replica buffer. |
 | rcc_cp_int | The same pump into Vcp, IIC × 33/8 µA (33 µA at IIC = 8). |
 | rcc_filter | C1 = 1.0 pF from VCP to VSS, Cb = C1/44 from VCP to VI, C2 = 1.0 pF from VI to VSS, R = 34 kΩ at 27 °C from VP to VPREF (res_high_po, whose coefficient of +0.51e-3/K ngspice applies), Cp = 0.33 pF from VP to VSS. PRESET high ties VI to VIPRE through a T-switch, VCP to VCPPRE and VP to VPREF. |

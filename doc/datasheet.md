@@ -59,7 +59,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Vi step per DC-control event after trim | at the code that the trim's procedure chooses, worst of 10 mismatch samples, pulsed and slowly reached events | 0.952 | 1.096 | 1.154 | mV | schematic, filter bench |
 | Vi step per DC-control event before trim | TRIM = 8, worst of 10 | 1.152 | 0.975 | 1.562 | mV | schematic, filter bench |
 | Capacitance ratio | effective over drawn C1 + C2 + Cb | 23.64 | 23.51 | 23.78 | | schematic, filter bench |
-| PFD reset pulse | | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
+| PFD reset pulse | UP and DN both high, REF and DIVCLK aligned, ending as UP falls (DN falls later) | 315.6 | 389.5 | 253.4 | ps | schematic, pfd_reset deck |
 | Lock flag thresholds LD_NEAR, LD_FAR | pulse width, REF leading | 0.97, 3.94 | 1.06, 4.81 | 0.87, 3.34 | ns | schematic, pfd_flags deck |
 | CLKOUT duty cycle at /1 | 800 MHz from a 50% CKV, mean of 32 cycles | 50.6 | 50.1 | 51.8 | % | schematic, outbuf_modes deck |
 | Closed-loop bandwidth | N = 8 to 16, nearest band | 1.90 to 2.11 | 1.63 to 1.89 | 2.08 to 2.25 | MHz | model bench (block runs and loop gain) |
