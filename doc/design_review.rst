@@ -201,4 +201,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - DN's skewed drivers make it fall after UP, so a DN pulse outlasts the datasheet's reset pulse.
      - low
      - The block table and datasheet say so.
-     - Not covered: the pfd_reset deck does not read DN's fall.
+     - Not covered: the pfd_reset deck reports no DN fall.

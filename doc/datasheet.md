@@ -78,7 +78,7 @@ Schematic simulation with estimated wire loads, and the model with parameters me
 | Model against transistors | same 2.5 ns step, 80 cycles at tt and 40 at slow and fast | 4.7 | 5.1 | 6.1 | % | schematic, loop bench |
 | Supply power | 800 MHz, /1 into 200 fF; last 200 ns (whole loop) or the ten cycles in lock (two-run form) | 3.493 | 2.982 | 4.065 | mW | schematic, loop bench |
 
-The filter, model and loop figures come from the sign-off rehearsal of 14fbd3f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the revision with the pump reference in rcc_bias. The osc and hold figures come from the sign-off rehearsal of 287ded6, and the osc and hold benches gave the same figures in the rehearsals of a65d01f and 14fbd3f, because the oscillator did not change, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md). At fast Vcp reached 1.335 V during the settling run's acquisition, 35 mV over the loop bench's fixed compliance constant of 1.30 V, the upper end of the plan's 0.45 to 1.30 V window for the integral pump (vcp_headroom_mv = -34.8, and Vp 4.2 mV inside its 1.25 V), but inside the integral pump's own 2% window at fast, 0.258 to 1.520 V (model bench); the pump currents at fast are 24% above tt since they follow the loop resistor, against 2% before.
+The filter, model and loop figures come from the sign-off rehearsal of 14fbd3f (`.ci/run` on a clean clone, which runs `signoff run signoff/raisecapclock.toml`), the revision with the pump reference in rcc_bias. The osc and hold figures come from the sign-off rehearsal of 287ded6, and the osc and hold benches gave the same figures in the rehearsals of a65d01f and 14fbd3f, because the oscillator did not change, and the PFD, CLKOUT and power-down figures from `bench/run_block.sh DECK C`; the PFD reset pulse gave the same figures again on 9c88f95. The restart waits for rcc_bias, because VPREF rises to VDD in power-down and slews back at about 1.5 V/µs while the VI preset follows the bias up. In a copy of the vco_pd deck at tt that saves its nodes (schematic), the oscillator's own reference (rs) reached its level about 50 ns after PD fell and then rang by up to 14% with a period near 100 ns, every CKV cycle stayed within 5% of the settled period from 515 ns on, and VPREF came within 1% of its level only after 876 ns. The CLKOUT duty row comes from a 50% CKV source. The ring's own converter gives CKV shortest high and low times of 620.9 and 601.1 ps at band 12, about 820 MHz, at tt (bench/blocks/outbuf_ring.sp, schematic, this revision), 50.8%, because its power-down switch weakens one pull-up (doc/failures.md). In power-down the whole macro draws 35.9 µA at tt with REF running (bench/blocks/vco_pd_macro.sp, schematic, with the switched-capacitor recentring reference and before the gated SR inputs of the DC control, 35.7 µA before that reference), most of it a crowbar in rcc_outbuf's divider stages with the clock stopped (20.4 µA in a copy of the deck with one supply a block, on the revision before the DC control's latches). The deck's operating point alone gave 124.9 µA on the revision before the switched-capacitor reference, because the DC control's latches rest between the rails there, which REF's first edge resolves. The loop rows come from the whole loop at tt (40 ps cap) and the two-run form at slow and fast (25 ps cap). The model at the crossings rows come from the project's own crossing rows of the model bench in the same rehearsal. The static phase errors include part of the bank plates' slow creep, which a loop that has run for longer would not show (doc/failures.md). At fast Vcp reached 1.335 V during the settling run's acquisition, 35 mV over the loop bench's fixed compliance constant of 1.30 V, the upper end of the plan's 0.45 to 1.30 V window for the integral pump (vcp_headroom_mv = -34.8, and Vp 4.2 mV inside its 1.25 V), but inside the integral pump's own 2% window at fast, 0.258 to 1.520 V (model bench); the pump currents at fast are 24% above tt since they follow the loop resistor, against 2% before.
 
 ## Plots
 
